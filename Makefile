@@ -1,0 +1,64 @@
+# NIPSY build and verification
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+CORNER ?= tt
+
+.PHONY: all netlists test pytest signoff pending loop loop-behavioural review-r1 review-r4 review-r5 review-r6 review-r8 blocks model logic layout datasheet clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Give xschem a home folder of its own, since HOME may be empty
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist build/xschem_home/.xschem
+	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory' -o build/netlist $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Closed loop on transistors at one corner
+loop: netlists
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py
+
+loop-behavioural:
+	$(PYTHON) benches/loop_behavioural.py
+
+# Review benches, one corner at a time
+review-r4: netlists
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/divider.py
+
+review-r5: netlists
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py --suppress-at 36
+
+review-r6: netlists
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py --trim 20
+
+review-r8: netlists
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/ring.py
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/out_buf.py
+
+review-r1:
+	@echo "make review-r1: the reference-sweep bench of ring, mux and sel_gen is not built yet (listed in signoff/pending)"; exit 1
+
+# Tests, then the whole sign-off and what it leaves open
+test: netlists pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest tests -q
+
+signoff: netlists
+	signoff run signoff/nipsy.toml; status=$$?; $(MAKE) -s pending; exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# Parts of the specification not built yet
+blocks model logic layout datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

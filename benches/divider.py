@@ -1,0 +1,473 @@
+"""Divider bench"""
+
+import argparse
+import concurrent.futures
+import os
+import re
+import sys
+import threading
+import time
+
+import numpy as np
+
+import spice
+
+BANDS = (0, 8, 15)
+VCTRL = (0.6, 0.9, 1.2, 1.5, 1.8)
+QUICK_BANDS = (8,)
+QUICK_VCTRL = (0.6, 1.2, 1.8)
+COUNT_BAND = 8
+RATIOS = {0: 8, 1: 9, 2: 10}
+TMAX = 6.7e-12
+RING_SETTLE = 1e-9
+RING_WINDOW = 3e-9
+FREE_SETTLE = 8e-9
+FREE_WINDOW = 16e-9
+LOCK_TIME = 45e-9
+LOCK_WINDOW = 20e-9
+MARGIN_LIMIT = 9.0
+COUNT_SETTLE = 25e-9
+SWALLOW_AT = 52e-9
+COUNT_TIME = 100e-9
+INJECT_HIGH = 2.5
+INJECT_LOW = 2.2
+INJECT_EDGE = 50e-12
+LOAD_SIDE = 3.1  # cap_cmim side in um, about 15 fF, as the ring bench's tap_buf and out_buf stand-ins
+
+RING_CELLS = ["osc_tail", "osc_stage", "osc_mux", "osc_bank"]
+DIVIDER_CELLS = ["osc_tail", "osc_bank", "tap_buf", "ilfd", "cml2cmos", "tspc_div"]
+RING_NODES = ("n1p", "n1n", "n2p", "n2n", "n3p", "n3n")
+R500 = "rppd w=1e-6 l=1.66e-6 m=1 b=0"
+UNIT = "sg13_hv_nmos w=10u l=1u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u"
+
+
+# Measurements
+
+def crossings(time_s, signal, rising=True):
+    """Times where signal crosses zero in one direction, by linear interpolation."""
+    time_s = np.asarray(time_s, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if rising:
+        index = np.where((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    else:
+        index = np.where((signal[:-1] > 0) & (signal[1:] <= 0))[0]
+    t0, t1 = time_s[index], time_s[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 - v0 * (t1 - t0) / (v1 - v0)
+
+
+def frequency(time_s, signal, start=0.0):
+    """Mean frequency in Hz from rising zero crossings after start; nan with fewer than three."""
+    edges = crossings(time_s, signal)
+    edges = edges[edges >= start]
+    if len(edges) < 3:
+        return float("nan")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def lock_state(edges, injection_period, ratio=3, period_tolerance=1e-3, drift_limit=0.02):
+    """Locked, phase drift and period ratio of divided edges against an injection period.
+
+    Locked means the mean divided period is ratio injection periods and the edges keep
+    one phase against the injection, drifting less than drift_limit of a divided period.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 4:
+        return False, float("inf"), float("nan")
+    period = ratio * injection_period
+    phase = np.unwrap(2 * np.pi * (edges % period) / period) / (2 * np.pi)
+    drift = float(phase.max() - phase.min())
+    period_ratio = float(np.mean(np.diff(edges)) / period)
+    locked = abs(period_ratio - 1) < period_tolerance and drift < drift_limit
+    return locked, drift, period_ratio
+
+
+def counts_between(clock_edges, pulse_edges):
+    """Clock edges from each pulse edge up to the next."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    return [int(np.sum((clock_edges >= a) & (clock_edges < b))) for a, b in zip(pulse_edges, pulse_edges[1:])]
+
+
+def high_times(time_s, signal, level):
+    """Durations of each whole high phase of signal against level."""
+    rise = crossings(time_s, np.asarray(signal) - level)
+    fall = crossings(time_s, np.asarray(signal) - level, rising=False)
+    widths = []
+    for t in rise:
+        later = fall[fall > t]
+        if len(later):
+            widths.append(later[0] - t)
+    return np.array(widths)
+
+
+def duty(time_s, signal, level, start=0.0):
+    """High share of whole cycles after start, from rising edge to rising edge."""
+    time_s = np.asarray(time_s, dtype=float)
+    keep = time_s >= start
+    rise = crossings(time_s[keep], np.asarray(signal)[keep] - level)
+    widths = high_times(time_s[keep], np.asarray(signal)[keep], level)
+    if len(rise) < 3 or len(widths) < 2:
+        return float("nan")
+    n = min(len(widths), len(rise) - 1)
+    return float(np.sum(widths[:n]) / (rise[n] - rise[0]))
+
+
+def lock_margin(locked_at, first=3.0, step=3.0, limit=15.0, resolution=0.75):
+    """Largest offset in % that still locks, searched outward from first.
+
+    locked_at(offset) runs one lock test. Steps out by step until a test fails or limit is
+    reached, then halves the gap down to resolution. Returns 0 where even a small offset fails.
+    """
+    good, bad = 0.0, None
+    offset = first
+    while offset <= limit:
+        if locked_at(offset):
+            good = offset
+            offset += step
+        else:
+            bad = offset
+            break
+    if bad is None:
+        return good
+    while bad - good > resolution:
+        middle = 0.5 * (good + bad)
+        if locked_at(middle):
+            good = middle
+        else:
+            bad = middle
+    return good
+
+
+def tracking(ratios):
+    """Worst deviation in % of 3 f_ilfd / f_ring from 1."""
+    return 100.0 * max(abs(r - 1.0) for r in ratios)
+
+
+# Decks
+
+def code_bits(band):
+    return [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
+
+
+def bias_lines():
+    """bias_beta where it is built; else a unit diode on a bench current source."""
+    if (spice.ROOT / "build/netlist/bias_beta.spice").exists() or "SIGNOFF_NETLIST" in os.environ:
+        return ["xbias vbn vcc vss bias_beta"], ["bias_beta"]
+    return ["ibn vcc vbn 100u", f"xbn vbn vbn vss vss {UNIT}"], []
+
+
+_BIAS_POINT = {}
+_BIAS_LOCK = threading.Lock()
+
+
+def bias_point():
+    """Node voltages of the bias on its own, to start the divider decks from."""
+    with _BIAS_LOCK:
+        if not _BIAS_POINT:
+            bias, bias_cells = bias_lines()
+            deck = "\n".join([
+                "bias point", spice.header(), spice.cells(bias_cells), "vcc vcc 0 {vdd}", "vss vss 0 0", *bias,
+                f"xload vbn_load vbn vss vss {UNIT}", "vload vcc vbn_load 0", ".control", "op",
+                "print all", ".endc", ".end"]) + "\n"
+            text = spice.run(deck, spice.workdir("divider") / "bias", "bias")
+            for name, value in re.findall(r"^(vbn|xbias\.\w+) = (\S+)$", text, re.M):
+                _BIAS_POINT[name] = float(value)
+    return _BIAS_POINT
+
+
+def static_inputs(band, vctrl):
+    vddl = spice.corner()["vddl"]
+    lines = [f"vctl vctl_src 0 {vctrl}", "xrctl vctl_src vctrl vss rppd w=1e-6 l=2e-6 m=1 b=0"]
+    for name, bit in zip(("band3", "band2", "band1", "band0"), code_bits(band)):
+        lines += [f"v{name} {name}_src 0 {vddl * bit}",
+                  f"xr{name} {name}_src {name} vss rppd w=1e-6 l=2e-6 m=1 b=0"]
+    return lines
+
+
+def ring_deck(band, vctrl):
+    bias, bias_cells = bias_lines()
+    lines = [
+        f"ring for the divider, band {band} vctrl {vctrl}",
+        spice.header(),
+        spice.cells(bias_cells + RING_CELLS),
+        spice.include_spice("osc_ring.spice"),
+        "vcc vcc 0 {vdd}",
+        "vss vss 0 0",
+        *bias,
+        *static_inputs(band, vctrl),
+        "",
+        "* mux held on the ring path",
+        "vseln seln_src 0 {vdd - 0.85}",
+        "vselp selp_src 0 {vdd - 1.15}",
+        f"xrseln seln_src sel_n vss {R500}",
+        f"xrselp selp_src sel_p vss {R500}",
+        "vrefp refp_src 0 {vdd - 0.35}",
+        f"xrrefp refp_src ref_p vss {R500}",
+        f"xrrefn vcc ref_n vss {R500}",
+        "",
+        "xring vctrl band3 band2 band1 band0 ref_p ref_n sel_p sel_n vbn vbm vbx",
+        "+ n1p n1n n2p n2n n3p n3n vcc vss osc_ring",
+    ]
+    for node in RING_NODES:
+        lines.append(f"xload_{node} {node} vss cap_cmim w={LOAD_SIDE}e-6 l={LOAD_SIDE}e-6 m=1")
+    lines += [
+        "ikick 0 n1p pulse(0 0.5m 0 10p 10p 20p 1)",
+        ".options method=trap",
+        f".tran 1p {RING_SETTLE + RING_WINDOW} 0 5p",
+        ".control",
+        "set wr_singlescale",
+        "run",
+        "wrdata ring.txt v(n3p)-v(n3n)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def divider_deck(band, vctrl, injection=None, ratio=2, swallow=False, tstop=LOCK_TIME):
+    """Divider on its own supply source; injection in Hz drives tap_buf, None holds it balanced."""
+    c = spice.corner()
+    vddl = c["vddl"]
+    bias, bias_cells = bias_lines()
+    lines = [
+        f"divider band {band} vctrl {vctrl} injection {injection}",
+        spice.header(),
+        f".include {spice.STDCELL}",
+        spice.cells(bias_cells + DIVIDER_CELLS),
+        spice.include_spice("divider.spice"),
+        "vcc vcc 0 {vdd}",
+        "vdiv vccd 0 {vdd}",
+        "vddl vddl 0 {vddl}",
+        "vss vss 0 0",
+        *bias,
+        *static_inputs(band, vctrl),
+        "xtail vctrl vbn vbm vbx vcc vss osc_tail",
+        "",
+        "* ring phase: clock with real edges behind 500 ohm",
+    ]
+    if injection:
+        period = 1.0 / injection
+        high = 0.5 * period - INJECT_EDGE
+        lines += [
+            f"vinp inp_src 0 pulse({INJECT_LOW} {INJECT_HIGH} 0 {INJECT_EDGE} {INJECT_EDGE} {high} {period})",
+            f"vinn inn_src 0 pulse({INJECT_HIGH} {INJECT_LOW} 0 {INJECT_EDGE} {INJECT_EDGE} {high} {period})",
+        ]
+    else:
+        middle = 0.5 * (INJECT_HIGH + INJECT_LOW)
+        lines += [f"vinp inp_src 0 {middle}", f"vinn inn_src 0 {middle}"]
+    lines += [f"xrinp inp_src in_p vss {R500}", f"xrinn inn_src in_n vss {R500}", ""]
+
+    lines.append("* codes")
+    for name, bit in (("ratio1", ratio >> 1), ("ratio0", ratio & 1)):
+        lines += [f"v{name} {name}_src 0 {vddl * bit}", f"xr{name} {name}_src {name} vss {R500}"]
+    if swallow:
+        lines.append(f"vswallow swallow_src 0 pulse(0 {vddl} {SWALLOW_AT} 100p 100p 10n 1)")
+    else:
+        lines.append("vswallow swallow_src 0 0")
+    lines += [f"xrswallow swallow_src swallow vss {R500}", ""]
+
+    lines += [
+        "xdiv in_p in_n vbm vbx vbn band3 band2 band1 band0 ratio1 ratio0 swallow",
+        "+ div_p div_n clk_p clk_n div_cmos pulse vccd vddl vss divider",
+        "",
+        "* sel_gen input pairs and controller inputs",
+        "xsel1 sel_c1 clk_p sel_e1 vss npn13G2 Nx=1",
+        "xsel2 sel_c2 clk_n sel_e1 vss npn13G2 Nx=1",
+        f"xsel3 sel_e1 vbn vss vss {UNIT}",
+        "xsel4 sel_c3 div_p sel_e2 vss npn13G2 Nx=1",
+        "xsel5 sel_c4 div_n sel_e2 vss npn13G2 Nx=1",
+        f"xsel6 sel_e2 vbn vss vss {UNIT}",
+        "vsel sel_c1 0 {vdd}",
+        "vsel2 sel_c2 0 {vdd}",
+        "vsel3 sel_c3 0 {vdd}",
+        "vsel4 sel_c4 0 {vdd}",
+        "xctl1 ctl1 div_cmos vddl vss sg13g2_inv_1",
+        "xctl2 ctl2 pulse vddl vss sg13g2_inv_1",
+        "",
+        "* Start from the bias's own point and one divider state, and shunt every node: the",
+        "* op fails on the TSPC flops' floating nodes and with the bias loop left free.",
+        ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in bias_point().items()),
+        ".ic v(xdiv.n1p)=1.75 v(xdiv.n1n)=1.45 v(div_cmos)=0",
+        ".options method=trap rshunt=1e9",
+        f".tran 1p {tstop} 0 {TMAX}",
+        ".control",
+        "set wr_singlescale",
+        "run",
+        "wrdata divider.txt v(div_p)-v(div_n) v(div_cmos) v(pulse) i(vdiv)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# Runs
+
+def timed_run(deck, folder, name):
+    begun = time.time()
+    spice.run(deck, folder, name)
+    return spice.read_wrdata(folder / f"{name}.txt"), time.time() - begun
+
+
+def ring_frequency(band, vctrl):
+    folder = spice.workdir("divider") / f"ring_b{band:02d}_v{vctrl:.2f}"
+    data, seconds = timed_run(ring_deck(band, vctrl), folder, "ring")
+    return frequency(data[:, 0], data[:, 1], RING_SETTLE), seconds
+
+
+def free_running(band, vctrl):
+    folder = spice.workdir("divider") / f"free_b{band:02d}_v{vctrl:.2f}"
+    data, seconds = timed_run(divider_deck(band, vctrl, tstop=FREE_SETTLE + FREE_WINDOW), folder, "divider")
+    time_s = data[:, 0]
+    keep = time_s >= FREE_SETTLE
+    current = -float(np.mean(data[keep, 4]))
+    return frequency(time_s, data[:, 1], FREE_SETTLE), current, seconds
+
+
+def lock_run(band, vctrl, injection):
+    folder = spice.workdir("divider") / f"lock_b{band:02d}_v{vctrl:.2f}_f{injection / 1e9:.4f}"
+    data, seconds = timed_run(divider_deck(band, vctrl, injection), folder, "divider")
+    time_s = data[:, 0]
+    edges = crossings(time_s, data[:, 1])
+    locked, drift, period_ratio = lock_state(edges[edges >= LOCK_TIME - LOCK_WINDOW], 1.0 / injection)
+    vddl = spice.corner()["vddl"]
+    share = duty(time_s, data[:, 2], 0.5 * vddl, LOCK_TIME - LOCK_WINDOW)
+    return dict(locked=locked, drift=drift, period_ratio=period_ratio, duty=share, seconds=seconds)
+
+
+def count_run(vctrl, injection, ratio):
+    folder = spice.workdir("divider") / f"count_r{ratio}"
+    data, seconds = timed_run(divider_deck(COUNT_BAND, vctrl, injection, ratio, swallow=True, tstop=COUNT_TIME),
+                              folder, "divider")
+    time_s = data[:, 0]
+    level = 0.5 * spice.corner()["vddl"]
+    keep = time_s >= COUNT_SETTLE
+    clock = crossings(time_s[keep], data[keep, 2] - level)
+    pulses = crossings(time_s[keep], data[keep, 3] - level)
+    widths = high_times(time_s[keep], data[keep, 3], level)
+    period = float(np.mean(np.diff(clock))) if len(clock) > 2 else float("nan")
+    return dict(counts=counts_between(clock, pulses), pulses=pulses, widths=widths / period, seconds=seconds)
+
+
+def counter_ok(result, modulus):
+    """Every count is modulus but exactly one after the swallow edge, one short; pulses one clock wide."""
+    counts = result["counts"]
+    before = [n for n, t in zip(counts, result["pulses"]) if t < SWALLOW_AT]
+    short = [n for n in counts if n != modulus]
+    widths = result["widths"]
+    full = len(before) >= 2 and all(n == modulus for n in before)
+    swallowed = short == [modulus - 1]
+    single = len(widths) > 0 and bool(np.all((widths > 0.8) & (widths < 1.2)))
+    return full, swallowed, single
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--quick", action="store_true", help="band 8 at three vctrl points, lock at 3 % only")
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--skip", default="", help="comma-separated steps to leave out: track, lock, count")
+    args = parser.parse_args()
+    skip = set(filter(None, args.skip.split(",")))
+    bands = QUICK_BANDS if args.quick else BANDS
+    vctrls = QUICK_VCTRL if args.quick else VCTRL
+    extremes = (vctrls[0], vctrls[-1])
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs)
+    seconds = []
+    print(f"corner {spice.corner_name()}, {args.jobs} runs at a time", flush=True)
+
+    missing = [n for n in RING_CELLS if not (spice.ROOT / "build/netlist" / f"{n}.spice").exists()]
+    if not (spice.ROOT / "spice/osc_ring.spice").exists():
+        missing.append("spice/osc_ring.spice")
+    if "SIGNOFF_NETLIST" in os.environ:
+        missing = []
+
+    # Free-running rate against the ring
+    points = [(band, v) for band in bands for v in vctrls]
+    ring, free = {}, {}
+    futures = {pool.submit(free_running, *p): ("free", p) for p in points}
+    if not missing:
+        futures.update({pool.submit(ring_frequency, *p): ("ring", p) for p in points})
+    else:
+        print(f"ring missing ({', '.join(missing)}): lock offsets taken from the divider's own rate", flush=True)
+    for future in concurrent.futures.as_completed(futures):
+        kind, p = futures[future]
+        result = future.result()
+        seconds.append(result[-1])
+        (ring if kind == "ring" else free)[p] = result
+    ratios = []
+    for p in points:
+        f_free, current, run_s = free[p]
+        line = f"band {p[0]:2d} vctrl {p[1]:.2f}: ilfd {f_free / 1e9:.4f} GHz"
+        if p in ring:
+            ratio = 3 * f_free / ring[p][0]
+            ratios.append(ratio)
+            line += f", ring {ring[p][0] / 1e9:.4f} GHz, 3 f_ilfd / f_ring {ratio:.4f}"
+        print(line + f", {run_s:.1f} s", flush=True)
+    if ratios:
+        print(f"div_tracking_pct = {tracking(ratios):.2f}")
+    middle = (COUNT_BAND, vctrls[len(vctrls) // 2]) if (COUNT_BAND, vctrls[len(vctrls) // 2]) in free else points[0]
+    print(f"div_current_ma = {1e3 * free[middle][1]:.3f}")
+
+    def ring_rate(p):
+        return ring[p][0] if p in ring else 3 * free[p][0]
+
+    # Lock at the tuning extremes
+    if "lock" not in skip:
+        duties = []
+
+        def search(band, vctrl, sign):
+            f_ring = ring_rate((band, vctrl))
+
+            def locked_at(offset):
+                r = lock_run(band, vctrl, f_ring * (1 + sign * offset / 100))
+                seconds.append(r["seconds"])
+                if r["locked"]:
+                    duties.append(r["duty"])
+                print(f"  band {band:2d} vctrl {vctrl:.2f} {sign * offset:+.2f} %: "
+                      f"{'locked' if r['locked'] else 'free'} (drift {r['drift']:.3f}, "
+                      f"period {r['period_ratio']:.4f}), {r['seconds']:.1f} s", flush=True)
+                return r["locked"]
+
+            if args.quick:
+                return lock_margin(locked_at, first=3.0, step=3.0, limit=3.0)
+            return lock_margin(locked_at, first=3.0, step=3.0, limit=MARGIN_LIMIT, resolution=1.5)
+
+        jobs = {pool.submit(search, band, v, sign): (band, v, sign)
+                for band in bands for v in extremes for sign in (1, -1)}
+        margins = {}
+        for future in concurrent.futures.as_completed(jobs):
+            margins[jobs[future]] = future.result()
+        for (band, v, sign), m in sorted(margins.items()):
+            print(f"band {band:2d} vctrl {v:.2f} {'above' if sign > 0 else 'below'}: margin {m:.2f} %")
+        limit = 3.0 if args.quick else MARGIN_LIMIT
+        print(f"lock margins searched up to {limit:.0f} %")
+        print(f"lock_margin_pct = {min(margins.values()):.2f}")
+        if duties:
+            print(f"div_duty_min_pct = {100 * min(duties):.1f}")
+            print(f"div_duty_max_pct = {100 * max(duties):.1f}")
+
+    # Counter
+    if "count" not in skip:
+        p = (COUNT_BAND, vctrls[len(vctrls) // 2])
+        if p not in free:
+            p = points[0]
+        injection = ring_rate(p)
+        jobs = {pool.submit(count_run, p[1], injection, ratio): ratio for ratio in RATIOS}
+        flags = []
+        for future in concurrent.futures.as_completed(jobs):
+            ratio = jobs[future]
+            r = future.result()
+            seconds.append(r["seconds"])
+            full, swallowed, single = counter_ok(r, RATIOS[ratio])
+            flags.append((full and single, swallowed))
+            print(f"ratio {ratio:02b}: counts {r['counts']}, pulse widths "
+                  f"{np.round(r['widths'], 2).tolist()} clocks, {r['seconds']:.1f} s", flush=True)
+        print(f"count_ok = {int(all(f[0] for f in flags))}")
+        print(f"swallow_ok = {int(all(f[1] for f in flags))}")
+
+    pool.shutdown()
+    print(f"transient_s = {np.mean(seconds):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

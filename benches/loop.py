@@ -1,0 +1,370 @@
+#!/usr/bin/env python3
+"""NIPSY closed loop on transistors"""
+
+import argparse
+import pathlib
+import re
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+CELLS = [
+    "bias_beta", "osc_tail", "osc_mux", "osc_stage", "osc_bank",
+    "tap_buf", "ilfd", "cml2cmos", "tspc_div", "sel_gen",
+    "ref_buf", "pfd", "pump", "sampler", "out_buf",
+]
+LEVELS = ["osc_ring.spice", "divider.spice", "nipsy_core.spice"]
+
+N = 30
+T_REF = 10e-9
+T_MAX = 6.67e-12        # 50 steps a 3 GHz cycle
+RAMP = 0.5e-9           # supply ramp at power-up
+WARMUP = 100e-9         # bias, ring and divider settle with the pump held
+PROBE = 20e-9           # a reference edge this long before the end of the warm-up times the reference path
+CYCLES = 42             # reference edges after the pump is released
+STEP_EDGE = 17          # first reference edge moved by the phase step
+STEP = 20e-12
+START_ERROR = 50e-12    # period error per reference cycle at the preset
+
+# Stored codes a calibration would have left, per corner
+PRESETS = {
+    "tt": dict(band=7, preset=54, trim=0, strim=32, delay=0),
+    "ss": dict(band=8, preset=64, trim=0, strim=32, delay=0),
+    "ff": dict(band=8, preset=64, trim=0, strim=32, delay=0),
+}
+
+# preset ladder, measured on the pump bench at tt
+LADDER_ZERO = 0.6045
+LADDER_STEP = (1.7971 - 0.6045) / 127
+
+CODE_PORTS = (
+    [f"band{i}" for i in (3, 2, 1, 0)]
+    + [f"trim{i}" for i in (5, 4, 3, 2, 1, 0)]
+    + [f"strim{i}" for i in (5, 4, 3, 2, 1, 0)]
+    + [f"preset{i}" for i in (6, 5, 4, 3, 2, 1, 0)]
+    + ["ratio1", "ratio0", "swallow", "delay1", "delay0", "suppress", "loop_hold"]
+)
+DRIVEN = ("loop_hold", "suppress")
+FLAG_PORTS = ["early", "ref_first", "in_window", "above_preset", "pulse"]
+PROBES = [
+    "v(clk_out_p)", "v(clk_out_n)", "v(xcore.ref_p)", "v(xcore.ref_n)",
+    "v(xcore.sel_p)", "v(xcore.sel_n)", "v(xcore.ref_cmos)", "v(xcore.ring_cmos)",
+    "v(xcore.vctrl)", "i(vcc)", "i(vddl)", "v(xcore.vbn)", "v(pulse)", "v(xcore.div_cmos)",
+]
+
+
+def bits(value, width):
+    """Two's complement bits, most significant first."""
+    value &= (1 << width) - 1
+    return [(value >> i) & 1 for i in range(width - 1, -1, -1)]
+
+
+def code_levels(codes):
+    levels = {}
+    levels.update(zip([f"band{i}" for i in (3, 2, 1, 0)], bits(codes["band"], 4)))
+    levels.update(zip([f"trim{i}" for i in (5, 4, 3, 2, 1, 0)], bits(codes["trim"], 6)))
+    levels.update(zip([f"strim{i}" for i in (5, 4, 3, 2, 1, 0)], bits(codes["strim"], 6)))
+    levels.update(zip([f"preset{i}" for i in (6, 5, 4, 3, 2, 1, 0)], bits(codes["preset"], 7)))
+    levels.update(ratio1=1, ratio0=0, swallow=0, suppress=0)
+    levels.update(zip(["delay1", "delay0"], bits(codes["delay"], 2)))
+    return levels
+
+
+def suppress_source(c, edge):
+    """Register output that suppresses the replacement at one reference edge.
+
+    It is set half a reference period before the edge, ahead of the counter
+    pulse that latches it, and cleared just after the edge.
+    """
+    if edge is None:
+        return ["vsuppress suppress_reg 0 0"]
+    start = f"(v(t_first)*1e-9 + {(edge - 0.5) * T_REF:.6e})"
+    stop = f"(v(t_first)*1e-9 + {(edge + 0.3) * T_REF:.6e})"
+    return [f"bsuppress suppress_reg 0 V = {c['vddl']} * (time > {start}) * (time < {stop})"]
+
+
+def reference_source(c):
+    """Reference pattern with 100 ps edges, starting at v(t_first) ns.
+
+    The start is a DC level so that the run can set it once the window's
+    place is known, and move it by the phase step, without starting again.
+    """
+    x = "(time - v(t_first)*1e-9 + 50p)"
+    phase = f"({x} - 10n*floor({x}/10n))"
+    ramp = f"max(0, min(1, min({phase}/100p, (5n + 100p - {phase})/100p)))"
+    probe_at = WARMUP - PROBE
+    probe = f"max(0, min(1, min((time - {probe_at - 50e-12:.6e})/100p, ({probe_at + 5e-9 + 50e-12:.6e} - time)/100p)))"
+    hold = "max(0, min(1, (v(t_first)*1e-9 - 1n - time)/100p))"
+    return [
+        "vt_first t_first 0 1000",
+        f"bref ref_src 0 V = {c['vddl']} * ((time > v(t_first)*1e-9 - 50p) * {ramp} + {probe})",
+        f"bhold loop_hold_reg 0 V = {c['vddl']} * {hold}",
+    ]
+
+
+def deck(stop, codes, folder, suppress_edge=None):
+    c = spice.corner()
+    levels = code_levels(codes)
+    lines = [
+        "* NIPSY closed loop, N = 30",
+        spice.header(),
+        f".include {spice.STDCELL}",
+        spice.cells(CELLS),
+        spice.include_spice(*LEVELS),
+        "* supplies ramped at power-up",
+        f"vcc vcc 0 PWL(0 0 {RAMP:.3e} {c['vdd']})",
+        f"vddl vddl 0 PWL(0 0 {RAMP:.3e} {c['vddl']})",
+        f"vreg vreg 0 PWL(0 0 {RAMP:.3e} {c['vddl']})",
+        "* reference through 50 ohm with 100 ps edges, pump held until 1 ns before it",
+        *reference_source(c),
+        "xrsrc ref_src ref_in 0 rppd w=10e-6 l=1.6e-6 m=1 b=0",
+        "* register outputs: static codes from kit tie cells, loop_hold through a kit buffer",
+        "xtie_high code_high vreg 0 sg13g2_tiehi",
+        "xtie_low code_low vreg 0 sg13g2_tielo",
+        "xreg_loop_hold loop_hold loop_hold_reg vreg 0 sg13g2_buf_1",
+        *suppress_source(c, suppress_edge),
+        "xreg_suppress suppress suppress_reg vreg 0 sg13g2_buf_1",
+    ]
+    core_ports = [("code_high" if levels[port] else "code_low") if port not in DRIVEN else port
+                  for port in CODE_PORTS]
+    lines += [
+        "* core",
+        "xcore ref_in clk_out_p clk_out_n " + " ".join(core_ports) + " "
+        + " ".join(FLAG_PORTS) + " vcc vddl 0 nipsy_core",
+        "* serializer clock input, 150 fF a side",
+        "xcload_p clk_out_p 0 cap_cmim w=10e-6 l=10e-6",
+        "xcload_n clk_out_n 0 cap_cmim w=10e-6 l=10e-6",
+        "* flag loads",
+    ]
+    lines += [f"xflag_{port} {port}_seen {port} vreg 0 sg13g2_buf_1" for port in FLAG_PORTS]
+    # preset vctrl on the loop capacitor, on both its plates' nodes
+    ladder = LADDER_ZERO + LADDER_STEP * codes["preset"]
+    lines += [f".ic v(xcore.vctrl)={ladder:.4f} v(xcore.xpump.xc1.1)={ladder:.4f}"]
+    lines += [
+        ".options method=trap",
+        ".control",
+        "save " + " ".join(PROBES),
+        f"stop when time > {WARMUP:.6e}",
+        f"tran {T_MAX:.4e} {stop:.6e} 0 {T_MAX:.4e} uic",
+
+        "* place the first reference edge on a window centre, one count cycle ahead",
+        "let window = v(xcore.sel_p) - v(xcore.sel_n)",
+        "let clock = v(clk_out_p) - v(clk_out_n)",
+        f"meas tran window_open when window=0 rise=1 td={WARMUP - 12e-9:.6e}",
+        "meas tran window_close when window=0 fall=1 td=$&window_open",
+        f"meas tran clock_first when clock=0 rise=1 td={WARMUP - 12e-9:.6e}",
+        f"meas tran clock_last when clock=0 rise={N + 1} td={WARMUP - 12e-9:.6e}",
+        "let count_period = clock_last - clock_first",
+        "let centre = (window_open + window_close) / 2",
+        "let reference = v(xcore.ref_p) - v(xcore.ref_n)",
+        f"meas tran probe_mux when reference=0 rise=1 td={WARMUP - PROBE - 1e-9:.6e}",
+        f"let path = probe_mux - {WARMUP - PROBE:.6e}",
+        "echo reference_path_ps = $&path",
+        f"let first = centre - path + count_period * (1 + floor(({WARMUP + 1.5e-9:.6e} - centre) / count_period))",
+        "let first_ns = first * 1e9",
+        "echo first_edge_ns = $&first_ns",
+        "echo count_period_ps = $&count_period",
+        "alter vt_first $&first_ns",
+        "delete all",
+
+        "* move the reference 20 ps later between two of its edges",
+        f"let step_at = first + {(STEP_EDGE - 0.25) * T_REF:.6e}",
+        "stop when time > $&step_at",
+        "resume",
+        f"let stepped_ns = first_ns + {STEP * 1e9:.6e}",
+        "alter vt_first $&stepped_ns",
+        "delete all",
+        "resume",
+
+        f"wrdata {folder}/loop.txt " + " ".join(PROBES),
+        "rusage traniter trantime",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def columns(path):
+    """wrdata writes a time column before every vector; keep one time column."""
+    data = spice.read_wrdata(path)
+    if data.shape[1] != 2 * len(PROBES):
+        raise spice.SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * len(PROBES)}")
+    t = data[:, 0]
+    return t, {probe: data[:, 2 * i + 1] for i, probe in enumerate(PROBES)}
+
+
+def _unused_bias_point(folder, vctrl):
+    """Operating point of bias_beta and osc_tail alone, to preset the core from.
+
+    The whole core finds no DC solution by itself (gmin and source stepping
+    fail), and bias_beta's error amplifier needs over 60 ns to slew the tail
+    gates from a cold start. The loop's operating point is therefore solved
+    with these nodes held by .ic at the bias blocks' own operating point,
+    the ring kicked and vctrl on its preset.
+    """
+    c = spice.corner()
+    text = spice.run("\n".join([
+        "* bias point",
+        spice.header(),
+        spice.cells(["bias_beta", "osc_tail"]),
+        f"vcc vcc 0 {c['vdd']}",
+        f"vctrl vctrl 0 {vctrl:.4f}",
+        "xbias vbn vcc 0 bias_beta",
+        "xtail vctrl vbn vbm vbx vcc 0 osc_tail",
+        ".control", "op", "print all", ".endc", ".end", "",
+    ]), folder, "bias")
+    # circuit nodes only: an .ic on a device's own thermal or substrate node
+    # stops the transient at its first point
+    values = dict(re.findall(r"^((?:xbias|xtail)\.[^.\s]+|vbn|vbm|vbx) = (\S+)$", text, re.M))
+    if not {"vbn", "vbm", "vbx"} <= values.keys():
+        raise spice.SimulationError("bias point: vbn, vbm or vbx missing from the operating point")
+    nodes = {}
+    for name, value in values.items():
+        if name.startswith("xbias."):
+            nodes["xcore." + name] = float(value)
+        elif name.startswith("xtail."):
+            nodes["xcore.xring." + name] = float(value)
+        else:
+            nodes["xcore." + name] = float(value)
+    nodes["xcore.vctrl"] = vctrl
+
+    # kick the ring
+    nodes["xcore.n1p"] = c["vdd"]
+    nodes["xcore.n1n"] = c["vdd"] - 0.35
+    return nodes
+
+
+def simulate(folder, name, stop, codes, suppress_edge=None):
+    started = time.time()
+    text = spice.run(deck(stop, codes, folder, suppress_edge), folder, name)
+    wall = time.time() - started
+    points = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
+    steps = int(points.group(1)) if points else None
+    first = re.search(r"^first_edge_ns = (\S+)", text, re.M)
+    if not first:
+        raise spice.SimulationError(f"{name}: no mux window found after the warm-up")
+    t, v = columns(folder / "loop.txt")
+    return t, v, float(first.group(1)) * 1e-9, steps, wall
+
+
+def windows(t, v):
+    """Centres of the mux window, from sel_p - sel_n."""
+    sel = v["v(xcore.sel_p)"] - v["v(xcore.sel_n)"]
+    opens = measure.edges(t, sel, 0.0, rising=True)
+    closes = measure.edges(t, sel, 0.0, rising=False)
+    centres = []
+    for start in opens:
+        after = closes[closes > start]
+        if after.size:
+            centres.append((start + after[0]) / 2)
+    return np.array(centres)
+
+
+def figures(t, v, vddl, vdd, first_edge):
+    """The loop bench's figures from the main run's waveforms."""
+    clk = measure.edges(t, v["v(clk_out_p)"] - v["v(clk_out_n)"])
+    ref_mux = measure.edges(t, v["v(xcore.ref_p)"] - v["v(xcore.ref_n)"])
+    ref_mux = ref_mux[ref_mux > first_edge - 1e-9]
+    ref_pfd = measure.edges(t, v["v(xcore.ref_cmos)"], vddl / 2)
+    ring_pfd = measure.edges(t, v["v(xcore.ring_cmos)"], vddl / 2)
+    ref_pfd = ref_pfd[ref_pfd > first_edge - 1e-9]
+    if ref_pfd.size != ref_mux.size:
+        raise ValueError(f"{ref_mux.size} reference edges at the mux, {ref_pfd.size} at the PFD")
+
+    # window at each reference edge, PFD error per cycle
+    sel = v["v(xcore.sel_p)"] - v["v(xcore.sel_n)"]
+    in_window = measure.sample(t, sel, ref_mux) > 0
+    pfd_error = measure.pfd_errors(ref_pfd, ring_pfd, T_REF)
+
+    cycles = measure.counted_cycles(ref_mux.size, STEP_EDGE)
+    held = measure.held_cycles(ref_mux, in_window, clk, pfd_error, N, cycles)
+    period_error = measure.period_errors(ref_mux, clk, N, cycles)
+    start, stop = ref_mux[cycles[0] - 1], ref_mux[cycles[-1]]
+    stretch = clk[(clk >= start) & (clk < stop)]
+    spur = measure.ref_spur_dbc(stretch, N)
+    power = measure.power_mw(t, [-v["i(vcc)"], -v["i(vddl)"]], [vdd, vddl], start, stop)
+    return dict(
+        held_cycles=held,
+        period_error_ps=abs(float(np.mean(period_error))) * 1e12,
+        ref_spur_dbc=spur,
+        power_mw=power,
+    ), pfd_error, in_window
+
+
+def vctrl_steps(t, vctrl, first, edges):
+    """Change of vctrl across each reference edge, from 2 ns before to 3 ns after."""
+    before = measure.sample(t, vctrl, first + np.asarray(edges) * T_REF - 2e-9)
+    after = measure.sample(t, vctrl, first + np.asarray(edges) * T_REF + 3e-9)
+    return after - before
+
+
+def suppress_step(t, v, first, edge):
+    """vctrl step on the suppressed cycle against one normal correction.
+
+    One normal correction is the step that the loop makes for the 20 ps
+    reference phase step, on the edge that carries it.
+    """
+    vctrl = v["v(xcore.vctrl)"]
+    suppressed = float(vctrl_steps(t, vctrl, first, [edge])[0])
+    normal = float(vctrl_steps(t, vctrl, first, [STEP_EDGE])[0])
+    if normal == 0:
+        raise ValueError("the loop made no correction after the phase step")
+    return dict(suppress_step_mv=suppressed * 1e3, normal_step_mv=normal * 1e3,
+                suppress_ratio=abs(suppressed / normal))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--trim", type=int, help="force the pump trim code (review R6)")
+    parser.add_argument("--suppress-at", type=int, help="suppress the replacement at this edge (review R5)")
+    args = parser.parse_args()
+
+    c = spice.corner()
+    codes = dict(PRESETS[c["name"]])
+    name = "loop"
+    if args.trim is not None:
+        codes["trim"] = args.trim
+        name += f"_trim{args.trim}"
+    if args.suppress_at is not None:
+        name += f"_suppress{args.suppress_at}"
+    folder = spice.workdir(name)
+
+    # warm up with the pump held, then release it 1 ns before the first reference edge
+    stop = WARMUP + (args.cycles + 1.5) * T_REF
+    print(f"loop: corner {c['name']}, N = {N}, {args.cycles} reference cycles after a "
+          f"{WARMUP * 1e9:.0f} ns warm-up, to {stop * 1e9:.0f} ns", flush=True)
+    t, v, first, steps, wall = simulate(folder, "loop", stop, codes, args.suppress_at)
+    print(f"loop: {steps} steps in {wall:.0f} s, {wall / max(steps or 1, 1) * 1e3:.1f} ms a step, "
+          f"first reference edge at {first * 1e9:.3f} ns", flush=True)
+
+    # free-running error at the preset, from the last count cycle of the warm-up
+    clk = measure.edges(t, v["v(clk_out_p)"] - v["v(clk_out_n)"])
+    warm = clk[(clk > first - 12e-9) & (clk < first - 1e-9)]
+    start_error = N * measure.period(warm) - T_REF
+    print(f"loop: free-running error at the preset {start_error * 1e12:.1f} ps a cycle", flush=True)
+
+    result, pfd_error, in_window = figures(t, v, c["vddl"], c["vdd"], first)
+    result["start_error_ps"] = start_error * 1e12
+    print("loop: PFD error by cycle (ps): " + " ".join(f"{e * 1e12:.1f}" for e in pfd_error), flush=True)
+    print("loop: window hit by cycle: " + "".join("1" if hit else "0" for hit in in_window), flush=True)
+    if args.suppress_at is not None:
+        result.update(suppress_step(t, v, first, args.suppress_at))
+    print(f"steps = {steps}")
+    print(f"wall_s = {wall:.0f}")
+    print(f"step_ms = {wall / max(steps or 1, 1) * 1e3:.2f}")
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,262 @@
+"""Loop measurements"""
+
+import numpy as np
+
+
+def _series(name, values, least=1):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if array.size < least:
+        raise ValueError(f"{name} has {array.size} values, needs at least {least}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _times(name, values, least=1):
+    array = _series(name, values, least)
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} must increase strictly")
+    return array
+
+
+def _same_length(**arrays):
+    lengths = {name: len(array) for name, array in arrays.items()}
+    if len(set(lengths.values())) != 1:
+        raise ValueError(f"lengths differ: {lengths}")
+
+
+def edges(t, v, level=0.0, rising=True):
+    """Crossing times of a sampled waveform, interpolated between samples."""
+    t = _times("time", t, least=2)
+    v = _series("waveform", v, least=2)
+    _same_length(time=t, waveform=v)
+
+    # find crossings
+    s = v - level
+    if rising:
+        index = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        index = np.nonzero((s[:-1] >= 0) & (s[1:] < 0))[0]
+
+    # interpolate between samples
+    fraction = s[index] / (s[index] - s[index + 1])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def period(edge_times):
+    """Mean period of an edge train, from a straight-line fit."""
+    edge_times = _times("edges", edge_times, least=2)
+    index = np.arange(edge_times.size)
+    return float(np.polyfit(index, edge_times, 1)[0])
+
+
+def sample(t, v, at):
+    """Waveform values at the given times, linearly interpolated."""
+    t = _times("time", t, least=2)
+    v = _series("waveform", v, least=2)
+    _same_length(time=t, waveform=v)
+    at = _series("sample times", at)
+    if at.min() < t[0] or at.max() > t[-1]:
+        raise ValueError("sample times lie outside the waveform")
+    return np.interp(at, t, v)
+
+
+def pfd_errors(ref_edges, ring_edges, ref_period=None):
+    """Ring-side PFD input edge less the reference-side one, per reference edge.
+
+    A reference edge with no ring-side edge within half a reference period
+    gives NaN.
+    """
+    ref_edges = _times("reference edges", ref_edges)
+    ring_edges = _times("ring-side edges", ring_edges)
+    if ref_period is None:
+        if ref_edges.size < 2:
+            raise ValueError("one reference edge needs ref_period")
+        ref_period = float(np.median(np.diff(ref_edges)))
+
+    # pick nearest ring-side edge
+    after = np.clip(np.searchsorted(ring_edges, ref_edges), 1, ring_edges.size - 1)
+    before = after - 1
+    if ring_edges.size == 1:
+        nearest = np.zeros(ref_edges.size, dtype=int)
+    else:
+        pick_before = np.abs(ring_edges[before] - ref_edges) <= np.abs(ring_edges[after] - ref_edges)
+        nearest = np.where(pick_before, before, after)
+    error = ring_edges[nearest] - ref_edges
+    error[np.abs(error) > ref_period / 2] = np.nan
+    return error
+
+
+def counted_cycles(ref_count, step_edge, count=20, settle=5):
+    """Reference cycles that the loop figures count.
+
+    Cycle k is the one that ends at reference edge k. The counted cycles are
+    the last `count` that start `settle` or more cycles after the step's
+    first edge, so fewer are counted when the run is short.
+    """
+    if ref_count < 2:
+        raise ValueError("fewer than two reference edges")
+    if not 0 <= step_edge < ref_count:
+        raise ValueError(f"step edge {step_edge} outside 0..{ref_count - 1}")
+    first = max(step_edge + settle, 1)
+    return np.arange(max(first, ref_count - count), ref_count)
+
+
+def _clock_delay(ref_edges, clk_edges, delay):
+    if delay is not None:
+        return float(delay)
+    after = np.searchsorted(clk_edges, ref_edges)
+    valid = after < clk_edges.size
+    if not np.any(valid):
+        raise ValueError("no clk_out edge follows a reference edge")
+    return float(np.median(clk_edges[after[valid]] - ref_edges[valid]))
+
+
+def replaced_edges(ref_edges, clk_edges, delay=None):
+    """Index of the clk_out edge that carries each reference edge.
+
+    The expected edge is the reference edge plus the mux-to-output delay,
+    which by default is the median wait from a reference edge to the next
+    clk_out edge. An edge more than half a clock period from the expected
+    time gives -1.
+    """
+    ref_edges = _times("reference edges", ref_edges)
+    clk_edges = _times("clk_out edges", clk_edges, least=2)
+    delay = _clock_delay(ref_edges, clk_edges, delay)
+    clk_period = float(np.median(np.diff(clk_edges)))
+    expected = ref_edges + delay
+    after = np.clip(np.searchsorted(clk_edges, expected), 1, clk_edges.size - 1)
+    before = after - 1
+    pick_before = np.abs(clk_edges[before] - expected) <= np.abs(clk_edges[after] - expected)
+    nearest = np.where(pick_before, before, after)
+    nearest[np.abs(clk_edges[nearest] - expected) > clk_period / 2] = -1
+    return nearest
+
+
+def edge_counts(ref_edges, clk_edges, delay=None):
+    """clk_out edges in each reference cycle, cycle k ending at reference edge k.
+
+    Each cycle's boundaries are moved by the mux-to-output delay less half a
+    clock period, so no clk_out edge lies near a boundary. Entry 0 is -1.
+    """
+    ref_edges = _times("reference edges", ref_edges, least=2)
+    clk_edges = _times("clk_out edges", clk_edges, least=2)
+    delay = _clock_delay(ref_edges, clk_edges, delay)
+    clk_period = float(np.median(np.diff(clk_edges)))
+    bounds = np.searchsorted(clk_edges, ref_edges + delay - clk_period / 2)
+    return np.concatenate([[-1], np.diff(bounds)])
+
+
+def held(ref_edges, in_window, clk_edges, pfd_error, n, cycles, delay=None, tolerance=5e-12):
+    """Which of the given cycles were held in lock.
+
+    A cycle is held when the reference edge that ends it fell inside the mux
+    window, the ring gave exactly n clk_out edges in it, and its PFD error
+    lies within `tolerance` of the mean error of the cycles that pass the
+    first two tests. in_window and pfd_error have one entry per reference
+    edge.
+    """
+    ref_edges = _times("reference edges", ref_edges, least=2)
+    in_window = np.asarray(in_window)
+    pfd_error = np.asarray(pfd_error, dtype=float)
+    if in_window.ndim != 1 or pfd_error.ndim != 1:
+        raise ValueError("in_window and pfd_error must be one-dimensional")
+    _same_length(reference_edges=ref_edges, in_window=in_window, pfd_error=pfd_error)
+    cycles = np.asarray(cycles, dtype=int)
+    if cycles.ndim != 1:
+        raise ValueError("cycles must be one-dimensional")
+    if cycles.size and (cycles.min() < 1 or cycles.max() >= ref_edges.size):
+        raise ValueError("a cycle index lies outside 1..edges-1")
+
+    # check replacement and edge count
+    counts = edge_counts(ref_edges, clk_edges, delay)
+    candidate = in_window[cycles].astype(bool) & (counts[cycles] == n) & np.isfinite(pfd_error[cycles])
+    if not np.any(candidate):
+        return candidate
+
+    # compare with the standing error
+    mean = pfd_error[cycles][candidate].mean()
+    with np.errstate(invalid="ignore"):
+        near = np.abs(pfd_error[cycles] - mean) <= tolerance
+    return candidate & near
+
+
+def held_cycles(ref_edges, in_window, clk_edges, pfd_error, n, cycles, delay=None, tolerance=5e-12):
+    """Number of held cycles among the given ones."""
+    return int(np.count_nonzero(held(ref_edges, in_window, clk_edges, pfd_error, n, cycles, delay, tolerance)))
+
+
+def period_errors(ref_edges, clk_edges, n, cycles, delay=None):
+    """Replaced period less the mean of the cycle's other n-1 periods, per cycle.
+
+    The replaced period ends at the clk_out edge that carries the reference
+    edge ending cycle k.
+    """
+    if n < 2:
+        raise ValueError("n must be at least 2")
+    ref_edges = _times("reference edges", ref_edges)
+    clk_edges = _times("clk_out edges", clk_edges, least=n + 1)
+    cycles = np.asarray(cycles, dtype=int)
+    if cycles.ndim != 1 or cycles.size == 0:
+        raise ValueError("no cycles to measure")
+    if cycles.min() < 0 or cycles.max() >= ref_edges.size:
+        raise ValueError("a cycle index lies outside the reference edges")
+
+    carriers = replaced_edges(ref_edges, clk_edges, delay)[cycles]
+    if np.any(carriers < n):
+        raise ValueError("a counted cycle lacks its clk_out edges")
+    replaced = clk_edges[carriers] - clk_edges[carriers - 1]
+    others = (clk_edges[carriers - 1] - clk_edges[carriers - n]) / (n - 1)
+    return replaced - others
+
+
+def ref_spur_dbc(clk_edges, n):
+    """Reference sideband of clk_out from its edge times, in dBc.
+
+    The edges are cut to a whole number of reference cycles, their phase
+    deviation from a straight-line fit is taken at each edge, and the level
+    is that of its Fourier coefficient at one cycle in n edges.
+    """
+    clk_edges = _times("clk_out edges", clk_edges, least=2 * n)
+    clk_edges = clk_edges[: (clk_edges.size // n) * n]
+    index = np.arange(clk_edges.size)
+    slope, offset = np.polyfit(index, clk_edges, 1)
+    phase = 2 * np.pi * (clk_edges - (slope * index + offset)) / slope
+    c1 = np.mean(phase * np.exp(-2j * np.pi * index / n))
+    if abs(c1) == 0:
+        raise ValueError("clk_out edges have no deviation at the reference rate")
+    return float(20 * np.log10(abs(c1)))
+
+
+def power_mw(t, currents, voltages, start, stop):
+    """Mean supply power over start..stop in mW, from sampled supply currents.
+
+    currents holds one sampled current for each supply, positive when the
+    supply delivers it, and voltages the supplies' voltages. The mean is
+    weighted by time, since simulator steps are uneven.
+    """
+    t = _times("time", t, least=2)
+    if len(currents) == 0 or len(currents) != len(voltages):
+        raise ValueError("currents and voltages must pair up")
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError("start..stop lies outside the waveform")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate([[start], t[inside], [stop]])
+    total = np.zeros(grid.size)
+    for current, voltage in zip(currents, voltages):
+        current = _series("supply current", current, least=2)
+        _same_length(time=t, current=current)
+        voltage = float(voltage)
+        if not np.isfinite(voltage):
+            raise ValueError("supply voltage is not finite")
+        total += voltage * np.interp(grid, t, current)
+    energy = np.sum((total[1:] + total[:-1]) / 2 * np.diff(grid))
+    return float(energy / (stop - start) * 1e3)
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = _series("values", values)
+    return float(values[np.argmax(np.abs(values))])

@@ -1,0 +1,443 @@
+"""pump and pfd testbench"""
+
+import pathlib
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from measure import _same_length, _series, _times, edges, sample  # noqa: E402
+import spice  # noqa: E402
+
+LEVELS = [0.8, 1.2, 1.6]
+PHASES_PS = [0, 5, -5, 10, -10, 20, -20]
+PERIOD = 10e-9
+CAL_CURRENT = 100e-6
+CAL_WIDTH = 1e-9
+CAL_CHARGE = CAL_CURRENT * (CAL_WIDTH + 50e-12)
+EDGE = 50e-12
+# rshunt adds 1 pA at 1 V to every node
+OPTIONS = ".options method=trap reltol=1e-4 vntol=1e-7 abstol=1e-13 rshunt=1e12"
+
+
+# measurement
+
+def crossings(t, v, level, direction=1):
+    """Times where v crosses level, by linear interpolation; direction 1 rising, -1 falling."""
+    if direction not in (1, -1):
+        raise ValueError(f"direction {direction!r} is not 1 or -1")
+    return edges(t, v, level, rising=direction > 0)
+
+
+def value_at(t, v, when):
+    return float(sample(t, v, [when])[0])
+
+
+def step(t, v, before, after):
+    """Change of v from one quiet instant to another."""
+    return value_at(t, v, after) - value_at(t, v, before)
+
+
+def slope(t, v, start, stop):
+    """Least-squares slope of v between start and stop."""
+    t = _times("time", t, least=2)
+    v = _series("waveform", v, least=2)
+    _same_length(time=t, waveform=v)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError("slope window lies outside the waveform")
+    window = (t >= start) & (t <= stop)
+    if window.sum() < 3:
+        raise ValueError("too few samples for a slope")
+    return float(np.polyfit(t[window], v[window], 1)[0])
+
+
+def pulse_widths(t, v, level, start, stop):
+    """Widths of the high pulses of v that rise between start and stop."""
+    rises = crossings(t, v, level, 1)
+    falls = crossings(t, v, level, -1)
+    widths = []
+    for rise in rises[(rises >= start) & (rises < stop)]:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    return widths
+
+
+def line_fit(x, y):
+    """Slope, intercept and largest residual of a straight line through the points."""
+    x = _series("x", x, least=2)
+    y = _series("y", y, least=2)
+    _same_length(x=x, y=y)
+    if np.all(x == x[0]):
+        raise ValueError("x holds one value only")
+    gain, offset = np.polyfit(x, y, 1)
+    residual = float(np.max(np.abs(y - (gain * x + offset))))
+    return float(gain), float(offset), residual
+
+
+def twos_complement(code, bits=6):
+    return code & ((1 << bits) - 1)
+
+
+# decks
+
+def bias_lines():
+    """vbn from 100 uA into a diode-connected unit tail, the contract bias_beta meets."""
+    return ("ibias vcc vbn 100u\n"
+            "xdiode vbn vbn 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u\n")
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
+
+
+def pulses(starts, width, high="{vddl}"):
+    """PWL points of 1.2 V pulses with real edges."""
+    points = [(0, 0)]
+    for start in starts:
+        points += [(start, 0), (start + EDGE, high), (start + EDGE + width, high), (start + 2 * EDGE + width, 0)]
+    return points
+
+
+def code_sources(name, bits, schedule):
+    """One PWL source a bit for codes that change at the given times."""
+    lines = []
+    for bit in range(bits):
+        points = []
+        for when, code in schedule:
+            level = "{vddl}" if code >> bit & 1 else 0
+            if points:
+                points.append((when, points[-1][1]))
+                points.append((when + 0.1e-9, level))
+            else:
+                points.append((0, level))
+        lines.append(f"v{name}{bit} {name}{bit}_s 0 {pwl(points)}")
+        lines.append(f"x{name}{bit} {name}{bit} {name}{bit}_s vddl 0 sg13g2_buf_1")
+    return "\n".join(lines)
+
+
+def deck(title, body, stop, start, preset=63, trim=0, hold_schedule=None, preset_schedule=None,
+         trim_schedule=None, probes="", tmax=50e-12):
+    """Bench around the pump, started from the pump's own bias point at vctrl = start."""
+    hold = hold_schedule or [(0, 0)]
+    return f"""{title}
+{spice.header()}
+.include {spice.STDCELL}
+{spice.cells(["pfd", "pump", "osc_tail"])}
+vcc vcc 0 {{vdd}}
+vpump vcc_pump vcc 0
+vdl vddl 0 {{vddl}}
+{bias_lines()}
+{code_sources("trim", 6, trim_schedule or [(0, twos_complement(trim))])}
+{code_sources("preset", 7, preset_schedule or [(0, preset)])}
+{code_sources("loop_hold", 1, hold)}
+{body}
+xpump up dn trim5 trim4 trim3 trim2 trim1 trim0 preset6 preset5 preset4 preset3 preset2 preset1 preset0
++ loop_hold0 vctrl above_preset vbn vcc_pump vddl 0 pump
+xtail vctrl vbn vbm vbx vcc 0 osc_tail
+xabove above_n above_preset vddl 0 sg13g2_inv_1
+{OPTIONS}
+* initial conditions {start}
+.tran 10p {stop:.6g} 0 {tmax:.3g}
+.control
+run
+wrdata data.txt v(vctrl) v(up) v(dn) v(above_preset) v(xpump.n6) i(vpump) {probes}
+.endc
+.end
+"""
+
+
+def bias_deck(text, start):
+    """The same bench with vctrl forced, the pfd idle and an operating point only; this one converges."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("xpfd "):
+            line = "vupidle up 0 0\nvdnidle dn 0 0"
+        elif line.startswith(".tran") or line.startswith("* initial conditions"):
+            continue
+        lines.append(line)
+    text = "\n".join(lines)
+    control = text.index(".control")
+    end = text.index(".endc")
+    return text[:control] + f"vforce vctrl 0 {start}\n.control\nop\nprint all\n" + text[end:]
+
+
+def initial_conditions(text, start, folder):
+    """.ic lines for every node but the pfd's, from the bias point of the same bench."""
+    output = spice.run(bias_deck(text, start), folder, "bias")
+    points = {}
+    for line in output.splitlines():
+        parts = line.split(" = ")
+        if len(parts) == 2 and "#" not in parts[0] and not parts[0].startswith("xpfd.") \
+                and parts[0].strip() not in ("up", "dn"):
+            points[parts[0].strip()] = float(parts[1])
+    points["vctrl"] = start
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in points.items())
+
+
+def calibration(start):
+    """Test charge into vctrl from outside: 100 uA for 1 ns."""
+    return f"ical 0 vctrl {pwl(pulses([start], CAL_WIDTH, CAL_CURRENT))}"
+
+
+def pfd_front(ref_times, ring_times, arm_times, arm_width):
+    return f"""vref ref_s 0 {pwl(pulses(ref_times, 2e-9))}
+vring ring_s 0 {pwl(pulses(ring_times, 2e-9))}
+varm arm_s 0 {pwl(pulses(arm_times, arm_width))}
+xbref ref_cmos ref_s vddl 0 sg13g2_buf_1
+xbring ring_cmos ring_s vddl 0 sg13g2_buf_1
+xbarm arm arm_s vddl 0 sg13g2_buf_1
+xpfd ref_cmos ring_cmos arm up dn ref_first vddl 0 pfd
+xfirst first_n ref_first vddl 0 sg13g2_inv_1"""
+
+
+def run(name, text):
+    """Bias point first, then the transient clamped to it at the start: the whole bench's own operating
+    point fails to converge in about one deck in two."""
+    folder = spice.workdir("pump") / name
+    began = time.time()
+    marker = next(line for line in text.splitlines() if line.startswith("* initial conditions"))
+    start = float(marker.split()[-1])
+    text = text.replace(marker, initial_conditions(text, start, folder))
+    spice.run(text, folder, name)
+    data = spice.read_wrdata(folder / "data.txt")
+    return data, time.time() - began
+
+
+def columns(data):
+    """wrdata writes a time column before every vector."""
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] < 2 or data.shape[1] % 2:
+        raise ValueError(f"wrdata of shape {data.shape}, need time and value pairs")
+    t = data[:, 0]
+    if any(not np.array_equal(t, data[:, 2 * k]) for k in range(1, data.shape[1] // 2)):
+        raise ValueError("wrdata time columns differ")
+    return t, [data[:, 2 * k + 1] for k in range(data.shape[1] // 2)]
+
+
+def calibrated_capacitance(t, vctrl):
+    """vctrl capacitance from the test charge at 10 ns."""
+    rise = step(t, vctrl, 9e-9, 20e-9)
+    if rise <= 0:
+        raise ValueError(f"vctrl moved {rise:.3g} V on the test charge, need a rise")
+    return CAL_CHARGE / rise
+
+
+# benches
+
+CURRENT_PULSES = dict(up=40e-9, dn=80e-9, up_short=120e-9, dn_short=150e-9)
+LONG, SHORT = 1.2e-9, 0.4e-9
+SWING = 0.09
+
+
+def current_bench(level):
+    """A long UP pulse from just below the level and a long DN pulse back through it, then two short ones."""
+    p = CURRENT_PULSES
+    body = f"""{calibration(10e-9)}
+vup up_s 0 {pwl(pulses([p["up"]], LONG) + pulses([p["up_short"]], SHORT)[1:])}
+vdn dn_s 0 {pwl(pulses([p["dn"]], LONG) + pulses([p["dn_short"]], SHORT)[1:])}
+xbup up up_s vddl 0 sg13g2_buf_1
+xbdn dn dn_s vddl 0 sg13g2_buf_1"""
+    return deck(f"pump current at {level} V", body, 180e-9, level - SWING)
+
+
+def measure_current(data):
+    p = CURRENT_PULSES
+    t, (vctrl, *_rest) = columns(data)
+    capacitance = calibrated_capacitance(t, vctrl)
+    # the flat top: the pump switches about 0.6 ns after its input and stays on 0.2 ns after it
+    inner = (0.9e-9, 1.5e-9)
+    up = capacitance * slope(t, vctrl, p["up"] + inner[0], p["up"] + inner[1])
+    dn = -capacitance * slope(t, vctrl, p["dn"] + inner[0], p["dn"] + inner[1])
+    result = dict(capacitance=capacitance, up=up, dn=dn,
+                  vctrl_up=value_at(t, vctrl, p["up"] + sum(inner) / 2),
+                  vctrl_dn=value_at(t, vctrl, p["dn"] + sum(inner) / 2))
+    for name in p:
+        sign = -1 if name.startswith("dn") else 1
+        result[f"charge_{name}"] = sign * capacitance * step(t, vctrl, p[name] - 1e-9, p[name] + 15e-9)
+    return result
+
+
+FIRST_PS = [150, -150]
+
+
+def pfd_bench():
+    """One reference cycle per phase, two beyond the first-edge flop's setup time, then a missing ring edge
+    and a missing reference edge."""
+    first = 50e-9
+    phases = PHASES_PS + FIRST_PS
+    cycles = [first + k * PERIOD for k in range(len(phases) + 2)]
+    ref_times = [c for c in cycles[:-1]]
+    ring_times = [c + p * 1e-12 for c, p in zip(cycles, phases)] + [cycles[-1]]
+    # two cycles at zero phase settle the pump's own loops first
+    warm = [first - 2 * PERIOD, first - PERIOD]
+    ref_times = warm + ref_times
+    ring_times = warm + ring_times
+    arm_times = [c - 0.5e-9 for c in warm + cycles]
+    body = calibration(10e-9) + "\n" + pfd_front(ref_times, ring_times, arm_times, 1e-9)
+    probes = "v(ref_cmos) v(ring_cmos) v(arm) v(ref_first)"
+    return deck("pfd and pump", body, cycles[-1] + 10e-9, 1.2, probes=probes), cycles
+
+
+def measure_pfd(data, cycles):
+    t, (vctrl, up, dn, _above, _tap, _supply, _ref, _ring, _arm, first) = columns(data)
+    capacitance = calibrated_capacitance(t, vctrl)
+    charges = [capacitance * step(t, vctrl, c - 2e-9, c + 8e-9) for c in cycles]
+    widths_up = [pulse_widths(t, up, 0.6, c - 1e-9, c + 1e-9) for c in cycles]
+    widths_dn = [pulse_widths(t, dn, 0.6, c - 1e-9, c + 1e-9) for c in cycles]
+    firsts = [value_at(t, first, c + 4e-9) > 0.6 for c in cycles]
+    return dict(capacitance=capacitance, charges=charges, widths_up=widths_up, widths_dn=widths_dn,
+                firsts=firsts)
+
+
+TRIM_DWELL = 300e-9
+
+
+def trim_bench():
+    codes = [0, -32, -16, 16, 31, 0]
+    schedule = [(0, 0)] + [(20e-9 + k * TRIM_DWELL, twos_complement(c)) for k, c in enumerate(codes)]
+    return deck("trim DAC", "", 20e-9 + len(codes) * TRIM_DWELL, 1.2, trim_schedule=schedule,
+                tmax=1e-9), codes, schedule
+
+
+def measure_trim(data, codes, schedule, capacitance):
+    if len(schedule) != len(codes) + 1:
+        raise ValueError(f"{len(schedule)} schedule entries for {len(codes)} codes, need one more")
+    if not np.isfinite(capacitance) or capacitance <= 0:
+        raise ValueError(f"capacitance {capacitance!r} is not a positive value")
+    if 0 not in codes:
+        raise ValueError("no code 0 to give the zero current")
+    t, (vctrl, *_rest) = columns(data)
+    currents = []
+    for when, _code in schedule[1:]:
+        # the sink gates settle in about 60 ns
+        currents.append(capacitance * slope(t, vctrl, when + TRIM_DWELL / 2, when + TRIM_DWELL - 2e-9))
+    zero = float(np.mean([i for c, i in zip(codes, currents) if c == 0]))
+    signed = [(c, i) for c, i in zip(codes, currents) if c != 0]
+    lsb, _offset, residual = line_fit([c for c, _ in signed], [i for _, i in signed])
+    return dict(currents=currents, lsb=lsb, zero=zero, residual=residual)
+
+
+def ladder_bench():
+    """Tap at three codes with the loop held, then vctrl swept through the tap at code 64."""
+    codes = [0, 64, 127, 64]
+    dwell = 400e-9
+    presets = [(k * dwell, c) for k, c in enumerate(codes)]
+    release = 4 * dwell
+    ramp = 1e-6
+    current = 2e-12 * 0.1 / ramp
+    sweep = release + 20e-9
+    # down 0.1 V, up 0.2 V through the tap, down 0.2 V through it again, slow against the comparator
+    points = [(0, 0), (release, 0), (release + 1e-9, -current), (sweep + ramp, -current),
+              (sweep + ramp + 1e-9, current), (sweep + 3 * ramp, current), (sweep + 3 * ramp + 1e-9, -current),
+              (sweep + 5 * ramp, -current), (sweep + 5 * ramp + 1e-9, 0)]
+    body = f"isweep 0 vctrl {pwl(points)}"
+    stop = sweep + 5 * ramp + 50e-9
+    return deck("preset ladder and comparator", body, stop, 0.6, hold_schedule=[(0, 1), (release, 0)],
+                preset_schedule=presets, tmax=1e-9), codes, dwell, sweep, stop
+
+
+def measure_ladder(data, codes, dwell, sweep, stop):
+    t, (vctrl, _up, _dn, above, tap, *_rest) = columns(data)
+    taps = [value_at(t, tap, (k + 1) * dwell - 1e-9) for k in range(3)]
+    settle = [value_at(t, vctrl, (k + 1) * dwell - 1e-9) - taps[k] for k in range(3)]
+    rises = crossings(t, above, 0.6, 1)
+    falls = crossings(t, above, 0.6, -1)
+    rise = rises[rises > sweep]
+    fall = falls[falls > sweep]
+    trip_up = value_at(t, vctrl, rise[0]) - value_at(t, tap, rise[0]) if rise.size else float("nan")
+    trip_down = value_at(t, vctrl, fall[0]) - value_at(t, tap, fall[0]) if fall.size else float("nan")
+    ramp = (stop - 50e-9 - sweep) / 5
+    low_before = value_at(t, above, sweep + ramp) < 0.3
+    high_after = value_at(t, above, sweep + 3 * ramp) > 0.9
+    low_end = value_at(t, above, stop - 1e-9) < 0.3
+    correct = bool(low_before and rise.size and fall.size and high_after and low_end)
+    return dict(taps=taps, settle=settle, trip_up=trip_up, trip_down=trip_down, correct=correct)
+
+
+def main():
+    print(f"corner {spice.corner_name()}", flush=True)
+    jobs = {f"current_{level}": current_bench(level) for level in LEVELS}
+    pfd_text, cycles = pfd_bench()
+    trim_text, codes, schedule = trim_bench()
+    ladder_text, ladder_codes, dwell, sweep, stop = ladder_bench()
+    jobs.update(pfd=pfd_text, trim=trim_text, ladder=ladder_text)
+
+    # run two decks at a time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(run, name, text) for name, text in jobs.items()}
+        results = {}
+        for name, future in futures.items():
+            results[name] = future.result()
+            print(f"{name}: {results[name][1]:.0f} s", flush=True)
+
+    # measure the currents at three levels
+    currents = {level: measure_current(results[f"current_{level}"][0]) for level in LEVELS}
+    for level, c in currents.items():
+        tag = f"{level:.1f}".replace(".", "v")
+        mismatch = 200 * (c["up"] - c["dn"]) / (c["up"] + c["dn"])
+        print(f"vctrl_up_{tag} = {c['vctrl_up']:.3f}")
+        print(f"vctrl_dn_{tag} = {c['vctrl_dn']:.3f}")
+        print(f"icp_up_ua_{tag} = {c['up'] * 1e6:.1f}")
+        print(f"icp_dn_ua_{tag} = {c['dn'] * 1e6:.1f}")
+        print(f"mismatch_pct_{tag} = {mismatch:.2f}")
+        print(f"charge_up_1200ps_fc_{tag} = {c['charge_up'] * 1e15:.1f}")
+        print(f"charge_dn_1200ps_fc_{tag} = {c['charge_dn'] * 1e15:.1f}")
+        print(f"charge_up_400ps_fc_{tag} = {c['charge_up_short'] * 1e15:.1f}")
+        print(f"charge_dn_400ps_fc_{tag} = {c['charge_dn_short'] * 1e15:.1f}")
+    mid = currents[1.2]
+    icp = (mid["up"] + mid["dn"]) / 2
+    print(f"cap_pf = {mid['capacitance'] * 1e12:.3f}")
+    print(f"icp_ua = {icp * 1e6:.1f}")
+
+    # measure the pfd through the pump
+    pfd = measure_pfd(results["pfd"][0], cycles)
+    phase_charges = pfd["charges"][:len(PHASES_PS)]
+    for phase, charge in zip(PHASES_PS, phase_charges):
+        sign = "m" if phase < 0 else "p"
+        print(f"charge_fc_{sign}{abs(phase)}ps = {charge * 1e15:.2f}")
+    gain, offset, residual = line_fit(PHASES_PS, phase_charges)
+    print(f"pfd_gain_fc_per_ps = {gain * 1e15:.3f}")
+    print(f"vctrl_step_uv_per_ps = {gain / pfd['capacitance'] * 1e6:.1f}")
+    print(f"static_offset_ps = {phase_charges[0] / icp * 1e12:.2f}")
+    print(f"zero_charge_phase_ps = {-offset / gain:.2f}")
+    print(f"dead_zone_residual_fc = {residual * 1e15:.2f}")
+    reset = pfd["widths_dn"][0]
+    print(f"pfd_reset_ps = {reset[0] * 1e12:.1f}" if reset else "pfd_reset_ps = nan")
+    missing = len(PHASES_PS) + len(FIRST_PS)
+    missing_up = pfd["widths_up"][missing]
+    missing_dn = pfd["widths_dn"][missing + 1]
+    print(f"missing_ring_up_width_ps = {missing_up[0] * 1e12:.0f}" if missing_up else "missing_ring_up_width_ps = nan")
+    print(f"missing_ref_dn_width_ps = {missing_dn[0] * 1e12:.0f}" if missing_dn else "missing_ref_dn_width_ps = nan")
+    print(f"missing_ring_step_mv = {pfd['charges'][missing] / pfd['capacitance'] * 1e3:.1f}")
+    print(f"missing_ref_step_mv = {pfd['charges'][missing + 1] / pfd['capacitance'] * 1e3:.1f}")
+    seen = pfd["firsts"][len(PHASES_PS):missing]
+    print(f"ref_first_correct = {int(seen == [p > 0 for p in FIRST_PS])}")
+
+    # measure the trim DAC
+    trim = measure_trim(results["trim"][0], codes, schedule, mid["capacitance"])
+    print(f"trim_lsb_na = {trim['lsb'] * 1e9:.2f}")
+    print(f"trim_zero_na = {trim['zero'] * 1e9:.2f}")
+    print(f"trim_range_ps = {31 * trim['lsb'] * PERIOD / gain:.1f}")
+    print(f"trim_nonlinearity_na = {trim['residual'] * 1e9:.2f}")
+
+    # measure the ladder and comparator
+    ladder = measure_ladder(results["ladder"][0], ladder_codes, dwell, sweep, stop)
+    for code, tap in zip(ladder_codes, ladder["taps"]):
+        print(f"ladder_tap_v_{code} = {tap:.4f}")
+    print(f"hold_settle_mv = {max(abs(s) for s in ladder['settle']) * 1e3:.2f}")
+    print(f"comparator_trip_up_mv = {ladder['trip_up'] * 1e3:.2f}")
+    print(f"comparator_trip_down_mv = {ladder['trip_down'] * 1e3:.2f}")
+    print(f"above_preset_correct = {int(ladder['correct'])}")
+
+    # report supply current and run time
+    supply = results["current_1.2"][0]
+    t, cols = columns(supply)
+    print(f"pump_supply_ua = {-np.mean(cols[5][(t > 25e-9) & (t < 38e-9)]) * 1e6:.0f}")
+    print(f"run_seconds_max = {max(r[1] for r in results.values()):.0f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,338 @@
+"""Ring oscillator bench"""
+
+import argparse
+import concurrent.futures
+import sys
+import time
+
+import numpy as np
+
+import measure
+import spice
+
+BANDS = range(16)
+VCTRL = (0.6, 0.9, 1.2, 1.5, 1.8)
+QUICK_BANDS = (0, 8, 15)
+QUICK_VCTRL = (0.6, 1.2, 1.8)
+KV_BAND = 8
+SETTLE = 2.5e-9
+WINDOW = 3e-9
+TMAX = 5e-12
+LOAD_SIDE = 3.1  # cap_cmim side in um, about 15 fF
+
+CELLS = ["bias_beta", "osc_tail", "osc_stage", "osc_mux", "osc_bank"]
+BIAS = "xbias vbn vcc vss bias_beta"
+RING_NODES = ("n1p", "n1n", "n2p", "n2n", "n3p", "n3n")
+
+# Collector and emitter of every ring HBT that carries current. The stages' dummy collectors
+# and the mux's idle reference pair (no current while the ring path is selected) are left out.
+HBTS = {
+    "xmux": [("n1n", "er"), ("n1p", "er"), ("n1n", "ex"), ("n1p", "ex"), ("er", "es")],
+    "xstage2": [("n2n", "em"), ("n2p", "em"), ("n2n", "ex"), ("n2p", "ex")],
+    "xstage3": [("n3n", "em"), ("n3p", "em"), ("n3n", "ex"), ("n3p", "ex")],
+}
+
+
+# Measurements
+
+def crossings(time_s, signal, rising=True):
+    """Times where signal crosses zero in one direction, by linear interpolation."""
+    time_s = measure._times("time", time_s, least=2)
+    signal = measure._series("waveform", signal, least=2)
+    measure._same_length(time=time_s, waveform=signal)
+    if rising:
+        index = np.where((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    else:
+        index = np.where((signal[:-1] > 0) & (signal[1:] <= 0))[0]
+    t0, t1 = time_s[index], time_s[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 - v0 * (t1 - t0) / (v1 - v0)
+
+
+def frequency(time_s, signal, start=0.0):
+    """Mean frequency in Hz from rising zero crossings after start; needs three or more."""
+    time_s = measure._times("time", time_s, least=2)
+    signal = measure._series("waveform", signal, least=2)
+    measure._same_length(time=time_s, waveform=signal)
+    keep = time_s >= start
+    edges = crossings(time_s[keep], signal[keep])
+    if len(edges) < 3:
+        raise ValueError(f"{len(edges)} rising crossings after {start:g} s, need three")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def swing(signal):
+    """Peak-to-peak of one side."""
+    signal = measure._series("signal", signal)
+    return float(signal.max() - signal.min())
+
+
+def band_overlap(ranges):
+    """Least overlap in % of adjacent bands, each given as (f_low, f_high) in band order.
+
+    The overlap of two bands is the shared span over the mean of the two facing ends,
+    negative where a gap is left.
+    """
+    bands = np.asarray(ranges, dtype=float)
+    if bands.ndim != 2 or bands.shape[1] != 2:
+        raise ValueError("bands must be (f_low, f_high) pairs")
+    if bands.shape[0] < 2:
+        raise ValueError(f"{bands.shape[0]} bands, need two or more")
+    if not np.all(np.isfinite(bands)):
+        raise ValueError("a band end is NaN or infinite")
+    if np.any(bands[:, 0] > bands[:, 1]):
+        raise ValueError("a band's low end lies above its high end")
+    worst = float("inf")
+    for (low_a, high_a), (low_b, high_b) in zip(ranges, ranges[1:]):
+        shared = min(high_a, high_b) - max(low_a, low_b)
+        facing = 0.5 * (min(high_a, high_b) + max(low_a, low_b))
+        worst = min(worst, 100.0 * shared / facing)
+    return worst
+
+
+def tuning(freqs_by_vctrl):
+    """Least of the two +-% spans of a band around its middle vctrl point."""
+    measure._series("frequencies", freqs_by_vctrl, least=3)
+    freqs = list(freqs_by_vctrl)
+    middle = freqs[len(freqs) // 2]
+    up = abs(max(freqs[-1], freqs[0]) - middle) / middle
+    down = abs(middle - min(freqs[-1], freqs[0])) / middle
+    return 100.0 * min(up, down)
+
+
+def slope(x, y):
+    """Least-squares slope."""
+    x = measure._series("x", x, least=2)
+    y = measure._series("y", y, least=2)
+    measure._same_length(x=x, y=y)
+    if np.all(x == x[0]):
+        raise ValueError("x holds one value only")
+    return float(np.polyfit(x, y, 1)[0])
+
+
+# Deck
+
+def code_bits(band):
+    return [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
+
+
+def ring_node(stage, name):
+    """A ring node by its own name, or a node inside a stage instance."""
+    return name if name in RING_NODES else f"xring.{stage}.{name}"
+
+
+def deck(band, vctrl, kick=False):
+    c = spice.corner()
+    vdd, vddl = c["vdd"], c["vddl"]
+    bits = code_bits(band)
+    vbe = 0.85  # CML2 high is one Vbe under vcc
+    lines = [
+        f"ring band {band} vctrl {vctrl}",
+        spice.header(),
+        spice.cells(CELLS),
+        spice.include_spice("osc_ring.spice"),
+        "",
+        "* supplies, the ring on its own source for its power",
+        "vcc vcc 0 {vdd}",
+        "vring vccr 0 {vdd}",
+        "vss vss 0 0",
+        BIAS,
+        "",
+        "* static inputs behind real source impedance",
+        f"vctl vctl_src 0 {vctrl}",
+        "xrctl vctl_src vctrl vss rppd w=1e-6 l=2e-6 m=1 b=0",
+    ]
+    for name, bit in zip(("band3", "band2", "band1", "band0"), bits):
+        lines += [f"v{name} {name}_src 0 {vddl * bit}",
+                  f"xr{name} {name}_src {name} vss rppd w=1e-6 l=2e-6 m=1 b=0"]
+    lines += [
+        f"vseln seln_src 0 {vdd - vbe}",
+        f"vselp selp_src 0 {vdd - vbe - 0.3}",
+        "xrseln seln_src sel_n vss rppd w=1e-6 l=1.66e-6 m=1 b=0",
+        "xrselp selp_src sel_p vss rppd w=1e-6 l=1.66e-6 m=1 b=0",
+        f"vrefp refp_src 0 {vdd - 0.35}",
+        "xrrefp refp_src ref_p vss rppd w=1e-6 l=1.66e-6 m=1 b=0",
+        "xrrefn vcc ref_n vss rppd w=1e-6 l=1.66e-6 m=1 b=0",
+        "",
+        "xring vctrl band3 band2 band1 band0 ref_p ref_n sel_p sel_n vbn vbm vbx",
+        "+ n1p n1n n2p n2n n3p n3n vccr vss osc_ring",
+        "",
+        "* tap_buf and out_buf input stand-ins",
+    ]
+    for node in RING_NODES:
+        lines.append(f"xload_{node} {node} vss cap_cmim w={LOAD_SIDE}e-6 l={LOAD_SIDE}e-6 m=1")
+    lines += [
+        "",
+        "* bias probes outside the ring",
+        "vpu pu 0 1.5",
+        "xpu pu vbn 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u",
+        "vpr pr 0 1",
+        "xpr pr 0 0 rppd w=1e-6 l=1.66e-6 m=1 b=0",
+        "",
+        "* start the ring at once",
+        "ikick 0 n1p pulse(0 0.5m 0 10p 10p 20p 1)" if kick else
+        f".ic v(n1p)={vdd} v(n1n)={vdd - 0.35} v(n3p)={vdd - 0.35} v(n3n)={vdd}",
+        ".options method=trap",
+        f".tran 1p {SETTLE + WINDOW} 0 {TMAX}",
+        ".control",
+        "run",
+    ]
+    vectors = [f"v({node})" for node in RING_NODES]
+    for stage, pairs in HBTS.items():
+        for collector, emitter in pairs:
+            vectors.append(f"v({ring_node(stage, collector)})-v({ring_node(stage, emitter)})")
+    vectors += ["i(vring)", "i(vcc)", "i(vpu)", "i(vpr)"]
+    lines += [
+        "wrdata ring.txt " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(band, vctrl):
+    folder = spice.workdir("ring") / f"b{band:02d}_v{vctrl:.2f}"
+    begun = time.time()
+    try:
+        spice.run(deck(band, vctrl), folder, "ring")
+    except spice.SimulationError as error:
+        # An operating point with forced ring nodes can fail to converge; a current kick
+        # from the zero-state operating point starts the ring just as fast.
+        print(f"band {band} vctrl {vctrl}: {error}; starting with a kick instead", flush=True)
+        spice.run(deck(band, vctrl, kick=True), folder, "ring")
+    elapsed = time.time() - begun
+    data = spice.read_wrdata(folder / "ring.txt")
+    time_s = data[:, 0]
+    columns = data[:, 1::2]
+    keep = time_s >= SETTLE
+    nodes = columns[:, :6]
+    hbt_count = sum(len(pairs) for pairs in HBTS.values())
+    vce = columns[:, 6:6 + hbt_count]
+    i_ring, i_bias, i_unit, i_res = (columns[:, 6 + hbt_count + k] for k in range(4))
+    c = spice.corner()
+    diff = nodes[:, 4] - nodes[:, 5]
+
+    # stopped ring: a failed band point
+    if len(crossings(time_s[keep], diff[keep])) < 3:
+        return dict(band=band, vctrl=vctrl, stopped=True, seconds=elapsed)
+
+    steps = np.gradient(time_s)[keep]
+    result = dict(
+        band=band,
+        vctrl=vctrl,
+        stopped=False,
+        freq=frequency(time_s, diff, SETTLE),
+        swing=min(swing(nodes[keep, k]) for k in range(6)),
+        vce=float(vce[keep].min()),
+        power=-float(np.sum(i_ring[keep] * steps) / np.sum(steps)) * c["vdd"],
+        bias_power=-float(i_bias[keep].mean()) * c["vdd"],
+        tail_unit=-float(i_unit[keep].mean()),
+        load_res=-1.0 / float(i_res[keep].mean()),
+        seconds=elapsed,
+    )
+    edges = [crossings(time_s[keep], nodes[keep, 2 * k] - nodes[keep, 2 * k + 1]) for k in range(3)]
+    result["delays"] = stage_delays(edges)
+    return result
+
+
+def stage_delays(edges):
+    """Mean delay of each stage in s from the rising crossings of the three outputs.
+
+    Stage k+1 is driven by stage k's output; the mux is driven by stage 3 inverted,
+    so its delay is taken from stage 3's falling crossing, half a period after its rising one.
+    """
+    n1, n2, n3 = (measure._times(f"stage {k + 1} edges", train, least=3) for k, train in enumerate(edges))
+    period = np.mean(np.diff(n1))
+
+    # check for missing edges
+    for k, train in enumerate((n1, n2, n3)):
+        spacing = np.diff(train)
+        if np.any(spacing < 0.5 * period) or np.any(spacing > 1.5 * period):
+            raise ValueError(f"stage {k + 1} edges are not one a period")
+
+    def after(later, earlier):
+        gaps = [np.min(later[later > t] - t) for t in earlier if np.any(later > t)]
+        if len(gaps) < len(earlier) - 1:
+            raise ValueError("edges of one stage stop before those of the stage driving it")
+        if max(gaps) >= period:
+            raise ValueError("a stage output misses an edge")
+        return float(np.mean(gaps))
+
+    d2 = after(n2, n1)
+    d3 = after(n3, n2)
+    d1 = period / 2 - d2 - d3
+    return (d1, d2, d3)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--quick", action="store_true", help="three bands at three vctrl points")
+    parser.add_argument("--bands", help="comma-separated band codes")
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    args = parser.parse_args()
+
+    bands = QUICK_BANDS if args.quick else BANDS
+    vctrls = QUICK_VCTRL if args.quick else VCTRL
+    if args.bands:
+        bands = [int(b) for b in args.bands.split(",")]
+    points = [(band, v) for band in bands for v in vctrls]
+    print(f"corner {spice.corner_name()}: {len(points)} transients, {args.jobs} at a time", flush=True)
+
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {pool.submit(simulate, band, v): (band, v) for band, v in points}
+        for future in concurrent.futures.as_completed(futures):
+            r = future.result()
+            results[(r["band"], r["vctrl"])] = r
+            if r["stopped"]:
+                print(f"band {r['band']:2d} vctrl {r['vctrl']:.2f}: ring stopped, {r['seconds']:.1f} s", flush=True)
+                continue
+            d1, d2, d3 = (1e12 * d for d in r["delays"])
+            print(f"band {r['band']:2d} vctrl {r['vctrl']:.2f}: {r['freq'] / 1e9:.3f} GHz, "
+                  f"swing {1e3 * r['swing']:.0f} mV, vce {r['vce']:.2f} V, "
+                  f"delays {d1:.1f} {d2:.1f} {d3:.1f} ps, {r['seconds']:.1f} s", flush=True)
+
+    # report stopped points
+    # A band's range is unknown once one of its points has stopped, so the band figures are
+    # left out and the run fails.
+    stopped = [point for point, r in sorted(results.items()) if r["stopped"]]
+    if stopped:
+        for band, v in stopped:
+            print(f"stopped: band {band} vctrl {v:.2f}")
+        print(f"stopped_points = {len(stopped)}")
+        return 1
+
+    ranges = []
+    for band in bands:
+        freqs = [results[(band, v)]["freq"] for v in vctrls]
+        ranges.append((min(freqs), max(freqs)))
+    tunings = [tuning([results[(band, v)]["freq"] for v in vctrls]) for band in bands]
+    every = list(results.values())
+    kv_band = KV_BAND if KV_BAND in bands else bands[len(bands) // 2]
+    middle = vctrls[len(vctrls) // 2]
+    near = [v for v in vctrls if abs(v - middle) <= 0.31]
+    if len(near) < 2:
+        near = list(vctrls)
+    kv = slope(near, [results[(kv_band, v)]["freq"] / 1e9 for v in near])
+    reference = results[(kv_band, middle)]
+    ir = 6 * reference["tail_unit"] * reference["load_res"]
+
+    print(f"f_low_ghz = {min(r[0] for r in ranges) / 1e9:.3f}")
+    print(f"f_high_ghz = {max(r[1] for r in ranges) / 1e9:.3f}")
+    print(f"band_overlap_pct = {band_overlap(ranges):.2f}")
+    print(f"kv_ghz_per_v = {kv:.3f}")
+    print(f"tuning_pct = {min(tunings):.2f}")
+    print(f"swing_min_mv = {1e3 * min(r['swing'] for r in every):.1f}")
+    print(f"vce_min_v = {min(r['vce'] for r in every):.3f}")
+    print(f"power_mw = {1e3 * reference['power']:.3f}")
+    print(f"bias_power_mw = {1e3 * reference['bias_power']:.3f}")
+    print(f"tail_unit_ua = {1e6 * reference['tail_unit']:.2f}")
+    print(f"ir_mv = {1e3 * ir:.1f}")
+    print(f"mux_delay_ps = {1e12 * reference['delays'][0]:.2f}")
+    print(f"stage_delay_ps = {1e12 * 0.5 * (reference['delays'][1] + reference['delays'][2]):.2f}")
+    print(f"transient_s = {np.mean([r['seconds'] for r in every]):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,167 @@
+"""ngspice runner"""
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = PDK / "libs.tech/ngspice/models"
+OSDI = PDK / "libs.tech/ngspice/osdi"
+STDCELL = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# Same corners as the locked limits; used only when signoff has not set the environment
+CORNERS = {
+    "tt": dict(process="tt", vdd=2.5, temp=27, vddl=1.2, res="typ", cap="typ", hbt="typ"),
+    "ss": dict(process="ss", vdd=2.375, temp=125, vddl=1.14, res="wcs", cap="wcs", hbt="wcs"),
+    "ff": dict(process="ff", vdd=2.625, temp=-40, vddl=1.26, res="bcs", cap="bcs", hbt="bcs"),
+}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def corner():
+    """Process, supplies and temperature of the corner being run."""
+    name = corner_name()
+    if "SIGNOFF_VDD" in os.environ:
+        return dict(
+            name=name,
+            process=os.environ["SIGNOFF_PROCESS"],
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            vddl=float(os.environ["SIGNOFF_VDDL"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+        )
+    if name not in CORNERS:
+        raise SimulationError(f"unknown corner {name}")
+    return dict(name=name, **CORNERS[name])
+
+
+def header():
+    """Model and corner lines: signoff's own where it runs, else built the same way."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        return pathlib.Path(path).read_text()
+    c = CORNERS[corner_name()]
+    mos = c["process"]
+    lines = [
+        f"* {corner_name()}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{mos}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{mos}",
+        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
+        f".lib {MODELS}/cornerDIO.lib dio_{mos}",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+        f".param vddl={c['vddl']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def cells(names):
+    """Subcircuits of the named leaf blocks, from signoff's netlist or from build/netlist."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        text = pathlib.Path(path).read_text()
+        missing = [n for n in names if not re.search(rf"^\.subckt\s+{n}\s", text, re.M | re.I)]
+        if missing:
+            raise SimulationError(f"signoff netlist lacks {', '.join(missing)}")
+        return text
+    parts = []
+    for name in names:
+        netlist = ROOT / "build/netlist" / f"{name}.spice"
+        if not netlist.exists():
+            raise SimulationError(f"{netlist} is missing; run make netlists")
+        text = uncomment_top(netlist.read_text())
+        text = re.sub(r"^\.end\s*$", "", text, flags=re.M)
+        parts.append(text)
+    return "\n".join(parts)
+
+
+def uncomment_top(text):
+    """xschem comments out the top cell's .subckt, its continuation lines and .ends."""
+    lines = text.splitlines()
+    inside = False
+    for index, line in enumerate(lines):
+        if line.startswith("**.subckt"):
+            lines[index] = line[2:]
+            inside = True
+        elif inside and line.startswith("*+"):
+            lines[index] = line[1:]
+        else:
+            inside = False
+            if line.startswith("**.ends"):
+                lines[index] = line[2:]
+    return "\n".join(lines) + "\n"
+
+
+def include_spice(*names):
+    """Hand-written levels above the leaves, from spice/."""
+    return "\n".join(f".include {ROOT / 'spice' / name}" for name in names) + "\n"
+
+
+def spiceinit():
+    return "\n".join([
+        "set num_threads=1",
+        "set ng_nomodcheck",
+        "set norefvalue",
+        "set numdgt=10",
+        f"osdi {OSDI}/psp103.osdi",
+        f"osdi {OSDI}/psp103_nqs.osdi",
+        f"osdi {OSDI}/r3_cmc.osdi",
+        f"osdi {OSDI}/mosvar.osdi",
+        "",
+    ])
+
+
+def workdir(name):
+    """One run folder a bench: signoff's where it runs, else build/run/NAME/CORNER."""
+    base = os.environ.get("SIGNOFF_DIR")
+    path = pathlib.Path(base) / name if base else ROOT / "build/run" / name / corner_name()
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+# Warnings met while stepping to an operating point that then converges are
+# not failures; an analysis that gives up prints one of these.
+ERRORS = re.compile(r"^(error|.*\berror:|.*fatal|.*timestep too small|.*could not find|.*simulation\(s\) aborted|.*iteration limit reached)", re.I | re.M)
+
+
+def run(deck, folder, name="deck", timeout=None):
+    """Run one deck in batch mode; any ngspice error fails the run."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    path = folder / f"{name}.spice"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice passed its time limit") from exc
+    text = proc.stdout + proc.stderr
+    log.write_text(text)
+    if proc.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {proc.returncode}, see {log}")
+    match = ERRORS.search(text)
+    if match:
+        raise SimulationError(f"{name}: {match.group(0).strip()} (see {log})")
+    return text
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file as lists: time, then each vector."""
+    import numpy as np
+
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[0] < 2:
+        raise SimulationError(f"{path}: no data")
+    return data

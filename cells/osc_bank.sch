@@ -1,0 +1,320 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {osc_bank: 4-bit band capacitors} -100 -300 0 0 0.6 0.6 {}
+C {devices/iopin.sym} -100 -200 0 0 {name=p77 lab=p}
+C {devices/iopin.sym} -100 -170 0 0 {name=p78 lab=n}
+C {devices/ipin.sym} -100 -140 0 0 {name=p79 lab=band3}
+C {devices/ipin.sym} -100 -110 0 0 {name=p80 lab=band2}
+C {devices/ipin.sym} -100 -80 0 0 {name=p81 lab=band1}
+C {devices/ipin.sym} -100 -50 0 0 {name=p82 lab=band0}
+C {devices/iopin.sym} -100 -20 0 0 {name=p83 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C1
+model=cap_cmim
+w=1.35e-6
+l=1.35e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 200 -30 0 0 {name=p1 sig_type=std_logic lab=p}
+C {devices/lab_pin.sym} 200 30 0 0 {name=p2 sig_type=std_logic lab=s0p}
+T {m=1: 1.35u unit, 3.0 fF, 2.1 fF switched} 260 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 130 0 0 {name=M1
+l=0.45u
+w=1.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+as=0.442p
+ad=0.442p
+ps=3.28u
+pd=3.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 200 100 0 1 {name=p3 sig_type=std_logic lab=s0p}
+C {devices/lab_pin.sym} 160 130 0 0 {name=p4 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 200 160 0 1 {name=p5 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 200 130 0 1 {name=p6 sig_type=std_logic lab=vss}
+T {m=1: 1.3u a unit, off 0.7 fF, Q 5 on at 3 GHz} 240 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 280 0 0 0 {name=C2
+model=cparasitic
+spiceprefix=X
+C=1f}
+C {devices/lab_pin.sym} 280 -30 0 0 {name=p7 sig_type=std_logic lab=s0p}
+C {devices/lab_pin.sym} 280 30 0 0 {name=p8 sig_type=std_logic lab=vss}
+T {1f wire estimate} 340 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 450 0 0 0 {name=C3
+model=cap_cmim
+w=1.35e-6
+l=1.35e-6
+m=2
+spiceprefix=X}
+C {devices/lab_pin.sym} 450 -30 0 0 {name=p9 sig_type=std_logic lab=p}
+C {devices/lab_pin.sym} 450 30 0 0 {name=p10 sig_type=std_logic lab=s1p}
+T {m=2: bit 1} 510 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 430 130 0 0 {name=M2
+l=0.45u
+w=1.3u
+ng=1
+m=2
+model=sg13_hv_nmos
+spiceprefix=X
+as=0.442p
+ad=0.442p
+ps=3.28u
+pd=3.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 450 100 0 1 {name=p11 sig_type=std_logic lab=s1p}
+C {devices/lab_pin.sym} 410 130 0 0 {name=p12 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 450 160 0 1 {name=p13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 450 130 0 1 {name=p14 sig_type=std_logic lab=vss}
+T {m=2: bit 1} 490 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 530 0 0 0 {name=C4
+model=cparasitic
+spiceprefix=X
+C=1f}
+C {devices/lab_pin.sym} 530 -30 0 0 {name=p15 sig_type=std_logic lab=s1p}
+C {devices/lab_pin.sym} 530 30 0 0 {name=p16 sig_type=std_logic lab=vss}
+T {1f wire estimate} 590 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C5
+model=cap_cmim
+w=1.35e-6
+l=1.35e-6
+m=4
+spiceprefix=X}
+C {devices/lab_pin.sym} 700 -30 0 0 {name=p17 sig_type=std_logic lab=p}
+C {devices/lab_pin.sym} 700 30 0 0 {name=p18 sig_type=std_logic lab=s2p}
+T {m=4: bit 2} 760 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 130 0 0 {name=M3
+l=0.45u
+w=1.3u
+ng=1
+m=4
+model=sg13_hv_nmos
+spiceprefix=X
+as=0.442p
+ad=0.442p
+ps=3.28u
+pd=3.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 700 100 0 1 {name=p19 sig_type=std_logic lab=s2p}
+C {devices/lab_pin.sym} 660 130 0 0 {name=p20 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 700 160 0 1 {name=p21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 700 130 0 1 {name=p22 sig_type=std_logic lab=vss}
+T {m=4: bit 2} 740 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 780 0 0 0 {name=C6
+model=cparasitic
+spiceprefix=X
+C=1f}
+C {devices/lab_pin.sym} 780 -30 0 0 {name=p23 sig_type=std_logic lab=s2p}
+C {devices/lab_pin.sym} 780 30 0 0 {name=p24 sig_type=std_logic lab=vss}
+T {1f wire estimate} 840 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 950 0 0 0 {name=C7
+model=cap_cmim
+w=1.35e-6
+l=1.35e-6
+m=8
+spiceprefix=X}
+C {devices/lab_pin.sym} 950 -30 0 0 {name=p25 sig_type=std_logic lab=p}
+C {devices/lab_pin.sym} 950 30 0 0 {name=p26 sig_type=std_logic lab=s3p}
+T {m=8: bit 3} 1010 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 930 130 0 0 {name=M4
+l=0.45u
+w=1.3u
+ng=1
+m=8
+model=sg13_hv_nmos
+spiceprefix=X
+as=0.442p
+ad=0.442p
+ps=3.28u
+pd=3.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 950 100 0 1 {name=p27 sig_type=std_logic lab=s3p}
+C {devices/lab_pin.sym} 910 130 0 0 {name=p28 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 950 160 0 1 {name=p29 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 950 130 0 1 {name=p30 sig_type=std_logic lab=vss}
+T {m=8: bit 3} 990 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1030 0 0 0 {name=C8
+model=cparasitic
+spiceprefix=X
+C=2f}
+C {devices/lab_pin.sym} 1030 -30 0 0 {name=p31 sig_type=std_logic lab=s3p}
+C {devices/lab_pin.sym} 1030 30 0 0 {name=p32 sig_type=std_logic lab=vss}
+T {2f wire estimate} 1090 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=C9
+model=cap_cmim
+w=1.35e-6
+l=1.35e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -30 0 0 {name=p33 sig_type=std_logic lab=n}
+C {devices/lab_pin.sym} 1400 30 0 0 {name=p34 sig_type=std_logic lab=s0n}
+T {m=1: 1.35u unit, 3.0 fF, 2.1 fF switched} 1460 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 130 0 0 {name=M5
+l=0.45u
+w=1.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+as=0.442p
+ad=0.442p
+ps=3.28u
+pd=3.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1400 100 0 1 {name=p35 sig_type=std_logic lab=s0n}
+C {devices/lab_pin.sym} 1360 130 0 0 {name=p36 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 1400 160 0 1 {name=p37 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1400 130 0 1 {name=p38 sig_type=std_logic lab=vss}
+T {m=1: 1.3u a unit, off 0.7 fF, Q 5 on at 3 GHz} 1440 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1480 0 0 0 {name=C10
+model=cparasitic
+spiceprefix=X
+C=1f}
+C {devices/lab_pin.sym} 1480 -30 0 0 {name=p39 sig_type=std_logic lab=s0n}
+C {devices/lab_pin.sym} 1480 30 0 0 {name=p40 sig_type=std_logic lab=vss}
+T {1f wire estimate} 1540 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1650 0 0 0 {name=C11
+model=cap_cmim
+w=1.35e-6
+l=1.35e-6
+m=2
+spiceprefix=X}
+C {devices/lab_pin.sym} 1650 -30 0 0 {name=p41 sig_type=std_logic lab=n}
+C {devices/lab_pin.sym} 1650 30 0 0 {name=p42 sig_type=std_logic lab=s1n}
+T {m=2: bit 1} 1710 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1630 130 0 0 {name=M6
+l=0.45u
+w=1.3u
+ng=1
+m=2
+model=sg13_hv_nmos
+spiceprefix=X
+as=0.442p
+ad=0.442p
+ps=3.28u
+pd=3.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1650 100 0 1 {name=p43 sig_type=std_logic lab=s1n}
+C {devices/lab_pin.sym} 1610 130 0 0 {name=p44 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 1650 160 0 1 {name=p45 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1650 130 0 1 {name=p46 sig_type=std_logic lab=vss}
+T {m=2: bit 1} 1690 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1730 0 0 0 {name=C12
+model=cparasitic
+spiceprefix=X
+C=1f}
+C {devices/lab_pin.sym} 1730 -30 0 0 {name=p47 sig_type=std_logic lab=s1n}
+C {devices/lab_pin.sym} 1730 30 0 0 {name=p48 sig_type=std_logic lab=vss}
+T {1f wire estimate} 1790 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 0 0 0 {name=C13
+model=cap_cmim
+w=1.35e-6
+l=1.35e-6
+m=4
+spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -30 0 0 {name=p49 sig_type=std_logic lab=n}
+C {devices/lab_pin.sym} 1900 30 0 0 {name=p50 sig_type=std_logic lab=s2n}
+T {m=4: bit 2} 1960 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 130 0 0 {name=M7
+l=0.45u
+w=1.3u
+ng=1
+m=4
+model=sg13_hv_nmos
+spiceprefix=X
+as=0.442p
+ad=0.442p
+ps=3.28u
+pd=3.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1900 100 0 1 {name=p51 sig_type=std_logic lab=s2n}
+C {devices/lab_pin.sym} 1860 130 0 0 {name=p52 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 1900 160 0 1 {name=p53 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1900 130 0 1 {name=p54 sig_type=std_logic lab=vss}
+T {m=4: bit 2} 1940 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1980 0 0 0 {name=C14
+model=cparasitic
+spiceprefix=X
+C=1f}
+C {devices/lab_pin.sym} 1980 -30 0 0 {name=p55 sig_type=std_logic lab=s2n}
+C {devices/lab_pin.sym} 1980 30 0 0 {name=p56 sig_type=std_logic lab=vss}
+T {1f wire estimate} 2040 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 2150 0 0 0 {name=C15
+model=cap_cmim
+w=1.35e-6
+l=1.35e-6
+m=8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2150 -30 0 0 {name=p57 sig_type=std_logic lab=n}
+C {devices/lab_pin.sym} 2150 30 0 0 {name=p58 sig_type=std_logic lab=s3n}
+T {m=8: bit 3} 2210 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2130 130 0 0 {name=M8
+l=0.45u
+w=1.3u
+ng=1
+m=8
+model=sg13_hv_nmos
+spiceprefix=X
+as=0.442p
+ad=0.442p
+ps=3.28u
+pd=3.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2150 100 0 1 {name=p59 sig_type=std_logic lab=s3n}
+C {devices/lab_pin.sym} 2110 130 0 0 {name=p60 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 2150 160 0 1 {name=p61 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2150 130 0 1 {name=p62 sig_type=std_logic lab=vss}
+T {m=8: bit 3} 2190 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2230 0 0 0 {name=C16
+model=cparasitic
+spiceprefix=X
+C=2f}
+C {devices/lab_pin.sym} 2230 -30 0 0 {name=p63 sig_type=std_logic lab=s3n}
+C {devices/lab_pin.sym} 2230 30 0 0 {name=p64 sig_type=std_logic lab=vss}
+T {2f wire estimate} 2290 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 0 0 0 {name=C17
+model=cparasitic
+spiceprefix=X
+C=1f}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=p65 sig_type=std_logic lab=p}
+C {devices/lab_pin.sym} 0 30 0 0 {name=p66 sig_type=std_logic lab=vss}
+T {1f wire estimate} 60 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 200 0 0 {name=C18
+model=cparasitic
+spiceprefix=X
+C=1f}
+C {devices/lab_pin.sym} 0 170 0 0 {name=p67 sig_type=std_logic lab=n}
+C {devices/lab_pin.sym} 0 230 0 0 {name=p68 sig_type=std_logic lab=vss}
+T {1f wire estimate} 60 150 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} -100 400 0 0 {name=C19
+model=cparasitic
+spiceprefix=X
+C=5f}
+C {devices/lab_pin.sym} -100 370 0 0 {name=p69 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} -100 430 0 0 {name=p70 sig_type=std_logic lab=vss}
+T {5f wire estimate} -40 350 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} -200 400 0 0 {name=C20
+model=cparasitic
+spiceprefix=X
+C=5f}
+C {devices/lab_pin.sym} -200 370 0 0 {name=p71 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} -200 430 0 0 {name=p72 sig_type=std_logic lab=vss}
+T {5f wire estimate} -140 350 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} -300 400 0 0 {name=C21
+model=cparasitic
+spiceprefix=X
+C=5f}
+C {devices/lab_pin.sym} -300 370 0 0 {name=p73 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} -300 430 0 0 {name=p74 sig_type=std_logic lab=vss}
+T {5f wire estimate} -240 350 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} -400 400 0 0 {name=C22
+model=cparasitic
+spiceprefix=X
+C=5f}
+C {devices/lab_pin.sym} -400 370 0 0 {name=p75 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} -400 430 0 0 {name=p76 sig_type=std_logic lab=vss}
+T {5f wire estimate} -340 350 0 0 0.25 0.25 {}

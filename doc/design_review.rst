@@ -1,0 +1,77 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding below is a failing case that they worked by hand, with the fix that the plan took and the test or run that covers it. A second set of cases, found later by reading the plan and the specification, follows the first.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R1
+     - A one-period mux window must open exactly half a period before the edge, so 10 ps of skew gives a 10 ps period error that calibration can't see.
+     - serious
+     - Half-period mux window centred on the edge, clean within plus or minus T/4, and a separate one-period PFD gate.
+     - RESULT_R1
+   * - R2
+     - CMOS stages in the sampler's clock path that nothing replicates put the calibrated edge about 100 ps off, and the trim pins.
+     - serious
+     - Zero the sampler first on replaced cycles through a 6-bit delay trim of 1 ps steps, then trim the pump.
+     - Pump bench with sampler zeroing at each corner. Not built yet, because the calibration logic is not built.
+   * - R3
+     - Nothing lines the window up with the reference after the counter starts, so the window can land one or two ring cycles off.
+     - serious
+     - Alignment with the pump held, stepping the window by delay select or a swallowed count until in_window holds for four edges.
+     - Model and logic bench from all three divider phases. Not built yet. The transistor loop starts from a counter state found by a first run, as the alignment would leave it.
+   * - R4
+     - A divider at half the ring's current swings half as much and does not track the ring over a band.
+     - serious
+     - The divider is a time-scaled copy of the ring stage with three times the node capacitance.
+     - RESULT_R4
+   * - R5
+     - Suppressing a replacement also removed the PFD's ring edge, so UP stayed on for a whole reference cycle.
+     - serious
+     - Suppress blocks only the mux window, and the PFD is armed by the counter pulse and cleared after it.
+     - RESULT_R5
+   * - R6
+     - held_cycles treated the standing PFD error of a trimmed loop as loss of lock.
+     - serious
+     - A held cycle's PFD error lies within 5 ps of its mean over the stretch, counted over the last 20 cycles that start at least 5 after the step.
+     - RESULT_R6
+   * - R7
+     - Stored codes go stale with temperature, so a ratio change misses the window.
+     - serious
+     - Preset tracking while locked, a 7-bit ladder, and wide bands.
+     - Ring drift bench and model case over temperature. Not built yet.
+   * - R8
+     - Beta-multiplier tails make the CML swing vary 2.4 to 1 over temperature.
+     - serious
+     - A replica rppd load and error amplifier set every CML tail.
+     - RESULT_R8
+   * - R9
+     - The one-thread transistor loop may not fit its time.
+     - moderate
+     - About 60 cycles, vctrl preset, and the time a step measured on the first full-core netlist.
+     - RESULT_R9
+   * - R10
+     - The phase-step comparison can't see the loop gain.
+     - moderate
+     - Compare from the second cycle after the step, as a share of the model's second-cycle error.
+     - Planted fault halving the model's pump current. Not built yet, because the model is not built.
+   * - R11
+     - The searches lacked resolution and an out-of-range exit.
+     - moderate
+     - 512 reference cycles a comparison, and cal_fail at an end code.
+     - Logic bench cases. Not built yet.
+
+Second review
+-------------
+
+RESULT_CASES

@@ -1,0 +1,26 @@
+* divider: tap_buf, ilfd, banks, cml2cmos and tspc_div
+
+.subckt divider in_p in_n vbm vbx vbn band3 band2 band1 band0 ratio1 ratio0 swallow
++ div_p div_n clk_p clk_n div_cmos pulse vcc vddl vss
+
+* ring phase to the injectors and the select flops
+xtap in_p in_n clk_p clk_n vbn vcc vss tap_buf
+
+* divide by 3
+xilfd clk_p vbm vbx div_p div_n n1p n1n n2p n2n n3p n3n vcc vss ilfd
+
+* three banks a node pair, on the ring's band code
+xbank1a n1p n1n band3 band2 band1 band0 vss osc_bank
+xbank1b n1p n1n band3 band2 band1 band0 vss osc_bank
+xbank1c n1p n1n band3 band2 band1 band0 vss osc_bank
+xbank2a n2p n2n band3 band2 band1 band0 vss osc_bank
+xbank2b n2p n2n band3 band2 band1 band0 vss osc_bank
+xbank2c n2p n2n band3 band2 band1 band0 vss osc_bank
+xbank3a n3p n3n band3 band2 band1 band0 vss osc_bank
+xbank3b n3p n3n band3 band2 band1 band0 vss osc_bank
+xbank3c n3p n3n band3 band2 band1 band0 vss osc_bank
+
+* CMOS clock and counter
+xconv div_p div_n div_cmos vbn vcc vddl vss cml2cmos
+xcount div_cmos ratio1 ratio0 swallow pulse vddl vss tspc_div
+.ends divider

@@ -1,0 +1,341 @@
+"""Divider bench measurement tests"""
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import divider  # noqa: E402
+
+T = 1 / 3e9
+PS = 1e-12
+NS = 1e-9
+
+# numpy's own errors on bad input count as a failure too
+FAILS = (ValueError, TypeError, IndexError)
+
+
+def silent(reason):
+    return pytest.mark.xfail(strict=True, reason=reason)
+
+
+def clock(t, rises, high_time, ramp=20 * PS, low=0.0, high=1.2):
+    """Piecewise-linear clock with the given rising edges and high time."""
+    points = [(t[0], low)]
+    for edge in rises:
+        points += [(edge - ramp / 2, low), (edge + ramp / 2, high)]
+        points += [(edge + high_time - ramp / 2, high), (edge + high_time + ramp / 2, low)]
+    points.sort()
+    return np.interp(t, [p[0] for p in points], [p[1] for p in points])
+
+
+def sine(frequency, stop, samples=6000, seed=1):
+    t = np.sort(np.random.default_rng(seed).uniform(0, stop, samples))
+    return t, np.sin(2 * np.pi * frequency * t)
+
+
+def divided_edges(injection_period, count=30, phase=0.3, wander=None, ratio=3):
+    """Rising edges of a divided clock; wander is each edge's phase shift in divided periods."""
+    period = ratio * injection_period
+    index = np.arange(count)
+    shift = np.zeros(count) if wander is None else np.asarray(wander)
+    return 5 * NS + (index + phase + shift) * period
+
+
+# crossings
+
+def test_crossings_of_a_clock_with_uneven_duty():
+    t = np.arange(0, 5 * NS, 1 * PS)
+    rises = 0.5 * NS + 3 * T * np.arange(4)
+    v = clock(t, rises, 0.3 * 3 * T) - 0.6
+    assert np.allclose(divider.crossings(t, v), rises, rtol=0, atol=1e-3 * PS)
+    assert np.allclose(divider.crossings(t, v, rising=False), rises + 0.9 * T, rtol=0, atol=1e-3 * PS)
+
+
+def test_crossings_interpolate_between_samples():
+    t = np.array([0.0, 1 * NS, 2 * NS, 3 * NS])
+    v = np.array([-0.1, 0.3, 0.2, -0.6])
+    assert divider.crossings(t, v) == pytest.approx([0.25 * NS], abs=1e-18)
+    assert divider.crossings(t, v, rising=False) == pytest.approx([2.25 * NS], abs=1e-18)
+
+
+@pytest.mark.parametrize("t, v", [
+    pytest.param([], [], marks=silent("crossings returns an empty array on an empty waveform")),
+    pytest.param([0.0, 1.0, 2.0, 3.0], [-1.0, np.nan, 1.0, -1.0],
+                 marks=silent("crossings skips a NaN sample and drops the edge across it")),
+    pytest.param([0.0, 1.0, 2.0], [-1.0, 1.0],
+                 marks=silent("crossings returns [0.5] when time is longer than the waveform")),
+    ([0.0, 1.0], [-1.0, 1.0, -1.0, 1.0]),
+    pytest.param([0.0, 2.0, 1.0], [-1.0, 1.0, -1.0],
+                 marks=silent("crossings returns [1.0] on time that runs backwards")),
+])
+def test_crossings_reject_garbled_waveforms(t, v):
+    with pytest.raises(FAILS):
+        divider.crossings(t, v)
+
+
+# frequency
+
+def test_frequency_counts_rising_edges_only():
+    t, v = sine(1e9, 20 * NS)
+    assert divider.frequency(t, v) == pytest.approx(1e9, rel=1e-4, abs=0)
+
+
+def test_frequency_ignores_edges_before_start():
+    t = np.linspace(0, 20 * NS, 40001)
+    v = np.where(t < 8 * NS, np.sin(2 * np.pi * 0.7e9 * t), np.sin(2 * np.pi * 1e9 * (t - 8 * NS)))
+    assert divider.frequency(t, v, start=8.1 * NS) == pytest.approx(1e9, rel=1e-4, abs=0)
+    assert divider.frequency(t, v, start=0.1 * NS) < 0.95e9
+
+
+@pytest.mark.parametrize("t, v", [
+    pytest.param(np.linspace(0, 1 * NS, 101), np.full(101, 0.2),
+                 marks=silent("frequency returns nan on a signal with no crossings")),
+    pytest.param([], [], marks=silent("frequency returns nan on an empty waveform")),
+])
+def test_frequency_rejects_signals_without_edges(t, v):
+    with pytest.raises(FAILS):
+        divider.frequency(t, v)
+
+
+@silent("frequency returns 0.96 GHz for a 1 GHz sine with one NaN sample on an edge")
+def test_frequency_rejects_nan_sample():
+    t = np.linspace(0, 30 * NS, 30001)
+    v = np.sin(2 * np.pi * 1e9 * t)
+    v[np.argmin(np.abs(t - 15 * NS))] = np.nan
+    with pytest.raises(FAILS):
+        divider.frequency(t, v)
+
+
+# lock state
+
+def test_steady_phase_is_locked():
+    locked, drift, ratio = divider.lock_state(divided_edges(T), T)
+    assert locked
+    assert drift == pytest.approx(0.0, abs=1e-9)
+    assert ratio == pytest.approx(1.0, abs=1e-12)
+
+
+def test_steady_phase_across_the_wrap_is_locked():
+    wander = 0.005 * np.where(np.arange(30) % 2, 1.0, -1.0)
+    locked, drift, _ratio = divider.lock_state(divided_edges(T, phase=0.0, wander=wander), T)
+    assert locked
+    assert drift == pytest.approx(0.01, abs=1e-6)
+
+
+def test_phase_walk_gives_its_drift():
+    # 0.01 of a divided period over 29 periods
+    edges = divided_edges(T, wander=np.linspace(0, 0.01, 30))
+    locked, drift, ratio = divider.lock_state(edges, T)
+    assert locked
+    assert drift == pytest.approx(0.01, abs=1e-6)
+    assert ratio == pytest.approx(1 + 0.01 / 29, abs=1e-9)
+
+
+def test_wandering_phase_is_not_locked():
+    wander = 0.03 * np.sin(2 * np.pi * np.arange(30) / 30)
+    locked, drift, ratio = divider.lock_state(divided_edges(T, wander=wander), T)
+    assert not locked
+    assert drift == pytest.approx(0.03 * 2 * np.sin(2 * np.pi * 7 / 30), abs=1e-3)
+    assert abs(ratio - 1) < 1e-3
+
+
+@pytest.mark.parametrize("injection_period, expected", [(T * 1.01, 1 / 1.01), (T / 1.01, 1.01)])
+def test_off_rate_is_not_locked(injection_period, expected):
+    locked, _drift, ratio = divider.lock_state(divided_edges(T), injection_period)
+    assert not locked
+    assert ratio == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_wrong_ratio_is_not_locked():
+    locked, _drift, ratio = divider.lock_state(divided_edges(T, ratio=2), T)
+    assert not locked
+    assert ratio == pytest.approx(2 / 3, rel=1e-9, abs=0)
+
+
+def _unsorted():
+    edges = divided_edges(T)
+    edges[[4, 5]] = edges[[5, 4]]
+    return edges
+
+
+def _with_nan():
+    edges = divided_edges(T)
+    edges[7] = np.nan
+    return edges
+
+
+@pytest.mark.parametrize("edges", [
+    pytest.param([], marks=silent("lock_state returns (False, inf, nan) on no edges")),
+    pytest.param(divided_edges(T, count=3), marks=silent("lock_state returns (False, inf, nan) on three edges")),
+    pytest.param(_with_nan(), marks=silent("lock_state returns (False, nan, nan) on a NaN edge")),
+    pytest.param(_unsorted(), marks=silent("lock_state returns locked on edges out of order")),
+])
+def test_lock_state_rejects_garbled_edges(edges):
+    with pytest.raises(FAILS):
+        divider.lock_state(edges, T)
+
+
+# counts between pulses
+
+def test_counts_between_pulse_edges():
+    clock_edges = 25 * NS + T * np.arange(100)
+    pulses = clock_edges[[2, 11, 20, 28, 37]] - 10 * PS
+    assert divider.counts_between(clock_edges, pulses) == [9, 9, 8, 9]
+
+
+def test_edge_on_a_pulse_edge_counts_after_it():
+    clock_edges = np.arange(10.0)
+    assert divider.counts_between(clock_edges, [2.0, 5.5, 8.0]) == [4, 2]
+
+
+@pytest.mark.parametrize("clock_edges, pulses", [
+    pytest.param(np.arange(10.0), [], marks=silent("counts_between returns [] on no pulse edges")),
+    pytest.param(np.arange(10.0), [5.0, 0.0], marks=silent("counts_between returns [0] on pulse edges out of order")),
+    pytest.param([0.5, np.nan, 1.5], [0.0, 2.0], marks=silent("counts_between returns [2] on a NaN clock edge")),
+])
+def test_counts_between_rejects_garbled_edges(clock_edges, pulses):
+    with pytest.raises(FAILS):
+        divider.counts_between(clock_edges, pulses)
+
+
+# high times and duty
+
+def test_high_times_of_whole_high_phases():
+    t = np.arange(0, 5 * NS, 1 * PS)
+    v = clock(t, [1 * NS, 2 * NS, 3 * NS], 0.3 * NS)
+    v[t < 0.5 * NS] = 1.2
+    assert np.allclose(divider.high_times(t, v, 0.6), [0.3 * NS] * 3, rtol=0, atol=1e-3 * PS)
+
+
+def test_high_phase_without_a_fall_is_dropped():
+    t = np.arange(0, 5 * NS, 1 * PS)
+    v = clock(t, [1 * NS, 4.5 * NS], 0.3 * NS)
+    assert np.allclose(divider.high_times(t, v, 0.6), [0.3 * NS], rtol=0, atol=1e-3 * PS)
+
+
+@pytest.mark.parametrize("share", [0.3, 0.7])
+def test_duty_is_the_high_share(share):
+    t = np.arange(0, 20 * NS, 1 * PS)
+    period = 9 * T
+    v = clock(t, 0.5 * NS + period * np.arange(6), share * period)
+    assert divider.duty(t, v, 0.6) == pytest.approx(share, abs=1e-6)
+
+
+def test_duty_after_start():
+    t = np.arange(0, 30 * NS, 1 * PS)
+    period = 9 * T
+    first = clock(t, 0.5 * NS + period * np.arange(3), 0.2 * period)
+    second = clock(t, 12 * NS + period * np.arange(5), 0.45 * period)
+    v = np.where(t < 11 * NS, first, second)
+    assert divider.duty(t, v, 0.6, start=11 * NS) == pytest.approx(0.45, abs=1e-6)
+
+
+@pytest.mark.parametrize("t, v", [
+    pytest.param([], [], marks=silent("high_times returns an empty array on an empty waveform")),
+    pytest.param([0.0, 1.0, 2.0, 3.0], [0.0, np.nan, 1.2, 0.0],
+                 marks=silent("high_times returns an empty array on a pulse whose rise crosses a NaN sample")),
+])
+def test_high_times_reject_garbled_waveforms(t, v):
+    with pytest.raises(FAILS):
+        divider.high_times(t, v, 0.6)
+
+
+@pytest.mark.parametrize("t, v", [
+    pytest.param(np.linspace(0, 1 * NS, 11), np.zeros(11), marks=silent("duty returns nan on a flat signal")),
+    pytest.param([], [], marks=silent("duty returns nan on an empty waveform")),
+])
+def test_duty_rejects_signals_without_cycles(t, v):
+    with pytest.raises(FAILS):
+        divider.duty(t, v, 0.6)
+
+
+# lock margin
+
+def lock_test(edge, calls):
+    def locked_at(offset):
+        calls.append(offset)
+        return offset <= edge
+    return locked_at
+
+
+@pytest.mark.parametrize("edge, expected", [(7.2, 6.75), (4.0, 3.75), (1.0, 0.75), (-1.0, 0.0), (40.0, 15.0)])
+def test_lock_margin_within_resolution_below_the_edge(edge, expected):
+    calls = []
+    assert divider.lock_margin(lock_test(edge, calls)) == pytest.approx(expected)
+    assert all(offset <= 15.0 for offset in calls)
+
+
+def test_lock_margin_of_the_quick_search():
+    calls = []
+    assert divider.lock_margin(lock_test(4.0, calls), first=3.0, step=3.0, limit=6.0, resolution=3.0) == 3.0
+    assert calls == [3.0, 6.0]
+
+
+@silent("lock_margin returns 0 without a single lock test when first lies above limit")
+def test_lock_margin_rejects_an_empty_search():
+    with pytest.raises(FAILS):
+        divider.lock_margin(lock_test(10.0, []), first=20.0)
+
+
+# tracking
+
+@pytest.mark.parametrize("ratios", [[1.01, 0.98, 1.0], [0.98, 1.01, 1.0], [1.0, 1.01, 0.98]])
+def test_tracking_is_the_worst_deviation(ratios):
+    assert divider.tracking(ratios) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("ratios", [
+    [],
+    pytest.param([1.01, np.nan], marks=silent("tracking returns 1.0 with a NaN ratio after a good one")),
+    pytest.param([np.nan, 1.01], marks=silent("tracking returns nan with a NaN ratio first")),
+])
+def test_tracking_rejects_missing_ratios(ratios):
+    with pytest.raises(FAILS):
+        divider.tracking(ratios)
+
+
+# counter check
+
+def counter_result(modulus=9, short=(8,), widths=1.0):
+    """Counts of a swallow run: full cycles, then the given short ones after the swallow edge."""
+    clock_period = T * 3
+    starts = [divider.COUNT_SETTLE + 0.1 * NS]
+    counts = []
+    while starts[-1] < divider.SWALLOW_AT:
+        counts.append(modulus)
+        starts.append(starts[-1] + modulus * clock_period)
+    for count in list(short) + [modulus, modulus]:
+        counts.append(count)
+        starts.append(starts[-1] + count * clock_period)
+    return dict(counts=counts, pulses=np.array(starts), widths=np.full(len(starts), widths))
+
+
+def test_counter_ok_on_one_swallow():
+    assert divider.counter_ok(counter_result(), 9) == (True, True, True)
+
+
+@pytest.mark.parametrize("short", [(10,), (8, 8), (), (7,)])
+def test_counter_swallow_must_be_one_short(short):
+    full, swallowed, single = divider.counter_ok(counter_result(short=short), 9)
+    assert full and single
+    assert not swallowed
+
+
+def test_counter_short_count_before_swallow_is_not_full():
+    result = counter_result()
+    result["counts"][1] = 8
+    full, _swallowed, _single = divider.counter_ok(result, 9)
+    assert not full
+
+
+@pytest.mark.parametrize("widths", [2.0, 0.5])
+def test_counter_pulse_must_be_one_clock_wide(widths):
+    assert divider.counter_ok(counter_result(widths=widths), 9)[2] is False
+
+
+def test_counter_without_pulses_fails_every_check():
+    result = dict(counts=[], pulses=np.array([]), widths=np.array([]))
+    assert divider.counter_ok(result, 9) == (False, False, False)

@@ -1,0 +1,251 @@
+"""Ring bench measurement tests"""
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import ring  # noqa: E402
+
+T = 1 / 3e9
+PS = 1e-12
+
+# numpy's own errors on bad input count as a failure too
+FAILS = (ValueError, TypeError, IndexError)
+
+
+def clock(rising, high_time, ramp=20 * PS, swing=0.3):
+    """Piecewise-linear differential clock with the given rising edges and high time."""
+    points = []
+    for edge in rising:
+        points += [(edge - ramp / 2, -swing), (edge + ramp / 2, swing)]
+        points += [(edge + high_time - ramp / 2, swing), (edge + high_time + ramp / 2, -swing)]
+    points.sort()
+    return np.array([p[0] for p in points]), np.array([p[1] for p in points])
+
+
+def sine(frequency, stop, samples=6000, seed=1):
+    t = np.sort(np.random.default_rng(seed).uniform(0, stop, samples))
+    return t, np.sin(2 * np.pi * frequency * t)
+
+
+def ring_edges(d2, d3, cycles=20, start=1e-9):
+    """Rising crossings of the three stage outputs of a ring with period T."""
+    n1 = start + T * np.arange(cycles)
+    return [n1, n1 + d2, n1 + d2 + d3]
+
+
+# crossings
+
+def test_crossings_of_a_clock_with_uneven_duty():
+    rising = 2e-9 + T * np.arange(30)
+    t, v = clock(rising, high_time=0.3 * T)
+    assert np.allclose(ring.crossings(t, v), rising, rtol=0, atol=1e-16)
+    assert np.allclose(ring.crossings(t, v, rising=False), rising + 0.3 * T, rtol=0, atol=1e-16)
+
+
+def test_crossings_interpolate_between_samples():
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    v = np.array([-0.1, 0.3, 0.2, -0.6])
+    assert ring.crossings(t, v) == pytest.approx([0.25e-9], abs=1e-18)
+    assert ring.crossings(t, v, rising=False) == pytest.approx([2.25e-9], abs=1e-18)
+
+
+def test_sample_on_zero_gives_one_crossing():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([-1.0, 0.0, 1.0, 0.0, -1.0])
+    assert list(ring.crossings(t, v)) == [1.0]
+    assert list(ring.crossings(t, v, rising=False)) == [3.0]
+
+
+@pytest.mark.parametrize("t, v", [
+    ([], []),
+    ([0.0, 1.0, 2.0, 3.0], [-1.0, np.nan, 1.0, -1.0]),
+    ([0.0, 1.0, 2.0], [-1.0, 1.0]),
+    ([0.0, 1.0], [-1.0, 1.0, -1.0, 1.0]),
+    ([0.0, 2.0, 1.0], [-1.0, 1.0, -1.0]),
+])
+def test_crossings_reject_garbled_waveforms(t, v):
+    with pytest.raises(FAILS):
+        ring.crossings(t, v)
+
+
+# frequency
+
+def test_frequency_counts_rising_edges_only():
+    t, v = sine(3e9, 10e-9)
+    assert ring.frequency(t, v) == pytest.approx(3e9, rel=1e-4, abs=0)
+
+
+def test_frequency_ignores_time_before_start():
+    t = np.linspace(0, 10e-9, 20001)
+    v = np.where(t < 4e-9, np.sin(2 * np.pi * 2e9 * t), np.sin(2 * np.pi * 3e9 * (t - 4e-9)))
+    assert ring.frequency(t, v, start=4.1e-9) == pytest.approx(3e9, rel=1e-4, abs=0)
+    assert ring.frequency(t, v, start=0.1e-9) < 2.9e9
+
+
+@pytest.mark.parametrize("t, v", [
+    (np.linspace(0, 1e-9, 101), np.full(101, 0.2)),
+    ([], []),
+    (np.linspace(0, 1e-9, 101), np.sin(2 * np.pi * 3e9 * np.linspace(0, 1e-9, 101))),
+])
+def test_frequency_rejects_signals_without_edges(t, v):
+    with pytest.raises(FAILS):
+        ring.frequency(t, v)
+
+
+def test_frequency_rejects_nan_sample():
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.sin(2 * np.pi * 3e9 * t)
+    v[np.argmin(np.abs(t - 5 * T))] = np.nan
+    with pytest.raises(FAILS):
+        ring.frequency(t, v)
+
+
+# swing
+
+def test_swing_is_peak_to_peak():
+    t = np.linspace(0, 5e-9, 5001)
+    assert ring.swing(2.35 + 0.15 * np.sin(2 * np.pi * 3e9 * t)) == pytest.approx(0.3, abs=1e-6)
+    assert ring.swing([-0.4, 0.1, -0.2]) == pytest.approx(0.5)
+
+
+def test_swing_rejects_empty_signal():
+    with pytest.raises(FAILS):
+        ring.swing([])
+
+
+def test_swing_rejects_nan_sample():
+    with pytest.raises(FAILS):
+        ring.swing([2.2, np.nan, 2.5])
+
+
+# band overlap
+
+def test_overlap_and_gap_have_their_sign():
+    # 0.1 GHz shared over 2.15 GHz facing ends
+    assert ring.band_overlap([(2.0e9, 2.2e9), (2.1e9, 2.3e9)]) == pytest.approx(100 * 0.1 / 2.15)
+    assert ring.band_overlap([(2.0e9, 2.1e9), (2.2e9, 2.3e9)]) == pytest.approx(-100 * 0.1 / 2.15)
+
+
+def test_overlap_of_falling_bands():
+    assert ring.band_overlap([(2.2e9, 2.4e9), (2.1e9, 2.3e9)]) == pytest.approx(100 * 0.1 / 2.25)
+
+
+@pytest.mark.parametrize("ranges, expected", [
+    ([(2.0e9, 2.2e9), (2.15e9, 2.35e9), (2.25e9, 2.45e9)], 100 * 0.05 / 2.175),
+    ([(2.0e9, 2.2e9), (2.1e9, 2.3e9), (2.25e9, 2.45e9)], 100 * 0.05 / 2.275),
+])
+def test_overlap_is_the_least_in_either_order(ranges, expected):
+    assert ring.band_overlap(ranges) == pytest.approx(expected)
+
+
+def test_overlap_picks_the_one_gap():
+    ranges = [(2.0e9, 2.2e9), (2.1e9, 2.3e9), (2.35e9, 2.5e9), (2.4e9, 2.6e9)]
+    assert ring.band_overlap(ranges) == pytest.approx(-100 * 0.05 / 2.325)
+
+
+@pytest.mark.parametrize("ranges", [
+    [],
+    [(2.0e9, 2.2e9)],
+    [(2.0e9, 2.2e9), (np.nan, 2.3e9), (2.2e9, 2.4e9)],
+    [(2.0e9, 2.2e9), (2.1e9, np.nan)],
+])
+def test_overlap_rejects_missing_bands(ranges):
+    with pytest.raises(FAILS):
+        ring.band_overlap(ranges)
+
+
+# tuning
+
+@pytest.mark.parametrize("freqs, expected", [
+    ([2.7e9, 2.8e9, 3.0e9], 100 * 0.1 / 2.8),
+    ([3.0e9, 2.8e9, 2.7e9], 100 * 0.1 / 2.8),
+    ([2.6e9, 2.8e9, 2.9e9], 100 * 0.1 / 2.8),
+    ([2.9e9, 2.8e9, 2.6e9], 100 * 0.1 / 2.8),
+    ([2.5e9, 2.7e9, 2.8e9, 2.9e9, 2.95e9], 100 * 0.15 / 2.8),
+])
+def test_tuning_is_the_lesser_span(freqs, expected):
+    assert ring.tuning(freqs) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("freqs", [
+    [],
+    [2.8e9],
+    [2.7e9, 2.8e9],
+    [np.nan, 2.8e9, 3.0e9],
+    [2.7e9, np.nan, 3.0e9],
+])
+def test_tuning_rejects_missing_points(freqs):
+    with pytest.raises(FAILS):
+        ring.tuning(freqs)
+
+
+# slope
+
+def test_slope_has_its_sign():
+    x = np.array([0.6, 0.9, 1.2, 1.5, 1.8])
+    assert ring.slope(x, 2.0 * x + 1.0) == pytest.approx(2.0)
+    assert ring.slope(x, 3.0 - 0.5 * x) == pytest.approx(-0.5)
+
+
+def test_slope_is_a_least_squares_fit():
+    assert ring.slope([0.0, 1.0, 2.0], [0.0, 2.0, 1.0]) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("x, y", [
+    ([], []),
+    ([0.9, 1.2, 1.5], [2.0, 3.0]),
+    ([1.2], [2.8]),
+    ([1.2, 1.2, 1.2], [2.7, 2.8, 2.9]),
+    ([0.9, 1.2, 1.5], [2.7, np.nan, 2.9]),
+])
+@pytest.mark.filterwarnings("ignore::numpy.exceptions.RankWarning")
+def test_slope_rejects_garbled_points(x, y):
+    with pytest.raises(FAILS):
+        ring.slope(x, y)
+
+
+# stage delays
+
+def test_stage_delays_in_ring_order():
+    d1, d2, d3 = ring.stage_delays(ring_edges(60 * PS, 80 * PS))
+    assert d1 == pytest.approx(T / 2 - 140 * PS, abs=1e-3 * PS)
+    assert d2 == pytest.approx(60 * PS, abs=1e-3 * PS)
+    assert d3 == pytest.approx(80 * PS, abs=1e-3 * PS)
+
+
+def test_stage_delays_from_a_cut_window():
+    # cut window: later stages start a cycle early, end without the last
+    n1 = 1e-9 + T * np.arange(1, 20)
+    n2 = 1e-9 + 90 * PS + T * np.arange(19)
+    d1, d2, d3 = ring.stage_delays([n1, n2, n2 + 50 * PS])
+    assert d1 == pytest.approx(T / 2 - 140 * PS, abs=1e-3 * PS)
+    assert d2 == pytest.approx(90 * PS, abs=1e-3 * PS)
+    assert d3 == pytest.approx(50 * PS, abs=1e-3 * PS)
+
+
+def _edges_missing_one():
+    n1, n2, n3 = ring_edges(60 * PS, 80 * PS)
+    return [n1, np.delete(n2, 8), n3]
+
+
+def _edges_with_nan():
+    n1, n2, n3 = ring_edges(60 * PS, 80 * PS)
+    n2 = n2.copy()
+    n2[8] = np.nan
+    return [n1, n2, n3]
+
+
+@pytest.mark.parametrize("edges", [
+    [[], [], []],
+    [1e-9 + T * np.arange(2), 1e-9 + T * np.arange(5), 1e-9 + T * np.arange(5)],
+    _edges_missing_one(),
+    _edges_with_nan(),
+    [1e-9 + T * np.arange(5), 1e-9 + T * np.arange(5)],
+])
+def test_stage_delays_reject_missing_edges(edges):
+    with pytest.raises(FAILS):
+        ring.stage_delays(edges)

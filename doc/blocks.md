@@ -1,0 +1,183 @@
+# NIPSY blocks
+
+Each analog block is one leaf xschem schematic in cells/. The hand-written levels in spice/ join the leaves, and no leaf instantiates another, so osc_bank is placed beside the ring and divider stages rather than inside them. The tables below give each leaf's ports in the order of its `.subckt` line, which is the order the levels above rely on.
+
+## Levels
+
+| Name | Where | High | Low |
+|---|---|---|---|
+| CML1 | ring nodes, ref_p/ref_n, tap_buf, gate_p/gate_n, out_buf input | vcc | vcc − 0.3 V or lower |
+| CML2 | sel_p/sel_n into the mux's select pair | vcc − Vbe (about 1.65 V) | 300 mV lower |
+| DIV | ilfd outputs | dropped ilfd rail (set by ilfd) | 300 mV lower |
+| CMOS | codes, pulse, UP/DN, flags | vddl | vss |
+
+Every CML swing is set by bias_beta. Its output vbn biases a unit tail, one sg13_hv_nmos of w=10u l=1u ng=2, to 117.6 uA, which gives 350 mV across 2.98 kΩ of rppd. A ring stage uses six units (0.71 mA into 497 Ω), either repeated or as one device of six times the width. Loads are rppd, so I·R follows the replica in bias_beta over process and temperature. I·R is 350 mV rather than 300 mV because switching is incomplete at 3 GHz and the ring's least swing must still reach 300 mV a side.
+
+The ring tail is split by osc_tail into vbm (switching pair) and vbx (cross-coupled pair). A ring or divider stage has one tail device on each, each sized for the whole stage current, so the two gates share a constant total. A higher vctrl moves current from the cross-coupled pair to the switching pair and raises the frequency.
+
+Codes arrive at 1.2 V from the controller's registers. A block that needs a code at 2.5 V shifts it itself. The band bank switches are grounded sg13_hv_nmos devices, which a 1.2 V gate drives without a shifter.
+
+## Ports
+
+### bias_beta
+
+| Port | Dir | Level | Meaning |
+|---|---|---|---|
+| vbn | out | analog | Gate bias of the unit tail |
+| vcc, vss | supply | | |
+
+### osc_tail
+
+| Port | Dir | Level | Meaning |
+|---|---|---|---|
+| vctrl | in | 0.6 to 1.8 V | Loop control voltage |
+| vbn | in | analog | Unit bias |
+| vbm, vbx | out | analog | Gates of each stage's switching-pair and cross-coupled-pair tails |
+| vcc, vss | supply | | |
+
+### osc_mux
+
+| Port | Dir | Level | Meaning |
+|---|---|---|---|
+| ring_p, ring_n | in | CML1 | Ring feedback from stage 3 |
+| ref_p, ref_n | in | CML1 | Reference from ref_buf |
+| sel_p, sel_n | in | CML2 | Window: sel_p high passes the reference |
+| vbm, vbx | in | analog | Tail gates from osc_tail |
+| out_p, out_n | out | CML1 | Stage 1 output |
+| vcc, vss | supply | | |
+
+### osc_stage
+
+| Port | Dir | Level | Meaning |
+|---|---|---|---|
+| in_p, in_n | in | CML1 | |
+| vbm, vbx | in | analog | |
+| out_p, out_n | out | CML1 | |
+| vcc, vss | supply | | |
+
+### osc_bank
+
+| Port | Dir | Level | Meaning |
+|---|---|---|---|
+| p, n | inout | CML1 or DIV | The stage's output nodes |
+| band[3:0] as band3 band2 band1 band0 | in | CMOS | Band code, 1 adds capacitance |
+| vss | supply | | |
+
+### tap_buf
+
+| Port | Dir | Level | Meaning |
+|---|---|---|---|
+| in_p, in_n | in | CML1 | One ring phase |
+| out_p, out_n | out | CML1 | To the injection gates and the select flops |
+| vbn | in | analog | |
+| vcc, vss | supply | | |
+
+### ilfd
+
+| Port | Dir | Level | Meaning |
+|---|---|---|---|
+| inj | in | CML1 | Single-phase injection into the three injector gates |
+| vbm, vbx | in | analog | Tail gates, the ring's own |
+| out_p, out_n | out | DIV | Divided clock, a third of the ring frequency |
+| n1p, n1n, n2p, n2n, n3p, n3n | inout | DIV | Stage nodes, where the three 3x banks attach |
+| vcc, vss | supply | | |
+
+### cml2cmos
+
+| Port | Dir | Level | Meaning |
+|---|---|---|---|
+| in_p, in_n | in | DIV | |
+| out | out | CMOS | Divided clock |
+| vbn | in | analog | |
+| vcc, vddl, vss | supply | | |
+
+### tspc_div
+
+| Port | Dir | Level | Meaning |
+|---|---|---|---|
+| clk | in | CMOS | Divided clock |
+| ratio1, ratio0 | in | CMOS | 0, 1, 2 divide by 8, 9, 10 |
+| swallow | in | CMOS | A high pulse of one count drops one count |
+| pulse | out | CMOS | One divided-clock period high in each count cycle |
+| vddl, vss | supply | | |
+
+### sel_gen
+
+| Port | Dir | Level | Meaning |
+|---|---|---|---|
+| pulse | in | CMOS | Counter pulse |
+| div_p, div_n | in | DIV | ilfd output, retimes the counter pulse |
+| clk_p, clk_n | in | CML1 | Full-rate ring phase from tap_buf |
+| ref_p, ref_n | in | CML1 | Reference, samples the window for in_window |
+| delay1, delay0 | in | CMOS | Delay select, 0 to 2 ring cycles |
+| suppress | in | CMOS | Blocks the mux window of the next cycle |
+| sel_p, sel_n | out | CML2 | Half-period mux window |
+| gate_p, gate_n | out | CML1 | One-period PFD gate, rising on the ring's N-th edge |
+| in_window | out | CMOS | The reference edge fell inside the mux window |
+| vbn | in | analog | |
+| vcc, vddl, vss | supply | | |
+
+### ref_buf
+
+| Port | Dir | Level | Meaning |
+|---|---|---|---|
+| ref_in | in | CMOS | 100 MHz reference |
+| gate_p, gate_n | in | CML1 | PFD gate from sel_gen |
+| ref_p, ref_n | out | CML1 | Reference to the mux and the sampler |
+| ref_cmos, ring_cmos | out | CMOS | The PFD's two inputs through identical stages |
+| vbn | in | analog | |
+| vcc, vddl, vss | supply | | |
+
+### pfd
+
+| Port | Dir | Level | Meaning |
+|---|---|---|---|
+| ref_cmos, ring_cmos | in | CMOS | |
+| arm | in | CMOS | Counter pulse, arms the PFD for one edge pair |
+| up, dn | out | CMOS | up when the reference leads |
+| ref_first | out | CMOS | The reference edge came first in the last comparison |
+| vddl, vss | supply | | |
+
+### pump
+
+| Port | Dir | Level | Meaning |
+|---|---|---|---|
+| up, dn | in | CMOS | |
+| trim5 .. trim0 | in | CMOS | Signed offset trim, two's complement |
+| preset6 .. preset0 | in | CMOS | Ladder code |
+| loop_hold | in | CMOS | High connects vctrl to the ladder tap |
+| vctrl | out | analog | On the loop capacitor inside the block |
+| above_preset | out | CMOS | vctrl lies above the ladder tap |
+| vbn | in | analog | |
+| vcc, vddl, vss | supply | | |
+
+### sampler
+
+| Port | Dir | Level | Meaning |
+|---|---|---|---|
+| mux_p, mux_n | in | CML1 | Mux output |
+| ref_p, ref_n | in | CML1 | Reference from ref_buf |
+| strim5 .. strim0 | in | CMOS | Delay trim of the clock path, 1 ps a step |
+| early | out | CMOS | The ring edge came before the reference |
+| vbn | in | analog | |
+| vcc, vddl, vss | supply | | |
+
+### out_buf
+
+| Port | Dir | Level | Meaning |
+|---|---|---|---|
+| in_p, in_n | in | CML1 | Ring stage 3 output |
+| out_p, out_n | out | CML | clk_out_p, clk_out_n into 150 fF a side |
+| vbn | in | analog | |
+| vcc, vss | supply | | |
+
+## Controller
+
+nipsy_ctrl is SystemVerilog clocked by ref_in and is not built yet. The loop bench stands in for its stored codes with kit tie cells and holds the pump until 1 ns before the first reference edge, which it places on a window centre, as the window alignment would. When it is built, it must keep these rules, which come from cases worked through the plan.
+
+| Sequence | Rule |
+|---|---|
+| Window alignment | The mux stays active during alignment. After each one-cycle move of the window (delay select or a swallowed count), the controller waits at least three reference cycles before it reads ref_first again, so that the mux clamp can finish pulling the ring's phase. Without the wait, a reference 167 ps from the window centre makes the window alternate between two positions for ever. |
+| Alignment time-out | When in_window has not held for four edges within the alignment limit, the controller reruns the preset search, and the band search if the preset ends at an end code, stores the codes and aligns again. If that fails too, it raises cal_fail and holds the loop. Stored codes taken at one temperature can be 1 to 3 % off at another, which is 100 to 300 ps a reference cycle against an 83 ps clamp, so alignment alone cannot recover them. |
+| Counter retiming | The counter pulse is retimed in sel_gen by a CML flop clocked by the ilfd output, one divided period after the counter's own clock edge, before it reaches the full-rate flops. |
+| in_window | in_window is the held result of a CML flop clocked by the CML reference, converted to CMOS after the flop. |

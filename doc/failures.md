@@ -1,0 +1,105 @@
+# Design failures
+
+Each entry is a circuit, model or measurement that did not work at first, with its cause and the fix that was kept.
+
+## Behavioural loop
+
+**XSPICE flip-flops a nanosecond late.** A `d_dff` with only `clk_delay` set still adds its default 1 ns rise and fall delay, so the window enables came three ring cycles late and opened while the reference was high and the ring low. The first PFD errors were over 1 ns. Every digital model now sets 0.1 ps rise and fall delays.
+
+**Behavioural ring 2 % slow.** With a 10 fF state capacitor the whole state charge equalled chgtol, so the truncation check never shortened a step at an edge and the period stuck to the step grid. The state capacitors are now 1 pF and reltol is 1e-6, which leaves 0.005 ps of period scatter.
+
+**Behavioural stage delay 0.5 ps long.** A stage's ramp started only once its smoothly crossing input passed zero. A hard clamp, with each ramp shortened by the lag its driver causes, brought the ring within 0.07 ps a period of its target from 1.0 to 1.4 V.
+
+**Loop gain misread with a standing error.** The ratio of successive PFD errors gave 0.33 at a trim of +20 codes because the standing error was not subtracted. The counted mean is now subtracted first, and the estimate reads 0.251.
+
+**Measurement tests too loose.** The default absolute tolerance of `numpy.allclose` (1e-8) let a swapped PFD sign pass. The tests now use picosecond tolerances, and each planted fault in a copy of the measurement code is caught.
+
+## Ring and bias
+
+**Ring swing short of 300 mV.** The first ring swung 265 to 290 mV a side because switching is incomplete at 3 GHz. I·R was raised to 350 mV and the cross-coupled share runs at about 0.53 to 0.55.
+
+**Tuning far too wide.** With the whole steering current reaching the tail diodes, a band tuned ±22 % at 1.2 GHz/V, because the frequency is very sensitive to the cross-coupled share near one half. Only a fifth of the steer now reaches the diodes and the rest is dumped to vcc, which gives 0.34 GHz/V and ±4.9 %.
+
+**Mux ring path 16 % slower than a stage.** The mux tail sits at 0.82 V under the select pair and carried 4 % less current, and the stacked pair adds delay. The mux tails are now 67 um and 55 um against the stage's 60 um, and the delays match within 0.1 ps.
+
+**Bank switch loss.** The sg13_hv switch is only weakly on at a 1.2 V gate, and its loss cut the high-band swing by about 8 mV. A wider switch and a smaller unit capacitor fixed it, spending range the low end didn't need.
+
+**Ring start from .ic did not converge with ideal tail sources.** With the real blocks it converged at every bench point, and the bench falls back to a 20 ps current kick if it does not.
+
+**Tail gates settle slowly.** Six 60 um gates hang on one unit diode, so vbm and vbx take about 2 ns to settle and the first swing read 5 mV high. The ring bench settles for 2.5 ns. The same pole, about 4 ns with the ilfd tails added, lies in the vctrl path.
+
+**bias_beta ran away to a high-current state.** The diode-connected nMOS sat on the high-impedance side of the core, so the loop gain exceeded one. The diode was moved to the other side.
+
+**Swing error amplifier railed.** Its nMOS inputs at vcc − 0.35 V sat at the edge of triode. npn followers now drop the inputs by one Vbe.
+
+**False low-current state in bias_beta.** The core also settles with only the Vbe resistors conducting (7.5 uA), and it stuck there at vcc at or below 2.4 V and at −40 °C because the start-up sensed that current as running. The start-up now senses the core transistor's Vbe with an npn.
+
+**Swing reference drifted 8 % from 15 to 125 °C.** The PTAT share was too large. Raising the ΔVbe resistor from 5.4 to 9 kΩ holds I·R within ±0.2 %.
+
+**Two schematic pins on one point.** A port landed on a device pin in bias_beta and shorted a node to vcc, and xschem exited with code 10. Every schematic was then checked for coincident pins.
+
+## Sampler and output buffer
+
+**Sampler clock path 408 ps long.** The level-shift divider's 6 kΩ against the gate capacitance delayed the edge by 40 ps, and the CML-to-CMOS pair switched only partly. A speed-up cap_cmim across the upper divider resistor fixed it.
+
+**Sampler CML-to-CMOS stage gave no CMOS clock.** On 1.2 V the 2 um pMOS mirror's diode needed 0.83 V and pushed the pair into triode, so the output swung only 0.32 to 0.42 V. The gates now sit at 0.85 V and the mirror is 3 um wide.
+
+**Sampler trim not monotonic.** A 0.6 um pMOS could not recharge the 70 fF trim node in half a period, so codes 62 and 63 gave less delay than 31. The driver is now 2.5 um. A pMOS switch between the node and a trim capacitor also let go near the inverter threshold, so each capacitor now sits on the node with a grounded nMOS switch on its far plate.
+
+**Trim plates settle slowly.** An opened switch leaves its plate floating, and the first edge after a code change was 17 ps late. The sampler bench holds each code for four edges after six warm-up edges.
+
+**Binary top trim bit too large.** The delay grows faster than the load, so 32 units gave a 3 ps step at 31 to 32. The top bit has 30 units.
+
+**Sampler decision out of the trim's reach on the rising edge.** The decision instant lies 214 to 279 ps after the reference over the trim range, while the replaced rising edge follows the reference by about one stage delay. The sampler is connected crossed, so it decides on the mux output's falling edge half a period later, which lies inside the range at tt for all three ratios.
+
+## Select generator and reference buffer
+
+**No operating point for sel_gen.** Newton, gmin and source stepping all failed with a self-heating NaN, because the symmetric latch chain and the high-gain converters sit at a metastable DC point. The sel_gen and ref_buf benches start a transient from zero with `uic` and DC supplies.
+
+**Ramped supplies with uic gave a NaN at the start of the sel_gen bench.** The stimulus drove HBT bases at 2.5 V while vcc was still low. The bench supplies are DC from t = 0.
+
+**Window 19 ps short.** The single-ended NOR that cuts the window has a moving emitter node, so its two edges were unequal and the window was 148 ps wide. A separate reference tap for the window gate (vcc − 128 mV) brought it to 167 ps. The width moves by about 1.3 ps per mV of that tap.
+
+**Slow CML-to-CMOS converters.** An sg13_hv pMOS mirror into a sink, then an sg13_hv inverter, took 1.2 to 2.2 ns in in_window and 450 ps in ref_buf, and lost the 333 ps gate pulse, because the mirror's diode shut off and its 55 fF node swung rail to rail. Two followers into a thin-oxide nMOS pair with an sg13_lv pMOS mirror on vddl take 130 ps.
+
+**Delay codes 1 and 2 gave the same gate time.** Three flops sampled the asynchronous counter pulse with different setup times. One synchronising flop now feeds every entry point of the delay chain.
+
+**in_window decided 28 ps late.** A CML latch samples its data about one latch delay before its clock crossing, so the in_window flop now takes the window one buffer earlier.
+
+## Bias start-up and the whole-core simulation
+
+**The whole core has no DC operating point.** Newton, gmin and source stepping fail with a self-heating NaN, also with the bias nodes held by `.ic` and with a 1 TΩ shunt on every node. sel_gen and the divider fail alone too. The loop bench starts from zero with `uic` and a 0.5 ns supply ramp, as the chip powers up.
+
+**uic with .ic on bias nodes stopped at the first time point.** The VBIC devices' internal nodes start at zero while their terminals are held at their working voltages. Only the supplies are ramped, and no node is preset.
+
+**bias_beta takes about 80 ns to start into the chip's tail gates, then overshoots.** The beta-multiplier core starts about 28 ns late because its start-up device is weak, and the error amplifier's 18 uA tail slews its compensation capacitor at 0.04 V/ns before the output device can charge vbn. vbn overshoots to 1.20 V at 100 ns before settling near 1.09 V.
+
+**A reference source cannot be moved by alter during a transient.** ngspice ignores an alter of a pulse source's delay between stop and resume. The loop bench makes the reference from a pattern generator whose start is a DC level, which alter does change, and clears the stop condition with `delete all` before resuming.
+
+## PFD and charge pump
+
+**PFD pulses set by the flip-flops.** The dfrbp reset-to-Q delay made the UP and DN overlap 460 to 580 ps. up and dn are now gated with the reset signal.
+
+**Dead zone with a short reset.** Below about 350 ps of overlap the 2.5 V switch path of the pump was not fully on, and the charge stopped following the phase error, with a kink at zero. The reset overlap is 399 ps, and the response is linear through zero.
+
+**Slow level shifter.** An sg13_hv nMOS with a 1.2 V gate gives about 53 uA/um, so shifters with 4 um against 1 um took 0.5 to 1 ns and 0.5 ns pulses moved no charge. The pull-downs are 16 um, driven by x4 inverters.
+
+**UP and DN unequal on one-sided pulses.** One amplifier fed from the dump node, with its Miller capacitor to that node, let one-sided pulses kick the UP bias, and UP read 409 uA against DN 320 uA. An always-on replica node with its own amplifier, a buffer for the dump node, and auxiliary sources that stand in at the dump node fixed it. The auxiliary sources got their own filtered biases after their switching kicked the shared ones by 80 mV.
+
+**rppd in a bias filter that carries no current** gave a singular matrix, then a NaN at the operating point. A long MOS device serves as the filter resistor.
+
+**Floating DN tail.** Break-before-make on one side left the DN tail floating and added 15 fC to each DN pulse. Both sides now make before they break.
+
+**Switch chains at different depths** gave a −29 ps static offset. Both main switches sit behind equal stages, and the DN pMOS is 0.82 of the UP one, which leaves 0.31 ps.
+
+**Trim sink gates slow.** 1 um by 4 um cells gave a 110 ns time constant. The cells are 0.5 um by 3 um.
+
+**Comparator stalled the operating point while held.** Its output is clamped low while loop_hold is high, so above_preset reads 0 then.
+
+## Closed loop
+
+**Ring 7 % fast in the whole core at the ring bench's band.** The ring bench loads each node with a 15 fF stand-in, while the real tap_buf, sampler and out_buf inputs add less, so the core ran at 3.26 GHz where the bench gave 2.97 GHz. The preset band is 7, three bands above the bench's choice.
+
+**Preset vctrl too slow to settle.** The R-2R ladder's 50 kΩ output charges the 2 pF loop capacitor with a 100 ns time constant, so vctrl was still 15 mV short of the preset at 230 ns. The loop bench presets vctrl on both nodes of the capacitor with `.ic`, as the ladder would leave it after the alignment time.
+
+**First reference edge 470 ps before the window.** The bench placed the reference source's edge on the window centre and left out the 177 ps from ref_in to the mux, while the ring was still drifting with the bias. A probe edge during the warm-up now times the reference path, and the bias settles before the window is read.
