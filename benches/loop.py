@@ -164,11 +164,13 @@ def deck(stop, codes, folder, suppress_edge=None):
         "let reference = v(xcore.ref_p) - v(xcore.ref_n)",
         f"meas tran probe_mux when reference=0 rise=1 td={WARMUP - PROBE - 1e-9:.6e}",
         f"let path = probe_mux - {WARMUP - PROBE:.6e}",
-        "echo reference_path_ps = $&path",
+        "let path_ps = path * 1e12",
+        "echo reference_path_ps = $&path_ps",
         f"let first = centre - path + count_period * (1 + floor(({WARMUP + 1.5e-9:.6e} - centre) / count_period))",
         "let first_ns = first * 1e9",
         "echo first_edge_ns = $&first_ns",
-        "echo count_period_ps = $&count_period",
+        "let count_period_ns = count_period * 1e9",
+        "echo count_period_ns = $&count_period_ns",
         "alter vt_first $&first_ns",
         "delete all",
 
@@ -182,7 +184,6 @@ def deck(stop, codes, folder, suppress_edge=None):
         "resume",
 
         f"wrdata {folder}/loop.txt " + " ".join(PROBES),
-        "rusage traniter trantime",
         ".endc",
         ".end",
     ]
@@ -243,8 +244,10 @@ def simulate(folder, name, stop, codes, suppress_edge=None):
     started = time.time()
     text = spice.run(deck(stop, codes, folder, suppress_edge), folder, name)
     wall = time.time() - started
-    points = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
-    steps = int(points.group(1)) if points else None
+    rows = re.findall(r"No\. of Data Rows\s*:\s*(\d+)", text)
+    if not rows:
+        raise spice.SimulationError(f"{name}: ngspice reported no data rows")
+    steps = int(rows[-1])
     first = re.search(r"^first_edge_ns = (\S+)", text, re.M)
     if not first:
         raise spice.SimulationError(f"{name}: no mux window found after the warm-up")
@@ -340,7 +343,7 @@ def main():
     print(f"loop: corner {c['name']}, N = {N}, {args.cycles} reference cycles after a "
           f"{WARMUP * 1e9:.0f} ns warm-up, to {stop * 1e9:.0f} ns", flush=True)
     t, v, first, steps, wall = simulate(folder, "loop", stop, codes, args.suppress_at)
-    print(f"loop: {steps} steps in {wall:.0f} s, {wall / max(steps or 1, 1) * 1e3:.1f} ms a step, "
+    print(f"loop: {steps} steps in {wall:.0f} s, {wall / steps * 1e3:.1f} ms a step, "
           f"first reference edge at {first * 1e9:.3f} ns", flush=True)
 
     # free-running error at the preset, from the last count cycle of the warm-up
@@ -357,7 +360,7 @@ def main():
         result.update(suppress_step(t, v, first, args.suppress_at))
     print(f"steps = {steps}")
     print(f"wall_s = {wall:.0f}")
-    print(f"step_ms = {wall / max(steps or 1, 1) * 1e3:.2f}")
+    print(f"step_ms = {wall / steps * 1e3:.2f}")
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
 

@@ -74,4 +74,37 @@ First review
 Second review
 -------------
 
-RESULT_CASES
+The cases below were found later by reading the plan and the specification. Each was worked against the design as it now stands. Where the part is not built yet, the rule is written into its description in the block document and the case stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Disposition
+     - Test or run, and its state
+   * - 1
+     - The counter pulse reaches the full-rate flops through the divider, the converter and the counter, a path that can vary by a whole ring period over corners, so the window can jump by one ring cycle.
+     - Fixed. sel_gen retimes the counter pulse in a CML flop clocked by the ilfd output, one divided period after the counter's own clock edge, and one synchronising flop feeds every delay tap.
+     - The sel_gen bench at tt shows exact one-cycle delay steps with the divider output 0, 100, 200 and 250 ps after the ring clock. Setup and hold at both flops at every corner and ratio are not run yet (pending row review_counter_retime).
+   * - 2
+     - Bands of plus or minus 4 % can leave the target 2 % from a band's centre, and 3 % of rppd drift from −40 to 125 °C then runs vctrl to its end.
+     - Still open. The ring bench at tt gives plus or minus 4.9 % a band, short of the plus or minus 6 % this case needs.
+     - Ring bench at tt. The check that a band chosen at one temperature extreme reaches its target at the other is not built (pending row review_band_span).
+   * - 3
+     - in_window made from a half-period pulse in CMOS shrinks or vanishes at the slow corner, so alignment never finishes.
+     - Fixed. A CML flop clocked by the CML reference samples the mux window, and only the held result is converted to CMOS.
+     - The sel_gen bench at tt finds the in_window decision 8 ps before the window opens and 1 ps before it closes. Both thresholds at every corner are not run yet (pending row review_in_window_corners).
+   * - 4
+     - Window alignment that moves the window whole periods at once can alternate for ever between two positions around a reference 167 ps from the window centre.
+     - Not built yet. The controller's description requires the mux to stay active and a wait of three reference cycles after each move.
+     - Model sweep of the starting phase over a ring period, not built (pending row review_alignment).
+   * - 5
+     - Enabling after a temperature change leaves stored codes 1 to 3 % off, alignment never succeeds and no flag rises.
+     - Not built yet. The controller's description requires an alignment time-out that reruns the searches and raises cal_fail when they fail.
+     - Stale-code case of the logic bench, not built (pending row review_stale_codes).
+   * - 6
+     - Injecting 3 % beyond only one side at each tuning extreme misses the margin to the other edge of the lock range, which moves with vctrl.
+     - RESULT_CASE6
+     - RESULT_CASE6_TEST
