@@ -19,7 +19,7 @@ First review
      - A one-period mux window must open exactly half a period before the edge, so 10 ps of skew gives a 10 ps period error that calibration can't see.
      - serious
      - Half-period mux window centred on the edge, clean within plus or minus T/4, and a separate one-period PFD gate.
-     - RESULT_R1
+     - The reference sweep of ring, mux and sel_gen is not built yet (``make review-r1`` says so, and review_r1_sweep is listed). The sel_gen bench at tt (benches/sel_gen.py, schematic) gives a window 167.2 ps wide, centred 9 ps before the PFD gate edge.
    * - R2
      - CMOS stages in the sampler's clock path that nothing replicates put the calibrated edge about 100 ps off, and the trim pins.
      - serious
@@ -34,17 +34,17 @@ First review
      - A divider at half the ring's current swings half as much and does not track the ring over a band.
      - serious
      - The divider is a time-scaled copy of the ring stage with three times the node capacitance.
-     - RESULT_R4
+     - ``make review-r4`` (benches/divider.py) at tt on the schematic: the divider's free-running rate lies up to 2.9 % from a third of the ring's (band 0 high, bands 8 and 15 low), against 1 %. Missed and listed (review_r4_tracking).
    * - R5
      - Suppressing a replacement also removed the PFD's ring edge, so UP stayed on for a whole reference cycle.
      - serious
      - Suppress blocks only the mux window, and the PFD is armed by the counter pulse and cleared after it.
-     - RESULT_R5
+     - ``make review-r5`` (benches/loop.py --suppress-at 36) at tt on the schematic: the window was blocked on the suppressed cycle and vctrl drifted by 0.07 mV across it, against 2.7 mV across the phase step's edge. The run cannot show the case, because the PFD is never armed when its edges arrive (see the design failures), so review_r5_suppress is listed.
    * - R6
      - held_cycles treated the standing PFD error of a trimmed loop as loss of lock.
      - serious
      - A held cycle's PFD error lies within 5 ps of its mean over the stretch, counted over the last 20 cycles that start at least 5 after the step.
-     - RESULT_R6
+     - tests/test_measure.py: a 12 ps standing error with 0.5 ps of ripple is held for all 20 cycles, one 6 ps excursion drops one cycle, and garbled input fails. These pass. ``make review-r6`` (benches/loop.py --trim 20) at tt on the schematic holds 2 cycles, because the PFD is never armed and the error runs away after the phase step. Listed (review_r6_trim).
    * - R7
      - Stored codes go stale with temperature, so a ratio change misses the window.
      - serious
@@ -54,12 +54,12 @@ First review
      - Beta-multiplier tails make the CML swing vary 2.4 to 1 over temperature.
      - serious
      - A replica rppd load and error amplifier set every CML tail.
-     - RESULT_R8
+     - benches/ring.py at tt on the schematic: least swing 304 mV a side and least HBT Vce 0.505 V in the ring, with I·R of 350 mV from bias_beta. benches/out_buf.py at tt: least swing 433 mV a side into 150 fF and least Vce 0.818 V. Met at tt. The other corners and the crossings are not run yet.
    * - R9
      - The one-thread transistor loop may not fit its time.
      - moderate
      - About 60 cycles, vctrl preset, and the time a step measured on the first full-core netlist.
-     - RESULT_R9
+     - benches/loop.py at tt on the schematic: 80,240 steps (535 ns) in 1,869 s in the sign-off run (23 ms a step) and 3,466 s with other runs sharing the machine (43 ms a step), both on one thread. That is 31 to 58 minutes a corner, over 30, so the specification's two-run form must stand in: the settling run on the behavioural ring and dividers of spice/behavioural fitted to the ring and divider benches, then ten reference cycles on transistors started in lock. It is not built yet (loop_two_run is listed).
    * - R10
      - The phase-step comparison can't see the loop gain.
      - moderate
@@ -106,5 +106,5 @@ The cases below were found later by reading the plan and the specification. Each
      - Stale-code case of the logic bench, not built (pending row review_stale_codes).
    * - 6
      - Injecting 3 % beyond only one side at each tuning extreme misses the margin to the other edge of the lock range, which moves with vctrl.
-     - RESULT_CASE6
-     - RESULT_CASE6_TEST
+     - Fixed in the divider bench. At each tuning extreme, with vctrl held there, it injects both above and below the ring's frequency and reports the smaller margin.
+     - benches/divider.py at tt on the schematic: the least margin is 4.5 %, below the ring frequency at band 0 and vctrl 1.8 V. The mismatch run is not built (divider_margin_mismatch is listed).

@@ -103,3 +103,22 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 **Preset vctrl too slow to settle.** The R-2R ladder's 50 kΩ output charges the 2 pF loop capacitor with a 100 ns time constant, so vctrl was still 15 mV short of the preset at 230 ns. The loop bench presets vctrl on both nodes of the capacitor with `.ic`, as the ladder would leave it after the alignment time.
 
 **First reference edge 470 ps before the window.** The bench placed the reference source's edge on the window centre and left out the 177 ps from ref_in to the mux, while the ring was still drifting with the bias. A probe edge during the warm-up now times the reference path, and the bias settles before the window is read.
+
+## Divider chain
+
+**ilfd lock range entirely above its free-running rate.** With the nodes at 1.45 V and 4 to 10 um injectors, the divider locked from +1 % to +7 % of its free-running rate, because the injectors' mean conductance during injection is higher than at the DC midpoint and the injection itself speeds the divider up. 20 um injectors and 1.5 kΩ base resistors widened the range to about −7.5 % to beyond +9 %.
+
+**ilfd rail too low.** A rail of 1.34 V made the lock range symmetric, but the injectors' DC conduction raised the free-running rate by 25 % and spread the tracking. The rail sits at 1.65 V, so the injectors reach threshold only at the injection peak.
+
+**Divider does not track the ring across bands.** With the ring's loads and three times its capacitance, the divider ran 4 to 8 % faster at band 0 than at band 15, because part of the ring's delay at 3.5 GHz does not scale with capacitance and the mux is slower than a stage there. The base resistors bring bands 4 to 15 within about 0.5 %, and band 0 stays 4 to 5 % above band 8. The worst deviation from a third of the ring's rate is 2.9 % against the review's 1 %, and the case stays open.
+
+**Divider rate sensitive to base-node capacitance.** 1 fF of wire on each base node behind 1.5 kΩ moved the rate by −4 %, so the fixed capacitors were retuned from 35 to 31 fF. The base nets must be extracted and the fixed capacitors retuned once the block is drawn.
+
+**Divider operating point.** The TSPC nodes float with the clock high, and the divider deck found no DC solution. Its bench shunts every node with 1 GΩ, starts bias_beta from its own operating point and holds the divided clock low during the operating point.
+
+## Closed loop, PFD arming
+
+**The PFD is never armed when its edges arrive.** The counter pulse that arms the PFD rises about 1.48 ns and falls about 0.46 ns before the compared edges reach the PFD, because sel_gen cuts the window and the gate from the pulse retimed one divided period later while the PFD takes the pulse itself. With arm low the PFD's flip-flops are held in reset, so the pump never fires. In the transistor loop at tt the replacement alone holds the ring's phase, and the free-running error drifts slowly with vctrl (from 77 ps to −4 ps a cycle over 40 cycles) instead of being corrected. With the trim forced to +20 codes the drift is faster and the error runs away after the phase step. The fix under test arms the PFD with the counter pulse retimed by one divided clock, which spans the compared edges with about 460 ps before and 540 ps after.
+
+**Armed PFD, loop still runs away.** A trial at tt armed the PFD with the counter pulse retimed by one divided clock in a kit flip-flop, which put arm from 400 ps before to 575 ps after the compared edges. The PFD then fired, but vctrl rose by only 0.7 mV net for a 23 ps late ring, against the 4 mV that the pump bench's 177 uV/ps predicts, and within five cycles it fell while the ring was still 33 ps late. The error grew past the window and the loop ran away. The cause lies between the PFD outputs and the ring's frequency and is not found yet, so the arming change is not in the design.
+
