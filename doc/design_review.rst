@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding below is a failing case that they worked by hand, with the fix that the plan took and the test or run that covers it. A second set of cases, found later by reading the plan and the specification, follows the first.
+Each finding below is a failing case worked by hand through the plan before design work, with its severity, the fix that the plan took, and the test or run that covers it. A second set of cases, found later by reading the plan and the specification, follows the first.
 
 First review
 ------------
