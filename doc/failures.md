@@ -72,7 +72,11 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **uic with .ic on bias nodes stopped at the first time point.** The VBIC devices' internal nodes start at zero while their terminals are held at their working voltages. Only the supplies are ramped, and no node is preset.
 
-**bias_beta takes about 80 ns to start into the chip's tail gates, then overshoots.** The beta-multiplier core starts about 28 ns late because its start-up device is weak, and the error amplifier's 18 uA tail slews its compensation capacitor at 0.04 V/ns before the output device can charge vbn. vbn overshoots to 1.20 V at 100 ns before settling near 1.09 V.
+**bias_beta takes about 80 ns to start into the chip's tail gates, then overshoots.** The beta-multiplier core starts about 28 ns late because its start-up device is weak, and the error amplifier's 18 uA tail slews its compensation capacitor at 0.04 V/ns before the output device can charge vbn. vbn overshoots to 1.20 V at 100 ns before settling near 1.09 V. A 5 um cap_cmim from vcc to the start-up node, a wider release device, a larger core sensing transistor, the amplifier scaled up four times, a 48 um output device into a full-unit diode, and a 7.4 kΩ rppd in series with a 0.87 pF compensation capacitor now bring vbn up in 26 ns at tt (benches/bias.py, schematic). The unit current still overshoots 84 % at tt and 148 % at ff because the amplifier output winds down during slew, and that stays open.
+
+**Current limit on the bias output device slowed the core.** A series pMOS fed from the core's mirror gate added enough capacitance to that gate that vbn reached only 0.29 V at 20 ns. It was left out, and the wind-up needs a limit that does not load the core.
+
+**Swing reference trimmed on a value still moving.** The first trim read 352 mV at 39 ns, but I·R settles to 343 mV by 69 ns while the core gate creeps. The reference resistor is trimmed on the settled value (349.6 mV at tt), and the bench prints both.
 
 **A reference source cannot be moved by alter during a transient.** ngspice ignores an alter of a pulse source's delay between stop and resume. The loop bench makes the reference from a pattern generator whose start is a DC level, which alter does change, and clears the stop condition with `delete all` before resuming.
 
