@@ -10,6 +10,7 @@ import time
 
 import numpy as np
 
+from measure import _same_length, _series, _times
 import spice
 
 BANDS = (0, 8, 15)
@@ -45,8 +46,9 @@ UNIT = "sg13_hv_nmos w=10u l=1u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u"
 
 def crossings(time_s, signal, rising=True):
     """Times where signal crosses zero in one direction, by linear interpolation."""
-    time_s = np.asarray(time_s, dtype=float)
-    signal = np.asarray(signal, dtype=float)
+    time_s = _times("time", time_s, least=2)
+    signal = _series("waveform", signal, least=2)
+    _same_length(time=time_s, waveform=signal)
     if rising:
         index = np.where((signal[:-1] < 0) & (signal[1:] >= 0))[0]
     else:
@@ -57,11 +59,11 @@ def crossings(time_s, signal, rising=True):
 
 
 def frequency(time_s, signal, start=0.0):
-    """Mean frequency in Hz from rising zero crossings after start; nan with fewer than three."""
+    """Mean frequency in Hz from rising zero crossings after start."""
     edges = crossings(time_s, signal)
     edges = edges[edges >= start]
     if len(edges) < 3:
-        return float("nan")
+        raise ValueError(f"{len(edges)} rising edges after {start:.3g} s, need at least 3 for a frequency")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
@@ -71,9 +73,9 @@ def lock_state(edges, injection_period, ratio=3, period_tolerance=1e-3, drift_li
     Locked means the mean divided period is ratio injection periods and the edges keep
     one phase against the injection, drifting less than drift_limit of a divided period.
     """
-    edges = np.asarray(edges, dtype=float)
-    if len(edges) < 4:
-        return False, float("inf"), float("nan")
+    edges = _times("divided edges", edges, least=4)
+    if not np.isfinite(injection_period) or injection_period <= 0:
+        raise ValueError(f"injection period {injection_period!r} is not a positive time")
     period = ratio * injection_period
     phase = np.unwrap(2 * np.pi * (edges % period) / period) / (2 * np.pi)
     drift = float(phase.max() - phase.min())
@@ -84,14 +86,18 @@ def lock_state(edges, injection_period, ratio=3, period_tolerance=1e-3, drift_li
 
 def counts_between(clock_edges, pulse_edges):
     """Clock edges from each pulse edge up to the next."""
-    clock_edges = np.asarray(clock_edges, dtype=float)
+    clock_edges = _times("clock edges", clock_edges)
+    pulse_edges = _times("pulse edges", pulse_edges, least=2)
     return [int(np.sum((clock_edges >= a) & (clock_edges < b))) for a, b in zip(pulse_edges, pulse_edges[1:])]
 
 
 def high_times(time_s, signal, level):
     """Durations of each whole high phase of signal against level."""
-    rise = crossings(time_s, np.asarray(signal) - level)
-    fall = crossings(time_s, np.asarray(signal) - level, rising=False)
+    signal = _series("waveform", signal, least=2)
+    if not np.isfinite(level):
+        raise ValueError(f"level {level!r} is not finite")
+    rise = crossings(time_s, signal - level)
+    fall = crossings(time_s, signal - level, rising=False)
     widths = []
     for t in rise:
         later = fall[fall > t]
@@ -102,12 +108,15 @@ def high_times(time_s, signal, level):
 
 def duty(time_s, signal, level, start=0.0):
     """High share of whole cycles after start, from rising edge to rising edge."""
-    time_s = np.asarray(time_s, dtype=float)
+    time_s = _times("time", time_s, least=2)
+    signal = _series("waveform", signal, least=2)
+    _same_length(time=time_s, waveform=signal)
     keep = time_s >= start
-    rise = crossings(time_s[keep], np.asarray(signal)[keep] - level)
-    widths = high_times(time_s[keep], np.asarray(signal)[keep], level)
+    rise = crossings(time_s[keep], signal[keep] - level)
+    widths = high_times(time_s[keep], signal[keep], level)
     if len(rise) < 3 or len(widths) < 2:
-        return float("nan")
+        raise ValueError(f"{len(rise)} rises and {len(widths)} whole high phases after {start:.3g} s, "
+                         "need 3 and 2 for a duty")
     n = min(len(widths), len(rise) - 1)
     return float(np.sum(widths[:n]) / (rise[n] - rise[0]))
 
@@ -118,6 +127,10 @@ def lock_margin(locked_at, first=3.0, step=3.0, limit=15.0, resolution=0.75):
     locked_at(offset) runs one lock test. Steps out by step until a test fails or limit is
     reached, then halves the gap down to resolution. Returns 0 where even a small offset fails.
     """
+    if not first <= limit:
+        raise ValueError(f"first offset {first!r} lies above the limit {limit!r}, no lock test to run")
+    if not step > 0 or not resolution > 0:
+        raise ValueError(f"step {step!r} and resolution {resolution!r} must be positive")
     good, bad = 0.0, None
     offset = first
     while offset <= limit:
@@ -140,7 +153,8 @@ def lock_margin(locked_at, first=3.0, step=3.0, limit=15.0, resolution=0.75):
 
 def tracking(ratios):
     """Worst deviation in % of 3 f_ilfd / f_ring from 1."""
-    return 100.0 * max(abs(r - 1.0) for r in ratios)
+    ratios = _series("rate ratios", ratios)
+    return float(100.0 * np.max(np.abs(ratios - 1.0)))
 
 
 # Decks

@@ -72,7 +72,7 @@ Xpfd ref_cmos ring_cmos pulse up dn ref_first vddl 0 pfd_beh
 Xpump up dn vctrl vddl 0 pump_beh icp={ICP} cload={CLOAD} itrim={args.trim * TRIM_LSB} vstart={v_start:.6f}
 
 .options method=trap reltol=1e-6
-.save v(ref_p) v(ref_n) v(sel_p) v(sel_n) v(n3p) v(n3n) v(ref_cmos) v(ring_cmos) v(vctrl)
+.save v(ref_p) v(ref_n) v(sel_p) v(sel_n) v(n3p) v(n3n) v(ref_cmos) v(ring_cmos) v(vctrl) v(up) v(dn)
 .tran 0.1p {stop:.6e} 0 5p uic
 .control
 run
@@ -81,7 +81,7 @@ let refd = v(ref_p) - v(ref_n)
 let seld = v(sel_p) - v(sel_n)
 let clk = v(n3p) - v(n3n)
 set filetype=binary
-write {raw} refd seld clk v(ref_cmos) v(ring_cmos) v(vctrl)
+write {raw} refd seld clk v(ref_cmos) v(ring_cmos) v(vctrl) v(up) v(dn)
 .endc
 .end
 """
@@ -134,7 +134,8 @@ def main():
     in_window = measure.sample(t, waves["seld"], ref) > 0
     counts = measure.edge_counts(ref, clk)
     cycles = measure.counted_cycles(len(ref), args.step_edge)
-    held = measure.held(ref, in_window, clk, errors, N, cycles)
+    pulses = measure.pump_pulses(t, waves["v(up)"], waves["v(dn)"], VDDL / 2, ref_cmos)
+    held = measure.held(ref, in_window, clk, errors, pulses["up"], pulses["dn"], N, cycles)
 
     # print the sequence
     print("cycle  pfd_error_ps  window  edges  vctrl_v")
@@ -145,10 +146,9 @@ def main():
     np.savetxt(folder / f"{name}_pfd_error.csv", np.column_stack([np.arange(len(ref)), errors * 1e12]),
                fmt=["%d", "%.4f"], delimiter=",", header="cycle,pfd_error_ps", comments="")
 
-    # estimate loop gain from the settling before the step
+    # fit the loop gain to the settling before the step
     standing = np.nanmean(errors[cycles])
-    settling = errors[1:11] - standing
-    gain = 1 - np.median(settling[1:] / settling[:-1])
+    gain, _settled = measure.loop_gain(errors[:args.step_edge])
 
     # print figures
     period_error = np.mean(measure.period_errors(ref, clk, N, cycles))
@@ -162,6 +162,7 @@ def main():
     print(f"pfd_error_mean_ps = {standing * 1e12:.3f}")
     print(f"pfd_error_worst_ps = {measure.worst(errors[cycles] - standing) * 1e12:.3f}")
     print(f"loop_gain = {gain:.3f}")
+    print(f"bandwidth_mhz = {measure.bandwidth_mhz(gain):.3f}")
     print(f"step_second_error_ps = {errors[args.step_edge + 1] * 1e12:.3f}")
 
 

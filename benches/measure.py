@@ -27,6 +27,20 @@ def _same_length(**arrays):
         raise ValueError(f"lengths differ: {lengths}")
 
 
+def _span(name, value):
+    value = float(value)
+    if not np.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be a positive time")
+    return value
+
+
+def _pulse_counts(name, values):
+    array = _series(name, values)
+    if np.any(array < 0):
+        raise ValueError(f"{name} holds negative values")
+    return array
+
+
 def edges(t, v, level=0.0, rising=True):
     """Crossing times of a sampled waveform, interpolated between samples."""
     t = _times("time", t, least=2)
@@ -149,30 +163,89 @@ def edge_counts(ref_edges, clk_edges, delay=None):
     return np.concatenate([[-1], np.diff(bounds)])
 
 
-def held(ref_edges, in_window, clk_edges, pfd_error, n, cycles, delay=None, tolerance=5e-12):
+def pump_pulses(t, v_up, v_dn, level, ref_edges, before=None, after=None):
+    """UP and DN pulses at the pump around each reference edge at the PFD.
+
+    Each reference edge owns the window from `before` ahead of it to `after`
+    past it, both half the spacing to the neighbouring edge by default. The
+    result holds, per reference edge, the number of rising edges of each
+    signal in its window ("up", "dn") and the summed width of those pulses
+    ("up_width", "dn_width"). A pulse still high when the waveform ends has
+    NaN width.
+    """
+    t = _times("time", t, least=2)
+    v_up = _series("UP waveform", v_up, least=2)
+    v_dn = _series("DN waveform", v_dn, least=2)
+    _same_length(time=t, up=v_up, dn=v_dn)
+    level = float(level)
+    if not np.isfinite(level):
+        raise ValueError("threshold is not finite")
+    ref_edges = _times("reference edges", ref_edges)
+    if ref_edges.min() < t[0] or ref_edges.max() > t[-1]:
+        raise ValueError("reference edges lie outside the waveform")
+
+    # bound each reference edge's window
+    if (before is None or after is None) and ref_edges.size < 2:
+        raise ValueError("one reference edge needs before and after")
+    middles = (ref_edges[:-1] + ref_edges[1:]) / 2
+    if before is None:
+        lower = np.concatenate([[ref_edges[0] - (middles[0] - ref_edges[0])], middles])
+    else:
+        lower = ref_edges - _span("before", before)
+    if after is None:
+        upper = np.concatenate([middles, [ref_edges[-1] + (ref_edges[-1] - middles[-1])]])
+    else:
+        upper = ref_edges + _span("after", after)
+    if np.any(lower[1:] < upper[:-1]):
+        raise ValueError("windows of neighbouring reference edges overlap")
+
+    # count and time the pulses in each window
+    result = {}
+    for name, v in (("up", v_up), ("dn", v_dn)):
+        rises = edges(t, v, level, rising=True)
+        falls = edges(t, v, level, rising=False)
+        following = np.searchsorted(falls, rises, side="right")
+        widths = np.full(rises.size, np.nan)
+        ended = following < falls.size
+        widths[ended] = falls[following[ended]] - rises[ended]
+        first = np.searchsorted(rises, lower)
+        last = np.searchsorted(rises, upper)
+        result[name] = last - first
+        result[f"{name}_width"] = np.array([widths[i:j].sum() for i, j in zip(first, last)])
+    return result
+
+
+def held(ref_edges, in_window, clk_edges, pfd_error, up_pulses, dn_pulses, n, cycles, delay=None,
+         tolerance=5e-12):
     """Which of the given cycles were held in lock.
 
     A cycle is held when the reference edge that ends it fell inside the mux
-    window, the ring gave exactly n clk_out edges in it, and its PFD error
-    lies within `tolerance` of the mean error of the cycles that pass the
-    first two tests. in_window and pfd_error have one entry per reference
-    edge.
+    window, the ring gave exactly n clk_out edges in it, an UP and a DN pulse
+    reached the pump for the comparison that ends it, and its PFD error lies
+    within `tolerance` of the mean error of the cycles that pass the other
+    tests. in_window, pfd_error, up_pulses and dn_pulses have one entry per
+    reference edge; the pulse entries are counts or widths, zero for none,
+    as pump_pulses gives them.
     """
     ref_edges = _times("reference edges", ref_edges, least=2)
     in_window = np.asarray(in_window)
     pfd_error = np.asarray(pfd_error, dtype=float)
     if in_window.ndim != 1 or pfd_error.ndim != 1:
         raise ValueError("in_window and pfd_error must be one-dimensional")
-    _same_length(reference_edges=ref_edges, in_window=in_window, pfd_error=pfd_error)
+    up_pulses = _pulse_counts("UP pulses", up_pulses)
+    dn_pulses = _pulse_counts("DN pulses", dn_pulses)
+    _same_length(reference_edges=ref_edges, in_window=in_window, pfd_error=pfd_error,
+                 up_pulses=up_pulses, dn_pulses=dn_pulses)
     cycles = np.asarray(cycles, dtype=int)
     if cycles.ndim != 1:
         raise ValueError("cycles must be one-dimensional")
     if cycles.size and (cycles.min() < 1 or cycles.max() >= ref_edges.size):
         raise ValueError("a cycle index lies outside 1..edges-1")
 
-    # check replacement and edge count
+    # check replacement, edge count and pump pulses
     counts = edge_counts(ref_edges, clk_edges, delay)
-    candidate = in_window[cycles].astype(bool) & (counts[cycles] == n) & np.isfinite(pfd_error[cycles])
+    candidate = (in_window[cycles].astype(bool) & (counts[cycles] == n) & np.isfinite(pfd_error[cycles])
+                 & (up_pulses[cycles] > 0) & (dn_pulses[cycles] > 0))
     if not np.any(candidate):
         return candidate
 
@@ -183,9 +256,47 @@ def held(ref_edges, in_window, clk_edges, pfd_error, n, cycles, delay=None, tole
     return candidate & near
 
 
-def held_cycles(ref_edges, in_window, clk_edges, pfd_error, n, cycles, delay=None, tolerance=5e-12):
+def held_cycles(ref_edges, in_window, clk_edges, pfd_error, up_pulses, dn_pulses, n, cycles, delay=None,
+                tolerance=5e-12):
     """Number of held cycles among the given ones."""
-    return int(np.count_nonzero(held(ref_edges, in_window, clk_edges, pfd_error, n, cycles, delay, tolerance)))
+    return int(np.count_nonzero(held(ref_edges, in_window, clk_edges, pfd_error, up_pulses, dn_pulses, n,
+                                     cycles, delay, tolerance)))
+
+
+def loop_gain(errors):
+    """Loop gain K and settled error of a settling PFD error sequence.
+
+    errors holds one PFD error per reference cycle, in seconds. The fit is a
+    least-squares line of each error on the one before,
+    e[k+1] = (1 - K) e[k] + K e_inf. A sequence that does not settle, with K
+    outside 0..2, raises ValueError.
+    """
+    errors = _series("PFD errors", errors, least=4)
+    before, after = errors[:-1], errors[1:]
+
+    # refuse a sequence with nothing to fit
+    if np.ptp(before) <= 1e-9 * np.max(np.abs(errors)):
+        raise ValueError("PFD errors do not change, no loop gain to fit")
+
+    # fit the line
+    spread = before - before.mean()
+    slope = np.sum(spread * (after - after.mean())) / np.sum(spread * spread)
+    intercept = after.mean() - slope * before.mean()
+    k = 1 - slope
+    if not 0 < k < 2:
+        raise ValueError(f"loop gain {k:.3g} lies outside 0..2, the error does not settle")
+    return float(k), float(intercept / k)
+
+
+def bandwidth_mhz(k, f_ref=100e6):
+    """Loop bandwidth K f_ref / 2 pi, in MHz."""
+    k = float(k)
+    f_ref = float(f_ref)
+    if not 0 < k < 2:
+        raise ValueError(f"loop gain {k!r} lies outside 0..2")
+    if not np.isfinite(f_ref) or f_ref <= 0:
+        raise ValueError(f"reference rate {f_ref!r} is not a positive frequency")
+    return k * f_ref / (2 * np.pi) / 1e6
 
 
 def period_errors(ref_edges, clk_edges, n, cycles, delay=None):

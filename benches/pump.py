@@ -327,7 +327,7 @@ def ladder_bench():
     presets = [(k * dwell, c) for k, c in enumerate(codes)]
     release = 4 * dwell
     ramp = 1e-6
-    current = 2e-12 * 0.1 / ramp
+    current = 1.5e-12 * 0.1 / ramp
     sweep = release + 20e-9
     # down 0.1 V, up 0.2 V through the tap, down 0.2 V through it again, slow against the comparator
     points = [(0, 0), (release, 0), (release + 1e-9, -current), (sweep + ramp, -current),
@@ -347,13 +347,17 @@ def measure_ladder(data, codes, dwell, sweep, stop):
     falls = crossings(t, above, 0.6, -1)
     rise = rises[rises > sweep]
     fall = falls[falls > sweep]
-    trip_up = value_at(t, vctrl, rise[0]) - value_at(t, tap, rise[0]) if rise.size else float("nan")
-    trip_down = value_at(t, vctrl, fall[0]) - value_at(t, tap, fall[0]) if fall.size else float("nan")
+
+    # a comparator that never trips gives no trip figures
+    if not rise.size or not fall.size:
+        raise ValueError("above_preset does not both rise and fall during the sweep")
+    trip_up = value_at(t, vctrl, rise[0]) - value_at(t, tap, rise[0])
+    trip_down = value_at(t, vctrl, fall[0]) - value_at(t, tap, fall[0])
     ramp = (stop - 50e-9 - sweep) / 5
     low_before = value_at(t, above, sweep + ramp) < 0.3
     high_after = value_at(t, above, sweep + 3 * ramp) > 0.9
     low_end = value_at(t, above, stop - 1e-9) < 0.3
-    correct = bool(low_before and rise.size and fall.size and high_after and low_end)
+    correct = bool(low_before and high_after and low_end)
     return dict(taps=taps, settle=settle, trip_up=trip_up, trip_down=trip_down, correct=correct)
 
 

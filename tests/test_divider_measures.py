@@ -17,10 +17,6 @@ NS = 1e-9
 FAILS = (ValueError, TypeError, IndexError)
 
 
-def silent(reason):
-    return pytest.mark.xfail(strict=True, reason=reason)
-
-
 def clock(t, rises, high_time, ramp=20 * PS, low=0.0, high=1.2):
     """Piecewise-linear clock with the given rising edges and high time."""
     points = [(t[0], low)]
@@ -62,14 +58,11 @@ def test_crossings_interpolate_between_samples():
 
 
 @pytest.mark.parametrize("t, v", [
-    pytest.param([], [], marks=silent("crossings returns an empty array on an empty waveform")),
-    pytest.param([0.0, 1.0, 2.0, 3.0], [-1.0, np.nan, 1.0, -1.0],
-                 marks=silent("crossings skips a NaN sample and drops the edge across it")),
-    pytest.param([0.0, 1.0, 2.0], [-1.0, 1.0],
-                 marks=silent("crossings returns [0.5] when time is longer than the waveform")),
+    ([], []),
+    ([0.0, 1.0, 2.0, 3.0], [-1.0, np.nan, 1.0, -1.0]),
+    ([0.0, 1.0, 2.0], [-1.0, 1.0]),
     ([0.0, 1.0], [-1.0, 1.0, -1.0, 1.0]),
-    pytest.param([0.0, 2.0, 1.0], [-1.0, 1.0, -1.0],
-                 marks=silent("crossings returns [1.0] on time that runs backwards")),
+    ([0.0, 2.0, 1.0], [-1.0, 1.0, -1.0]),
 ])
 def test_crossings_reject_garbled_waveforms(t, v):
     with pytest.raises(FAILS):
@@ -91,16 +84,14 @@ def test_frequency_ignores_edges_before_start():
 
 
 @pytest.mark.parametrize("t, v", [
-    pytest.param(np.linspace(0, 1 * NS, 101), np.full(101, 0.2),
-                 marks=silent("frequency returns nan on a signal with no crossings")),
-    pytest.param([], [], marks=silent("frequency returns nan on an empty waveform")),
+    (np.linspace(0, 1 * NS, 101), np.full(101, 0.2)),
+    ([], []),
 ])
 def test_frequency_rejects_signals_without_edges(t, v):
     with pytest.raises(FAILS):
         divider.frequency(t, v)
 
 
-@silent("frequency returns 0.96 GHz for a 1 GHz sine with one NaN sample on an edge")
 def test_frequency_rejects_nan_sample():
     t = np.linspace(0, 30 * NS, 30001)
     v = np.sin(2 * np.pi * 1e9 * t)
@@ -168,10 +159,10 @@ def _with_nan():
 
 
 @pytest.mark.parametrize("edges", [
-    pytest.param([], marks=silent("lock_state returns (False, inf, nan) on no edges")),
-    pytest.param(divided_edges(T, count=3), marks=silent("lock_state returns (False, inf, nan) on three edges")),
-    pytest.param(_with_nan(), marks=silent("lock_state returns (False, nan, nan) on a NaN edge")),
-    pytest.param(_unsorted(), marks=silent("lock_state returns locked on edges out of order")),
+    [],
+    divided_edges(T, count=3),
+    _with_nan(),
+    _unsorted(),
 ])
 def test_lock_state_rejects_garbled_edges(edges):
     with pytest.raises(FAILS):
@@ -192,9 +183,9 @@ def test_edge_on_a_pulse_edge_counts_after_it():
 
 
 @pytest.mark.parametrize("clock_edges, pulses", [
-    pytest.param(np.arange(10.0), [], marks=silent("counts_between returns [] on no pulse edges")),
-    pytest.param(np.arange(10.0), [5.0, 0.0], marks=silent("counts_between returns [0] on pulse edges out of order")),
-    pytest.param([0.5, np.nan, 1.5], [0.0, 2.0], marks=silent("counts_between returns [2] on a NaN clock edge")),
+    (np.arange(10.0), []),
+    (np.arange(10.0), [5.0, 0.0]),
+    ([0.5, np.nan, 1.5], [0.0, 2.0]),
 ])
 def test_counts_between_rejects_garbled_edges(clock_edges, pulses):
     with pytest.raises(FAILS):
@@ -234,9 +225,8 @@ def test_duty_after_start():
 
 
 @pytest.mark.parametrize("t, v", [
-    pytest.param([], [], marks=silent("high_times returns an empty array on an empty waveform")),
-    pytest.param([0.0, 1.0, 2.0, 3.0], [0.0, np.nan, 1.2, 0.0],
-                 marks=silent("high_times returns an empty array on a pulse whose rise crosses a NaN sample")),
+    ([], []),
+    ([0.0, 1.0, 2.0, 3.0], [0.0, np.nan, 1.2, 0.0]),
 ])
 def test_high_times_reject_garbled_waveforms(t, v):
     with pytest.raises(FAILS):
@@ -244,8 +234,8 @@ def test_high_times_reject_garbled_waveforms(t, v):
 
 
 @pytest.mark.parametrize("t, v", [
-    pytest.param(np.linspace(0, 1 * NS, 11), np.zeros(11), marks=silent("duty returns nan on a flat signal")),
-    pytest.param([], [], marks=silent("duty returns nan on an empty waveform")),
+    (np.linspace(0, 1 * NS, 11), np.zeros(11)),
+    ([], []),
 ])
 def test_duty_rejects_signals_without_cycles(t, v):
     with pytest.raises(FAILS):
@@ -274,7 +264,6 @@ def test_lock_margin_of_the_quick_search():
     assert calls == [3.0, 6.0]
 
 
-@silent("lock_margin returns 0 without a single lock test when first lies above limit")
 def test_lock_margin_rejects_an_empty_search():
     with pytest.raises(FAILS):
         divider.lock_margin(lock_test(10.0, []), first=20.0)
@@ -289,8 +278,8 @@ def test_tracking_is_the_worst_deviation(ratios):
 
 @pytest.mark.parametrize("ratios", [
     [],
-    pytest.param([1.01, np.nan], marks=silent("tracking returns 1.0 with a NaN ratio after a good one")),
-    pytest.param([np.nan, 1.01], marks=silent("tracking returns nan with a NaN ratio first")),
+    [1.01, np.nan],
+    [np.nan, 1.01],
 ])
 def test_tracking_rejects_missing_ratios(ratios):
     with pytest.raises(FAILS):

@@ -35,17 +35,29 @@ def ring_edges(cycles, replaced_change=0.0, start=1e-9):
 
 
 def locked(cycles=40, standing=12 * PS, ripple=0.5 * PS, delay=T / 2):
-    """A locked loop: reference edges, window flags, clk_out edges, PFD errors."""
+    """A locked loop: reference edges, window flags, clk_out edges, PFD errors, UP and DN pulses."""
     clk = ring_edges(cycles)
     ref = clk[::N] - delay
     in_window = np.ones(ref.size, dtype=bool)
     pfd = standing + ripple * np.where(np.arange(ref.size) % 2, 1.0, -1.0)
-    return ref, in_window, clk, pfd
+    up = np.ones(ref.size)
+    dn = np.ones(ref.size)
+    return ref, in_window, clk, pfd, up, dn
 
 
-def count_held(ref, in_window, clk, pfd, step_edge=10):
+def count_held(ref, in_window, clk, pfd, up, dn, step_edge=10):
     cycles = measure.counted_cycles(ref.size, step_edge)
-    return measure.held_cycles(ref, in_window, clk, pfd, N, cycles)
+    return measure.held_cycles(ref, in_window, clk, pfd, up, dn, N, cycles)
+
+
+def pump_waveform(t, rises, widths, ramp=10 * PS, high=1.2):
+    """Piecewise-linear CMOS pulses at the pump with the given rises and widths."""
+    points = [(t[0], 0.0)]
+    for rise, width in zip(rises, widths):
+        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, high),
+                   (rise + width - ramp / 2, high), (rise + width + ramp / 2, 0.0)]
+    points.sort()
+    return np.interp(t, [p[0] for p in points], [p[1] for p in points])
 
 
 # edges
@@ -121,17 +133,47 @@ def test_standing_error_with_ripple_is_held():
 
 
 def test_excursion_of_six_ps_is_not_held():
-    ref, in_window, clk, pfd = locked()
+    ref, in_window, clk, pfd, up, dn = locked()
     pfd[30] += 6 * PS
-    held = measure.held(ref, in_window, clk, pfd, N, measure.counted_cycles(ref.size, 10))
+    held = measure.held(ref, in_window, clk, pfd, up, dn, N, measure.counted_cycles(ref.size, 10))
     assert held.sum() == 19
     assert not held[30 - 21]
 
 
 def test_excursion_of_four_ps_is_held():
-    ref, in_window, clk, pfd = locked()
+    ref, in_window, clk, pfd, up, dn = locked()
     pfd[30] -= 4 * PS
-    assert count_held(ref, in_window, clk, pfd) == 20
+    assert count_held(ref, in_window, clk, pfd, up, dn) == 20
+
+
+def test_no_pump_pulses_hold_no_cycle():
+    ref, in_window, clk, pfd, up, dn = locked()
+    assert count_held(ref, in_window, clk, pfd, np.zeros(ref.size), np.zeros(ref.size)) == 0
+
+
+@pytest.mark.parametrize("missing, edge", [("dn", 27), ("up", 35)])
+def test_one_sided_pump_pulse_is_not_held(missing, edge):
+    ref, in_window, clk, pfd, up, dn = locked()
+    {"up": up, "dn": dn}[missing][edge] = 0
+    held = measure.held(ref, in_window, clk, pfd, up, dn, N, measure.counted_cycles(ref.size, 10))
+    assert held.sum() == 19
+    assert not held[edge - 21]
+
+
+def test_pulse_widths_count_as_pulses():
+    ref, in_window, clk, pfd, up, dn = locked()
+    up = np.full(ref.size, 52 * PS)
+    dn = np.full(ref.size, 40 * PS)
+    dn[24] = 0.0
+    assert count_held(ref, in_window, clk, pfd, up, dn) == 19
+
+
+def test_unfired_cycle_leaves_the_mean():
+    # an unfired cycle far off must not pull the mean away from the fired ones
+    ref, in_window, clk, pfd, up, dn = locked()
+    pfd[25] += 60 * PS
+    up[25] = 0
+    assert count_held(ref, in_window, clk, pfd, up, dn) == 19
 
 
 def test_pfd_error_sign():
@@ -149,26 +191,26 @@ def test_missing_ring_side_edge():
 
 
 def test_missing_comparison_is_not_held():
-    ref, in_window, clk, pfd = locked()
+    ref, in_window, clk, pfd, up, dn = locked()
     pfd[25] = np.nan
-    assert count_held(ref, in_window, clk, pfd) == 19
+    assert count_held(ref, in_window, clk, pfd, up, dn) == 19
 
 
 def test_extra_ring_edge_is_not_held():
-    ref, in_window, clk, pfd = locked()
+    ref, in_window, clk, pfd, up, dn = locked()
     k = 33
     extra = (clk[(k - 1) * N + 5] + clk[(k - 1) * N + 6]) / 2
     clk = np.sort(np.append(clk, extra))
     counts = measure.edge_counts(ref, clk)
     assert counts[k] == N + 1
     assert np.all(np.delete(counts[1:], k - 1) == N)
-    assert count_held(ref, in_window, clk, pfd) == 19
+    assert count_held(ref, in_window, clk, pfd, up, dn) == 19
 
 
 def test_window_miss_is_not_held():
-    ref, in_window, clk, pfd = locked()
+    ref, in_window, clk, pfd, up, dn = locked()
     in_window[38] = False
-    assert count_held(ref, in_window, clk, pfd) == 19
+    assert count_held(ref, in_window, clk, pfd, up, dn) == 19
 
 
 def test_window_read_at_reference_edge():
@@ -181,13 +223,160 @@ def test_window_read_at_reference_edge():
 def test_short_run_counts_fewer_cycles():
     cycles = measure.counted_cycles(35, 20)
     assert list(cycles) == list(range(25, 35))
-    ref, in_window, clk, pfd = locked()
-    assert count_held(ref, in_window, clk, pfd, step_edge=30) == 6
+    ref, in_window, clk, pfd, up, dn = locked()
+    assert count_held(ref, in_window, clk, pfd, up, dn, step_edge=30) == 6
 
 
 def test_counted_cycles_are_the_last_twenty():
     cycles = measure.counted_cycles(61, 30)
     assert cycles[0] == 41 and cycles[-1] == 60 and cycles.size == 20
+
+
+# pump pulses
+
+T_REF = 10e-9
+VDDL = 1.2
+PULSE_REF = 20e-9 + T_REF * np.arange(8)
+UP_COUNTS = [1, 1, 1, 0, 1, 1, 2, 1]
+DN_COUNTS = [1, 1, 1, 1, 1, 0, 1, 1]
+
+
+def pump_data(step=2 * PS):
+    """UP pulses of 60 ps from 3 ps before each reference edge, none in cycle 3 and a second of
+    100 ps 2 ns late in cycle 6; DN pulses of 48 ps from 9 ps after, none in cycle 5."""
+    t = np.arange(0, PULSE_REF[-1] + T_REF, step)
+    up_rises = [r - 3 * PS for k, r in enumerate(PULSE_REF) if k != 3] + [PULSE_REF[6] + 2e-9]
+    up_widths = [60 * PS] * 7 + [100 * PS]
+    dn_rises = [r + 9 * PS for k, r in enumerate(PULSE_REF) if k != 5]
+    dn_widths = [48 * PS] * 7
+    return t, pump_waveform(t, up_rises, up_widths), pump_waveform(t, dn_rises, dn_widths)
+
+
+def test_pump_pulses_per_reference_edge():
+    t, up, dn = pump_data()
+    pulses = measure.pump_pulses(t, up, dn, VDDL / 2, PULSE_REF)
+    assert list(pulses["up"]) == UP_COUNTS
+    assert list(pulses["dn"]) == DN_COUNTS
+    expected_up = np.array([60, 60, 60, 0, 60, 60, 160, 60]) * PS
+    expected_dn = np.array([48, 48, 48, 48, 48, 0, 48, 48]) * PS
+    assert np.allclose(pulses["up_width"], expected_up, rtol=0, atol=1e-3 * PS)
+    assert np.allclose(pulses["dn_width"], expected_dn, rtol=0, atol=1e-3 * PS)
+
+
+def test_pump_pulses_keep_up_and_dn_apart():
+    t, up, dn = pump_data()
+    pulses = measure.pump_pulses(t, dn, up, VDDL / 2, PULSE_REF)
+    assert list(pulses["up"]) == DN_COUNTS
+    assert list(pulses["dn"]) == UP_COUNTS
+
+
+def test_pump_pulses_in_a_narrow_window():
+    t, up, dn = pump_data()
+    pulses = measure.pump_pulses(t, up, dn, VDDL / 2, PULSE_REF, before=1e-9, after=1e-9)
+    assert list(pulses["up"]) == [1, 1, 1, 0, 1, 1, 1, 1]
+    assert list(pulses["dn"]) == DN_COUNTS
+
+
+def test_pump_pulse_without_a_fall_has_no_width():
+    t = np.arange(0, 30e-9, 2 * PS)
+    ref = [5e-9, 15e-9, 25e-9]
+    up = pump_waveform(t, [5e-9, 15e-9, 25e-9], [50 * PS, 50 * PS, 10e-9])
+    pulses = measure.pump_pulses(t, up, up, VDDL / 2, ref)
+    assert list(pulses["up"]) == [1, 1, 1]
+    assert np.allclose(pulses["up_width"][:2], 50 * PS, rtol=0, atol=1e-3 * PS)
+    assert np.isnan(pulses["up_width"][2])
+
+
+def locked_pump(ref, missing_dn=()):
+    """UP and DN pulses at every reference edge, DN left out at the given edges."""
+    t = np.arange(0, ref[-1] + T_REF / 2, 5 * PS)
+    up = pump_waveform(t, ref - 2 * PS, [50 * PS] * ref.size)
+    dn_rises = [r + 10 * PS for k, r in enumerate(ref) if k not in missing_dn]
+    dn = pump_waveform(t, dn_rises, [40 * PS] * len(dn_rises))
+    return t, up, dn
+
+
+def test_held_cycles_from_pump_waveforms():
+    ref, in_window, clk, pfd, _up, _dn = locked()
+    t, up, dn = locked_pump(ref)
+    pulses = measure.pump_pulses(t, up, dn, VDDL / 2, ref)
+    assert count_held(ref, in_window, clk, pfd, pulses["up"], pulses["dn"]) == 20
+
+    t, up, dn = locked_pump(ref, missing_dn=(30,))
+    pulses = measure.pump_pulses(t, up, dn, VDDL / 2, ref)
+    assert count_held(ref, in_window, clk, pfd, pulses["up"], pulses["dn"]) == 19
+
+
+# loop gain
+
+def settling(k, settled=7 * PS, start=50 * PS, cycles=20):
+    """PFD errors of a loop of gain k, started `start` off its settled error."""
+    return settled + start * (1 - k) ** np.arange(cycles)
+
+
+def test_loop_gain_of_a_quarter():
+    k, settled = measure.loop_gain(settling(0.25))
+    assert k == pytest.approx(0.25, abs=1e-9)
+    assert settled == pytest.approx(7 * PS, rel=0, abs=1e-3 * PS)
+    assert measure.bandwidth_mhz(k) == pytest.approx(3.98, abs=0.01)
+
+
+def test_loop_gain_of_four_tenths():
+    k, _settled = measure.loop_gain(settling(0.4))
+    assert k == pytest.approx(0.4, abs=1e-9)
+    assert measure.bandwidth_mhz(k) == pytest.approx(6.37, abs=0.01)
+
+
+def test_loop_gain_from_below_and_with_overshoot():
+    assert measure.loop_gain(settling(0.3, start=-40 * PS))[0] == pytest.approx(0.3, abs=1e-9)
+    k, settled = measure.loop_gain(settling(1.5, settled=-5 * PS))
+    assert k == pytest.approx(1.5, abs=1e-9)
+    assert settled == pytest.approx(-5 * PS, rel=0, abs=1e-3 * PS)
+
+
+def test_bandwidth_at_another_reference():
+    assert measure.bandwidth_mhz(0.25, f_ref=50e6) == pytest.approx(1.99, abs=0.01)
+
+
+@pytest.mark.parametrize("ripple", ["alternating", "random"])
+def test_loop_gain_survives_ripple(ripple):
+    errors = settling(0.25)
+    if ripple == "alternating":
+        errors += 0.3 * PS * np.where(np.arange(errors.size) % 2, 1.0, -1.0)
+    else:
+        errors += np.random.default_rng(3).uniform(-0.3 * PS, 0.3 * PS, errors.size)
+    assert measure.loop_gain(errors)[0] == pytest.approx(0.25, abs=0.02)
+
+
+@pytest.mark.parametrize("errors", [
+    np.full(20, 12 * PS),
+    np.zeros(20),
+    settling(-0.2),
+    settling(2.0),
+    settling(2.5),
+])
+def test_loop_gain_rejects_a_loop_that_does_not_settle(errors):
+    with pytest.raises(ValueError):
+        measure.loop_gain(errors)
+
+
+@pytest.mark.parametrize("errors", [
+    [],
+    settling(0.25)[:3],
+    np.r_[settling(0.25)[:5], np.nan, settling(0.25)[6:]],
+    np.r_[settling(0.25)[:5], np.inf],
+    settling(0.25).reshape(4, 5),
+])
+def test_loop_gain_rejects_garbled_errors(errors):
+    with pytest.raises(ValueError):
+        measure.loop_gain(errors)
+
+
+@pytest.mark.parametrize("k, f_ref", [(0.0, 100e6), (-0.25, 100e6), (2.0, 100e6), (np.nan, 100e6),
+                                      (0.25, 0.0), (0.25, np.inf)])
+def test_bandwidth_rejects_bad_input(k, f_ref):
+    with pytest.raises(ValueError):
+        measure.bandwidth_mhz(k, f_ref)
 
 
 # worst
@@ -244,27 +433,50 @@ def test_pfd_errors_rejects_bad_input():
 
 
 def test_held_rejects_mismatched_lengths():
-    ref, in_window, clk, pfd = locked()
+    ref, in_window, clk, pfd, up, dn = locked()
     cycles = measure.counted_cycles(ref.size, 10)
     with pytest.raises(ValueError):
-        measure.held(ref, in_window[:-1], clk, pfd, N, cycles)
+        measure.held(ref, in_window[:-1], clk, pfd, up, dn, N, cycles)
     with pytest.raises(ValueError):
-        measure.held(ref, in_window, clk, pfd[:-1], N, cycles)
+        measure.held(ref, in_window, clk, pfd[:-1], up, dn, N, cycles)
     with pytest.raises(ValueError):
-        measure.held(ref, in_window, clk, pfd, N, [0, 5])
+        measure.held(ref, in_window, clk, pfd, up[:-1], dn, N, cycles)
     with pytest.raises(ValueError):
-        measure.held([], [], clk, [], N, [])
+        measure.held(ref, in_window, clk, pfd, up, dn[1:], N, cycles)
+    with pytest.raises(ValueError):
+        measure.held(ref, in_window, clk, pfd, up, dn, N, [0, 5])
+    with pytest.raises(ValueError):
+        measure.held([], [], clk, [], [], [], N, [])
 
 
 def test_held_rejects_garbled_edges():
-    ref, in_window, clk, pfd = locked()
+    ref, in_window, clk, pfd, up, dn = locked()
     cycles = measure.counted_cycles(ref.size, 10)
     bad = clk.copy()
     bad[7] = np.nan
     with pytest.raises(ValueError):
-        measure.held(ref, in_window, bad, pfd, N, cycles)
+        measure.held(ref, in_window, bad, pfd, up, dn, N, cycles)
     with pytest.raises(ValueError):
-        measure.held(ref, in_window, clk[::-1], pfd, N, cycles)
+        measure.held(ref, in_window, clk[::-1], pfd, up, dn, N, cycles)
+
+
+@pytest.mark.parametrize("which, value", [
+    ("up", np.nan),
+    ("dn", np.inf),
+    ("up", -1.0),
+])
+def test_held_rejects_garbled_pulses(which, value):
+    ref, in_window, clk, pfd, up, dn = locked()
+    pulses = dict(up=up, dn=dn)
+    pulses[which][12] = value
+    with pytest.raises(ValueError):
+        measure.held(ref, in_window, clk, pfd, pulses["up"], pulses["dn"], N, measure.counted_cycles(ref.size, 10))
+
+
+def test_held_rejects_two_dimensional_pulses():
+    ref, in_window, clk, pfd, up, dn = locked()
+    with pytest.raises(ValueError):
+        measure.held(ref, in_window, clk, pfd, np.column_stack([up, up]), dn, N, measure.counted_cycles(ref.size, 10))
 
 
 def test_period_errors_reject_bad_input():
@@ -317,3 +529,54 @@ def test_worst_rejects_bad_input():
         measure.worst([])
     with pytest.raises(ValueError):
         measure.worst([1.0, np.nan])
+
+
+def pump_case(case):
+    t, up, dn = pump_data(step=20 * PS)
+    ref = PULSE_REF.copy()
+    level = VDDL / 2
+    windows = {}
+    if case == "nan sample":
+        up[1000] = np.nan
+    elif case == "short dn":
+        dn = dn[:-1]
+    elif case == "decreasing time":
+        t = t[::-1]
+    elif case == "repeated time":
+        t[10] = t[9]
+    elif case == "empty":
+        t, up, dn = [], [], []
+    elif case == "no reference edges":
+        ref = []
+    elif case == "reference edges out of order":
+        ref[[2, 3]] = ref[[3, 2]]
+    elif case == "reference edge after the waveform":
+        ref = np.append(ref, t[-1] + T_REF)
+    elif case == "nan level":
+        level = np.nan
+    elif case == "overlapping windows":
+        windows = dict(before=6e-9, after=6e-9)
+    elif case == "negative window":
+        windows = dict(before=-1e-9, after=1e-9)
+    elif case == "one edge without windows":
+        ref = ref[:1]
+    elif case == "two-dimensional waveform":
+        up = np.column_stack([up, up])
+    return t, up, dn, level, ref, windows
+
+
+@pytest.mark.parametrize("case", [
+    "nan sample", "short dn", "decreasing time", "repeated time", "empty", "no reference edges",
+    "reference edges out of order", "reference edge after the waveform", "nan level",
+    "overlapping windows", "negative window", "one edge without windows", "two-dimensional waveform",
+])
+def test_pump_pulses_reject_garbled_input(case):
+    t, up, dn, level, ref, windows = pump_case(case)
+    with pytest.raises(ValueError):
+        measure.pump_pulses(t, up, dn, level, ref, **windows)
+
+
+def test_pump_pulses_of_one_edge_with_windows():
+    t, up, dn = pump_data()
+    pulses = measure.pump_pulses(t, up, dn, VDDL / 2, PULSE_REF[:1], before=1e-9, after=1e-9)
+    assert list(pulses["up"]) == [1] and list(pulses["dn"]) == [1]

@@ -17,9 +17,6 @@ CAP = 2e-12
 FAILS = (ValueError, TypeError, IndexError, ArithmeticError)
 
 
-def silent(reason):
-    return pytest.mark.xfail(strict=True, reason=reason)
-
 
 def piecewise(t, points):
     return np.interp(t, [p[0] for p in points], [p[1] for p in points])
@@ -389,12 +386,6 @@ def test_ladder_trip_signs_swapped():
     assert result["trip_down"] == pytest.approx(4e-3, abs=1e-6)
 
 
-def test_ladder_without_a_trip_is_not_correct():
-    result = pump.measure_ladder(ladder_data(rises=False), [0, 64, 127, 64], DWELL, SWEEP, STOP)
-    assert result["correct"] is False
-
-
-@silent("measure_ladder returns trip_up and trip_down nan when above_preset never rises after the sweep start")
 def test_ladder_without_a_trip_fails_the_trip_figures():
     with pytest.raises(FAILS):
         pump.measure_ladder(ladder_data(rises=False), [0, 64, 127, 64], DWELL, SWEEP, STOP)
