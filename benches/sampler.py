@@ -267,6 +267,8 @@ def main():
         "trim_lsb_31_ps": (clock[32] - clock[31]) * 1e12,
         "trim_lsb_63_ps": (clock[63] - clock[62]) * 1e12,
         "trim_range_ps": (clock[63] - clock[0]) * 1e12,
+        "vcc_power_mw": supply_power(trim, corner["vdd"], 0.0) * 1e3,
+        "vddl_power_mw": supply_power(trim, 0.0, vddl) * 1e3,
         "power_mw": supply_power(trim, corner["vdd"], vddl) * 1e3,
     }
     print(f"sampler: longest transient {max(timings):.1f} s", flush=True)
