@@ -21,19 +21,20 @@ CELLS = [
 LEVELS = ["osc_ring.spice", "divider.spice", "nipsy_core.spice"]
 
 N = 30
+RATIOS = {24: 0, 27: 1, 30: 2}
 T_REF = 10e-9
 T_MAX = 6.67e-12        # 50 steps a 3 GHz cycle
 RAMP = 0.5e-9           # supply ramp at power-up
-WARMUP = 100e-9         # bias, ring and divider settle with the pump held
+WARMUP = 160e-9          # bias, pump filters, ring and divider settle with the pump held
 PROBE = 20e-9           # a reference edge this long before the end of the warm-up times the reference path
 CYCLES = 42             # reference edges after the pump is released
 STEP_EDGE = 17          # first reference edge moved by the phase step
 STEP = 20e-12
-START_ERROR = 50e-12    # period error per reference cycle at the preset
+START_ERROR = 50e-12    # least error a cycle at the start, from the lock point
 
 # Stored codes a calibration would have left, per corner
 PRESETS = {
-    "tt": dict(band=7, preset=54, trim=0, strim=32, delay=0),
+    "tt": dict(band=7, preset=89, trim=0, strim=32, delay=0),
     "ss": dict(band=8, preset=64, trim=0, strim=32, delay=0),
     "ff": dict(band=8, preset=64, trim=0, strim=32, delay=0),
 }
@@ -55,6 +56,7 @@ PROBES = [
     "v(clk_out_p)", "v(clk_out_n)", "v(xcore.ref_p)", "v(xcore.ref_n)",
     "v(xcore.sel_p)", "v(xcore.sel_n)", "v(xcore.ref_cmos)", "v(xcore.ring_cmos)",
     "v(xcore.vctrl)", "i(vcc)", "i(vddl)", "v(xcore.vbn)", "v(pulse)", "v(xcore.div_cmos)",
+    "v(xcore.up)", "v(xcore.dn)", "v(xcore.arm)", "v(xcore.n3p)", "v(xcore.n3n)",
 ]
 
 
@@ -70,7 +72,8 @@ def code_levels(codes):
     levels.update(zip([f"trim{i}" for i in (5, 4, 3, 2, 1, 0)], bits(codes["trim"], 6)))
     levels.update(zip([f"strim{i}" for i in (5, 4, 3, 2, 1, 0)], bits(codes["strim"], 6)))
     levels.update(zip([f"preset{i}" for i in (6, 5, 4, 3, 2, 1, 0)], bits(codes["preset"], 7)))
-    levels.update(ratio1=1, ratio0=0, swallow=0, suppress=0)
+    levels.update(zip(["ratio1", "ratio0"], bits(RATIOS[codes.get("n", N)], 2)))
+    levels.update(swallow=0, suppress=0)
     levels.update(zip(["delay1", "delay0"], bits(codes["delay"], 2)))
     return levels
 
@@ -88,7 +91,7 @@ def suppress_source(c, edge):
     return [f"bsuppress suppress_reg 0 V = {c['vddl']} * (time > {start}) * (time < {stop})"]
 
 
-def reference_source(c):
+def reference_source(c, hold=False):
     """Reference pattern with 100 ps edges, starting at v(t_first) ns.
 
     The start is a DC level so that the run can set it once the window's
@@ -99,19 +102,20 @@ def reference_source(c):
     ramp = f"max(0, min(1, min({phase}/100p, (5n + 100p - {phase})/100p)))"
     probe_at = WARMUP - PROBE
     probe = f"max(0, min(1, min((time - {probe_at - 50e-12:.6e})/100p, ({probe_at + 5e-9 + 50e-12:.6e} - time)/100p)))"
-    hold = "max(0, min(1, (v(t_first)*1e-9 - 1n - time)/100p))"
+    release = "1" if hold else "max(0, min(1, (v(t_first)*1e-9 - 1n - time)/100p))"
     return [
         "vt_first t_first 0 1000",
         f"bref ref_src 0 V = {c['vddl']} * ((time > v(t_first)*1e-9 - 50p) * {ramp} + {probe})",
-        f"bhold loop_hold_reg 0 V = {c['vddl']} * {hold}",
+        f"bhold loop_hold_reg 0 V = {c['vddl']} * {release}",
     ]
 
 
-def deck(stop, codes, folder, suppress_edge=None):
+def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP):
     c = spice.corner()
+    n = codes.get("n", N)
     levels = code_levels(codes)
     lines = [
-        "* NIPSY closed loop, N = 30",
+        f"* NIPSY closed loop, N = {n}",
         spice.header(),
         f".include {spice.STDCELL}",
         spice.cells(CELLS),
@@ -121,7 +125,7 @@ def deck(stop, codes, folder, suppress_edge=None):
         f"vddl vddl 0 PWL(0 0 {RAMP:.3e} {c['vddl']})",
         f"vreg vreg 0 PWL(0 0 {RAMP:.3e} {c['vddl']})",
         "* reference through 50 ohm with 100 ps edges, pump held until 1 ns before it",
-        *reference_source(c),
+        *reference_source(c, hold),
         "xrsrc ref_src ref_in 0 rppd w=10e-6 l=1.6e-6 m=1 b=0",
         "* register outputs: static codes from kit tie cells, loop_hold through a kit buffer",
         "xtie_high code_high vreg 0 sg13g2_tiehi",
@@ -158,7 +162,7 @@ def deck(stop, codes, folder, suppress_edge=None):
         f"meas tran window_open when window=0 rise=1 td={WARMUP - 12e-9:.6e}",
         "meas tran window_close when window=0 fall=1 td=$&window_open",
         f"meas tran clock_first when clock=0 rise=1 td={WARMUP - 12e-9:.6e}",
-        f"meas tran clock_last when clock=0 rise={N + 1} td={WARMUP - 12e-9:.6e}",
+        f"meas tran clock_last when clock=0 rise={n + 1} td={WARMUP - 12e-9:.6e}",
         "let count_period = clock_last - clock_first",
         "let centre = (window_open + window_close) / 2",
         "let reference = v(xcore.ref_p) - v(xcore.ref_n)",
@@ -178,7 +182,7 @@ def deck(stop, codes, folder, suppress_edge=None):
         f"let step_at = first + {(STEP_EDGE - 0.25) * T_REF:.6e}",
         "stop when time > $&step_at",
         "resume",
-        f"let stepped_ns = first_ns + {STEP * 1e9:.6e}",
+        f"let stepped_ns = first_ns + {step * 1e9:.6e}",
         "alter vt_first $&stepped_ns",
         "delete all",
         "resume",
@@ -199,50 +203,9 @@ def columns(path):
     return t, {probe: data[:, 2 * i + 1] for i, probe in enumerate(PROBES)}
 
 
-def _unused_bias_point(folder, vctrl):
-    """Operating point of bias_beta and osc_tail alone, to preset the core from.
-
-    The whole core finds no DC solution by itself (gmin and source stepping
-    fail), and bias_beta's error amplifier needs over 60 ns to slew the tail
-    gates from a cold start. The loop's operating point is therefore solved
-    with these nodes held by .ic at the bias blocks' own operating point,
-    the ring kicked and vctrl on its preset.
-    """
-    c = spice.corner()
-    text = spice.run("\n".join([
-        "* bias point",
-        spice.header(),
-        spice.cells(["bias_beta", "osc_tail"]),
-        f"vcc vcc 0 {c['vdd']}",
-        f"vctrl vctrl 0 {vctrl:.4f}",
-        "xbias vbn vcc 0 bias_beta",
-        "xtail vctrl vbn vbm vbx vcc 0 osc_tail",
-        ".control", "op", "print all", ".endc", ".end", "",
-    ]), folder, "bias")
-    # circuit nodes only: an .ic on a device's own thermal or substrate node
-    # stops the transient at its first point
-    values = dict(re.findall(r"^((?:xbias|xtail)\.[^.\s]+|vbn|vbm|vbx) = (\S+)$", text, re.M))
-    if not {"vbn", "vbm", "vbx"} <= values.keys():
-        raise spice.SimulationError("bias point: vbn, vbm or vbx missing from the operating point")
-    nodes = {}
-    for name, value in values.items():
-        if name.startswith("xbias."):
-            nodes["xcore." + name] = float(value)
-        elif name.startswith("xtail."):
-            nodes["xcore.xring." + name] = float(value)
-        else:
-            nodes["xcore." + name] = float(value)
-    nodes["xcore.vctrl"] = vctrl
-
-    # kick the ring
-    nodes["xcore.n1p"] = c["vdd"]
-    nodes["xcore.n1n"] = c["vdd"] - 0.35
-    return nodes
-
-
-def simulate(folder, name, stop, codes, suppress_edge=None):
+def simulate(folder, name, stop, codes, suppress_edge=None, hold=False):
     started = time.time()
-    text = spice.run(deck(stop, codes, folder, suppress_edge), folder, name)
+    text = spice.run(deck(stop, codes, folder, suppress_edge, hold), folder, name)
     wall = time.time() - started
     rows = re.findall(r"No\. of Data Rows\s*:\s*(\d+)", text)
     if not rows:
@@ -284,8 +247,15 @@ def figures(t, v, vddl, vdd, first_edge):
     in_window = measure.sample(t, sel, ref_mux) > 0
     pfd_error = measure.pfd_errors(ref_pfd, ring_pfd, T_REF)
 
+    # pump pulses of each comparison
+    pulses = measure.pump_pulses(t, v["v(xcore.up)"], v["v(xcore.dn)"], vddl / 2, ref_pfd)
+
+    # loop gain from the settling before the step
+    # Edge 0 only meets the ring's free-running phase, so the sequence starts at edge 1.
+    gain, settled = measure.loop_gain(pfd_error[1:STEP_EDGE])
+
     cycles = measure.counted_cycles(ref_mux.size, STEP_EDGE)
-    held = measure.held_cycles(ref_mux, in_window, clk, pfd_error, N, cycles)
+    held = measure.held_cycles(ref_mux, in_window, clk, pfd_error, pulses["up"], pulses["dn"], N, cycles)
     period_error = measure.period_errors(ref_mux, clk, N, cycles)
     start, stop = ref_mux[cycles[0] - 1], ref_mux[cycles[-1]]
     stretch = clk[(clk >= start) & (clk < stop)]
@@ -293,10 +263,13 @@ def figures(t, v, vddl, vdd, first_edge):
     power = measure.power_mw(t, [-v["i(vcc)"], -v["i(vddl)"]], [vdd, vddl], start, stop)
     return dict(
         held_cycles=held,
+        bandwidth_mhz=measure.bandwidth_mhz(gain),
+        loop_gain=gain,
+        settled_error_ps=settled * 1e12,
         period_error_ps=abs(float(np.mean(period_error))) * 1e12,
         ref_spur_dbc=spur,
         power_mw=power,
-    ), pfd_error, in_window
+    ), pfd_error, in_window, pulses
 
 
 def vctrl_steps(t, vctrl, first, edges):
@@ -349,13 +322,21 @@ def main():
     # free-running error at the preset, from the last count cycle of the warm-up
     clk = measure.edges(t, v["v(clk_out_p)"] - v["v(clk_out_n)"])
     warm = clk[(clk > first - 12e-9) & (clk < first - 1e-9)]
-    start_error = N * measure.period(warm) - T_REF
-    print(f"loop: free-running error at the preset {start_error * 1e12:.1f} ps a cycle", flush=True)
+    warm_error = N * measure.period(warm) - T_REF
+    print(f"loop: free-running error late in the warm-up {warm_error * 1e12:.1f} ps a cycle", flush=True)
 
-    result, pfd_error, in_window = figures(t, v, c["vddl"], c["vdd"], first)
-    result["start_error_ps"] = start_error * 1e12
+    result, pfd_error, in_window, pulses = figures(t, v, c["vddl"], c["vdd"], first)
+
+    # withhold the bandwidth unless the run starts far enough off lock
+    # A start closer than 50 ps a cycle cannot show that the loop corrects.
+    result["start_error_ps"] = (pfd_error[1] * 1e12) - result["settled_error_ps"]
+    if abs(result["start_error_ps"]) < START_ERROR * 1e12:
+        print(f"loop: the start lies only {result['start_error_ps']:.1f} ps a cycle off lock, under "
+              f"{START_ERROR * 1e12:.0f} ps, so bandwidth_mhz is not given", flush=True)
+        del result["bandwidth_mhz"]
     print("loop: PFD error by cycle (ps): " + " ".join(f"{e * 1e12:.1f}" for e in pfd_error), flush=True)
     print("loop: window hit by cycle: " + "".join("1" if hit else "0" for hit in in_window), flush=True)
+    print("loop: UP and DN pulses by cycle: " + " ".join(f"{u}/{d}" for u, d in zip(pulses["up"], pulses["dn"])), flush=True)
     if args.suppress_at is not None:
         result.update(suppress_step(t, v, first, args.suppress_at))
     print(f"steps = {steps}")

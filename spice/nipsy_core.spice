@@ -14,22 +14,22 @@ xbias vbn vcc vss bias_beta
 xring vctrl band3 band2 band1 band0 ref_p ref_n sel_p sel_n vbn vbm vbx
 + n1p n1n n2p n2n n3p n3n vcc vss osc_ring
 
-* divider chain, fed from the mux output
-* The PFD gate rises about 76 ps after the tap's falling edge, plus tap_buf's
-* delay, so the mux output's falling edge, 3 stage delays after the replaced
-* edge, puts the gate on the ring's next free-running edge at the mux input.
-xdiv n1p n1n vbm vbx vbn band3 band2 band1 band0 ratio1 ratio0 swallow
+* divider chain, fed from the mux's ring input
+xdiv n3p n3n vbm vbx vbn band3 band2 band1 band0 ratio1 ratio0 swallow
 + div_p div_n clk_p clk_n div_cmos pulse vcc vddl vss divider
 
-* window, gate and in_window
-xsel pulse div_p div_n clk_p clk_n ref_p ref_n delay1 delay0 suppress
-+ sel_p sel_n gate_p gate_n in_window vbn vcc vddl vss sel_gen
+* window, PFD gate, its replica and the arm pulse
+* The gate latch is clocked from stage 3 itself (ring_p = n3n, the mux's
+* ring_p input), so the PFD sees the ring's own N-th edge before the mux
+* drops it, and the replica latch is clocked from ref_p/ref_n at the mux.
+xsel pulse div_p div_n clk_p clk_n n3n n3p ref_p ref_n delay1 delay0 suppress
++ sel_p sel_n gate_p gate_n rgate_p rgate_n arm in_window vbn vcc vddl vss sel_gen
 
 * reference and the PFD inputs
-xref ref_in gate_p gate_n ref_p ref_n ref_cmos ring_cmos vbn vcc vddl vss ref_buf
+xref ref_in rgate_p rgate_n gate_p gate_n ref_p ref_n ref_cmos ring_cmos vbn vcc vddl vss ref_buf
 
 * PFD and pump
-xpfd ref_cmos ring_cmos pulse up dn ref_first vddl vss pfd
+xpfd ref_cmos ring_cmos arm up dn ref_first vddl vss pfd
 xpump up dn trim5 trim4 trim3 trim2 trim1 trim0
 + preset6 preset5 preset4 preset3 preset2 preset1 preset0 loop_hold
 + vctrl above_preset vbn vcc vddl vss pump
@@ -67,6 +67,9 @@ xw_sel_p sel_p vss cparasitic C=4f
 xw_sel_n sel_n vss cparasitic C=4f
 xw_gate_p gate_p vss cparasitic C=6f
 xw_gate_n gate_n vss cparasitic C=6f
+xw_rgate_p rgate_p vss cparasitic C=6f
+xw_rgate_n rgate_n vss cparasitic C=6f
+xw_arm arm vss cparasitic C=8f
 xw_ref_p ref_p vss cparasitic C=10f
 xw_ref_n ref_n vss cparasitic C=10f
 xw_ref_in ref_in vss cparasitic C=10f
