@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below is a failing case worked by hand through the plan before design work, with its severity, the fix that the plan took, and the test or run that covers it. A second set of cases, found later by reading the plan and the specification, follows the first.
+Each finding below is a failing case worked by hand through the plan before design work, with its severity, the fix that the plan took, and the test or run that covers it. A second set of cases, found later by reading the plan and the specification, follows the first, and the review of the first transistor loop follows that.
 
 First review
 ------------
@@ -39,12 +39,12 @@ First review
      - Suppressing a replacement also removed the PFD's ring edge, so UP stayed on for a whole reference cycle.
      - serious
      - Suppress blocks only the mux window, and the PFD is armed by the counter pulse and cleared after it.
-     - ``make review-r5`` (benches/loop.py --suppress-at 36) at tt on the schematic: the window was blocked on the suppressed cycle and vctrl drifted by 0.07 mV across it, against 2.7 mV across the phase step's edge. The run cannot show the case, because the PFD is never armed when its edges arrive (see the design failures), so review_r5_suppress is listed.
+     - ``make review-r5`` (benches/loop.py --suppress-at 36) at tt on the schematic: vctrl moved by 1.5 mV across the suppressed cycle, against a 5.9 mV correction on the phase step's edge, so the suppressed cycle stays within one normal correction. That loop holds no cycles after the step (R22), so the lock count through calibration is not shown and review_r5_suppress stays listed.
    * - R6
      - held_cycles treated the standing PFD error of a trimmed loop as loss of lock.
      - serious
      - A held cycle's PFD error lies within 5 ps of its mean over the stretch, counted over the last 20 cycles that start at least 5 after the step.
-     - tests/test_measure.py: a 12 ps standing error with 0.5 ps of ripple is held for all 20 cycles, one 6 ps excursion drops one cycle, and garbled input fails. These pass. ``make review-r6`` (benches/loop.py --trim 20) at tt on the schematic holds 2 cycles, because the PFD is never armed and the error runs away after the phase step. Listed (review_r6_trim).
+     - tests/test_measure.py: a 12 ps standing error with 0.5 ps of ripple is held for all 20 cycles, one 6 ps excursion drops one cycle, and garbled input fails. These pass. ``make review-r6`` (benches/loop.py --trim 20) at tt on the schematic holds 20 of 20 cycles, with a standing PFD error of −26 ps and a 3 ps ripple. Passes.
    * - R7
      - Stored codes go stale with temperature, so a ratio change misses the window.
      - serious
@@ -59,7 +59,7 @@ First review
      - The one-thread transistor loop may not fit its time.
      - moderate
      - About 60 cycles, vctrl preset, and the time a step measured on the first full-core netlist.
-     - benches/loop.py at tt on the schematic: 80,240 steps (535 ns) in 1,869 s in the sign-off run (23 ms a step) and 3,466 s with other runs sharing the machine (43 ms a step), both on one thread. That is 31 to 58 minutes a corner, over 30, so the specification's two-run form must stand in: the settling run on the behavioural ring and dividers of spice/behavioural fitted to the ring and divider benches, then ten reference cycles on transistors started in lock. It is not built yet (loop_two_run is listed).
+     - benches/loop.py at tt on the schematic: 89,230 steps (595 ns, with a 160 ns warm-up) in 2,195 to 2,269 s with up to nine runs sharing the machine (24.6 to 25.4 ms a step), on one thread. The first loop took 80,240 steps in 1,869 s in its sign-off run. That is 37 to 42 minutes a corner, over 30, so the specification's two-run form must stand in: the settling run on the behavioural ring and dividers of spice/behavioural fitted to the ring and divider benches, then ten reference cycles on transistors started in lock. It is not built yet (loop_two_run is listed).
    * - R10
      - The phase-step comparison can't see the loop gain.
      - moderate
@@ -108,3 +108,73 @@ The cases below were found later by reading the plan and the specification. Each
      - Injecting 3 % beyond only one side at each tuning extreme misses the margin to the other edge of the lock range, which moves with vctrl.
      - Fixed in the divider bench. At each tuning extreme, with vctrl held there, it injects both above and below the ring's frequency and reports the smaller margin.
      - benches/divider.py at tt on the schematic: the least margin is 4.5 %, below the ring frequency at band 0 and vctrl 1.8 V. The mismatch run is not built (divider_margin_mismatch is listed).
+
+Review of the first transistor loop
+-----------------------------------
+
+The first transistor loop at tt was read as netlists and run logs, and a further case was worked through the changed plan. The fixes below are in the design. The PFD gain bench is ``make review-r12`` (benches/pfd_gain.py), and the loop runs are ``make loop``, ``make review-r5`` and ``make review-r6`` (benches/loop.py), all at tt on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R12
+     - The PFD's ring edge was taken after the mux and followed the reference, so the loop could not see its error.
+     - serious
+     - tap_buf buffers stage 3, the mux's ring input. The gate latch L4 and the window latch H3 are clocked by followers straight from stage 3, so the gate starts on the ring edge that the mux rejects.
+     - ``make review-r12`` at tt: with the pump held, two presets whose free-running errors differ by 48.3, 39.2 and 40.7 ps at N = 30, 27 and 24 changed the PFD error by 1.016, 1.019 and 1.026 of that. Passes at tt. Not run at ss and ff, which have no codes yet (review_r12_corners).
+   * - R13
+     - The raw counter pulse armed the PFD and ended 460 ps before the compared edges.
+     - serious
+     - arm is the OR of L0, H0, L3 and L5 of the same chain, converted to CMOS in sel_gen.
+     - ``make review-r12`` at tt: arm rises 215, 255 and 301 ps more than one ring period before the earlier compared edge at N = 30, 27 and 24. Passes.
+   * - R14
+     - held_cycles counted a loop whose pump never fired.
+     - serious
+     - A held cycle needs an UP and a DN pulse, and the loop starts at least 50 ps a cycle off so the bandwidth rows prove the correction.
+     - tests/test_measure.py: no pump pulses gives 0 held, a one-sided pulse drops its cycle, a constant error gives no K. These pass. The loop bench withholds bandwidth_mhz when the start lies under 50 ps off.
+   * - R15
+     - The PFD's two paths did not match, so the gate landed 67 ps after the ring's edge.
+     - serious
+     - The reference passes a replica of L4 (200 uA into 1.5 kΩ), clocked by followers of the same current on ref_p/ref_n, a replica of the gate's NOR and an identical converter.
+     - ``make review-r12`` at tt: static PFD offset −7.9, −7.1 and −6.0 ps at N = 30, 27 and 24, within ±12 ps. Passes at tt.
+   * - R16
+     - The first loop drew 38.8 mW against 28 mW.
+     - serious
+     - Hold each block to its budget line.
+     - benches/power.py at tt: 36.0 mW by block, 36.4 mW in the loop. ref_buf, pfd and sampler meet their 2.5 mW line at 2.2 mW. sel_gen draws 11.5 mW against 2.5 mW, and the ring, divider, bias, pump and out_buf lie 10 to 30 % over their lines. Missed and listed (power, power_block_lines).
+   * - R17
+     - arm could cut the PFD's reset overlap.
+     - serious
+     - L5 ends arm four ring cycles after the compared edges.
+     - ``make review-r12`` at tt: arm falls 556, 657 and 771 ps later than the reset overlap plus one ring period after the later edge at N = 30, 27 and 24. Passes.
+   * - R18
+     - The two-run form could not give the transistor figures.
+     - serious
+     - The 20 ps step falls in the second transistor cycle, and each figure names its run.
+     - Not built yet (loop_two_run). The whole transistor run takes 37 to 42 minutes at tt on one thread.
+   * - R19
+     - The held rule rejected a locked, trimmed loop.
+     - serious
+     - A held cycle needs the PFD to fire and a steady error, with no rule on the mean.
+     - ``make review-r6`` (trim +20 codes) at tt: the loop corrects from 68 ps off with K = 0.32, takes the step and holds 20 of 20 cycles. Passes.
+   * - R20
+     - With the tap at stage 3 the window is centred at one ratio only.
+     - moderate
+     - The window latches are clocked straight from stage 3 with no buffers, so the window's offset from the rejected edge is the latch and NOR delay less T/4, which moves by 21 ps between N = 30 and 24 in place of two stage delays.
+     - Held runs at tt: the window opens 85 ps before and closes 89 ps after the rejected edge at N = 30. The R1 sweep at each ratio is not built (review_r1_sweep).
+   * - R21
+     - A replica flop clocked by the reference never falls.
+     - moderate
+     - The replica is a latch, transparent while ref_p is high, with arm as its data.
+     - ``make review-r12`` at tt: exactly one reference edge at the PFD in every cycle at all three ratios. Passes.
+   * - R22
+     - The mux's reference path is about 30 ps slower than its ring path, so the period error stays near 30 ps at any stable lock point, and a reference within about 15 ps of the ring edge makes the replaced edge alternate by 20 ps from cycle to cycle. A reference 40 ps or more ahead of the ring edge stops the ring.
+     - serious
+     - Not fixed yet. The mux's two input paths must be matched, and the early side of the window made clean.
+     - ``make loop`` at tt: the loop corrects (K = 0.27 fitted) but 0 of 20 cycles are held after the step. ``make review-r6`` with the lock point moved by the trim holds 20. Listed (lock_tran_tt, review_mux_paths, review_r1_sweep).

@@ -1,34 +1,61 @@
 # NIPSY
 
-NIPSY is a multiplying DLL on IHP SG13G2 that clocks the serializer of a 2.4 to 3.0 Gb/s uplink from a 100 MHz reference, at N = 24, 27 or 30. A three-stage npn13G2 CML ring with rppd loads runs at the output rate. Its first stage is a multiplexer that, once every N ring cycles, passes the reference edge in place of the ring's own edge, so the ring's phase error is cleared every reference cycle. A select-gated PFD compares the ring's N-th edge with the reference, and a charge pump on a cap_cmim capacitor trims the ring's tail split until the two coincide. The first divider is a divide-by-3 injection-locked CML ring with symmetrical injection: three sg13_hv injectors join the divider nodes that lie 120 degrees apart, and one input drives all three gates.
+NIPSY is a multiplying DLL on IHP SG13G2 that clocks the serializer of a 2.4 to 3.0 Gb/s uplink from a 100 MHz reference, at N = 24, 27 or 30. A three-stage npn13G2 CML ring with rppd loads runs at the output rate. Its first stage is a multiplexer that, once every N ring cycles, passes the reference edge in place of the ring's own edge, so the ring's phase error is cleared every reference cycle. A select-gated PFD compares the ring's own N-th edge, taken at the mux's ring input before the mux drops it, with the reference edge taken at the mux's reference input, and a charge pump on a cap_cmim capacitor trims the ring's tail split until the two coincide. The first divider is a divide-by-3 injection-locked CML ring with symmetrical injection: three sg13_hv injectors join the divider nodes that lie 120 degrees apart, and one input drives all three gates.
 
 ```
- ref_in ─> ref_buf ────────────> osc_mux (ring | ref, sel) ─> osc_stage ─> osc_stage ──┬─> out_buf ─> clk_out
-   │                                  ^                                                  │
-   │                                  sel <── sel_gen <── tspc_div <── cml2cmos <── ilfd (/3) <── tap_buf
-   │                                          (full-rate flops, window, PFD gate)   (/8 /9 /10)
-   ├─> pfd (armed each cycle) ─> pump (+ trim DAC, preset ladder, comparator) ─> vctrl
+ ref_in ─> ref_buf ──────────┬──> osc_mux (ring | ref, sel) ─> osc_stage ─> osc_stage ──┬─> out_buf ─> clk_out
+   │                         │         ^                                                 │ stage 3
+   │                         │         sel <── sel_gen <── tspc_div <── cml2cmos <── ilfd (/3) <── tap_buf
+   │                         │                   ^  (flop chain, window, gate, replica, arm)
+   │                         └─ ref_p/ref_n ─────┘  <──────────── ring_p/ring_n from stage 3
+   ├─> pfd (ring_cmos, ref_cmos, arm) ─> pump (+ trim DAC, preset ladder, comparator) ─> vctrl
    │                                                       vctrl ─> osc_tail ─> ring and ilfd tails
    └─> sampler (clock through a replica path and a delay trim, data from the mux output) ─> early
  bias_beta ─> swing reference ─> every CML tail
 ```
 
+The gate latch that starts the PFD's ring input is clocked straight from stage 3, so the PFD sees the ring's own N-th edge. The reference edge reaches the PFD through a replica of that latch, clocked by the reference at the mux and fed the arm pulse as its data, then a replica of the gate's NOR and an identical CML-to-CMOS stage. The arm pulse comes from the same flop chain and spans the compared edges by more than a ring period on each side. doc/blocks.md gives the ports and the reasons.
+
 ## Results
 
-Every analog block is a transistor schematic on the PDK, and the loop bench joins them all at N = 30. The figures below come from the schematic, none from an extracted layout. The loop figures are from `signoff run signoff/nipsy.toml` at tt (bench `loop`, benches/loop.py, 80,240 steps in 31 minutes on one thread), the block figures from the benches named beside them at tt. The model, the controller, the noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
+Every analog block is a transistor schematic on the PDK, and the loop bench joins them all at N = 30. The figures below come from the schematic, none from an extracted layout, and every one is at tt. The loop figures are from benches/loop.py (`make loop`, 89,231 steps in 1,994 s on one thread), the PFD figures from benches/pfd_gain.py (`make review-r12`), the power by block from benches/power.py, and the ring and divider figures from their own benches. The controller, the model, the noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
-| Held reference cycles at tt | 20 of the last 20 | at least 20 | loop, tt |
-| Period error of the replaced cycle | 67.8 ps | at most 4 ps | loop, tt |
-| Reference spur at 3.0 GHz | −13.5 dBc | at most −35 dBc | loop, tt |
-| Power at 3.0 GHz | 38.8 mW | at most 28 mW | loop, tt |
+| Loop bandwidth, K fitted to the settling | 3.33 MHz (K = 0.21) | 3 to 5 MHz | loop, tt |
+| Start of the settling, off lock | 89 ps a cycle | at least 50 ps | loop, tt |
+| Held reference cycles after the step | 0 of the last 20 | at least 20 | loop, tt |
+| Period error of the replaced cycle | 25.4 ps | at most 4 ps | loop, tt |
+| Reference spur at 3.0 GHz | −22.9 dBc | at most −35 dBc | loop, tt |
+| Power at 3.0 GHz | 36.4 mW | at most 28 mW | loop, tt |
+| PFD gain against the free-running error, N = 30, 27, 24 | 1.016, 1.019, 1.026 | 0.9 to 1.1 | review-r12, tt |
+| Static PFD offset, N = 30, 27, 24 | −7.9, −7.1, −6.0 ps | within ±12 ps | review-r12, tt |
+| Arm margin before and after, least of the ratios | 215 ps, 556 ps | at least 0 | review-r12, tt |
+| Held cycles with the trim at +20 codes | 20 of 20 | at least 20 | review-r6, tt |
+| vctrl step on a suppressed cycle against one correction | 1.5 mV against 5.9 mV | at most one correction | review-r5, tt |
 | Ring bands, lowest and highest | 1.98 to 3.69 GHz | 2.4 and 3.0 GHz covered | benches/ring.py, tt |
 | Least band overlap | 6.1 % | at least 3 % | benches/ring.py, tt |
 | Least divider lock margin | 4.5 % | at least 3 % | benches/divider.py, tt |
 | Least CML swing and HBT Vce in the ring | 304 mV, 0.505 V | 300 mV, 0.4 V | benches/ring.py, tt |
 
-The held cycles must be read with care. The PFD is armed by the counter pulse, which ends about 460 ps before the compared edges reach the PFD, so in this loop the PFD and the pump never fire. The reference edge still replaces the ring's edge in every cycle, and the free-running error drifts slowly enough that the last 20 cycles count as held, but the loop does not yet correct its frequency. With the trim forced to +20 codes the error runs away. The row is met by its definition and the fault is listed as `pfd_arm`. A trial that armed the PFD with the counter pulse one divided period later made the PFD fire, but the loop then ran away too, so the correction path from PFD to ring frequency still has a fault to find.
+The loop now corrects. It starts 89 ps a cycle fast, is clamped by the window for three cycles, and settles with K = 0.21. It does not hold, however. Where the reference arrives within about 15 ps of the ring's own edge, the replaced edge alternates by about 20 ps from one cycle to the next, and after the 20 ps step the PFD error alternates between −33 and +10 ps. The mux's reference path is about 30 ps slower than its ring path, and that difference is also most of the period error. With the trim at +20 codes the lock point moves away from that region and the loop holds 20 of 20 cycles. The case is R22 in doc/design_review.rst, and it stands in `signoff/pending` as lock_tran_tt and review_mux_paths.
+
+### Power by block
+
+benches/power.py runs the core with the pump held and a 0 V meter on each block's supplies, which the product's core does not have. Its total, 36.0 mW, lies within 1 % of the loop's 36.4 mW.
+
+| Block | Power at tt | Budget line |
+|---|---|---|
+| Ring with osc_tail | 5.85 mW | 4.5 mW |
+| Divider: tap_buf, ilfd, cml2cmos, tspc_div | 8.26 mW | 7.5 mW |
+| bias_beta | 1.05 mW | 0.8 mW |
+| sel_gen | 11.54 mW | 2.5 mW |
+| ref_buf, pfd, sampler | 2.16 mW | 2.5 mW |
+| pump | 1.55 mW | 1.4 mW |
+| out_buf | 5.61 mW | 5.0 mW |
+| Total | 36.03 mW | 24.5 mW (limit 28 mW) |
+
+ref_buf and the sampler were brought under their line. sel_gen still runs about 40 CML units, and the flop chain, the clock followers and the two CML-to-CMOS converters need a redesign at lower current to reach 1 mA.
 
 ## Set-up
 
@@ -41,16 +68,26 @@ make test     # netlists from the schematics, the unit tests, the whole sign-off
 
 `signoff` is the project's sign-off tool, and the project needs it. It judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
 
+## Make targets
+
+| Target | What it runs |
+|---|---|
+| `make loop` | The closed transistor loop at N = 30 (benches/loop.py), CORNER=tt, ss or ff |
+| `make review-r12` | The PFD gain, offset and arm margins with the pump held at N = 24, 27 and 30 (benches/pfd_gain.py) |
+| `make review-r5`, `make review-r6` | The loop with one suppressed replacement, and with the trim forced to +20 codes |
+| `make review-r4`, `make review-r8` | The divider's tracking, and the least swing and Vce of the ring and out_buf |
+| `make test` | Netlists, the unit tests, the whole sign-off and the pending list |
+
+The power by block comes from `python3 benches/power.py`. `make review-r1` and the targets `blocks`, `model`, `logic`, `layout` and `datasheet` are not built yet and exit with a message.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | Leaf xschem schematics, one block each |
-| tools/schematic/ | Writers of the generated leaf schematics (all but bias_beta, which is kept by hand) |
 | spice/ | Hand-written levels above the leaves, and the behavioural blocks |
 | benches/ | ngspice bench scripts and the measurement code |
 | tests/ | Unit tests of the measurement code |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | doc/ | Block ports, design review, design failures |
 
-The Makefile targets `blocks`, `model`, `logic`, `layout` and `datasheet` are not built yet and exit with a message.

@@ -17,6 +17,14 @@ The ring tail is split by osc_tail into vbm (switching pair) and vbx (cross-coup
 
 Codes arrive at 1.2 V from the controller's registers. A block that needs a code at 2.5 V shifts it itself. The band bank switches are grounded sg13_hv_nmos devices, which a 1.2 V gate drives without a shifter.
 
+## Compared edges
+
+The PFD compares the ring's own N-th edge with the reference, both taken at the mux inputs. On the ring side, followers on stage 3's output (the mux's ring input) clock the gate latch L4, which opens on the ring edge that the mux rejects. L4 and the NOR after it give gate_p/gate_n, and one CML-to-CMOS stage in ref_buf gives ring_cmos. On the reference side, followers on ref_p/ref_n at the mux clock a replica latch of L4's size, transparent while ref_p is high with the arm pulse as its data, then a replica of the gate's NOR, and an identical converter gives ref_cmos. Both followers carry one unit into the same clock-pair current, so the two paths differ only by mismatch and the loads that the replica stands in for.
+
+The window latch H3 shares L4's followers, so the half-period window (H3 and not L4) is centred on the rejected edge without delay buffers. tap_buf still buffers stage 3 for the injectors and for the rest of the flop chain, which needs no edge accuracy.
+
+The arm pulse is the OR of L0, H0, L3 and L5 of the same chain. H0 and L0 lie before the delay select, so arm rises at least 1.5 ring cycles before the compared edges at every delay code. L5 falls four ring cycles after them, which covers the PFD's 400 ps reset overlap and a ring period at every ratio.
+
 ## Ports
 
 ### bias_beta
@@ -107,12 +115,15 @@ Codes arrive at 1.2 V from the controller's registers. A block that needs a code
 |---|---|---|---|
 | pulse | in | CMOS | Counter pulse |
 | div_p, div_n | in | DIV | ilfd output, retimes the counter pulse |
-| clk_p, clk_n | in | CML1 | Full-rate ring phase from tap_buf |
-| ref_p, ref_n | in | CML1 | Reference, samples the window for in_window |
+| clk_p, clk_n | in | CML1 | Full-rate ring phase from tap_buf, clocks the counter retiming and most of the flop chain |
+| ring_p, ring_n | in | CML1 | Stage 3 output, the mux's ring input (n3n, n3p), clocks the window latch H3 and the gate latch L4 |
+| ref_p, ref_n | in | CML1 | Reference at the mux, clocks the replica latch and the in_window flop |
 | delay1, delay0 | in | CMOS | Delay select, 0 to 2 ring cycles |
 | suppress | in | CMOS | Blocks the mux window of the next cycle |
 | sel_p, sel_n | out | CML2 | Half-period mux window |
-| gate_p, gate_n | out | CML1 | One-period PFD gate, rising on the ring's N-th edge |
+| gate_p, gate_n | out | CML1 | One-period PFD gate, rising on the ring's own N-th edge at the mux input |
+| rgate_p, rgate_n | out | CML1 | Replica gate, rising on the reference edge through a copy of the gate's latch and NOR |
+| arm | out | CMOS | PFD arm, high from two ring cycles before to four after the compared edges |
 | in_window | out | CMOS | The reference edge fell inside the mux window |
 | vbn | in | analog | |
 | vcc, vddl, vss | supply | | |
@@ -122,6 +133,7 @@ Codes arrive at 1.2 V from the controller's registers. A block that needs a code
 | Port | Dir | Level | Meaning |
 |---|---|---|---|
 | ref_in | in | CMOS | 100 MHz reference |
+| rgate_p, rgate_n | in | CML1 | Replica gate from sel_gen |
 | gate_p, gate_n | in | CML1 | PFD gate from sel_gen |
 | ref_p, ref_n | out | CML1 | Reference to the mux and the sampler |
 | ref_cmos, ring_cmos | out | CMOS | The PFD's two inputs through identical stages |
@@ -133,7 +145,7 @@ Codes arrive at 1.2 V from the controller's registers. A block that needs a code
 | Port | Dir | Level | Meaning |
 |---|---|---|---|
 | ref_cmos, ring_cmos | in | CMOS | |
-| arm | in | CMOS | Counter pulse, arms the PFD for one edge pair |
+| arm | in | CMOS | From sel_gen, arms the PFD for one edge pair and clears it after |
 | up, dn | out | CMOS | up when the reference leads |
 | ref_first | out | CMOS | The reference edge came first in the last comparison |
 | vddl, vss | supply | | |

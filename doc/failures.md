@@ -126,3 +126,27 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **Armed PFD, loop still runs away.** A trial at tt armed the PFD with the counter pulse retimed by one divided clock in a kit flip-flop, which put arm from 400 ps before to 575 ps after the compared edges. The PFD then fired, but vctrl rose by only 0.7 mV net for a 23 ps late ring, against the 4 mV that the pump bench's 177 uV/ps predicts, and within five cycles it fell while the ring was still 33 ps late. The error grew past the window and the loop ran away. The cause lies between the PFD outputs and the ring's frequency and is not found yet, so the arming change is not in the design.
 
+
+## Compared edges and the correcting loop
+
+**PFD gate 110 ps past the window centre with the tap on stage 3.** With tap_buf moved to stage 3 and the three window buffers kept, the mux window opened 30 ps after the ring edge that the gate latch was clocked by, so the window and the gate no longer met on one edge. The window latch (H3) and the gate latch (L4) are now clocked by followers straight from stage 3, without tap_buf's 32 ps, and the window buffers are gone. The window then centres within 10 ps of the rejected ring edge at N = 30.
+
+**Replica path 65 ps slower than the gate path.** The first replica latch had 100 uA and 3 kΩ loads, while the gate latch L4 runs at 200 uA into 1.5 kΩ, and its half-unit reference followers also clocked the two in_window latches. The replica latch now copies L4, and both clock followers carry one unit into equal clock-pair current (H3 and L4 against the replica and the two in_window latches). The static PFD offset fell to about −10 ps at tt.
+
+**Arm from H0 alone was too late at the PFD.** The arm converter takes about 330 ps, so an arm cut from H0, L3 and L5 rose only about 50 ps more than one ring period ahead of the compared edges at the PFD. L0 was added to the OR, which moves the rise half a ring period earlier.
+
+**Ring stops when the reference is early.** With the pump held and the ring 40 ps a cycle slow, the reference reached the mux about 57 ps before the ring's own edge. The mux passed it while stage 2 was still answering the ring's previous edge, the 80 ps pulse died in stage 2, and the ring stood still until the reference fell 5 ns later, with the window held open. The loop bench and the PFD gain bench therefore start the ring fast, so the reference arrives after the ring's edge. The early side of the reference sweep is the case that the R1 bench must cover.
+
+**Pump biases settled over a microsecond.** The pump's bias filters were 0.5 um by 10 um MOS devices of about 300 kΩ on 0.5 to 1 pF, so vbnf was still at 0.79 V of its 1.08 V at 280 ns. In the loop the DN current kept rising after the pump was released, and vctrl fell faster every cycle whatever the PFD said. The three filter devices are now 1 um long, which settles them in about 30 ns, and the loop bench warms up for 160 ns. With settled biases a 60 ps DN excess moves vctrl by 10.5 mV a cycle, as the pump's 177 uV/ps predicts.
+
+**Free-running error read during the warm-up was 100 ps off.** The ring's period still moved by 1 % between 90 ns and 130 ns while the bias and the ladder settled, so the error that the loop bench printed from the warm-up did not match the cycles after release. The loop bench now takes the start error from the fitted settling sequence.
+
+## Power of ref_buf and the sampler
+
+**Cascoded reference driver too slow.** HBT cascodes over hv nMOS switches driven straight from the CMOS reference gave 122 to 150 ps rising edges, because a switch that turns off leaves the cascode's emitter to be charged by the HBT itself. The HBT pair was kept, and its bases are now driven from a resistor divider with a speed-up capacitor, which draws 18 uA in place of two units.
+
+**Scaled converters 48 ps late.** Eighth-unit followers and a one-unit pair put the CML-to-CMOS delay at 172 ps, because the falling follower is limited by its sink and the pair output then crossed the inverter threshold slowly. A follower over a diode-connected npn (one sink for both Vbe drops), a 20 fF capacitor from each input to its pair gate and a skewed 2u/0.5u inverter brought it to 150 ps. A half-unit pair tail gave 208 to 238 ps, so the tail stays at one unit.
+
+**Scaled sampler clock path out of the trim's reach.** With the replica at one unit into 2.98 kΩ, the old 8k/10k divider halved the swing, the pair switched only partly and the threshold moved to 292 ps. A diode level shift on a quarter-unit sink, a 0.7u mirror and a 4u M8 restored a 68 ps trim range. The sharper clock edge then cut the trim step to 0.77 ps, and narrowing M9 to 3u brought it back to 0.88 ps.
+
+**Sampler data path used as the threshold trim.** Weaker data followers moved the threshold where it was wanted, but cut the latch input slope from 7 to under 2.5 mV/ps. The data followers stay at 40 uA with a 13 fF compensating capacitor, and the threshold is set from the clock side. The slope is still 4.3 mV/ps against 7, so the sampler's noise in time is expected to grow by about 1.6 times. That is not measured yet.
