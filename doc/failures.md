@@ -150,3 +150,7 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 **Scaled sampler clock path out of the trim's reach.** With the replica at one unit into 2.98 kΩ, the old 8k/10k divider halved the swing, the pair switched only partly and the threshold moved to 292 ps. A diode level shift on a quarter-unit sink, a 0.7u mirror and a 4u M8 restored a 68 ps trim range. The sharper clock edge then cut the trim step to 0.77 ps, and narrowing M9 to 3u brought it back to 0.88 ps.
 
 **Sampler data path used as the threshold trim.** Weaker data followers moved the threshold where it was wanted, but cut the latch input slope from 7 to under 2.5 mV/ps. The data followers stay at 40 uA with a 13 fF compensating capacitor, and the threshold is set from the clock side. The slope is still 4.3 mV/ps against 7, so the sampler's noise in time is expected to grow by about 1.6 times. That is not measured yet.
+
+## Slow corner start
+
+**The loop at ss stops at its first time point.** With this design the loop bench at ss (125 °C, 2.375 V) ends with "timestep too small, initial timepoint" in bias_beta's core npn, while the design before it starts there. It still stops with supply ramps of 0.5, 1 and 2 ns, gmin of 1e-11, rshunt, a higher timepoint iteration limit, the old pump, the old sampler, ref_buf before its power cut, the replica's dummy emitters tied to vref, the old clock followers, the divider tap back on stage 1, and sel_gen without its replica latch or without its arm converter. A first step of 1 ps in place of the bench's 6.67 ps (the `tran` step argument) starts the ss transient, and trap with that step is the fix to take, once the tt loop has been run again with it, since it moves the tt run's numerics too. Gear with the 6.67 ps step still stops.
