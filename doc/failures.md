@@ -141,6 +141,8 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **Free-running error read during the warm-up was 100 ps off.** The ring's period still moved by 1 % between 90 ns and 130 ns while the bias and the ladder settled, so the error that the loop bench printed from the warm-up did not match the cycles after release. The loop bench now takes the start error from the fitted settling sequence.
 
+**Loop corrects but does not hold.** With the compared edges and the pump mended, the tt loop settles from 89 ps a cycle off with K = 0.21, but the PFD error then alternates between about −33 and +10 ps from cycle to cycle, most of all after the 20 ps step, so no cycle is held. The ring's period stays constant while its N-th edge alternates, so the alternation lies in the replacement and not in vctrl. The mux's ring and reference pairs each take 35 ps on their own, yet the replaced period is about 30 ps longer than the reference's position explains, so the rejected edge or the select timing still acts on the replaced one. With the trim at +20 codes the lock point moves 15 to 20 ps further from the ring edge and the loop holds. This is not fixed yet (R22 in the design review).
+
 ## Power of ref_buf and the sampler
 
 **Cascoded reference driver too slow.** HBT cascodes over hv nMOS switches driven straight from the CMOS reference gave 122 to 150 ps rising edges, because a switch that turns off leaves the cascode's emitter to be charged by the HBT itself. The HBT pair was kept, and its bases are now driven from a resistor divider with a speed-up capacitor, which draws 18 uA in place of two units.
