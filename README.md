@@ -66,7 +66,7 @@ make loop     # the closed transistor loop at N = 30, typical corner (CORNER=ss 
 make test     # netlists from the schematics, the unit tests, the whole sign-off, and the pending list
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it. It judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
+`signoff` is the project's sign-off tool, and the project needs it. The last whole run, in a fresh clone on 8 cores, took 54 minutes and met bandwidth_tt (3.33 MHz at tt). Its loop benches took 2,377 s at tt and 3,217 s at ff on one thread each, and the ss loop stopped at its first time point, so the benches' times sum to 93 CPU-minutes. It judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
 
 ## Make targets
 
