@@ -167,7 +167,7 @@ The first transistor loop at tt was read as netlists and run logs, and a further
      - With the tap at stage 3 the window is centred at one ratio only.
      - moderate
      - The window latches are clocked straight from stage 3 with no buffers, so the window's offset from the rejected edge is the latch and NOR delay less T/4, which moves by 21 ps between N = 30 and 24 in place of two stage delays.
-     - Held runs at tt: the window opens 85 ps before and closes 89 ps after the rejected edge at N = 30. The R1 sweep at each ratio is not built (review_r1_sweep).
+     - ``make loop`` at tt: over the last cycles the window opens 84 to 86 ps before and closes 85 to 90 ps after the rejected edge at N = 30. The R1 sweep at each ratio is not built (review_r1_sweep).
    * - R21
      - A replica flop clocked by the reference never falls.
      - moderate

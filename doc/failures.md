@@ -129,7 +129,7 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 ## Compared edges and the correcting loop
 
-**PFD gate 110 ps past the window centre with the tap on stage 3.** With tap_buf moved to stage 3 and the three window buffers kept, the mux window opened 30 ps after the ring edge that the gate latch was clocked by, so the window and the gate no longer met on one edge. The window latch (H3) and the gate latch (L4) are now clocked by followers straight from stage 3, without tap_buf's 32 ps, and the window buffers are gone. The window then centres within 10 ps of the rejected ring edge at N = 30.
+**PFD gate 110 ps past the window centre with the tap on stage 3.** With tap_buf moved to stage 3 and the three window buffers kept, the mux window opened 30 ps after the ring edge that the gate latch was clocked by, so the window and the gate no longer met on one edge. The window latch (H3) and the gate latch (L4) are now clocked by followers straight from stage 3, without tap_buf's 32 ps, and the window buffers are gone. In the tt loop the window then opens 84 to 86 ps before and closes 85 to 90 ps after the rejected ring edge at N = 30.
 
 **Replica path 65 ps slower than the gate path.** The first replica latch had 100 uA and 3 kΩ loads, while the gate latch L4 runs at 200 uA into 1.5 kΩ, and its half-unit reference followers also clocked the two in_window latches. The replica latch now copies L4, and both clock followers carry one unit into equal clock-pair current (H3 and L4 against the replica and the two in_window latches). The static PFD offset fell to about −10 ps at tt.
 
