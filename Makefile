@@ -60,8 +60,16 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# Controller around the core model, and the reset test
+logic:
+	$(PYTHON) benches/logic.py
+
+# Controller and core model at N = 24, 27 and 30
+model:
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/model.py
+
 # Parts of the specification not built yet
-blocks model logic layout datasheet:
+blocks layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -29,7 +29,7 @@ First review
      - Nothing lines the window up with the reference after the counter starts, so the window can land one or two ring cycles off.
      - serious
      - Alignment with the pump held, stepping the window by delay select or a swallowed count until in_window holds for four edges.
-     - Model and logic bench from all three divider phases. Not built yet. The transistor loop starts from a counter state found by a first run, as the alignment would leave it.
+     - ``make logic`` (tb/nipsy_tb.sv on the core model with tt parameters): case align_phases aligns from all three divider phases with slow and fast release, and case phase_sweep sweeps the start over one ring period. Both pass. The transistor run of ring, ilfd, cml2cmos, tspc_div and sel_gen from each divider state is not built yet, and the transistor loop starts from a counter state found by a first run, as the alignment would leave it.
    * - R4
      - A divider at half the ring's current swings half as much and does not track the ring over a band.
      - serious
@@ -49,7 +49,7 @@ First review
      - Stored codes go stale with temperature, so a ratio change misses the window.
      - serious
      - Preset tracking while locked, a 7-bit ladder, and wide bands.
-     - Ring drift bench and model case over temperature. Not built yet.
+     - ``make logic``: case temp_ramp ramps the model from −40 to 125 °C with ratio changes both ways and relocks each time, and case stale_codes relocks through the alignment time-out. Both pass on the model with tt parameters. The ring bench's drift of each band over temperature is not built yet.
    * - R8
      - Beta-multiplier tails make the CML swing vary 2.4 to 1 over temperature.
      - serious
@@ -69,7 +69,7 @@ First review
      - The searches lacked resolution and an out-of-range exit.
      - moderate
      - 512 reference cycles a comparison, and cal_fail at an end code.
-     - Logic bench cases. Not built yet.
+     - ``make logic``: case preset_error lands a 1.2 % preset error within 0.25 %, and case too_slow raises cal_fail and holds the loop. Both pass on the model with tt parameters.
 
 Second review
 -------------

@@ -156,3 +156,11 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 ## Slow corner start
 
 **The loop at ss stops at its first time point.** With this design the loop bench at ss (125 °C, 2.375 V) ends with "timestep too small, initial timepoint" in bias_beta's core npn, while the design before it starts there. It still stops with supply ramps of 0.5, 1 and 2 ns, gmin of 1e-11, rshunt, a higher timepoint iteration limit, the old pump, the old sampler, ref_buf before its power cut, the replica's dummy emitters tied to vref, the old clock followers, the divider tap back on stage 1, and sel_gen without its replica latch or without its arm converter. A first step of 1 ps in place of the bench's 6.67 ps (the `tran` step argument) starts the ss transient, and trap with that step is the fix to take, once the tt loop has been run again with it, since it moves the tt run's numerics too. Gear with the 6.67 ps step still stops.
+
+## Controller
+
+**Alignment alternated with a three-cycle wait.** The mux clamp pulls the ring a quarter period a cycle, so a one-period move needs four cycles, and one more for the flags to return. With a wait of three cycles a move was judged on a stale sample and pushed the window a whole period off, after which it alternated between two places, and the phase sweep missed at N = 27 for some starting phases. Six samples are now skipped after each move, which also covers 0.25 % of drift.
+
+**Offset calibration ran the trim to −32.** The controller took the sample read two cycles after suppress as the suppressed cycle's, while it arrives a cycle later, so it was reading replaced cycles and raised cal_fail. One pipeline stage was added, and calibration now ends with the ring edge 0.7 ps from the reference at N = 30 in the model.
+
+**Reset test saw every output unknown.** The fault lay in the test. A reset that is low from time 0 gives no negedge, so the asynchronous reset never fired. The test now drives the power-up change from X to 0 itself, and removing trim's reset is caught as one unknown output.
