@@ -18,7 +18,7 @@ The gate latch that starts the PFD's ring input is clocked straight from stage 3
 
 ## Results
 
-Every analog block is a transistor schematic on the PDK, and the loop bench joins them all at N = 30. The figures below come from the schematic, none from an extracted layout, and every one is at tt. The loop figures are from benches/loop.py (`make loop`, 89,231 steps in 1,994 s on one thread), the PFD figures from benches/pfd_gain.py (`make review-r12`), the power by block from benches/power.py, and the ring and divider figures from their own benches. The controller, the model, the noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
+Every analog block is a transistor schematic on the PDK, and the loop bench joins them all at N = 30. The figures below come from the schematic, none from an extracted layout, and every one is at tt. The loop figures are from benches/loop.py (`make loop`, 89,231 steps in 1,994 s on one thread), the PFD figures from benches/pfd_gain.py (`make review-r12`), the power by block from benches/power.py, and the ring and divider figures from their own benches. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
@@ -57,9 +57,21 @@ benches/power.py runs the core with the pump held and a 0 V meter on each block'
 
 ref_buf and the sampler were brought under their line. sel_gen still runs about 40 CML units, and the flop chain, the clock followers and the two CML-to-CMOS converters need a redesign at lower current to reach 1 mA.
 
+## Controller
+
+nipsy_ctrl (rtl/nipsy_ctrl.sv) is the loop's controller in synthesisable SystemVerilog, clocked by the reference. It runs the start-up sequence, the band and preset searches, the window alignment, the sampler zeroing and the offset calibration, tracks the preset while locked, and keeps the codes of each ratio. doc/controller.md gives its ports, registers and sequences. A real-number model of the core (model/nipsy_model.sv) closes its loops in the Icarus testbench, with parameters typed from the tt block runs until `make blocks` fits them at every corner.
+
+| Figure | Result | Limit | Run |
+|---|---|---|---|
+| Failed testbench checks, 15 cases | 0 | 0 | `make logic`, model with tt parameters |
+| cal_fail raised for a ring too slow in every band | 1 | 1 | `make logic` |
+| Unknown outputs after reset | 0 | 0 | `make logic`, Icarus reset test |
+| Ratios that lock and hold | 3 | 3 | `make model`, tt parameters |
+| Lock time from stored codes, at start and after a ratio change | 0.80 µs, 0.81 µs | 3 µs | `make model`, tt parameters |
+
 ## Set-up
 
-You need a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem and `signoff` on the path. Two commands do the rest:
+You need a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Icarus Verilog and `signoff` on the path. Two commands do the rest:
 
 ```
 make loop     # the closed transistor loop at N = 30, typical corner (CORNER=ss or ff for others)
@@ -76,9 +88,11 @@ make test     # netlists from the schematics, the unit tests, the whole sign-off
 | `make review-r12` | The PFD gain, offset and arm margins with the pump held at N = 24, 27 and 30 (benches/pfd_gain.py) |
 | `make review-r5`, `make review-r6` | The loop with one suppressed replacement, and with the trim forced to +20 codes |
 | `make review-r4`, `make review-r8` | The divider's tracking, and the least swing and Vce of the ring and out_buf |
+| `make logic` | The controller's testbench around the core model, and the reset test (benches/logic.py) |
+| `make model` | The controller and the core model at N = 24, 27 and 30 (benches/model.py), CORNER=tt |
 | `make test` | Netlists, the unit tests, the whole sign-off and the pending list |
 
-The power by block comes from `python3 benches/power.py`. `make review-r1` and the targets `blocks`, `model`, `logic`, `layout` and `datasheet` are not built yet and exit with a message.
+The power by block comes from `python3 benches/power.py`. `make review-r1` and the targets `blocks`, `layout` and `datasheet` are not built yet and exit with a message.
 
 ## Layout of the repository
 
@@ -87,7 +101,8 @@ The power by block comes from `python3 benches/power.py`. `make review-r1` and t
 | cells/ | Leaf xschem schematics, one block each |
 | spice/ | Hand-written levels above the leaves, and the behavioural blocks |
 | benches/ | ngspice bench scripts and the measurement code |
-| tests/ | Unit tests of the measurement code |
+| rtl/, model/, tb/ | The controller, the real-number core model, and their testbenches |
+| tests/ | Unit tests of the measurement code, and the planted faults |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | doc/ | Block ports, design review, design failures |
 
