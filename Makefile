@@ -44,8 +44,9 @@ review-r8: netlists
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/ring.py
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/out_buf.py
 
-review-r1:
-	@echo "make review-r1: the reference-sweep bench of ring, mux and sel_gen is not built yet (listed in signoff/pending)"; exit 1
+# Reference swept around the ring edge at the mux, pump held, N = 30, 27 and 24
+review-r1: netlists
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/mux_sweep.py
 
 # Tests, then the whole sign-off and what it leaves open
 test: netlists pytest signoff

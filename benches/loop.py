@@ -24,6 +24,7 @@ N = 30
 RATIOS = {24: 0, 27: 1, 30: 2}
 T_REF = 10e-9
 T_MAX = 6.67e-12        # 50 steps a 3 GHz cycle
+FIRST_STEP = 1e-12      # the ss transient stops at its first time point with a 6.67 ps first step
 RAMP = 0.5e-9           # supply ramp at power-up
 WARMUP = 160e-9          # bias, pump filters, ring and divider settle with the pump held
 PROBE = 20e-9           # a reference edge this long before the end of the warm-up times the reference path
@@ -91,13 +92,31 @@ def suppress_source(c, edge):
     return [f"bsuppress suppress_reg 0 V = {c['vddl']} * (time > {start}) * (time < {stop})"]
 
 
-def reference_source(c, hold=False):
+def edge_shift(offsets):
+    """Extra delay of the reference edges, as an expression in time.
+
+    Replacement restarts the ring on every reference edge, so edge k lands
+    offsets[k] after the ring's own edge when it follows edge k - 1 by one
+    reference period, plus the ring's N cycles' excess v(t_drift) ns, plus
+    offsets[k]. Each move happens in the high phase before its edge, away
+    from both edges of the reference.
+    """
+    if not offsets:
+        return "0"
+    tau = "(time - v(t_first)*1e-9)"
+    terms = [f"{offsets[0]:.4e}"]
+    for k in range(1, len(offsets)):
+        terms.append(f"({offsets[k]:.4e} + v(t_drift)*1e-9)*({tau} > {(k - 0.75) * T_REF:.6e})")
+    return "(" + " + ".join(terms) + ")"
+
+
+def reference_source(c, hold=False, offsets=None):
     """Reference pattern with 100 ps edges, starting at v(t_first) ns.
 
     The start is a DC level so that the run can set it once the window's
     place is known, and move it by the phase step, without starting again.
     """
-    x = "(time - v(t_first)*1e-9 + 50p)"
+    x = f"(time - v(t_first)*1e-9 - {edge_shift(offsets)} + 50p)"
     phase = f"({x} - 10n*floor({x}/10n))"
     ramp = f"max(0, min(1, min({phase}/100p, (5n + 100p - {phase})/100p)))"
     probe_at = WARMUP - PROBE
@@ -105,15 +124,17 @@ def reference_source(c, hold=False):
     release = "1" if hold else "max(0, min(1, (v(t_first)*1e-9 - 1n - time)/100p))"
     return [
         "vt_first t_first 0 1000",
+        "vt_drift t_drift 0 0",
         f"bref ref_src 0 V = {c['vddl']} * ((time > v(t_first)*1e-9 - 50p) * {ramp} + {probe})",
         f"bhold loop_hold_reg 0 V = {c['vddl']} * {release}",
     ]
 
 
-def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP):
+def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets=None, probes=None):
     c = spice.corner()
     n = codes.get("n", N)
     levels = code_levels(codes)
+    probes = PROBES if probes is None else probes
     lines = [
         f"* NIPSY closed loop, N = {n}",
         spice.header(),
@@ -125,7 +146,7 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP):
         f"vddl vddl 0 PWL(0 0 {RAMP:.3e} {c['vddl']})",
         f"vreg vreg 0 PWL(0 0 {RAMP:.3e} {c['vddl']})",
         "* reference through 50 ohm with 100 ps edges, pump held until 1 ns before it",
-        *reference_source(c, hold),
+        *reference_source(c, hold, offsets),
         "xrsrc ref_src ref_in 0 rppd w=10e-6 l=1.6e-6 m=1 b=0",
         "* register outputs: static codes from kit tie cells, loop_hold through a kit buffer",
         "xtie_high code_high vreg 0 sg13g2_tiehi",
@@ -152,9 +173,9 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP):
     lines += [
         ".options method=trap",
         ".control",
-        "save " + " ".join(PROBES),
+        "save " + " ".join(probes),
         f"stop when time > {WARMUP:.6e}",
-        f"tran {T_MAX:.4e} {stop:.6e} 0 {T_MAX:.4e} uic",
+        f"tran {FIRST_STEP:.1e} {stop:.6e} 0 {T_MAX:.4e} uic",
 
         "* place the first reference edge on a window centre, one count cycle ahead",
         "let window = v(xcore.sel_p) - v(xcore.sel_n)",
@@ -176,6 +197,13 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP):
         "let count_period_ns = count_period * 1e9",
         "echo count_period_ns = $&count_period_ns",
         "alter vt_first $&first_ns",
+        "* ring period clear of the window, for the reference's drift",
+        "let free_from = window_close + 0.5e-9",
+        "meas tran free_first when clock=0 rise=1 td=$&free_from",
+        "meas tran free_last when clock=0 rise=21 td=$&free_from",
+        f"let drift_ns = ({n} * (free_last - free_first) / 20 - {T_REF:.6e}) * 1e9",
+        "echo drift_ns = $&drift_ns",
+        "alter vt_drift $&drift_ns",
         "delete all",
 
         "* move the reference 20 ps later between two of its edges",
@@ -187,20 +215,21 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP):
         "delete all",
         "resume",
 
-        f"wrdata {folder}/loop.txt " + " ".join(PROBES),
+        f"wrdata {folder}/loop.txt " + " ".join(probes),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def columns(path):
+def columns(path, probes=None):
     """wrdata writes a time column before every vector; keep one time column."""
+    probes = PROBES if probes is None else probes
     data = spice.read_wrdata(path)
-    if data.shape[1] != 2 * len(PROBES):
-        raise spice.SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * len(PROBES)}")
+    if data.shape[1] != 2 * len(probes):
+        raise spice.SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * len(probes)}")
     t = data[:, 0]
-    return t, {probe: data[:, 2 * i + 1] for i, probe in enumerate(PROBES)}
+    return t, {probe: data[:, 2 * i + 1] for i, probe in enumerate(probes)}
 
 
 def simulate(folder, name, stop, codes, suppress_edge=None, hold=False):

@@ -21,7 +21,9 @@ Codes arrive at 1.2 V from the controller's registers. A block that needs a code
 
 The PFD compares the ring's own N-th edge with the reference, both taken at the mux inputs. On the ring side, followers on stage 3's output (the mux's ring input) clock the gate latch L4, which opens on the ring edge that the mux rejects. L4 and the NOR after it give gate_p/gate_n, and one CML-to-CMOS stage in ref_buf gives ring_cmos. On the reference side, followers on ref_p/ref_n at the mux clock a replica latch of L4's size, transparent while ref_p is high with the arm pulse as its data, then a replica of the gate's NOR, and an identical converter gives ref_cmos. Both followers carry one unit into the same clock-pair current, so the two paths differ only by mismatch and the loads that the replica stands in for.
 
-The window latch H3 shares L4's followers, so the half-period window (H3 and not L4) is centred on the rejected edge without delay buffers. tap_buf still buffers stage 3 for the injectors and for the rest of the flop chain, which needs no edge accuracy.
+The window latch H3 shares L4's followers. The window is H3 and not L4, each through a delay of its own: one slow CML buffer on H3 and three on L4, so at N = 30 and tt the window opens about 80 ps before the rejected edge and closes about 124 ps after it (scratch form of benches/mux_sweep.py, schematic). The window is not centred on the rejected edge, because the two sides of the window have different jobs. It must close only after the reference has driven the mux output through its crossing and most of its settling, about 80 ps after the reference. It must also close before the ring's next edge reaches the mux, which comes three stage delays after the replaced one, about 165 ps after the reference. A window closed too early left the replaced edge halfway and let the close time set it, so the replaced edge moved with the reference by up to one picosecond a picosecond, and the loop alternated. The select followers carry two units, so the window's edges take about 40 ps and the select pair is settled before the ring's edges on either side. A slower select delayed the ring's edge before the replaced one by 5 ps.
+
+tap_buf still buffers stage 3 for the injectors and for the rest of the flop chain, which needs no edge accuracy.
 
 The arm pulse is the OR of L0, H0, L3 and L5 of the same chain. H0 and L0 lie before the delay select, so arm rises at least 1.5 ring cycles before the compared edges at every delay code. L5 falls four ring cycles after them, which covers the PFD's 400 ps reset overlap and a ring period at every ratio.
 

@@ -141,7 +141,9 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **Free-running error read during the warm-up was 100 ps off.** The ring's period still moved by 1 % between 90 ns and 130 ns while the bias and the ladder settled, so the error that the loop bench printed from the warm-up did not match the cycles after release. The loop bench now takes the start error from the fitted settling sequence.
 
-**Loop corrects but does not hold.** With the compared edges and the pump mended, the tt loop settles from 89 ps a cycle off with K = 0.21, but the PFD error then alternates between about −33 and +10 ps from cycle to cycle, most of all after the 20 ps step, so no cycle is held. The ring's period stays constant while its N-th edge alternates, so the alternation lies in the replacement and not in vctrl. The mux's ring and reference pairs each take 35 ps on their own, yet the replaced period is about 30 ps longer than the reference's position explains, so the rejected edge or the select timing still acts on the replaced one. With the trim at +20 codes the lock point moves 15 to 20 ps further from the ring edge and the loop holds. This is not fixed yet (R22 in the design review).
+**Loop corrects but does not hold.** With the compared edges and the pump mended, the tt loop settles from 89 ps a cycle off with K = 0.21, but the PFD error then alternates between about −33 and +10 ps from cycle to cycle, most of all after the 20 ps step, so no cycle is held. The ring's period stays constant while its N-th edge alternates, so the alternation lies in the replacement and not in vctrl. With the trim at +20 codes the lock point moves 15 to 20 ps further from the ring edge and the loop holds.
+
+**Window closed on the replaced edge (R22).** A sweep of the reference against the ring edge with the pump held (the scratch form of benches/mux_sweep.py, tt, N = 30) showed the cause. The select lines were one-unit followers behind a 3 kΩ NOR, so the window's edges took about 130 ps, and the window began to close 35 ps after the rejected edge. A reference arriving after the ring edge had driven the mux output only partway when the select pair began to hand the current back to the ring pair. The cross-coupled pair then held the output until the window had closed, so the replaced edge came at the close and not at the reference plus the mux delay. Between 5 and 20 ps after the ring edge, the replaced edge moved by about one picosecond for each picosecond of the reference, which is the slope at which the first-order loop alternates. The slow select also delayed the ring's own edge before the replaced one by 5 ps, because the window opened while that edge was still at the mux. The fix gives the select followers two units and the NOR 1.5 kΩ at two units, which brings the window's edges to about 40 ps, and delays the window's close by three CML buffers and its open by one. The window now closes about 123 ps after the rejected edge, late enough for the reference's edge to settle and early enough for the ring's next edge, which reaches the mux about 165 ps after the reference. In that sweep the replaced edge then lay 55.5 ± 0.2 ps after the reference from 18 to 26 ps, against 54.8 ps for a ring edge through the mux, and the edge before it no longer moved. The window costs 0.8 mA more.
 
 ## Power of ref_buf and the sampler
 
