@@ -10,6 +10,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import logic  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -32,6 +33,8 @@ CYCLES = 42             # reference edges after the pump is released
 STEP_EDGE = 17          # first reference edge moved by the phase step
 STEP = 20e-12
 START_ERROR = 50e-12    # least error a cycle at the start, from the lock point
+MODEL_CASE = "step_20ps"
+MODEL_LINE = re.compile(r"^step_error_ps (\d+) = (\S+)$", re.M)
 
 # Stored codes a calibration would have left, per corner
 PRESETS = {
@@ -323,6 +326,41 @@ def suppress_step(t, v, first, edge):
                 suppress_ratio=abs(suppressed / normal))
 
 
+def model_errors(text):
+    """The model case's PFD errors from the step's edge on, less its settled error, in ps."""
+    found = logic.parse_case(MODEL_CASE, text)
+    if found["failures"]:
+        raise logic.BenchError(f"{int(found['failures'])} checks of {MODEL_CASE} failed")
+    settled = logic.require(found, "step_settled_ps")
+    lines = MODEL_LINE.findall(text)
+    if [int(k) for k, _ in lines] != list(range(len(lines))):
+        raise logic.BenchError(f"{MODEL_CASE} printed its step errors out of order")
+    try:
+        return np.array([float(value) for _, value in lines]) - settled
+    except ValueError:
+        raise logic.BenchError(f"{MODEL_CASE} printed a garbled step error") from None
+
+
+def model_step(corner):
+    """Run the model of the step at this corner; None when the model has no parameters there."""
+    params = f"params_{corner}.svh"
+    if not (logic.ROOT / "model" / params).is_file():
+        return None
+
+    # Build in a folder of its own, because the model bench may compile the same corner at the same time
+    print(f"loop: running the model's {MODEL_CASE} with model/{params}", flush=True)
+    bench = logic.compile_bench(logic.ROOT / "build" / "loop_model" / corner, params)
+    text, _seconds = logic.run_case(bench, MODEL_CASE)
+    return model_errors(text)
+
+
+def step_comparison(pfd_error, model):
+    """step_error_pct of the run's PFD errors (s) against the model's settled-out errors (ps)."""
+    pfd_error = np.asarray(pfd_error, dtype=float)
+    settled = np.mean(pfd_error[STEP_EDGE - 3:STEP_EDGE])
+    return measure.step_error_pct((pfd_error[STEP_EDGE:] - settled) * 1e12, model)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cycles", type=int, default=CYCLES)
@@ -374,10 +412,19 @@ def main():
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
 
+    # model of the same step
+    model = model_step(c["name"])
+    if model is None:
+        print(f"loop: the model has no parameters at {c['name']}, so step_error_pct is not given")
+        return
+    print("loop: model PFD error from the step, settled error removed (ps): "
+          + " ".join(f"{e:.1f}" for e in model), flush=True)
+    print(f"step_error_pct = {step_comparison(pfd_error, model):.4g}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, logic.BenchError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -299,6 +299,25 @@ def bandwidth_mhz(k, f_ref=100e6):
     return k * f_ref / (2 * np.pi) / 1e6
 
 
+def step_error_pct(transistor, model, first=2, count=20):
+    """Largest difference of two phase-step responses, as a share of the model's second-cycle error, in %.
+
+    Both sequences hold one PFD error per reference cycle, in the same unit,
+    index 0 being the edge that carries the step, and each must already have
+    its own settled error before the step subtracted. Cycles first to
+    first + count - 1 are compared. The error on the step's own edge equals
+    the step whatever the loop gain, so the comparison starts at the second
+    cycle after it.
+    """
+    transistor = _series("transistor step response", np.asarray(transistor, dtype=float)[: first + count],
+                         least=first + count)
+    model = _series("model step response", np.asarray(model, dtype=float)[: first + count], least=first + count)
+    if model[first] == 0:
+        raise ValueError(f"the model's error {first} cycles after the step is zero, nothing to scale by")
+    difference = np.abs(transistor[first:] - model[first:])
+    return float(100 * difference.max() / abs(model[first]))
+
+
 def period_errors(ref_edges, clk_edges, n, cycles, delay=None):
     """Replaced period less the mean of the cycle's other n-1 periods, per cycle.
 

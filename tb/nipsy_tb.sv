@@ -583,8 +583,90 @@ module nipsy_tb;
         hold_check(HOLD_CYCLES, "relocked loop");
     endtask
 
+    function automatic real magnitude(input real x);
+        return x < 0.0 ? -x : x;
+    endfunction
+
+    function automatic real error_at_30(input logic [3:0] code_band, input logic [6:0] code_preset);
+        return magnitude(core.free_running_error(code_band, code_preset, 2'd2));
+    endfunction
+
+    // Reference phase step of 20 ps at N = 30, from stored codes with the offset trim at 0 and no calibration
+    task automatic case_step_20ps();
+        real took, settled, spread, low, high, error_ps [30];
+        int  drops, searches_before, searches_after;
+        logic [3:0] code_band;
+        logic [6:0] code_preset;
+
+        power_up();
+
+        // Pick the band nearest at ladder code 64, then the nearest preset
+        code_band = 4'd0;
+        for (int b = 1; b < 16; b++)
+            if (error_at_30(4'(b), 7'd64) < error_at_30(code_band, 7'd64))
+                code_band = 4'(b);
+        code_preset = 7'd0;
+        for (int p = 1; p < 128; p++)
+            if (error_at_30(code_band, 7'(p)) < error_at_30(code_band, code_preset))
+                code_preset = 7'(p);
+        $display("%s: band %0d preset %0d, free-running error %.3f %%", case_name, code_band, code_preset,
+                 100.0 * core.free_running_error(code_band, code_preset, 2'd2));
+
+        // Store them with the trims marked valid, so the controller goes from lock to tracking.
+        // Calibration would move the offset trim, which the transistor loop bench holds at 0.
+        write_reg(4'd12, {4'd0, code_band});
+        write_reg(4'd13, {1'b0, code_preset});
+        write_reg(4'd14, 8'd0);
+        write_reg(4'd15, 8'd32);
+        write_reg(4'd1, 8'b00_100_111);
+        comparisons(searches_before);
+        ratio = 2'd2;
+        cycles(3);
+        enable = 1'b1;
+        wait_locked(20.0, took);
+        check(took >= 0.0 && took <= LOCK_LIMIT_US, $sformatf("start from stored codes locks within %.0f us (%.2f us)",
+                                                             LOCK_LIMIT_US, took));
+
+        // Settle, then take the standing error over the last 8 cycles.
+        // The model sets error_ps four ring cycles after the ring's edge, so each edge is read 3 ns after it.
+        cycles(200);
+        drops = lock_drops;
+        settled = 0.0;
+        low     = 1.0e9;
+        high    = -1.0e9;
+        for (int k = 0; k < 8; k++) begin
+            @(posedge ref_in);
+            #3000.0;
+            settled += core.error_ps / 8.0;
+            low  = core.error_ps < low ? core.error_ps : low;
+            high = core.error_ps > high ? core.error_ps : high;
+        end
+        spread = high - low;
+        check(spread < 0.1, $sformatf("PFD error settled before the step (%.1f ps, spread %.3f ps)", settled, spread));
+
+        // Delay the next rising edge by 20 ps, and read the error of every edge from it on
+        ref_step_ps = 20.0;
+        for (int k = 0; k < 30; k++) begin
+            @(posedge ref_in);
+            #3000.0;
+            error_ps[k] = core.error_ps;
+        end
+        check(magnitude(error_ps[0] - settled + 20.0) < 0.5, $sformatf("first error after the step is the step (%.2f ps)",
+                                                                       error_ps[0] - settled));
+        check(magnitude(error_ps[29] - settled) < 0.5, "PFD error settles again after the step");
+        check(locked && lock_drops == drops, "lock held through the step");
+        comparisons(searches_after);
+        check(searches_after == searches_before && trim == 6'd0 && sampler_trim == 6'd32,
+              "no search, and both trims left where they were stored");
+
+        $display("step_settled_ps = %.4f", settled);
+        foreach (error_ps[k])
+            $display("step_error_ps %0d = %.4f", k, error_ps[k]);
+    endtask
+
     string cases [] = '{"cold_24", "cold_27", "cold_30", "lock_times", "align_phases", "phase_sweep", "preset_error",
-                        "too_slow", "trim_range", "sampler_range", "temp_ramp", "stale_codes", "misses", "phase_step", "restart"};
+                        "too_slow", "trim_range", "sampler_range", "temp_ramp", "stale_codes", "misses", "phase_step", "restart",
+                        "step_20ps"};
 
     // Give up on a case that runs away
     initial begin
@@ -630,6 +712,7 @@ module nipsy_tb;
         else if (case_name == "misses")        case_misses();
         else if (case_name == "phase_step")    case_phase_step();
         else if (case_name == "restart")       case_restart();
+        else if (case_name == "step_20ps")     case_step_20ps();
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;

@@ -379,6 +379,61 @@ def test_bandwidth_rejects_bad_input(k, f_ref):
         measure.bandwidth_mhz(k, f_ref)
 
 
+# step comparison
+
+def step_response(k, step=20.0, cycles=25):
+    """PFD errors in ps of a loop of gain k from the edge that carries a reference step, settled error removed."""
+    errors = step * k * (1 - k) ** (np.arange(cycles) - 1.0)
+    errors[0] = -step
+    return errors
+
+
+def test_equal_step_responses_agree():
+    assert measure.step_error_pct(step_response(0.2), step_response(0.2)) == 0.0
+
+
+def test_half_the_loop_gain_in_the_model():
+    # Cycle 2 differs most: 20 * 0.25 * 0.75 = 3.75 ps against 20 * 0.125 * 0.875 = 2.1875 ps.
+    transistor, model = step_response(0.25), step_response(0.125)
+    assert measure.step_error_pct(transistor, model) == pytest.approx(100 * 1.5625 / 2.1875, abs=1e-9)
+    assert measure.step_error_pct(model, transistor) == pytest.approx(100 * 1.5625 / 3.75, abs=1e-9)
+
+
+def test_step_comparison_skips_the_first_two_cycles():
+    transistor = step_response(0.2)
+    transistor[:2] += [5.0, -3.0]
+    assert measure.step_error_pct(transistor, step_response(0.2)) == 0.0
+
+
+def test_step_comparison_ends_after_twenty_cycles():
+    transistor = step_response(0.2)
+    transistor[22:] += 1.0
+    assert measure.step_error_pct(transistor, step_response(0.2)) == 0.0
+    transistor[21] += 0.5
+    assert measure.step_error_pct(transistor, step_response(0.2)) == pytest.approx(100 * 0.5 / 3.2, abs=1e-9)
+
+
+def test_standing_error_left_in_counts_in_full():
+    assert measure.step_error_pct(step_response(0.2) - 1.0, step_response(0.2)) == pytest.approx(100 / 3.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("transistor, model", [
+    ([], step_response(0.2)),
+    (step_response(0.2), []),
+    (step_response(0.2)[:21], step_response(0.2)),
+    (step_response(0.2), step_response(0.2)[:21]),
+    (np.r_[step_response(0.2)[:5], np.nan, step_response(0.2)[6:]], step_response(0.2)),
+    (step_response(0.2), np.r_[np.nan, step_response(0.2)[1:]]),
+    (step_response(0.2), np.r_[step_response(0.2)[:9], np.inf, step_response(0.2)[10:]]),
+    (step_response(0.2), np.zeros(25)),
+    (step_response(0.2).reshape(5, 5), step_response(0.2)),
+    (["-20", "4", "x"] + [0.0] * 22, step_response(0.2)),
+])
+def test_step_comparison_rejects_garbled_input(transistor, model):
+    with pytest.raises(ValueError):
+        measure.step_error_pct(transistor, model)
+
+
 # worst
 
 @pytest.mark.parametrize("values, expected", [

@@ -63,7 +63,7 @@ nipsy_ctrl (rtl/nipsy_ctrl.sv) is the loop's controller in synthesisable SystemV
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
-| Failed testbench checks, 15 cases | 0 | 0 | `make logic`, model with tt parameters |
+| Failed testbench checks, 16 cases | 0 | 0 | `make logic`, model with tt parameters |
 | cal_fail raised for a ring too slow in every band | 1 | 1 | `make logic` |
 | Unknown outputs after reset | 0 | 0 | `make logic`, Icarus reset test |
 | Ratios that lock and hold | 3 | 3 | `make model`, tt parameters |

@@ -103,7 +103,7 @@ These figures come from `make logic` and `make model` on the model with tt param
 
 | Figure | Result | Limit |
 |---|---|---|
-| Testbench failures | 0 of 15 cases | 0 |
+| Testbench failures | 0 of 16 cases | 0 |
 | cal_fail flagged for a ring too slow in every band | 1 | 1 |
 | Unknown outputs after reset | 0 | 0 |
 | Ratios that lock and hold | 3 | 3 |
