@@ -133,6 +133,23 @@ def reference_source(c, hold=False, offsets=None):
     ]
 
 
+def drift_lines(n, periods=8):
+    """Control lines that set v(t_drift) from the ring's period clear of the window.
+
+    The count period of the warm-up holds one edge held back by the window,
+    so the ring's period is taken from the edges just before a window,
+    which all lie inside the warm-up.
+    """
+    return [
+        "let free_from = window_open - 4.6e-9",
+        "meas tran free_first when clock=0 rise=1 td=$&free_from",
+        f"meas tran free_last when clock=0 rise={periods + 1} td=$&free_from",
+        f"let drift_ns = ({n} * (free_last - free_first) / {periods} - {T_REF:.6e}) * 1e9",
+        "echo drift_ns = $&drift_ns",
+        "alter vt_drift $&drift_ns",
+    ]
+
+
 def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets=None, probes=None):
     c = spice.corner()
     n = codes.get("n", N)
@@ -200,13 +217,7 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets
         "let count_period_ns = count_period * 1e9",
         "echo count_period_ns = $&count_period_ns",
         "alter vt_first $&first_ns",
-        "* ring period clear of the window, for the reference's drift",
-        "let free_from = window_close + 0.5e-9",
-        "meas tran free_first when clock=0 rise=1 td=$&free_from",
-        "meas tran free_last when clock=0 rise=21 td=$&free_from",
-        f"let drift_ns = ({n} * (free_last - free_first) / 20 - {T_REF:.6e}) * 1e9",
-        "echo drift_ns = $&drift_ns",
-        "alter vt_drift $&drift_ns",
+        *(drift_lines(n) if offsets else []),
         "delete all",
 
         "* move the reference 20 ps later between two of its edges",

@@ -19,7 +19,7 @@ First review
      - A one-period mux window must open exactly half a period before the edge, so 10 ps of skew gives a 10 ps period error that calibration can't see.
      - serious
      - Half-period mux window centred on the edge, clean within plus or minus T/4, and a separate one-period PFD gate.
-     - The reference sweep of ring, mux and sel_gen is not built yet (``make review-r1`` says so, and review_r1_sweep is listed). The sel_gen bench at tt (benches/sel_gen.py, schematic) gives a window 167.2 ps wide, centred 9 ps before the PFD gate edge.
+     - ``make review-r1`` (benches/mux_sweep.py) holds the pump and moves each reference edge to a chosen offset from the ring's own edge at the mux. At tt and N = 30 on the schematic the replaced edge lies 55.3 to 55.9 ps after the reference, and the mux delay of the ring edges either side of it moves by at most 1.8 ps, for references from 1 to 33 ps after the ring edge. An earlier reference moves the ring's next edge by 3 to 6 ps from −11 to −27 ps and by 31 ps at −48 ps, because that edge then reaches the mux while the window closes. Fails at ±50 ps. The other ratios and corners are not run.
    * - R2
      - CMOS stages in the sampler's clock path that nothing replicates put the calibrated edge about 100 ps off, and the trim pins.
      - serious
@@ -39,7 +39,7 @@ First review
      - Suppressing a replacement also removed the PFD's ring edge, so UP stayed on for a whole reference cycle.
      - serious
      - Suppress blocks only the mux window, and the PFD is armed by the counter pulse and cleared after it.
-     - ``make review-r5`` (benches/loop.py --suppress-at 36) at tt on the schematic: vctrl moved by 1.5 mV across the suppressed cycle, against a 5.9 mV correction on the phase step's edge, so the suppressed cycle stays within one normal correction. That loop holds no cycles after the step (R22), so the lock count through calibration is not shown and review_r5_suppress stays listed.
+     - ``make review-r5`` (benches/loop.py --suppress-at 36) at tt on the schematic: vctrl moved by 1.5 mV across the suppressed cycle, against a 5.9 mV correction on the phase step's edge, so the suppressed cycle stays within one normal correction. That loop held no cycles after the step. After the window change of R22 the same run fails: on the suppressed cycle one ring period stretches by about 70 ps, the window misses the next three reference edges, and the PFD sees 40 of 43. review_r5_suppress stays listed.
    * - R6
      - held_cycles treated the standing PFD error of a trimmed loop as loss of lock.
      - serious
@@ -166,15 +166,15 @@ The first transistor loop at tt was read as netlists and run logs, and a further
    * - R20
      - With the tap at stage 3 the window is centred at one ratio only.
      - moderate
-     - The window latches are clocked straight from stage 3 with no buffers, so the window's offset from the rejected edge is the latch and NOR delay less T/4, which moves by 21 ps between N = 30 and 24 in place of two stage delays.
-     - ``make loop`` at tt: over the last cycles the window opens 84 to 86 ps before and closes 85 to 90 ps after the rejected edge at N = 30. The R1 sweep at each ratio is not built (review_r1_sweep).
+     - The window latches are clocked straight from stage 3, so the window's place against the rejected edge moves with the ratio only by the latch, buffer and NOR delays, not by two stage delays. Since R22 the window's close sits a fixed delay after the rejected edge, which suits the longer ring periods of N = 27 and 24, where the ring's next edge comes later.
+     - ``make loop`` at tt, N = 30: the window opens about 80 ps before and closes about 124 ps after the rejected edge. The R1 sweep at N = 27 and 24 is not run yet (review_r1_sweep).
    * - R21
      - A replica flop clocked by the reference never falls.
      - moderate
      - The replica is a latch, transparent while ref_p is high, with arm as its data.
      - ``make review-r12`` at tt: exactly one reference edge at the PFD in every cycle at all three ratios. Passes.
    * - R22
-     - The mux's reference path is about 30 ps slower than its ring path, so the period error stays near 30 ps at any stable lock point, and a reference within about 15 ps of the ring edge makes the replaced edge alternate by 20 ps from cycle to cycle. A reference 40 ps or more ahead of the ring edge stops the ring.
+     - The mux window closed while the replaced edge was still settling, so a reference from 5 to 20 ps after the ring edge moved the replaced edge by about a picosecond a picosecond, and the loop alternated. The slow select also delayed the ring's edge before the replaced one by 5 ps. A fixed close cannot serve both sides: it must come about 80 ps after the reference and before the ring's next edge, which reaches the mux about 165 ps after it, so the clean range is about 45 ps wide.
      - serious
-     - Not fixed yet. The mux's two input paths must be matched, and the early side of the window made clean.
-     - ``make loop`` at tt: the loop corrects (K = 0.27 fitted) but 0 of 20 cycles are held after the step. ``make review-r6`` with the lock point moved by the trim holds 20. Listed (lock_tran_tt, review_mux_paths, review_r1_sweep).
+     - Two-unit select followers and a 1.5 kΩ NOR give 40 ps window edges, and CML buffers delay the window's open by one stage and its close by three, to about 80 ps before and 124 ps after the rejected edge at N = 30. A close timed from the replaced edge itself would widen the clean range, and is not built.
+     - ``make loop`` at tt on the schematic: 20 of 20 cycles held, K = 0.225 (3.58 MHz), period error 13.3 ps with the lock point 10 ps after the ring edge at trim 0. ``make review-r1``: see R1. Met at tt for lock_tran_tt; review_r1_sweep stays listed.

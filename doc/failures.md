@@ -166,3 +166,7 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 **Offset calibration ran the trim to −32.** The controller took the sample read two cycles after suppress as the suppressed cycle's, while it arrives a cycle later, so it was reading replaced cycles and raised cal_fail. One pipeline stage was added, and calibration now ends with the ring edge 0.7 ps from the reference at N = 30 in the model.
 
 **Reset test saw every output unknown.** The fault lay in the test. A reset that is low from time 0 gives no negedge, so the asynchronous reset never fired. The test now drives the power-up change from X to 0 itself, and removing trim's reset is caught as one unknown output.
+
+## Suppressed cycle after the window change
+
+**Suppressed cycle stretches the ring.** With the sharper window of R22, `make review-r5` at tt no longer passes. On the suppressed cycle one ring period grows by about 70 ps, so the ring's phase leaves the window, and the window misses the next three reference edges before it catches the reference again. The PFD then sees 40 of the 43 reference edges and the bench stops. The slow select of the earlier design hid whatever the suppress path does to the select lines. This is not fixed yet.
