@@ -67,6 +67,7 @@ localparam real   SAMPLER_STEP_PS  = 0.88;
 localparam real   SAMPLER_SKEW_PS  = 31.0;
 localparam real   SAMPLER_NOISE_PS = 0.5;
 
-// Mux ring path less reference path. The schematic mux differs by about 30 ps (R22, not fixed);
-// the model takes the matched paths that R22 requires.
+// Mux ring path less reference path. make review-r1 at tt puts the replaced edge 55.3 to 55.9 ps
+// after the reference and a ring edge 54.8 ps through the mux, for references 1 to 33 ps after the
+// ring edge, so the paths are taken as matched.
 localparam real   MUX_PATH_PS     = 0.0;

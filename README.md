@@ -18,30 +18,30 @@ The gate latch that starts the PFD's ring input is clocked straight from stage 3
 
 ## Results
 
-Every analog block is a transistor schematic on the PDK, and the loop bench joins them all at N = 30. The figures below come from the schematic, none from an extracted layout, and every one is at tt. The loop figures are from benches/loop.py (`make loop`, 89,232 steps in 2,707 s on one thread, with seven other runs on the machine), the PFD figures from benches/pfd_gain.py (`make review-r12`), the power by block from benches/power.py, and the ring and divider figures from their own benches. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
+Every analog block is a transistor schematic on the PDK, and the loop bench joins them all at N = 30. The figures below come from the schematic, none from an extracted layout, and every one is at tt. The loop figures are from benches/loop.py (`make loop`, 89,233 steps in 2,702 s on one thread, with eight other runs on the machine), the PFD figures from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
-| Loop bandwidth, K fitted to the settling | 3.58 MHz (K = 0.225) | 3 to 5 MHz | loop, tt |
-| Start of the settling, off lock | 64 ps a cycle | at least 50 ps | loop, tt |
+| Loop bandwidth, K fitted to the settling | 3.67 MHz (K = 0.231) | 3 to 5 MHz | loop, tt |
+| Start of the settling, off lock | 61 ps a cycle | at least 50 ps | loop, tt |
 | Held reference cycles after the step | 20 of the last 20 | at least 20 | loop, tt |
-| Period error of the replaced cycle, trim at 0 | 13.3 ps | at most 4 ps | loop, tt |
-| Reference spur at 3.0 GHz | −29.1 dBc | at most −35 dBc | loop, tt |
-| Power at 3.0 GHz | 38.8 mW | at most 28 mW | loop, tt |
+| Period error of the replaced cycle, trim at 0 | 13.4 ps | at most 4 ps | loop, tt |
+| Reference spur at 3.0 GHz | −28.9 dBc | at most −35 dBc | loop, tt |
+| Power at 3.0 GHz | 39.1 mW | at most 28 mW | loop, tt |
 | Model against transistors after the 20 ps step | 168 % | at most 20 % | loop, tt |
 | Replaced edge after the reference, references 1 to 33 ps after the ring edge | 55.3 to 55.9 ps | | review-r1, tt |
 | Move of the edges next to the replaced one, within ±50 ps | 31 ps (1.8 ps from −10 to +33 ps) | 0 | review-r1, tt |
-| PFD gain against the free-running error, N = 30, 27, 24 | 1.016, 1.019, 1.026 | 0.9 to 1.1 | review-r12, tt |
-| Static PFD offset, N = 30, 27, 24 | −7.9, −7.1, −6.0 ps | within ±12 ps | review-r12, tt |
-| Arm margin before and after, least of the ratios | 215 ps, 556 ps | at least 0 | review-r12, tt |
+| PFD gain against the free-running error, N = 30, 27, 24 | 1.063, 1.044, 1.033 | 0.9 to 1.1 | review-r12, tt |
+| Static PFD offset, N = 30, 27, 24 | −2.6, −2.3, −1.2 ps | within ±12 ps | review-r12, tt |
+| Arm margin before and after, least of the ratios | 213 ps, 564 ps | at least 0 | review-r12, tt |
 | Held cycles with the trim at +20 codes | 20 of 20 (K = 0.32) | at least 20 | review-r6, tt |
-| Suppressed cycle | the window misses three reference edges after it | at most one correction of vctrl | review-r5, tt |
+| vctrl step on a suppressed cycle against one correction | 0.98 mV against 5.52 mV | at most one correction | review-r5, tt |
 | Ring bands, lowest and highest | 1.98 to 3.69 GHz | 2.4 and 3.0 GHz covered | benches/ring.py, tt |
 | Least band overlap | 6.1 % | at least 3 % | benches/ring.py, tt |
 | Least divider lock margin | 4.5 % | at least 3 % | benches/divider.py, tt |
 | Least CML swing and HBT Vce in the ring | 304 mV, 0.505 V | 300 mV, 0.4 V | benches/ring.py, tt |
 
-The loop corrects and holds. It starts 64 ps a cycle fast, settles with K = 0.225, holds all 20 counted cycles after the 20 ps step, and meets lock_tran_tt and bandwidth_tt. Its period error of 13.3 ps comes from the lock point, 10 ps after the ring's own edge, because the loop bench runs with the trim at 0 and the calibration that moves the lock point is not in that bench yet. The earlier alternation came from a mux window that closed while the replaced edge was still settling (R22 in doc/design_review.rst). The window now has sharp edges and closes about 124 ps after the rejected edge, and the reference sweep of `make review-r1` shows the replaced edge 55.3 to 55.9 ps after the reference from 1 to 33 ps. An earlier reference still moves the ring's next edge, because that edge then meets the window's close, so the sweep fails its ±50 ps bar, and the suppressed cycle of `make review-r5` now throws the ring out of the window for three cycles. Both stand in `signoff/pending`. The PFD gain figures below come from the run before the window change.
+The loop corrects and holds. It starts 61 ps a cycle fast, settles with K = 0.231, holds all 20 counted cycles after the 20 ps step, and meets lock_tran_tt and bandwidth_tt. Its period error of 13.4 ps comes from the lock point, 10 ps after the ring's own edge, because the loop bench runs with the trim at 0 and the calibration that moves the lock point is not in that bench yet. The earlier alternation came from a mux window that closed while the replaced edge was still settling (R22 in doc/design_review.rst). The window now has sharp edges and closes about 124 ps after the rejected edge, and the reference sweep of `make review-r1` shows the replaced edge 55.3 to 55.9 ps after the reference from 1 to 33 ps. An earlier reference still moves the ring's next edge, because that edge then meets the window's close, so the sweep fails its ±50 ps bar and stands in `signoff/pending`. Suppress now drives an input of the window NOR, because handing the NOR's current between two tails left the sharp select halfway for 400 ps and threw the ring out of the window.
 
 ### Power by block
 

@@ -169,4 +169,4 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 ## Suppressed cycle after the window change
 
-**Suppressed cycle stretches the ring.** With the sharper window of R22, `make review-r5` at tt no longer passes. On the suppressed cycle one ring period grows by about 70 ps, so the ring's phase leaves the window, and the window misses the next three reference edges before it catches the reference again. The PFD then sees 40 of the 43 reference edges and the bench stops. The slow select of the earlier design hid whatever the suppress path does to the select lines. This is not fixed yet.
+**Suppressed cycle stretched the ring.** With the sharper window of R22, `make review-r5` at tt failed. About 1 ns before the suppressed reference edge one ring period grew by about 70 ps, the ring's phase left the window, and the window missed the next three reference edges. Suppress used to hand the window NOR's current from its normal tail to a second tail that held the window closed. The two 2-unit tails have gates that 1 um inverters drive from vbn, so the handover took about 400 ps, and while both tails were half on the select lines sat near zero and the mux split its current. The slow select of the earlier design had hidden this. Suppress now drives a third input of the NOR through a 3 kΩ load and a 1-unit sink that its inverter switches, and the NOR's tail stays on. The same run then moved vctrl by 0.98 mV on the suppressed cycle against a 5.52 mV correction.
