@@ -81,7 +81,7 @@ make loop     # the closed transistor loop at N = 30, typical corner (CORNER=ss 
 make test     # netlists from the schematics, the unit tests, the whole sign-off, and the pending list
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it. The last whole run, in a fresh clone on 8 cores, took 54 minutes and met bandwidth_tt (3.33 MHz at tt). Its loop benches took 2,377 s at tt and 3,217 s at ff on one thread each, and the ss loop stopped at its first time point, so the benches' times sum to 93 CPU-minutes. It judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
+`signoff` is the project's sign-off tool, and the project needs it. The last whole run, in a fresh clone on 8 cores, took 54 minutes and met lock_tran_tt (20 of 20 held at tt), bandwidth_tt (3.67 MHz) and the three logic rows. Its loop benches took 2,389 s at tt and 3,248 s at ff on one thread each, and the ss loop ran about 2,100 s before it stopped, because the ring at the untuned ss codes is too slow for the warm-up to time a count cycle. The benches' times sum to about 130 CPU-minutes. It judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
 
 ## Make targets
 
