@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CORNER ?= tt
 
-.PHONY: all netlists test pytest signoff pending loop loop-behavioural review-r1 review-r4 review-r5 review-r6 review-r8 review-r12 blocks model logic layout datasheet clean
+.PHONY: all netlists test pytest signoff pending loop loop-behavioural review-r1 review-r4 review-r5 review-r6 review-r8 review-r12 crossings blocks model logic layout datasheet clean
 
 all: netlists
 
@@ -48,6 +48,19 @@ review-r8: netlists
 review-r1: netlists
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/mux_sweep.py
 
+# Each block's shortest bench at the four crossing cases of benches/spice.py, outside sign-off
+CROSSINGS := ss_cold ff_hot_low ss_passives_bcs ff_passives_wcs
+CROSSING_BENCHES := bias ref_buf sampler pump sel_gen out_buf ring divider
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@status=0; for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do \
+	  quick=; case $$b in ring|divider) quick=--quick;; esac; \
+	  echo "crossing $$c: $$b"; \
+	  SIGNOFF_CORNER=$$c $(PYTHON) benches/$$b.py $$quick > build/crossings/$$c.$$b.log 2>&1 \
+	    || { echo "  $$b failed at $$c, see build/crossings/$$c.$$b.log"; status=1; }; \
+	done; done; exit $$status
+
 # Tests, then the whole sign-off and what it leaves open
 test: netlists pytest signoff
 
@@ -65,12 +78,16 @@ pending:
 logic:
 	$(PYTHON) benches/logic.py
 
-# Controller and core model at N = 24, 27 and 30
+# Core model parameters from block runs at one corner, into model/params_$(CORNER).svh
+blocks: netlists
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/blocks.py
+
+# Controller and core model at N = 24, 27 and 30, with model/params_$(CORNER).svh
 model:
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/model.py
 
 # Parts of the specification not built yet
-blocks layout datasheet:
+layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

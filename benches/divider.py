@@ -17,6 +17,8 @@ BANDS = (0, 8, 15)
 VCTRL = (0.6, 0.9, 1.2, 1.5, 1.8)
 QUICK_BANDS = (8,)
 QUICK_VCTRL = (0.6, 1.2, 1.8)
+SIGNOFF_BANDS = (0, 15)
+SIGNOFF_VCTRL = (0.6, 1.8)
 COUNT_BAND = 8
 RATIOS = {0: 8, 1: 9, 2: 10}
 TMAX = 6.7e-12
@@ -24,7 +26,8 @@ RING_SETTLE = 1e-9
 RING_WINDOW = 3e-9
 FREE_SETTLE = 8e-9
 FREE_WINDOW = 16e-9
-LOCK_TIME = 45e-9
+# Locks at tt settled within about 5 ns of the start, so the window begins at 10 ns
+LOCK_TIME = 30e-9
 LOCK_WINDOW = 20e-9
 MARGIN_LIMIT = 9.0
 COUNT_SETTLE = 25e-9
@@ -149,6 +152,69 @@ def lock_margin(locked_at, first=3.0, step=3.0, limit=15.0, resolution=0.75):
         else:
             bad = middle
     return good
+
+
+def search_below(locked_at, bad, first=3.0, resolution=1.5):
+    """Largest offset under a failed one that still locks: first, then halving; 0 where first fails."""
+    if not first < bad:
+        raise ValueError(f"failed offset {bad!r} must lie above the first offset {first!r}")
+    if not resolution > 0:
+        raise ValueError(f"resolution {resolution!r} must be positive")
+    if not locked_at(first):
+        return 0.0
+    good = first
+    while bad - good > resolution:
+        middle = 0.5 * (good + bad)
+        if locked_at(middle):
+            good = middle
+        else:
+            bad = middle
+    return good
+
+
+def least_margin(sites, locked_at, first=3.0, limit=9.0, resolution=1.5, jobs=1):
+    """Least lock margin in % over sites, and what was found at each site.
+
+    locked_at(site, offset) runs one lock test. The first site is searched below limit. Every
+    later site is tried once at the least margin so far, and searched below it only where it
+    fails there, so a site that cannot lower the result costs one test. Each site's entry is
+    (margin, exact); exact is False where the site locked at the least margin and was not
+    searched further. Sites are best given tightest first.
+    """
+    sites = list(sites)
+    if not sites:
+        raise ValueError("no sites to search")
+    if len(set(sites)) != len(sites):
+        raise ValueError("a site is given twice")
+    if not first < limit:
+        raise ValueError(f"first offset {first!r} must lie under the limit {limit!r}")
+    found = {}
+
+    # search the first site
+    head = sites[0]
+    found[head] = (search_below(lambda offset: locked_at(head, offset), limit, first, resolution), True)
+    least = found[head][0]
+
+    # try the others at the least margin
+    rest = sites[1:]
+    if least > 0 and rest:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+            held = list(pool.map(lambda site: locked_at(site, least), rest))
+    else:
+        held = [False] * len(rest)
+
+    # search those that fail, one at a time
+    for site, locks in zip(rest, held):
+        if locks:
+            found[site] = (least, False)
+        elif least == 0:
+            found[site] = (0.0, False)
+        elif least < found[head][0] and locked_at(site, least):
+            found[site] = (least, False)
+        else:
+            found[site] = (search_below(lambda offset: locked_at(site, offset), least, first, resolution), True)
+            least = min(least, found[site][0])
+    return least, found
 
 
 def tracking(ratios):
@@ -377,12 +443,17 @@ def counter_ok(result, modulus):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--quick", action="store_true", help="band 8 at three vctrl points, lock at 3 % only")
+    parser.add_argument("--signoff", action="store_true",
+                        help="bands 0 and 15 at the vctrl ends, least margin only, no counter runs")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     parser.add_argument("--skip", default="", help="comma-separated steps to leave out: track, lock, count")
     args = parser.parse_args()
     skip = set(filter(None, args.skip.split(",")))
     bands = QUICK_BANDS if args.quick else BANDS
     vctrls = QUICK_VCTRL if args.quick else VCTRL
+    if args.signoff:
+        bands, vctrls = SIGNOFF_BANDS, SIGNOFF_VCTRL
+        skip.add("count")
     extremes = (vctrls[0], vctrls[-1])
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs)
     seconds = []
@@ -428,30 +499,45 @@ def main():
     if "lock" not in skip:
         duties = []
 
-        def search(band, vctrl, sign):
-            f_ring = ring_rate((band, vctrl))
+        def test(band, vctrl, sign, offset):
+            r = lock_run(band, vctrl, ring_rate((band, vctrl)) * (1 + sign * offset / 100))
+            seconds.append(r["seconds"])
+            if r["locked"]:
+                duties.append(r["duty"])
+            print(f"  band {band:2d} vctrl {vctrl:.2f} {sign * offset:+.2f} %: "
+                  f"{'locked' if r['locked'] else 'free'} (drift {r['drift']:.3f}, "
+                  f"period {r['period_ratio']:.4f}), {r['seconds']:.1f} s", flush=True)
+            return r["locked"]
 
+        def search(band, vctrl, sign):
             def locked_at(offset):
-                r = lock_run(band, vctrl, f_ring * (1 + sign * offset / 100))
-                seconds.append(r["seconds"])
-                if r["locked"]:
-                    duties.append(r["duty"])
-                print(f"  band {band:2d} vctrl {vctrl:.2f} {sign * offset:+.2f} %: "
-                      f"{'locked' if r['locked'] else 'free'} (drift {r['drift']:.3f}, "
-                      f"period {r['period_ratio']:.4f}), {r['seconds']:.1f} s", flush=True)
-                return r["locked"]
+                return test(band, vctrl, sign, offset)
 
             if args.quick:
                 return lock_margin(locked_at, first=3.0, step=3.0, limit=3.0)
             return lock_margin(locked_at, first=3.0, step=3.0, limit=MARGIN_LIMIT, resolution=1.5)
 
-        jobs = {pool.submit(search, band, v, sign): (band, v, sign)
-                for band in bands for v in extremes for sign in (1, -1)}
-        margins = {}
-        for future in concurrent.futures.as_completed(jobs):
-            margins[jobs[future]] = future.result()
+        sites = [(band, v, sign) for band in bands for v in extremes for sign in (1, -1)]
+        if args.signoff:
+            # Search first where the divider's own rate lies furthest off the ring's, on the far side
+            def lean(site):
+                band, v, sign = site
+                return sign * (3 * free[(band, v)][0] / ring_rate((band, v)) - 1)
+
+            sites.sort(key=lean)
+            least, found = least_margin(sites, lambda site, offset: test(*site, offset),
+                                        limit=MARGIN_LIMIT, resolution=1.5, jobs=args.jobs)
+            margins = {site: value for site, (value, _exact) in found.items()}
+            bound = {site: "" if exact else "at least " for site, (_value, exact) in found.items()}
+        else:
+            jobs = {pool.submit(search, *site): site for site in sites}
+            margins = {}
+            for future in concurrent.futures.as_completed(jobs):
+                margins[jobs[future]] = future.result()
+            bound = {site: "" for site in margins}
         for (band, v, sign), m in sorted(margins.items()):
-            print(f"band {band:2d} vctrl {v:.2f} {'above' if sign > 0 else 'below'}: margin {m:.2f} %")
+            print(f"band {band:2d} vctrl {v:.2f} {'above' if sign > 0 else 'below'}: "
+                  f"margin {bound[(band, v, sign)]}{m:.2f} %")
         limit = 3.0 if args.quick else MARGIN_LIMIT
         print(f"lock margins searched up to {limit:.0f} %")
         print(f"lock_margin_pct = {min(margins.values()):.2f}")

@@ -117,12 +117,16 @@ def run(command, timeout=CASE_TIMEOUT):
 
 
 def compile_bench(folder, params="params_tt.svh"):
-    """Compile the testbench with the controller and the model; returns the vvp file."""
+    """Compile the testbench with the controller and the model; returns the vvp file.
+
+    params is a file name in model/ or a path to a parameter file elsewhere.
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    if not (ROOT / "model" / params).is_file():
-        raise BenchError(f"model/{params} does not exist")
+    params = ROOT / "model" / params
+    if not params.is_file():
+        raise BenchError(f"{params} does not exist")
     output = folder / "nipsy_tb.vvp"
-    run(["iverilog", "-g2012", f'-DNIPSY_PARAMS="{params}"', "-I", str(ROOT / "model"), "-o", str(output),
+    run(["iverilog", "-g2012", f'-DNIPSY_PARAMS="{params.name}"', "-I", str(params.parent), "-o", str(output),
          str(MODEL), str(BENCH), str(CONTROLLER)])
     return output
 

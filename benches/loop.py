@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import logic  # noqa: E402
 import measure  # noqa: E402
+import searches  # noqa: E402
 import spice  # noqa: E402
 
 CELLS = [
@@ -36,7 +37,8 @@ START_ERROR = 50e-12    # least error a cycle at the start, from the lock point
 MODEL_CASE = "step_20ps"
 MODEL_LINE = re.compile(r"^step_error_ps (\d+) = (\S+)$", re.M)
 
-# Stored codes a calibration would have left, per corner
+# Stored codes a calibration would have left, per corner, for the benches that start from
+# them. This bench searches its own band and preset.
 PRESETS = {
     "tt": dict(band=7, preset=89, trim=0, strim=32, delay=0),
     "ss": dict(band=8, preset=64, trim=0, strim=32, delay=0),
@@ -188,7 +190,7 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets
     ]
     lines += [f"xflag_{port} {port}_seen {port} vreg 0 sg13g2_buf_1" for port in FLAG_PORTS]
     # preset vctrl on the loop capacitor, on both its plates' nodes
-    ladder = LADDER_ZERO + LADDER_STEP * codes["preset"]
+    ladder = codes.get("vctrl", LADDER_ZERO + LADDER_STEP * codes["preset"])
     lines += [f".ic v(xcore.vctrl)={ladder:.4f} v(xcore.xpump.xc1.1)={ladder:.4f}"]
     lines += [
         ".options method=trap",
@@ -380,14 +382,25 @@ def main():
     args = parser.parse_args()
 
     c = spice.corner()
-    codes = dict(PRESETS[c["name"]])
     name = "loop"
     if args.trim is not None:
-        codes["trim"] = args.trim
         name += f"_trim{args.trim}"
     if args.suppress_at is not None:
         name += f"_suppress{args.suppress_at}"
     folder = spice.workdir(name)
+
+    # search the band and preset, then start off lock
+    print(f"loop: corner {c['name']}, searching the band and preset on the ring", flush=True)
+    begun = time.time()
+    found = searches.find(N, T_REF)
+    codes = dict(PRESETS[c["name"]], band=found["band"], preset=found["start"], vctrl=found["vctrl"])
+    if args.trim is not None:
+        codes["trim"] = args.trim
+    print(f"loop: searches took {time.time() - begun:.0f} s", flush=True)
+    print(f"band = {found['band']}")
+    print(f"preset = {found['preset']}")
+    print(f"start_preset = {found['start']}")
+    print(f"ring_runs = {found['runs']}")
 
     # warm up with the pump held, then release it 1 ns before the first reference edge
     stop = WARMUP + (args.cycles + 1.5) * T_REF
@@ -436,6 +449,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, logic.BenchError, ValueError) as error:
+    except (spice.SimulationError, logic.BenchError, ValueError, searches.OutOfRange) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -22,19 +22,42 @@ def parse_model(text):
     )
 
 
+def fitted_params(corner, folder):
+    """Fit the parameters from this run's own block runs."""
+    import blocks
+
+    path = folder / f"params_{corner}.svh"
+    try:
+        blocks.write_params(path, f"benches/model.py at {corner} (make blocks in the bench's own run folder)")
+    except blocks.BlockError as error:
+        raise BenchError(f"block runs failed: {error}") from None
+    return path
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--fit", action="store_true", help="fit the parameters here instead of reading model/")
     args = parser.parse_args()
+
+    # Under sign-off no bench may read another's results, so the blocks are run here as well
+    signoff_dir = os.environ.get("SIGNOFF_DIR")
+    folder = pathlib.Path(signoff_dir) / "model" if signoff_dir else ROOT / "build" / "model" / args.corner
+    folder.mkdir(parents=True, exist_ok=True)
 
     try:
         tools()
-        params = f"params_{args.corner}.svh"
-        print(f"compiling the model with model/{params}", flush=True)
-        bench = compile_bench(ROOT / "build" / "model" / args.corner, params)
+        if signoff_dir or args.fit:
+            if args.corner != os.environ.get("SIGNOFF_CORNER", "tt"):
+                raise BenchError(f"--fit runs the blocks at SIGNOFF_CORNER, not at {args.corner}")
+            params = fitted_params(args.corner, folder)
+        else:
+            params = ROOT / "model" / f"params_{args.corner}.svh"
+        print(f"compiling the model with {params}", flush=True)
+        bench = compile_bench(folder, params)
         print(f"running {CASE}: cold start at N = 30, then stored-code starts and every ratio change", flush=True)
         text, seconds = run_case(bench, CASE)
-        (ROOT / "build" / "model" / args.corner / f"{CASE}.log").write_text(text)
+        (folder / f"{CASE}.log").write_text(text)
         result = parse_model(text)
     except BenchError as error:
         print(f"model bench error: {error}", file=sys.stderr)

@@ -268,6 +268,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--quick", action="store_true", help="three bands at three vctrl points")
     parser.add_argument("--bands", help="comma-separated band codes")
+    parser.add_argument("--vctrl", help="comma-separated vctrl points in V, three or more")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     args = parser.parse_args()
 
@@ -275,6 +276,10 @@ def main():
     vctrls = QUICK_VCTRL if args.quick else VCTRL
     if args.bands:
         bands = [int(b) for b in args.bands.split(",")]
+    if args.vctrl:
+        vctrls = sorted(float(v) for v in args.vctrl.split(","))
+        if len(vctrls) < 3:
+            parser.error("--vctrl takes three or more points")
     points = [(band, v) for band in bands for v in vctrls]
     print(f"corner {spice.corner_name()}: {len(points)} transients, {args.jobs} at a time", flush=True)
 

@@ -18,6 +18,14 @@ CORNERS = {
     "ff": dict(process="ff", vdd=2.625, temp=-40, vddl=1.26, res="bcs", cap="bcs", hbt="bcs"),
 }
 
+# Crossings run once outside sign-off (make crossings): each device group pushed against another
+CROSSINGS = {
+    "ss_cold": dict(process="ss", vdd=2.375, temp=-40, vddl=1.14, res="wcs", cap="wcs", hbt="wcs"),
+    "ff_hot_low": dict(process="ff", vdd=2.375, temp=125, vddl=1.14, res="bcs", cap="bcs", hbt="bcs"),
+    "ss_passives_bcs": dict(process="ss", vdd=2.375, temp=125, vddl=1.14, res="bcs", cap="bcs", hbt="wcs"),
+    "ff_passives_wcs": dict(process="ff", vdd=2.625, temp=-40, vddl=1.26, res="wcs", cap="wcs", hbt="bcs"),
+}
+
 
 class SimulationError(RuntimeError):
     pass
@@ -38,9 +46,10 @@ def corner():
             vddl=float(os.environ["SIGNOFF_VDDL"]),
             temp=float(os.environ["SIGNOFF_TEMP"]),
         )
-    if name not in CORNERS:
+    known = {**CORNERS, **CROSSINGS}
+    if name not in known:
         raise SimulationError(f"unknown corner {name}")
-    return dict(name=name, **CORNERS[name])
+    return dict(name=name, **known[name])
 
 
 def header():
@@ -48,7 +57,7 @@ def header():
     path = os.environ.get("SIGNOFF_HEADER")
     if path:
         return pathlib.Path(path).read_text()
-    c = CORNERS[corner_name()]
+    c = {**CORNERS, **CROSSINGS}[corner_name()]
     mos = c["process"]
     lines = [
         f"* {corner_name()}",

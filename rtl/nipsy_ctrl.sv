@@ -284,7 +284,9 @@ module nipsy_ctrl (
     logic cal_sample, cal_step, cal_up, cal_reversal, cal_done, cal_end;
     assign cal_sample   = state == ZERO || (state == OFFSET && suppressed);
     assign cal_step     = early ? net == 5'(CAL_NET - 1) : net == 5'(1 - CAL_NET);
-    assign cal_up       = state == ZERO ? !early : early;
+    // A higher trim code moves the lock point earlier (pump trim run at every corner), so an
+    // early sample steps both trims down.
+    assign cal_up       = !early;
     assign cal_reversal = stepped && last_step_up != cal_up;
     assign cal_done     = cal_reversal && reversals == 3'(CAL_REVERSALS - 1);
     assign cal_end      = state == ZERO ? (cal_up ? sampler_trim == 6'd63 : sampler_trim == 6'd0)

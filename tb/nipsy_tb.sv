@@ -435,7 +435,11 @@ module nipsy_tb;
         check(ok, $sformatf("cal_fail raised (%.1f us)", now_us()));
         read_reg(4'd2, cause);
         check(cause == 8'd4, $sformatf("the offset trim is the cause (%0d)", cause));
-        check(trim == 6'b100000, $sformatf("trim pinned at -32 (%0d)", $signed(trim)));
+        // The offset moves the lock point later, so the trim runs to the end that moves it earlier
+        if (core.TRIM_STEP_PS < 0.0)
+            check(trim == 6'b011111, $sformatf("trim pinned at +31 (%0d)", $signed(trim)));
+        else
+            check(trim == 6'b100000, $sformatf("trim pinned at -32 (%0d)", $signed(trim)));
         cycles(100);
         check(cal_fail && loop_hold && !locked, "loop held in reset");
     endtask

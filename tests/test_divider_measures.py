@@ -269,6 +269,67 @@ def test_lock_margin_rejects_an_empty_search():
         divider.lock_margin(lock_test(10.0, []), first=20.0)
 
 
+# search below a failed offset
+
+@pytest.mark.parametrize("edge, expected", [(7.2, 6.75), (4.0, 3.75), (2.0, 0.0), (20.0, 8.25)])
+def test_search_below_within_resolution_of_the_edge(edge, expected):
+    calls = []
+    assert divider.search_below(lock_test(edge, calls), 9.0, 3.0, 0.75) == pytest.approx(expected)
+    assert all(3.0 <= offset < 9.0 for offset in calls)
+
+
+@pytest.mark.parametrize("bad, first, resolution", [(3.0, 3.0, 1.5), (2.0, 3.0, 1.5), (9.0, 3.0, 0.0)])
+def test_search_below_rejects_an_empty_search(bad, first, resolution):
+    with pytest.raises(FAILS):
+        divider.search_below(lock_test(10.0, []), bad, first, resolution)
+
+
+# least margin over sites
+
+def site_test(edges, calls):
+    def locked_at(site, offset):
+        calls.append((site, offset))
+        return offset <= edges[site]
+    return locked_at
+
+
+def test_least_margin_finds_the_tightest_site():
+    edges = {"a": 8.0, "b": 5.0, "c": 7.0}
+    least, found = divider.least_margin(["a", "b", "c"], site_test(edges, []), resolution=0.5)
+    assert 4.5 <= least <= 5.0
+    assert found["b"][1] is True
+    assert found["c"] == (least, False)
+
+
+def test_least_margin_same_in_either_order():
+    edges = {"a": 8.0, "b": 4.2}
+    first, _ = divider.least_margin(["a", "b"], site_test(edges, []), resolution=0.5)
+    second, _ = divider.least_margin(["b", "a"], site_test(edges, []), resolution=0.5)
+    assert 3.7 <= first <= 4.2
+    assert 3.7 <= second <= 4.2
+
+
+def test_least_margin_tries_a_looser_site_once():
+    edges = {"tight": 4.0, "loose": 8.0}
+    calls = []
+    least, _ = divider.least_margin(["tight", "loose"], site_test(edges, calls), resolution=1.5)
+    assert [c for c in calls if c[0] == "loose"] == [("loose", least)]
+
+
+def test_least_margin_zero_where_a_site_fails_the_first_offset():
+    edges = {"a": 6.0, "b": 1.0, "c": 7.0}
+    calls = []
+    least, found = divider.least_margin(["a", "b", "c"], site_test(edges, calls))
+    assert least == 0.0
+    assert found["b"] == (0.0, True)
+
+
+@pytest.mark.parametrize("sites, first, limit", [([], 3.0, 9.0), (["a", "a"], 3.0, 9.0), (["a"], 9.0, 9.0)])
+def test_least_margin_rejects_an_empty_search(sites, first, limit):
+    with pytest.raises(FAILS):
+        divider.least_margin(sites, site_test({"a": 5.0}, []), first=first, limit=limit)
+
+
 # tracking
 
 @pytest.mark.parametrize("ratios", [[1.01, 0.98, 1.0], [0.98, 1.01, 1.0], [1.0, 1.01, 0.98]])

@@ -71,9 +71,32 @@ div_clk clocks an 11-bit counter, a synchroniser for the count enable and one fl
 
 ## Core model
 
-The model has one event per count cycle. The ring's frequency is the band's centre at vctrl = 1.2 V, scaled by 1/(1 + 170 ppm/K · (T − 27 °C)), with K_v around the centre saturating at the band's ±4.9 % span. Each cycle the window is centred on the ring's N-th edge, counted from the last mux output edge and moved by the delay select and swallowed counts. A reference edge inside ±T/4 replaces the edge, and one outside is clamped to the window's boundary. The PFD error e is the ring's own edge less the reference edge, limited by the arm pulse (two ring cycles before, four after). When the pump is released, vctrl moves by 177 uV/ps · (e − e_lock) each cycle, where e_lock is the PFD offset plus 0.6 ps a trim code. While the pump is held, vctrl relaxes to the ladder tap. The sampler compares the mux output edge with the reference plus its skew, less 0.88 ps a trim code, with 0.5 ps rms of seeded noise.
+The model has one event per count cycle. The ring's frequency is the band's centre at vctrl = 1.2 V, scaled by 1/(1 + 170 ppm/K · (T − T_corner)), with K_v around the centre saturating at the band's tuning span. Each cycle the window is centred on the ring's N-th edge, counted from the last mux output edge and moved by the delay select and swallowed counts. A reference edge inside ±T/4 replaces the edge, and one outside is clamped to the window's boundary. The PFD error e is the ring's own edge less the reference edge, limited by the arm pulse (two ring cycles before, four after). When the pump is released, vctrl moves by the pump's gain times (e − e_lock) each cycle, where e_lock is the PFD offset plus the trim step times the trim code. While the pump is held, vctrl relaxes to the ladder tap. The sampler compares the mux output edge with the reference plus its skew, less the sampler step times its trim code, with seeded noise.
 
-The model's parameters are in model/params_tt.svh. Each value there names the tt schematic run that it was typed from, and `make blocks` is to regenerate the file for each corner. There are no files for ss and ff yet, so `make model CORNER=ss` stops with an error.
+## Model parameters
+
+The parameters of each corner are in model/params_<corner>.svh, which `make blocks CORNER=<corner>` writes from short transistor runs on the schematic at that corner (benches/blocks.py, 23 runs, two at a time, about one minute). Under sign-off the model bench runs the same blocks in its own run folder and compiles the model with what they give, so a circuit change reaches the model rows without a committed file. `make model CORNER=<corner>` uses the committed file.
+
+| Parameter | Run | Fit |
+|---|---|---|
+| Band centres | Ring at each of the 16 bands, vctrl = 1.2 V | Frequency from the ring's rising crossings |
+| K_v, tuning span | Ring at band 8, vctrl = 0.6, 0.9, 1.2, 1.5 and 1.8 V | Least-squares tanh curve around the 1.2 V point, K_v scaled with each band's centre |
+| Pump gain | PFD and pump at phases of 0, ±5, ±10 and ±20 ps | Charge a ps over the vctrl capacitance from a 100 uA test charge |
+| Ladder zero and step | Ladder taps at codes 0, 64 and 127 with the loop held | Straight line through the taps |
+| Trim step | Trim DAC at codes 0, −16 and +16 | Current a code times the reference period over the PFD's charge a ps |
+
+The fit stops with an error when a ring stops, when the PFD and pump give no charge that follows the phase, or when a curve misses its points. A band that is not slower than the band before it is printed and kept, because it is a result the model must carry.
+
+The remaining values are not fitted at each corner. The PFD offsets come from the PFD gain bench at tt, because that bench needs the ring and takes hours. The sampler step, skew and noise, the ladder's hold time constant, the comparator offset and the ring's temperature coefficient keep their tt values.
+
+The values that the blocks gave at tt and ff are listed below (schematic, `make blocks`). At ss the fit stops, because the PFD and pump give equal UP and DN pulses of about 235 ps at every phase.
+
+| Corner | Band 0 (GHz) | Band 15 (GHz) | K_v at band 8 (GHz/V) | Span | Pump (uV/ps) | Ladder zero (V) | Ladder step (mV) | Trim step (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.516 | 2.120 | 0.377 | 0.075 | 224.8 | 0.604 | 9.40 | −0.494 |
+| ff | 4.533 | 2.481 | 0.497 | 0.109 | 194.1 | 0.634 | 9.87 | −6.680 |
+
+The trim step is negative at both corners, so each trim code up moves the lock point earlier, against the direction in which the controller steps the trim.
 
 ## Testbench
 

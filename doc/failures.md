@@ -170,3 +170,19 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 ## Suppressed cycle after the window change
 
 **Suppressed cycle stretched the ring.** With the sharper window of R22, `make review-r5` at tt failed. About 1 ns before the suppressed reference edge one ring period grew by about 70 ps, the ring's phase left the window, and the window missed the next three reference edges. Suppress used to hand the window NOR's current from its normal tail to a second tail that held the window closed. The two 2-unit tails have gates that 1 um inverters drive from vbn, so the handover took about 400 ps, and while both tails were half on the select lines sat near zero and the mux split its current. The slow select of the earlier design had hidden this. Suppress now drives a third input of the NOR through a 3 kΩ load and a 1-unit sink that its inverter switches, and the NOR's tail stays on. The same run then moved vctrl by 0.98 mV on the suppressed cycle against a 5.52 mV correction.
+
+## Corners
+
+**Trim polarity against the controller.** The trim DAC at tt adds 18.1 nA to vctrl a code, which moves the lock point 0.49 ps earlier, while the controller stepped the trim as if a code moved it later (`make blocks CORNER=tt`). With the measured sign the offset calibration ran the trim to its end and lock was lost (`make logic`: 54 failed checks). An early sample now steps both trims down, and the trim_range case expects the end that its offset drives the trim to.
+
+**No band reaches 3.0 GHz at ss.** With vctrl at the ladder midpoint, band 0 gives 2.92 GHz in the core at ss (2.76 GHz on the ring bench's deck), so the loop bench's band search finds no band and stops in 23 s. The ring needs more speed at ss, and the drawn ring needs 15 % more.
+
+**Ring headroom, first attempt (not in the cells).** Removing one load at a time from the ring bench's deck at ss, band 0 showed the bank's off-state capacitance (+36 % without it), the wire estimates (+14 %) and the cross-coupled pair's share of the tail as the largest costs. In scratch netlists a 28 % latch share with 12-unit tails, 2.8 um load resistors and lv bank switches gave 3.47 GHz at ss in band 0, 2.39 GHz at ff in band 15 and 4.46 mW at tt, but the ss swing fell to 293 mV and the least Vce to 0.38 V. At ss the swing and Vce leave a window of only 300 to 320 mV, and the swing still moves about 14 % with band and vctrl. A latch share under 40 % dropped the ss swing to 183 to 263 mV, and steering half of the tuning current to the diodes moved the swing by 11 % with vctrl. The cells are unchanged.
+
+**Ring and pump benches at −40 °C.** At ff ngspice finds no operating point for bias_beta (singular matrix) in either of the ring bench's starts, and the same happens in the sampler and out_buf benches at some crossing cases. The pump bench at ff sinks about 1.7 uA from vctrl once the hold is released, so the preset comparator never trips, and its trim DAC gives 190 nA a code. Neither is fixed yet.
+
+**No PFD gain at ss.** In the pump bench's PFD deck at ss, UP and DN are both about 240 ps wide at every phase, so no net charge follows the phase, and the model's block fit stops there. The cause is not found.
+
+**Divider at ss.** Band 15 at vctrl 1.8 V does not lock at +3 %, and the divider's free-running rate lies 6.3 % from a third of the ring's.
+
+**The core ring against the bench's ring.** The loop's searches use the ring bench's deck, whose ring runs 5.8 % slower than the ring in the core at tt. One ratio taken at tt mispredicts ff by about 80 ps a cycle, so the ff loop started 57 ps slow of lock in place of fast.
