@@ -1,5 +1,6 @@
 """sel_gen testbench"""
 
+import argparse
 import pathlib
 import sys
 import time
@@ -10,15 +11,18 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from measure import _same_length, _series, _times, sample  # noqa: E402
 import spice  # noqa: E402
 
+F_REF = 100e6
 F_CLK = 3e9
 T = 1 / F_CLK
+TAP_DELAY = 32e-12                # tap_buf's delay from stage 3 to clk_p
 DIV_DROP = 0.85                   # ilfd output high below vcc, 350 mV swing
 CYCLE = 12 * T                    # one counter cycle in this bench (4 divided periods)
 START = 2e-9                      # first divided edge after the chain has settled
 CMOS_DELAY = 250e-12              # counter clock to pulse
 DIV_PHASE = 100e-12               # div_p rising after a clk_p rising edge
 RETIME_SETTLE = 100e-12           # retimed pulse settled after div_p, with setup
-REF_LATE = 83e-12                 # expected window centre after the gate's clock edge plus T/2
+REF_LATE = 22e-12                 # centres the sweep on the span that in_window reads, 30 ps past the window centre
+PFD_RESET = 400e-12               # reset overlap that arm must outlast
 SWEEP = [-110e-12, -95e-12, -80e-12, -65e-12, -50e-12, 50e-12, 65e-12, 80e-12, 95e-12, 110e-12]
 
 # delay code, suppress, and the reference edge from the expected window centre, per counter cycle
@@ -29,6 +33,20 @@ PLAN = [
     dict(delay=0, suppress=1, ref=0.0),
 ] + [dict(delay=0, suppress=0, ref=offset) for offset in SWEEP]
 SUPPRESSED = 3
+
+
+def set_ratio(ratio):
+    """Ring period and the bench's counter cycle for one division ratio."""
+    global F_CLK, T, CYCLE
+    F_CLK = ratio * F_REF
+    T = 1 / F_CLK
+    CYCLE = 12 * T
+    PLAN[1]["ref"] = T / 2
+
+    # widen the sweep, set for N = 30, with the window, which opens half a period before the rejected edge
+    first = len(PLAN) - len(SWEEP)
+    for k, offset in enumerate(SWEEP):
+        PLAN[first + k]["ref"] = offset * 30 / ratio
 
 
 # measurement
@@ -155,6 +173,12 @@ Xbn vbn vbn 0 0 sg13_hv_nmos w=100u l=1u ng=20 m=1 as=20.5p ad=19p ps=118.2u pd=
     lines.append(f"Vck_n ckn_s 0 PULSE({high} {low} 0 60p 60p {pw:.6e} {T:.6e})")
     lines.append("Xrck_p ckp_s clk_p 0 rppd w=1u l=1.66u m=1 b=0")
     lines.append("Xrck_n ckn_s clk_n 0 rppd w=1u l=1.66u m=1 b=0")
+    # ring_p is stage 3's n3n and clk_p is tap_buf on n3p, so the ring leads the inverted clock
+    lead = T / 2 - TAP_DELAY
+    lines.append(f"Vrg_p rgp_s 0 PULSE({low} {high} {lead:.6e} 60p 60p {pw:.6e} {T:.6e})")
+    lines.append(f"Vrg_n rgn_s 0 PULSE({high} {low} {lead:.6e} 60p 60p {pw:.6e} {T:.6e})")
+    lines.append("Xrrg_p rgp_s ring_p 0 rppd w=1u l=1.66u m=1 b=0")
+    lines.append("Xrrg_n rgn_s ring_n 0 rppd w=1u l=1.66u m=1 b=0")
     td = START + DIV_PHASE - 3 * T * np.floor((START + DIV_PHASE) / (3 * T))
     div_pw = 1.5 * T - 100e-12
     lines.append(f"Vdv_p dvp_s 0 PULSE({div_low} {div_high} {td:.6e} 100p 100p {div_pw:.6e} {3 * T:.6e})")
@@ -185,7 +209,8 @@ Xbn vbn vbn 0 0 sg13_hv_nmos w=100u l=1u ng=20 m=1 as=20.5p ad=19p ps=118.2u pd=
     lines.append("Xrrf_n rfn_s ref_n 0 rppd w=1u l=1.66u m=1 b=0")
 
     lines.append("""
-Xdut pulse div_p div_n clk_p clk_n ref_p ref_n delay1 delay0 suppress sel_p sel_n gate_p gate_n in_window vbn vcc vddl 0 sel_gen
+Xdut pulse div_p div_n clk_p clk_n ring_p ring_n ref_p ref_n delay1 delay0 suppress sel_p sel_n gate_p gate_n
++ rgate_p rgate_n arm in_window vbn vcc vddl 0 sel_gen
 
 * mux select pair, six units
 Xms_p vccl sel_p ms_e 0 npn13G2 Nx=1
@@ -196,6 +221,13 @@ Xgl_p vccl gate_p gl_p 0 npn13G2 Nx=1
 Xgl_n vccl gate_n gl_n 0 npn13G2 Nx=1
 Xgl_tp gl_p vbn 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 Xgl_tn gl_n vbn 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* same converter input on the replica gate
+Xrl_p vccl rgate_p rl_p 0 npn13G2 Nx=1
+Xrl_n vccl rgate_n rl_n 0 npn13G2 Nx=1
+Xrl_tp rl_p vbn 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+Xrl_tn rl_n vbn 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* PFD arm input
+Xarm arm_q arm vddlb 0 sg13g2_inv_1
 * controller flop input
 Xiw in_window_q in_window vddlb 0 sg13g2_inv_1
 """)
@@ -204,6 +236,7 @@ Xiw in_window_q in_window vddlb 0 sg13g2_inv_1
 .control
 tran 2p {stop:.6e} 0 5p uic
 wrdata sel_gen.dat v(clk_p) v(clk_n) v(sel_p) v(sel_n) v(gate_p) v(gate_n) v(in_window) i(Vcc) v(ref_p) v(ref_n) i(Vddl)
+wrdata sel_gen_ring.dat v(ring_p) v(ring_n) v(rgate_p) v(rgate_n) v(arm)
 .endc
 .end
 """)
@@ -296,17 +329,88 @@ def measure(data, vddl):
     return result
 
 
+def ring_timing(data, ring_data, vddl):
+    """Window, gate and arm against the ring edge that clocks the gate latch, per delay code,
+    and the replica gate against its reference edge."""
+    data = np.asarray(data, dtype=float)
+    ring_data = np.asarray(ring_data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 22 or ring_data.ndim != 2 or ring_data.shape[1] != 10:
+        raise ValueError("wrdata of the wrong shape")
+    if data.shape[0] != ring_data.shape[0] or not np.all(np.isfinite(ring_data)):
+        raise ValueError("ring wrdata does not match the main wrdata")
+    t = data[:, 0]
+    sel = data[:, 5] - data[:, 7]
+    gate = data[:, 9] - data[:, 11]
+    ref = data[:, 17] - data[:, 19]
+    ring = ring_data[:, 1] - ring_data[:, 3]
+    rgate = ring_data[:, 5] - ring_data[:, 7]
+    arm = ring_data[:, 9]
+    ring_rises = crossings(t, ring, 0, True)
+    ref_rises = crossings(t, ref, 0, True)
+    arm_rises = crossings(t, arm, vddl / 2, True)
+    arm_falls = crossings(t, arm, vddl / 2, False)
+    settled = t > START
+    swing = (np.max(sel[settled]) - np.min(sel[settled])) / 2
+    sel_rise_20 = crossings(t, sel, -0.6 * swing, True)
+    sel_rise_80 = crossings(t, sel, 0.6 * swing, True)
+    result = {}
+
+    # each delay code
+    for i in range(3):
+        t0 = cycle_div_edge(i)
+        windows = pulses(t, sel, t0, t0 + CYCLE)
+        gates = pulses(t, gate, t0, t0 + CYCLE)
+        if not windows or not gates:
+            raise ValueError(f"cycle {i} has no window or no gate")
+        w, g = windows[0], gates[0]
+        edge = last_before(ring_rises, g[0], g[0] - T)
+        rise = last_before(arm_rises, edge, t0)
+        fall = first_after(arm_falls, edge, edge + CYCLE / 2)
+        if edge is None or rise is None or fall is None:
+            raise ValueError(f"cycle {i} lacks its ring edge or an arm edge")
+        result[f"window_open_d{i}_ps"] = (w[0] - edge) * 1e12
+        result[f"window_close_d{i}_ps"] = (w[1] - edge) * 1e12
+        result[f"gate_rise_d{i}_ps"] = (g[0] - edge) * 1e12
+        result[f"gate_width_d{i}_ps"] = (g[1] - g[0]) * 1e12
+        result[f"arm_lead_margin_d{i}_ps"] = (edge - rise - T) * 1e12
+        result[f"arm_lag_margin_d{i}_ps"] = (fall - edge - PFD_RESET - T) * 1e12
+        if i == 0:
+            early = last_before(sel_rise_20, w[0], w[0] - T / 2)
+            late = first_after(sel_rise_80, w[0], w[0] + T / 2)
+            if early is None or late is None:
+                raise ValueError("no 20 % or 80 % crossing around the window's open")
+            result["window_rise_20_80_ps"] = (late - early) * 1e12
+
+        # time the replica after start-up has cleared it
+        if i == 2:
+            t_ref = first_after(ref_rises, t0, t0 + CYCLE)
+            replica = pulses(t, rgate, t0, t0 + CYCLE)
+            if t_ref is None or not replica:
+                raise ValueError("cycle 2 has no reference edge or no replica gate")
+            result["rgate_rise_ps"] = (replica[0][0] - t_ref) * 1e12
+            result["rgate_less_gate_ps"] = result["rgate_rise_ps"] - result["gate_rise_d2_ps"]
+    return result
+
+
 def main():
-    folder = spice.workdir("sel_gen")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--ratio", type=int, default=30, choices=(24, 27, 30))
+    args = parser.parse_args()
+    set_ratio(args.ratio)
+    folder = spice.workdir(f"sel_gen_n{args.ratio}")
     # run one cycle past the plan
     # in_window is read a counter cycle after each reference edge, so the last swept cycle's read
     # needs that much more waveform.
     stop = START + (len(PLAN) + 1) * CYCLE
-    print(f"sel_gen at {spice.corner_name()}: transient to {stop * 1e9:.1f} ns", flush=True)
+    print(f"sel_gen at {spice.corner_name()}, N = {args.ratio}: transient to {stop * 1e9:.1f} ns", flush=True)
     began = time.time()
     spice.run(deck(stop), folder, "sel_gen")
     print(f"transient took {time.time() - began:.0f} s", flush=True)
-    result = measure(spice.read_wrdata(folder / "sel_gen.dat"), spice.corner()["vddl"])
+    data = spice.read_wrdata(folder / "sel_gen.dat")
+    timing = ring_timing(data, spice.read_wrdata(folder / "sel_gen_ring.dat"), spice.corner()["vddl"])
+    for name, value in timing.items():
+        print(f"{name} = {value:.4g}")
+    result = measure(data, spice.corner()["vddl"])
     for name, value in result.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 

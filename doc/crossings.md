@@ -26,7 +26,7 @@ All figures below come from the schematic, in one `make crossings` run on the ce
 | ref_buf: reference and ring path mismatch | 0.21 ps | 0.39 ps | 0.28 ps | 0.72 ps | |
 | out_buf: least swing | no operating point | 439 mV | 426 mV | no operating point | |
 | sampler | no operating point | no operating point | no operating point | no operating point | |
-| sel_gen | bench out of date | bench out of date | bench out of date | bench out of date | |
+| sel_gen | bench out of date when run | bench out of date when run | bench out of date when run | bench out of date when run | |
 
 ## Findings
 

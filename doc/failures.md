@@ -186,3 +186,7 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 **Divider at ss.** Band 15 at vctrl 1.8 V does not lock at +3 %, and the divider's free-running rate lies 6.3 % from a third of the ring's.
 
 **The core ring against the bench's ring.** The loop's searches use the ring bench's deck, whose ring runs 5.8 % slower than the ring in the core at tt. One ratio taken at tt mispredicts ff by about 80 ps a cycle, so the ff loop started 57 ps slow of lock in place of fast.
+
+**sel_gen power, first attempt (not in the cell).** sel_gen runs about 50 units (4.92 mA on vcc at tt, benches/sel_gen.py on the schematic), and its timing-critical stages alone need about 25, so its 1.0 mA line needs a different architecture. Halving the tails of the retiming, the chain latches other than L3 and L4, vref, the in_window slave and the arm OR, at the same swing, brought vcc to 4.00 mA. The window then opened 47 ps after the rejected edge at N = 30 and delay 0, in place of 80 ps before it, because the slower H0 delivered L3's data after H3 had opened, and arm no longer fell in time at N = 27 and 24. The cell is unchanged. H0 and the arm path must keep their current in the next attempt.
+
+**sel_gen bench out of date.** The bench's instance line still had the ports from before the compared-edge change, so ngspice rejected it. It now has the ring, replica gate and arm ports with their loads, and a ratio option. Its in_window sweep does not yet place the reference right at N = 27 and 24.
