@@ -215,12 +215,23 @@ module nipsy_tb;
         check(locked && lock_drops == drops, $sformatf("%s holds lock for %0d cycles", what, count));
     endtask
 
+    function automatic string cause_name(input logic [2:0] code);
+        case (code)
+            3'd1:    return "band search";
+            3'd2:    return "preset search";
+            3'd3:    return "sampler zeroing";
+            3'd4:    return "offset trim";
+            3'd5:    return "window alignment";
+            default: return "unknown cause";
+        endcase
+    endfunction
+
     // Cold start at one ratio through the searches, lock and calibration
     task automatic cold_start(input logic [1:0] r, output bit ok);
         real took, edge_ps, error_pct;
         bit  tracking;
         int  drops;
-        logic [7:0] valid;
+        logic [7:0] valid, cause;
         logic [3:0] code_band;
         logic [6:0] code_preset;
         logic [5:0] code_trim, code_strim;
@@ -232,6 +243,13 @@ module nipsy_tb;
         $display("%s: cold start at N = %0d, %.0f C", case_name, ratio_n(r), core.temp_c);
         wait_locked(1000.0, took);
         check(took >= 0.0, $sformatf("cold start at N = %0d locks (%.1f us)", ratio_n(r), took));
+
+        // Name the search that raised cal_fail, since the stored codes then keep their reset values
+        if (cal_fail) begin
+            read_reg(4'd2, cause);
+            $display("  cal_fail raised by the %s while searching N = %0d, band %0d preset %0d",
+                     cause_name(cause[2:0]), ratio_n(ctrl.searching), band, preset);
+        end
         drops = lock_drops;
         wait_tracking(800.0, tracking);
         check(tracking && lock_drops == drops && !cal_fail,

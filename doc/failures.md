@@ -181,11 +181,13 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **Ring and pump benches at −40 °C.** At ff ngspice finds no operating point for bias_beta (singular matrix) in either of the ring bench's starts, and the same happens in the sampler and out_buf benches at some crossing cases. The pump bench at ff sinks about 1.7 uA from vctrl once the hold is released, so the preset comparator never trips, and its trim DAC gives 190 nA a code. Neither is fixed yet.
 
+**Band search fails at ff.** At ff the ring's slowest band runs at 2.48 GHz at vctrl 1.2 V on the ring bench (2.25 GHz at 0.6 V), so in the model the N = 24 band search, which runs first at a cold start, ends fast at band 15 and raises cal_fail, and N = 27 and 30 are never searched (`make model CORNER=ff`, with the cause printed by the logic bench). The controller does what the plan asks of an end code. With every ff band centre scaled by 0.95 in a scratch parameter file the model locks at all three ratios, so the bands must reach lower at the fast corner, at the ladder midpoint and not only at the bottom of vctrl.
+
 **No PFD gain at ss.** In the pump bench's PFD deck at ss, UP and DN are both about 240 ps wide at every phase, so no net charge follows the phase, and the model's block fit stops there. The cause is not found.
 
 **Divider at ss.** Band 15 at vctrl 1.8 V does not lock at +3 %, and the divider's free-running rate lies 6.3 % from a third of the ring's.
 
-**The core ring against the bench's ring.** The loop's searches use the ring bench's deck, whose ring runs 5.8 % slower than the ring in the core at tt. One ratio taken at tt mispredicts ff by about 80 ps a cycle, so the ff loop started 57 ps slow of lock in place of fast.
+**The core ring against the bench's ring.** The loop's searches use the ring bench's deck, whose ring runs 5.8 % slower than the ring in the core at tt. One ratio taken at tt mispredicts ff by about 80 ps a cycle, so the ff loop started 57 ps slow of lock in place of fast. Timing the core itself at the corner, in a short run of the whole core with the pump held and every replacement suppressed, does not serve either. At tt in band 6 at preset 64 the bias starts only about 20 ns after power-up, and at 80 ns the ring still speeds up by 0.1 % in 8 ns while vbn and vctrl settle, so a run short enough for the loop bench can't time the core to the 0.3 % that the start needs. The searches keep the one ratio.
 
 **sel_gen power, first attempt (not in the cell).** sel_gen runs about 50 units (4.92 mA on vcc at tt, benches/sel_gen.py on the schematic), and its timing-critical stages alone need about 25, so its 1.0 mA line needs a different architecture. Halving the tails of the retiming, the chain latches other than L3 and L4, vref, the in_window slave and the arm OR, at the same swing, brought vcc to 4.00 mA. The window then opened 47 ps after the rejected edge at N = 30 and delay 0, in place of 80 ps before it, because the slower H0 delivered L3's data after H3 had opened, and arm no longer fell in time at N = 27 and 24. The cell is unchanged. H0 and the arm path must keep their current in the next attempt.
 
