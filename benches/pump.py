@@ -65,6 +65,24 @@ def pulse_widths(t, v, level, start, stop):
     return widths
 
 
+def flat_top(t, v, start, stop):
+    """Middle of one pump pulse: from 20 % to 80 % of the move v makes between start and stop."""
+    before, after = value_at(t, v, start), value_at(t, v, stop)
+    move = after - before
+    if not abs(move) > 1e-3:
+        raise ValueError(f"vctrl moved {move:.3g} V over the pulse, too little to find its flat top")
+    times = []
+    for share in (0.2, 0.8):
+        found = crossings(t, v, before + share * move, 1 if move > 0 else -1)
+        found = found[(found > start) & (found < stop)]
+        if not found.size:
+            raise ValueError(f"vctrl does not pass {share:.0%} of its move inside the pulse window")
+        times.append(float(found[0]))
+    if not times[0] < times[1]:
+        raise ValueError("vctrl passes 80 % of its move before 20 %")
+    return times[0], times[1]
+
+
 def line_fit(x, y):
     """Slope, intercept and largest residual of a straight line through the points."""
     x = _series("x", x, least=2)
@@ -121,6 +139,12 @@ def code_sources(name, bits, schedule):
 def deck(title, body, stop, start, preset=63, trim=0, hold_schedule=None, preset_schedule=None,
          trim_schedule=None, probes="", tmax=50e-12):
     """Bench around the pump, started from the pump's own bias point at vctrl = start."""
+    # hold UP and DN low unless the body drives them
+    if not driven(body, "up") or not driven(body, "dn"):
+        if driven(body, "up") or driven(body, "dn"):
+            raise ValueError(f"deck {title!r} drives only one of up and dn")
+        body = idle_inputs() + "\n" + body
+
     hold = hold_schedule or [(0, 0)]
     return f"""{title}
 {spice.header()}
@@ -177,6 +201,18 @@ def initial_conditions(text, start, folder):
     return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in points.items())
 
 
+def driven(body, node):
+    """Whether a line of the bench body, not a comment, names the node."""
+    return any(node in line.split() for line in body.splitlines() if not line.lstrip().startswith("*"))
+
+
+def idle_inputs():
+    """UP and DN low through the same buffers as the driven benches. Left floating they settle at 0.6 to
+    0.9 V, which the pump's input gates take as high at ff, and both switches then conduct."""
+    return ("vup up_s 0 0\nvdn dn_s 0 0\n"
+            "xbup up up_s vddl 0 sg13g2_buf_1\nxbdn dn dn_s vddl 0 sg13g2_buf_1")
+
+
 def calibration(start):
     """Test charge into vctrl from outside: 100 uA for 1 ns."""
     return f"ical 0 vctrl {pwl(pulses([start], CAL_WIDTH, CAL_CURRENT))}"
@@ -229,6 +265,7 @@ def calibrated_capacitance(t, vctrl):
 
 CURRENT_PULSES = dict(up=40e-9, dn=80e-9, up_short=120e-9, dn_short=150e-9)
 LONG, SHORT = 1.2e-9, 0.4e-9
+PULSE_SPAN = 5e-9
 SWING = 0.09
 
 
@@ -247,13 +284,14 @@ def measure_current(data):
     p = CURRENT_PULSES
     t, (vctrl, *_rest) = columns(data)
     capacitance = calibrated_capacitance(t, vctrl)
-    # the flat top: the pump switches about 0.6 ns after its input and stays on 0.2 ns after it
-    inner = (0.9e-9, 1.5e-9)
-    up = capacitance * slope(t, vctrl, p["up"] + inner[0], p["up"] + inner[1])
-    dn = -capacitance * slope(t, vctrl, p["dn"] + inner[0], p["dn"] + inner[1])
-    result = dict(capacitance=capacitance, up=up, dn=dn,
-                  vctrl_up=value_at(t, vctrl, p["up"] + sum(inner) / 2),
-                  vctrl_dn=value_at(t, vctrl, p["dn"] + sum(inner) / 2))
+    # find each flat top from vctrl itself, since the pump's delay runs from 0.6 ns at ff to 1.2 ns at ss
+    up_window = flat_top(t, vctrl, p["up"], p["up"] + PULSE_SPAN)
+    dn_window = flat_top(t, vctrl, p["dn"], p["dn"] + PULSE_SPAN)
+    result = dict(capacitance=capacitance,
+                  up=capacitance * slope(t, vctrl, *up_window),
+                  dn=-capacitance * slope(t, vctrl, *dn_window),
+                  vctrl_up=value_at(t, vctrl, sum(up_window) / 2),
+                  vctrl_dn=value_at(t, vctrl, sum(dn_window) / 2))
     for name in p:
         sign = -1 if name.startswith("dn") else 1
         result[f"charge_{name}"] = sign * capacitance * step(t, vctrl, p[name] - 1e-9, p[name] + 15e-9)

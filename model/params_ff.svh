@@ -57,8 +57,8 @@ localparam real   PFD_OFFSET_24_PS = -6.0;
 localparam real   PFD_OFFSET_27_PS = -7.1;
 localparam real   PFD_OFFSET_30_PS = -7.9;
 
-// Trim DAC: 189.57 nA a code, lock point move a code
-localparam real   TRIM_STEP_PS    = -6.680;
+// Trim DAC: 18.04 nA a code, lock point move a code
+localparam real   TRIM_STEP_PS    = -0.636;
 
 // Sampler and mux: the sampler bench's tt values, not fitted here
 localparam real   SAMPLER_STEP_PS  = 0.88;

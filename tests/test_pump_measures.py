@@ -61,12 +61,14 @@ CHARGES = dict(up=UP * pump.LONG, dn=DN * pump.LONG, up_short=15e-15, dn_short=1
 LENGTHS = dict(up=pump.LONG, dn=pump.LONG, up_short=pump.SHORT, dn_short=pump.SHORT)
 
 
-def current_data(stop=CURRENT_STOP):
+def current_data(stop=CURRENT_STOP, delay=PUMP_DELAY, names=tuple(PULSES)):
     t = np.arange(0, stop, 10 * PS)
     steps = [CAL_STEP]
     for name, when in sorted(PULSES.items(), key=lambda item: item[1]):
+        if name not in names:
+            continue
         sign = -1 if name.startswith("dn") else 1
-        steps.append((when + PUMP_DELAY, sign * CHARGES[name] / CAP, LENGTHS[name]))
+        steps.append((when + delay, sign * CHARGES[name] / CAP, LENGTHS[name]))
     vctrl = charge_steps(t, steps)
     zeros = np.zeros_like(t)
     return wrdata(t, vctrl, zeros, zeros, zeros, zeros, zeros)
@@ -297,6 +299,31 @@ def test_current_figures():
     assert result["vctrl_dn"] == pytest.approx(before_dn - CHARGES["dn"] / CAP / 2, rel=0, abs=1e-6)
 
 
+def test_current_figures_of_a_slow_pump():
+    result = pump.measure_current(current_data(delay=1.2 * NS))
+    assert result["up"] == pytest.approx(UP, rel=1e-6, abs=0)
+    assert result["dn"] == pytest.approx(DN, rel=1e-6, abs=0)
+
+
+def test_current_figures_reject_a_missing_dn_pulse():
+    with pytest.raises(FAILS):
+        pump.measure_current(current_data(names=("up", "up_short", "dn_short")))
+
+
+def test_flat_top_of_a_rising_and_a_falling_ramp():
+    t = np.arange(0, 5 * NS, 10 * PS)
+    rising = piecewise(t, [(0, 1.0), (1 * NS, 1.0), (2 * NS, 1.5), (5 * NS, 1.5)])
+    assert pump.flat_top(t, rising, 0, 4 * NS) == pytest.approx((1.2 * NS, 1.8 * NS), rel=0, abs=1 * PS)
+    falling = 2.5 - rising
+    assert pump.flat_top(t, falling, 0.5 * NS, 4 * NS) == pytest.approx((1.2 * NS, 1.8 * NS), rel=0, abs=1 * PS)
+
+
+def test_flat_top_rejects_a_still_waveform():
+    t = np.arange(0, 5 * NS, 10 * PS)
+    with pytest.raises(FAILS):
+        pump.flat_top(t, np.full_like(t, 1.2), 0, 4 * NS)
+
+
 def test_current_figures_without_calibration_step():
     data = current_data()
     data[:, 1] = 1.2
@@ -389,3 +416,43 @@ def test_ladder_trip_signs_swapped():
 def test_ladder_without_a_trip_fails_the_trip_figures():
     with pytest.raises(FAILS):
         pump.measure_ladder(ladder_data(rises=False), [0, 64, 127, 64], DWELL, SWEEP, STOP)
+
+
+# deck inputs
+
+IDLE = ["vup up_s 0 0", "vdn dn_s 0 0", "xbup up up_s vddl 0 sg13g2_buf_1", "xbdn dn dn_s vddl 0 sg13g2_buf_1"]
+
+
+@pytest.fixture
+def no_cells(monkeypatch):
+    monkeypatch.setattr(pump.spice, "cells", lambda names: "")
+
+
+def test_deck_without_drivers_holds_up_and_dn_low(no_cells):
+    lines = pump.deck("idle", "isweep 0 vctrl 0", 1e-6, 1.2).splitlines()
+    assert all(line in lines for line in IDLE)
+    assert "isweep 0 vctrl 0" in lines
+
+
+def test_trim_and_ladder_decks_hold_up_and_dn_low(no_cells):
+    for text in (pump.trim_bench()[0], pump.ladder_bench()[0]):
+        lines = text.splitlines()
+        assert all(line in lines for line in IDLE)
+
+
+def test_deck_keeps_its_own_drivers(no_cells):
+    text, _cycles = pump.pfd_bench()
+    lines = text.splitlines()
+    assert not any(line in lines for line in IDLE)
+    assert sum(line.startswith("xpfd ") for line in lines) == 1
+
+
+def test_deck_counts_commented_drivers_as_absent(no_cells):
+    body = "* xpfd ref ring arm up dn first vddl 0 pfd"
+    lines = pump.deck("commented", body, 1e-6, 1.2).splitlines()
+    assert all(line in lines for line in IDLE)
+
+
+def test_deck_with_one_driven_input_fails(no_cells):
+    with pytest.raises(ValueError, match="only one of up and dn"):
+        pump.deck("half", "vdn dn_s 0 0\nxbdn dn dn_s vddl 0 sg13g2_buf_1", 1e-6, 1.2)

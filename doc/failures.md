@@ -179,7 +179,11 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **Ring headroom, first attempt (not in the cells).** Removing one load at a time from the ring bench's deck at ss, band 0 showed the bank's off-state capacitance (+36 % without it), the wire estimates (+14 %) and the cross-coupled pair's share of the tail as the largest costs. In scratch netlists a 28 % latch share with 12-unit tails, 2.8 um load resistors and lv bank switches gave 3.47 GHz at ss in band 0, 2.39 GHz at ff in band 15 and 4.46 mW at tt, but the ss swing fell to 293 mV and the least Vce to 0.38 V. At ss the swing and Vce leave a window of only 300 to 320 mV, and the swing still moves about 14 % with band and vctrl. A latch share under 40 % dropped the ss swing to 183 to 263 mV, and steering half of the tuning current to the diodes moved the swing by 11 % with vctrl. The cells are unchanged.
 
-**Ring and pump benches at −40 °C.** At ff ngspice finds no operating point for bias_beta (singular matrix) in either of the ring bench's starts, and the same happens in the sampler and out_buf benches at some crossing cases. The pump bench at ff sinks about 1.7 uA from vctrl once the hold is released, so the preset comparator never trips, and its trim DAC gives 190 nA a code. Neither is fixed yet.
+**Ring bench at −40 °C.** At ff ngspice finds no operating point for bias_beta (singular matrix) in either of the ring bench's starts, and the same happens in the sampler and out_buf benches at some crossing cases.
+
+**Pump inputs left floating in the trim and ladder decks.** The pump bench's trim and ladder decks, and the block fit's trim deck, drove neither UP nor DN. The inputs floated to 0.6 to 0.9 V, which the pump's input gates take as high at ff, so both 300 uA switches conducted once the hold was released and pulled vctrl down to about 0.3 V. The preset comparator then never tripped, and the trim DAC seemed to give 190 nA a code. Every pump deck now holds UP and DN low through kit buffers unless it drives them, and at ff the trim DAC gives 18.1 nA a code (18.4 at tt).
+
+**Pump current read on its turn-on at ss.** The pump current was taken 0.9 to 1.5 ns after each input pulse, but at ss the pump switches on 1.0 ns (UP) and 1.2 ns (DN) after its input, so DN read 185 uA and the mismatch 25 %. The current is now read between 20 and 80 % of each pulse's move in vctrl, and ss reads 274 uA up and 287 uA down.
 
 **Band search fails at ff.** At ff the ring's slowest band runs at 2.48 GHz at vctrl 1.2 V on the ring bench (2.25 GHz at 0.6 V), so in the model the N = 24 band search, which runs first at a cold start, ends fast at band 15 and raises cal_fail, and N = 27 and 30 are never searched (`make model CORNER=ff`, with the cause printed by the logic bench). The controller does what the plan asks of an end code. With every ff band centre scaled by 0.95 in a scratch parameter file the model locks at all three ratios, so the bands must reach lower at the fast corner, at the ladder midpoint and not only at the bottom of vctrl.
 
