@@ -301,6 +301,11 @@ def measure_current(data):
 FIRST_PS = [150, -150]
 
 
+# The arm pulse rises 0.5 ns before the compared edges and, as in the core, falls well after the
+# PFD's own reset overlap (about 750 ps at ss), so the bench never cuts the pump's pulses short.
+ARM_WIDTH = 2e-9
+
+
 def pfd_bench():
     """One reference cycle per phase, two beyond the first-edge flop's setup time, then a missing ring edge
     and a missing reference edge."""
@@ -314,7 +319,7 @@ def pfd_bench():
     ref_times = warm + ref_times
     ring_times = warm + ring_times
     arm_times = [c - 0.5e-9 for c in warm + cycles]
-    body = calibration(10e-9) + "\n" + pfd_front(ref_times, ring_times, arm_times, 1e-9)
+    body = calibration(10e-9) + "\n" + pfd_front(ref_times, ring_times, arm_times, ARM_WIDTH)
     probes = "v(ref_cmos) v(ring_cmos) v(arm) v(ref_first)"
     return deck("pfd and pump", body, cycles[-1] + 10e-9, 1.2, probes=probes), cycles
 
@@ -323,8 +328,8 @@ def measure_pfd(data, cycles):
     t, (vctrl, up, dn, _above, _tap, _supply, _ref, _ring, _arm, first) = columns(data)
     capacitance = calibrated_capacitance(t, vctrl)
     charges = [capacitance * step(t, vctrl, c - 2e-9, c + 8e-9) for c in cycles]
-    widths_up = [pulse_widths(t, up, 0.6, c - 1e-9, c + 1e-9) for c in cycles]
-    widths_dn = [pulse_widths(t, dn, 0.6, c - 1e-9, c + 1e-9) for c in cycles]
+    widths_up = [pulse_widths(t, up, 0.6, c - 1e-9, c + ARM_WIDTH) for c in cycles]
+    widths_dn = [pulse_widths(t, dn, 0.6, c - 1e-9, c + ARM_WIDTH) for c in cycles]
     firsts = [value_at(t, first, c + 4e-9) > 0.6 for c in cycles]
     return dict(capacitance=capacitance, charges=charges, widths_up=widths_up, widths_dn=widths_dn,
                 firsts=firsts)

@@ -187,7 +187,7 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **Band search fails at ff.** At ff the ring's slowest band runs at 2.48 GHz at vctrl 1.2 V on the ring bench (2.25 GHz at 0.6 V), so in the model the N = 24 band search, which runs first at a cold start, ends fast at band 15 and raises cal_fail, and N = 27 and 30 are never searched (`make model CORNER=ff`, with the cause printed by the logic bench). The controller does what the plan asks of an end code. With every ff band centre scaled by 0.95 in a scratch parameter file the model locks at all three ratios, so the bands must reach lower at the fast corner, at the ladder midpoint and not only at the bottom of vctrl.
 
-**No PFD gain at ss.** In the pump bench's PFD deck at ss, UP and DN are both about 240 ps wide at every phase, so no net charge follows the phase, and the model's block fit stops there. The cause is not found.
+**No PFD gain at ss.** The PFD held its flops in reset while arm was low. Arm's rise then had to pass a NAND, an inverter and the flop's reset recovery, about 600 ps at ss against the 490 ps that the pump bench gave it, so both flops set together when their master latches settled, whatever the phase. The flops now get a clear of their own, from both edges through the reset delay or from a short pulse after arm falls, and run free with D = 0 while arm is low, so arm's rise needs only the D setup (350 ps at ss). The pump bench's arm also fell 1 ns after the compared edges, which cut the PFD's own reset overlap (745 ps at ss) to about 300 ps, shorter than the pump at ss responds to. It now falls 2 ns after them, as in the core. At ss the bench gives 0.275 fC/ps and at tt 0.258 fC/ps, where the cut overlap had given 0.367 fC/ps.
 
 **Divider at ss.** Band 15 at vctrl 1.8 V does not lock at +3 %, and the divider's free-running rate lies 6.3 % from a third of the ring's.
 
