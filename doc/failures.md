@@ -179,11 +179,13 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **Ring headroom, first attempt (not in the cells).** Removing one load at a time from the ring bench's deck at ss, band 0 showed the bank's off-state capacitance (+36 % without it), the wire estimates (+14 %) and the cross-coupled pair's share of the tail as the largest costs. In scratch netlists a 28 % latch share with 12-unit tails, 2.8 um load resistors and lv bank switches gave 3.47 GHz at ss in band 0, 2.39 GHz at ff in band 15 and 4.46 mW at tt, but the ss swing fell to 293 mV and the least Vce to 0.38 V. At ss the swing and Vce leave a window of only 300 to 320 mV, and the swing still moves about 14 % with band and vctrl. A latch share under 40 % dropped the ss swing to 183 to 263 mV, and steering half of the tuning current to the diodes moved the swing by 11 % with vctrl. The cells are unchanged.
 
-**Ring bench at −40 °C.** At ff ngspice finds no operating point for bias_beta (singular matrix) in either of the ring bench's starts, and the same happens in the sampler and out_buf benches at some crossing cases.
+**No operating point at −40 °C.** At ff ngspice found no operating point for the ring bench (singular matrix, or trouble with bias_beta's HBTs) in either of its starts. While ngspice searched, the swing amplifier railed low and M18 drove vbn to about 2 V, about 12 times the unit tail in every CML tail, and the ring's HBTs overflowed. The circuit's own solution is sound, since bias_beta alone converges at ff by every method. A pMOS (M20) in M18's source now limits vbn to about twice the unit tail, from a diode (M21) fed by an 80 kohm rppd, so the limit holds before the core starts. At ff every ring point now has a start that converges (88 of 96 starts against 75), the start-up overshoot falls from 148 % to 52 %, and the unit tail at tt moves by −0.7 %. The start takes 5 to 8 ns longer at tt and ff. The slow start at ss_passives_bcs (80 % short at 20 ns) is unchanged, and the sampler and out_buf benches were not run at the crossings again.
 
 **Pump inputs left floating in the trim and ladder decks.** The pump bench's trim and ladder decks, and the block fit's trim deck, drove neither UP nor DN. The inputs floated to 0.6 to 0.9 V, which the pump's input gates take as high at ff, so both 300 uA switches conducted once the hold was released and pulled vctrl down to about 0.3 V. The preset comparator then never tripped, and the trim DAC seemed to give 190 nA a code. Every pump deck now holds UP and DN low through kit buffers unless it drives them, and at ff the trim DAC gives 18.1 nA a code (18.4 at tt).
 
 **Pump current read on its turn-on at ss.** The pump current was taken 0.9 to 1.5 ns after each input pulse, but at ss the pump switches on 1.0 ns (UP) and 1.2 ns (DN) after its input, so DN read 185 uA and the mismatch 25 %. The current is now read between 20 and 80 % of each pulse's move in vctrl, and ss reads 274 uA up and 287 uA down.
+
+**Ring headroom, second attempt (not in the cells).** lv bank switches of 0.4 um, larger bank capacitors with larger low bits, a 49 % latch share, 548 ohm loads, 8.6 % more stage current paid for by running osc_tail at half current, and two fifths of the steer to the diodes gave 3.54 GHz at ss in band 0 and 2.29 GHz at ff in band 15, with at least 310 mV swing and 0.41 V Vce at ss, at 5.78 mW at tt (ring bench on the edited schematics). It failed around the ring. At tt the ring bench's band 1 at vctrl 1.8 V and the divider bench's band 15 at 1.8 V found no operating point, the ff overlap fell from 5.4 to 3.1 % as more points needed the kicked start, and ilfd, which shares the tail bias, was not retuned. The loop at tt (benches/loop.py) started 95.6 ps a cycle slow of the reference where the searches on the ring bench expected 29 ps, so the core's ring no longer runs at the ring bench's speed times the tt ratio, and the PFD saw 38 of the 44 reference edges, so the bench stopped. The cells are unchanged, and the next attempt must retune ilfd and the core ratio with the ring.
 
 **Band search fails at ff.** At ff the ring's slowest band runs at 2.48 GHz at vctrl 1.2 V on the ring bench (2.25 GHz at 0.6 V), so in the model the N = 24 band search, which runs first at a cold start, ends fast at band 15 and raises cal_fail, and N = 27 and 30 are never searched (`make model CORNER=ff`, with the cause printed by the logic bench). The controller does what the plan asks of an end code. With every ff band centre scaled by 0.95 in a scratch parameter file the model locks at all three ratios, so the bands must reach lower at the fast corner, at the ladder midpoint and not only at the bottom of vctrl.
 
