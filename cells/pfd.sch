@@ -17,14 +17,14 @@ T {edge flops} 0 -120 0 0 0.4 0.4 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 0 0 0 {name=x1 VDD=vddl VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} -90 -20 0 0 {name=l1 sig_type=std_logic lab=ref_cmos}
 C {devices/lab_pin.sym} -90 0 0 0 {name=l2 sig_type=std_logic lab=arm}
-C {devices/lab_pin.sym} -90 20 0 0 {name=l3 sig_type=std_logic lab=clr_n}
+C {devices/lab_pin.sym} -90 20 0 0 {name=l3 sig_type=std_logic lab=rst_n}
 C {devices/lab_pin.sym} 90 -20 0 1 {name=l4 sig_type=std_logic lab=qu}
 C {devices/lab_pin.sym} 90 0 0 1 {name=l5 sig_type=std_logic lab=qu_n}
 T {D at arm: an edge counts only while armed} -60 -70 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 420 0 0 0 {name=x2 VDD=vddl VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 330 -20 0 0 {name=l6 sig_type=std_logic lab=ring_cmos}
 C {devices/lab_pin.sym} 330 0 0 0 {name=l7 sig_type=std_logic lab=arm}
-C {devices/lab_pin.sym} 330 20 0 0 {name=l8 sig_type=std_logic lab=clr_n}
+C {devices/lab_pin.sym} 330 20 0 0 {name=l8 sig_type=std_logic lab=rst_n}
 C {devices/lab_pin.sym} 510 -20 0 1 {name=l9 sig_type=std_logic lab=qd}
 C {devices/lab_pin.sym} 510 0 0 1 {name=l10 sig_type=std_logic lab=qd_n}
 T {same as the reference flop} 360 -70 0 0 0.2 0.2 {}
@@ -52,27 +52,11 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 840 600 0 0 {name=x7 VDD=vddl VSS=vss pre
 C {devices/lab_pin.sym} 780 580 0 0 {name=l22 sig_type=std_logic lab=arm}
 C {devices/lab_pin.sym} 780 620 0 0 {name=l23 sig_type=std_logic lab=both_dly_n}
 C {devices/lab_pin.sym} 900 600 0 1 {name=l24 sig_type=std_logic lab=rst}
-T {ends up and dn, and holds them off while arm is low} 780 530 0 0 0.2 0.2 {}
+T {arm low clears both flops} 780 530 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1260 600 0 0 {name=x8 VDD=vddl VSS=vss prefix=sg13g2_ }
-C {devices/lab_pin.sym} 1220 600 0 0 {name=l25 sig_type=std_logic lab=clr}
-C {devices/lab_pin.sym} 1300 600 0 1 {name=l26 sig_type=std_logic lab=clr_n}
-T {clear polarity for the flops} 1200 530 0 0 0.2 0.2 {}
-T {flop clear} 0 720 0 0 0.4 0.4 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 420 840 0 0 {name=x11 VDD=vddl VSS=vss prefix=sg13g2_ }
-C {devices/lab_pin.sym} 380 840 0 0 {name=l72 sig_type=std_logic lab=arm}
-C {devices/lab_pin.sym} 460 840 0 1 {name=l73 sig_type=std_logic lab=arm_dly}
-T {clear pulse of about 430 ps at tt, the same cell as the reset delay so that it tracks the corner} 360 770 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 840 840 0 0 {name=x12 VDD=vddl VSS=vss prefix=sg13g2_ }
-C {devices/lab_pin.sym} 800 840 0 0 {name=l74 sig_type=std_logic lab=arm_dly}
-C {devices/lab_pin.sym} 880 840 0 1 {name=l75 sig_type=std_logic lab=arm_dly_n}
-T {low from a delay after arm rises until a delay after it falls} 780 770 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_o21ai_1.sym} 1260 840 0 0 {name=x13 VDD=vddl VSS=vss prefix=sg13g2_ }
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l71 sig_type=std_logic lab=arm}
-C {devices/lab_pin.sym} 1180 840 0 0 {name=l80 sig_type=std_logic lab=arm_dly_n}
-C {devices/lab_pin.sym} 1180 880 0 0 {name=l81 sig_type=std_logic lab=both_dly_n}
-C {devices/lab_pin.sym} 1340 840 0 1 {name=l82 sig_type=std_logic lab=clr}
-T {both edges through the delay, or a pulse after arm falls} 1200 750 0 0 0.2 0.2 {}
-T {The flops are not held clear while arm is low, because a flop clocked then takes D = 0. Arm's rise then needs only the D setup (300 ps at ss) and not the reset release and recovery (600 ps at ss).} 1200 770 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=l25 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 1300 600 0 1 {name=l26 sig_type=std_logic lab=rst_n}
+T {reset polarity for the flops} 1200 530 0 0 0.2 0.2 {}
 T {first-edge flop} 0 1080 0 0 0.4 0.4 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1200 0 0 {name=x9 VDD=vddl VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} -90 1180 0 0 {name=l27 sig_type=std_logic lab=qd}
@@ -126,7 +110,7 @@ C {sg13g2_pr/cap_cpara.sym} 2100 2060 0 0 {name=CP12 model=cparasitic C=5f spice
 C {devices/lab_pin.sym} 2100 2030 0 1 {name=l59 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 2100 2090 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 0 2320 0 0 {name=CP13 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 0 2290 0 1 {name=l61 sig_type=std_logic lab=clr_n}
+C {devices/lab_pin.sym} 0 2290 0 1 {name=l61 sig_type=std_logic lab=rst_n}
 C {devices/lab_pin.sym} 0 2350 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 420 2320 0 0 {name=CP14 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 420 2290 0 1 {name=l63 sig_type=std_logic lab=ref_first}
@@ -140,12 +124,3 @@ C {devices/lab_pin.sym} 1260 2350 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1680 2320 0 0 {name=CP17 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 1680 2290 0 1 {name=l69 sig_type=std_logic lab=ring_first_n}
 C {devices/lab_pin.sym} 1680 2350 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 2320 0 0 {name=CP18 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 2100 2290 0 1 {name=l76 sig_type=std_logic lab=arm_dly}
-C {devices/lab_pin.sym} 2100 2350 0 1 {name=l77 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 2580 0 0 {name=CP19 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 0 2550 0 1 {name=l78 sig_type=std_logic lab=arm_dly_n}
-C {devices/lab_pin.sym} 0 2610 0 1 {name=l79 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 420 2580 0 0 {name=CP20 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 420 2550 0 1 {name=l83 sig_type=std_logic lab=clr}
-C {devices/lab_pin.sym} 420 2610 0 1 {name=l84 sig_type=std_logic lab=vss}

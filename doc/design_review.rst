@@ -127,12 +127,12 @@ The first transistor loop at tt was read as netlists and run logs, and a further
      - The PFD's ring edge was taken after the mux and followed the reference, so the loop could not see its error.
      - serious
      - tap_buf buffers stage 3, the mux's ring input. The gate latch L4 and the window latch H3 are clocked by followers straight from stage 3, so the gate starts on the ring edge that the mux rejects.
-     - ``make review-r12`` at tt: with the pump held, two presets whose free-running errors differ by 40.1, 32.0 and 32.9 ps at N = 30, 27 and 24 changed the PFD error by 1.063, 1.044 and 1.033 of that (run with the R22 window). With the PFD's own flop clear, benches/pfd_gain.py at N = 30 and 24 gives 1.058 and 1.027. Passes at tt. Not run at ss and ff, which have no codes yet (review_r12_corners).
+     - ``make review-r12`` at tt: with the pump held, two presets whose free-running errors differ by 40.1, 32.0 and 32.9 ps at N = 30, 27 and 24 changed the PFD error by 1.063, 1.044 and 1.033 of that (run with the R22 window). Passes at tt. Not run at ss and ff, which have no codes yet (review_r12_corners).
    * - R13
      - The raw counter pulse armed the PFD and ended 460 ps before the compared edges.
      - serious
      - arm is the OR of L0, H0, L3 and L5 of the same chain, converted to CMOS in sel_gen.
-     - ``make review-r12`` at tt: arm rises 213, 255 and 312 ps more than one ring period before the earlier compared edge at N = 30, 27 and 24, and 198 and 295 ps at N = 30 and 24 with the PFD's own flop clear, which loads arm a little more. The PFD itself needs arm 250 ps ahead at tt and 350 ps at ss since it stopped holding its flops clear while arm is low. Passes.
+     - ``make review-r12`` at tt: arm rises 213, 255 and 312 ps more than one ring period before the earlier compared edge at N = 30, 27 and 24. Passes.
    * - R14
      - held_cycles counted a loop whose pump never fired.
      - serious
@@ -142,7 +142,7 @@ The first transistor loop at tt was read as netlists and run logs, and a further
      - The PFD's two paths did not match, so the gate landed 67 ps after the ring's edge.
      - serious
      - The reference passes a replica of L4 (200 uA into 1.5 kΩ), clocked by followers of the same current on ref_p/ref_n, a replica of the gate's NOR and an identical converter.
-     - ``make review-r12`` at tt: static PFD offset −2.6, −2.3 and −1.2 ps at N = 30, 27 and 24, within ±12 ps, and −2.0 and −0.9 ps at N = 30 and 24 with the PFD's own flop clear. Passes at tt.
+     - ``make review-r12`` at tt: static PFD offset −2.6, −2.3 and −1.2 ps at N = 30, 27 and 24, within ±12 ps. Passes at tt.
    * - R16
      - The first loop drew 38.8 mW against 28 mW.
      - serious
@@ -152,7 +152,7 @@ The first transistor loop at tt was read as netlists and run logs, and a further
      - arm could cut the PFD's reset overlap.
      - serious
      - L5 ends arm four ring cycles after the compared edges.
-     - ``make review-r12`` at tt: arm falls 564, 679 and 812 ps later than the reset overlap plus one ring period after the later edge at N = 30, 27 and 24, and 568 and 815 ps at N = 30 and 24 with the PFD's own flop clear. Passes at tt. The pump bench's arm had cut the PFD's overlap at ss to about 300 ps; it now falls 2 ns after the compared edges, as the core's does.
+     - ``make review-r12`` at tt: arm falls 564, 679 and 812 ps later than the reset overlap plus one ring period after the later edge at N = 30, 27 and 24. Passes.
    * - R18
      - The two-run form could not give the transistor figures.
      - serious

@@ -25,7 +25,7 @@ The window latch H3 shares L4's followers. The window is H3 and not L4, each thr
 
 tap_buf still buffers stage 3 for the injectors and for the rest of the flop chain, which needs no edge accuracy.
 
-The arm pulse is the OR of L0, H0, L3 and L5 of the same chain. H0 and L0 lie before the delay select, so arm rises at least 1.5 ring cycles before the compared edges at every delay code. L5 falls four ring cycles after them, which covers the PFD's reset overlap (about 520 ps at tt, 745 ps at ss and 380 ps at ff) and a ring period at every ratio. The PFD's flops are not held clear while arm is low, so arm's rise needs only their D setup time, about 350 ps at ss.
+The arm pulse is the OR of L0, H0, L3 and L5 of the same chain. H0 and L0 lie before the delay select, so arm rises at least 1.5 ring cycles before the compared edges at every delay code. L5 falls four ring cycles after them, which covers the PFD's 400 ps reset overlap and a ring period at every ratio.
 
 ## Ports
 
