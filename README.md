@@ -28,7 +28,7 @@ Every analog block is a transistor schematic on the PDK, and the loop bench join
 | Period error of the replaced cycle, trim at 0 | 4.93 ps at tt, 30.7 ps at ff | at most 4 ps | loop, tt and ff |
 | Reference spur at 3.0 GHz | −41.8 dBc at tt, −21.2 dBc at ff | at most −35 dBc | loop, tt and ff |
 | Power at 3.0 GHz | 39.1 mW | at most 28 mW | loop, tt |
-| Model against transistors after the 20 ps step | 109 % at tt, 54 % at ff | at most 20 % | loop, tt and ff |
+| Model against transistors after the 20 ps step | 139 % at tt, 54 % at ff | at most 20 % | loop, tt (sign-off run) and ff |
 | Replaced edge after the reference, references 1 to 33 ps after the ring edge | 55.3 to 55.9 ps | | review-r1, tt |
 | Move of the edges next to the replaced one, within ±50 ps | 31 ps (1.8 ps from −10 to +33 ps) | 0 | review-r1, tt |
 | PFD gain against the free-running error, N = 30, 27, 24 | 1.063, 1.044, 1.033 | 0.9 to 1.1 | review-r12, tt |
@@ -84,7 +84,7 @@ make loop     # the closed transistor loop at N = 30, typical corner (CORNER=ss 
 make test     # netlists from the schematics, the unit tests, the whole sign-off, and the pending list
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it. The last whole run on record, `.ci/run` in a fresh clone on 8 cores before the pump bench changes, took 3,959 s. Its specification rows ended open, with lock_tran_tt, bandwidth_tt and the three logic rows met and every other failing row listed, but the run ended SIGNOFF FAIL because the band switch fault's row failed without the fault, at ff and ss; that fault is now listed in `signoff/pending`. The loop bench takes about 40 minutes at tt and 52 at ff on one thread, and stops after its band search at ss. signoff judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
+`signoff` is the project's sign-off tool, and the project needs it. The last whole run on record, `.ci/run` in a fresh clone on 8 cores, took 60.5 minutes and 165 CPU-minutes and ended SIGNOFF OPEN. It met lock_tran_tt (20 of 20 held at tt), bandwidth_tt (4.44 MHz) and the three logic rows, and the logic fault was caught; every other failing row and the band switch fault stand in `signoff/pending`. The loop bench takes about 40 minutes at tt and 52 at ff on one thread, and stops after its band search at ss. signoff judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
 
 ## Make targets
 
