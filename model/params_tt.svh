@@ -52,13 +52,13 @@ localparam real   COMPARATOR_OFFSET_V = 0.0;
 // Pump: PFD charge a ps over the vctrl capacitance of 1.634 pF.
 // The PFD offsets are those of make review-r12 at tt, because that bench needs the ring and runs
 // for hours; they are not fitted at this corner.
-localparam real   PUMP_V_PER_PS   = 157.9e-6;
+localparam real   PUMP_V_PER_PS   = 158.0e-6;
 localparam real   PFD_OFFSET_24_PS = -6.0;
 localparam real   PFD_OFFSET_27_PS = -7.1;
 localparam real   PFD_OFFSET_30_PS = -7.9;
 
 // Trim DAC: 18.13 nA a code, lock point move a code
-localparam real   TRIM_STEP_PS    = -0.703;
+localparam real   TRIM_STEP_PS    = -0.702;
 
 // Sampler and mux: the sampler bench's tt values, not fitted here
 localparam real   SAMPLER_STEP_PS  = 0.88;

@@ -38,7 +38,7 @@ Every analog block is a transistor schematic on the PDK, and the loop bench join
 | vctrl step on a suppressed cycle against one correction | 0.98 mV against 5.52 mV | at most one correction | review-r5, tt |
 | Ring bands, lowest and highest | 1.98 to 3.69 GHz at tt, 1.79 to 2.89 GHz at ss | 2.4 and 3.0 GHz covered | ring, tt and ss (no operating point at ff) |
 | Least band overlap | 6.1 % at tt, 4.5 % at ss | at least 3 % | ring, tt and ss (no operating point at ff) |
-| PFD and pump charge gain, arm past the reset overlap | 0.258 fC/ps at tt, none at ss | | pump, tt and ss |
+| PFD and pump charge gain, arm past the reset overlap | 0.258 fC/ps at tt; no valid gain at ss, where the fit gives −8.97 fC/ps with the ring edge lost and ref_first wrong | | pump, tt and ss |
 | Least divider lock margin | 5.25 % at tt, 4.50 % at ff, 0 % at ss | at least 3 % | divider, tt, ss, ff |
 | Divider lock margin over 10 mismatch samples | −2.07 to 7.36 % | at least 3 % | divider_mc, tt |
 | Model lock, 3 ratios, and lock times | 3 ratios, 0.80 and 0.81 µs at tt; at ff the band search raises cal_fail; no fit at ss | 3 ratios, at most 3 µs | model, parameters from make blocks |

@@ -179,7 +179,7 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **Ring headroom, first attempt (not in the cells).** Removing one load at a time from the ring bench's deck at ss, band 0 showed the bank's off-state capacitance (+36 % without it), the wire estimates (+14 %) and the cross-coupled pair's share of the tail as the largest costs. In scratch netlists a 28 % latch share with 12-unit tails, 2.8 um load resistors and lv bank switches gave 3.47 GHz at ss in band 0, 2.39 GHz at ff in band 15 and 4.46 mW at tt, but the ss swing fell to 293 mV and the least Vce to 0.38 V. At ss the swing and Vce leave a window of only 300 to 320 mV, and the swing still moves about 14 % with band and vctrl. A latch share under 40 % dropped the ss swing to 183 to 263 mV, and steering half of the tuning current to the diodes moved the swing by 11 % with vctrl. The cells are unchanged.
 
-**No operating point at −40 °C.** At ff ngspice finds no operating point for the ring bench (singular matrix, or trouble with bias_beta's HBTs) in either of its starts. While ngspice searches, the swing amplifier rails low and M18 drives vbn to about 2 V, about 12 times the unit tail in every CML tail, and the ring's HBTs overflow. bias_beta alone converges at ff by every method, so the circuit's own solution is sound. A pMOS in M18's source, limiting vbn to about twice the unit tail from a diode fed by an 80 kohm rppd, let every ff ring point converge (2.25 to 4.61 GHz, 5.06 % overlap on the ring bench) and moved the tt unit tail by −0.7 %, but it was taken out again. With it alone in the core the transistor loop at tt (benches/loop.py) lost the reference edge at the PFD in 11 of 43 cycles, with the first reference edge placed at 170.1 ns in place of 162 ns because the bias starts later, and the loop failed. bias_beta is unchanged, and the limit must come back with a start that the loop's warm-up still places right.
+**No operating point at −40 °C.** At ff ngspice finds no operating point for the ring bench (singular matrix, or trouble with bias_beta's HBTs) in either of its starts. While ngspice searches, the swing amplifier rails low and M18 drives vbn to about 2 V, about 12 times the unit tail in every CML tail, and the ring's HBTs overflow. bias_beta alone converges at ff by every method, so the circuit's own solution is sound. A pMOS in M18's source, limiting vbn to about twice the unit tail from a diode fed by an 80 kohm rppd, let every ff ring point converge (2.25 to 4.61 GHz, 5.06 % overlap on the ring bench) and moved the tt unit tail by −0.7 %, but it was taken out again. With it alone in the core the transistor loop at tt (benches/loop.py on the schematic) lost the reference edge at the PFD in 11 of 43 cycles, with the first reference edge placed at 170.1 ns in place of 162 ns because the bias starts later, and the loop failed. bias_beta is unchanged, and the limit must come back with a start that the loop's warm-up still places right.
 
 **Pump inputs left floating in the trim and ladder decks.** The pump bench's trim and ladder decks, and the block fit's trim deck, drove neither UP nor DN. The inputs floated to 0.6 to 0.9 V, which the pump's input gates take as high at ff, so both 300 uA switches conducted once the hold was released and pulled vctrl down to about 0.3 V. The preset comparator then never tripped, and the trim DAC seemed to give 190 nA a code. Every pump deck now holds UP and DN low through kit buffers unless it drives them, and at ff the trim DAC gives 18.1 nA a code (18.4 at tt).
 
@@ -189,7 +189,7 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **Band search fails at ff.** At ff the ring's slowest band runs at 2.48 GHz at vctrl 1.2 V on the ring bench (2.25 GHz at 0.6 V), so in the model the N = 24 band search, which runs first at a cold start, ends fast at band 15 and raises cal_fail, and N = 27 and 30 are never searched (`make model CORNER=ff`, with the cause printed by the logic bench). The controller does what the plan asks of an end code. With every ff band centre scaled by 0.95 in a scratch parameter file the model locks at all three ratios, so the bands must reach lower at the fast corner, at the ladder midpoint and not only at the bottom of vctrl.
 
-**No PFD gain at ss.** The PFD holds its flops in reset while arm is low. Arm's rise then has to pass a NAND, an inverter and the flop's reset recovery, about 600 ps at ss against the 490 ps that the pump bench gives it, so both flops set together when their master latches settle, whatever the phase. A PFD whose flops had a clear of their own, from both edges through the reset delay or a short pulse after arm falls, and ran free with D = 0 while arm was low, gave 0.275 fC/ps at ss on the pump bench and left the tt gain bench at 1.058 (N = 30). With it and the bias limit above, the transistor loop at tt (benches/loop.py) lost the reference edge at the PFD in 12 of 43 cycles, each miss left a one-sided pump pulse until arm fell, and vctrl swung by up to 300 mV a cycle and ran to 0 V, so both were taken out. Run alone afterwards, this PFD held 20 of 20 cycles in the tt loop with 4.42 MHz, 5.12 ps period error and −41.2 dBc, against 4.44 MHz, 4.93 ps and −41.8 dBc without it, so the bias limit broke the loop. The PFD is unchanged until a whole sign-off run can take it. The pump bench's arm fell 1 ns after the compared edges, which cut the PFD's own reset overlap (745 ps at ss) to about 300 ps, shorter than the pump at ss responds to. It now falls 2 ns after them, as in the core, and gives 0.258 fC/ps at tt where the cut overlap had given 0.367 fC/ps.
+**No PFD gain at ss.** The PFD holds its flops in reset while arm is low. Arm's rise then has to pass a NAND, an inverter and the flop's reset recovery, about 600 ps at ss against the 490 ps that the pump bench gives it, so both flops set together when their master latches settle, whatever the phase. A PFD whose flops had a clear of their own, from both edges through the reset delay or a short pulse after arm falls, and ran free with D = 0 while arm was low, gave 0.275 fC/ps at ss on the pump bench and left the tt gain bench at 1.058 (N = 30). With it and the bias limit above, the transistor loop at tt (benches/loop.py) lost the reference edge at the PFD in 12 of 43 cycles, each miss left a one-sided pump pulse until arm fell, and vctrl swung by up to 300 mV a cycle and ran to 0 V, so both were taken out. Run alone afterwards in the tt loop (benches/loop.py on the schematic), this PFD held 20 of 20 cycles with 4.42 MHz, 5.12 ps period error and −41.2 dBc, against 4.44 MHz, 4.93 ps and −41.8 dBc without it in the sign-off run, so the bias limit broke the loop. The PFD is unchanged until a whole sign-off run can take it. The pump bench's arm fell 1 ns after the compared edges, which cut the PFD's own reset overlap (745 ps at ss) to about 300 ps, shorter than the pump at ss responds to. It now falls 2 ns after them, as in the core, and gives 0.258 fC/ps at tt where the cut overlap had given 0.367 fC/ps. With the unchanged PFD the bench at ss then loses the ring edge and fits −8.97 fC/ps, which is no gain.
 
 **Divider at ss.** Band 15 at vctrl 1.8 V does not lock at +3 %, and the divider's free-running rate lies 6.3 % from a third of the ring's.
 
