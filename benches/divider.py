@@ -367,7 +367,7 @@ def divider_deck(band, vctrl, injection=None, ratio=2, swallow=False, tstop=LOCK
         "* Start from the bias's own point and one divider state, and shunt every node: the",
         "* op fails on the TSPC flops' floating nodes and with the bias loop left free.",
         ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in bias_point().items()),
-        ".ic v(xdiv.n1p)=1.75 v(xdiv.n1n)=1.45 v(div_cmos)=0",
+        ".ic v(xdiv.xfront.n1p)=1.75 v(xdiv.xfront.n1n)=1.45 v(div_cmos)=0",
         ".options method=trap rshunt=1e9",
         f".tran 1p {tstop} 0 {TMAX}",
         ".control",

@@ -1,7 +1,8 @@
 * divider: tap_buf, ilfd, banks, cml2cmos and tspc_div
 
-.subckt divider in_p in_n vbm vbx vbn band3 band2 band1 band0 ratio1 ratio0 swallow
-+ div_p div_n clk_p clk_n div_cmos pulse vcc vddl vss
+* tap buffer and divide-by-3, the part that loads the ring
+.subckt divider_front in_p in_n vbm vbx vbn band3 band2 band1 band0
++ div_p div_n clk_p clk_n vcc vss
 
 * ring phase to the injectors and the select flops
 xtap in_p in_n clk_p clk_n vbn vcc vss tap_buf
@@ -19,6 +20,12 @@ xbank2c n2p n2n band3 band2 band1 band0 vss osc_bank
 xbank3a n3p n3n band3 band2 band1 band0 vss osc_bank
 xbank3b n3p n3n band3 band2 band1 band0 vss osc_bank
 xbank3c n3p n3n band3 band2 band1 band0 vss osc_bank
+.ends divider_front
+
+.subckt divider in_p in_n vbm vbx vbn band3 band2 band1 band0 ratio1 ratio0 swallow
++ div_p div_n clk_p clk_n div_cmos pulse vcc vddl vss
+
+xfront in_p in_n vbm vbx vbn band3 band2 band1 band0 div_p div_n clk_p clk_n vcc vss divider_front
 
 * CMOS clock and counter
 xconv div_p div_n div_cmos vbn vcc vddl vss cml2cmos
