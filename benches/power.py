@@ -99,9 +99,12 @@ def main():
     if data.shape[1] != 2 * (2 + len(meters)):
         raise spice.SimulationError(f"power.txt has {data.shape[1]} columns")
     t = data[:, 0]
-    total = measure.power_mw(t, [-data[:, 1], -data[:, 3]], [c["vdd"], c["vddl"]], STOP - AVERAGE, STOP)
+
+    # average over the last cycles, since the run ends a fixed time after the ring's start
+    end = t[-1]
+    total = measure.power_mw(t, [-data[:, 1], -data[:, 3]], [c["vdd"], c["vddl"]], end - AVERAGE, end)
     columns = [data[:, 2 * k + 5] for k in range(len(meters))]
-    blocks = block_power(t, columns, meters, c["vdd"], c["vddl"], STOP - AVERAGE, STOP)
+    blocks = block_power(t, columns, meters, c["vdd"], c["vddl"], end - AVERAGE, end)
 
     # print by block, then by budget line
     for instance, value in blocks.items():
