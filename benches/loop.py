@@ -35,7 +35,8 @@ STEP_EDGE = 17          # first reference edge moved by the phase step
 STEP = 20e-12
 START_ERROR = 50e-12    # least error a cycle at the start, from the lock point
 MODEL_CASE = "step_20ps"
-MODEL_LINE = re.compile(r"^step_error_ps (\d+) = (\S+)$", re.M)
+MODEL_LINE = re.compile(r"^model_error_ps\b.*$", re.M)
+MODEL_VALUE = re.compile(r"^model_error_ps (\d+) = (\S+)$")
 
 # Stored codes a calibration would have left, per corner, for the benches that start from
 # them. This bench searches its own band and preset.
@@ -277,7 +278,7 @@ def windows(t, v):
 
 
 def figures(t, v, vddl, vdd, first_edge):
-    """The loop bench's figures from the main run's waveforms."""
+    """The loop bench's figures from the main run's waveforms, and its table by reference cycle."""
     clk = measure.edges(t, v["v(clk_out_p)"] - v["v(clk_out_n)"])
     ref_mux = measure.edges(t, v["v(xcore.ref_p)"] - v["v(xcore.ref_n)"])
     ref_mux = ref_mux[ref_mux > first_edge - 1e-9]
@@ -286,35 +287,90 @@ def figures(t, v, vddl, vdd, first_edge):
     ref_pfd = ref_pfd[ref_pfd > first_edge - 1e-9]
     if ref_pfd.size != ref_mux.size:
         raise ValueError(f"{ref_mux.size} reference edges at the mux, {ref_pfd.size} at the PFD")
+    if ref_mux.size <= STEP_EDGE + 2:
+        raise ValueError(f"{ref_mux.size} reference edges, the step lands on edge {STEP_EDGE}")
 
     # window at each reference edge, PFD error per cycle
     sel = v["v(xcore.sel_p)"] - v["v(xcore.sel_n)"]
     in_window = measure.sample(t, sel, ref_mux) > 0
     pfd_error = measure.pfd_errors(ref_pfd, ring_pfd, T_REF)
 
+    # ring's own error between replacements, and vctrl at each reference edge
+    vctrl = v["v(xcore.vctrl)"]
+    ring_period = measure.free_periods(ref_mux, clk, N)
+    ring_error = measure.ring_errors(ref_mux, clk, N, T_REF)
+    vctrl_at_edge = measure.sample(t, vctrl, ref_mux)
+
     # pump pulses of each comparison
     pulses = measure.pump_pulses(t, v["v(xcore.up)"], v["v(xcore.dn)"], vddl / 2, ref_pfd)
 
-    # loop gain from the settling before the step
-    # Edge 0 only meets the ring's free-running phase, so the sequence starts at edge 1.
-    gain, settled = measure.loop_gain(pfd_error[1:STEP_EDGE])
-
+    # held stretch
     cycles = measure.counted_cycles(ref_mux.size, STEP_EDGE)
-    held = measure.held_cycles(ref_mux, in_window, clk, pfd_error, pulses["up"], pulses["dn"], N, cycles)
+    held = measure.held(ref_mux, in_window, clk, pfd_error, pulses["up"], pulses["dn"], N, cycles)
+    result = dict(held_cycles=int(np.count_nonzero(held)))
+    held_error = np.nan
+    if np.any(held):
+        held_error = float(np.mean(pfd_error[cycles][held]))
+        result["held_error_ps"] = held_error * 1e12
+
+    # loop gain from the settling before the step, against the held error
+    # Edge 0 meets the ring's free-running phase, so the sequence starts at edge 1.
+    settle = pfd_error[1:STEP_EDGE]
+    try:
+        gain, own = measure.settling_fit(settle, held_error)
+        result["fit_settled_error_ps"] = own * 1e12
+        print(f"loop: the settling fits K = {gain:.3f} against the held error", flush=True)
+        result["loop_gain"] = measure.loop_gain(settle, held_error)
+        result["bandwidth_mhz"] = measure.bandwidth_mhz(result["loop_gain"])
+    except ValueError as error:
+        print(f"loop: no loop gain from the settling: {error}", flush=True)
+
+    # the same fit to the ring's own error, for comparison
+    try:
+        ring_held = float(np.mean(ring_error[cycles][held])) if np.any(held) else np.nan
+        gain, own = measure.settling_fit(ring_error[1:STEP_EDGE], ring_held)
+        print(f"loop: the ring's own error fits K = {gain:.3f} against its held {ring_held * 1e12:.2f} ps, "
+              f"and settles toward {own * 1e12:.2f} ps by itself", flush=True)
+    except ValueError as error:
+        print(f"loop: no loop gain from the ring's own error: {error}", flush=True)
+
+    # loop gain from vctrl's correction of the phase step
+    try:
+        free = np.isfinite(ring_period)
+        slope = measure.tuning_slope(ring_period[free], vctrl_at_edge[free])
+        step = float(vctrl_steps(t, vctrl, first_edge, [STEP_EDGE])[0])
+        result["tuning_slope_ps_per_v"] = slope * 1e12
+        result["step_vctrl_mv"] = step * 1e3
+        result["step_loop_gain"] = measure.step_gain(step, slope, N, pfd_error[STEP_EDGE] - held_error)
+    except ValueError as error:
+        print(f"loop: no loop gain from the step's correction: {error}", flush=True)
+
+    # stretch figures
     period_error = measure.period_errors(ref_mux, clk, N, cycles)
     start, stop = ref_mux[cycles[0] - 1], ref_mux[cycles[-1]]
     stretch = clk[(clk >= start) & (clk < stop)]
-    spur = measure.ref_spur_dbc(stretch, N)
-    power = measure.power_mw(t, [-v["i(vcc)"], -v["i(vddl)"]], [vdd, vddl], start, stop)
-    return dict(
-        held_cycles=held,
-        bandwidth_mhz=measure.bandwidth_mhz(gain),
-        loop_gain=gain,
-        settled_error_ps=settled * 1e12,
+    result.update(
         period_error_ps=abs(float(np.mean(period_error))) * 1e12,
-        ref_spur_dbc=spur,
-        power_mw=power,
-    ), pfd_error, in_window, pulses
+        ref_spur_dbc=measure.ref_spur_dbc(stretch, N),
+        power_mw=measure.power_mw(t, [-v["i(vcc)"], -v["i(vddl)"]], [vdd, vddl], start, stop),
+    )
+    marks = np.full(ref_mux.size, "", dtype=object)
+    marks[cycles] = np.where(held, "held", "counted")
+    table = dict(pfd_error=pfd_error, ring_error=ring_error, ring_period=ring_period, vctrl=vctrl_at_edge,
+                 in_window=in_window, up=pulses["up"], dn=pulses["dn"], mark=marks)
+    return result, table
+
+
+def print_table(table):
+    """One line a reference cycle: the PFD's error beside the ring's own."""
+    print(f"loop: by reference cycle, the step on edge {STEP_EDGE}; ring error is N times the ring's mean "
+          f"period between replacements less {T_REF * 1e9:.0f} ns")
+    print("cycle  pfd_error_ps  ring_error_ps  difference_ps  ring_period_ps  vctrl_v  window  up/dn")
+    for k in range(table["pfd_error"].size):
+        pfd, ring = table["pfd_error"][k] * 1e12, table["ring_error"][k] * 1e12
+        print(f"{k:5d}  {pfd:12.2f}  {ring:13.2f}  {pfd - ring:13.2f}  {table['ring_period'][k] * 1e12:14.3f}  "
+              f"{table['vctrl'][k]:7.5f}  {int(table['in_window'][k]):6d}  "
+              f"{table['up'][k]:.0f}/{table['dn'][k]:.0f}  {table['mark'][k]}".rstrip(), flush=True)
 
 
 def vctrl_steps(t, vctrl, first, edges):
@@ -339,39 +395,70 @@ def suppress_step(t, v, first, edge):
                 suppress_ratio=abs(suppressed / normal))
 
 
-def model_errors(text):
-    """The model case's PFD errors from the step's edge on, less its settled error, in ps."""
+def model_errors(text, edges):
+    """The model case's PFD error at each reference edge from edge 0 on, in ps."""
     found = logic.parse_case(MODEL_CASE, text)
     if found["failures"]:
         raise logic.BenchError(f"{int(found['failures'])} checks of {MODEL_CASE} failed")
-    settled = logic.require(found, "step_settled_ps")
-    lines = MODEL_LINE.findall(text)
-    if [int(k) for k, _ in lines] != list(range(len(lines))):
-        raise logic.BenchError(f"{MODEL_CASE} printed its step errors out of order")
-    try:
-        return np.array([float(value) for _, value in lines]) - settled
-    except ValueError:
-        raise logic.BenchError(f"{MODEL_CASE} printed a garbled step error") from None
+
+    # every edge once, in order
+    errors = []
+    for line in MODEL_LINE.findall(text):
+        match = MODEL_VALUE.match(line.rstrip())
+        if not match:
+            raise logic.BenchError(f"{MODEL_CASE} printed a garbled line {line.strip()!r}")
+        edge, value = match.groups()
+        if int(edge) != len(errors):
+            raise logic.BenchError(f"{MODEL_CASE} printed edge {edge} where edge {len(errors)} was due")
+        try:
+            errors.append(float(value))
+        except ValueError:
+            raise logic.BenchError(f"{MODEL_CASE} printed a garbled error {line.strip()!r}") from None
+    if len(errors) != edges:
+        raise logic.BenchError(f"{MODEL_CASE} printed {len(errors)} edges of {edges}")
+    errors = np.array(errors)
+    if not np.all(np.isfinite(errors)):
+        raise logic.BenchError(f"{MODEL_CASE} printed an error that is not finite")
+    return errors
 
 
-def model_step(corner):
-    """Run the model of the step at this corner; None when the model has no parameters there."""
+def model_step(corner, band, preset, edges):
+    """Run the model of the same start and step at this corner; None when the model has no parameters there."""
     params = f"params_{corner}.svh"
     if not (logic.ROOT / "model" / params).is_file():
         return None
 
     # Build in a folder of its own, because the model bench may compile the same corner at the same time
-    print(f"loop: running the model's {MODEL_CASE} with model/{params}", flush=True)
+    print(f"loop: running the model's {MODEL_CASE} with model/{params}, band {band}, preset {preset}, "
+          f"step on edge {STEP_EDGE}, {edges} edges", flush=True)
     bench = logic.compile_bench(logic.ROOT / "build" / "loop_model" / corner, params)
-    text, _seconds = logic.run_case(bench, MODEL_CASE)
-    return model_errors(text)
+    text = logic.run(["vvp", "-n", str(bench), f"+case={MODEL_CASE}", f"+band={band}", f"+preset={preset}",
+                      f"+step_edge={STEP_EDGE}", f"+edges={edges}"])
+    return model_errors(text, edges)
 
 
 def step_comparison(pfd_error, model):
-    """step_error_pct of the run's PFD errors (s) against the model's settled-out errors (ps)."""
-    pfd_error = np.asarray(pfd_error, dtype=float)
-    settled = np.mean(pfd_error[STEP_EDGE - 3:STEP_EDGE])
-    return measure.step_error_pct((pfd_error[STEP_EDGE:] - settled) * 1e12, model)
+    """step_error_pct of the run's PFD errors (s) against the model's (ps), edge by edge from the step on.
+
+    Both runs start from the same codes and take the same step on the same
+    edge, so neither has a settled error taken off.
+    """
+    transistor = np.asarray(pfd_error, dtype=float) * 1e12
+    model = np.asarray(model, dtype=float)
+    if transistor.shape != model.shape:
+        raise ValueError(f"{transistor.size} transistor edges against {model.size} model edges")
+    return measure.step_error_pct(transistor[STEP_EDGE:], model[STEP_EDGE:])
+
+
+def finished_run(folder):
+    """Waveforms, first reference edge and step count of a finished run in folder."""
+    text = (folder / "loop.log").read_text()
+    first = re.search(r"^first_edge_ns = (\S+)", text, re.M)
+    rows = re.findall(r"No\. of Data Rows\s*:\s*(\d+)", text)
+    if not first or not rows:
+        raise spice.SimulationError(f"{folder / 'loop.log'} holds no finished loop run")
+    t, v = columns(folder / "loop.txt")
+    return t, v, float(first.group(1)) * 1e-9, int(rows[-1])
 
 
 def main():
@@ -379,36 +466,50 @@ def main():
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--trim", type=int, help="force the pump trim code (review R6)")
     parser.add_argument("--suppress-at", type=int, help="suppress the replacement at this edge (review R5)")
+    parser.add_argument("--from", dest="finished", nargs=2, metavar=("FOLDER", "LOG"),
+                        help="take the figures from a finished run's loop.txt and loop.log in FOLDER, "
+                             "with its codes from the bench's printout LOG, without running ngspice")
     args = parser.parse_args()
 
     c = spice.corner()
-    name = "loop"
-    if args.trim is not None:
-        name += f"_trim{args.trim}"
-    if args.suppress_at is not None:
-        name += f"_suppress{args.suppress_at}"
-    folder = spice.workdir(name)
+    if args.finished:
+        # read the finished run
+        folder, log = pathlib.Path(args.finished[0]), pathlib.Path(args.finished[1])
+        found = logic.figures(log.read_text())
+        band = logic.require(found, "band", integer=True, low=0, high=15)
+        start_preset = logic.require(found, "start_preset", integer=True, low=0, high=127)
+        print(f"loop: figures of the finished run in {folder}, band {band}, start preset {start_preset}", flush=True)
+        t, v, first, steps = finished_run(folder)
+        wall = None
+    else:
+        name = "loop"
+        if args.trim is not None:
+            name += f"_trim{args.trim}"
+        if args.suppress_at is not None:
+            name += f"_suppress{args.suppress_at}"
+        folder = spice.workdir(name)
 
-    # search the band and preset, then start off lock
-    print(f"loop: corner {c['name']}, searching the band and preset on the ring", flush=True)
-    begun = time.time()
-    found = searches.find(N, T_REF)
-    codes = dict(PRESETS[c["name"]], band=found["band"], preset=found["start"], vctrl=found["vctrl"])
-    if args.trim is not None:
-        codes["trim"] = args.trim
-    print(f"loop: searches took {time.time() - begun:.0f} s", flush=True)
-    print(f"band = {found['band']}")
-    print(f"preset = {found['preset']}")
-    print(f"start_preset = {found['start']}")
-    print(f"ring_runs = {found['runs']}")
+        # search the band and preset, then start off lock
+        print(f"loop: corner {c['name']}, searching the band and preset on the ring", flush=True)
+        begun = time.time()
+        found = searches.find(N, T_REF)
+        codes = dict(PRESETS[c["name"]], band=found["band"], preset=found["start"], vctrl=found["vctrl"])
+        if args.trim is not None:
+            codes["trim"] = args.trim
+        band, start_preset = found["band"], found["start"]
+        print(f"loop: searches took {time.time() - begun:.0f} s", flush=True)
+        print(f"band = {found['band']}")
+        print(f"preset = {found['preset']}")
+        print(f"start_preset = {found['start']}")
+        print(f"ring_runs = {found['runs']}")
 
-    # warm up with the pump held, then release it 1 ns before the first reference edge
-    stop = WARMUP + (args.cycles + 1.5) * T_REF
-    print(f"loop: corner {c['name']}, N = {N}, {args.cycles} reference cycles after a "
-          f"{WARMUP * 1e9:.0f} ns warm-up, to {stop * 1e9:.0f} ns", flush=True)
-    t, v, first, steps, wall = simulate(folder, "loop", stop, codes, args.suppress_at)
-    print(f"loop: {steps} steps in {wall:.0f} s, {wall / steps * 1e3:.1f} ms a step, "
-          f"first reference edge at {first * 1e9:.3f} ns", flush=True)
+        # warm up with the pump held, then release it 1 ns before the first reference edge
+        stop = WARMUP + (args.cycles + 1.5) * T_REF
+        print(f"loop: corner {c['name']}, N = {N}, {args.cycles} reference cycles after a "
+              f"{WARMUP * 1e9:.0f} ns warm-up, to {stop * 1e9:.0f} ns", flush=True)
+        t, v, first, steps, wall = simulate(folder, "loop", stop, codes, args.suppress_at)
+        print(f"loop: {steps} steps in {wall:.0f} s, {wall / steps * 1e3:.1f} ms a step, "
+              f"first reference edge at {first * 1e9:.3f} ns", flush=True)
 
     # free-running error at the preset, from the last count cycle of the warm-up
     clk = measure.edges(t, v["v(clk_out_p)"] - v["v(clk_out_n)"])
@@ -416,33 +517,33 @@ def main():
     warm_error = N * measure.period(warm) - T_REF
     print(f"loop: free-running error late in the warm-up {warm_error * 1e12:.1f} ps a cycle", flush=True)
 
-    result, pfd_error, in_window, pulses = figures(t, v, c["vddl"], c["vdd"], first)
+    result, table = figures(t, v, c["vddl"], c["vdd"], first)
+    pfd_error = table["pfd_error"]
+    print_table(table)
 
     # withhold the bandwidth unless the run starts far enough off lock
     # A start closer than 50 ps a cycle cannot show that the loop corrects.
-    result["start_error_ps"] = (pfd_error[1] * 1e12) - result["settled_error_ps"]
-    if abs(result["start_error_ps"]) < START_ERROR * 1e12:
+    if "held_error_ps" in result and np.isfinite(pfd_error[1]):
+        result["start_error_ps"] = (pfd_error[1] * 1e12) - result["held_error_ps"]
+    if "bandwidth_mhz" in result and abs(result["start_error_ps"]) < START_ERROR * 1e12:
         print(f"loop: the start lies only {result['start_error_ps']:.1f} ps a cycle off lock, under "
               f"{START_ERROR * 1e12:.0f} ps, so bandwidth_mhz is not given", flush=True)
         del result["bandwidth_mhz"]
-    print("loop: PFD error by cycle (ps): " + " ".join(f"{e * 1e12:.1f}" for e in pfd_error), flush=True)
-    print("loop: window hit by cycle: " + "".join("1" if hit else "0" for hit in in_window), flush=True)
-    print("loop: UP and DN pulses by cycle: " + " ".join(f"{u}/{d}" for u, d in zip(pulses["up"], pulses["dn"])), flush=True)
     if args.suppress_at is not None:
         result.update(suppress_step(t, v, first, args.suppress_at))
     print(f"steps = {steps}")
-    print(f"wall_s = {wall:.0f}")
-    print(f"step_ms = {wall / steps * 1e3:.2f}")
+    if wall is not None:
+        print(f"wall_s = {wall:.0f}")
+        print(f"step_ms = {wall / steps * 1e3:.2f}")
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
 
-    # model of the same step
-    model = model_step(c["name"])
+    # model of the same start and step
+    model = model_step(c["name"], band, start_preset, pfd_error.size)
     if model is None:
         print(f"loop: the model has no parameters at {c['name']}, so step_error_pct is not given")
         return
-    print("loop: model PFD error from the step, settled error removed (ps): "
-          + " ".join(f"{e:.1f}" for e in model), flush=True)
+    print("loop: model PFD error by edge (ps): " + " ".join(f"{e:.1f}" for e in model), flush=True)
     print(f"step_error_pct = {step_comparison(pfd_error, model):.4g}")
 
 

@@ -148,7 +148,7 @@ def main():
 
     # fit the loop gain to the settling before the step
     standing = np.nanmean(errors[cycles])
-    gain, _settled = measure.loop_gain(errors[:args.step_edge])
+    gain = measure.loop_gain(errors[:args.step_edge], np.mean(errors[cycles][held]))
 
     # print figures
     period_error = np.mean(measure.period_errors(ref, clk, N, cycles))

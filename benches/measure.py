@@ -263,29 +263,54 @@ def held_cycles(ref_edges, in_window, clk_edges, pfd_error, up_pulses, dn_pulses
                                      cycles, delay, tolerance)))
 
 
-def loop_gain(errors):
-    """Loop gain K and settled error of a settling PFD error sequence.
+def settling_fit(errors, held_error, skip=2):
+    """Loop gain K of a settling PFD error sequence, and the settled error that the sequence itself gives.
 
-    errors holds one PFD error per reference cycle, in seconds. The fit is a
-    least-squares line of each error on the one before,
-    e[k+1] = (1 - K) e[k] + K e_inf. A sequence that does not settle, with K
-    outside 0..2, raises ValueError.
+    errors holds one PFD error per reference cycle and held_error the mean
+    error of the held stretch, both in seconds. The first `skip` cycles are
+    left out. K is the least-squares slope through the origin of
+    e[k+1] - held_error = (1 - K)(e[k] - held_error), and the sequence's own
+    settled error comes from a free line e[k+1] = a e[k] + b, as b / (1 - a).
+    A sequence that does not settle, with K outside 0..2, raises ValueError.
     """
-    errors = _series("PFD errors", errors, least=4)
-    before, after = errors[:-1], errors[1:]
+    errors = _series("PFD errors", errors, least=skip + 4)[skip:]
+    held_error = float(held_error)
+    if not np.isfinite(held_error):
+        raise ValueError("held error is not finite")
+    scale = max(np.max(np.abs(errors)), abs(held_error))
 
-    # refuse a sequence with nothing to fit
-    if np.ptp(before) <= 1e-9 * np.max(np.abs(errors)):
-        raise ValueError("PFD errors do not change, no loop gain to fit")
-
-    # fit the line
-    spread = before - before.mean()
-    slope = np.sum(spread * (after - after.mean())) / np.sum(spread * spread)
-    intercept = after.mean() - slope * before.mean()
-    k = 1 - slope
+    # fit against the held error
+    before, after = errors[:-1] - held_error, errors[1:] - held_error
+    if np.sum(before * before) <= (1e-9 * scale) ** 2 * before.size:
+        raise ValueError("PFD errors sit at the held error, no loop gain to fit")
+    k = 1 - np.sum(before * after) / np.sum(before * before)
     if not 0 < k < 2:
         raise ValueError(f"loop gain {k:.3g} lies outside 0..2, the error does not settle")
-    return float(k), float(intercept / k)
+
+    # fit a free line for the sequence's own settled error
+    before, after = errors[:-1], errors[1:]
+    if np.ptp(before) <= 1e-9 * scale:
+        raise ValueError("PFD errors do not change, no settled error to fit")
+    spread = before - before.mean()
+    slope = np.sum(spread * (after - after.mean())) / np.sum(spread * spread)
+    if abs(1 - slope) < 1e-6:
+        raise ValueError("PFD errors drift without settling, no settled error to fit")
+    own = (after.mean() - slope * before.mean()) / (1 - slope)
+    return float(k), float(own)
+
+
+def loop_gain(errors, held_error, skip=2, tolerance=2e-12):
+    """Loop gain K of a settling PFD error sequence against the held error.
+
+    As settling_fit, and a sequence whose own settled error lies more than
+    `tolerance` from the held error raises ValueError, since it has not
+    settled toward the error that the loop then holds.
+    """
+    k, own = settling_fit(errors, held_error, skip)
+    if abs(own - float(held_error)) > tolerance:
+        raise ValueError(f"the settling's own settled error {own * 1e12:.1f} ps lies "
+                         f"{abs(own - held_error) * 1e12:.1f} ps from the held {held_error * 1e12:.1f} ps")
+    return k
 
 
 def bandwidth_mhz(k, f_ref=100e6):
@@ -303,8 +328,8 @@ def step_error_pct(transistor, model, first=2, count=20):
     """Largest difference of two phase-step responses, as a share of the model's second-cycle error, in %.
 
     Both sequences hold one PFD error per reference cycle, in the same unit,
-    index 0 being the edge that carries the step, and each must already have
-    its own settled error before the step subtracted. Cycles first to
+    index 0 being the edge that carries the step. No settled error is
+    subtracted, so both must come from the same start. Cycles first to
     first + count - 1 are compared. The error on the step's own edge equals
     the step whatever the loop gain, so the comparison starts at the second
     cycle after it.
@@ -340,6 +365,59 @@ def period_errors(ref_edges, clk_edges, n, cycles, delay=None):
     replaced = clk_edges[carriers] - clk_edges[carriers - 1]
     others = (clk_edges[carriers - 1] - clk_edges[carriers - n]) / (n - 1)
     return replaced - others
+
+
+def free_periods(ref_edges, clk_edges, n, delay=None):
+    """Mean clk_out period of the n - 1 cycles before each replaced one, per reference edge.
+
+    These are the ring's own periods between replacements. A reference edge
+    whose replaced edge is not found, or that has fewer than n clk_out
+    edges before it, gives NaN.
+    """
+    if n < 2:
+        raise ValueError("n must be at least 2")
+    ref_edges = _times("reference edges", ref_edges)
+    clk_edges = _times("clk_out edges", clk_edges, least=2)
+    carriers = replaced_edges(ref_edges, clk_edges, delay)
+    periods = np.full(ref_edges.size, np.nan)
+    found = carriers >= n
+    periods[found] = (clk_edges[carriers[found] - 1] - clk_edges[carriers[found] - n]) / (n - 1)
+    return periods
+
+
+def ring_errors(ref_edges, clk_edges, n, ref_period, delay=None):
+    """The ring's own error per reference edge, n times its free period less the reference period."""
+    return n * free_periods(ref_edges, clk_edges, n, delay) - _span("reference period", ref_period)
+
+
+def tuning_slope(periods, vctrl):
+    """Slope of the ring's period against vctrl, from a straight-line fit, in s/V."""
+    periods = _series("periods", periods, least=3)
+    vctrl = _series("vctrl", vctrl, least=3)
+    _same_length(periods=periods, vctrl=vctrl)
+    if np.ptp(vctrl) <= 1e-6:
+        raise ValueError("vctrl does not move, no tuning slope to fit")
+    return float(np.polyfit(vctrl, periods, 1)[0])
+
+
+def step_gain(vctrl_step, slope, n, error):
+    """Loop gain K from one correction of vctrl.
+
+    vctrl_step is the change of vctrl across a reference edge, slope the
+    ring's period against vctrl in s/V, and error the PFD error that the
+    edge corrected, less the held error, in s. The correction moves the
+    ring's error by n * slope * vctrl_step, which is -K times error.
+    """
+    vctrl_step, slope, error = float(vctrl_step), float(slope), float(error)
+    if not all(np.isfinite([vctrl_step, slope, error])):
+        raise ValueError("vctrl step, tuning slope and error must be finite")
+    if n < 1:
+        raise ValueError("n must be at least 1")
+    if slope == 0:
+        raise ValueError("the ring's period does not follow vctrl")
+    if error == 0:
+        raise ValueError("no error to correct")
+    return -n * slope * vctrl_step / error
 
 
 def ref_spur_dbc(clk_edges, n):

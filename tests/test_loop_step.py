@@ -11,6 +11,7 @@ import logic  # noqa: E402
 import loop  # noqa: E402
 
 PS = 1e-12
+EDGES = 43
 
 # PFD error by cycle of a tt transistor run, step at edge 17, alternating after it
 RUN = [
@@ -20,57 +21,109 @@ RUN = [
 ]
 
 
-def model_output(k=0.2, settled=-7.9, cycles=30, failures=0, extra=()):
-    """Printout of the model case for a loop of gain k."""
-    errors = settled + 20 * k * (1 - k) ** (np.arange(cycles) - 1.0)
-    errors[0] = settled - 20
-    lines = [f"case {loop.MODEL_CASE}", f"pass {loop.MODEL_CASE}: lock held through the step",
-             f"step_settled_ps = {settled:.4f}"]
-    lines += [f"step_error_ps {i} = {e:.4f}" for i, e in enumerate(errors)]
+def first_order_loop(k, settled, start, edges=EDGES, step=20.0):
+    """PFD errors in ps of a first-order loop started `start` off its settled error, with the bench's step."""
+    ring = settled + start
+    errors = []
+    for edge in range(edges):
+        error = ring - (step if edge == loop.STEP_EDGE else 0.0)
+        errors.append(error)
+        ring -= k * (error - settled)
+    return np.array(errors)
+
+
+def model_output(errors, failures=0, extra=()):
+    """Printout of the model case for the given PFD errors."""
+    lines = [f"case {loop.MODEL_CASE}", f"pass {loop.MODEL_CASE}: lock held through the step"]
+    lines += [f"model_error_ps {i} = {e:.4f}" for i, e in enumerate(errors)]
+    lines += [f"model_vctrl_v {i} = {1.18 + 1e-4 * i:.5f}" for i in range(len(errors))]
     lines += list(extra) + ["checks = 6", f"failures = {failures}"]
     return "\n".join(lines) + "\n"
 
 
-def test_model_errors_less_the_settled_error():
-    model = loop.model_errors(model_output())
-    assert model.size == 30
-    assert model[0] == pytest.approx(-20.0, abs=1e-4)
-    assert model[2] == pytest.approx(3.2, abs=1e-4)
-
-
-def test_saved_run_against_the_model():
-    # The run settles at -20.0 ps over edges 14 to 16, and edge 38 (cycle 21 after the step) lies 29.6 ps above that.
-    figure = loop.step_comparison(np.array(RUN) * PS, loop.model_errors(model_output()))
-    print(f"saved tt run against a model of gain 0.2: {figure:.1f} %")
-    assert figure == pytest.approx(100 * (29.6 - 4 * 0.8 ** 20) / 3.2, abs=0.01)
+def test_model_errors_read_every_edge():
+    errors = first_order_loop(0.2, -7.9, -60.0)
+    model = loop.model_errors(model_output(errors), EDGES)
+    assert model.size == EDGES
+    assert model[0] == pytest.approx(-67.9, abs=1e-4)
+    assert model[loop.STEP_EDGE] - model[loop.STEP_EDGE - 1] == pytest.approx(-20 + 12 * 0.8 ** 16, abs=1e-3)
 
 
 def test_run_that_follows_the_model():
-    settled = -20 * PS
-    run = np.full(42, settled)
-    run[loop.STEP_EDGE:] += loop.model_errors(model_output(k=0.2, cycles=25)) * PS
-    model = loop.model_errors(model_output(k=0.2))
-    assert loop.step_comparison(run, model) == pytest.approx(0.0, abs=0.01)
+    errors = first_order_loop(0.2, -7.9, -60.0)
+    model = loop.model_errors(model_output(errors), EDGES)
+    assert loop.step_comparison(errors * PS, model) == pytest.approx(0.0, abs=0.01)
+
+
+def test_settle_with_a_step_against_the_same_model():
+    # The settling is still 4 ps from its end when the step lands, and both runs carry it.
+    model = first_order_loop(0.15, 5.0, 60.0)
+    run = (model + 0.2 * np.where(np.arange(EDGES) % 2, 1.0, -1.0)) * PS
+    assert abs(model[loop.STEP_EDGE - 1] - 5.0) > 3.0
+    figure = loop.step_comparison(run, loop.model_errors(model_output(model), EDGES))
+    print(f"settling first-order run against its own model: {figure:.2f} %")
+    assert figure < 5.0
+
+
+def test_saved_run_against_the_model():
+    # The model has settled at -20 ps with K = 0.2, so its second cycle after the step is -16.8 ps.
+    # The run differs most on edge 38, at 9.6 ps against -19.954 ps.
+    model = first_order_loop(0.2, -20.0, 0.0)
+    figure = loop.step_comparison(np.array(RUN) * PS, loop.model_errors(model_output(model), EDGES))
+    print(f"saved tt run against a settled model of gain 0.2: {figure:.1f} %")
+    assert figure == pytest.approx(100 * (9.6 + 20 - 4 * 0.8 ** 20) / 16.8, abs=0.01)
 
 
 def test_saved_run_with_a_missing_edge():
     run = np.array(RUN) * PS
     run[loop.STEP_EDGE + 5] = np.nan
     with pytest.raises(ValueError):
-        loop.step_comparison(run, loop.model_errors(model_output()))
+        loop.step_comparison(run, first_order_loop(0.2, -20.0, 0.0))
+
+
+def test_run_and_model_of_different_lengths():
+    with pytest.raises(ValueError):
+        loop.step_comparison(np.array(RUN) * PS, first_order_loop(0.2, -20.0, 0.0, edges=EDGES - 1))
+
+
+GOOD = model_output(first_order_loop(0.2, -7.9, -60.0))
 
 
 @pytest.mark.parametrize("text", [
-    model_output(failures=1, extra=["FAIL step_20ps: lock held through the step"]),
-    model_output().replace("step_settled_ps = -7.9000\n", ""),
-    model_output().replace("step_error_ps 3 =", "step_error_ps 4 ="),
-    model_output().replace("step_error_ps 3 = -5.3400", "step_error_ps 3 = x"),
-    model_output().replace(f"case {loop.MODEL_CASE}\n", ""),
+    model_output(first_order_loop(0.2, -7.9, -60.0), failures=1, extra=["FAIL step_20ps: lock held"]),
+    GOOD.replace(f"case {loop.MODEL_CASE}\n", ""),
+    GOOD.replace("model_error_ps 3 =", "model_error_ps 4 ="),
+    "\n".join(line for line in GOOD.splitlines() if not line.startswith("model_error_ps 3 ")),
+    "\n".join(line for line in GOOD.splitlines() if not line.startswith(f"model_error_ps {EDGES - 1} ")),
+    GOOD.replace("checks = 6", f"model_error_ps {EDGES} = -7.9000\nchecks = 6"),
+    GOOD.replace("model_error_ps 5 = ", "model_error_ps 5 = x"),
+    GOOD.replace("model_error_ps 5 = ", "model_error_ps 5 = nan #"),
+    GOOD.replace("model_error_ps 5 = ", "model_error_ps 5 "),
+    GOOD.replace("model_error_ps 5 = ", "model_error_ps 5.0 = "),
+    "\n".join(line for line in GOOD.splitlines() if not line.startswith("model_error_ps")),
 ])
 def test_garbled_model_output(text):
     with pytest.raises(logic.BenchError):
-        loop.model_errors(text)
+        loop.model_errors(text, EDGES)
+
+
+def test_model_error_lines_swapped():
+    lines = GOOD.splitlines()
+    third = lines.index(next(line for line in lines if line.startswith("model_error_ps 3 ")))
+    lines[third], lines[third + 1] = lines[third + 1], lines[third]
+    with pytest.raises(logic.BenchError):
+        loop.model_errors("\n".join(lines), EDGES)
+
+
+def test_model_run_gets_the_bench_start_and_step(monkeypatch, tmp_path):
+    commands = []
+    monkeypatch.setattr(logic, "compile_bench", lambda folder, params: tmp_path / "nipsy_tb.vvp")
+    monkeypatch.setattr(logic, "run", lambda command: commands.append(command) or GOOD)
+    model = loop.model_step("tt", 6, 61, EDGES)
+    assert model.size == EDGES
+    assert commands[0][3:] == [f"+case={loop.MODEL_CASE}", "+band=6", "+preset=61",
+                               f"+step_edge={loop.STEP_EDGE}", f"+edges={EDGES}"]
 
 
 def test_no_model_at_a_corner_without_parameters():
-    assert loop.model_step("xx") is None
+    assert loop.model_step("xx", 6, 61, EDGES) is None

@@ -109,6 +109,95 @@ def test_period_error_misses_no_replacement():
     assert np.allclose(measure.period_errors(ref, clk, N, np.arange(1, ref.size)), 0, rtol=0, atol=1e-3 * PS)
 
 
+# ring's own error
+
+def free_ring(cycles, error, start=1e-9):
+    """clk_out edges of a ring whose own error is `error` a reference cycle, every cycle ended by replacement."""
+    free = T + error / N
+    periods = np.full(cycles * N, free)
+    periods[N - 1::N] = N * T - (N - 1) * free
+    return start + np.concatenate([[0.0], np.cumsum(periods)])
+
+
+@pytest.mark.parametrize("error", [3 * PS, -2 * PS])
+def test_ring_error_recovered_with_its_sign(error):
+    clk = free_ring(10, error)
+    ref = clk[N::N] - T / 2
+    periods = measure.free_periods(ref, clk, N)
+    assert np.allclose(periods, T + error / N, rtol=0, atol=1e-4 * PS)
+    assert np.allclose(measure.ring_errors(ref, clk, N, N * T), error, rtol=0, atol=1e-3 * PS)
+    # the replaced period carries the opposite error and must not enter
+    assert np.allclose(measure.period_errors(ref, clk, N, np.arange(ref.size)), -error,
+                       rtol=0, atol=1e-3 * PS)
+
+
+def test_ring_error_with_too_few_edges_or_no_replacement():
+    clk = free_ring(10, 3 * PS)
+    ref = np.r_[clk[5] - T / 2, clk[N::N] - T / 2, clk[-1] + 5 * T]
+    errors = measure.ring_errors(ref, clk, N, N * T)
+    assert np.isnan(errors[0]) and np.isnan(errors[-1])
+    assert np.allclose(errors[1:-1], 3 * PS, rtol=0, atol=1e-3 * PS)
+
+
+def test_ring_error_rejects_bad_input():
+    clk = free_ring(5, 3 * PS)
+    ref = clk[N::N] - T / 2
+    with pytest.raises(ValueError):
+        measure.ring_errors([], clk, N, N * T)
+    with pytest.raises(ValueError):
+        measure.ring_errors(ref, clk[:1], N, N * T)
+    with pytest.raises(ValueError):
+        measure.ring_errors(np.r_[ref[:2], np.nan], clk, N, N * T)
+    with pytest.raises(ValueError):
+        measure.ring_errors(ref[::-1], clk, N, N * T)
+    with pytest.raises(ValueError):
+        measure.ring_errors(ref, clk, N, 0.0)
+    with pytest.raises(ValueError):
+        measure.free_periods(ref, clk, 1)
+
+
+# tuning slope and step gain
+
+@pytest.mark.parametrize("slope", [-47e-12, 61e-12])
+def test_tuning_slope(slope):
+    vctrl = np.linspace(1.15, 1.19, 12)
+    periods = T + slope * (vctrl - 1.17) + 0.01 * PS * np.where(np.arange(12) % 2, 1.0, -1.0)
+    assert measure.tuning_slope(periods, vctrl) == pytest.approx(slope, rel=0.01)
+
+
+@pytest.mark.parametrize("periods, vctrl", [
+    ([T, T], [1.1, 1.2]),
+    ([T, T, np.nan], [1.1, 1.2, 1.3]),
+    ([T, T, T], [1.1, 1.2]),
+    ([T, T, T], [1.2, 1.2, 1.2]),
+    ([T, T, T], [1.1, 1.2, np.inf]),
+])
+def test_tuning_slope_rejects_bad_input(periods, vctrl):
+    with pytest.raises(ValueError):
+        measure.tuning_slope(periods, vctrl)
+
+
+def test_step_gain_of_the_tt_loop():
+    # vctrl fell 4.26 mV for a 23.4 ps early ring edge, at -47 ps/V over 30 periods.
+    k = measure.step_gain(-4.26e-3, -47e-12, 30, -23.4 * PS)
+    assert k == pytest.approx(0.2567, abs=1e-3)
+    assert measure.step_gain(4.26e-3, -47e-12, 30, -23.4 * PS) == pytest.approx(-k, abs=1e-12)
+    assert measure.step_gain(-4.26e-3, -47e-12, 30, 23.4 * PS) == pytest.approx(-k, abs=1e-12)
+    assert measure.step_gain(-4.26e-3, -47e-12, 15, -23.4 * PS) == pytest.approx(k / 2, abs=1e-12)
+
+
+@pytest.mark.parametrize("args", [
+    (-4.26e-3, -47e-12, 30, 0.0),
+    (-4.26e-3, 0.0, 30, -23.4 * PS),
+    (np.nan, -47e-12, 30, -23.4 * PS),
+    (-4.26e-3, -47e-12, 30, np.inf),
+    (-4.26e-3, -47e-12, 0, -23.4 * PS),
+])
+def test_step_gain_rejects_bad_input(args):
+    with pytest.raises(ValueError):
+        measure.step_gain(*args)
+
+
 # spur
 
 @pytest.mark.parametrize("amplitude", [1 * PS, 2 * PS])
@@ -315,27 +404,57 @@ def settling(k, settled=7 * PS, start=50 * PS, cycles=20):
 
 
 def test_loop_gain_of_a_quarter():
-    k, settled = measure.loop_gain(settling(0.25))
+    k, settled = measure.settling_fit(settling(0.25), 7 * PS)
     assert k == pytest.approx(0.25, abs=1e-9)
     assert settled == pytest.approx(7 * PS, rel=0, abs=1e-3 * PS)
-    assert measure.bandwidth_mhz(k) == pytest.approx(3.98, abs=0.01)
+    assert measure.loop_gain(settling(0.25), 7 * PS) == pytest.approx(0.25, abs=1e-9)
+    assert measure.bandwidth_mhz(0.25) == pytest.approx(3.98, abs=0.01)
 
 
 def test_loop_gain_of_four_tenths():
-    k, _settled = measure.loop_gain(settling(0.4))
+    k = measure.loop_gain(settling(0.4), 7 * PS)
     assert k == pytest.approx(0.4, abs=1e-9)
     assert measure.bandwidth_mhz(k) == pytest.approx(6.37, abs=0.01)
 
 
 def test_loop_gain_from_below_and_with_overshoot():
-    assert measure.loop_gain(settling(0.3, start=-40 * PS))[0] == pytest.approx(0.3, abs=1e-9)
-    k, settled = measure.loop_gain(settling(1.5, settled=-5 * PS))
+    assert measure.loop_gain(settling(0.3, start=-40 * PS), 7 * PS) == pytest.approx(0.3, abs=1e-9)
+    k, settled = measure.settling_fit(settling(1.5, settled=-5 * PS), -5 * PS)
     assert k == pytest.approx(1.5, abs=1e-9)
     assert settled == pytest.approx(-5 * PS, rel=0, abs=1e-3 * PS)
 
 
-def test_bandwidth_at_another_reference():
-    assert measure.bandwidth_mhz(0.25, f_ref=50e6) == pytest.approx(1.99, abs=0.01)
+def test_loop_gain_behind_two_wild_start_cycles():
+    errors = settling(0.25)
+    errors[:2] = [-80 * PS, 45 * PS]
+    assert measure.loop_gain(errors, 7 * PS) == pytest.approx(0.25, abs=1e-9)
+    with pytest.raises(ValueError):
+        measure.loop_gain(errors, 7 * PS, skip=0)
+
+
+@pytest.mark.parametrize("held", [4 * PS, 10 * PS])
+def test_loop_gain_fails_three_ps_from_the_held_error(held):
+    with pytest.raises(ValueError):
+        measure.loop_gain(settling(0.25), held)
+
+
+@pytest.mark.parametrize("held", [6 * PS, 8 * PS])
+def test_loop_gain_holds_one_ps_from_the_held_error(held):
+    k, settled = measure.settling_fit(settling(0.25), held)
+    assert settled == pytest.approx(7 * PS, rel=0, abs=1e-3 * PS)
+    assert measure.loop_gain(settling(0.25), held) == pytest.approx(k, abs=1e-12)
+    assert 0.2 < k < 0.3
+
+
+def test_loop_gain_against_a_settling_that_slows():
+    # K rises from 0.1 far from lock to 0.25 near it, so the settling aims past the held error.
+    errors = [60 * PS]
+    for _ in range(15):
+        deviation = errors[-1] - 7 * PS
+        k = 0.25 - 0.15 * min(abs(deviation) / (40 * PS), 1)
+        errors.append(7 * PS + (1 - k) * deviation)
+    with pytest.raises(ValueError):
+        measure.loop_gain(errors, 7 * PS)
 
 
 @pytest.mark.parametrize("ripple", ["alternating", "random"])
@@ -345,31 +464,34 @@ def test_loop_gain_survives_ripple(ripple):
         errors += 0.3 * PS * np.where(np.arange(errors.size) % 2, 1.0, -1.0)
     else:
         errors += np.random.default_rng(3).uniform(-0.3 * PS, 0.3 * PS, errors.size)
-    assert measure.loop_gain(errors)[0] == pytest.approx(0.25, abs=0.02)
+    assert measure.loop_gain(errors, 7 * PS) == pytest.approx(0.25, abs=0.02)
 
 
-@pytest.mark.parametrize("errors", [
-    np.full(20, 12 * PS),
-    np.zeros(20),
-    settling(-0.2),
-    settling(2.0),
-    settling(2.5),
+@pytest.mark.parametrize("errors, held", [
+    (np.full(20, 12 * PS), 12 * PS),
+    (np.full(20, 12 * PS), 7 * PS),
+    (np.zeros(20), 0.0),
+    (settling(-0.2), 7 * PS),
+    (settling(2.0), 7 * PS),
+    (settling(2.5), 7 * PS),
 ])
-def test_loop_gain_rejects_a_loop_that_does_not_settle(errors):
+def test_loop_gain_rejects_a_loop_that_does_not_settle(errors, held):
     with pytest.raises(ValueError):
-        measure.loop_gain(errors)
+        measure.loop_gain(errors, held)
 
 
-@pytest.mark.parametrize("errors", [
-    [],
-    settling(0.25)[:3],
-    np.r_[settling(0.25)[:5], np.nan, settling(0.25)[6:]],
-    np.r_[settling(0.25)[:5], np.inf],
-    settling(0.25).reshape(4, 5),
+@pytest.mark.parametrize("errors, held", [
+    ([], 7 * PS),
+    (settling(0.25)[:3], 7 * PS),
+    (settling(0.25)[:5], 7 * PS),
+    (np.r_[settling(0.25)[:5], np.nan, settling(0.25)[6:]], 7 * PS),
+    (np.r_[settling(0.25)[:5], np.inf], 7 * PS),
+    (settling(0.25).reshape(4, 5), 7 * PS),
+    (settling(0.25), np.nan),
 ])
-def test_loop_gain_rejects_garbled_errors(errors):
+def test_loop_gain_rejects_garbled_errors(errors, held):
     with pytest.raises(ValueError):
-        measure.loop_gain(errors)
+        measure.loop_gain(errors, held)
 
 
 @pytest.mark.parametrize("k, f_ref", [(0.0, 100e6), (-0.25, 100e6), (2.0, 100e6), (np.nan, 100e6),
@@ -411,6 +533,27 @@ def test_step_comparison_ends_after_twenty_cycles():
     assert measure.step_error_pct(transistor, step_response(0.2)) == 0.0
     transistor[21] += 0.5
     assert measure.step_error_pct(transistor, step_response(0.2)) == pytest.approx(100 * 0.5 / 3.2, abs=1e-9)
+
+
+def first_order_loop(k, settled, start, step_edge, cycles=45, step=20.0):
+    """PFD errors of a first-order loop started `start` off its settled error, with a reference step."""
+    ring = settled + start
+    errors = []
+    for edge in range(cycles):
+        error = ring - (step if edge == step_edge else 0.0)
+        errors.append(error)
+        ring -= k * (error - settled)
+    return np.array(errors)
+
+
+def test_settle_with_a_step_against_the_same_model():
+    # The settling is still 4 ps from its end when the step lands, and both runs carry it.
+    transistor = first_order_loop(0.15, 5.0, 60.0, 17) + 0.2 * np.where(np.arange(45) % 2, 1.0, -1.0)
+    model = first_order_loop(0.15, 5.0, 60.0, 17)
+    assert abs(model[16] - 5.0) > 3.0
+    assert measure.step_error_pct(transistor[17:], model[17:]) < 5.0
+    # subtracting the error before the step from one of them counts the rest of the settling in full
+    assert measure.step_error_pct(transistor[17:] - (np.mean(transistor[14:17]) - 5.0), model[17:]) > 20.0
 
 
 def test_standing_error_left_in_counts_in_full():
