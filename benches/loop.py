@@ -335,10 +335,12 @@ def figures(t, v, vddl, vdd, first_edge):
         print(f"loop: no loop gain from the ring's own error: {error}", flush=True)
 
     # loop gain from vctrl's correction of the phase step
+    # vctrl dips for about 5 ns after each pump pulse before it settles, so the step is read
+    # from one reference edge to the next rather than 3 ns after the pulse as vctrl_steps does.
     try:
         free = np.isfinite(ring_period)
         slope = measure.tuning_slope(ring_period[free], vctrl_at_edge[free])
-        step = float(vctrl_steps(t, vctrl, first_edge, [STEP_EDGE])[0])
+        step = float(vctrl_at_edge[STEP_EDGE + 1] - vctrl_at_edge[STEP_EDGE])
         result["tuning_slope_ps_per_v"] = slope * 1e12
         result["step_vctrl_mv"] = step * 1e3
         result["step_loop_gain"] = measure.step_gain(step, slope, N, pfd_error[STEP_EDGE] - held_error)

@@ -65,6 +65,14 @@ def test_settle_with_a_step_against_the_same_model():
     assert figure < 5.0
 
 
+@pytest.mark.xfail(strict=True, reason="with the settled error left in, a tt-like model (K = 0.25, held at -4.1 ps) "
+                   "reads -0.67 ps two cycles after the step, so a 0.2 ps ripple counts as 30 %")
+def test_tt_settle_with_a_step_against_the_same_model():
+    model = first_order_loop(0.25, -4.1, -75.0)
+    run = (model + 0.2 * np.where(np.arange(EDGES) % 2, 1.0, -1.0)) * PS
+    assert loop.step_comparison(run, loop.model_errors(model_output(model), EDGES)) < 5.0
+
+
 def test_saved_run_against_the_model():
     # The model has settled at -20 ps with K = 0.2, so its second cycle after the step is -16.8 ps.
     # The run differs most on edge 38, at 9.6 ps against -19.954 ps.

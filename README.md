@@ -98,6 +98,8 @@ make test     # netlists from the schematics, the unit tests, the whole sign-off
 | `make model` | The controller and the core model at N = 24, 27 and 30 (benches/model.py), CORNER=tt |
 | `make test` | Netlists, the unit tests, the whole sign-off and the pending list |
 
+The loop bench prints one line a reference cycle with the PFD's error, the ring's own error (N times its mean period between replacements, less the reference period), the ring's period and vctrl, then its figures. K is fitted to the settling before the step against the error held at the end of the run, and is also read from vctrl's correction of the phase step. You can read a finished run again without ngspice, for example after a change to the measurements, with `SIGNOFF_CORNER=tt python3 benches/loop.py --from FOLDER LOG`, where FOLDER holds the run's loop.txt and loop.log and LOG is the bench's printout of that run.
+
 The power by block comes from `python3 benches/power.py`. `make review-r1` and the targets `blocks`, `layout` and `datasheet` are not built yet and exit with a message.
 
 ## Layout of the repository

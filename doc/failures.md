@@ -198,3 +198,11 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 **sel_gen power, first attempt (not in the cell).** sel_gen runs about 50 units (4.92 mA on vcc at tt, benches/sel_gen.py on the schematic), and its timing-critical stages alone need about 25, so its 1.0 mA line needs a different architecture. Halving the tails of the retiming, the chain latches other than L3 and L4, vref, the in_window slave and the arm OR, at the same swing, brought vcc to 4.00 mA. The window then opened 47 ps after the rejected edge at N = 30 and delay 0, in place of 80 ps before it, because the slower H0 delivered L3's data after H3 had opened, and arm no longer fell in time at N = 27 and 24. The cell is unchanged. H0 and the arm path must keep their current in the next attempt.
 
 **sel_gen bench out of date.** The bench's instance line still had the ports from before the compared-edge change, so ngspice rejected it. It now has the ring, replica gate and arm ports with their loads, and a ratio option. Its in_window sweep does not yet place the reference right at N = 27 and 24.
+
+## Loop measurements
+
+**Loop gain fitted to a settling that had not ended (R38).** The fit over cycles 1 to 16 took its settled error from the sequence itself, so the tt loop read K = 0.279 (4.44 MHz) with a settled error of −14.7 ps while it then held at −4.1 ps. The fit now takes the settled error from the held stretch and leaves out the first two cycles. Read again from the same tt waveforms (benches/loop.py --from, schematic), it gives K = 0.161 (2.57 MHz), under the 3 MHz that bandwidth_tt asks. Its own settled error is −3.87 ps against −4.08 ps held, so it passes the 2 ps test, but only narrowly: leaving out three cycles in place of two moves that error to +43 ps, because the PFD's reading alternates by up to ±10 ps early in the settling, and the ring's own error gives +2.6 ps against −4.9 ps held. The cycle ratios give K of about 0.12 at 40 to 80 ps of error and 0.25 at 4 to 6 ps, and vctrl's correction of the phase step gives 0.283, so one K does not describe this loop (R39). This stays open.
+
+**vctrl read 3 ns after a pump pulse.** After each pump pulse vctrl dips about 1 mV below the level it settles at, and recovers over about 5 ns. Across the phase step's edge at tt, vctrl read 2 ns before and 3 ns after the edge moves by 5.50 mV, while it settles 4.99 mV lower by the next edge. K from the step's correction is therefore read from one reference edge to the next. The suppressed cycle's ratio (`--suppress-at`) still reads both of its steps 3 ns after the edge.
+
+**Step comparison scaled by an error near zero.** With no settled error subtracted, step_error_pct divides by the model's error two cycles after the step, which is the held error plus 20K(1 − K) ps. At tt that is about −4.1 + 3.75 ps, so a first-order model with K = 0.25 from the same start reads −0.76 ps there, and the tt run's 2.3 ps largest difference comes to 302 %. The scale must become the step's own part of that error before the row means anything. This stays open and is listed as an expected failure in tests/test_loop_step.py.
