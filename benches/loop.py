@@ -541,7 +541,12 @@ def main():
         print(f"{name} = {value:.4g}")
 
     # model of the same start and step
-    model = model_step(c["name"], band, start_preset, pfd_error.size)
+    # A model run that fails withholds step_error_pct only, so the transistor figures above still count.
+    try:
+        model = model_step(c["name"], band, start_preset, pfd_error.size)
+    except logic.BenchError as error:
+        print(f"loop: the model's {MODEL_CASE} failed, so step_error_pct is not given: {error}", flush=True)
+        return
     if model is None:
         print(f"loop: the model has no parameters at {c['name']}, so step_error_pct is not given")
         return

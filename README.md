@@ -22,13 +22,14 @@ Every analog block is a transistor schematic on the PDK, and the loop bench join
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
-| Loop bandwidth, K fitted to the settling | 4.44 MHz (K = 0.279) at tt, 11.5 MHz (K = 0.72) at ff | 3 to 5 MHz at tt, 1.9 to 8 MHz | loop, tt and ff |
-| Start of the settling, off lock | −65 ps a cycle at tt, +57 ps at ff | at least 50 ps | loop, tt and ff |
+| Loop bandwidth, K fitted to the settling against the held error | 2.57 MHz (K = 0.161) at tt; 11.5 MHz (K = 0.72) at ff from the earlier fit, which took the settled error from the settling | 3 to 5 MHz at tt, 1.9 to 8 MHz | loop, tt and ff (tt read again with `--from`) |
+| K from vctrl's correction of the phase step | 0.283 at tt (4.99 mV at −45.7 ps/V of ring period) | | loop, tt (read again with `--from`) |
+| Start of the settling, off lock | −76 ps a cycle at tt (against the held error), +57 ps at ff | at least 50 ps | loop, tt and ff |
 | Held reference cycles after the step | 20 of the last 20 at tt and ff; no band at ss | at least 20 | loop, tt, ff, ss |
 | Period error of the replaced cycle, trim at 0 | 4.93 ps at tt, 30.7 ps at ff | at most 4 ps | loop, tt and ff |
 | Reference spur at 3.0 GHz | −41.8 dBc at tt, −21.2 dBc at ff | at most −35 dBc | loop, tt and ff |
 | Power at 3.0 GHz | 39.1 mW | at most 28 mW | loop, tt |
-| Model against transistors after the 20 ps step | 139 % at tt, 54 % at ff | at most 20 % | loop, tt (sign-off run) and ff |
+| Model against transistors after the 20 ps step | no figure yet, since the model's case from the loop bench's own start is not in this tree; 139 % at tt and 54 % at ff against a model with its settled error taken off | at most 20 % | loop, tt (sign-off run) and ff |
 | Replaced edge after the reference, references 1 to 33 ps after the ring edge | 55.3 to 55.9 ps | | review-r1, tt |
 | Move of the edges next to the replaced one, within ±50 ps | 31 ps (1.8 ps from −10 to +33 ps) | 0 | review-r1, tt |
 | PFD gain against the free-running error, N = 30, 27, 24 | 1.063, 1.044, 1.033 | 0.9 to 1.1 | review-r12, tt |
@@ -44,7 +45,7 @@ Every analog block is a transistor schematic on the PDK, and the loop bench join
 | Model lock, 3 ratios, and lock times | 3 ratios, 0.80 and 0.81 µs at tt; at ff the band search raises cal_fail; no fit at ss | 3 ratios, at most 3 µs | model, parameters from make blocks |
 | Least CML swing and HBT Vce in the ring | 304 mV, 0.505 V | 300 mV, 0.4 V | benches/ring.py, tt |
 
-The loop bench now finds its own band and preset codes at its corner, as the controller does, and the model's parameters come from `make blocks` at each corner. The figures of this paragraph's table at ff and ss, and the new tt loop figures, come from the loop and block benches run on the schematic in this commit's tree; doc/crossings.md gives the crossing cases, and doc/failures.md the corner failures still open. The loop corrects and holds. At tt it starts 65 ps a cycle fast, settles with K = 0.279, holds all 20 counted cycles after the 20 ps step, and meets lock_tran_tt and bandwidth_tt. Its period error of 4.93 ps comes from the lock point, because the loop bench runs with the trim at 0 and the calibration that moves the lock point is not in that bench yet. In the model the cold start fails at ff, because band 15 runs at 2.48 GHz at the ladder midpoint there, so the band search raises cal_fail as the plan asks. At ss the block fit stops, because the PFD's pulses move no net charge there. The earlier alternation came from a mux window that closed while the replaced edge was still settling (R22 in doc/design_review.rst). The window now has sharp edges and closes about 124 ps after the rejected edge, and the reference sweep of `make review-r1` shows the replaced edge 55.3 to 55.9 ps after the reference from 1 to 33 ps. An earlier reference still moves the ring's next edge, because that edge then meets the window's close, so the sweep fails its ±50 ps bar and stands in `signoff/pending`. Suppress now drives an input of the window NOR, because handing the NOR's current between two tails left the sharp select halfway for 400 ps and threw the ring out of the window.
+The loop bench now finds its own band and preset codes at its corner, as the controller does, and the model's parameters come from `make blocks` at each corner. The figures of this paragraph's table at ff and ss, and the new tt loop figures, come from the loop and block benches run on the schematic in this commit's tree; doc/crossings.md gives the crossing cases, and doc/failures.md the corner failures still open. The loop corrects and holds. At tt it starts 65 ps a cycle fast, settles with K = 0.161 against the error it then holds (2.57 MHz, under the 3 MHz that bandwidth_tt asks), holds all 20 counted cycles after the 20 ps step, and meets lock_tran_tt. Its K rises from about 0.12 far from lock to 0.25 near it. Its period error of 4.93 ps comes from the lock point, because the loop bench runs with the trim at 0 and the calibration that moves the lock point is not in that bench yet. In the model the cold start fails at ff, because band 15 runs at 2.48 GHz at the ladder midpoint there, so the band search raises cal_fail as the plan asks. At ss the block fit stops, because the PFD's pulses move no net charge there. The earlier alternation came from a mux window that closed while the replaced edge was still settling (R22 in doc/design_review.rst). The window now has sharp edges and closes about 124 ps after the rejected edge, and the reference sweep of `make review-r1` shows the replaced edge 55.3 to 55.9 ps after the reference from 1 to 33 ps. An earlier reference still moves the ring's next edge, because that edge then meets the window's close, so the sweep fails its ±50 ps bar and stands in `signoff/pending`. Suppress now drives an input of the window NOR, because handing the NOR's current between two tails left the sharp select halfway for 400 ps and threw the ring out of the window.
 
 ### Power by block
 
