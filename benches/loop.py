@@ -312,6 +312,9 @@ def figures(t, v, vddl, vdd, first_edge):
     if np.any(held):
         held_error = float(np.mean(pfd_error[cycles][held]))
         result["held_error_ps"] = held_error * 1e12
+        difference = (pfd_error - ring_error)[cycles][held]
+        if np.all(np.isfinite(difference)):
+            result["held_pfd_less_ring_ps"] = float(np.mean(difference)) * 1e12
 
     # loop gain from the settling before the step, against the held error
     # Edge 0 meets the ring's free-running phase, so the sequence starts at edge 1.
