@@ -37,6 +37,7 @@ STEP_EDGE = 17          # first reference edge moved by the phase step
 STEP = 20e-12
 START_ERROR = 50e-12    # least error a cycle at the start, from the lock point
 MODEL_CASE = "step_20ps"
+HELD_TAIL = 8           # last edges whose mean is a run's held error in the step comparison
 MODEL_LINE = re.compile(r"^model_error_ps\b.*$", re.M)
 MODEL_VALUE = re.compile(r"^model_error_ps (\d+) = (\S+)$")
 
@@ -471,12 +472,19 @@ def step_comparison(pfd_error, model):
     """step_error_pct of the run's PFD errors (s) against the model's (ps), edge by edge from the step on.
 
     Both runs start from the same codes and take the same step on the same
-    edge, so neither has a settled error taken off.
+    edge, so the settling they carry into the step is alike. Each run's own
+    held error, the mean of its last HELD_TAIL edges, is taken off, because
+    the step's response two cycles on is only about 20 K (1 - K) ps and a
+    standing error of a few ps would swamp the share it is scaled by.
     """
     transistor = np.asarray(pfd_error, dtype=float) * 1e12
     model = np.asarray(model, dtype=float)
     if transistor.shape != model.shape:
         raise ValueError(f"{transistor.size} transistor edges against {model.size} model edges")
+    if transistor.size < STEP_EDGE + HELD_TAIL:
+        raise ValueError(f"{transistor.size} edges leave no held stretch after the step")
+    transistor = transistor - np.mean(transistor[-HELD_TAIL:])
+    model = model - np.mean(model[-HELD_TAIL:])
     return measure.step_error_pct(transistor[STEP_EDGE:], model[STEP_EDGE:])
 
 
@@ -484,11 +492,10 @@ def finished_run(folder):
     """Waveforms, first reference edge and step count of a finished run in folder."""
     text = (folder / "loop.log").read_text()
     first = re.search(r"^first_edge_ns = (\S+)", text, re.M)
-    rows = re.findall(r"No\. of Data Rows\s*:\s*(\d+)", text)
-    if not first or not rows:
+    if not first:
         raise spice.SimulationError(f"{folder / 'loop.log'} holds no finished loop run")
     t, v = columns(folder / "loop.txt")
-    return t, v, float(first.group(1)) * 1e-9, int(rows[-1])
+    return t, v, float(first.group(1)) * 1e-9, t.size
 
 
 def main():

@@ -65,21 +65,43 @@ def test_settle_with_a_step_against_the_same_model():
     assert figure < 5.0
 
 
-@pytest.mark.xfail(strict=True, reason="with the settled error left in, a tt-like model (K = 0.25, held at -4.1 ps) "
-                   "reads -0.67 ps two cycles after the step, so a 0.2 ps ripple counts as 30 %")
+@pytest.mark.xfail(strict=True, reason="at K = 0.25 the step's share two cycles on is 20 K (1 - K) = 3.75 ps, "
+                   "so a 0.2 ps ripple alone reads 5.3 % against the 5 % bar")
 def test_tt_settle_with_a_step_against_the_same_model():
     model = first_order_loop(0.25, -4.1, -75.0)
     run = (model + 0.2 * np.where(np.arange(EDGES) % 2, 1.0, -1.0)) * PS
     assert loop.step_comparison(run, loop.model_errors(model_output(model), EDGES)) < 5.0
 
 
+def test_tt_settle_with_a_small_ripple_against_the_same_model():
+    model = first_order_loop(0.25, -4.1, -75.0)
+    run = (model + 0.1 * np.where(np.arange(EDGES) % 2, 1.0, -1.0)) * PS
+    assert loop.step_comparison(run, loop.model_errors(model_output(model), EDGES)) < 5.0
+
+
 def test_saved_run_against_the_model():
-    # The model has settled at -20 ps with K = 0.2, so its second cycle after the step is -16.8 ps.
-    # The run differs most on edge 38, at 9.6 ps against -19.954 ps.
+    # The model has settled at -20 ps with K = 0.2, so from the step on it reads -20 + 4 * 0.8 ** (k - 1),
+    # and its held error h over edges 35 to 42 lies 4 * mean(0.8 ** 17..24) above -20. The run holds
+    # -11.8625 ps over the same edges, and differs most on edge 21 (k = 4), at -32.6 ps.
     model = first_order_loop(0.2, -20.0, 0.0)
     figure = loop.step_comparison(np.array(RUN) * PS, loop.model_errors(model_output(model), EDGES))
     print(f"saved tt run against a settled model of gain 0.2: {figure:.1f} %")
-    assert figure == pytest.approx(100 * (9.6 + 20 - 4 * 0.8 ** 20) / 16.8, abs=0.01)
+    h = 4 * np.mean(0.8 ** np.arange(17, 25))
+    assert figure == pytest.approx(100 * (32.6 - 11.8625 + 4 * 0.8 ** 3 - h) / (3.2 - h), abs=0.05)
+
+
+def test_standing_errors_are_not_a_disagreement():
+    model = first_order_loop(0.25, -4.1, -75.0)
+    assert loop.step_comparison((model + 6.0) * PS, loop.model_errors(model_output(model), EDGES)) \
+        == pytest.approx(0.0, abs=0.01)
+
+
+def test_a_step_response_twice_the_model_s():
+    settled = first_order_loop(0.25, 0.0, 0.0)
+    run = 2.0 * settled
+    # from the step on the model reads 20 * 0.25 * 0.75 ** (k - 1) past its held error, k >= 1
+    figure = loop.step_comparison(run * PS, loop.model_errors(model_output(settled), EDGES))
+    assert figure == pytest.approx(100.0, abs=1.0)
 
 
 def test_saved_run_with_a_missing_edge():
