@@ -36,6 +36,11 @@ COUNT_TIME = 100e-9
 INJECT_HIGH = 2.5
 INJECT_LOW = 2.2
 INJECT_EDGE = 50e-12
+# The counter is held in reset through the operating point and released well before any count
+RESET_RELEASE = 2e-9
+# The count runs hold the reset over several divided clocks, to show the hold
+COUNT_RELEASE = 8e-9
+RELEASE_RAMP = 100e-12
 LOAD_SIDE = 3.1  # cap_cmim side in um, about 15 fF, as the ring bench's tap_buf and out_buf stand-ins
 
 RING_CELLS = ["osc_tail", "osc_stage", "osc_mux", "osc_bank"]
@@ -92,6 +97,18 @@ def counts_between(clock_edges, pulse_edges):
     clock_edges = _times("clock edges", clock_edges)
     pulse_edges = _times("pulse edges", pulse_edges, least=2)
     return [int(np.sum((clock_edges >= a) & (clock_edges < b))) for a, b in zip(pulse_edges, pulse_edges[1:])]
+
+
+def release_count(clock_edges, pulse_edges, release):
+    """Clock edges after the reset's release up to the first pulse, that pulse's own edge included."""
+    clock_edges = _times("clock edges", clock_edges)
+    pulse_edges = _times("pulse edges", pulse_edges)
+    if not np.isfinite(release):
+        raise ValueError(f"release {release!r} is not a time")
+    later = pulse_edges[pulse_edges > release]
+    if later.size == 0:
+        raise ValueError("no pulse after the release")
+    return int(np.sum((clock_edges > release) & (clock_edges <= later[0])))
 
 
 def high_times(time_s, signal, level):
@@ -304,7 +321,7 @@ def ring_deck(band, vctrl):
     return "\n".join(lines) + "\n"
 
 
-def divider_deck(band, vctrl, injection=None, ratio=2, swallow=False, tstop=LOCK_TIME):
+def divider_deck(band, vctrl, injection=None, ratio=2, swallow=False, tstop=LOCK_TIME, release=RESET_RELEASE):
     """Divider on its own supply source; injection in Hz drives tap_buf, None holds it balanced."""
     c = spice.corner()
     vddl = c["vddl"]
@@ -344,10 +361,12 @@ def divider_deck(band, vctrl, injection=None, ratio=2, swallow=False, tstop=LOCK
         lines.append(f"vswallow swallow_src 0 pulse(0 {vddl} {SWALLOW_AT} 100p 100p 10n 1)")
     else:
         lines.append("vswallow swallow_src 0 0")
-    lines += [f"xrswallow swallow_src swallow vss {R500}", ""]
+    lines += [f"xrswallow swallow_src swallow vss {R500}"]
+    lines += [f"vreset reset_src 0 pwl(0 {vddl} {release} {vddl} {release + RELEASE_RAMP} 0)",
+              f"xrreset reset_src div_reset vss {R500}", ""]
 
     lines += [
-        "xdiv in_p in_n vbm vbx vbn band3 band2 band1 band0 ratio1 ratio0 swallow",
+        "xdiv in_p in_n vbm vbx vbn band3 band2 band1 band0 ratio1 ratio0 swallow div_reset",
         "+ div_p div_n clk_p clk_n div_cmos pulse vccd vddl vss divider",
         "",
         "* sel_gen input pairs and controller inputs",
@@ -364,10 +383,10 @@ def divider_deck(band, vctrl, injection=None, ratio=2, swallow=False, tstop=LOCK
         "xctl1 ctl1 div_cmos vddl vss sg13g2_inv_1",
         "xctl2 ctl2 pulse vddl vss sg13g2_inv_1",
         "",
-        "* Start from the bias's own point and one divider state, and shunt every node: the",
-        "* op fails on the TSPC flops' floating nodes and with the bias loop left free.",
+        "* Start from the bias's own point and one ilfd state, and shunt every node: the op",
+        "* from zero runs into a NaN in the bias's HBTs.",
         ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in bias_point().items()),
-        ".ic v(xdiv.xfront.n1p)=1.75 v(xdiv.xfront.n1n)=1.45 v(div_cmos)=0",
+        ".ic v(xdiv.xfront.n1p)=1.75 v(xdiv.xfront.n1n)=1.45",
         ".options method=trap rshunt=1e9",
         f".tran 1p {tstop} 0 {TMAX}",
         ".control",
@@ -416,16 +435,26 @@ def lock_run(band, vctrl, injection):
 
 def count_run(vctrl, injection, ratio):
     folder = spice.workdir("divider") / f"count_r{ratio}"
-    data, seconds = timed_run(divider_deck(COUNT_BAND, vctrl, injection, ratio, swallow=True, tstop=COUNT_TIME),
-                              folder, "divider")
+    data, seconds = timed_run(divider_deck(COUNT_BAND, vctrl, injection, ratio, swallow=True, tstop=COUNT_TIME,
+                                           release=COUNT_RELEASE), folder, "divider")
     time_s = data[:, 0]
     level = 0.5 * spice.corner()["vddl"]
+
+    # Hold and first count after the release. A clock edge during the release ramp may or may
+    # not be taken, so the count starts once the reset is fully low.
+    held = time_s < COUNT_RELEASE
+    held_clocks = int(np.sum(crossings(time_s[held], data[held, 2] - level) > 0))
+    held_pulse = float(np.max(data[held, 3]))
+    first = release_count(crossings(time_s, data[:, 2] - level), crossings(time_s, data[:, 3] - level),
+                          COUNT_RELEASE + RELEASE_RAMP)
+
     keep = time_s >= COUNT_SETTLE
     clock = crossings(time_s[keep], data[keep, 2] - level)
     pulses = crossings(time_s[keep], data[keep, 3] - level)
     widths = high_times(time_s[keep], data[keep, 3], level)
     period = float(np.mean(np.diff(clock))) if len(clock) > 2 else float("nan")
-    return dict(counts=counts_between(clock, pulses), pulses=pulses, widths=widths / period, seconds=seconds)
+    return dict(counts=counts_between(clock, pulses), pulses=pulses, widths=widths / period, seconds=seconds,
+                held_clocks=held_clocks, held_pulse=held_pulse, first=first, level=level)
 
 
 def counter_ok(result, modulus):
@@ -558,11 +587,15 @@ def main():
             r = future.result()
             seconds.append(r["seconds"])
             full, swallowed, single = counter_ok(r, RATIOS[ratio])
-            flags.append((full and single, swallowed))
+            released = r["held_clocks"] > 0 and r["held_pulse"] < r["level"] and r["first"] == RATIOS[ratio]
+            flags.append((full and single, swallowed, released))
             print(f"ratio {ratio:02b}: counts {r['counts']}, pulse widths "
                   f"{np.round(r['widths'], 2).tolist()} clocks, {r['seconds']:.1f} s", flush=True)
+            print(f"ratio {ratio:02b}: {r['held_clocks']} clocks held in reset with the pulse at most "
+                  f"{r['held_pulse']:.3f} V, first pulse {r['first']} clocks after the release", flush=True)
         print(f"count_ok = {int(all(f[0] for f in flags))}")
         print(f"swallow_ok = {int(all(f[1] for f in flags))}")
+        print(f"reset_ok = {int(all(f[2] for f in flags))}")
 
     pool.shutdown()
     print(f"transient_s = {np.mean(seconds):.1f}")

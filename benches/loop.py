@@ -54,7 +54,7 @@ CODE_PORTS = (
     + [f"trim{i}" for i in (5, 4, 3, 2, 1, 0)]
     + [f"strim{i}" for i in (5, 4, 3, 2, 1, 0)]
     + [f"preset{i}" for i in (6, 5, 4, 3, 2, 1, 0)]
-    + ["ratio1", "ratio0", "swallow", "delay1", "delay0", "suppress", "loop_hold"]
+    + ["ratio1", "ratio0", "swallow", "delay1", "delay0", "suppress", "loop_hold", "div_reset"]
 )
 DRIVEN = ("loop_hold", "suppress")
 FLAG_PORTS = ["early", "ref_first", "in_window", "above_preset", "pulse"]
@@ -79,7 +79,7 @@ def code_levels(codes):
     levels.update(zip([f"strim{i}" for i in (5, 4, 3, 2, 1, 0)], bits(codes["strim"], 6)))
     levels.update(zip([f"preset{i}" for i in (6, 5, 4, 3, 2, 1, 0)], bits(codes["preset"], 7)))
     levels.update(zip(["ratio1", "ratio0"], bits(RATIOS[codes.get("n", N)], 2)))
-    levels.update(swallow=0, suppress=0)
+    levels.update(swallow=0, suppress=0, div_reset=0)
     levels.update(zip(["delay1", "delay0"], bits(codes["delay"], 2)))
     return levels
 

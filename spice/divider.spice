@@ -22,12 +22,12 @@ xbank3b n3p n3n band3 band2 band1 band0 vss osc_bank
 xbank3c n3p n3n band3 band2 band1 band0 vss osc_bank
 .ends divider_front
 
-.subckt divider in_p in_n vbm vbx vbn band3 band2 band1 band0 ratio1 ratio0 swallow
+.subckt divider in_p in_n vbm vbx vbn band3 band2 band1 band0 ratio1 ratio0 swallow div_reset
 + div_p div_n clk_p clk_n div_cmos pulse vcc vddl vss
 
 xfront in_p in_n vbm vbx vbn band3 band2 band1 band0 div_p div_n clk_p clk_n vcc vss divider_front
 
 * CMOS clock and counter
 xconv div_p div_n div_cmos vbn vcc vddl vss cml2cmos
-xcount div_cmos ratio1 ratio0 swallow pulse vddl vss tspc_div
+xcount div_cmos ratio1 ratio0 swallow div_reset pulse vddl vss tspc_div
 .ends divider

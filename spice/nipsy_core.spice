@@ -4,7 +4,7 @@
 + band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
 + strim5 strim4 strim3 strim2 strim1 strim0
 + preset6 preset5 preset4 preset3 preset2 preset1 preset0
-+ ratio1 ratio0 swallow delay1 delay0 suppress loop_hold
++ ratio1 ratio0 swallow delay1 delay0 suppress loop_hold div_reset
 + early ref_first in_window above_preset pulse vcc vddl vss
 
 * bias
@@ -15,7 +15,7 @@ xring vctrl band3 band2 band1 band0 ref_p ref_n sel_p sel_n vbn vbm vbx
 + n1p n1n n2p n2n n3p n3n vcc vss osc_ring
 
 * divider chain, fed from the mux's ring input
-xdiv n3p n3n vbm vbx vbn band3 band2 band1 band0 ratio1 ratio0 swallow
+xdiv n3p n3n vbm vbx vbn band3 band2 band1 band0 ratio1 ratio0 swallow div_reset
 + div_p div_n clk_p clk_n div_cmos pulse vcc vddl vss divider
 
 * window, PFD gate, its replica and the arm pulse

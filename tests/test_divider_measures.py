@@ -389,3 +389,40 @@ def test_counter_pulse_must_be_one_clock_wide(widths):
 def test_counter_without_pulses_fails_every_check():
     result = dict(counts=[], pulses=np.array([]), widths=np.array([]))
     assert divider.counter_ok(result, 9) == (False, False, False)
+
+
+# first count after the reset's release
+
+def test_release_count_counts_from_the_release():
+    period = 1.2 * NS
+    clock_edges = np.arange(20) * period
+    pulses = np.array([8.28, 18.28]) * period
+    assert divider.release_count(clock_edges, pulses, 6.5 * period) == 2
+
+
+def test_release_count_of_ten():
+    period = 1.2 * NS
+    clock_edges = np.arange(30) * period
+    release = 4.5 * period
+    pulses = np.array([14 * period + 280 * PS, 24 * period + 280 * PS])
+    assert divider.release_count(clock_edges, pulses, release) == 10
+    assert divider.release_count(clock_edges, pulses, release - period) == 11
+
+
+def test_release_count_skips_pulses_before_the_release():
+    period = 1.2 * NS
+    clock_edges = np.arange(40) * period
+    pulses = np.array([2 * period + 280 * PS, 30 * period + 280 * PS])
+    assert divider.release_count(clock_edges, pulses, 20.5 * period) == 10
+
+
+@pytest.mark.parametrize("clock_edges, pulses, release", [
+    (np.arange(10) * NS, np.array([2.5 * NS]), 5.5 * NS),
+    (np.arange(10) * NS, np.array([]), 1.5 * NS),
+    (np.array([0, np.nan, 2]) * NS, np.array([1.5 * NS]), 0.5 * NS),
+    (np.arange(10) * NS, np.array([3.5, 2.5]) * NS, 0.5 * NS),
+    (np.arange(10) * NS, np.array([3.5 * NS]), np.nan),
+])
+def test_release_count_rejects_missing_input(clock_edges, pulses, release):
+    with pytest.raises(FAILS):
+        divider.release_count(clock_edges, pulses, release)
