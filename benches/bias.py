@@ -92,6 +92,41 @@ quit
 """
 
 
+def op_deck(c):
+    """The same bias and loads on a DC supply, for the settled values and the operating point."""
+    return f"""bias_beta operating point
+{spice.header()}
+{spice.cells(["bias_beta"])}
+Vcc vcc 0 {c["vdd"]}
+Vss vss 0 0
+Xbias vbn vcc vss bias_beta
+Vload dl 0 1.0
+Xload dl vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 m={LOAD_UNITS} as=3.4p ad=1.9p ps=21.36u pd=10.76u
+Vunit du 0 1.0
+Xunit du vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+.control
+op
+print i(vunit) v(vcc)-v(xbias.vr)
+.endc
+.end
+"""
+
+
+def operating_point(text):
+    """Unit tail current in A and I*R in V from the op deck's printout."""
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0] in ("i(vunit)", "v(vcc)-v(xbias.vr)"):
+            values[words[0]] = float(words[2])
+    if len(values) != 2:
+        raise ValueError("the op printout lacks the unit current or I*R")
+    unit, ir = -values["i(vunit)"], values["v(vcc)-v(xbias.vr)"]
+    if not (np.isfinite(unit) and np.isfinite(ir)) or unit <= 0 or ir <= 0:
+        raise ValueError(f"unit current {unit!r} and I*R {ir!r} must be positive")
+    return unit, ir
+
+
 def figures(data):
     """Start-up and load-step figures from the wrdata columns."""
     t, vbn, iunit, ir = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
@@ -128,6 +163,19 @@ def main():
         print(f"{name} = {value:.3f}")
     print(f"sim_s = {elapsed:.1f}")
 
+    # Settled values, from the operating point that every bench starts from
+    print(f"corner {c['name']}: running the operating point")
+    try:
+        unit, ir = operating_point(spice.run(op_deck(c), folder, "bias_op"))
+    except spice.SimulationError as error:
+        print(f"no operating point: {error}")
+        print("op_found = 0")
+        return 1
+    print("op_found = 1")
+    print(f"op_tail_unit_ua = {unit * 1e6:.3f}")
+    print(f"op_ir_mv = {ir * 1e3:.3f}")
+    return 0
+
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

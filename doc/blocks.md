@@ -36,6 +36,8 @@ The arm pulse is the OR of L0, H0, L3 and L5 of the same chain. H0 and L0 lie be
 | vbn | out | analog | Gate bias of the unit tail |
 | vcc, vss | supply | | |
 
+The output device M18 is fed through M20, a pMOS whose gate comes from a diode on an 80 kΩ rppd, so vbn can't drive more than about twice the unit tail while the swing amplifier is railed. This also caps the start-up overshoot. M22 gives the amplifier's mirror load the same drop as M20 at the same current density, so the limit adds no offset to I·R.
+
 ### osc_tail
 
 | Port | Dir | Level | Meaning |
@@ -108,6 +110,7 @@ The arm pulse is the OR of L0, H0, L3 and L5 of the same chain. H0 and L0 lie be
 | clk | in | CMOS | Divided clock |
 | ratio1, ratio0 | in | CMOS | 0, 1, 2 divide by 8, 9, 10 |
 | swallow | in | CMOS | A high pulse of one count drops one count |
+| reset | in | CMOS | High holds every flop with its Qb high, so the count restarts at 0 with no swallow pending. The next rising clock edge after the release is the first count |
 | pulse | out | CMOS | One divided-clock period high in each count cycle |
 | vddl, vss | supply | | |
 

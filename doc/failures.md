@@ -198,3 +198,13 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 **sel_gen power, first attempt (not in the cell).** sel_gen runs about 50 units (4.92 mA on vcc at tt, benches/sel_gen.py on the schematic), and its timing-critical stages alone need about 25, so its 1.0 mA line needs a different architecture. Halving the tails of the retiming, the chain latches other than L3 and L4, vref, the in_window slave and the arm OR, at the same swing, brought vcc to 4.00 mA. The window then opened 47 ps after the rejected edge at N = 30 and delay 0, in place of 80 ps before it, because the slower H0 delivered L3's data after H3 had opened, and arm no longer fell in time at N = 27 and 24. The cell is unchanged. H0 and the arm path must keep their current in the next attempt.
 
 **sel_gen bench out of date.** The bench's instance line still had the ports from before the compared-edge change, so ngspice rejected it. It now has the ring, replica gate and arm ports with their loads, and a ratio option. Its in_window sweep does not yet place the reference right at N = 27 and 24.
+
+## Bias limit and counter reset
+
+**Bias limit moved I·R by up to 1 %.** The limit of the ring's operating-point attempt (M20 in M18's source, its gate on a diode fed by an 80 kΩ rppd) drops about 175 mV at the unit current at tt, which moved ao off aa and lowered the settled unit tail by 0.67 % at tt and 0.97 % at ss (bias_beta on a DC supply with its 46-unit load). M22 in the common source of the amplifier's mirror load now carries the whole tail at M20's current density, so both sides see the same drop, and the settled unit tail and I·R lie within 0.11 % of the cell without the limit at tt, ss and ff.
+
+**The limit does not mend the operating point of the larger decks.** With the limit, ngspice still finds no operating point for some ring, sampler and out_buf points (doc/crossings.md gives the table). Every failing run shows the same sequence: the first Newton attempt from zero gives a NaN in a VBIC device's self-heating, and gmin stepping, source stepping and the transient start that follow all fail. Which points fail changes with small circuit changes, as from one tt ring point that converged without the limit and fails with it. Skipping the first Newton attempt (`noopiter`) let some of them converge and broke others. The decks' start remains open.
+
+**Clock gate for the counter reset was slow.** A NAND and an inverter (x2 and x4) that held the flops' clock low in reset moved the counter pulse 113 ps later against the ilfd's edge at tt, and an x8 inverter still 96 ps. A pass gate with a pull-down moved it by 82 to 124 ps. The flops are now clocked as before, and the reset drives each flop's own nodes (a Qb pull-up and weak y and x pull-downs), which moves the pulse by 2.5 ps.
+
+**Divider deck from zero.** With the counter reset in place (its clock-gate form), the divider bench's free-running deck found no operating point at six of the seven corners and crossings without the bias's own point as `.ic` and the 1 GΩ shunts, and at 12 of 21 points with the bias point alone. The NaN lay in bias_beta's HBTs, so both stay in the deck. The hold of the divided clock during the operating point is no longer needed.
