@@ -206,3 +206,13 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 **vctrl read 3 ns after a pump pulse.** After each pump pulse vctrl dips about 1 mV below the level it settles at, and recovers over about 5 ns. Across the phase step's edge at tt, vctrl read 2 ns before and 3 ns after the edge moves by 5.50 mV, while it settles 4.99 mV lower by the next edge. K from the step's correction is therefore read from one reference edge to the next. The suppressed cycle's ratio (`--suppress-at`) still reads both of its steps 3 ns after the edge.
 
 **Step comparison scaled by an error near zero.** With no settled error subtracted, step_error_pct divides by the model's error two cycles after the step, which is the held error plus 20K(1 − K) ps. At tt that is about −4.1 + 3.75 ps, so a first-order model with K = 0.25 from the same start reads −0.76 ps there, and the tt run's 2.3 ps largest difference comes to 302 %. The scale must become the step's own part of that error before the row means anything. This stays open and is listed as an expected failure in tests/test_loop_step.py.
+
+## Bias limit and counter reset
+
+**Bias limit moved I·R by up to 1 %.** The limit of the ring's operating-point attempt (M20 in M18's source, its gate on a diode fed by an 80 kΩ rppd) drops about 175 mV at the unit current at tt, which moved ao off aa and lowered the settled unit tail by 0.67 % at tt and 0.97 % at ss (bias_beta on a DC supply with its 46-unit load). M22 in the common source of the amplifier's mirror load now carries the whole tail at M20's current density, so both sides see the same drop, and the settled unit tail and I·R lie within 0.11 % of the cell without the limit at tt, ss and ff.
+
+**The limit does not mend the operating point of the larger decks.** With the limit, ngspice still finds no operating point for some ring, sampler and out_buf points (doc/crossings.md gives the table). Every failing run shows the same sequence: the first Newton attempt from zero gives a NaN in a VBIC device's self-heating, and gmin stepping, source stepping and the transient start that follow all fail. Which points fail changes with small circuit changes, as from one tt ring point that converged without the limit and fails with it. Skipping the first Newton attempt (`noopiter`) let some of them converge and broke others. The decks' start remains open.
+
+**Clock gate for the counter reset was slow.** A NAND and an inverter (x2 and x4) that held the flops' clock low in reset moved the counter pulse 113 ps later against the ilfd's edge at tt, and an x8 inverter still 96 ps. A pass gate with a pull-down moved it by 82 to 124 ps. The flops are now clocked as before, and the reset drives each flop's own nodes (a Qb pull-up and weak y and x pull-downs), which moves the pulse by 2.5 ps.
+
+**Divider deck from zero.** With the counter reset in place (its clock-gate form), the divider bench's free-running deck found no operating point at six of the seven corners and crossings without the bias's own point as `.ic` and the 1 GΩ shunts, and at 12 of 21 points with the bias point alone. The NaN lay in bias_beta's HBTs, so both stay in the deck. The hold of the divided clock during the operating point is no longer needed.
