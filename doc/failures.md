@@ -205,7 +205,7 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **vctrl read 3 ns after a pump pulse.** After each pump pulse vctrl dips about 1 mV below the level it settles at, and recovers over about 5 ns. Across the phase step's edge at tt, vctrl read 2 ns before and 3 ns after the edge moves by 5.50 mV, while it settles 4.99 mV lower by the next edge. K from the step's correction is therefore read from one reference edge to the next. The suppressed cycle's ratio (`--suppress-at`) still reads both of its steps 3 ns after the edge.
 
-**Step comparison scaled by an error near zero.** With no settled error subtracted, step_error_pct divides by the model's error two cycles after the step, which is the held error plus 20K(1 − K) ps. At tt that is about −4.1 + 3.75 ps, so a first-order model with K = 0.25 from the same start reads −0.76 ps there, and the tt run's 2.3 ps largest difference comes to 302 %. The scale must become the step's own part of that error before the row means anything. This stays open and is listed as an expected failure in tests/test_loop_step.py.
+**Step comparison scaled by an error near zero.** With no settled error subtracted, step_error_pct divided by the model's error two cycles after the step, which is the held error plus 20K(1 − K) ps. At tt that is about −4.1 + 3.75 ps, so a first-order model with K = 0.25 from the same start read −0.76 ps there, and the tt run's 2.3 ps largest difference came to 302 %. Each run's own held error, the mean of its last eight edges, is now taken off both sequences before they are compared, so the scale is the step's own response. At K = 0.25 that response is 3.75 ps two cycles on, so 0.2 ps of alternation alone reads 5.3 %, and that unit case stays as an expected failure in tests/test_loop_step.py.
 
 ## Bias limit and counter reset
 
