@@ -133,6 +133,14 @@ def trim_step(lsb, charge_per_ps, period=REF_PERIOD):
 
 # Runs
 
+def check_band_bits(code_bits):
+    """Refuse a ring deck whose band bits can't carry every code in BANDS."""
+    for band in BANDS:
+        bits = list(code_bits(band))
+        if sum(bit << k for k, bit in enumerate(reversed(bits))) != band:
+            raise BlockError(f"the ring deck sets {len(bits)} band bits, so band {band} can't be run")
+
+
 def ring_point(folder, band, vctrl):
     """Ring frequency in Hz at one band and vctrl."""
     name = f"ring_b{band:02d}_v{vctrl:.2f}"
@@ -182,6 +190,7 @@ def trim_deck():
 
 def simulate(folder, jobs=2):
     """Every block run at this corner; returns the fitted values."""
+    check_band_bits(ring.code_bits)
     pfd_text, cycles = pump.pfd_bench()
     trim_text, trim_schedule = trim_deck()
     points = [(band, V_MID) for band in BANDS] + [(TUNING_BAND, v) for v in TUNING_VCTRL]

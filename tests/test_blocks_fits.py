@@ -53,6 +53,17 @@ def test_band_table_rejects_garbled_input(table):
         blocks.band_table(table)
 
 
+def test_band_bits_of_a_five_bit_deck_pass():
+    print("band bits: five bits carry codes 0 to 31")
+    blocks.check_band_bits(lambda band: [(band >> bit) & 1 for bit in (4, 3, 2, 1, 0)])
+
+
+def test_band_bits_of_a_four_bit_deck_fail():
+    print("band bits: a four-bit deck would run band 16 as band 0")
+    with pytest.raises(blocks.BlockError, match="band 16"):
+        blocks.check_band_bits(lambda band: [(band >> bit) & 1 for bit in (3, 2, 1, 0)])
+
+
 # tuning curve
 
 def test_tuning_table_known_answer():

@@ -86,7 +86,7 @@ The parameters of each corner are in model/params_<corner>.svh, which `make bloc
 | Ladder zero and step | Ladder taps at codes 0, 64 and 127 with the loop held | Straight line through the taps |
 | Trim step | Trim DAC at codes 0, −16 and +16 | Current a code times the reference period over the PFD's charge a ps |
 
-The fit stops with an error when a ring stops, when the PFD and pump give no charge that follows the phase, when the tuning points do not cover 0.6 to 1.8 V or the frequency does not rise at every point, or when a line misses its points. The tuning slope's spread is written into the parameter file and printed, and it is not a reason to stop. A band that is not slower than the band before it is printed and kept, because it is a result the model must carry.
+The fit stops with an error when the ring deck can't set every one of the 32 band codes, when a ring stops, when the PFD and pump give no charge that follows the phase, when the tuning points do not cover 0.6 to 1.8 V or the frequency does not rise at every point, or when a line misses its points. The tuning slope's spread is written into the parameter file and printed, and it is not a reason to stop. A band that is not slower than the band before it is printed and kept, because it is a result the model must carry.
 
 The remaining values are not fitted at each corner. The PFD offsets come from the PFD gain bench at tt, because that bench needs the ring and takes hours. The sampler step, skew and noise, the ladder's hold time constant, the comparator offset and the ring's temperature coefficient keep their tt values.
 
