@@ -128,6 +128,8 @@ def compile_bench(folder, params="params_tt.svh"):
     params = ROOT / "model" / params if params.parent == pathlib.Path(".") else params.resolve()
     if not params.is_file():
         raise BenchError(f"{params} does not exist")
+    if "TUNING_POINTS" not in params.read_text():
+        raise BenchError(f"{params} holds no measured tuning curve, so make blocks must write it again")
     output = folder / "nipsy_tb.vvp"
     run(["iverilog", "-g2012", f'-DNIPSY_PARAMS="{params.name}"', "-I", str(params.parent), "-o", str(output),
          str(MODEL), str(BENCH), str(CONTROLLER)])

@@ -155,3 +155,15 @@ def test_garbled_model_figure():
                                             "lock_time_change_us = 0.810"])
     with pytest.raises(BenchError):
         model.parse_model(text)
+
+
+def test_parameter_file_without_a_tuning_curve(tmp_path):
+    old = tmp_path / "params_old.svh"
+    old.write_text("localparam real   TUNING_SPAN     = 0.0751;\n")
+    with pytest.raises(BenchError, match="tuning curve"):
+        logic.compile_bench(tmp_path / "build", old)
+
+
+def test_missing_parameter_file(tmp_path):
+    with pytest.raises(BenchError, match="does not exist"):
+        logic.compile_bench(tmp_path / "build", tmp_path / "params_none.svh")
