@@ -217,6 +217,23 @@ def least_margin(sites, locked_at, first=3.0, limit=9.0, resolution=1.5, jobs=1)
     return least, found
 
 
+def supply_power(time_s, current, supply, start=0.0):
+    """Mean power in W drawn through a 0 V meter after start, the time average of current times supply."""
+    time_s = _times("time", time_s, least=2)
+    current = _series("meter current", current, least=2)
+    _same_length(time=time_s, current=current)
+    if not np.isfinite(supply) or supply <= 0:
+        raise ValueError(f"supply {supply!r} is not a positive voltage")
+    keep = time_s >= start
+    if np.count_nonzero(keep) < 2:
+        raise ValueError(f"fewer than 2 samples after {start:.3g} s")
+    span = time_s[keep][-1] - time_s[keep][0]
+    mean = float(np.trapezoid(current[keep], time_s[keep]) / span)
+    if mean < 0:
+        raise ValueError(f"mean meter current {mean:.3g} A is negative: the meter is wired backwards")
+    return supply * mean
+
+
 def tracking(ratios):
     """Worst deviation in % of 3 f_ilfd / f_ring from 1."""
     ratios = _series("rate ratios", ratios)
@@ -304,8 +321,11 @@ def ring_deck(band, vctrl):
     return "\n".join(lines) + "\n"
 
 
-def divider_deck(band, vctrl, injection=None, ratio=2, swallow=False, tstop=LOCK_TIME):
-    """Divider on its own supply source; injection in Hz drives tap_buf, None holds it balanced."""
+def divider_deck(band, vctrl, injection=None, ratio=2, swallow=False, tstop=LOCK_TIME, meters=False):
+    """Divider on its own supply source; injection in Hz drives tap_buf, None holds it balanced.
+
+    meters puts tap_buf and the ilfd each on a 0 V meter from the divider supply.
+    """
     c = spice.corner()
     vddl = c["vddl"]
     bias, bias_cells = bias_lines()
@@ -346,10 +366,27 @@ def divider_deck(band, vctrl, injection=None, ratio=2, swallow=False, tstop=LOCK
         lines.append("vswallow swallow_src 0 0")
     lines += [f"xrswallow swallow_src swallow vss {R500}", ""]
 
+    if meters:
+        # Same instances as divider and divider_front, with tap_buf and the ilfd on meters
+        lines += [
+            "vtap vccd vcc_tap 0",
+            "vilfd vccd vcc_ilfd 0",
+            "xtap in_p in_n clk_p clk_n vbn vcc_tap vss tap_buf",
+            "xilfd clk_p vbm vbx div_p div_n n1p n1n n2p n2n n3p n3n vcc_ilfd vss ilfd",
+            *[f"xbank{k} n{k}p n{k}n band3 band2 band1 band0 vss osc_bank" for k in (1, 2, 3)],
+            "xconv div_p div_n div_cmos vbn vccd vddl vss cml2cmos",
+            "xcount div_cmos ratio1 ratio0 swallow pulse vddl vss tspc_div",
+            "",
+        ]
+        probes = "v(div_p)-v(div_n) v(div_cmos) v(pulse) i(vdiv) i(vtap) i(vilfd)"
+    else:
+        lines += [
+            "xdiv in_p in_n vbm vbx vbn band3 band2 band1 band0 ratio1 ratio0 swallow",
+            "+ div_p div_n clk_p clk_n div_cmos pulse vccd vddl vss divider",
+            "",
+        ]
+        probes = "v(div_p)-v(div_n) v(div_cmos) v(pulse) i(vdiv)"
     lines += [
-        "xdiv in_p in_n vbm vbx vbn band3 band2 band1 band0 ratio1 ratio0 swallow",
-        "+ div_p div_n clk_p clk_n div_cmos pulse vccd vddl vss divider",
-        "",
         "* sel_gen input pairs and controller inputs",
         "xsel1 sel_c1 clk_p sel_e1 vss npn13G2 Nx=1",
         "xsel2 sel_c2 clk_n sel_e1 vss npn13G2 Nx=1",
@@ -367,13 +404,13 @@ def divider_deck(band, vctrl, injection=None, ratio=2, swallow=False, tstop=LOCK
         "* Start from the bias's own point and one divider state, and shunt every node: the",
         "* op fails on the TSPC flops' floating nodes and with the bias loop left free.",
         ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in bias_point().items()),
-        ".ic v(xdiv.xfront.n1p)=1.75 v(xdiv.xfront.n1n)=1.45 v(div_cmos)=0",
+        ".ic v(div_cmos)=0",
         ".options method=trap rshunt=1e9",
         f".tran 1p {tstop} 0 {TMAX}",
         ".control",
         "set wr_singlescale",
         "run",
-        "wrdata divider.txt v(div_p)-v(div_n) v(div_cmos) v(pulse) i(vdiv)",
+        f"wrdata divider.txt {probes}",
         ".endc",
         ".end",
     ]
@@ -414,6 +451,16 @@ def lock_run(band, vctrl, injection):
     return dict(locked=locked, drift=drift, period_ratio=period_ratio, duty=share, seconds=seconds)
 
 
+def power_run(band, vctrl, injection):
+    """tap_buf and ilfd power in W, locked to injection, over the lock window."""
+    folder = spice.workdir("divider") / f"power_b{band:02d}_v{vctrl:.2f}"
+    data, seconds = timed_run(divider_deck(band, vctrl, injection, meters=True), folder, "divider")
+    supply = spice.corner()["vdd"]
+    start = LOCK_TIME - LOCK_WINDOW
+    return dict(tap_buf=supply_power(data[:, 0], data[:, 5], supply, start),
+                ilfd=supply_power(data[:, 0], data[:, 6], supply, start), seconds=seconds)
+
+
 def count_run(vctrl, injection, ratio):
     folder = spice.workdir("divider") / f"count_r{ratio}"
     data, seconds = timed_run(divider_deck(COUNT_BAND, vctrl, injection, ratio, swallow=True, tstop=COUNT_TIME),
@@ -446,7 +493,7 @@ def main():
     parser.add_argument("--signoff", action="store_true",
                         help="bands 0 and 15 at the vctrl ends, least margin only, no counter runs")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
-    parser.add_argument("--skip", default="", help="comma-separated steps to leave out: track, lock, count")
+    parser.add_argument("--skip", default="", help="comma-separated steps to leave out: power, lock, count")
     args = parser.parse_args()
     skip = set(filter(None, args.skip.split(",")))
     bands = QUICK_BANDS if args.quick else BANDS
@@ -494,6 +541,14 @@ def main():
 
     def ring_rate(p):
         return ring[p][0] if p in ring else 3 * free[p][0]
+
+    # tap_buf and ilfd power, locked at the ring's rate
+    if "power" not in skip:
+        power = power_run(*middle, ring_rate(middle))
+        seconds.append(power["seconds"])
+        print(f"power at band {middle[0]} vctrl {middle[1]:.2f}, {power['seconds']:.1f} s")
+        print(f"ilfd_power_mw = {1e3 * power['ilfd']:.3f}")
+        print(f"tap_buf_power_mw = {1e3 * power['tap_buf']:.3f}")
 
     # Lock at the tuning extremes
     if "lock" not in skip:

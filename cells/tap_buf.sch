@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 170 -280 0 1 {name=l1 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 130 -250 0 0 {name=l2 sig_type=std_logic lab=in_p}
 C {devices/lab_pin.sym} 170 -220 0 1 {name=l3 sig_type=std_logic lab=e}
 C {devices/lab_pin.sym} 170 -250 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {Nx=1 at 0.6 mA} 90 -200 0 0 0.2 0.2 {}
+T {Nx=1 at 0.47 mA} 90 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 410 -250 0 0 {name=Q2
 model=npn13G2
 spiceprefix=X
@@ -29,27 +29,27 @@ C {devices/lab_pin.sym} 430 -280 0 1 {name=l5 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 390 -250 0 0 {name=l6 sig_type=std_logic lab=in_n}
 C {devices/lab_pin.sym} 430 -220 0 1 {name=l7 sig_type=std_logic lab=e}
 C {devices/lab_pin.sym} 430 -250 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {Nx=1 at 0.6 mA} 350 -200 0 0 0.2 0.2 {}
+T {Nx=1 at 0.47 mA} 350 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 670 -250 0 0 {name=M1
 l=1u
-w=60u
-ng=12
+w=40u
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-as=12.9p
-ad=11.4p
-ps=75.16u
-pd=64.56u
+as=9.1p
+ad=7.6p
+ps=53.64u
+pd=43.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 690 -280 0 1 {name=l9 sig_type=std_logic lab=e}
 C {devices/lab_pin.sym} 650 -250 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 690 -220 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 690 -250 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {six units, 0.6 mA} 610 -200 0 0 0.2 0.2 {}
+T {four units, 0.47 mA at tt: keeps the buffer within 1.3 mW} 610 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 930 -250 0 0 {name=R1
 w=1e-6
-l=1.66e-6
+l=2.64e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -57,10 +57,10 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 930 -280 0 1 {name=l13 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 930 -220 0 1 {name=l14 sig_type=std_logic lab=out_p}
-T {500 ohm: CML1 from vcc, 300 mV} 870 -200 0 0 0.2 0.2 {}
+T {750 ohm: 350 mV below vcc, as the full-current buffer gave} 870 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1190 -250 0 0 {name=R2
 w=1e-6
-l=1.66e-6
+l=2.64e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -68,18 +68,18 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 1190 -280 0 1 {name=l15 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1190 -220 0 1 {name=l16 sig_type=std_logic lab=out_n}
-T {500 ohm} 1130 -200 0 0 0.2 0.2 {}
+T {750 ohm} 1130 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1450 -250 0 0 {name=M2
 l=0.45u
-w=20u
+w=7u
 ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-as=6.8p
-ad=3.8p
-ps=41.36u
-pd=20.76u
+as=2.38p
+ad=1.33p
+ps=15.36u
+pd=7.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1470 -280 0 1 {name=l17 sig_type=std_logic lab=e}
 C {devices/lab_pin.sym} 1430 -250 0 0 {name=l18 sig_type=std_logic lab=out_n}
@@ -88,15 +88,15 @@ C {devices/lab_pin.sym} 1470 -250 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {dummy injector gate, channel near the divider level} 1390 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1710 -250 0 0 {name=M3
 l=0.45u
-w=20u
+w=7u
 ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-as=6.8p
-ad=3.8p
-ps=41.36u
-pd=20.76u
+as=2.38p
+ad=1.33p
+ps=15.36u
+pd=7.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1730 -280 0 1 {name=l21 sig_type=std_logic lab=e}
 C {devices/lab_pin.sym} 1690 -250 0 0 {name=l22 sig_type=std_logic lab=out_n}
@@ -105,15 +105,15 @@ C {devices/lab_pin.sym} 1730 -250 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {dummy injector gate, channel near the divider level} 1650 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1970 -250 0 0 {name=M4
 l=0.45u
-w=20u
+w=7u
 ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-as=6.8p
-ad=3.8p
-ps=41.36u
-pd=20.76u
+as=2.38p
+ad=1.33p
+ps=15.36u
+pd=7.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1990 -280 0 1 {name=l25 sig_type=std_logic lab=e}
 C {devices/lab_pin.sym} 1950 -250 0 0 {name=l26 sig_type=std_logic lab=out_n}

@@ -10,16 +10,10 @@ xtap in_p in_n clk_p clk_n vbn vcc vss tap_buf
 * divide by 3
 xilfd clk_p vbm vbx div_p div_n n1p n1n n2p n2n n3p n3n vcc vss ilfd
 
-* three banks a node pair, on the ring's band code
-xbank1a n1p n1n band3 band2 band1 band0 vss osc_bank
-xbank1b n1p n1n band3 band2 band1 band0 vss osc_bank
-xbank1c n1p n1n band3 band2 band1 band0 vss osc_bank
-xbank2a n2p n2n band3 band2 band1 band0 vss osc_bank
-xbank2b n2p n2n band3 band2 band1 band0 vss osc_bank
-xbank2c n2p n2n band3 band2 band1 band0 vss osc_bank
-xbank3a n3p n3n band3 band2 band1 band0 vss osc_bank
-xbank3b n3p n3n band3 band2 band1 band0 vss osc_bank
-xbank3c n3p n3n band3 band2 band1 band0 vss osc_bank
+* one bank a node pair, on the ring's band code
+xbank1 n1p n1n band3 band2 band1 band0 vss osc_bank
+xbank2 n2p n2n band3 band2 band1 band0 vss osc_bank
+xbank3 n3p n3n band3 band2 band1 band0 vss osc_bank
 .ends divider_front
 
 .subckt divider in_p in_n vbm vbx vbn band3 band2 band1 band0 ratio1 ratio0 swallow

@@ -389,3 +389,39 @@ def test_counter_pulse_must_be_one_clock_wide(widths):
 def test_counter_without_pulses_fails_every_check():
     result = dict(counts=[], pulses=np.array([]), widths=np.array([]))
     assert divider.counter_ok(result, 9) == (False, False, False)
+
+
+# Supply power through a meter
+
+def test_supply_power_of_a_steady_current():
+    t = np.linspace(0, 10 * NS, 101)
+    assert divider.supply_power(t, np.full(101, 0.8e-3), 2.5) == pytest.approx(2.0e-3)
+
+
+def test_supply_power_weights_uneven_steps():
+    # 1 mA for the first 9 ns on three samples, 4 mA for the last ns on many
+    t = np.concatenate([[0.0, 4.5 * NS], np.linspace(9 * NS, 10 * NS, 50)])
+    current = np.where(t < 9 * NS, 1e-3, 4e-3)
+    current[2] = 1e-3
+    expected = 2.5 * (9 * NS * 1e-3 + 0.5 * (1e-3 + 4e-3) * (t[3] - t[2]) + 4e-3 * (10 * NS - t[3])) / (10 * NS)
+    assert divider.supply_power(t, current, 2.5) == pytest.approx(expected)
+
+
+def test_supply_power_after_start():
+    t = np.linspace(0, 10 * NS, 1001)
+    current = np.where(t < 4 * NS, 5e-3, 0.5e-3)
+    assert divider.supply_power(t, current, 2.0, start=5 * NS) == pytest.approx(1.0e-3)
+
+
+@pytest.mark.parametrize("t, current, supply, start", [
+    (np.linspace(0, NS, 11), np.full(11, -1e-3), 2.5, 0.0),
+    (np.linspace(0, NS, 11), np.full(10, 1e-3), 2.5, 0.0),
+    (np.linspace(0, NS, 11), np.full(11, np.nan), 2.5, 0.0),
+    (np.linspace(0, NS, 11), np.full(11, 1e-3), 0.0, 0.0),
+    (np.linspace(0, NS, 11), np.full(11, 1e-3), 2.5, 2 * NS),
+    (np.array([]), np.array([]), 2.5, 0.0),
+    (np.linspace(NS, 0, 11), np.full(11, 1e-3), 2.5, 0.0),
+])
+def test_supply_power_rejects_garbled_input(t, current, supply, start):
+    with pytest.raises(FAILS):
+        divider.supply_power(t, current, supply, start)

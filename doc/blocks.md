@@ -15,6 +15,8 @@ Every CML swing is set by bias_beta. Its output vbn biases a unit tail, one sg13
 
 The ring tail is split by osc_tail into vbm (switching pair) and vbx (cross-coupled pair). A ring or divider stage has one tail device on each, each sized for the whole stage current, so the two gates share a constant total. A higher vctrl moves current from the cross-coupled pair to the switching pair and raises the frequency.
 
+The ilfd is the ring stage scaled in impedance by three, so it swings as the ring does and runs three times slower on the same node capacitance. Each of its stages has tails a third of the ring stage's width on the ring's own vbm and vbx, and three ring loads in series. The tails are 3 % wider than a third, because under the dropped ilfd rail they sit at about 0.7 V Vds against the ring's 1.5 V. Each node pair carries one osc_bank on the ring's band code, and a 7 fF fixed capacitor on each node stands in for the ring node's loads that the ilfd lacks. When the ring stage, its loads or its bank change, apply the same rule to the ilfd and set the fixed capacitors again with the divider bench. tap_buf drives the three injectors from four units.
+
 Codes arrive at 1.2 V from the controller's registers. A block that needs a code at 2.5 V shifts it itself. The band bank switches are grounded sg13_hv_nmos devices, which a 1.2 V gate drives without a shifter.
 
 ## Compared edges
@@ -89,7 +91,7 @@ The arm pulse is the OR of L0, H0, L3 and L5 of the same chain. H0 and L0 lie be
 | inj | in | CML1 | Single-phase injection into the three injector gates |
 | vbm, vbx | in | analog | Tail gates, the ring's own |
 | out_p, out_n | out | DIV | Divided clock, a third of the ring frequency |
-| n1p, n1n, n2p, n2n, n3p, n3n | inout | DIV | Stage nodes, where the three 3x banks attach |
+| n1p, n1n, n2p, n2n, n3p, n3n | inout | DIV | Stage nodes, where one bank a node pair attaches |
 | vcc, vss | supply | | |
 
 ### cml2cmos
