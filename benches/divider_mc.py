@@ -9,9 +9,9 @@ import spice
 
 TOP_BAND = 0
 TOP_VCTRL = 1.8
-# Lock tests in % of the divider's own rate, away from it: two at once, then two between
-FIRST_OFFSETS = (6.0, 7.5)
-LOWER_OFFSETS = (3.0, 4.5)
+# Lock tests in % of the divider's own rate, away from it, two at once and widest first.
+# The impedance-scaled ilfd locks beyond 9 % at tt, and mismatch moves its rate by up to 11 %.
+OFFSETS = ((12.0, 15.0), (6.0, 9.0), (3.0, 4.5))
 
 
 def margin(f_ring, f_free, sign, offset):
@@ -63,7 +63,7 @@ def main():
     # search the lock edge, two tests at a time
     best = 0.0
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        for offsets in (FIRST_OFFSETS, LOWER_OFFSETS):
+        for offsets in OFFSETS:
             held = dict(zip(offsets, pool.map(locked_at, offsets)))
             locked = [offset for offset, locks in held.items() if locks]
             if locked:

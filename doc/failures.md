@@ -120,6 +120,16 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **Divider operating point.** The TSPC nodes float with the clock high, and the divider deck found no DC solution. Its bench shunts every node with 1 GΩ, starts bias_beta from its own operating point and holds the divided clock low during the operating point.
 
+**Impedance-scaled ilfd with the ring's stand-in load as fixed capacitors.** With each stage at a third of the ring stage's tail width into three ring loads in series, one bank a node pair and 15 fF on each node for the ring bench's tap_buf and out_buf stand-in, the divider ran 17 % slow at band 0 and 12 % slow at band 15 (tt, schematic). An ilfd node carries only about 40 fF at band 0, so 1 fF moves the rate by about 2.5 %. The fixed capacitors are now 7 fF, set at tt, and must be set again once the block is drawn.
+
+**Scaled tails short of a third.** Under the 1.6 V ilfd rail the tails sit at 0.67 V Vds against the ring's 1.52 V and carried 5 % less than a third of the ring stage's current. The rate moved about 1.4 % for each 1 % of tail current, so the tails are 3 % wider than a third (20.6 um).
+
+**Forced start above the new rail.** The deck's .ic of 1.75 V and 1.45 V on n1p and n1n lies above the 1.6 V rail, and the operating point then failed in bias_beta. The .ic was dropped. The ilfd starts from its balanced point and oscillates well within the 8 ns settling time.
+
+**Injector conduction sets much of the free-running rate.** At the clock midpoint the injectors conduct, and removing them slowed the divider by about 23 % at ff, band 15. A 900 Ω rail resistor (rail about 1.84 V, no fixed capacitors) turned them off at the midpoint. Band 15 then ran 10 to 13 % below a third of the ring at every corner, and band 0 spread from −9 % (ff) to +3 % (ss). The 1.26 kΩ rail was kept.
+
+**Tracking across corners.** On the divider bench (schematic) the worst deviation from a third of the ring is 1.53 % at tt, 5.97 % at ss (band 15, below) and 8.47 % at ff (band 15, above), against the 1 % goal. At ss the bank switches are weak, and the ring, at three times the frequency, sees less of the bank's capacitance through them than the divider does. A 1 kΩ rppd between each node and its bank moved ss band 15 from −5.9 % to +2.7 %, but a fixed resistor cannot follow the switches over the corners, and it was not run at ff, where band 15 already runs fast, so it was not kept. At ff the injectors' midpoint conduction is the larger part. The lock range is wide enough that every band keeps at least 7.5 % margin at every corner, and the 1 % tracking stays open.
+
 ## Closed loop, PFD arming
 
 **The PFD is never armed when its edges arrive.** The counter pulse that arms the PFD rises about 1.48 ns and falls about 0.46 ns before the compared edges reach the PFD, because sel_gen cuts the window and the gate from the pulse retimed one divided period later while the PFD takes the pulse itself. With arm low the PFD's flip-flops are held in reset, so the pump never fires. In the transistor loop at tt the replacement alone holds the ring's phase, and the free-running error drifts slowly with vctrl (from 77 ps to −4 ps a cycle over 40 cycles) instead of being corrected. With the trim forced to +20 codes the drift is faster and the error runs away after the phase step. The fix under test arms the PFD with the counter pulse retimed by one divided clock, which spans the compared edges with about 460 ps before and 540 ps after.
