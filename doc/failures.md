@@ -130,6 +130,8 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **Tracking across corners.** On the divider bench (schematic) the worst deviation from a third of the ring is 1.53 % at tt, 5.97 % at ss (band 15, below) and 8.47 % at ff (band 15, above), against the 1 % goal. At ss the bank switches are weak, and the ring, at three times the frequency, sees less of the bank's capacitance through them than the divider does. A 1 kΩ rppd between each node and its bank moved ss band 15 from −5.9 % to +2.7 %, but a fixed resistor cannot follow the switches over the corners, and it was not run at ff, where band 15 already runs fast, so it was not kept. At ff the injectors' midpoint conduction is the larger part. The lock range is wide enough that every band keeps at least 7.5 % margin at every corner, and the 1 % tracking stays open.
 
+**Mismatch moves the scaled ilfd's rate by up to 11 %.** Over the 10 mismatch samples at tt (band 0, vctrl 1.8 V, schematic) three times the ilfd's rate lay 4.7 % below to 11.3 % above the ring's, against −0.2 to +1.5 % without mismatch. Its tails have a third of the ring's area and the rate moves faster than the tail current. With the lock edge searched only to 7.5 % from the ilfd's own rate, the run gave −2.92 to 7.38 %. Searched to 15 %, every sample locks at 12 % or more, and the margin is 5.43 to 14.88 %. The spread itself stays open.
+
 ## Closed loop, PFD arming
 
 **The PFD is never armed when its edges arrive.** The counter pulse that arms the PFD rises about 1.48 ns and falls about 0.46 ns before the compared edges reach the PFD, because sel_gen cuts the window and the gate from the pulse retimed one divided period later while the PFD takes the pulse itself. With arm low the PFD's flip-flops are held in reset, so the pump never fires. In the transistor loop at tt the replacement alone holds the ring's phase, and the free-running error drifts slowly with vctrl (from 77 ps to −4 ps a cycle over 40 cycles) instead of being corrected. With the trim forced to +20 codes the drift is faster and the error runs away after the phase step. The fix under test arms the PFD with the counter pulse retimed by one divided clock, which spans the compared edges with about 460 ps before and 540 ps after.
