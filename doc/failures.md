@@ -130,7 +130,7 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **Tracking across corners.** On the divider bench (schematic) the worst deviation from a third of the ring is 1.53 % at tt, 5.97 % at ss (band 15, below) and 8.47 % at ff (band 15, above), against the 1 % goal. At ss the bank switches are weak, and the ring, at three times the frequency, sees less of the bank's capacitance through them than the divider does. A 1 kΩ rppd between each node and its bank moved ss band 15 from −5.9 % to +2.7 %, but a fixed resistor cannot follow the switches over the corners, and it was not run at ff, where band 15 already runs fast, so it was not kept. At ff the injectors' midpoint conduction is the larger part. The lock range is wide enough that every band keeps at least 7.5 % margin at every corner, and the 1 % tracking stays open.
 
-**Mismatch moves the scaled ilfd's rate by up to 11 %.** Over the 10 mismatch samples at tt (band 0, vctrl 1.8 V, schematic) three times the ilfd's rate lay 4.7 % below to 11.3 % above the ring's, against −0.2 to +1.5 % without mismatch. Its tails have a third of the ring's area and the rate moves faster than the tail current. With the lock edge searched only to 7.5 % from the ilfd's own rate, the run gave −2.92 to 7.38 %. Searched to 15 %, every sample locks at 12 % or more, and the margin is 5.43 to 14.88 %. The spread itself stays open.
+**Mismatch moves the scaled ilfd's rate by up to 11 %.** Over the 10 mismatch samples at tt (band 0, vctrl 1.8 V, schematic) three times the ilfd's rate lay 4.7 % below to 11.3 % above the ring's, against 1.5 % above without mismatch. Its tails have a third of the ring's area and the rate moves faster than the tail current. With the lock edge searched only to 7.5 % from the ilfd's own rate, the run gave −2.92 to 7.38 %. Searched to 15 %, every sample locks at 12 % or more, and the margin is 5.43 to 14.88 %. The spread itself stays open.
 
 ## Closed loop, PFD arming
 
