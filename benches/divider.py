@@ -518,7 +518,7 @@ def counter_ok(result, modulus):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--quick", action="store_true", help="band 8 at three vctrl points, lock at 3 % only")
+    parser.add_argument("--quick", action="store_true", help="band 8 at three vctrl points, lock at 3 %% only")
     parser.add_argument("--signoff", action="store_true",
                         help="bands 0 and 15 at the vctrl ends, least margin only, no counter runs")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
