@@ -74,17 +74,17 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Controller around the core model, and the reset test. PARAMS names another parameter file.
+# Controller around the core model, and the reset test
 logic:
-	$(PYTHON) benches/logic.py $(if $(PARAMS),--params $(PARAMS))
+	$(PYTHON) benches/logic.py
 
 # Core model parameters from block runs at one corner, into model/params_$(CORNER).svh
 blocks: netlists
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/blocks.py
 
-# Controller and core model at N = 24, 27 and 30, with model/params_$(CORNER).svh or PARAMS
+# Controller and core model at N = 24, 27 and 30, with model/params_$(CORNER).svh
 model:
-	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/model.py $(if $(PARAMS),--params $(PARAMS))
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/model.py
 
 # Parts of the specification not built yet
 layout datasheet:

@@ -14,12 +14,12 @@ import ring  # noqa: E402
 import spice  # noqa: E402
 from measure import _same_length, _series  # noqa: E402
 
-BANDS = range(32)
+BANDS = range(16)
 V_MID = 1.2
 VCTRL_MIN = 0.6
 VCTRL_MAX = 1.8
-TUNING_BAND = 16
-TUNING_VCTRL = (0.6, 0.9, 1.5, 1.8)
+KV_BAND = 8
+KV_VCTRL = (0.6, 0.9, 1.5, 1.8)
 REF_PERIOD = 10e-9
 LADDER_CODES = (0, 64, 127)
 LADDER_DWELL = 400e-9
@@ -36,6 +36,11 @@ SAMPLER_NOISE_PS = 0.5
 MUX_PATH_PS = 0.0
 
 
+# Bounds of log(kv / centre) in 1/V and log(span) for the tuning fit
+LOG_LOW = np.log([1e-3, 1e-3])
+LOG_HIGH = np.log([10.0, 1.0])
+
+
 class BlockError(RuntimeError):
     pass
 
@@ -43,7 +48,7 @@ class BlockError(RuntimeError):
 # Fits
 
 def band_table(freqs):
-    """Band centres in Hz for codes 0 to 31, and the codes not slower than the code before them.
+    """Band centres in Hz for codes 0 to 15, and the codes not slower than the code before them.
 
     Code 0 should be the fastest. A band out of order is a circuit result that the model must
     carry, so it is returned rather than refused.
@@ -57,34 +62,71 @@ def band_table(freqs):
     return freqs, out_of_order
 
 
-def tuning_table(vctrl, freqs, v_mid=V_MID, low=VCTRL_MIN, high=VCTRL_MAX):
-    """One band's tuning as a share of its frequency at v_mid, at the measured vctrl points.
+def tanh_curve(offsets, centre, kv, span):
+    """The model's ring: the centre, tuned at kv around it and saturating at +-span of it."""
+    offsets = np.asarray(offsets, dtype=float)
+    return centre * (1.0 + span * np.tanh(kv * offsets / (centre * span)))
 
-    The points are sorted by vctrl and must cover low to high. The fractional slope of each
-    segment, (df/dv)/f, and its largest departure from the mean are returned for the record.
+
+def tuning_fit(vctrl, freqs, v_mid=V_MID):
+    """K_v in Hz/V and the span as a share of the centre, from one band's points.
+
+    The point at v_mid fixes the centre. The two others come from a least-squares fit of the
+    tanh curve in log(kv) and log(span), which keeps both positive.
     """
     vctrl = _series("vctrl", vctrl, least=3)
     freqs = _series("frequencies", freqs, least=3)
     _same_length(vctrl=vctrl, frequencies=freqs)
     if np.any(freqs <= 0):
         raise ValueError("a frequency is not positive")
-    if len(np.unique(vctrl)) != vctrl.size:
-        raise ValueError("a vctrl point is repeated")
     middle = np.isclose(vctrl, v_mid, atol=1e-6)
     if middle.sum() != 1:
         raise ValueError(f"need exactly one point at vctrl = {v_mid} V")
-    order = np.argsort(vctrl)
-    vctrl, freqs = vctrl[order], freqs[order]
-    if vctrl[0] > low + 1e-6 or vctrl[-1] < high - 1e-6:
-        raise ValueError(f"the points cover {vctrl[0]:.3g} to {vctrl[-1]:.3g} V, need {low} to {high} V")
-    if np.any(np.diff(freqs) <= 0):
-        raise ValueError("the frequency does not rise with vctrl at every point")
+    if len(np.unique(vctrl)) != vctrl.size:
+        raise ValueError("a vctrl point is repeated")
+    if np.sum(vctrl < v_mid) < 1 or np.sum(vctrl > v_mid) < 1:
+        raise ValueError("need points on both sides of the centre")
+    centre = float(freqs[middle][0])
+    offsets = vctrl - v_mid
+    target = freqs / centre - 1.0
 
-    centre = float(freqs[np.isclose(vctrl, v_mid, atol=1e-6)][0])
-    shares = freqs / centre
-    slopes = np.diff(freqs) / np.diff(vctrl) / (0.5 * (freqs[1:] + freqs[:-1]))
-    spread = float(np.max(np.abs(slopes / np.mean(slopes) - 1.0)))
-    return dict(centre=centre, vctrl=vctrl, shares=shares, slopes=slopes, slope_spread=spread)
+    # start from the steepest chord and the widest point
+    order = np.argsort(np.abs(offsets))
+    slope = float(np.polyfit(offsets[order[:3]], target[order[:3]], 1)[0])
+    if slope <= 0:
+        raise ValueError("the frequency does not rise with vctrl")
+    params = np.clip(np.log([slope, 1.5 * float(np.max(np.abs(target)))]), LOG_LOW, LOG_HIGH)
+
+    def residual(p):
+        k, s = np.exp(p)
+        return s * np.tanh(k * offsets / s) - target
+
+    # Gauss-Newton with halving steps
+    for _ in range(200):
+        r = residual(params)
+        jacobian = np.empty((offsets.size, 2))
+        for column in range(2):
+            nudge = np.zeros(2)
+            nudge[column] = 1e-6
+            jacobian[:, column] = (residual(params + nudge) - r) / 1e-6
+        step = np.linalg.lstsq(jacobian, -r, rcond=None)[0]
+        cost = float(r @ r)
+        scale = 1.0
+        while scale > 1e-6:
+            trial = np.clip(params + scale * step, LOG_LOW, LOG_HIGH)
+            if float(residual(trial) @ residual(trial)) < cost:
+                break
+            scale /= 2
+        else:
+            break
+        params = trial
+        if np.max(np.abs(scale * step)) < 1e-10:
+            break
+    k, s = np.exp(params)
+    worst = float(np.max(np.abs(residual(params))))
+    if worst > 0.005:
+        raise ValueError(f"the tanh curve misses a point by {100 * worst:.2f} % of the centre")
+    return dict(centre=centre, kv=float(k) * centre, span=float(s), residual=worst)
 
 
 def ladder_fit(codes, taps):
@@ -132,14 +174,6 @@ def trim_step(lsb, charge_per_ps, period=REF_PERIOD):
 
 
 # Runs
-
-def check_band_bits(code_bits):
-    """Refuse a ring deck whose band bits can't carry every code in BANDS."""
-    for band in BANDS:
-        bits = list(code_bits(band))
-        if sum(bit << k for k, bit in enumerate(reversed(bits))) != band:
-            raise BlockError(f"the ring deck sets {len(bits)} band bits, so band {band} can't be run")
-
 
 def ring_point(folder, band, vctrl):
     """Ring frequency in Hz at one band and vctrl."""
@@ -190,10 +224,9 @@ def trim_deck():
 
 def simulate(folder, jobs=2):
     """Every block run at this corner; returns the fitted values."""
-    check_band_bits(ring.code_bits)
     pfd_text, cycles = pump.pfd_bench()
     trim_text, trim_schedule = trim_deck()
-    points = [(band, V_MID) for band in BANDS] + [(TUNING_BAND, v) for v in TUNING_VCTRL]
+    points = [(band, V_MID) for band in BANDS] + [(KV_BAND, v) for v in KV_VCTRL]
     tasks = {("pump", "pfd"): (pump_run, folder, "pfd", pfd_text),
              ("pump", "ladder"): (pump_run, folder, "ladder", ladder_deck()),
              ("pump", "trim"): (pump_run, folder, "trim", trim_text)}
@@ -217,9 +250,8 @@ def simulate(folder, jobs=2):
     table, out_of_order = band_table([results[("ring", (band, V_MID))] for band in BANDS])
     for code in out_of_order:
         print(f"  band {code} is not slower than band {code - 1}", flush=True)
-    band_points = sorted([(v, results[("ring", (TUNING_BAND, v))]) for v in TUNING_VCTRL]
-                         + [(V_MID, table[TUNING_BAND])])
-    tune = tuning_table([v for v, _ in band_points], [f for _, f in band_points])
+    band_points = sorted([(v, results[("ring", (KV_BAND, v))]) for v in KV_VCTRL] + [(V_MID, table[KV_BAND])])
+    tune = tuning_fit([v for v, _ in band_points], [f for _, f in band_points])
 
     # fit the pump, ladder and trim
     pfd = pump.measure_pfd(results[("pump", "pfd")], cycles)
@@ -228,8 +260,8 @@ def simulate(folder, jobs=2):
     trim = pump.measure_trim(results[("pump", "trim")], list(TRIM_CODES), trim_schedule, pfd["capacitance"])
     trim_ps = trim_step(trim["lsb"], gain["charge_per_ps"])
 
-    return dict(bands=table, tuning_vctrl=tune["vctrl"], tuning_shares=tune["shares"],
-                slope_spread=tune["slope_spread"], band_points=band_points, volts_per_ps=gain["volts_per_ps"], capacitance=pfd["capacitance"],
+    return dict(bands=table, kv=tune["kv"], span=tune["span"], tune_residual=tune["residual"],
+                band_points=band_points, volts_per_ps=gain["volts_per_ps"], capacitance=pfd["capacitance"],
                 ladder_zero=ladder["zero"], ladder_step=ladder["step"], trim_lsb=trim["lsb"], trim_ps=trim_ps,
                 seconds=time.time() - begun)
 
@@ -238,6 +270,7 @@ def simulate(folder, jobs=2):
 
 def params_text(fit, corner, command):
     """params_<corner>.svh in the form the model includes, one value a line."""
+    kv_ghz = fit["kv"] / 1e9
     points = ", ".join(f"{f / 1e9:.4f} GHz at {v:.1f} V" for v, f in fit["band_points"])
     lines = [
         f"// Core model parameters, {corner['name']} corner",
@@ -249,10 +282,10 @@ def params_text(fit, corner, command):
         f"localparam real   NOMINAL_TEMP_C  = {float(corner['temp']):.1f};",
         f"localparam real   REF_PERIOD_PS   = {REF_PERIOD * 1e12:.1f};",
         "",
-        f"// Ring bands at vctrl = V_MID. Band {TUNING_BAND}: {points}.",
-        f"// Every band tunes as band {TUNING_BAND} does, as a share of its centre, straight between the points.",
-        f"// Fractional slope within {100 * fit['slope_spread']:.0f} % of its mean over those points.",
+        f"// Ring bands at vctrl = V_MID. Band {KV_BAND}: {points}.",
+        "// K_v and the span come from the tanh fit to those points, and K_v scales with the centre.",
         f"localparam real   V_MID           = {V_MID};",
+        f"localparam real   TUNING_SPAN     = {fit['span']:.4f};",
         f"localparam real   VCTRL_MIN       = {VCTRL_MIN};",
         f"localparam real   VCTRL_MAX       = {VCTRL_MAX};",
         "",
@@ -266,17 +299,10 @@ def params_text(fit, corner, command):
         "    endcase",
         "endfunction",
         "",
-        f"localparam int    TUNING_POINTS   = {len(fit['tuning_vctrl'])};",
+        "function automatic real band_kv_hz_per_v(input int code);",
+        f"    return {kv_ghz:.4f}e9 * band_centre_hz(code) / band_centre_hz({KV_BAND});",
+        "endfunction",
         "",
-    ]
-    for name, values, form in (("tuning_v", fit["tuning_vctrl"], "{:.4f}"),
-                               ("tuning_share", fit["tuning_shares"], "{:.6f}")):
-        lines += [f"function automatic real {name}(input int point);", "    case (point)"]
-        for point, value in enumerate(values):
-            label = "default:" if point == len(values) - 1 else f"{point}:"
-            lines.append(f"        {label:<8} return {form.format(value)};")
-        lines += ["    endcase", "endfunction", ""]
-    lines += [
         "// Ring drift with temperature: rppd tc1 from the kit's model, not fitted here",
         f"localparam real   RING_TC_PER_K   = {RING_TC_PER_K:g};",
         "",
@@ -337,11 +363,9 @@ def main():
         return 1
 
     print(f"band_0_ghz = {fit['bands'][0] / 1e9:.4f}")
-    print(f"band_31_ghz = {fit['bands'][-1] / 1e9:.4f}")
-    low, high = fit["tuning_shares"][0], fit["tuning_shares"][-1]
-    print(f"tuning_low_pct = {100 * (low - 1):.3f}")
-    print(f"tuning_high_pct = {100 * (high - 1):.3f}")
-    print(f"tuning_slope_spread_pct = {100 * fit['slope_spread']:.1f}")
+    print(f"band_15_ghz = {fit['bands'][-1] / 1e9:.4f}")
+    print(f"kv_ghz_per_v = {fit['kv'] / 1e9:.4f}")
+    print(f"tuning_span = {fit['span']:.4f}")
     print(f"pump_uv_per_ps = {fit['volts_per_ps'] * 1e6:.1f}")
     print(f"ladder_zero_v = {fit['ladder_zero']:.4f}")
     print(f"ladder_step_mv = {fit['ladder_step'] * 1e3:.3f}")

@@ -86,11 +86,9 @@ def summarise(outputs):
 
 
 def parse_reset(text):
-    """Outputs that read X or Z, and samples at which div_reset had the wrong level."""
     found = figures(text)
     require(found, "samples", integer=True, low=1)
-    unknown = require(found, "reset_unknown_outputs", integer=True, low=0)
-    return unknown, require(found, "div_reset_wrong", integer=True, low=0)
+    return require(found, "reset_unknown_outputs", integer=True, low=0)
 
 
 def parse_cases(text):
@@ -124,12 +122,9 @@ def compile_bench(folder, params="params_tt.svh"):
     params is a file name in model/ or a path to a parameter file elsewhere.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    params = pathlib.Path(params)
-    params = ROOT / "model" / params if params.parent == pathlib.Path(".") else params.resolve()
+    params = ROOT / "model" / params
     if not params.is_file():
         raise BenchError(f"{params} does not exist")
-    if "TUNING_POINTS" not in params.read_text():
-        raise BenchError(f"{params} holds no measured tuning curve, so make blocks must write it again")
     output = folder / "nipsy_tb.vvp"
     run(["iverilog", "-g2012", f'-DNIPSY_PARAMS="{params.name}"', "-I", str(params.parent), "-o", str(output),
          str(MODEL), str(BENCH), str(CONTROLLER)])
@@ -146,15 +141,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1), help="simulations at once")
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")
-    parser.add_argument("--params", default="params_tt.svh",
-                        help="model parameter file, a name in model/ or a path (default params_tt.svh)")
     args = parser.parse_args()
 
     try:
         tools()
         folder = ROOT / "build" / "logic"
         print("compiling the testbench and the reset test", flush=True)
-        bench = compile_bench(folder, args.params)
+        bench = compile_bench(folder)
         reset = folder / "reset_test.vvp"
         run(["iverilog", "-g2012", "-o", str(reset), str(RESET_TEST), str(CONTROLLER)])
 
@@ -183,7 +176,7 @@ def main():
         print("running the reset test", flush=True)
         reset_text = run(["vvp", "-n", str(reset)])
         (folder / "reset_test.log").write_text(reset_text)
-        unknown_outputs, div_reset_wrong = parse_reset(reset_text)
+        unknown_outputs = parse_reset(reset_text)
         summary = summarise(outputs)
     except BenchError as error:
         print(f"logic bench error: {error}", file=sys.stderr)
@@ -194,7 +187,6 @@ def main():
     print(f"failures = {summary['failures']}")
     print(f"cal_fail_flagged = {summary['cal_fail_flagged']}")
     print(f"reset_unknown_outputs = {unknown_outputs}")
-    print(f"div_reset_wrong = {div_reset_wrong}")
     return 0
 
 

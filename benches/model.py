@@ -38,7 +38,6 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--fit", action="store_true", help="fit the parameters here instead of reading model/")
-    parser.add_argument("--params", help="parameter file to use instead of model/params_<corner>.svh")
     args = parser.parse_args()
 
     # Under sign-off no bench may read another's results, so the blocks are run here as well
@@ -48,14 +47,10 @@ def main():
 
     try:
         tools()
-        if args.params and (signoff_dir or args.fit):
-            raise BenchError("--params can't be given with --fit or under sign-off")
         if signoff_dir or args.fit:
             if args.corner != os.environ.get("SIGNOFF_CORNER", "tt"):
                 raise BenchError(f"--fit runs the blocks at SIGNOFF_CORNER, not at {args.corner}")
             params = fitted_params(args.corner, folder)
-        elif args.params:
-            params = pathlib.Path(args.params).resolve()
         else:
             params = ROOT / "model" / f"params_{args.corner}.svh"
         print(f"compiling the model with {params}", flush=True)

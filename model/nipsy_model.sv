@@ -11,8 +11,7 @@ module nipsy_model #(
 ) (
     input  logic       ref_in,
     input  logic       enable,
-    input  logic       div_reset,
-    input  logic [4:0] band,
+    input  logic [3:0] band,
     input  logic [5:0] trim,
     input  logic [5:0] sampler_trim,
     input  logic [6:0] preset,
@@ -43,7 +42,7 @@ module nipsy_model #(
 
     // State a testbench may read
     real vctrl            = V_MID;
-    real period_ps        = 1.0e12 / band_centre_hz(16);
+    real period_ps        = 1.0e12 / band_centre_hz(8);
     real error_ps         = 0.0;
     real edge_error_ps    = 0.0;
     int  windows          = 0;
@@ -64,19 +63,12 @@ module nipsy_model #(
         return LADDER_ZERO_V + LADDER_STEP_V * code;
     endfunction
 
-    // Measured tuning curve as a share of the band centre, straight between points and beyond the ends
-    function automatic real tuning(input real v);
-        int k;
-        k = 0;
-        while (k < TUNING_POINTS - 2 && v > tuning_v(k + 1))
-            k++;
-        return tuning_share(k) + (tuning_share(k + 1) - tuning_share(k)) * (v - tuning_v(k)) / (tuning_v(k + 1) - tuning_v(k));
-    endfunction
-
-    function automatic real ring_hz(input logic [4:0] code, input real v);
-        real drift;
-        drift = 1.0 + RING_TC_PER_K * (temp_c - NOMINAL_TEMP_C);
-        return band_centre_hz(code) * ring_scale * tuning(v) / drift;
+    function automatic real ring_hz(input logic [3:0] code, input real v);
+        real drift, centre, gain;
+        drift  = 1.0 + RING_TC_PER_K * (temp_c - NOMINAL_TEMP_C);
+        centre = band_centre_hz(code) * ring_scale / drift;
+        gain   = band_kv_hz_per_v(code) * ring_scale / drift;
+        return centre * (1.0 + TUNING_SPAN * $tanh(gain * (v - V_MID) / (centre * TUNING_SPAN)));
     endfunction
 
     function automatic real pfd_offset_ps(input logic [1:0] code);
@@ -84,7 +76,7 @@ module nipsy_model #(
     endfunction
 
     // Free-running error at a band and ladder code, as a share of N times the reference
-    function automatic real free_running_error(input logic [4:0] code, input logic [6:0] ladder, input logic [1:0] ratio_code);
+    function automatic real free_running_error(input logic [3:0] code, input logic [6:0] ladder, input logic [1:0] ratio_code);
         return ring_hz(code, ladder_v(ladder)) * REF_PERIOD_PS * 1.0e-12 / (3 * modulus(ratio_code)) - 1.0;
     endfunction
 
@@ -97,7 +89,7 @@ module nipsy_model #(
         ref_rise = $realtime;
 
     always @(posedge swallow)
-        if (enable === 1'b1 && div_reset === 1'b0)
+        if (enable === 1'b1)
             swallows++;
 
     always @(preset, loop_hold, vctrl_moved)
@@ -208,10 +200,9 @@ module nipsy_model #(
         above_preset = 1'b0;
         last_update  = 0.0;
         forever begin
-            // The counter stands still while div_reset is high
-            wait (enable === 1'b1 && div_reset === 1'b0);
+            wait (enable === 1'b1);
             start_ring();
-            while (enable === 1'b1 && div_reset === 1'b0)
+            while (enable === 1'b1)
                 count_cycle();
             div_clk   = 1'b0;
             in_window = 1'b0;

@@ -14,7 +14,7 @@ module nipsy_ctrl (
     output logic       locked,
     output logic       cal_fail,
 
-    output logic [4:0] band,
+    output logic [3:0] band,
     output logic [5:0] trim,
     output logic [5:0] sampler_trim,
     output logic [6:0] preset,
@@ -23,7 +23,6 @@ module nipsy_ctrl (
     output logic [1:0] delay_select,
     output logic       suppress,
     output logic       loop_hold,
-    output logic       div_reset,
 
     input  logic       early,
     input  logic       ref_first,
@@ -100,11 +99,6 @@ module nipsy_ctrl (
     logic enabled, above;
     assign enabled = enable_pipe[1];
     assign above   = above_pipe[1];
-
-    // Hold the counter and the select flops in reset while disabled
-    always_ff @(posedge ref_in or negedge rst_n)
-        if (!rst_n) div_reset <= 1'b1;
-        else        div_reset <= !enabled;
 
     // Count div_clk in its own domain
     logic        count_run;
@@ -184,7 +178,7 @@ module nipsy_ctrl (
     assign slow = compare_count < TARGET;
 
     // Stored codes for each ratio
-    logic [2:0][4:0] band_store;
+    logic [2:0][3:0] band_store;
     logic [2:0][6:0] preset_store;
     logic [2:0][5:0] trim_store;
     logic [2:0][5:0] strim_store;
@@ -335,7 +329,7 @@ module nipsy_ctrl (
             track_timer   <= '0;
             compare_start <= 1'b0;
             cal_fail      <= 1'b0;
-            band          <= 5'd16;
+            band          <= 4'd8;
             preset        <= 7'd64;
             trim          <= 6'd0;
             sampler_trim  <= 6'd32;
@@ -346,7 +340,7 @@ module nipsy_ctrl (
             loop_hold     <= 1'b1;
             codes_valid   <= '0;
             trims_valid   <= '0;
-            band_store    <= {3{5'd16}};
+            band_store    <= {3{4'd8}};
             preset_store  <= {3{7'd64}};
             trim_store    <= {3{6'd0}};
             strim_store   <= {3{6'd32}};
@@ -386,8 +380,8 @@ module nipsy_ctrl (
                             band_searched <= 1'b1;
                             search_step   <= SAR;
                             search_code   <= '0;
-                            search_bit    <= 7'b0010000;
-                            band          <= 5'b10000;
+                            search_bit    <= 7'b0001000;
+                            band          <= 4'b1000;
                             preset        <= 7'd64;
                             compare_start <= 1'b1;
                             state         <= BAND_SEARCH;
@@ -408,7 +402,7 @@ module nipsy_ctrl (
                             case (search_step)
                                 SAR: begin
                                     search_code   <= fast ? search_code | search_bit : search_code;
-                                    band          <= 5'(fast ? search_code | search_bit : search_code) | 5'(search_bit >> 1);
+                                    band          <= 4'(fast ? search_code | search_bit : search_code) | 4'(search_bit >> 1);
                                     search_bit    <= search_bit >> 1;
                                     compare_start <= 1'b1;
                                     if (search_bit[0])
@@ -416,12 +410,12 @@ module nipsy_ctrl (
                                 end
                                 CHECK: begin
                                     check_count <= compare_count;
-                                    if ((fast && search_code == 7'd31) || (slow && search_code == 7'd0)) begin
+                                    if ((fast && search_code == 7'd15) || (slow && search_code == 7'd0)) begin
                                         fail_cause <= FAIL_BAND;
                                         state      <= FAIL;
                                     end else if (fast || slow) begin
                                         search_step   <= NEIGHBOUR;
-                                        band          <= fast ? band + 5'd1 : band - 5'd1;
+                                        band          <= fast ? band + 4'd1 : band - 4'd1;
                                         compare_start <= 1'b1;
                                     end else begin
                                         search_step   <= SAR;
@@ -435,7 +429,7 @@ module nipsy_ctrl (
                                 default: begin
                                     // Keep the nearer of the two bands
                                     if (distance(compare_count) >= distance(check_count))
-                                        band <= search_code[4:0];
+                                        band <= search_code[3:0];
                                     search_step   <= SAR;
                                     search_code   <= '0;
                                     search_bit    <= 7'b1000000;
@@ -464,8 +458,8 @@ module nipsy_ctrl (
                                     band_searched <= 1'b1;
                                     search_step   <= SAR;
                                     search_code   <= '0;
-                                    search_bit    <= 7'b0010000;
-                                    band          <= 5'b10000;
+                                    search_bit    <= 7'b0001000;
+                                    band          <= 4'b1000;
                                     preset        <= 7'd64;
                                     compare_start <= 1'b1;
                                     state         <= BAND_SEARCH;
@@ -676,7 +670,7 @@ module nipsy_ctrl (
                         codes_valid <= reg_wdata[2:0];
                         trims_valid <= reg_wdata[5:3];
                     end
-                    4'd4, 4'd8, 4'd12:  band_store[reg_addr[3:2] - 2'd1]   <= reg_wdata[4:0];
+                    4'd4, 4'd8, 4'd12:  band_store[reg_addr[3:2] - 2'd1]   <= reg_wdata[3:0];
                     4'd5, 4'd9, 4'd13:  preset_store[reg_addr[3:2] - 2'd1] <= reg_wdata[6:0];
                     4'd6, 4'd10, 4'd14: trim_store[reg_addr[3:2] - 2'd1]   <= reg_wdata[5:0];
                     4'd7, 4'd11, 4'd15: strim_store[reg_addr[3:2] - 2'd1]  <= reg_wdata[5:0];
@@ -694,7 +688,7 @@ module nipsy_ctrl (
                 4'd1:               reg_rdata <= {2'b00, trims_valid, codes_valid};
                 4'd2:               reg_rdata <= {5'd0, fail_cause};
                 4'd3:               reg_rdata <= compare_total;
-                4'd4, 4'd8, 4'd12:  reg_rdata <= {3'd0, band_store[reg_addr[3:2] - 2'd1]};
+                4'd4, 4'd8, 4'd12:  reg_rdata <= {4'd0, band_store[reg_addr[3:2] - 2'd1]};
                 4'd5, 4'd9, 4'd13:  reg_rdata <= {1'b0, preset_store[reg_addr[3:2] - 2'd1]};
                 4'd6, 4'd10, 4'd14: reg_rdata <= {2'b00, trim_store[reg_addr[3:2] - 2'd1]};
                 default:            reg_rdata <= {2'b00, strim_store[reg_addr[3:2] - 2'd1]};

@@ -20,29 +20,24 @@ module nipsy_tb;
 
     wire  [7:0] reg_rdata;
     wire        locked, cal_fail;
-    wire  [4:0] band;
+    wire  [3:0] band;
     wire  [5:0] trim, sampler_trim;
     wire  [6:0] preset;
     wire  [1:0] core_ratio, delay_select;
-    wire        swallow, suppress, loop_hold, div_reset;
+    wire        swallow, suppress, loop_hold;
     wire        early, ref_first, in_window, above_preset, div_clk;
 
     nipsy_ctrl ctrl (
         .ref_in, .reset_n, .enable, .ratio,
         .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
         .locked, .cal_fail,
-        .band, .trim, .sampler_trim, .preset, .core_ratio, .swallow, .delay_select, .suppress, .loop_hold, .div_reset,
+        .band, .trim, .sampler_trim, .preset, .core_ratio, .swallow, .delay_select, .suppress, .loop_hold,
         .early, .ref_first, .in_window, .above_preset, .div_clk
     );
 
-    // The step case may hold the model's pump past the controller's release
-    logic step_hold = 1'b0;
-    wire  core_hold = loop_hold | step_hold;
-
     nipsy_model #(.SEED(11)) core (
-        .ref_in, .enable, .div_reset,
-        .band, .trim, .sampler_trim, .preset, .ratio(core_ratio), .swallow, .delay_select, .suppress,
-        .loop_hold(core_hold),
+        .ref_in, .enable,
+        .band, .trim, .sampler_trim, .preset, .ratio(core_ratio), .swallow, .delay_select, .suppress, .loop_hold,
         .early, .ref_first, .in_window, .above_preset, .div_clk
     );
 
@@ -64,10 +59,6 @@ module nipsy_tb;
     int    lock_drops = 0;
 
     logic locked_before = 1'b0;
-    int   div_edges = 0;
-
-    always @(posedge div_clk)
-        div_edges++;
 
     always @(locked) begin
         if (locked_before === 1'b1 && locked === 1'b0)
@@ -177,11 +168,11 @@ module nipsy_tb;
         ok = cal_fail;
     endtask
 
-    task automatic read_codes(input logic [1:0] r, output logic [4:0] code_band, output logic [6:0] code_preset,
+    task automatic read_codes(input logic [1:0] r, output logic [3:0] code_band, output logic [6:0] code_preset,
                               output logic [5:0] code_trim, output logic [5:0] code_strim);
         logic [7:0] data;
         read_reg(4'd4 + 4'(r) * 4'd4, data);
-        code_band = data[4:0];
+        code_band = data[3:0];
         read_reg(4'd5 + 4'(r) * 4'd4, data);
         code_preset = data[6:0];
         read_reg(4'd6 + 4'(r) * 4'd4, data);
@@ -198,7 +189,7 @@ module nipsy_tb;
 
     // Stored band and preset of a ratio, free-running error in %
     task automatic stored_error(input logic [1:0] r, output real error_pct);
-        logic [4:0] code_band;
+        logic [3:0] code_band;
         logic [6:0] code_preset;
         logic [5:0] code_trim, code_strim;
         read_codes(r, code_band, code_preset, code_trim, code_strim);
@@ -241,7 +232,7 @@ module nipsy_tb;
         bit  tracking;
         int  drops;
         logic [7:0] valid, cause;
-        logic [4:0] code_band;
+        logic [3:0] code_band;
         logic [6:0] code_preset;
         logic [5:0] code_trim, code_strim;
 
@@ -400,7 +391,7 @@ module nipsy_tb;
         bit  ok;
         real took, error_pct;
         int  searches_before, searches_after;
-        logic [4:0] code_band;
+        logic [3:0] code_band;
         logic [6:0] code_preset, wrong;
         logic [5:0] code_trim, code_strim;
 
@@ -447,24 +438,6 @@ module nipsy_tb;
         check(cal_fail && loop_hold && !locked && lock_drops == 0, "flag and hold persist");
         flagged = ok && cause == 8'd1 && cal_fail && loop_hold && !locked;
         $display("cal_fail_flagged = %0d", flagged);
-    endtask
-
-    // Ring too fast in every band at N = 24, so the band search ends at band 31
-    task automatic case_too_fast();
-        bit ok;
-        logic [7:0] cause;
-        power_up();
-        core.ring_scale = 1.6;
-        ratio = 2'd0;
-        cycles(3);
-        enable = 1'b1;
-        wait_cal_fail(1000.0, ok);
-        check(ok, $sformatf("cal_fail raised (%.1f us)", now_us()));
-        read_reg(4'd2, cause);
-        check(cause == 8'd1, $sformatf("the band search is the cause (%0d)", cause));
-        check(band == 5'd31, $sformatf("band left at 31 (%0d)", band));
-        cycles(100);
-        check(cal_fail && loop_hold && !locked, "loop held in reset");
     endtask
 
     // Pump offset beyond the trim's reach
@@ -599,7 +572,6 @@ module nipsy_tb;
     // Enable dropped in the middle of the searches, then raised again
     task automatic case_restart();
         real took, error_pct;
-        int  edges;
         power_up();
         ratio  = 2'd1;
         cycles(3);
@@ -607,17 +579,8 @@ module nipsy_tb;
         cycles(12000);
         enable = 1'b0;
         $display("%s: enable dropped at %.1f us", case_name, now_us());
-        cycles(5);
-        edges = div_edges;
-        cycles(45);
-        check(div_reset && div_edges == edges, "divider held still by div_reset while enable is low");
-
-        // Hold div_reset past the enable, inside the first comparison's settling time
-        force div_reset = 1'b1;
+        cycles(50);
         enable = 1'b1;
-        cycles(20);
-        check(div_edges == edges, "divider held still by div_reset with enable high");
-        release div_reset;
         wait_locked(1000.0, took);
         check(took >= 0.0 && !cal_fail, $sformatf("locks after the restart (%.1f us)", took));
         for (int q = 0; q < 3; q++) begin
@@ -646,108 +609,24 @@ module nipsy_tb;
         return x < 0.0 ? -x : x;
     endfunction
 
-    function automatic real error_at_30(input logic [4:0] code_band, input logic [6:0] code_preset);
+    function automatic real error_at_30(input logic [3:0] code_band, input logic [6:0] code_preset);
         return magnitude(core.free_running_error(code_band, code_preset, 2'd2));
     endfunction
-
-    // The transistor loop bench's start and step at N = 30: band and preset given, trims at 0 and 32,
-    // the window aligned with the pump held, the pump released 1 ns before edge 0, and the reference
-    // 20 ps later from edge step_edge on.
-    task automatic step_as_bench(input int code_band, input int code_preset, input int step_edge, input int edges);
-        real start, error_ps [], vctrl_v [];
-        int  searches_before, searches_after;
-        bit  held;
-
-        power_up();
-        if (code_band < 0 || code_band > 31 || code_preset < 0 || code_preset > 127 || step_edge < 0 || edges < 1) begin
-            check(1'b0, $sformatf("band %0d, preset %0d, step edge %0d and %0d edges in range",
-                                  code_band, code_preset, step_edge, edges));
-            return;
-        end
-        $display("%s: band %0d preset %0d, step at edge %0d of %0d, free-running error %.3f %%", case_name, code_band,
-                 code_preset, step_edge, edges, 100.0 * core.free_running_error(5'(code_band), 7'(code_preset), 2'd2));
-
-        // Store the codes with the trims marked valid, so that no search or calibration runs
-        write_reg(4'd12, 8'(code_band));
-        write_reg(4'd13, 8'(code_preset));
-        write_reg(4'd14, 8'd0);
-        write_reg(4'd15, 8'd32);
-        write_reg(4'd1, 8'b00_100_111);
-        comparisons(searches_before);
-
-        // Start on the ladder tap, as the bench's preset vctrl does, and align with the pump held
-        step_hold  = 1'b1;
-        core.vctrl = core.ladder_v(7'(code_preset));
-        ratio = 2'd2;
-        cycles(3);
-        enable = 1'b1;
-        start  = $realtime;
-        while (loop_hold && $realtime - start < LOCK_LIMIT_US * 1.0e6)
-            @(posedge ref_in);
-        check(!loop_hold, $sformatf("window aligned with the pump held (%.2f us)", ($realtime - start) / 1.0e6));
-        if (loop_hold)
-            return;
-
-        // The error of each edge is set four ring cycles after it, so each edge is read 3 ns after it.
-        // A step set 3 ns after an edge delays the next one, since the reference reads it on its fall.
-        @(posedge ref_in);
-        #3000.0;
-        if (step_edge == 0)
-            ref_step_ps = 20.0;
-        #6000.0;
-        step_hold = 1'b0;
-
-        // Read every edge from edge 0 on
-        error_ps = new[edges];
-        vctrl_v  = new[edges];
-        held     = 1'b0;
-        for (int k = 0; k < edges; k++) begin
-            @(posedge ref_in);
-            #3000.0;
-            error_ps[k] = core.error_ps;
-            vctrl_v[k]  = core.vctrl;
-            held        = held | loop_hold;
-            if (k + 1 == step_edge)
-                ref_step_ps = 20.0;
-        end
-        check(!held, "pump released on every edge");
-        comparisons(searches_after);
-        check(searches_after == searches_before && trim == 6'd0 && sampler_trim == 6'd32,
-              "no search, and both trims left where they were stored");
-
-        foreach (error_ps[k])
-            $display("model_error_ps %0d = %.4f", k, error_ps[k]);
-        foreach (vctrl_v[k])
-            $display("model_vctrl_v %0d = %.6f", k, vctrl_v[k]);
-    endtask
 
     // Reference phase step of 20 ps at N = 30, from stored codes with the offset trim at 0 and no calibration
     task automatic case_step_20ps();
         real took, settled, spread, low, high, error_ps [30];
-        int  drops, searches_before, searches_after, given;
-        int  bench_band, bench_preset, bench_step, bench_edges;
-        logic [4:0] code_band;
+        int  drops, searches_before, searches_after;
+        logic [3:0] code_band;
         logic [6:0] code_preset;
-
-        // Run the loop bench's start instead when it gives its own
-        given = $value$plusargs("band=%d", bench_band) + $value$plusargs("preset=%d", bench_preset)
-              + $value$plusargs("step_edge=%d", bench_step) + $value$plusargs("edges=%d", bench_edges);
-        if (given == 4) begin
-            step_as_bench(bench_band, bench_preset, bench_step, bench_edges);
-            return;
-        end
-        if (given != 0) begin
-            check(1'b0, $sformatf("+band, +preset, +step_edge and +edges given together (%0d of 4)", given));
-            return;
-        end
 
         power_up();
 
         // Pick the band nearest at ladder code 64, then the nearest preset
-        code_band = 5'd0;
-        for (int b = 1; b < 32; b++)
-            if (error_at_30(5'(b), 7'd64) < error_at_30(code_band, 7'd64))
-                code_band = 5'(b);
+        code_band = 4'd0;
+        for (int b = 1; b < 16; b++)
+            if (error_at_30(4'(b), 7'd64) < error_at_30(code_band, 7'd64))
+                code_band = 4'(b);
         code_preset = 7'd0;
         for (int p = 1; p < 128; p++)
             if (error_at_30(code_band, 7'(p)) < error_at_30(code_band, code_preset))
@@ -757,7 +636,7 @@ module nipsy_tb;
 
         // Store them with the trims marked valid, so the controller goes from lock to tracking.
         // Calibration would move the offset trim, which the transistor loop bench holds at 0.
-        write_reg(4'd12, {3'd0, code_band});
+        write_reg(4'd12, {4'd0, code_band});
         write_reg(4'd13, {1'b0, code_preset});
         write_reg(4'd14, 8'd0);
         write_reg(4'd15, 8'd32);
@@ -808,7 +687,7 @@ module nipsy_tb;
     endtask
 
     string cases [] = '{"cold_24", "cold_27", "cold_30", "lock_times", "align_phases", "phase_sweep", "preset_error",
-                        "too_slow", "too_fast", "trim_range", "sampler_range", "temp_ramp", "stale_codes", "misses", "phase_step", "restart",
+                        "too_slow", "trim_range", "sampler_range", "temp_ramp", "stale_codes", "misses", "phase_step", "restart",
                         "step_20ps"};
 
     // Give up on a case that runs away
@@ -848,7 +727,6 @@ module nipsy_tb;
         else if (case_name == "phase_sweep")   case_phase_sweep();
         else if (case_name == "preset_error")  case_preset_error();
         else if (case_name == "too_slow")      case_too_slow();
-        else if (case_name == "too_fast")      case_too_fast();
         else if (case_name == "trim_range")    case_trim_range();
         else if (case_name == "sampler_range") case_sampler_range();
         else if (case_name == "temp_ramp")     case_temp_ramp();

@@ -12,14 +12,13 @@ import blocks  # noqa: E402
 
 FAILS = (ValueError, TypeError, IndexError)
 VCTRL = np.array([0.6, 0.9, 1.2, 1.5, 1.8])
-BANDS = 3.5e9 * (2.1 / 3.5) ** (np.arange(32) / 31)
-SHARES = np.array([0.94, 0.962, 1.0, 1.035, 1.058])
+BANDS = 3.5e9 * (2.1 / 3.5) ** (np.arange(16) / 15)
 
 
 # band table
 
 def test_band_table_keeps_a_falling_table():
-    print("band table: 32 falling centres pass through")
+    print("band table: 16 falling centres pass through")
     table, out_of_order = blocks.band_table(BANDS)
     assert np.allclose(table, BANDS)
     assert out_of_order == []
@@ -36,16 +35,16 @@ def test_band_table_names_a_swapped_pair():
 
 def test_band_table_names_a_dead_switch():
     print("band table: the top bit's capacitor never switched in")
-    dead = np.concatenate([BANDS[:16], BANDS[:16]])
-    assert blocks.band_table(dead)[1] == [16]
+    dead = np.concatenate([BANDS[:8], BANDS[:8]])
+    assert blocks.band_table(dead)[1] == [8]
 
 
 def test_band_table_names_every_band_of_a_rising_table():
     print("band table: codes in the wrong order")
-    assert blocks.band_table(BANDS[::-1])[1] == list(range(1, 32))
+    assert blocks.band_table(BANDS[::-1])[1] == list(range(1, 16))
 
 
-@pytest.mark.parametrize("table", [BANDS[:31], np.append(BANDS, 2e9), np.where(np.arange(32) == 3, np.nan, BANDS),
+@pytest.mark.parametrize("table", [BANDS[:15], np.append(BANDS, 2e9), np.where(np.arange(16) == 3, np.nan, BANDS),
                                    -BANDS, "fast", None])
 def test_band_table_rejects_garbled_input(table):
     print(f"band table: garbled {str(table)[:30]}")
@@ -53,61 +52,42 @@ def test_band_table_rejects_garbled_input(table):
         blocks.band_table(table)
 
 
-def test_band_bits_of_a_five_bit_deck_pass():
-    print("band bits: five bits carry codes 0 to 31")
-    blocks.check_band_bits(lambda band: [(band >> bit) & 1 for bit in (4, 3, 2, 1, 0)])
-
-
-def test_band_bits_of_a_four_bit_deck_fail():
-    print("band bits: a four-bit deck would run band 16 as band 0")
-    with pytest.raises(blocks.BlockError, match="band 16"):
-        blocks.check_band_bits(lambda band: [(band >> bit) & 1 for bit in (3, 2, 1, 0)])
-
-
 # tuning curve
 
-def test_tuning_table_known_answer():
-    print("tuning table: band at 2.66 GHz, shares 0.94 to 1.058")
-    fit = blocks.tuning_table(VCTRL, 2.66e9 * SHARES)
+@pytest.mark.parametrize("kv, span", [(0.34e9, 0.0556), (0.68e9, 0.0556), (0.34e9, 0.03), (0.2e9, 0.08)])
+def test_tuning_fit_known_answer(kv, span):
+    print(f"tuning fit: K_v {kv / 1e9} GHz/V, span {span}")
+    freqs = blocks.tanh_curve(VCTRL - 1.2, 2.66e9, kv, span)
+    fit = blocks.tuning_fit(VCTRL, freqs)
     assert fit["centre"] == pytest.approx(2.66e9)
-    assert fit["vctrl"] == pytest.approx(VCTRL)
-    assert fit["shares"] == pytest.approx(SHARES, abs=1e-12)
+    assert fit["kv"] == pytest.approx(kv, rel=1e-4)
+    assert fit["span"] == pytest.approx(span, rel=1e-4)
 
 
-def test_tuning_table_either_order():
-    print("tuning table: points given high to low and shuffled")
-    for order in ([4, 3, 2, 1, 0], [3, 0, 4, 2, 1]):
-        fit = blocks.tuning_table(VCTRL[order], 2.66e9 * SHARES[order])
-        assert fit["vctrl"] == pytest.approx(VCTRL)
-        assert fit["shares"] == pytest.approx(SHARES, abs=1e-12)
+def test_tuning_fit_either_order():
+    print("tuning fit: points given high to low and shuffled")
+    freqs = blocks.tanh_curve(VCTRL - 1.2, 2.66e9, 0.34e9, 0.0556)
+    forward = blocks.tuning_fit(VCTRL, freqs)
+    backward = blocks.tuning_fit(VCTRL[::-1], freqs[::-1])
+    shuffled = blocks.tuning_fit(VCTRL[[3, 0, 4, 2, 1]], freqs[[3, 0, 4, 2, 1]])
+    for other in (backward, shuffled):
+        assert other["kv"] == pytest.approx(forward["kv"], rel=1e-6)
+        assert other["span"] == pytest.approx(forward["span"], rel=1e-6)
 
 
-def test_tuning_table_slope_known_answer():
-    print("tuning table: fractional slopes 0.1754 and 0.3030 per V, 26.7 % from their mean")
-    fit = blocks.tuning_table([0.6, 1.2, 1.8], [2.7e9, 3.0e9, 3.6e9])
-    assert fit["slopes"] == pytest.approx([0.1 / 0.6 / 0.95, 0.2 / 0.6 / 1.1], rel=1e-9)
-    assert fit["slope_spread"] == pytest.approx(0.26667, abs=1e-4)
-    assert fit["shares"] == pytest.approx([0.9, 1.0, 1.2])
-
-
-def test_tuning_table_rejects_a_falling_band():
-    print("tuning table: frequency falls with vctrl")
+def test_tuning_fit_rejects_a_falling_band():
+    print("tuning fit: frequency falls with vctrl")
+    freqs = blocks.tanh_curve(1.2 - VCTRL, 2.66e9, 0.34e9, 0.0556)
     with pytest.raises(ValueError, match="rise"):
-        blocks.tuning_table(VCTRL, 2.66e9 * SHARES[::-1])
+        blocks.tuning_fit(VCTRL, freqs)
 
 
-def test_tuning_table_rejects_a_fold():
-    print("tuning table: one point below the point before it")
-    shares = SHARES.copy()
-    shares[3] = 0.99
-    with pytest.raises(ValueError, match="rise"):
-        blocks.tuning_table(VCTRL, 2.66e9 * shares)
-
-
-def test_tuning_table_rejects_points_short_of_the_range():
-    print("tuning table: no point above 1.5 V")
-    with pytest.raises(ValueError, match="cover"):
-        blocks.tuning_table(VCTRL[:4], 2.66e9 * SHARES[:4])
+def test_tuning_fit_rejects_points_off_the_curve():
+    print("tuning fit: a point 3 % off the curve")
+    freqs = blocks.tanh_curve(VCTRL - 1.2, 2.66e9, 0.34e9, 0.0556)
+    freqs[1] *= 1.03
+    with pytest.raises(ValueError, match="misses"):
+        blocks.tuning_fit(VCTRL, freqs)
 
 
 @pytest.mark.parametrize("vctrl, freqs", [
@@ -117,14 +97,12 @@ def test_tuning_table_rejects_points_short_of_the_range():
     (VCTRL, [2.5e9, 2.55e9, np.nan, 2.7e9, 2.75e9]),
     (VCTRL, [2.5e9, 2.55e9, 2.6e9, 2.7e9]),
     (VCTRL, [2.5e9, 2.55e9, 0.0, 2.7e9, 2.75e9]),
-    (VCTRL, [-2.5e9, -2.55e9, -2.6e9, -2.7e9, -2.75e9]),
     (VCTRL, None),
-    ("vctrl", [2.5e9, 2.55e9, 2.6e9, 2.7e9, 2.75e9]),
 ])
-def test_tuning_table_rejects_garbled_input(vctrl, freqs):
-    print(f"tuning table: garbled points {vctrl} {freqs}")
+def test_tuning_fit_rejects_garbled_input(vctrl, freqs):
+    print(f"tuning fit: garbled points {vctrl} {freqs}")
     with pytest.raises(FAILS):
-        blocks.tuning_table(vctrl, freqs)
+        blocks.tuning_fit(vctrl, freqs)
 
 
 # ladder
@@ -213,8 +191,7 @@ def test_trim_step_rejects_garbled_input(lsb, charge):
 
 def test_params_text_holds_one_value_a_line():
     print("parameter file: every value on its own line, generated header")
-    fit = dict(bands=BANDS, tuning_vctrl=VCTRL, tuning_shares=SHARES, slope_spread=0.21,
-               band_points=list(zip(VCTRL, 2.66e9 * SHARES)),
+    fit = dict(bands=BANDS, kv=0.377e9, span=0.0751, band_points=list(zip(VCTRL, BANDS[6:11])),
                volts_per_ps=224.8e-6, capacitance=1.634e-12, ladder_zero=0.6041, ladder_step=0.009398,
                trim_lsb=18.13e-9, trim_ps=-0.494)
     corner = dict(name="ss", process="ss", vdd=2.375, temp=125)
@@ -226,11 +203,7 @@ def test_params_text_holds_one_value_a_line():
     centres = [float(m) for m in re.findall(r"return (\d\.\d+)e9;", text)]
     assert centres == pytest.approx(BANDS / 1e9, abs=1e-4)
     values = dict(re.findall(r"localparam real\s+(\w+)\s*=\s*([-\d.e]+);", text))
-    assert "localparam int    TUNING_POINTS   = 5;" in lines
-    tuning = text[text.index("function automatic real tuning_v"):text.index("// Ring drift")]
-    numbers = [float(m) for m in re.findall(r"return ([-\d.]+);", tuning)]
-    assert numbers == pytest.approx(list(VCTRL) + list(SHARES), abs=1e-6)
-    assert "        default: return 2.1000e9;" in lines
+    assert float(values["TUNING_SPAN"]) == pytest.approx(0.0751)
     assert float(values["PUMP_V_PER_PS"]) == pytest.approx(224.8e-6)
     assert float(values["LADDER_STEP_V"]) == pytest.approx(0.009398)
     assert float(values["TRIM_STEP_PS"]) == pytest.approx(-0.494)

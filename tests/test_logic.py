@@ -50,9 +50,8 @@ def test_flag_of_zero_is_reported():
     assert summary["failures"] == 1
 
 
-def test_reset_counts():
-    text = "reset released\nsamples = 424\nreset_unknown_outputs = 3\ndiv_reset_wrong = 5\n"
-    assert logic.parse_reset(text) == (3, 5)
+def test_reset_count():
+    assert logic.parse_reset("reset released\nsamples = 424\nreset_unknown_outputs = 3\n") == 3
 
 
 def test_case_list():
@@ -94,12 +93,7 @@ def test_flag_case_not_run():
 
 def test_missing_reset_count():
     with pytest.raises(BenchError, match="reset_unknown_outputs"):
-        logic.parse_reset("samples = 424\ndiv_reset_wrong = 0\n")
-
-
-def test_missing_div_reset_count():
-    with pytest.raises(BenchError, match="div_reset_wrong"):
-        logic.parse_reset("samples = 424\nreset_unknown_outputs = 0\n")
+        logic.parse_reset("samples = 424\n")
 
 
 def test_empty_case_list():
@@ -142,12 +136,9 @@ def test_flag_out_of_range():
         logic.summarise(found)
 
 
-@pytest.mark.parametrize("text", ["samples = 424\nreset_unknown_outputs = x\ndiv_reset_wrong = 0\n",
-                                  "samples = 424\nreset_unknown_outputs = 0\ndiv_reset_wrong = -1\n",
-                                  "samples = 424\nreset_unknown_outputs = 0\ndiv_reset_wrong = 0.5\n"])
-def test_garbled_reset_count(text):
+def test_garbled_reset_count():
     with pytest.raises(BenchError):
-        logic.parse_reset(text)
+        logic.parse_reset("samples = 424\nreset_unknown_outputs = x\n")
 
 
 def test_garbled_model_figure():
@@ -155,15 +146,3 @@ def test_garbled_model_figure():
                                             "lock_time_change_us = 0.810"])
     with pytest.raises(BenchError):
         model.parse_model(text)
-
-
-def test_parameter_file_without_a_tuning_curve(tmp_path):
-    old = tmp_path / "params_old.svh"
-    old.write_text("localparam real   TUNING_SPAN     = 0.0751;\n")
-    with pytest.raises(BenchError, match="tuning curve"):
-        logic.compile_bench(tmp_path / "build", old)
-
-
-def test_missing_parameter_file(tmp_path):
-    with pytest.raises(BenchError, match="does not exist"):
-        logic.compile_bench(tmp_path / "build", tmp_path / "params_none.svh")

@@ -4,7 +4,7 @@ nipsy_ctrl (rtl/nipsy_ctrl.sv) is the loop's controller, written in synthesisabl
 
 At a cold start there are no stored codes. The controller first searches the band and the preset of every ratio that has none, with the requested ratio last. Once the loop locks, it zeroes the sampler and trims the pump's offset for that ratio, then stores the trims. A ratio change loads that ratio's stored codes and aligns again, with no search.
 
-The model of the analog core (model/nipsy_model.sv) and its testbench (tb/nipsy_tb.sv) close the controller's loops. `make logic` runs every testbench case and the reset test, and `make model` runs the lock-time case that the model rows use. Both compile the model with model/params_tt.svh (`make model` with the corner's file), and you can point them at another parameter file with `PARAMS=path`.
+The model of the analog core (model/nipsy_model.sv) and its testbench (tb/nipsy_tb.sv) close the controller's loops. `make logic` runs every testbench case and the reset test, and `make model` runs the lock-time case that the model rows use.
 
 ## Ports
 
@@ -18,8 +18,8 @@ The model of the analog core (model/nipsy_model.sv) and its testbench (tb/nipsy_
 | reg_rdata | out | 8 | Read data, registered, one cycle after reg_addr |
 | locked | out | 1 | Loop locked |
 | cal_fail | out | 1 | A search, a trim or the alignment ran out of range, and the loop is held |
-| band | out | 5 | Ring band code, 0 fastest and 31 slowest |
-| trim | out | 6 | Pump offset trim in two's complement, each code up moving the lock point about 0.7 ps earlier |
+| band | out | 4 | Ring band code, 1 adds capacitance |
+| trim | out | 6 | Pump offset trim in two's complement, each code up moving the lock point 0.6 ps later |
 | sampler_trim | out | 6 | Sampler clock delay trim |
 | preset | out | 7 | Ladder code |
 | core_ratio | out | 2 | Counter modulus select |
@@ -27,7 +27,6 @@ The model of the analog core (model/nipsy_model.sv) and its testbench (tb/nipsy_
 | delay_select | out | 2 | Window delay, 0 to 2 ring cycles |
 | suppress | out | 1 | Blocks the next mux window |
 | loop_hold | out | 1 | Connects vctrl to the ladder tap |
-| div_reset | out | 1 | Holds tspc_div and sel_gen's divided-rate flops in reset, high during reset and while enable is low, released three reference cycles after enable rises |
 | early, ref_first, in_window | in | 1 | Sampler, PFD and window flags, synchronous to ref_in |
 | above_preset | in | 1 | vctrl above the ladder tap, synchronised by two flops |
 | div_clk | in | 1 | Counter pulse, counted in its own clock domain |
@@ -40,12 +39,12 @@ The model of the analog core (model/nipsy_model.sv) and its testbench (tb/nipsy_
 | 1 | valid | read, write | [2:0] band and preset stored for N = 24, 27, 30, [5:3] trims stored |
 | 2 | cause | read | 0 none, 1 band search, 2 preset search, 3 sampler zeroing, 4 offset trim, 5 alignment |
 | 3 | comparisons | read | Frequency comparisons run since reset, modulo 256 |
-| 4, 8, 12 | band | read, write | [4:0] band code of N = 24, 27, 30 |
-| 5, 9, 13 | preset | read, write | [6:0] preset code |
-| 6, 10, 14 | trim | read, write | [5:0] pump offset trim |
-| 7, 11, 15 | sampler trim | read, write | [5:0] sampler delay trim |
+| 4, 8, 12 | band | read, write | Band code of N = 24, 27, 30 |
+| 5, 9, 13 | preset | read, write | Preset code |
+| 6, 10, 14 | trim | read, write | Pump offset trim |
+| 7, 11, 15 | sampler trim | read, write | Sampler delay trim |
 
-Unused upper bits read as 0 and are ignored on a write. To restore codes kept from an earlier session, write them while enable is low and then set their bits in the valid register. Clearing a ratio's valid bits forces its search at the next enable.
+To restore codes kept from an earlier session, write them while enable is low and then set their bits in the valid register. Clearing a ratio's valid bits forces its search at the next enable.
 
 ## Sequences
 
@@ -55,14 +54,14 @@ Unused upper bits read as 0 and are ignored on a write. To restore codes kept fr
 | Align | Mux active, pump held. When in_window is low, the window moves one ring cycle toward the reference: earlier when ref_first is high (delay select down, or a swallowed count with delay 2 at delay 0), later otherwise (delay select up). At delay 2 a late reference is left to the mux clamp. After each move it skips six samples. Four in-window edges in a row release the pump. |
 | Lock | 32 consecutive counted in-window edges. Suppressed cycles are not counted. Two misses in eight counted edges lose lock, and the controller holds the pump on the stored preset and aligns again. |
 | Frequency comparison | 64 cycles to settle, then div_clk is counted over 512 reference cycles and compared with 512. |
-| Band search | vctrl at ladder code 64, successive approximation over five bits from band 16, a bit being kept while the ring runs fast. The result is compared once more, and its neighbour on the far side is compared, and the nearer of the two counts is kept. |
+| Band search | vctrl at ladder code 64, successive approximation over four bits. The result is compared once more, and its neighbour on the far side is compared, and the nearer of the two counts is kept. |
 | Preset search | Successive approximation over seven bits at the band found, keeping a bit while the count is at most 512, then a final comparison at the result. |
 | Sampler zeroing | On replaced cycles, early adds one and a late decision takes one away. At plus or minus 8 the sampler trim steps and the sum restarts. Four reversals end it. |
-| Offset trim | One replacement in 16 is suppressed, and only those cycles are used. The trim steps as for the sampler, downward for early decisions, and stops after four reversals. |
+| Offset trim | One replacement in 16 is suppressed, and only those cycles are used. The trim steps as for the sampler, upward for early decisions, and stops after four reversals. |
 | Tracking | While locked and calibrated, successive approximation of vctrl against the ladder through above_preset, eight cycles a bit. The running ratio's preset takes the result, and the other presets move by the same number of codes. |
 | Time-out | When the pump is not released within 160 cycles of alignment, or lock does not follow within 256 cycles, the running ratio's preset is searched again at its stored band. The band is searched as well if the preset ends at an end code. A second time-out raises cal_fail. |
 
-Any search or trim that ends at an end code with its comparison still on the same side raises cal_fail (for the band search, band 31 still fast or band 0 still slow), sets the cause and holds the loop (loop_hold high, suppress high). Only a low enable clears it. Tracking that reaches an end code raises nothing, because the loop is still locked there.
+Any search or trim that ends at an end code with its comparison still on the same side raises cal_fail, sets the cause and holds the loop (loop_hold high, suppress high). Only a low enable clears it. Tracking that reaches an end code raises nothing, because the loop is still locked there.
 
 The wait after each alignment move must cover a whole ring period of clamp pull, which is four cycles at T/4 a cycle, plus the cycle that the flags take to come back, plus drift. With the three-cycle wait first tried, the window alternated for ever between two positions (see the design failures).
 
@@ -72,32 +71,32 @@ div_clk clocks an 11-bit counter, a synchroniser for the count enable and one fl
 
 ## Core model
 
-The model has one event per count cycle. The ring's frequency is the band's centre at vctrl = 1.2 V times the tuning curve's share at vctrl, scaled by 1/(1 + 170 ppm/K · (T − T_corner)). The tuning curve is the measured curve of one band as a share of its 1.2 V frequency, taken straight between the measured points and along the end segments beyond them, and every band uses it. Each cycle the window is centred on the ring's N-th edge, counted from the last mux output edge and moved by the delay select and swallowed counts. A reference edge inside ±T/4 replaces the edge, and one outside is clamped to the window's boundary. The PFD error e is the ring's own edge less the reference edge, limited by the arm pulse (two ring cycles before, four after). When the pump is released, vctrl moves by the pump's gain times (e − e_lock) each cycle, where e_lock is the PFD offset plus the trim step times the trim code. While the pump is held, vctrl relaxes to the ladder tap. The sampler compares the mux output edge with the reference plus its skew, less the sampler step times its trim code, with seeded noise. While div_reset or enable is low, the counter stands still and div_clk stays low, and its count starts again when both release.
+The model has one event per count cycle. The ring's frequency is the band's centre at vctrl = 1.2 V, scaled by 1/(1 + 170 ppm/K · (T − T_corner)), with K_v around the centre saturating at the band's tuning span. Each cycle the window is centred on the ring's N-th edge, counted from the last mux output edge and moved by the delay select and swallowed counts. A reference edge inside ±T/4 replaces the edge, and one outside is clamped to the window's boundary. The PFD error e is the ring's own edge less the reference edge, limited by the arm pulse (two ring cycles before, four after). When the pump is released, vctrl moves by the pump's gain times (e − e_lock) each cycle, where e_lock is the PFD offset plus the trim step times the trim code. While the pump is held, vctrl relaxes to the ladder tap. The sampler compares the mux output edge with the reference plus its skew, less the sampler step times its trim code, with seeded noise.
 
 ## Model parameters
 
-The parameters of each corner are in model/params_<corner>.svh, which `make blocks CORNER=<corner>` writes from short transistor runs on the schematic at that corner (benches/blocks.py, 39 runs, two at a time). Under sign-off the model bench runs the same blocks in its own run folder and compiles the model with what they give, so a circuit change reaches the model rows without a committed file. `make model CORNER=<corner>` uses the committed file.
+The parameters of each corner are in model/params_<corner>.svh, which `make blocks CORNER=<corner>` writes from short transistor runs on the schematic at that corner (benches/blocks.py, 23 runs, two at a time, about one minute). Under sign-off the model bench runs the same blocks in its own run folder and compiles the model with what they give, so a circuit change reaches the model rows without a committed file. `make model CORNER=<corner>` uses the committed file.
 
 | Parameter | Run | Fit |
 |---|---|---|
-| Band centres | Ring at each of the 32 bands, vctrl = 1.2 V | Frequency from the ring's rising crossings |
-| Tuning curve | Ring at band 16, vctrl = 0.6, 0.9, 1.2, 1.5 and 1.8 V | Each frequency as a share of the 1.2 V one, and the fractional slope of each segment against their mean |
+| Band centres | Ring at each of the 16 bands, vctrl = 1.2 V | Frequency from the ring's rising crossings |
+| K_v, tuning span | Ring at band 8, vctrl = 0.6, 0.9, 1.2, 1.5 and 1.8 V | Least-squares tanh curve around the 1.2 V point, K_v scaled with each band's centre |
 | Pump gain | PFD and pump at phases of 0, ±5, ±10 and ±20 ps | Charge a ps over the vctrl capacitance from a 100 uA test charge |
 | Ladder zero and step | Ladder taps at codes 0, 64 and 127 with the loop held | Straight line through the taps |
 | Trim step | Trim DAC at codes 0, −16 and +16 | Current a code times the reference period over the PFD's charge a ps |
 
-The fit stops with an error when the ring deck can't set every one of the 32 band codes, when a ring stops, when the PFD and pump give no charge that follows the phase, when the tuning points do not cover 0.6 to 1.8 V or the frequency does not rise at every point, or when a line misses its points. The tuning slope's spread is written into the parameter file and printed, and it is not a reason to stop. A band that is not slower than the band before it is printed and kept, because it is a result the model must carry.
+The fit stops with an error when a ring stops, when the PFD and pump give no charge that follows the phase, or when a curve misses its points. A band that is not slower than the band before it is printed and kept, because it is a result the model must carry.
 
 The remaining values are not fitted at each corner. The PFD offsets come from the PFD gain bench at tt, because that bench needs the ring and takes hours. The sampler step, skew and noise, the ladder's hold time constant, the comparator offset and the ring's temperature coefficient keep their tt values.
 
-The values below are those of the 16-band ring and the tanh fit that the measured curve has replaced (schematic, `make blocks`). The five-bit ring has not been through `make blocks` yet, so the committed parameter files still hold 16 bands and a tanh curve, and the model can't compile with them until they are written again. At ss the fit stops, because the PFD and pump give equal UP and DN pulses of about 235 ps at every phase.
+The values that the blocks gave at tt and ff are listed below (schematic, `make blocks`). At ss the fit stops, because the PFD and pump give equal UP and DN pulses of about 235 ps at every phase.
 
 | Corner | Band 0 (GHz) | Band 15 (GHz) | K_v at band 8 (GHz/V) | Span | Pump (uV/ps) | Ladder zero (V) | Ladder step (mV) | Trim step (ps) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 3.516 | 2.120 | 0.377 | 0.075 | 224.8 | 0.604 | 9.40 | −0.494 |
 | ff | 4.533 | 2.481 | 0.497 | 0.109 | 194.1 | 0.634 | 9.87 | −6.680 |
 
-The trim step is negative at both corners, so each trim code up moves the lock point earlier, and an early sampler decision steps the trim down.
+The trim step is negative at both corners, so each trim code up moves the lock point earlier, against the direction in which the controller steps the trim.
 
 ## Testbench
 
@@ -111,45 +110,30 @@ Every case starts from reset, and each runs as its own Icarus simulation with fi
 | phase_sweep | Every ratio from 96 starting points: 12 phases over one ring period at each of 8 counter states |
 | preset_error | A stored preset 1.2 % fast: alignment times out, and the preset search lands within 0.25 % |
 | too_slow | A ring too slow in every band at N = 30 raises cal_fail with the band as the cause, and the loop stays held |
-| too_fast | A ring too fast in every band at N = 24 ends the band search at band 31 and raises cal_fail with the band as the cause |
-| trim_range | A 30 ps pump offset pins the trim at the end that moves the lock point earlier (+31 with a negative trim step) and raises cal_fail |
+| trim_range | A 30 ps pump offset pins the trim at −32 and raises cal_fail |
 | sampler_range | A 40 ps sampler skew pins the sampler trim at 63 and raises cal_fail |
 | temp_ramp | Cold start at −40 °C, a ramp to 125 °C with ratio changes both ways, no loss of lock and no search, tracked codes within 0.5 % |
 | stale_codes | Codes stored at −40 °C and enabled at 125 °C: the time-out search relocks, and N = 24 then relocks from its shifted codes |
 | misses | One missed edge, or two nine cycles apart, keeps lock, while two within eight lose it and the loop relocks |
 | phase_step | A 2 ns reference step loses lock, and the loop relocks |
-| restart | enable dropped during the cold-start searches and raised again. The divider stands still while div_reset is high, both with enable low and with div_reset held 20 cycles past the enable |
-| step_20ps | A 20 ps reference step at N = 30 from stored codes at the band and preset nearest lock, trims at 0 and 32 with no calibration: the first error is the step, and the error settles again with lock held |
+| restart | enable dropped during the cold-start searches, then raised again |
 
-The reset test (tb/reset_test.sv) asserts reset before the first clock edge and again between edges, and runs with enable low and high. It counts every output that reads X or Z at any sample, and every sample at which div_reset is not high during reset and while enable is low, or not low while enable is high. The three samples after each change of enable are not judged, because enable passes two flops first.
-
-### Step case for the transistor loop bench
-
-The loop bench runs step_20ps with its own start, so that it can compare its step response with the model's cycle by cycle:
-
-```
-vvp nipsy_tb.vvp +case=step_20ps +band=B +preset=P +step_edge=S +edges=E
-```
-
-The case then stores band B and preset P for N = 30 with the offset trim at 0 and the sampler trim at 32, and marks the trims valid, so that no search or calibration runs. vctrl starts on the ladder tap, and the controller aligns the window with the pump held. The testbench keeps the model's pump held past the controller's release and releases it 1 ns before the next reference edge but one, which is edge 0. From edge S on, every reference edge is 20 ps later. The case prints `model_error_ps K = V` for K = 0 to E − 1, then `model_vctrl_v K = V` for the same edges, then the usual `checks` and `failures` lines. V is the PFD error in ps, positive when the ring's edge is late, and vctrl in V after that edge's correction. The case fails when the plusargs are out of range or given only in part, when the window is not aligned within 3 µs, or when the controller holds the pump again during the E edges. Without the plusargs the case runs as in the table above.
+The reset test (tb/reset_test.sv) asserts reset before the first clock edge and again between edges, and runs with enable low and high. It counts every output that reads X or Z at any sample.
 
 ## Results
 
-These figures come from `make logic` and `make model` with a scratch 32-band tt parameter file, because the five-bit ring has not been simulated yet. Its band centres are the 16-band tt centres interpolated geometrically over 32 codes (3.516 to 2.120 GHz), and its tuning curve is the 16-band ring's band 8 at tt taken as shares (0.939 to 1.061 of the 1.2 V frequency, a slope spread of 37 %).
+These figures come from `make logic` and `make model` on the model with tt parameters.
 
 | Figure | Result | Limit |
 |---|---|---|
-| Testbench failures | 0 of 17 cases | 0 |
+| Testbench failures | 0 of 16 cases | 0 |
 | cal_fail flagged for a ring too slow in every band | 1 | 1 |
 | Unknown outputs after reset | 0 | 0 |
-| div_reset samples at the wrong level | 0 | 0 |
 | Ratios that lock and hold | 3 | 3 |
 | Lock from stored codes at start, worst ratio | 0.80 µs | 3 µs |
 | Lock after a ratio change, worst change | 0.81 µs | 3 µs |
-| Lock over the phase sweep, worst of N = 24, 27, 30 | 0.94, 1.01, 1.01 µs | 3 µs |
+| Lock over the phase sweep, worst of N = 24, 27, 30 | 0.94, 0.94, 1.01 µs | 3 µs |
 | Longest alignment over the phase sweep | 31 reference cycles | |
-| Cold start to lock, all three ratios searched | 264.5 µs | |
+| Cold start to lock, all three ratios searched | 247 µs | |
 | Relock through the time-out search (preset_error, stale_codes) | 49.6 µs | |
-| Tracked codes of N = 24, 27, 30 at 125 °C after the ramp | −0.02, −0.11, −0.06 % | 0.5 % |
-
-`yosys -p "read_slang rtl/nipsy_ctrl.sv; synth -top nipsy_ctrl"` maps the controller to 290 flip-flops and no latch.
+| Tracked codes of N = 24, 27, 30 at 125 °C after the ramp | 0.41, 0.00, −0.05 % | 0.5 % |
