@@ -28,10 +28,8 @@ T_REF = 10e-9
 T_MAX = 6.67e-12        # 50 steps a 3 GHz cycle
 FIRST_STEP = 1e-12      # the ss transient stops at its first time point with a 6.67 ps first step
 RAMP = 0.5e-9           # supply ramp at power-up
-WARMUP = 90e-9          # from the ring's start: bias, pump filters, ring and divider settle with the pump held
+WARMUP = 160e-9          # bias, pump filters, ring and divider settle with the pump held
 PROBE = 20e-9           # a reference edge this long before the end of the warm-up times the reference path
-START_LIMIT = 100e-9    # latest ring start after power-up that the bench accepts
-START_SWING = 0.15      # clk_out's differential swing that marks the ring's start
 CYCLES = 42             # reference edges after the pump is released
 STEP_EDGE = 17          # first reference edge moved by the phase step
 STEP = 20e-12
@@ -128,12 +126,11 @@ def reference_source(c, hold=False, offsets=None):
     x = f"(time - v(t_first)*1e-9 - {edge_shift(offsets)} + 50p)"
     phase = f"({x} - 10n*floor({x}/10n))"
     ramp = f"max(0, min(1, min({phase}/100p, (5n + 100p - {phase})/100p)))"
-    probe_at = "v(t_probe)*1e-9"
-    probe = f"max(0, min(1, min((time - {probe_at} + 50p)/100p, ({probe_at} + 5.05n - time)/100p)))"
+    probe_at = WARMUP - PROBE
+    probe = f"max(0, min(1, min((time - {probe_at - 50e-12:.6e})/100p, ({probe_at + 5e-9 + 50e-12:.6e} - time)/100p)))"
     release = "1" if hold else "max(0, min(1, (v(t_first)*1e-9 - 1n - time)/100p))"
     return [
         "vt_first t_first 0 1000",
-        "vt_probe t_probe 0 1000",
         "vt_drift t_drift 0 0",
         f"bref ref_src 0 V = {c['vddl']} * ((time > v(t_first)*1e-9 - 50p) * {ramp} + {probe})",
         f"bhold loop_hold_reg 0 V = {c['vddl']} * {release}",
@@ -188,8 +185,6 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets
         "* core",
         "xcore ref_in clk_out_p clk_out_n " + " ".join(core_ports) + " "
         + " ".join(FLAG_PORTS) + " vcc vddl 0 nipsy_core",
-        "* clk_out's differential swing, a bench probe that marks the ring's start",
-        "bclock_seen clock_seen 0 V = v(clk_out_p) - v(clk_out_n)",
         "* serializer clock input, 150 fF a side",
         "xcload_p clk_out_p 0 cap_cmim w=10e-6 l=10e-6",
         "xcload_n clk_out_n 0 cap_cmim w=10e-6 l=10e-6",
@@ -202,43 +197,25 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets
     lines += [
         ".options method=trap",
         ".control",
-        "save v(clock_seen) " + " ".join(probes),
-        f"stop when v(clock_seen) > {START_SWING}",
-        f"stop when time > {START_LIMIT:.6e}",
-        f"tran {FIRST_STEP:.1e} {START_LIMIT + stop:.6e} 0 {T_MAX:.4e} uic",
-
-        "* time the warm-up from the ring's start, so that a later bias start moves every edge with it",
-        "let ring_start = time[length(time) - 1]",
-        "let ring_start_ns = ring_start * 1e9",
-        "echo ring_start_ns = $&ring_start_ns",
-        f"if ring_start > {START_LIMIT - 1e-12:.6e}",
-        "  echo the ring did not start",
-        "  quit",
-        "end",
-        "delete all",
-        f"let warm_end = ring_start + {WARMUP:.6e}",
-        f"let probe_ns = (warm_end - {PROBE:.6e}) * 1e9",
-        "alter vt_probe $&probe_ns",
-        "stop when time > $&warm_end",
-        "resume",
+        "save " + " ".join(probes),
+        f"stop when time > {WARMUP:.6e}",
+        f"tran {FIRST_STEP:.1e} {stop:.6e} 0 {T_MAX:.4e} uic",
 
         "* place the first reference edge on a window centre, one count cycle ahead",
         "let window = v(xcore.sel_p) - v(xcore.sel_n)",
         "let clock = v(clk_out_p) - v(clk_out_n)",
-        "let look_from = warm_end - 12e-9",
-        "meas tran window_open when window=0 rise=1 td=$&look_from",
+        f"meas tran window_open when window=0 rise=1 td={WARMUP - 12e-9:.6e}",
         "meas tran window_close when window=0 fall=1 td=$&window_open",
-        "meas tran clock_first when clock=0 rise=1 td=$&look_from",
-        f"meas tran clock_last when clock=0 rise={n + 1} td=$&look_from",
+        f"meas tran clock_first when clock=0 rise=1 td={WARMUP - 12e-9:.6e}",
+        f"meas tran clock_last when clock=0 rise={n + 1} td={WARMUP - 12e-9:.6e}",
         "let count_period = clock_last - clock_first",
         "let centre = (window_open + window_close) / 2",
         "let reference = v(xcore.ref_p) - v(xcore.ref_n)",
-        f"let probe_from = warm_end - {PROBE + 1e-9:.6e}",
-        "meas tran probe_mux when reference=0 rise=1 td=$&probe_from",
-        f"let path = probe_mux - (warm_end - {PROBE:.6e})",
+        f"meas tran probe_mux when reference=0 rise=1 td={WARMUP - PROBE - 1e-9:.6e}",
+        f"let path = probe_mux - {WARMUP - PROBE:.6e}",
         "let path_ps = path * 1e12",
         "echo reference_path_ps = $&path_ps",
-        "let first = centre - path + count_period * (1 + floor((warm_end + 1.5e-9 - centre) / count_period))",
+        f"let first = centre - path + count_period * (1 + floor(({WARMUP + 1.5e-9:.6e} - centre) / count_period))",
         "let first_ns = first * 1e9",
         "echo first_edge_ns = $&first_ns",
         "let count_period_ns = count_period * 1e9",
@@ -249,14 +226,11 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets
 
         "* move the reference 20 ps later between two of its edges",
         f"let step_at = first + {(STEP_EDGE - 0.25) * T_REF:.6e}",
-        f"let run_end = ring_start + {stop:.6e}",
         "stop when time > $&step_at",
-        "stop when time > $&run_end",
         "resume",
         f"let stepped_ns = first_ns + {step * 1e9:.6e}",
         "alter vt_first $&stepped_ns",
         "delete all",
-        "stop when time > $&run_end",
         "resume",
 
         f"wrdata {folder}/loop.txt " + " ".join(probes),
@@ -284,7 +258,7 @@ def simulate(folder, name, stop, codes, suppress_edge=None, hold=False):
     if not first:
         raise spice.SimulationError(f"{name}: no mux window found after the warm-up")
 
-    # The run ends on a stop, which prints no data-row count, so the rows are counted here
+    # count the steps from the rows written
     t, v = columns(folder / "loop.txt")
     steps = t.size
     return t, v, float(first.group(1)) * 1e-9, steps, wall

@@ -424,7 +424,7 @@ pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2620 30 0 1 {name=p101 sig_type=std_logic lab=aa}
 C {devices/lab_pin.sym} 2580 0 0 0 {name=p102 sig_type=std_logic lab=aa}
-C {devices/lab_pin.sym} 2620 -30 0 1 {name=p103 sig_type=std_logic lab=ms}
+C {devices/lab_pin.sym} 2620 -30 0 1 {name=p103 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 2620 0 0 1 {name=p104 sig_type=std_logic lab=vcc}
 T {mirror load: same density as M18, no systematic offset} 2660 -50 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2900 0 0 0 {name=M16
@@ -441,7 +441,7 @@ pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2920 30 0 1 {name=p105 sig_type=std_logic lab=ao}
 C {devices/lab_pin.sym} 2880 0 0 0 {name=p106 sig_type=std_logic lab=aa}
-C {devices/lab_pin.sym} 2920 -30 0 1 {name=p107 sig_type=std_logic lab=ms}
+C {devices/lab_pin.sym} 2920 -30 0 1 {name=p107 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 2920 0 0 1 {name=p108 sig_type=std_logic lab=vcc}
 T {matches its pair} 2960 -50 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2750 500 0 0 {name=M17
@@ -484,7 +484,7 @@ pd=51.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 3320 30 0 1 {name=p115 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 3280 0 0 0 {name=p116 sig_type=std_logic lab=ao}
-C {devices/lab_pin.sym} 3320 -30 0 1 {name=p117 sig_type=std_logic lab=sd}
+C {devices/lab_pin.sym} 3320 -30 0 1 {name=p117 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 3320 0 0 1 {name=p118 sig_type=std_logic lab=vcc}
 T {drives the vbn master at M15's current density} 3360 -50 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3300 250 0 0 {name=M19
@@ -643,86 +643,3 @@ C=3f}
 C {devices/lab_pin.sym} 3800 370 0 0 {name=p162 sig_type=std_logic lab=az}
 C {devices/lab_pin.sym} 3800 430 0 0 {name=p163 sig_type=std_logic lab=vss}
 T {3f wire estimate} 3860 350 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4400 0 0 0 {name=M20
-l=1u
-w=48u
-ng=8
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-as=10.92p
-ad=9.12p
-ps=63.64u
-pd=51.04u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 4420 30 0 1 {name=p164 sig_type=std_logic lab=sd}
-C {devices/lab_pin.sym} 4380 0 0 0 {name=p165 sig_type=std_logic lab=lg}
-C {devices/lab_pin.sym} 4420 -30 0 1 {name=p166 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 4420 0 0 1 {name=p167 sig_type=std_logic lab=vcc}
-T {output limit: 12 times M21, so vbn stops near twice the unit tail when the amplifier rails. Its drop moves ao off aa and costs about 0.7 % of the tail at tt} 4460 -50 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4800 0 0 0 {name=M21
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 4820 30 0 1 {name=p168 sig_type=std_logic lab=lg}
-C {devices/lab_pin.sym} 4780 0 0 0 {name=p169 sig_type=std_logic lab=lg}
-C {devices/lab_pin.sym} 4820 -30 0 1 {name=p170 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 4820 0 0 1 {name=p171 sig_type=std_logic lab=vcc}
-T {limit reference} 4860 -50 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 4800 250 0 0 {name=R12
-w=0.5e-6
-l=155e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {devices/lab_pin.sym} 4800 220 0 0 {name=p172 sig_type=std_logic lab=lg}
-C {devices/lab_pin.sym} 4800 280 0 0 {name=p173 sig_type=std_logic lab=vss}
-T {80 kohm to vss: M21 gets about 20 uA without the core, so the limit holds while the core is still off} 4860 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 3900 400 0 0 {name=C20
-model=cparasitic
-spiceprefix=X
-C=3f}
-C {devices/lab_pin.sym} 3900 370 0 0 {name=p174 sig_type=std_logic lab=sd}
-C {devices/lab_pin.sym} 3900 430 0 0 {name=p175 sig_type=std_logic lab=vss}
-T {3f wire estimate} 3960 350 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 4000 400 0 0 {name=C21
-model=cparasitic
-spiceprefix=X
-C=2f}
-C {devices/lab_pin.sym} 4000 370 0 0 {name=p176 sig_type=std_logic lab=lg}
-C {devices/lab_pin.sym} 4000 430 0 0 {name=p177 sig_type=std_logic lab=vss}
-T {2f wire estimate} 4060 350 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4800 -300 0 0 {name=M22
-l=1u
-w=4u
-ng=1
-m=8
-model=sg13_hv_pmos
-spiceprefix=X
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 4820 -270 0 1 {name=p178 sig_type=std_logic lab=ms}
-C {devices/lab_pin.sym} 4780 -300 0 0 {name=p179 sig_type=std_logic lab=lg}
-C {devices/lab_pin.sym} 4820 -330 0 1 {name=p180 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 4820 -300 0 1 {name=p181 sig_type=std_logic lab=vcc}
-T {mirror-load match of M20: the whole tail at M20's density, so M15 and M18 sit at one source voltage and the limit adds no offset} 4860 -350 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 4100 400 0 0 {name=C22
-model=cparasitic
-spiceprefix=X
-C=2f}
-C {devices/lab_pin.sym} 4100 370 0 0 {name=p182 sig_type=std_logic lab=ms}
-C {devices/lab_pin.sym} 4100 430 0 0 {name=p183 sig_type=std_logic lab=vss}
-T {2f wire estimate} 4160 350 0 0 0.25 0.25 {}

@@ -178,3 +178,108 @@ The first transistor loop at tt was read as netlists and run logs, and a further
      - serious
      - Two-unit select followers and a 1.5 kΩ NOR give 40 ps window edges, and CML buffers delay the window's open by one stage and its close by three, to about 80 ps before and 124 ps after the rejected edge at N = 30. A close timed from the replaced edge itself would widen the clean range, and is not built.
      - ``make loop`` at tt on the schematic: 20 of 20 cycles held, K = 0.231 (3.67 MHz), period error 13.4 ps with the lock point 10 ps after the ring edge at trim 0. ``make review-r1``: see R1. Met at tt for lock_tran_tt; review_r1_sweep stays listed.
+
+Review of the corners
+---------------------
+
+The first loops at tt and ff, and the blocks at ss, were read against the changed plan. The fixes below are in the plan. Where a fix is not in the design yet, its case stands in the pending list with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R23
+     - The ring bench loaded each node with a 15 fF stand-in and ran 5.8 % slower than the core at tt, and the one ratio taken at tt mispredicted ff by about 80 ps a cycle.
+     - serious
+     - One deck for the ring bench, the loop's searches and the model's fit, with every block that loads the ring in the core. No ratio.
+     - Built in the third ring attempt (doc/failures.md), where the deck and the core still differed by about 1 % at tt and the loop lost reference edges, so it is not in the product. Open (loop_core_ratio).
+   * - R24
+     - The loop's start depended on how the bias starts, and ngspice found no operating point at ff.
+     - serious
+     - bias_beta's output limited to about twice the unit bias, and the loop's warm-up timed from the ring's start.
+     - benches/bias.py: the limit (a pMOS in the output device's source, with a matched drop in the amplifier's mirror) moves the settled unit tail and I·R by at most 0.11 % at tt, ss and ff, and cuts the start-up overshoot from 84 to 29 % at tt and from 148 to 57 % at ff, but some ring, sampler and out_buf points still find no operating point (a NaN in an HBT's self-heating on the first Newton step). A loop warm-up timed from the ring's start, 90 ns after clk_out first swings, lost reference edges at the PFD in four tt runs, with and without the limit, so neither is in the design. Open (bias_limit, crossings).
+   * - R25
+     - The ring can't reach 3.0 GHz at ss or 2.4 GHz at ff at the ladder midpoint.
+     - serious
+     - A fifth band bit, small lv bank switches and a small cross-coupled share at the fast end.
+     - Third ring attempt: band_low, band_high and band_overlap held at every corner on the loaded deck, with band 0 at 3.22 GHz at ss against 3.45 GHz, but the loop at tt failed, so the cells are unchanged. Open (ring_headroom).
+   * - R26
+     - The PFD loses its gain at ss.
+     - serious
+     - Flops that take arm as their data and clear themselves.
+     - Not built in this design (review_r12_corners, pump_corners).
+   * - R27
+     - The pump has a dead zone at ss.
+     - serious
+     - Pump switches that answer a pulse as short as the reset overlap.
+     - Not built (pump_corners).
+   * - R28
+     - The loop gain moves by about two between tt and ff.
+     - serious
+     - The two upper band bits step the pump current.
+     - Not built (bandwidth).
+   * - R29
+     - Power stands at 39.1 mW.
+     - serious
+     - sel_gen at the divided rate, the ilfd scaled by impedance, out_buf sized to its swing.
+     - The ilfd is now a time-scaled copy of the ring stage: tails a third of the stage's width on vbm and vbx, three ring loads in series, one bank a node pair and 7 fF fixed capacitors. benches/divider.py at tt: ilfd 1.84 mW and tap_buf 1.17 mW, under their 2.0 and 1.3 mW lines. sel_gen and out_buf are unchanged. Open (power, power_block_lines).
+   * - R30
+     - An early reference stops the ring.
+     - serious
+     - A window that opens only once the previous edge has passed stage 2.
+     - Not built (review_r1_sweep).
+   * - R31
+     - The sel_gen and bias lines can't carry what they must.
+     - serious
+     - New budget lines, sel_gen at the divided rate.
+     - Not built (power_block_lines).
+   * - R32
+     - The window reaches less far on its early side than the code tolerance.
+     - serious
+     - The preset search aims 0.25 % fast.
+     - Not built (review_r1_sweep).
+   * - R33
+     - Equal ladder steps do not move every ratio alike.
+     - serious
+     - osc_tail keeps the fractional slope within ±25 %.
+     - Third ring attempt: 30 to 34 % at tt. Open (review_band_span).
+   * - R34
+     - The static offset leaves out the pump's mismatch times the reset overlap.
+     - serious
+     - Reset overlap near 300 ps and UP and DN within 1 %.
+     - Not built (pump_corners).
+   * - R35
+     - A 4-bit binary bank steps too unevenly for ±6 % a band.
+     - serious
+     - Five band bits through ports, codes, banks, searches, model and logic.
+     - Built with the third ring attempt and kept out of the product with it. Open (ring_headroom).
+   * - R36
+     - Decks with the counter and the flop chain have no operating point.
+     - moderate
+     - A counter reset held while enable is low.
+     - tspc_div has a reset input that holds every flop, carried to the core as div_reset. benches/divider.py at tt, ss and ff: the counter holds while reset is high, counts 10 after release, and the counter alone finds its operating point in 9 of 9 cases against 4 of 9 before. sel_gen's flops have no reset yet, and the controller does not drive div_reset yet (the loop bench ties it low). Open (loop_operating_point).
+   * - R37
+     - K varies too much within one pump-current group.
+     - moderate
+     - A near-constant tuning slope and a current for each group.
+     - Not built (bandwidth).
+   * - R38
+     - The loop gain and the step comparison were read from a settling that had not ended.
+     - serious
+     - K fitted against the held error over the cycles after the first two, failing where the fit's own settled error lies more than 2 ps from the held one. The step comparison runs the model from the same start and compares from the step on, each run less its own held error.
+     - tests/test_measure.py and tests/test_loop_step.py: a geometric settle behind two wild start cycles gives its K, a fit 3 ps from the held error fails, and a settle with a step against the same model gives under 5 % (at K = 0.25 with 0.2 ps of alternation it gives 5.3 %, an expected failure). LOOPFIT
+   * - R39
+     - The loop does not settle with one K.
+     - serious
+     - A charge linear in the error over ±50 ps and a fast vctrl path.
+     - The loop bench prints the ring's own error between replacements beside the PFD's every cycle, and K from vctrl's response to the step. LOOPK Open (bandwidth_tt).
+   * - R40
+     - At ff the replaced cycle is 31 ps long while the PFD reads 6.5 ps.
+     - serious
+     - The reference reaches the mux's reference pair with the ring's own swing, level and edge rate.
+     - The loop bench prints the PFD's error less the ring's own over the held cycles. LOOPDIFF Not built at ff (period_error).

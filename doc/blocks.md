@@ -38,7 +38,7 @@ The arm pulse is the OR of L0, H0, L3 and L5 of the same chain. H0 and L0 lie be
 | vbn | out | analog | Gate bias of the unit tail |
 | vcc, vss | supply | | |
 
-The output device M18 is fed through M20, a pMOS whose gate comes from a diode on an 80 kΩ rppd, so vbn can't drive more than about twice the unit tail while the swing amplifier is railed. This also caps the start-up overshoot. M22 gives the amplifier's mirror load the same drop as M20 at the same current density, so the limit adds no offset to I·R.
+An output limit for bias_beta (M20, a pMOS in M18's source whose gate comes from a diode on an 80 kΩ rppd, with M22 as a matched drop in the amplifier's mirror) was built and measured on the bias bench, and is not in the cell, because the loop bench's start could not yet be shown to hold with it (doc/failures.md).
 
 ### osc_tail
 

@@ -30,6 +30,8 @@ All figures below come from the schematic, in one `make crossings` run on the ce
 
 ## bias_beta with its output limit
 
+The output limit below was measured on the bias bench and is not in the cell, which stays as in commit a6c9416 (doc/failures.md, "Warm-up timed from the ring's start").
+
 The bias bench (benches/bias.py) was run again at every case, one run at a time, on the schematic with the output limit and the counter reset, and on the cells of commit a6c9416 before them. The other benches of `make crossings` were not run again, so the table above still stands for them. The start-up figures are read 39 ns after the supply, before the bias has settled, and the operating point gives the settled values.
 
 | Figure | Cells | ss_cold | ff_hot_low | ss_passives_bcs | ff_passives_wcs |

@@ -211,6 +211,14 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **sel_gen bench out of date.** The bench's instance line still had the ports from before the compared-edge change, so ngspice rejected it. It now has the ring, replica gate and arm ports with their loads, and a ratio option. Its in_window sweep does not yet place the reference right at N = 27 and 24.
 
+## Ring for the spread, third attempt
+
+**Ring headroom, third attempt (not in the cells).** This attempt loaded the ring as the core does, in one deck that the ring bench, the loop's searches and the block fit share: divider_front on stage 3, a replica of sel_gen's stage-3 followers with the latches they clock, the sampler on stage 1, out_buf into 150 fF a side and the core's wire estimates. The core speed ratio was dropped from the searches. The band bank got a fifth bit of least-size sg13_lv switches (0.15 um) on least cap_cmim units (1.14 um, 2.2 fF), and osc_tail got diodes of twice the width at twice the current and a steering pair four times wider. With every bank removed the ring alone runs at 3.95 GHz at ss. The bank's on-to-off ratio is about 7, so 3.45 GHz at ss allows about 21 least units while 2.33 GHz at ff needs about 23, and no bank size meets both ends. On the loaded deck (benches/ring.py, schematic) the bands ran from 1.457 to 4.464 GHz at tt, 1.274 to 3.401 GHz at ss and 1.663 to 5.686 GHz at ff, with at least 8.68 % overlap, so band_low, band_high and band_overlap held at every corner. Band 0 reached 3.22 GHz at ss at vctrl 1.2 V against 3.45 GHz. The least swing was 288 mV at tt and 257 mV at ss, the least Vce 0.427 V, the ring's power 6.03 mW at tt, the vctrl time constant 2.18, 2.89 and 1.83 ns at tt, ss and ff, and the fractional slope spread 30 to 34 % against ±25 %.
+
+**The third attempt's loop at tt.** `make loop CORNER=tt` on those cells (89,233 steps in 2,091 s, schematic) searched band 9 and start preset 73 on the loaded deck, which gave 18.0 ps a cycle slow of 3.0 GHz there. Late in the warm-up the core's ring ran 83.1 ps a cycle fast, and the PFD saw 31 of the 44 reference edges at the mux, so the bench stopped. The loaded deck and the core still differ by about 1 % at tt, where they must agree within 0.5 %, and the cause was not found. Because the loop no longer held at tt, the third attempt's cells, the loaded deck and the fifth band bit (with the controller, the model and the block fit that carry it, which were built alongside and pass the logic bench on a 32-band parameter file) were kept out of the product, and the cells are unchanged.
+
+**Temperature check with no bias point at −40 °C.** In the third attempt the ring sweep's temperature check stopped because ngspice found no operating point for bias_beta alone at −40 °C on the tt models, although it found one at the ff corner's −40 °C.
+
 ## Loop measurements
 
 **Loop gain fitted to a settling that had not ended (R38).** The fit over cycles 1 to 16 took its settled error from the sequence itself, so the tt loop read K = 0.279 (4.44 MHz) with a settled error of −14.7 ps while it then held at −4.1 ps. The fit now takes the settled error from the held stretch and leaves out the first two cycles. Read again from the same tt waveforms (benches/loop.py --from, schematic), it gives K = 0.161 (2.57 MHz), under the 3 MHz that bandwidth_tt asks. Its own settled error is −3.87 ps against −4.08 ps held, so it passes the 2 ps test, but only narrowly: leaving out three cycles in place of two moves that error to +43 ps, because the PFD's reading alternates by up to ±10 ps early in the settling, and the ring's own error gives +2.6 ps against −4.9 ps held. The cycle ratios give K of about 0.12 at 40 to 80 ps of error and 0.25 at 4 to 6 ps, and vctrl's correction of the phase step gives 0.283, so one K does not describe this loop (R39). This stays open.
@@ -220,6 +228,9 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 **Step comparison scaled by an error near zero.** With no settled error subtracted, step_error_pct divided by the model's error two cycles after the step, which is the held error plus 20K(1 − K) ps. At tt that is about −4.1 + 3.75 ps, so a first-order model with K = 0.25 from the same start read −0.76 ps there, and the tt run's 2.3 ps largest difference came to 302 %. Each run's own held error, the mean of its last eight edges, is now taken off both sequences before they are compared, so the scale is the step's own response. At K = 0.25 that response is 3.75 ps two cycles on, so 0.2 ps of alternation alone reads 5.3 %, and that unit case stays as an expected failure in tests/test_loop_step.py.
 
 ## Bias limit and counter reset
+
+**Warm-up timed from the ring's start.** The loop bench was changed to wait for clk_out to swing 150 mV and then warm up for 90 ns, so that a later bias start would move every edge with it and the run would be shorter. Four tt loops on the schematic with that start all lost reference edges at the PFD (31 or 33 of 43 or 44) and stopped: the design with the bias limit and the scaled ilfd, each of them alone, and neither. In the last of these (82,264 steps in 2,481 s) the ring started at 23.5 ns, the first reference edge came at 117.2 ns, the PFD missed the reference edge at 137 ns, and from about 210 ns the arm pulses came every 10.35 ns, so the ring ran 3.5 % slow and left the window. The same design with the fixed 160 ns warm-up held 20 of 20 cycles, so the short start is the cause, and the bench keeps its fixed warm-up. The bias limit below needs the start placed from the ring's timing, so it is not in the cell either. Why the shorter start runs away was not found.
+
 
 **Bias limit moved I·R by up to 1 %.** The limit of the ring's operating-point attempt (M20 in M18's source, its gate on a diode fed by an 80 kΩ rppd) drops about 175 mV at the unit current at tt, which moved ao off aa and lowered the settled unit tail by 0.67 % at tt and 0.97 % at ss (bias_beta on a DC supply with its 46-unit load). M22 in the common source of the amplifier's mirror load now carries the whole tail at M20's current density, so both sides see the same drop, and the settled unit tail and I·R lie within 0.11 % of the cell without the limit at tt, ss and ff.
 
