@@ -58,6 +58,14 @@ def step_response(t, v, before, after, start, stop):
 
 # deck
 
+# bias, the chip's tails on vbn and one measured unit tail
+LOADS = f"""Xbias vbn vcc vss bias_beta
+Vload dl 0 1.0
+Xload dl vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 m={LOAD_UNITS} as=3.4p ad=1.9p ps=21.36u pd=10.76u
+Vunit du 0 1.0
+Xunit du vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u"""
+
+
 def deck(c):
     vdd = c["vdd"]
     step = 0.05 * UNIT_UA * 1e-6
@@ -67,15 +75,7 @@ def deck(c):
 * supply
 Vcc vcc 0 pwl(0 0 {RAMP} {vdd})
 Vss vss 0 0
-Xbias vbn vcc vss bias_beta
-
-* chip tails on vbn
-Vload dl 0 1.0
-Xload dl vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 m={LOAD_UNITS} as=3.4p ad=1.9p ps=21.36u pd=10.76u
-
-* measured unit tail
-Vunit du 0 1.0
-Xunit du vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+{LOADS}
 
 * 5 % load step on the replica
 Istep xbias.vr 0 pwl(0 0 {STEP_AT} 0 {STEP_AT + 0.1e-9} {step})
@@ -99,11 +99,7 @@ def op_deck(c):
 {spice.cells(["bias_beta"])}
 Vcc vcc 0 {c["vdd"]}
 Vss vss 0 0
-Xbias vbn vcc vss bias_beta
-Vload dl 0 1.0
-Xload dl vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 m={LOAD_UNITS} as=3.4p ad=1.9p ps=21.36u pd=10.76u
-Vunit du 0 1.0
-Xunit du vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+{LOADS}
 .control
 op
 print i(vunit) v(vcc)-v(xbias.vr)

@@ -40,10 +40,14 @@ Every analog block is a transistor schematic on the PDK, and the loop bench join
 | Ring bands, lowest and highest | 1.98 to 3.69 GHz at tt, 1.79 to 2.89 GHz at ss | 2.4 and 3.0 GHz covered | ring, tt and ss (no operating point at ff) |
 | Least band overlap | 6.1 % at tt, 4.5 % at ss | at least 3 % | ring, tt and ss (no operating point at ff) |
 | PFD and pump charge gain, arm past the reset overlap | 0.258 fC/ps at tt; no valid gain at ss, where the fit gives −8.97 fC/ps with the ring edge lost and ref_first wrong | | pump, tt and ss |
-| Least divider lock margin | 5.25 % at tt, 4.50 % at ff, 0 % at ss | at least 3 % | divider, tt, ss, ff |
-| Divider lock margin over 10 mismatch samples | −2.07 to 7.36 % | at least 3 % | divider_mc, tt |
+| Least divider lock margin, ilfd scaled by impedance | 7.50 % at tt, 6.00 % at ss, 7.50 % at ff (7.5 % is the end of the search) | at least 3 % | divider --signoff, tt, ss, ff |
+| Divider lock margin over 10 mismatch samples | 5.43 to 14.88 % | at least 3 % | divider_mc, tt |
+| ilfd free-running rate against a third of the ring's | 1.53 % at tt, 5.97 % at ss, 8.47 % at ff | at most 1 % | divider --signoff, tt, ss, ff |
+| ilfd and tap_buf power | 1.84 mW and 1.17 mW | 2.0 and 1.3 mW | divider, tt |
 | Model lock, 3 ratios, and lock times | 3 ratios, 0.80 and 0.81 µs at tt; at ff the band search raises cal_fail; no fit at ss | 3 ratios, at most 3 µs | model, parameters from make blocks |
 | Least CML swing and HBT Vce in the ring | 304 mV, 0.505 V | 300 mV, 0.4 V | benches/ring.py, tt |
+
+The ilfd is now a time-scaled copy of the ring stage: a third of the stage's tail width on the same vbm and vbx, three of the ring's loads in series, one band bank a node pair and 7 fF fixed capacitors, so it swings as the ring does at a third of its current. The divider figures above come from benches/divider.py and benches/divider_mc.py on the schematic in this commit's tree. The loop figures were run on the design before the ilfd changed, and doc/failures.md records the third ring attempt, a shorter loop warm-up and bias_beta's output limit, which were built and measured and are not in the design.
 
 The loop bench now finds its own band and preset codes at its corner, as the controller does, and the model's parameters come from `make blocks` at each corner. The figures of this paragraph's table at ff and ss, and the new tt loop figures, come from the loop and block benches run on the schematic in this commit's tree; doc/crossings.md gives the crossing cases, and doc/failures.md the corner failures still open. The loop corrects and holds. At tt it starts 65 ps a cycle fast, settles with K = 0.161 against the error it then holds (2.57 MHz, under the 3 MHz that bandwidth_tt asks), holds all 20 counted cycles after the 20 ps step, and meets lock_tran_tt. Its K rises from about 0.12 far from lock to 0.25 near it. Its period error of 4.93 ps comes from the lock point, because the loop bench runs with the trim at 0 and the calibration that moves the lock point is not in that bench yet. In the model the cold start fails at ff, because band 15 runs at 2.48 GHz at the ladder midpoint there, so the band search raises cal_fail as the plan asks. At ss the block fit stops, because the PFD's pulses move no net charge there. The earlier alternation came from a mux window that closed while the replaced edge was still settling (R22 in doc/design_review.rst). The window now has sharp edges and closes about 124 ps after the rejected edge, and the reference sweep of `make review-r1` shows the replaced edge 55.3 to 55.9 ps after the reference from 1 to 33 ps. An earlier reference still moves the ring's next edge, because that edge then meets the window's close, so the sweep fails its ±50 ps bar and stands in `signoff/pending`. Suppress now drives an input of the window NOR, because handing the NOR's current between two tails left the sharp select halfway for 400 ps and threw the ring out of the window.
 
