@@ -272,14 +272,14 @@ The first loops at tt and ff, and the blocks at ss, were read against the change
      - The loop gain and the step comparison were read from a settling that had not ended.
      - serious
      - K fitted against the held error over the cycles after the first two, failing where the fit's own settled error lies more than 2 ps from the held one. The step comparison runs the model from the same start and compares from the step on, each run less its own held error.
-     - tests/test_measure.py and tests/test_loop_step.py: a geometric settle behind two wild start cycles gives its K, a fit 3 ps from the held error fails, and a settle with a step against the same model gives under 5 % (at K = 0.25 with 0.2 ps of alternation it gives 5.3 %, an expected failure). LOOPFIT
+     - tests/test_measure.py and tests/test_loop_step.py: a geometric settle behind two wild start cycles gives its K, a fit 3 ps from the held error fails, and a settle with a step against the same model gives under 5 % (at K = 0.25 with 0.2 ps of alternation it gives 5.3 %, an expected failure). The sign-off run's tt loop (schematic, scaled ilfd) settles from 108 ps a cycle off and holds 20 of 20 cycles at −3.6 ps, but its fit gives K = 0.127 with its own settled error at 18.7 ps, 22 ps from the held error, so it gives no bandwidth. The model's case from the bench's own start is not in this tree, so step_agreement has no figure. Open (bandwidth_tt, step_agreement).
    * - R39
      - The loop does not settle with one K.
      - serious
      - A charge linear in the error over ±50 ps and a fast vctrl path.
-     - The loop bench prints the ring's own error between replacements beside the PFD's every cycle, and K from vctrl's response to the step. LOOPK Open (bandwidth_tt).
+     - The loop bench prints the ring's own error between replacements beside the PFD's every cycle, and K from vctrl's response to the step. In the sign-off run's tt loop the cycle ratio of the error runs about 0.9 at 50 to 100 ps and 0.8 near 10 ps, the ring's own error fits K = 0.164, and vctrl's 5.05 mV correction of the step at −45.8 ps/V gives K = 0.284. The vctrl path's time constant is about 3 ns in these cells. Open (bandwidth_tt).
    * - R40
      - At ff the replaced cycle is 31 ps long while the PFD reads 6.5 ps.
      - serious
      - The reference reaches the mux's reference pair with the ring's own swing, level and edge rate.
-     - The loop bench prints the PFD's error less the ring's own over the held cycles. LOOPDIFF Not built at ff (period_error).
+     - The loop bench prints the PFD's error less the ring's own over the held cycles. In the sign-off run's tt loop the PFD reads 1.16 ps above the ring's own error over the held cycles, and 80.8, 17.8 and 11.5 ps away from it in cycles 0, 3 and 4. Not built at ff (period_error).

@@ -22,13 +22,13 @@ Every analog block is a transistor schematic on the PDK, and the loop bench join
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
-| Loop bandwidth, K fitted to the settling against the held error | 2.57 MHz (K = 0.161) at tt; 11.5 MHz (K = 0.72) at ff from the earlier fit, which took the settled error from the settling | 3 to 5 MHz at tt, 1.9 to 8 MHz | loop, tt and ff (tt read again with `--from`) |
-| K from vctrl's correction of the phase step | 0.283 at tt (4.99 mV at −45.7 ps/V of ring period) | | loop, tt (read again with `--from`) |
-| Start of the settling, off lock | −76 ps a cycle at tt (against the held error), +57 ps at ff | at least 50 ps | loop, tt and ff |
-| Held reference cycles after the step | 20 of the last 20 at tt and ff; no band at ss | at least 20 | loop, tt, ff, ss |
-| Period error of the replaced cycle, trim at 0 | 4.93 ps at tt, 30.7 ps at ff | at most 4 ps | loop, tt and ff |
-| Reference spur at 3.0 GHz | −41.8 dBc at tt, −21.2 dBc at ff | at most −35 dBc | loop, tt and ff |
-| Power at 3.0 GHz | 39.1 mW | at most 28 mW | loop, tt |
+| Loop bandwidth, K fitted to the settling against the held error | no figure at tt: K = 0.127 with the fit's own settled error 22 ps from the held −3.6 ps; no figure at ff, where the loop stops | 3 to 5 MHz at tt, 1.9 to 8 MHz | loop, sign-off run, tt and ff |
+| K from vctrl's correction of the phase step | 0.284 at tt (5.05 mV at −45.8 ps/V of ring period) | | loop, sign-off run, tt |
+| Start of the settling, off lock | −98 ps a cycle at tt (against the held error) | at least 50 ps | loop, sign-off run, tt |
+| Held reference cycles after the step | 20 of the last 20 at tt; at ff the PFD sees 30 of 43 reference edges and the bench stops; no band at ss | at least 20 | loop, sign-off run, tt, ff, ss |
+| Period error of the replaced cycle, trim at 0 | 4.72 ps at tt | at most 4 ps | loop, sign-off run, tt |
+| Reference spur at 3.0 GHz | −40.7 dBc at tt | at most −35 dBc | loop, sign-off run, tt |
+| Power at 3.0 GHz | 34.8 mW | at most 28 mW | loop, sign-off run, tt |
 | Model against transistors after the 20 ps step | no figure yet, since the model's case from the loop bench's own start is not in this tree; 139 % at tt and 54 % at ff against a model with its settled error taken off | at most 20 % | loop, tt (sign-off run) and ff |
 | Replaced edge after the reference, references 1 to 33 ps after the ring edge | 55.3 to 55.9 ps | | review-r1, tt |
 | Move of the edges next to the replaced one, within ±50 ps | 31 ps (1.8 ps from −10 to +33 ps) | 0 | review-r1, tt |
@@ -40,20 +40,20 @@ Every analog block is a transistor schematic on the PDK, and the loop bench join
 | Ring bands, lowest and highest | 1.98 to 3.69 GHz at tt, 1.79 to 2.89 GHz at ss | 2.4 and 3.0 GHz covered | ring, tt and ss (no operating point at ff) |
 | Least band overlap | 6.1 % at tt, 4.5 % at ss | at least 3 % | ring, tt and ss (no operating point at ff) |
 | PFD and pump charge gain, arm past the reset overlap | 0.258 fC/ps at tt; no valid gain at ss, where the fit gives −8.97 fC/ps with the ring edge lost and ref_first wrong | | pump, tt and ss |
-| Least divider lock margin, ilfd scaled by impedance | 7.50 % at tt, 6.00 % at ss, 7.50 % at ff (7.5 % is the end of the search) | at least 3 % | divider --signoff, tt, ss, ff |
-| Divider lock margin over 10 mismatch samples | 5.43 to 14.88 % | at least 3 % | divider_mc, tt |
+| Least divider lock margin, ilfd scaled by impedance | 7.50 % at tt, ss and ff (7.5 % is the end of the search) | at least 3 % | divider --signoff, sign-off run, tt, ss, ff |
+| Divider lock margin over 10 mismatch samples | 4.01 to 14.02 % | at least 3 % | divider_mc, sign-off run, tt |
 | ilfd free-running rate against a third of the ring's | 1.53 % at tt, 5.97 % at ss, 8.47 % at ff | at most 1 % | divider --signoff, tt, ss, ff |
 | ilfd and tap_buf power | 1.84 mW and 1.17 mW | 2.0 and 1.3 mW | divider, tt |
 | Model lock, 3 ratios, and lock times | 3 ratios, 0.80 and 0.81 µs at tt; at ff the band search raises cal_fail; no fit at ss | 3 ratios, at most 3 µs | model, parameters from make blocks |
 | Least CML swing and HBT Vce in the ring | 304 mV, 0.505 V | 300 mV, 0.4 V | benches/ring.py, tt |
 
-The ilfd is now a time-scaled copy of the ring stage: a third of the stage's tail width on the same vbm and vbx, three of the ring's loads in series, one band bank a node pair and 7 fF fixed capacitors, so it swings as the ring does at a third of its current. The divider figures above come from benches/divider.py and benches/divider_mc.py on the schematic in this commit's tree. The loop figures were run on the design before the ilfd changed, and doc/failures.md records the third ring attempt, a shorter loop warm-up and bias_beta's output limit, which were built and measured and are not in the design.
+The ilfd is now a time-scaled copy of the ring stage: a third of the stage's tail width on the same vbm and vbx, three of the ring's loads in series, one band bank a node pair and 7 fF fixed capacitors, so it swings as the ring does at a third of its current. The divider figures above come from benches/divider.py and benches/divider_mc.py on the schematic in this commit's tree. The loop figures come from the sign-off run of this tree, in which the tt loop holds with the scaled ilfd and the ff loop, which held before, stops because its searches' core ratio no longer fits the new tap_buf. doc/failures.md records the third ring attempt, a shorter loop warm-up and bias_beta's output limit, which were built and measured and are not in the design.
 
-The loop bench now finds its own band and preset codes at its corner, as the controller does, and the model's parameters come from `make blocks` at each corner. The figures of this paragraph's table at ff and ss, and the new tt loop figures, come from the loop and block benches run on the schematic in this commit's tree; doc/crossings.md gives the crossing cases, and doc/failures.md the corner failures still open. The loop corrects and holds. At tt it starts 65 ps a cycle fast, settles with K = 0.161 against the error it then holds (2.57 MHz, under the 3 MHz that bandwidth_tt asks), holds all 20 counted cycles after the 20 ps step, and meets lock_tran_tt. Its K rises from about 0.12 far from lock to 0.25 near it. Its period error of 4.93 ps comes from the lock point, because the loop bench runs with the trim at 0 and the calibration that moves the lock point is not in that bench yet. In the model the cold start fails at ff, because band 15 runs at 2.48 GHz at the ladder midpoint there, so the band search raises cal_fail as the plan asks. At ss the block fit stops, because the PFD's pulses move no net charge there. The earlier alternation came from a mux window that closed while the replaced edge was still settling (R22 in doc/design_review.rst). The window now has sharp edges and closes about 124 ps after the rejected edge, and the reference sweep of `make review-r1` shows the replaced edge 55.3 to 55.9 ps after the reference from 1 to 33 ps. An earlier reference still moves the ring's next edge, because that edge then meets the window's close, so the sweep fails its ±50 ps bar and stands in `signoff/pending`. Suppress now drives an input of the window NOR, because handing the NOR's current between two tails left the sharp select halfway for 400 ps and threw the ring out of the window.
+The loop bench now finds its own band and preset codes at its corner, as the controller does, and the model's parameters come from `make blocks` at each corner. The figures of this paragraph's table at ff and ss, and the new tt loop figures, come from the loop and block benches run on the schematic in this commit's tree; doc/crossings.md gives the crossing cases, and doc/failures.md the corner failures still open. The loop corrects and holds at tt. In the sign-off run it starts 98 ps a cycle fast, settles, holds all 20 counted cycles at −3.6 ps after the 20 ps step, and meets lock_tran_tt. Its cycle ratio of the error runs about 0.9 at 50 to 100 ps of error and 0.8 near lock, so one K does not describe it, and the fit against the held error fails its 2 ps test, which leaves bandwidth_tt without a figure. Its period error of 4.72 ps comes from the lock point, because the loop bench runs with the trim at 0 and the calibration that moves the lock point is not in that bench yet. In the model the cold start fails at ff, because band 15 runs at 2.48 GHz at the ladder midpoint there, so the band search raises cal_fail as the plan asks. At ss the block fit stops, because the PFD's pulses move no net charge there. The earlier alternation came from a mux window that closed while the replaced edge was still settling (R22 in doc/design_review.rst). The window now has sharp edges and closes about 124 ps after the rejected edge, and the reference sweep of `make review-r1` shows the replaced edge 55.3 to 55.9 ps after the reference from 1 to 33 ps. An earlier reference still moves the ring's next edge, because that edge then meets the window's close, so the sweep fails its ±50 ps bar and stands in `signoff/pending`. Suppress now drives an input of the window NOR, because handing the NOR's current between two tails left the sharp select halfway for 400 ps and threw the ring out of the window.
 
 ### Power by block
 
-benches/power.py runs the core with the pump held and a 0 V meter on each block's supplies, which the product's core does not have. Its total, 36.0 mW, lies within 1 % of the loop's 36.4 mW.
+The table below was run before the ilfd and tap_buf were scaled, which the divider bench puts at 1.84 and 1.17 mW, and was not run again. benches/power.py runs the core with the pump held and a 0 V meter on each block's supplies, which the product's core does not have. Its total, 36.0 mW, lies within 1 % of the loop's 36.4 mW.
 
 | Block | Power at tt | Budget line |
 |---|---|---|
@@ -89,7 +89,7 @@ make loop     # the closed transistor loop at N = 30, typical corner (CORNER=ss 
 make test     # netlists from the schematics, the unit tests, the whole sign-off, and the pending list
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it. The last whole run on record, `.ci/run` in a fresh clone on 8 cores, took 60.5 minutes and 165 CPU-minutes and ended SIGNOFF OPEN. It met lock_tran_tt (20 of 20 held at tt), bandwidth_tt (4.44 MHz) and the three logic rows, and the logic fault was caught; every other failing row and the band switch fault stand in `signoff/pending`. The loop bench takes about 40 minutes at tt and 52 at ff on one thread, and stops after its band search at ss. signoff judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
+`signoff` is the project's sign-off tool, and the project needs it. The last whole run on record, `.ci/run` in a fresh clone on 8 cores with an empty HOME, took about 60 minutes and ended SIGNOFF OPEN; its CPU time was not measured. It met lock_tran_tt (20 of 20 held at tt), divider_margin, divider_margin_mismatch and the three logic rows, and the logic fault was caught. Every other failing row and the band switch fault stand in `signoff/pending`. The loop bench took 44 minutes at tt and 56 at ff on one thread, and stops after its band search at ss. signoff judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
 
 ## Make targets
 

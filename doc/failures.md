@@ -211,6 +211,8 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **sel_gen bench out of date.** The bench's instance line still had the ports from before the compared-edge change, so ngspice rejected it. It now has the ring, replica gate and arm ports with their loads, and a ratio option. Its in_window sweep does not yet place the reference right at N = 27 and 24.
 
+**Loop at ff after the ilfd was scaled.** In the sign-off run with the scaled ilfd and tap_buf (benches/loop.py on the schematic), the tt loop held 20 of 20 cycles, but at ff the searches aimed the start 27 ps a cycle fast of 3.0 GHz and the core ran 93.6 ps fast late in the warm-up, so the PFD saw 30 of 43 reference edges and the bench stopped (89,231 steps in 3,374 s). At tt the core started 4.7 ps slow where 21.6 ps fast was aimed at. The searches still scale the ring bench's deck by one ratio taken at tt with the old tap_buf, and the new tap_buf, four units into 750 ohm with scaled dummy injector gates, loads stage 3 differently, so the ratio no longer predicts the core at either corner. The ff loop held 20 of 20 with the old tap_buf. The fix is the one ring deck that carries the core's own loads, which is not in the tree yet.
+
 ## Ring for the spread, third attempt
 
 **Ring headroom, third attempt (not in the cells).** This attempt loaded the ring as the core does, in one deck that the ring bench, the loop's searches and the block fit share: divider_front on stage 3, a replica of sel_gen's stage-3 followers with the latches they clock, the sampler on stage 1, out_buf into 150 fF a side and the core's wire estimates. The core speed ratio was dropped from the searches. The band bank got a fifth bit of least-size sg13_lv switches (0.15 um) on least cap_cmim units (1.14 um, 2.2 fF), and osc_tail got diodes of twice the width at twice the current and a steering pair four times wider. With every bank removed the ring alone runs at 3.95 GHz at ss. The bank's on-to-off ratio is about 7, so 3.45 GHz at ss allows about 21 least units while 2.33 GHz at ff needs about 23, and no bank size meets both ends. On the loaded deck (benches/ring.py, schematic) the bands ran from 1.457 to 4.464 GHz at tt, 1.274 to 3.401 GHz at ss and 1.663 to 5.686 GHz at ff, with at least 8.68 % overlap, so band_low, band_high and band_overlap held at every corner. Band 0 reached 3.22 GHz at ss at vctrl 1.2 V against 3.45 GHz. The least swing was 288 mV at tt and 257 mV at ss, the least Vce 0.427 V, the ring's power 6.03 mW at tt, the vctrl time constant 2.18, 2.89 and 1.83 ns at tt, ss and ff, and the fractional slope spread 30 to 34 % against ±25 %.
