@@ -227,7 +227,7 @@ The first loops at tt and ff, and the blocks at ss, were read against the change
      - Power stands at 39.1 mW.
      - serious
      - sel_gen at the divided rate, the ilfd scaled by impedance, out_buf sized to its swing.
-     - The ilfd is now a time-scaled copy of the ring stage: tails a third of the stage's width on vbm and vbx, three ring loads in series, one bank a node pair and 7 fF fixed capacitors. benches/divider.py at tt: ilfd 1.84 mW and tap_buf 1.17 mW, under their 2.0 and 1.3 mW lines. sel_gen and out_buf are unchanged. Open (power, power_block_lines).
+     - The ilfd is now a time-scaled copy of the ring stage: tails a third of the stage's width on vbm and vbx, three ring loads in series, one bank a node pair and 7 fF fixed capacitors. benches/divider.py at tt on the schematic: ilfd 1.84 mW and tap_buf 1.17 mW, under their 2.0 and 1.3 mW lines. sel_gen and out_buf are unchanged. Open (power, power_block_lines).
    * - R30
      - An early reference stops the ring.
      - serious
