@@ -179,12 +179,7 @@ def ring_point(folder, band, vctrl):
     """Ring frequency in Hz at one band and vctrl."""
     name = f"ring_b{band:02d}_v{vctrl:.2f}"
     path = folder / name
-    try:
-        spice.run(ring.deck(band, vctrl), path, "ring")
-    except spice.SimulationError as error:
-        # same fallback as the ring bench
-        print(f"  {name}: {error}; starting with a kick instead", flush=True)
-        spice.run(ring.deck(band, vctrl, kick=True), path, "ring")
+    ring.run_point(path, band, vctrl)
     data = spice.read_wrdata(path / "ring.txt")
     nodes = data[:, 1::2]
     try:

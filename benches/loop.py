@@ -10,8 +10,10 @@ import time
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import core_search  # noqa: E402
 import logic  # noqa: E402
 import measure  # noqa: E402
+import ring  # noqa: E402
 import searches  # noqa: E402
 import spice  # noqa: E402
 
@@ -29,7 +31,8 @@ T_MAX = 6.67e-12        # 50 steps a 3 GHz cycle
 FIRST_STEP = 1e-12      # the ss transient stops at its first time point with a 6.67 ps first step
 RAMP = 0.5e-9           # supply ramp at power-up
 WARMUP = 160e-9          # bias, pump filters, ring and divider settle with the pump held
-PROBE = 20e-9           # a reference edge this long before the end of the warm-up times the reference path
+PROBE = 20e-9           # about this long before the end of the warm-up, a reference pulse times the reference path
+PROBE_WIDTH = 5e-9
 CYCLES = 42             # reference edges after the pump is released
 STEP_EDGE = 17          # first reference edge moved by the phase step
 STEP = 20e-12
@@ -47,9 +50,8 @@ PRESETS = {
     "ff": dict(band=8, preset=64, trim=0, strim=32, delay=0),
 }
 
-# preset ladder, measured on the pump bench at tt
-LADDER_ZERO = 0.6045
-LADDER_STEP = (1.7971 - 0.6045) / 127
+LADDER_ZERO = searches.LADDER_ZERO
+LADDER_STEP = searches.LADDER_STEP
 
 CODE_PORTS = (
     [f"band{i}" for i in (3, 2, 1, 0)]
@@ -59,6 +61,7 @@ CODE_PORTS = (
     + ["ratio1", "ratio0", "swallow", "delay1", "delay0", "suppress", "loop_hold", "div_reset"]
 )
 DRIVEN = ("loop_hold", "suppress")
+BAND_PORTS = ("band3", "band2", "band1", "band0")
 FLAG_PORTS = ["early", "ref_first", "in_window", "above_preset", "pulse"]
 PROBES = [
     "v(clk_out_p)", "v(clk_out_n)", "v(xcore.ref_p)", "v(xcore.ref_n)",
@@ -86,17 +89,24 @@ def code_levels(codes):
     return levels
 
 
-def suppress_source(c, edge):
+def suppress_source(c, edge, until=None):
     """Register output that suppresses the replacement at one reference edge.
 
     It is set half a reference period before the edge, ahead of the counter
-    pulse that latches it, and cleared just after the edge.
+    pulse that latches it, and cleared just after the edge. With until, it
+    is also held from the start to that time, so that the window stays shut
+    while the searches time the ring.
     """
-    if edge is None:
+    terms = []
+    if until is not None:
+        terms.append(f"(time < {until:.6e})")
+    if edge is not None:
+        start = f"(v(t_first)*1e-9 + {(edge - 0.5) * T_REF:.6e})"
+        stop = f"(v(t_first)*1e-9 + {(edge + 0.3) * T_REF:.6e})"
+        terms.append(f"(time > {start}) * (time < {stop})")
+    if not terms:
         return ["vsuppress suppress_reg 0 0"]
-    start = f"(v(t_first)*1e-9 + {(edge - 0.5) * T_REF:.6e})"
-    stop = f"(v(t_first)*1e-9 + {(edge + 0.3) * T_REF:.6e})"
-    return [f"bsuppress suppress_reg 0 V = {c['vddl']} * (time > {start}) * (time < {stop})"]
+    return [f"bsuppress suppress_reg 0 V = {c['vddl']} * min(1, {' + '.join(terms)})"]
 
 
 def edge_shift(offsets):
@@ -126,11 +136,12 @@ def reference_source(c, hold=False, offsets=None):
     x = f"(time - v(t_first)*1e-9 - {edge_shift(offsets)} + 50p)"
     phase = f"({x} - 10n*floor({x}/10n))"
     ramp = f"max(0, min(1, min({phase}/100p, (5n + 100p - {phase})/100p)))"
-    probe_at = WARMUP - PROBE
-    probe = f"max(0, min(1, min((time - {probe_at - 50e-12:.6e})/100p, ({probe_at + 5e-9 + 50e-12:.6e} - time)/100p)))"
+    probe = (f"max(0, min(1, min((time - v(t_probe)*1e-9 + 50p)/100p, "
+             f"(v(t_probe)*1e-9 + {PROBE_WIDTH + 50e-12:.6e} - time)/100p)))")
     release = "1" if hold else "max(0, min(1, (v(t_first)*1e-9 - 1n - time)/100p))"
     return [
         "vt_first t_first 0 1000",
+        "vt_probe t_probe 0 1000",
         "vt_drift t_drift 0 0",
         f"bref ref_src 0 V = {c['vddl']} * ((time > v(t_first)*1e-9 - 50p) * {ramp} + {probe})",
         f"bhold loop_hold_reg 0 V = {c['vddl']} * {release}",
@@ -154,11 +165,29 @@ def drift_lines(n, periods=8):
     ]
 
 
-def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets=None, probes=None):
+def search_sources(c, codes):
+    """Band registers and the forced vctrl that the warm-up's searches move.
+
+    vctrl is tied to vpre through 10 mS until the pump is released, so
+    the searches time the ring at the vctrl they set, as the controller's
+    searches do once the ladder has settled.
+    """
+    lines = [f"vband{bit}_reg band{bit}_reg 0 {c['vddl'] * ((codes['band'] >> bit) & 1)}" for bit in (3, 2, 1, 0)]
+    lines += [f"xreg_band{bit} band{bit} band{bit}_reg vreg 0 sg13g2_buf_1" for bit in (3, 2, 1, 0)]
+    lines += [
+        f"vpre vpre 0 {codes['vctrl']:.6f}",
+        "bforce xcore.vctrl 0 I = 1e-2 * (v(xcore.vctrl) - v(vpre)) * max(0, min(1, (v(t_first)*1e-9 - 1n - time)/100p))",
+    ]
+    return lines
+
+
+def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets=None, probes=None, search=None):
+    """The loop deck; search, as dict(target=, start_target=), runs the searches in the warm-up."""
     c = spice.corner()
     n = codes.get("n", N)
     levels = code_levels(codes)
     probes = PROBES if probes is None else probes
+    driven = DRIVEN + (BAND_PORTS if search else ())
     lines = [
         f"* NIPSY closed loop, N = {n}",
         spice.header(),
@@ -176,11 +205,13 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets
         "xtie_high code_high vreg 0 sg13g2_tiehi",
         "xtie_low code_low vreg 0 sg13g2_tielo",
         "xreg_loop_hold loop_hold loop_hold_reg vreg 0 sg13g2_buf_1",
-        *suppress_source(c, suppress_edge),
+        *suppress_source(c, suppress_edge, core_search.end_time() if search else None),
         "xreg_suppress suppress suppress_reg vreg 0 sg13g2_buf_1",
     ]
-    core_ports = [("code_high" if levels[port] else "code_low") if port not in DRIVEN else port
+    core_ports = [("code_high" if levels[port] else "code_low") if port not in driven else port
                   for port in CODE_PORTS]
+    if search:
+        lines += ["* band registers and forced vctrl for the searches in the warm-up", *search_sources(c, codes)]
     lines += [
         "* core",
         "xcore ref_in clk_out_p clk_out_n " + " ".join(core_ports) + " "
@@ -198,8 +229,34 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets
         ".options method=trap",
         ".control",
         "save " + " ".join(probes),
-        f"stop when time > {WARMUP:.6e}",
+        f"stop when time > {core_search.SEARCH_START if search else WARMUP - PROBE - 1e-9:.6e}",
         f"tran {FIRST_STEP:.1e} {stop:.6e} 0 {T_MAX:.4e} uic",
+    ]
+    if search:
+        if core_search.end_time() > WARMUP - PROBE - 1e-9:
+            raise ValueError("the searches run past the warm-up's probe")
+        lines += [
+            "* band and preset searches on the core's ring",
+            *core_search.control_lines(search["target"], search["start_target"], codes["vctrl"], c["vddl"]),
+            "if out_of_range = 0",
+            "delete all",
+            f"stop when time > {WARMUP - PROBE - 1e-9:.6e}",
+            "resume",
+        ]
+    lines += [
+        "* time the probe 1 ns after a fall of arm, from two falls of the last 25 ns and the count period",
+        "* between them, so that it neither meets an arm pulse nor leaves the replica latch set; a probe",
+        "* that overlapped arm held ref_cmos high into the first comparison",
+        f"meas tran arm_fall1 when v(xcore.arm)={c['vddl'] / 2:.4f} fall=1 td={WARMUP - PROBE - 26e-9:.6e}",
+        f"meas tran arm_fall2 when v(xcore.arm)={c['vddl'] / 2:.4f} fall=2 td={WARMUP - PROBE - 26e-9:.6e}",
+        "let arm_period = arm_fall2 - arm_fall1",
+        f"let probe_at = arm_fall2 + 1e-9 + arm_period * (1 + floor(({WARMUP - PROBE - 0.8e-9:.6e} - arm_fall2 - 1e-9) / arm_period))",
+        "let probe_ns = probe_at * 1e9",
+        "echo probe_ns = $&probe_ns",
+        "alter vt_probe $&probe_ns",
+        "delete all",
+        f"stop when time > {WARMUP:.6e}",
+        "resume",
 
         "* place the first reference edge on a window centre, one count cycle ahead",
         "let window = v(xcore.sel_p) - v(xcore.sel_n)",
@@ -211,8 +268,9 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets
         "let count_period = clock_last - clock_first",
         "let centre = (window_open + window_close) / 2",
         "let reference = v(xcore.ref_p) - v(xcore.ref_n)",
-        f"meas tran probe_mux when reference=0 rise=1 td={WARMUP - PROBE - 1e-9:.6e}",
-        f"let path = probe_mux - {WARMUP - PROBE:.6e}",
+        "let probe_td = probe_at - 1e-9",
+        "meas tran probe_mux when reference=0 rise=1 td=$&probe_td",
+        "let path = probe_mux - probe_at",
         "let path_ps = path * 1e12",
         "echo reference_path_ps = $&path_ps",
         f"let first = centre - path + count_period * (1 + floor(({WARMUP + 1.5e-9:.6e} - centre) / count_period))",
@@ -232,7 +290,10 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets
         "alter vt_first $&stepped_ns",
         "delete all",
         "resume",
-
+    ]
+    if search:
+        lines += ["end"]
+    lines += [
         f"wrdata {folder}/loop.txt " + " ".join(probes),
         ".endc",
         ".end",
@@ -250,10 +311,18 @@ def columns(path, probes=None):
     return t, {probe: data[:, 2 * i + 1] for i, probe in enumerate(probes)}
 
 
-def simulate(folder, name, stop, codes, suppress_edge=None, hold=False):
+def simulate(folder, name, stop, codes, suppress_edge=None, hold=False, search=None):
+    """A loop run's waveforms, first reference edge, steps, wall time and printout."""
     started = time.time()
-    text = spice.run(deck(stop, codes, folder, suppress_edge, hold), folder, name)
+    text = spice.run(deck(stop, codes, folder, suppress_edge, hold, search=search), folder, name)
     wall = time.time() - started
+    if search:
+        found = core_search.choices(text, search["target"], search["start_target"], codes["vctrl"])
+        if found["vctrl"] is None:
+            trials = ", ".join(f"band {int(b)} {f / 1e9:.4f} GHz" for b, f in found["trials"])
+            ring_bench_speed(found, codes["vctrl"])
+            raise searches.OutOfRange(f"no band reaches {search['target'] / 1e9:.4f} GHz at the ladder midpoint "
+                                      f"in the core's own ring ({trials})")
     first = re.search(r"^first_edge_ns = (\S+)", text, re.M)
     if not first:
         raise spice.SimulationError(f"{name}: no mux window found after the warm-up")
@@ -261,7 +330,24 @@ def simulate(folder, name, stop, codes, suppress_edge=None, hold=False):
     # count the steps from the rows written
     t, v = columns(folder / "loop.txt")
     steps = t.size
-    return t, v, float(first.group(1)) * 1e-9, steps, wall
+    return t, v, float(first.group(1)) * 1e-9, steps, wall, text
+
+
+def ring_bench_speed(found, v_mid):
+    """The ring bench's deck against the core's own ring, in the chosen band at the ladder midpoint.
+
+    The core's rate is the band search's check of its chosen band, timed in the warm-up with the
+    pump held, vctrl forced and the window shut. Prints and returns the bench's excess in %.
+    """
+    band, f_core = found["trials"][core_search.BAND_BITS]
+    point = ring.simulate(int(band), v_mid)
+    if point["stopped"]:
+        raise spice.SimulationError(f"the ring bench's deck stopped in band {int(band)} at {v_mid:.4f} V")
+    excess = 100.0 * (point["freq"] / f_core - 1.0)
+    print(f"loop: band {int(band)} at {v_mid:.4f} V: {f_core / 1e9:.5f} GHz in the core, "
+          f"{point['freq'] / 1e9:.5f} GHz on the ring bench's deck", flush=True)
+    print(f"ring_bench_excess_pct = {excess:.3f}")
+    return excess
 
 
 def windows(t, v):
@@ -404,7 +490,8 @@ def model_errors(text, edges):
     """The model case's PFD error at each reference edge from edge 0 on, in ps."""
     found = logic.parse_case(MODEL_CASE, text)
     if found["failures"]:
-        raise logic.BenchError(f"{int(found['failures'])} checks of {MODEL_CASE} failed")
+        failed = "; ".join(line[5:] for line in text.splitlines() if line.startswith("FAIL "))
+        raise logic.BenchError(f"{int(found['failures'])} checks of {MODEL_CASE} failed: {failed}")
 
     # every edge once, in order
     errors = []
@@ -427,18 +514,22 @@ def model_errors(text, edges):
     return errors
 
 
-def model_step(corner, band, preset, edges):
-    """Run the model of the same start and step at this corner; None when the model has no parameters there."""
+def model_step(corner, band, start_error_ps, edges):
+    """Run the model of the same start and step at this corner; None when the model has no parameters there.
+
+    The model starts in the run's band with the run's free-running error, rather than at its preset,
+    because the model's ring comes from the ring bench's deck, which runs slower than the core's.
+    """
     params = f"params_{corner}.svh"
     if not (logic.ROOT / "model" / params).is_file():
         return None
 
     # Build in a folder of its own, because the model bench may compile the same corner at the same time
-    print(f"loop: running the model's {MODEL_CASE} with model/{params}, band {band}, preset {preset}, "
-          f"step on edge {STEP_EDGE}, {edges} edges", flush=True)
+    print(f"loop: running the model's {MODEL_CASE} with model/{params}, band {band}, start {start_error_ps:.2f} ps "
+          f"a cycle off, step on edge {STEP_EDGE}, {edges} edges", flush=True)
     bench = logic.compile_bench(logic.ROOT / "build" / "loop_model" / corner, params)
-    text = logic.run(["vvp", "-n", str(bench), f"+case={MODEL_CASE}", f"+band={band}", f"+preset={preset}",
-                      f"+step_edge={STEP_EDGE}", f"+edges={edges}"])
+    text = logic.run(["vvp", "-n", str(bench), f"+case={MODEL_CASE}", f"+band={band}",
+                      f"+start_error_ps={start_error_ps:.3f}", f"+step_edge={STEP_EDGE}", f"+edges={edges}"])
     return model_errors(text, edges)
 
 
@@ -500,33 +591,44 @@ def main():
             name += f"_suppress{args.suppress_at}"
         folder = spice.workdir(name)
 
-        # search the band and preset, then start off lock
-        print(f"loop: corner {c['name']}, searching the band and preset on the ring", flush=True)
-        begun = time.time()
-        found = searches.find(N, T_REF)
-        codes = dict(PRESETS[c["name"]], band=found["band"], preset=found["start"], vctrl=found["vctrl"])
+        # warm up with the pump held, searching the band and the start's vctrl on the core's own ring,
+        # then release the pump 1 ns before the first reference edge
+        v_mid = searches.V_MID
+        search = dict(target=N / T_REF, start_target=N / (T_REF + searches.LOCK_DRIFT - searches.START_AIM))
+        codes = dict(PRESETS[c["name"]], band=searches.BANDS // 2, preset=searches.MIDPOINT, vctrl=v_mid)
         if args.trim is not None:
             codes["trim"] = args.trim
-        band, start_preset = found["band"], found["start"]
-        print(f"loop: searches took {time.time() - begun:.0f} s", flush=True)
-        print(f"band = {found['band']}")
-        print(f"preset = {found['preset']}")
-        print(f"start_preset = {found['start']}")
-        print(f"ring_runs = {found['runs']}")
-
-        # warm up with the pump held, then release it 1 ns before the first reference edge
         stop = WARMUP + (args.cycles + 1.5) * T_REF
-        print(f"loop: corner {c['name']}, N = {N}, {args.cycles} reference cycles after a "
-              f"{WARMUP * 1e9:.0f} ns warm-up, to {stop * 1e9:.0f} ns", flush=True)
-        t, v, first, steps, wall = simulate(folder, "loop", stop, codes, args.suppress_at)
+        print(f"loop: corner {c['name']}, N = {N}, band search for {search['target'] / 1e9:.4f} GHz at "
+              f"{v_mid:.4f} V and a start at {search['start_target'] / 1e9:.4f} GHz on the core's own ring, "
+              f"then {args.cycles} reference cycles after a {WARMUP * 1e9:.0f} ns warm-up, to "
+              f"{stop * 1e9:.0f} ns", flush=True)
+        t, v, first, steps, wall, text = simulate(folder, "loop", stop, codes, args.suppress_at, search=search)
+        found = core_search.choices(text, search["target"], search["start_target"], v_mid)
+        for code, f in found["trials"]:
+            print(f"loop: band trial {int(code):2d} at {v_mid:.4f} V: {f / 1e9:.4f} GHz", flush=True)
+        for vctrl, f in found["vctrl_trials"]:
+            print(f"loop: vctrl trial at {vctrl:.4f} V: {f / 1e9:.4f} GHz", flush=True)
+        ring_bench_speed(found, v_mid)
+        band = found["band"]
+        start_preset = min(max(round((found["vctrl"] - LADDER_ZERO) / LADDER_STEP), 0), searches.PRESETS - 1)
+        print(f"band = {band}")
+        print(f"start_vctrl_v = {found['vctrl']:.5f}")
+        print(f"start_preset = {start_preset}")
         print(f"loop: {steps} steps in {wall:.0f} s, {wall / steps * 1e3:.1f} ms a step, "
               f"first reference edge at {first * 1e9:.3f} ns", flush=True)
 
-    # free-running error at the preset, from the last count cycle of the warm-up
+    # free-running error at the start, between the last two windows of the warm-up
+    # The window holds the ring's edge back while no reference comes, so the edges next to it are left out.
     clk = measure.edges(t, v["v(clk_out_p)"] - v["v(clk_out_n)"])
-    warm = clk[(clk > first - 12e-9) & (clk < first - 1e-9)]
+    centres = windows(t, v)
+    centres = centres[centres < first - 1e-9]
+    if centres.size < 2:
+        raise ValueError(f"{centres.size} mux windows in the warm-up, need two to time the free-running ring")
+    warm = clk[(clk > centres[-2] + 1e-9) & (clk < centres[-1] - 1e-9)]
     warm_error = N * measure.period(warm) - T_REF
-    print(f"loop: free-running error late in the warm-up {warm_error * 1e12:.1f} ps a cycle", flush=True)
+    print(f"loop: free-running error late in the warm-up {warm_error * 1e12:.1f} ps a cycle, between the "
+          f"windows at {centres[-2] * 1e9:.2f} and {centres[-1] * 1e9:.2f} ns", flush=True)
 
     result, table = figures(t, v, c["vddl"], c["vdd"], first)
     pfd_error = table["pfd_error"]
@@ -552,7 +654,7 @@ def main():
     # model of the same start and step
     # A model run that fails withholds step_error_pct only, so the transistor figures above still count.
     try:
-        model = model_step(c["name"], band, start_preset, pfd_error.size)
+        model = model_step(c["name"], band, warm_error * 1e12, pfd_error.size)
     except logic.BenchError as error:
         print(f"loop: the model's {MODEL_CASE} failed, so step_error_pct is not given: {error}", flush=True)
         return
@@ -566,6 +668,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, logic.BenchError, ValueError, searches.OutOfRange) as error:
+    except (spice.SimulationError, logic.BenchError, ValueError, searches.OutOfRange,
+            core_search.SearchError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

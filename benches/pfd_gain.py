@@ -100,7 +100,7 @@ def run(corner, n, preset, name):
     folder = spice.workdir(f"pfd_gain/{name}")
     stop = loop.WARMUP + (CYCLES + 0.5) * loop.T_REF
     started = time.time()
-    t, v, first, steps, _wall = loop.simulate(folder, name, stop, codes, hold=True)
+    t, v, first, steps, _wall, _text = loop.simulate(folder, name, stop, codes, hold=True)
     print(f"pfd_gain: {name} done, {steps} steps in {time.time() - started:.0f} s", flush=True)
     return t, v, first
 

@@ -17,15 +17,17 @@ STOP = loop.WARMUP + 3.5 * loop.T_REF
 AVERAGE = 3 * loop.T_REF        # the last three reference cycles
 SUPPLIES = ("vcc", "vddl")
 
-# Budget lines of the plan in mW, and the instances that each line holds
+# Budget lines of the plan in mW, and the instances that each line holds. The meters sit on the
+# core's instances, so osc_tail, which the plan counts with bias_beta, is counted with the ring,
+# and the divider's line is the plan's tap_buf, ilfd, and cml2cmos with tspc_div lines together.
 BUDGET = [
-    ("ring and osc_tail", ("xring",), 4.5),
-    ("divider: tap_buf, ilfd, cml2cmos, tspc_div", ("xdiv",), 7.5),
-    ("bias_beta", ("xbias",), 0.8),
-    ("sel_gen", ("xsel",), 2.5),
+    ("ring, mux, stages and osc_tail", ("xring",), 6.0),
+    ("divider: tap_buf, ilfd, cml2cmos, tspc_div", ("xdiv",), 1.3 + 2.0 + 1.5),
+    ("bias_beta", ("xbias",), 1.75),
+    ("sel_gen", ("xsel",), 6.0),
     ("ref_buf, pfd, sampler", ("xref", "xpfd", "xsamp"), 2.5),
-    ("pump", ("xpump",), 1.4),
-    ("out_buf", ("xout",), 5.0),
+    ("pump", ("xpump",), 1.5),
+    ("out_buf", ("xout",), 3.5),
 ]
 
 

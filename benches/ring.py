@@ -7,7 +7,9 @@ import time
 
 import numpy as np
 
+import divider
 import measure
+import searches
 import spice
 
 BANDS = range(16)
@@ -110,6 +112,39 @@ def slope(x, y):
     return float(np.polyfit(x, y, 1)[0])
 
 
+def fractional_slopes(vctrl, freqs):
+    """(1/f) df/dv in 1/V at each vctrl point, by central differences inside and one-sided at the ends."""
+    vctrl = measure._series("vctrl", vctrl, least=3)
+    freqs = measure._series("frequencies", freqs, least=3)
+    measure._same_length(vctrl=vctrl, frequencies=freqs)
+    if np.any(np.diff(vctrl) <= 0):
+        raise ValueError("vctrl points must rise")
+    if np.any(freqs <= 0):
+        raise ValueError("a frequency is not positive")
+    return np.gradient(freqs, vctrl) / freqs
+
+
+def slope_spread_pct(slopes):
+    """Largest departure of the fractional slopes from their mean, in % of the mean."""
+    slopes = measure._series("slopes", slopes, least=2)
+    mean = float(np.mean(slopes))
+    if mean <= 0:
+        raise ValueError(f"the mean fractional slope {mean:.3g} /V does not rise with vctrl")
+    return float(100.0 * np.max(np.abs(slopes / mean - 1.0)))
+
+
+def search_point_kv(vctrl, freqs, v_search):
+    """df/dv in Hz/V at the search point, from the two vctrl points either side of it."""
+    vctrl = measure._series("vctrl", vctrl, least=2)
+    freqs = measure._series("frequencies", freqs, least=2)
+    measure._same_length(vctrl=vctrl, frequencies=freqs)
+    below, above = vctrl[vctrl < v_search], vctrl[vctrl > v_search]
+    if below.size == 0 or above.size == 0:
+        raise ValueError(f"no vctrl point on both sides of the search point {v_search} V")
+    low, high = np.argmax(np.where(vctrl < v_search, vctrl, -np.inf)), np.argmin(np.where(vctrl > v_search, vctrl, np.inf))
+    return float((freqs[high] - freqs[low]) / (vctrl[high] - vctrl[low]))
+
+
 # Deck
 
 def code_bits(band):
@@ -121,7 +156,8 @@ def ring_node(stage, name):
     return name if name in RING_NODES else f"xring.{stage}.{name}"
 
 
-def deck(band, vctrl, kick=False):
+def deck(band, vctrl, kick=False, bias_point=None):
+    """The ring deck; bias_point, node voltages of the bias alone, starts it from them with 1 GOhm shunts."""
     c = spice.corner()
     vdd, vddl = c["vdd"], c["vddl"]
     bits = code_bits(band)
@@ -172,7 +208,11 @@ def deck(band, vctrl, kick=False):
         "* start the ring at once",
         "ikick 0 n1p pulse(0 0.5m 0 10p 10p 20p 1)" if kick else
         f".ic v(n1p)={vdd} v(n1n)={vdd - 0.35} v(n3p)={vdd - 0.35} v(n3n)={vdd}",
-        ".options method=trap",
+    ]
+    if bias_point:
+        lines += [".ic " + " ".join(f"v({node})={value:.5f}" for node, value in bias_point.items())]
+    lines += [
+        ".options method=trap" + (" rshunt=1e9" if bias_point else ""),
         f".tran 1p {SETTLE + WINDOW} 0 {TMAX}",
         ".control",
         "run",
@@ -190,16 +230,30 @@ def deck(band, vctrl, kick=False):
     return "\n".join(lines) + "\n"
 
 
+def run_point(folder, band, vctrl):
+    """Run one ring point into folder, trying its three starts in turn; returns the start used.
+
+    An operating point with forced ring nodes can fail to converge; a current kick from the
+    zero-state operating point starts the ring just as fast. Where both fail, as at ff, where
+    the first Newton step from zero gives a NaN in an HBT's self-heating, the bias's own point
+    as .ic with 1 GOhm shunts, as the divider bench starts, gives the operating point.
+    """
+    starts = (("forced nodes", dict), ("a kick", lambda: dict(kick=True)),
+              ("a kick from the bias's own point", lambda: dict(kick=True, bias_point=divider.bias_point())))
+    for index, (name, options) in enumerate(starts):
+        try:
+            spice.run(deck(band, vctrl, **options()), folder, "ring")
+            return name
+        except spice.SimulationError as error:
+            if index == len(starts) - 1:
+                raise
+            print(f"band {band} vctrl {vctrl}: {error}; starting with {starts[index + 1][0]} instead", flush=True)
+
+
 def simulate(band, vctrl):
     folder = spice.workdir("ring") / f"b{band:02d}_v{vctrl:.2f}"
     begun = time.time()
-    try:
-        spice.run(deck(band, vctrl), folder, "ring")
-    except spice.SimulationError as error:
-        # An operating point with forced ring nodes can fail to converge; a current kick
-        # from the zero-state operating point starts the ring just as fast.
-        print(f"band {band} vctrl {vctrl}: {error}; starting with a kick instead", flush=True)
-        spice.run(deck(band, vctrl, kick=True), folder, "ring")
+    run_point(folder, band, vctrl)
     elapsed = time.time() - begun
     data = spice.read_wrdata(folder / "ring.txt")
     time_s = data[:, 0]
@@ -327,6 +381,18 @@ def main():
     print(f"band_overlap_pct = {band_overlap(ranges):.2f}")
     print(f"kv_ghz_per_v = {kv:.3f}")
     print(f"tuning_pct = {min(tunings):.2f}")
+
+    # K_v at each band's search point, the ladder midpoint, from the points either side of it
+    for band in bands:
+        freqs = [results[(band, v)]["freq"] for v in vctrls]
+        print(f"kv_band{band:02d}_ghz_per_v = {search_point_kv(vctrls, freqs, searches.V_MID) / 1e9:.4f}")
+
+    # fractional tuning slope at each vctrl point on every eighth band
+    for band in [b for b in bands if b % 8 == 0]:
+        slopes = fractional_slopes(vctrls, [results[(band, v)]["freq"] for v in vctrls])
+        print(f"ring: band {band} fractional slope " + ", ".join(
+            f"{100 * s:.2f} %/V at {v:.2f} V" for v, s in zip(vctrls, slopes)))
+        print(f"slope_spread_band{band:02d}_pct = {slope_spread_pct(slopes):.1f}")
     print(f"swing_min_mv = {1e3 * min(r['swing'] for r in every):.1f}")
     print(f"vce_min_v = {min(r['vce'] for r in every):.3f}")
     print(f"power_mw = {1e3 * reference['power']:.3f}")

@@ -197,12 +197,12 @@ The first loops at tt and ff, and the blocks at ss, were read against the change
      - The ring bench loaded each node with a 15 fF stand-in and ran 5.8 % slower than the core at tt, and the one ratio taken at tt mispredicted ff by about 80 ps a cycle.
      - serious
      - One deck for the ring bench, the loop's searches and the model's fit, with every block that loads the ring in the core. No ratio.
-     - Built in the third ring attempt (doc/failures.md), where the deck and the core still differed by about 1 % at tt and the loop lost reference edges, so it is not in the product. Open (loop_core_ratio).
+     - The loop bench no longer scales by a ratio: in its warm-up, with the pump held, vctrl forced and the window shut, it runs the band search (five comparisons, as search_band makes them) and two secant steps of vctrl on the core's own ring, and the bench makes the choices again from the printed trials and fails where they differ (tests/test_core_search.py). The same runs time the ring bench's deck 4.74 % slower than the core at tt, 4.71 % at ff and 3.71 % at ss, against 0.5 %. A loaded deck built in the third ring attempt still differed by about 1 %, part of which was the held vctrl drifting 26 mV from the ladder's value over the warm-up (doc/failures.md). ngspice finds no operating point for the core or for the core without the PFD and the pump, so the ring bench and the block fit keep their deck. Open (ring_deck_agreement, step_agreement).
    * - R24
      - The loop's start depended on how the bias starts, and ngspice found no operating point at ff.
      - serious
      - bias_beta's output limited to about twice the unit bias, and the loop's warm-up timed from the ring's start.
-     - benches/bias.py: the limit (a pMOS in the output device's source, with a matched drop in the amplifier's mirror) moves the settled unit tail and I·R by at most 0.11 % at tt, ss and ff, and cuts the start-up overshoot from 84 to 29 % at tt and from 148 to 57 % at ff, but some ring, sampler and out_buf points still find no operating point (a NaN in an HBT's self-heating on the first Newton step). A loop warm-up timed from the ring's start, 90 ns after clk_out first swings, lost reference edges at the PFD in four tt runs, with and without the limit, so neither is in the design. Open (bias_limit, crossings).
+     - benches/bias.py: the limit (a pMOS in the output device's source, with a matched drop in the amplifier's mirror) moves the settled unit tail and I·R by at most 0.11 % at tt, ss and ff, and cuts the start-up overshoot from 84 to 29 % at tt and from 148 to 57 % at ff, but some ring, sampler and out_buf points still find no operating point (a NaN in an HBT's self-heating on the first Newton step). The ring bench now takes, as its third start, the bias's own point as ``.ic`` with 1 GΩ shunts, as the divider bench does, and every ring point at tt, ss and ff then starts (benches/ring.py, schematic, without the limit). A loop warm-up timed from the ring's start, 90 ns after clk_out first swings, lost reference edges at the PFD in four tt runs, with and without the limit, so neither is in the design. Open (bias_limit, crossings).
    * - R25
      - The ring can't reach 3.0 GHz at ss or 2.4 GHz at ff at the ladder midpoint.
      - serious
@@ -247,7 +247,7 @@ The first loops at tt and ff, and the blocks at ss, were read against the change
      - Equal ladder steps do not move every ratio alike.
      - serious
      - osc_tail keeps the fractional slope within ±25 %.
-     - Third ring attempt: 30 to 34 % at tt. Open (review_band_span).
+     - ``make ring-sweep`` (benches/ring.py, five vctrl points, schematic): the fractional slope departs from its mean by 33.5 and 33.8 % in bands 0 and 8 at tt, 31.6 and 31.0 % at ss, and 27.7 and 23.2 % at ff; K_v at the search point runs 0.279 to 0.343 GHz/V over the bands at tt, 0.194 to 0.213 at ss and 0.307 to 0.534 at ff. The third ring attempt gave 30 to 34 % at tt. Open (review_band_span).
    * - R34
      - The static offset leaves out the pump's mismatch times the reset overlap.
      - serious
@@ -272,14 +272,14 @@ The first loops at tt and ff, and the blocks at ss, were read against the change
      - The loop gain and the step comparison were read from a settling that had not ended.
      - serious
      - K fitted against the held error over the cycles after the first two, failing where the fit's own settled error lies more than 2 ps from the held one. The step comparison runs the model from the same start and compares from the step on, each run less its own held error.
-     - tests/test_measure.py and tests/test_loop_step.py: a geometric settle behind two wild start cycles gives its K, a fit 3 ps from the held error fails, and a settle with a step against the same model gives under 5 % (at K = 0.25 with 0.2 ps of alternation it gives 5.3 %, an expected failure). The sign-off run's tt loop (schematic, scaled ilfd) settles from 108 ps a cycle off and holds 20 of 20 cycles at −3.6 ps, but its fit gives K = 0.127 with its own settled error at 18.7 ps, 22 ps from the held error, so it gives no bandwidth. The model's case from the bench's own start is not in this tree, so step_agreement has no figure. Open (bandwidth_tt, step_agreement).
+     - tests/test_measure.py and tests/test_loop_step.py: a geometric settle behind two wild start cycles gives its K, a fit 3 ps from the held error fails, and a settle with a step against the same model gives under 5 % (at K = 0.25 with 0.2 ps of alternation it gives 5.3 %, an expected failure). The tt loop of this tree (schematic, searches on the core) settles from 68 ps a cycle off and holds 20 of 20 cycles at −7.9 ps, but its fit gives K = 0.211 with its own settled error at −16.4 ps, 8.5 ps from the held error, so it gives no bandwidth; the earlier sign-off run gave K = 0.127 with its own settled error 22 ps from the held −3.6 ps. The model's step_20ps now starts from the run's band and free-running error with the controller's outputs held, and takes the step on the same edge (tb/nipsy_tb.sv); from the tt run's start it settles with K of about 0.13 and still moves 0.93 ps over its last 8 edges, so its check fails and step_agreement has no figure. Open (bandwidth_tt, step_agreement).
    * - R39
      - The loop does not settle with one K.
      - serious
      - A charge linear in the error over ±50 ps and a fast vctrl path.
-     - The loop bench prints the ring's own error between replacements beside the PFD's every cycle, and K from vctrl's response to the step. In the sign-off run's tt loop the cycle ratio of the error runs about 0.9 at 50 to 100 ps and 0.8 near 10 ps, the ring's own error fits K = 0.164, and vctrl's 5.05 mV correction of the step at −45.8 ps/V gives K = 0.284. The vctrl path's time constant is about 3 ns in these cells. Open (bandwidth_tt).
+     - The loop bench prints the ring's own error between replacements beside the PFD's every cycle, and K from vctrl's response to the step. In the tt loop of this tree the error overshoots from +60 ps to −20 ps by cycle 9 while vctrl keeps rising for five cycles after the error changes sign, the ring's own error fits K = 0.592, and vctrl's 4.95 mV correction of the step at −49.9 ps/V gives K = 0.311; in the earlier sign-off run the cycle ratio ran about 0.9 at 50 to 100 ps and 0.8 near 10 ps, and the step gave K = 0.284. The vctrl path's time constant is about 3 ns in these cells. Open (bandwidth_tt).
    * - R40
      - At ff the replaced cycle is 31 ps long while the PFD reads 6.5 ps.
      - serious
      - The reference reaches the mux's reference pair with the ring's own swing, level and edge rate.
-     - The loop bench prints the PFD's error less the ring's own over the held cycles. In the sign-off run's tt loop the PFD reads 1.16 ps above the ring's own error over the held cycles, and 80.8, 17.8 and 11.5 ps away from it in cycles 0, 3 and 4. Not built at ff (period_error).
+     - The loop bench prints the PFD's error less the ring's own over the held cycles. In the tt loop of this tree the PFD reads 1.60 ps above the ring's own error over the held cycles, and 59.2, 17.5 and 31.3 ps away from it in cycles 0, 1 and 2. Not built at ff (period_error).

@@ -613,6 +613,73 @@ module nipsy_tb;
         return magnitude(core.free_running_error(code_band, code_preset, 2'd2));
     endfunction
 
+    // The transistor loop bench's start and step: its band and free-running error, the pump released at the
+    // first reference edge with the controller's outputs held, the 20 ps step on one edge, and the PFD error of
+    // every edge from the first. The model's error is read 3 ns after each edge, and edge 0 starts the ring on
+    // the reference, so it prints 0.
+    logic [3:0] bench_band;
+
+    task automatic bench_step_20ps(input int edges);
+        int  code_band, step_edge;
+        real start_ps, low, high, v, tail, spread, error_ps [];
+
+        if (!$value$plusargs("band=%d", code_band) || !$value$plusargs("start_error_ps=%f", start_ps)
+            || !$value$plusargs("step_edge=%d", step_edge) || edges < step_edge + 8 || step_edge < 1) begin
+            check(1'b0, "+band, +start_error_ps and +step_edge given with +edges, the step 8 edges or more before the end");
+            return;
+        end
+
+        // vctrl that gives the start's free-running error, by bisection, a higher vctrl being faster
+        low  = core.VCTRL_MIN;
+        high = core.VCTRL_MAX;
+        repeat (60) begin
+            v = 0.5 * (low + high);
+            if (30.0e12 / core.ring_hz(4'(code_band), v) - core.REF_PERIOD_PS > start_ps)
+                low = v;
+            else
+                high = v;
+        end
+        check(v > core.VCTRL_MIN + 1.0e-3 && v < core.VCTRL_MAX - 1.0e-3,
+              $sformatf("band %0d reaches a start %.1f ps a cycle off at vctrl %.4f V", code_band, start_ps, v));
+
+        power_up();
+        bench_band = 4'(code_band);
+        force band         = bench_band;
+        force core_ratio   = 2'd2;
+        force swallow      = 1'b0;
+        force delay_select = 2'd0;
+        force suppress     = 1'b0;
+        force trim         = 6'd0;
+        force sampler_trim = 6'd32;
+        force preset       = 7'd64;
+        force loop_hold    = 1'b0;
+        core.vctrl = v;
+        @(negedge ref_in);
+        enable = 1'b1;
+
+        error_ps = new[edges];
+        for (int k = 0; k < edges; k++) begin
+            @(posedge ref_in);
+            if (k == step_edge - 1)
+                ref_step_ps = 20.0;
+            #3000.0;
+            error_ps[k] = k == 0 ? 0.0 : core.error_ps;
+            $display("model_error_ps %0d = %.4f", k, error_ps[k]);
+        end
+
+        // the last 8 edges settled again after the step
+        tail = 0.0;
+        low  = 1.0e9;
+        high = -1.0e9;
+        for (int k = edges - 8; k < edges; k++) begin
+            tail += error_ps[k] / 8.0;
+            low  = error_ps[k] < low ? error_ps[k] : low;
+            high = error_ps[k] > high ? error_ps[k] : high;
+        end
+        spread = high - low;
+        check(spread < 0.5, $sformatf("PFD error settled over the last 8 edges (%.2f ps, spread %.3f ps)", tail, spread));
+    endtask
+
     // Reference phase step of 20 ps at N = 30, from stored codes with the offset trim at 0 and no calibration
     task automatic case_step_20ps();
         real took, settled, spread, low, high, error_ps [30];
@@ -734,7 +801,13 @@ module nipsy_tb;
         else if (case_name == "misses")        case_misses();
         else if (case_name == "phase_step")    case_phase_step();
         else if (case_name == "restart")       case_restart();
-        else if (case_name == "step_20ps")     case_step_20ps();
+        else if (case_name == "step_20ps") begin
+            int edges;
+            if ($value$plusargs("edges=%d", edges))
+                bench_step_20ps(edges);
+            else
+                case_step_20ps();
+        end
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;

@@ -149,11 +149,11 @@ def test_model_run_gets_the_bench_start_and_step(monkeypatch, tmp_path):
     commands = []
     monkeypatch.setattr(logic, "compile_bench", lambda folder, params: tmp_path / "nipsy_tb.vvp")
     monkeypatch.setattr(logic, "run", lambda command: commands.append(command) or GOOD)
-    model = loop.model_step("tt", 6, 61, EDGES)
+    model = loop.model_step("tt", 6, 36.9, EDGES)
     assert model.size == EDGES
-    assert commands[0][3:] == [f"+case={loop.MODEL_CASE}", "+band=6", "+preset=61",
+    assert commands[0][3:] == [f"+case={loop.MODEL_CASE}", "+band=6", "+start_error_ps=36.900",
                                f"+step_edge={loop.STEP_EDGE}", f"+edges={EDGES}"]
 
 
 def test_no_model_at_a_corner_without_parameters():
-    assert loop.model_step("xx", 6, 61, EDGES) is None
+    assert loop.model_step("xx", 6, 36.9, EDGES) is None

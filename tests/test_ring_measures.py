@@ -249,3 +249,64 @@ def _edges_with_nan():
 def test_stage_delays_reject_missing_edges(edges):
     with pytest.raises(FAILS):
         ring.stage_delays(edges)
+
+
+# fractional tuning slope and K_v at the search point
+
+def test_fractional_slope_of_an_exponential_is_flat():
+    print("fractional slope of f = 2 GHz exp(0.1 v)")
+    v = np.linspace(0.6, 1.8, 5)
+    slopes = ring.fractional_slopes(v, 2e9 * np.exp(0.1 * v))
+    assert slopes == pytest.approx(0.1, rel=2e-2)      # one-sided at the ends
+    assert slopes[2] == pytest.approx(0.1, rel=1e-3)   # central inside
+    assert ring.slope_spread_pct(slopes) < 2.0
+
+
+def test_fractional_slope_of_a_line_falls():
+    print("fractional slope of f = 2 GHz + 0.4 GHz/V v")
+    v = np.linspace(0.6, 1.8, 5)
+    f = 2e9 + 0.4e9 * v
+    slopes = ring.fractional_slopes(v, f)
+    assert slopes == pytest.approx(0.4e9 / f, rel=1e-9)
+    mean = np.mean(0.4e9 / f)
+    expected = 100 * max(abs(0.4e9 / f / mean - 1))
+    assert ring.slope_spread_pct(slopes) == pytest.approx(expected, rel=1e-9)
+
+
+def test_slope_spread_picks_the_worst_in_either_order():
+    print("slope spread with the worst point first and last")
+    assert ring.slope_spread_pct([0.05, 0.10, 0.10, 0.15]) == pytest.approx(50.0)
+    assert ring.slope_spread_pct([0.10, 0.15, 0.05, 0.10]) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("v, f", [
+    ([0.6, 1.2], [2e9, 2.1e9]),
+    ([0.6, 1.8, 1.2], [2e9, 2.2e9, 2.1e9]),
+    ([0.6, 1.2, 1.8], [2e9, np.nan, 2.2e9]),
+    ([0.6, 1.2, 1.8], [2e9, -1.0, 2.2e9]),
+])
+def test_fractional_slope_rejects_garbled_points(v, f):
+    print(f"fractional slope of {v}, {f}")
+    with pytest.raises(ValueError):
+        ring.fractional_slopes(v, f)
+
+
+def test_slope_spread_rejects_a_falling_curve():
+    print("slope spread of a curve that falls with vctrl")
+    with pytest.raises(ValueError):
+        ring.slope_spread_pct([-0.1, -0.1])
+
+
+def test_kv_at_the_search_point_from_its_neighbours():
+    print("K_v at 1.2055 V from the points either side")
+    v = [0.6, 0.9, 1.2, 1.5, 1.8]
+    f = [2.0e9, 2.1e9, 2.3e9, 2.35e9, 2.4e9]
+    assert ring.search_point_kv(v, f, 1.2055) == pytest.approx(0.05e9 / 0.3)
+    assert ring.search_point_kv(v, f, 1.2) == pytest.approx(0.25e9 / 0.6)
+    assert ring.search_point_kv(list(reversed(v)), list(reversed(f)), 1.2055) == pytest.approx(0.05e9 / 0.3)
+
+
+def test_kv_at_the_search_point_needs_both_sides():
+    print("K_v with every point below the search point")
+    with pytest.raises(ValueError):
+        ring.search_point_kv([0.6, 0.9], [2e9, 2.1e9], 1.2055)

@@ -18,18 +18,18 @@ The gate latch that starts the PFD's ring input is clocked straight from stage 3
 
 ## Results
 
-Every analog block is a transistor schematic on the PDK, and the loop bench joins them all at N = 30. The figures below come from the schematic, none from an extracted layout, and each names its corner. The loop figures are from benches/loop.py (`make loop`, 89,233 steps in 2,702 s at tt on one thread, with eight other runs on the machine), the PFD figures from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
+Every analog block is a transistor schematic on the PDK, and the loop bench joins them all at N = 30. The figures below come from the schematic, none from an extracted layout, and each names its corner. The loop figures are from benches/loop.py (`make loop`) in this tree before the probe of the reference path was timed from arm: 89,267 steps in 2,510 s at tt and 89,270 steps in 3,142 s at ff on one thread, with other runs on the machine. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
-| Loop bandwidth, K fitted to the settling against the held error | no figure at tt: K = 0.127 with the fit's own settled error 22 ps from the held −3.6 ps; no figure at ff, where the loop stops | 3 to 5 MHz at tt, 1.9 to 8 MHz | loop, sign-off run, tt and ff |
-| K from vctrl's correction of the phase step | 0.284 at tt (5.05 mV at −45.8 ps/V of ring period) | | loop, sign-off run, tt |
-| Start of the settling, off lock | −98 ps a cycle at tt (against the held error) | at least 50 ps | loop, sign-off run, tt |
-| Held reference cycles after the step | 20 of the last 20 at tt; at ff the PFD sees 30 of 43 reference edges and the bench stops; no band at ss | at least 20 | loop, sign-off run, tt, ff, ss |
-| Period error of the replaced cycle, trim at 0 | 4.72 ps at tt | at most 4 ps | loop, sign-off run, tt |
-| Reference spur at 3.0 GHz | −40.7 dBc at tt | at most −35 dBc | loop, sign-off run, tt |
-| Power at 3.0 GHz | 34.8 mW | at most 28 mW | loop, sign-off run, tt |
-| Model against transistors after the 20 ps step | no figure yet, since the model's case from the loop bench's own start is not in this tree; 139 % at tt and 54 % at ff against a model with its settled error taken off | at most 20 % | loop, tt (sign-off run) and ff |
+| Loop bandwidth, K fitted to the settling against the held error | no figure at tt: K = 0.211 with the fit's own settled error 8.5 ps from the held −7.9 ps; no figure at ff, where the loop stops | 3 to 5 MHz at tt, 1.9 to 8 MHz | loop, tt and ff runs of this tree |
+| K from vctrl's correction of the phase step | 0.311 at tt (−4.95 mV at −49.9 ps/V of ring period) | | loop, tt run of this tree |
+| Start of the settling, off lock | 68 ps a cycle at tt (against the held error), from a start 36.9 ps a cycle slow of 3.0 GHz where 23 ps was aimed at | at least 50 ps | loop, tt run of this tree |
+| Held reference cycles after the step | 20 of the last 20 at tt; at ff the path probe left the replica latch set and the PFD saw 29 of 44 reference edges; no band at ss | at least 20 | loop, tt, ff and ss runs of this tree |
+| Period error of the replaced cycle, trim at 0 | 9.48 ps at tt (4.72 ps in the earlier sign-off run, locked in another band) | at most 4 ps | loop, tt run of this tree |
+| Reference spur at 3.0 GHz | −33.0 dBc at tt (−40.7 dBc in the earlier sign-off run) | at most −35 dBc | loop, tt run of this tree |
+| Power at 3.0 GHz | 34.73 mW | at most 28 mW | loop, tt run of this tree |
+| Model against transistors after the 20 ps step | no figure: from the tt run's start the model settles with K of about 0.13 and is still moving over its last 8 edges, so its check fails; 139 % at tt and 54 % at ff in earlier runs against a model with its settled error taken off | at most 20 % | loop, tt run of this tree, read again with `--from` |
 | Replaced edge after the reference, references 1 to 33 ps after the ring edge | 55.3 to 55.9 ps | | review-r1, tt |
 | Move of the edges next to the replaced one, within ±50 ps | 31 ps (1.8 ps from −10 to +33 ps) | 0 | review-r1, tt |
 | PFD gain against the free-running error, N = 30, 27, 24 | 1.063, 1.044, 1.033 | 0.9 to 1.1 | review-r12, tt |
@@ -37,8 +37,10 @@ Every analog block is a transistor schematic on the PDK, and the loop bench join
 | Arm margin before and after, least of the ratios | 213 ps, 564 ps | at least 0 | review-r12, tt |
 | Held cycles with the trim at +20 codes | 20 of 20 (K = 0.32) | at least 20 | review-r6, tt |
 | vctrl step on a suppressed cycle against one correction | 0.98 mV against 5.52 mV | at most one correction | review-r5, tt |
-| Ring bands, lowest and highest | 1.98 to 3.69 GHz at tt, 1.79 to 2.89 GHz at ss | 2.4 and 3.0 GHz covered | ring, tt and ss (no operating point at ff) |
-| Least band overlap | 6.1 % at tt, 4.5 % at ss | at least 3 % | ring, tt and ss (no operating point at ff) |
+| Ring bands, lowest and highest | 1.98 to 3.69 GHz at tt, 1.79 to 2.89 GHz at ss, 2.25 to 4.76 GHz at ff | 2.4 and 3.0 GHz covered | ring, tt, ss and ff |
+| Least band overlap | 6.1 % at tt, 4.5 % at ss, 7.8 % at ff | at least 3 % | ring, tt, ss and ff |
+| Ring bench's deck against the core's own ring, chosen band at the ladder midpoint | −4.74 % at tt, −3.71 % at ss, −4.71 % at ff | within 0.5 % | loop (warm-up band search) and ring, tt, ss, ff |
+| Fractional tuning slope, largest departure from its mean, bands 0 and 8 | 33.5 and 33.8 % at tt, 31.6 and 31.0 % at ss, 27.7 and 23.2 % at ff | within 25 % | ring-sweep, tt, ss, ff |
 | PFD and pump charge gain, arm past the reset overlap | 0.258 fC/ps at tt; no valid gain at ss, where the fit gives −8.97 fC/ps with the ring edge lost and ref_first wrong | | pump, tt and ss |
 | Least divider lock margin, ilfd scaled by impedance | 7.50 % at tt, ss and ff (7.5 % is the end of the search) | at least 3 % | divider --signoff, sign-off run, tt, ss, ff |
 | Divider lock margin over 10 mismatch samples | 4.01 to 14.02 % | at least 3 % | divider_mc, sign-off run, tt |
@@ -47,26 +49,28 @@ Every analog block is a transistor schematic on the PDK, and the loop bench join
 | Model lock, 3 ratios, and lock times | 3 ratios, 0.80 and 0.81 µs at tt; at ff the band search raises cal_fail; no fit at ss | 3 ratios, at most 3 µs | model, parameters from make blocks |
 | Least CML swing and HBT Vce in the ring | 304 mV, 0.505 V | 300 mV, 0.4 V | benches/ring.py, tt |
 
-The ilfd is now a time-scaled copy of the ring stage: a third of the stage's tail width on the same vbm and vbx, three of the ring's loads in series, one band bank a node pair and 7 fF fixed capacitors, so it swings as the ring does at a third of its current. The divider figures above come from benches/divider.py and benches/divider_mc.py on the schematic in this commit's tree. The loop figures come from the sign-off run of this tree, in which the tt loop holds with the scaled ilfd and the ff loop, which held before, stops because its searches' core ratio no longer fits the new tap_buf. doc/failures.md records the third ring attempt, a shorter loop warm-up and bias_beta's output limit, which were built and measured and are not in the design.
+The ilfd is a time-scaled copy of the ring stage: a third of the stage's tail width on the same vbm and vbx, three of the ring's loads in series, one band bank a node pair and 7 fF fixed capacitors, so it swings as the ring does at a third of its current. The divider figures come from benches/divider.py and benches/divider_mc.py on the schematic. Its free-running rate moves by 8 to 15 % with the injectors' partial conduction at tap_buf's balanced common mode, which brings more than half of its corner spread against a third of the ring's (doc/failures.md).
 
-The loop bench now finds its own band and preset codes at its corner, as the controller does, and the model's parameters come from `make blocks` at each corner. The figures of this paragraph's table at ff and ss, and the new tt loop figures, come from the loop and block benches run on the schematic in this commit's tree; doc/crossings.md gives the crossing cases, and doc/failures.md the corner failures still open. The loop corrects and holds at tt. In the sign-off run it starts 98 ps a cycle fast, settles, holds all 20 counted cycles at −3.6 ps after the 20 ps step, and meets lock_tran_tt. Its cycle ratio of the error runs about 0.9 at 50 to 100 ps of error and 0.8 near lock, so one K does not describe it, and the fit against the held error fails its 2 ps test, which leaves bandwidth_tt without a figure. Its period error of 4.72 ps comes from the lock point, because the loop bench runs with the trim at 0 and the calibration that moves the lock point is not in that bench yet. In the model the cold start fails at ff, because band 15 runs at 2.48 GHz at the ladder midpoint there, so the band search raises cal_fail as the plan asks. At ss the block fit stops, because the PFD's pulses move no net charge there. The earlier alternation came from a mux window that closed while the replaced edge was still settling (R22 in doc/design_review.rst). The window now has sharp edges and closes about 124 ps after the rejected edge, and the reference sweep of `make review-r1` shows the replaced edge 55.3 to 55.9 ps after the reference from 1 to 33 ps. An earlier reference still moves the ring's next edge, because that edge then meets the window's close, so the sweep fails its ±50 ps bar and stands in `signoff/pending`. Suppress now drives an input of the window NOR, because handing the NOR's current between two tails left the sharp select halfway for 400 ps and threw the ring out of the window.
+The loop bench runs the controller's cold-start searches on the core's own ring in its warm-up. With the pump held, vctrl forced and suppress keeping the window shut, its control lines search the band at the ladder midpoint with five comparisons, as search_band makes them, and move vctrl in the chosen band to the start's aim by two secant steps; the bench then makes the choices again from the printed trials and fails where they differ. No ratio between decks is used, which the ff loop needed: the ratio taken at tt with the old tap_buf had started it 93.6 ps a cycle fast. The same trials time the ring bench's deck 3.7 to 4.7 % slower than the core, so the ring bench's band figures and the model's ring still carry that offset (ring_deck_agreement in `signoff/pending`). The ring bench now starts a point that finds no operating point from its forced nodes or a kick from the bias's own point with 1 GΩ shunts, which gives it every point at ff.
+
+At tt the loop starts 36.9 ps a cycle slow of 3.0 GHz, 68 ps off its lock point, settles with an overshoot to −20 ps, holds all 20 counted cycles at −7.9 ps after the 20 ps step, and meets lock_tran_tt. It locks in band 6 at vctrl 1.273 V, where the pump's offset at trim 0 puts the period error at 9.48 ps and the spur at −33.0 dBc, against 4.72 ps and −40.7 dBc in the earlier sign-off run, which locked in another band; the trim search that moves the lock point is not in the loop bench yet. The fit against the held error fails its 2 ps test, which leaves bandwidth_tt without a figure. At ff the ring started 32.8 ps a cycle slow, as aimed, but the reference pulse that times the reference path overlapped an arm pulse and left the replica latch set, so the first comparison gave DN alone and the loop ran away. That pulse is now placed clear of arm; this commit's tree ran through the warm-up with it at tt and ff, and the sign-off run gives the whole loop. At ss the core's band 0 runs at 2.885 GHz at the ladder midpoint, so the bench stops after its band search. In the model the cold start fails at ff, because band 15 runs at 2.48 GHz at the ladder midpoint there, so the band search raises cal_fail as the plan asks. At ss the block fit stops, because the PFD's pulses move no net charge there. The window closes about 124 ps after the rejected edge, and the reference sweep of `make review-r1` shows the replaced edge 55.3 to 55.9 ps after the reference from 1 to 33 ps. An earlier reference still moves the ring's next edge, because that edge then meets the window's close, so the sweep fails its ±50 ps bar and stands in `signoff/pending`.
 
 ### Power by block
 
-The table below was run before the ilfd and tap_buf were scaled, which the divider bench puts at 1.84 and 1.17 mW, and was not run again. benches/power.py runs the core with the pump held and a 0 V meter on each block's supplies, which the product's core does not have. Its total, 36.0 mW, lies within 1 % of the loop's 36.4 mW.
+benches/power.py runs the core of this tree at tt with the pump held (band 7, preset 89, on the schematic) and a 0 V meter on each block's supplies, which the product's core does not have, and averages the last three reference cycles. Its total is 34.43 mW. The lines are the plan's budget, grouped by the core's instances: osc_tail sits inside the ring's instance, and the divider's line joins the plan's tap_buf, ilfd and counter lines.
 
 | Block | Power at tt | Budget line |
 |---|---|---|
-| Ring with osc_tail | 5.85 mW | 4.5 mW |
-| Divider: tap_buf, ilfd, cml2cmos, tspc_div | 8.26 mW | 7.5 mW |
-| bias_beta | 1.05 mW | 0.8 mW |
-| sel_gen | 11.54 mW | 2.5 mW |
-| ref_buf, pfd, sampler | 2.16 mW | 2.5 mW |
-| pump | 1.55 mW | 1.4 mW |
-| out_buf | 5.61 mW | 5.0 mW |
-| Total | 36.03 mW | 24.5 mW (limit 28 mW) |
+| Ring, mux, stages and osc_tail | 5.84 mW | 6.0 mW |
+| Divider: tap_buf, ilfd, cml2cmos, tspc_div | 4.03 mW | 4.8 mW |
+| bias_beta | 1.05 mW | 1.75 mW |
+| sel_gen | 14.17 mW | 6.0 mW |
+| ref_buf, pfd, sampler | 2.17 mW | 2.5 mW |
+| pump | 1.55 mW | 1.5 mW |
+| out_buf | 5.61 mW | 3.5 mW |
+| Total | 34.43 mW | 26.1 mW without nipsy_ctrl (limit 28 mW) |
 
-ref_buf and the sampler were brought under their line. sel_gen still runs about 40 CML units, and the flop chain, the clock followers and the two CML-to-CMOS converters need a redesign at lower current to reach 1 mA.
+sel_gen runs its flop chain, clock followers and converters at full rate, and out_buf drives more than its 300 mV swing; both need the redesign that the plan gives them.
 
 ## Controller
 
@@ -99,13 +103,14 @@ make test     # netlists from the schematics, the unit tests, the whole sign-off
 | `make review-r12` | The PFD gain, offset and arm margins with the pump held at N = 24, 27 and 30 (benches/pfd_gain.py) |
 | `make review-r5`, `make review-r6` | The loop with one suppressed replacement, and with the trim forced to +20 codes |
 | `make review-r4`, `make review-r8` | The divider's tracking, and the least swing and Vce of the ring and out_buf |
+| `make ring-sweep` | Every band at five vctrl points, with each band's K_v at the search point and the fractional slope of bands 0 and 8 (benches/ring.py), CORNER=tt, ss or ff |
 | `make logic` | The controller's testbench around the core model, and the reset test (benches/logic.py) |
 | `make model` | The controller and the core model at N = 24, 27 and 30 (benches/model.py), CORNER=tt |
 | `make test` | Netlists, the unit tests, the whole sign-off and the pending list |
 
 The loop bench prints one line a reference cycle with the PFD's error, the ring's own error (N times its mean period between replacements, less the reference period), the ring's period and vctrl, then its figures. K is fitted to the settling before the step against the error held at the end of the run, and is also read from vctrl's correction of the phase step. You can read a finished run again without ngspice, for example after a change to the measurements, with `SIGNOFF_CORNER=tt python3 benches/loop.py --from FOLDER LOG`, where FOLDER holds the run's loop.txt and loop.log and LOG is the bench's printout of that run.
 
-The power by block comes from `python3 benches/power.py`. `make review-r1` and the targets `blocks`, `layout` and `datasheet` are not built yet and exit with a message.
+The power by block comes from `python3 benches/power.py`. The targets `layout` and `datasheet` are not built yet and exit with a message.
 
 ## Layout of the repository
 

@@ -192,7 +192,7 @@ An output limit for bias_beta (M20, a pMOS in M18's source whose gate comes from
 
 ## Controller
 
-nipsy_ctrl is SystemVerilog clocked by ref_in and is not built yet. The loop bench stands in for its stored codes with kit tie cells and holds the pump until 1 ns before the first reference edge, which it places on a window centre, as the window alignment would. When it is built, it must keep these rules, which come from cases worked through the plan.
+nipsy_ctrl is SystemVerilog clocked by ref_in (rtl/nipsy_ctrl.sv and doc/controller.md); the transistor loop bench does not run it. The bench stands in for its stored codes with kit tie cells, and for its cold-start searches with band registers and a forced vctrl: in the warm-up, with the pump held and suppress keeping the window shut, the bench's control lines time the core's own ring, search the band at the ladder midpoint and move vctrl to the start's aim (benches/core_search.py). It then releases vctrl and the pump 1 ns before the first reference edge, which it places on a window centre, as the window alignment would. The controller keeps these rules, which come from cases worked through the plan.
 
 | Sequence | Rule |
 |---|---|

@@ -117,6 +117,7 @@ Every case starts from reset, and each runs as its own Icarus simulation with fi
 | misses | One missed edge, or two nine cycles apart, keeps lock, while two within eight lose it and the loop relocks |
 | phase_step | A 2 ns reference step loses lock, and the loop relocks |
 | restart | enable dropped during the cold-start searches, then raised again |
+| step_20ps | From stored codes at N = 30 with the trim at 0: lock, a settled error, and a 20 ps reference step that the loop corrects with no search. With +edges, +band, +start_error_ps and +step_edge it runs the transistor loop bench's start instead: the controller's outputs held, vctrl set for that free-running error, the pump released at once, the step on the given edge, and the error of every edge printed for the step comparison |
 
 The reset test (tb/reset_test.sv) asserts reset before the first clock edge and again between edges, and runs with enable low and high. It counts every output that reads X or Z at any sample.
 

@@ -11,7 +11,7 @@ The three sign-off corners move every device group the same way. The crossing ca
 
 ## Results
 
-All figures below come from the schematic, in one `make crossings` run on the cells of commit 9cbb096 (before the changes of this page's commit, which leave bias_beta, ref_buf and out_buf as they were). The ring figures are from `benches/ring.py --quick` (bands 0, 8 and 15 at three vctrl points), so they give the range but not the band overlap.
+All figures below come from the schematic, in one `make crossings` run on the cells of commit 9cbb096 (before the changes of this page's commit, which leave bias_beta, ref_buf and out_buf as they were). The ring figures are from `benches/ring.py --quick` (bands 0, 8 and 15 at three vctrl points), so they give the range but not the band overlap. The ring rows were run again on the cells of this page's commit, whose ring bench takes the bias's own point with 1 GΩ shunts as its third start: ss_passives_bcs, which found no operating point before, now gives its figures (two of its nine points needed the third start), and the other three cases gave the same figures as before.
 
 | Block and figure | ss_cold | ff_hot_low | ss_passives_bcs | ff_passives_wcs | Needed |
 |---|---|---|---|---|---|
@@ -19,9 +19,9 @@ All figures below come from the schematic, in one `make crossings` run on the ce
 | bias_beta: I·R | 342 mV | 362 mV | 358 mV | 360 mV | at least 300 mV |
 | bias_beta: start-up overshoot | 52.7 % | 48.0 % | 30.4 % | 190 % | |
 | bias_beta: error of vbn 20 ns after the supply | −0.8 % | −5.6 % | −80 % | 2.2 % | |
-| ring: lowest and highest frequency | 1.55 to 3.26 GHz | 2.61 to 4.20 GHz | no operating point | 1.55 to 3.54 GHz | 2.4 and 3.0 GHz covered |
-| ring: least swing a side | 289 mV | 289 mV | | 329 mV | at least 300 mV |
-| ring: least HBT Vce | 0.577 V | 0.425 V | | 0.529 V | at least 0.4 V |
+| ring: lowest and highest frequency | 1.55 to 3.26 GHz | 2.61 to 4.20 GHz | 2.51 to 3.73 GHz | 1.55 to 3.54 GHz | 2.4 and 3.0 GHz covered |
+| ring: least swing a side | 289 mV | 289 mV | 265 mV | 329 mV | at least 300 mV |
+| ring: least HBT Vce | 0.577 V | 0.425 V | 0.465 V | 0.529 V | at least 0.4 V |
 | ref_buf: CML swing | 393 mV | 332 mV | 325 mV | 395 mV | at least 300 mV |
 | ref_buf: reference and ring path mismatch | 0.21 ps | 0.39 ps | 0.28 ps | 0.72 ps | |
 | out_buf: least swing | no operating point | 439 mV | 426 mV | no operating point | |
@@ -78,6 +78,7 @@ Where the ring's forced start fails, the bench starts it with a current kick. Be
 
 - **ff_hot_low, ring.** Band 15 stays at 2.61 GHz or above, so the ring does not reach 2.4 GHz at fast, hot and low supply. Swing falls to 289 mV a side, under 300 mV. This case is not a sign-off row yet and is listed in `signoff/pending` (crossings).
 - **ss_cold, ring.** Swing falls to 289 mV a side. The range covers 2.4 to 3.0 GHz.
+- **ss_passives_bcs, ring.** Band 15 stays at 2.51 GHz or above, so the ring does not reach 2.4 GHz, and swing falls to 265 mV a side.
 - **bias_beta start-up.** With the passives against the transistors, the bias loop starts slowly (vbn 82 % short 20 ns after the supply at ss_passives_bcs). The output limit brought the overshoot at ff_passives_wcs from 190 % to 50 %. The ring, sampler and out_buf benches start from a DC operating point with bias_beta in place, and ngspice still finds none at several cases, because a NaN in an HBT's self-heating on the first Newton attempt spoils every later method.
 - **sel_gen bench.** benches/sel_gen.py still instantiates the sheet with its ports from before the window change, so ngspice rejects it at every case. The sel_gen crossings are not run.
 - **Not run.** The divider and the pump were not run at the crossing cases, because their benches changed while the cases ran.

@@ -213,6 +213,8 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **Loop at ff after the ilfd was scaled.** In the sign-off run with the scaled ilfd and tap_buf (benches/loop.py on the schematic), the tt loop held 20 of 20 cycles, but at ff the searches aimed the start 27 ps a cycle fast of 3.0 GHz and the core ran 93.6 ps fast late in the warm-up, so the PFD saw 30 of 43 reference edges and the bench stopped (89,231 steps in 3,374 s). At tt the core started 4.7 ps slow where 21.6 ps fast was aimed at. The searches still scale the ring bench's deck by one ratio taken at tt with the old tap_buf, and the new tap_buf, four units into 750 ohm with scaled dummy injector gates, loads stage 3 differently, so the ratio no longer predicts the core at either corner. The ff loop held 20 of 20 with the old tap_buf. The fix is the one ring deck that carries the core's own loads, which is not in the tree yet.
 
+**ilfd rate set by half-on injectors.** The R4 tracking holds tap_buf's input balanced, so the injector gates sit at tap_buf's common mode and the three injectors conduct part of the time between the divider nodes. In band 8 at 1.2 V (benches/divider.py's free-running deck on the schematic), three times the ilfd's rate against the ring's is 0.983 at tt, 0.949 at ss and 1.044 at ff with the input balanced, and 1.130, 1.103 and 1.083 with tap_buf's input held at its two static levels. The injectors' conduction therefore moves the divider's rate by 8 to 15 %, and more than half of its corner spread (9.6 % balanced against 4.3 % held) comes with that conduction, which the ring's rate does not have. Tracking within 1 % needs injectors that are off at tap_buf's common mode, or a tracking measure taken at the injection's own mean conduction; neither is built.
+
 ## Ring for the spread, third attempt
 
 **Ring headroom, third attempt (not in the cells).** This attempt loaded the ring as the core does, in one deck that the ring bench, the loop's searches and the block fit share: divider_front on stage 3, a replica of sel_gen's stage-3 followers with the latches they clock, the sampler on stage 1, out_buf into 150 fF a side and the core's wire estimates. The core speed ratio was dropped from the searches. The band bank got a fifth bit of least-size sg13_lv switches (0.15 um) on least cap_cmim units (1.14 um, 2.2 fF), and osc_tail got diodes of twice the width at twice the current and a steering pair four times wider. With every bank removed the ring alone runs at 3.95 GHz at ss. The bank's on-to-off ratio is about 7, so 3.45 GHz at ss allows about 21 least units while 2.33 GHz at ff needs about 23, and no bank size meets both ends. On the loaded deck (benches/ring.py, schematic) the bands ran from 1.457 to 4.464 GHz at tt, 1.274 to 3.401 GHz at ss and 1.663 to 5.686 GHz at ff, with at least 8.68 % overlap, so band_low, band_high and band_overlap held at every corner. Band 0 reached 3.22 GHz at ss at vctrl 1.2 V against 3.45 GHz. The least swing was 288 mV at tt and 257 mV at ss, the least Vce 0.427 V, the ring's power 6.03 mW at tt, the vctrl time constant 2.18, 2.89 and 1.83 ns at tt, ss and ff, and the fractional slope spread 30 to 34 % against ±25 %.
@@ -228,6 +230,22 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 **vctrl read 3 ns after a pump pulse.** After each pump pulse vctrl dips about 1 mV below the level it settles at, and recovers over about 5 ns. Across the phase step's edge at tt, vctrl read 2 ns before and 3 ns after the edge moves by 5.50 mV, while it settles 4.99 mV lower by the next edge. K from the step's correction is therefore read from one reference edge to the next. The suppressed cycle's ratio (`--suppress-at`) still reads both of its steps 3 ns after the edge.
 
 **Step comparison scaled by an error near zero.** With no settled error subtracted, step_error_pct divided by the model's error two cycles after the step, which is the held error plus 20K(1 − K) ps. At tt that is about −4.1 + 3.75 ps, so a first-order model with K = 0.25 from the same start read −0.76 ps there, and the tt run's 2.3 ps largest difference came to 302 %. Each run's own held error, the mean of its last eight edges, is now taken off both sequences before they are compared, so the scale is the step's own response. At K = 0.25 that response is 3.75 ps two cycles on, so 0.2 ps of alternation alone reads 5.3 %, and that unit case stays as an expected failure in tests/test_loop_step.py.
+
+## Searches on the core
+
+**The held core's vctrl is not the ladder's.** A run of the whole core at tt with the pump held, every replacement suppressed and no reference (band 7, trim 0, vctrl preset to 1.2055 V, the ladder's value at code 64) showed vctrl moving with the ladder's own time constant: 1.204 V at 50 ns, 1.239 V at 120 to 140 ns and 1.232 V at 152 ns. The hold ties vctrl through a pass gate to a ladder tap of about 60 kΩ, which with the 2 pF loop capacitor settles with about 120 ns, against a 160 ns warm-up. The ring then ran at 2.9517 GHz at 152 ns, 0.34 % above the 2.9416 GHz of the same core with vctrl forced to 1.2055 V. So a start predicted from the ladder's code is off by a third of a percent at tt whatever deck predicts the ring, and the loop bench now forces vctrl through 10 mS until it releases the pump.
+
+**The ring bench's deck against the core.** With vctrl forced to 1.2055 V in band 7 at tt, the whole core's ring ran at 2.94161 GHz at 152 ns (within 0.03 % of its rate at 80 ns), and the ring bench's deck with its 15 fF stand-ins at 2.75968 GHz, 6.2 % slower. The core's ring needs about 60 ns from power-up to settle to 0.1 %, because bias_beta starts only about 20 ns after the supplies, so timing the core costs about 3,000 steps at 24 ms a step for each point. ngspice finds no operating point for the whole core, nor for the core without the PFD and the pump: with the bias's own point and the ring nodes as `.ic` and 1 GΩ shunts, with `noopiter`, and with gmin at 1e-10, each stops at "trouble with xcore.xbias.xq1", the NaN in a VBIC device's self-heating noted under the bias limit, and a `uic` start with the supplies already up stops at its first time point in the same device. The ring bench and the block fit therefore keep their deck, and the loop's searches run on the core itself (below).
+
+**Searches timed through the mux window.** The first searches in the loop's warm-up timed 12 ring periods wherever a trial fell. With the pump held and no reference, the window still opens once every 30 ring periods and holds the ring's edge until it closes, so a trial that spanned a window read slow: at tt band 6 read 2.983 GHz and, 27 ns later, 2.889 GHz, and at ff band 10 read 2.990 and then 3.071 GHz. The check that makes the choices again with search_band stopped the ff run, because the deck's choice asked for a band it had not tried. suppress is now held high until the searches end, so the window stays shut while they time the ring, and the two readings of one band agree within 0.12 % at tt and 0.14 % at ff.
+
+**The path probe left the replica latch set at ff.** The warm-up's reference pulse that times the reference path came at a fixed 140 ns for 5 ns. In the first ff loop with the searches on the core (89,270 steps in 3,142 s, schematic), arm rose 3.2 ns into that pulse, so the replica latch, transparent while the reference is high with arm as its data, passed arm and held ref_cmos high when the pulse ended. The first reference edge then gave ref_cmos no rising edge, the ring's edge alone gave DN until arm fell, vctrl fell from 1.231 to 0.885 V in one cycle, and the PFD saw 29 of 44 reference edges. The ring itself started 32.8 ps a cycle slow of 3.0 GHz between the last two windows of the warm-up, where 23 ps was aimed at. The pulse is now placed 1 ns after the last fall of arm before it, so it ends 2 ns before the next arm pulse rises.
+
+**Free-running error read across a window.** The loop bench read the ring's error late in the warm-up from the edges of the last 11 ns, which hold one window. With no reference the window holds the ring's edge back, so the tt run read 141.1 ps a cycle where the edges between two windows give 36.9 ps, and the first table row gives 36.2 ps. It now reads the edges between the last two windows.
+
+**Probe placed in the past.** The first timing of the probe from arm took the last fall of arm before the pause at 139 ns and put the probe 1 ns after it, at 130.4 ns in a tt run, which the transient had already passed, so no reference came, the path measure failed and the run placed no first edge. The probe now goes 1 ns after a fall of arm counted on by whole periods of arm, timed from two falls in the 25 ns before the pause, so that it comes after the pause and ends 2 ns before the next arm pulse.
+
+**The tt loop in the core's own band.** With the searches on the core, the tt loop (89,267 steps in 2,510 s, schematic, probe at a fixed 140 ns) chose band 6 and started 36.9 ps a cycle slow, 68 ps a cycle off its lock point. It held 20 of 20 cycles after the step at −7.9 ps, in band 6 at vctrl 1.273 V, where the earlier sign-off run held at −3.6 ps in the band that the ratio-scaled searches chose, so the period error at trim 0 rose from 4.72 to 9.48 ps and the spur from −40.7 to −33.0 dBc. The lock point follows the pump's offset at the vctrl where the loop locks, which the trim search that the loop bench does not run would remove. The settling overshot: the error went from +60 ps through zero to −20 ps by cycle 9 while vctrl kept rising for five cycles after the error changed sign, and then crept back to −7.9 ps, so the fit against the held error failed its 2 ps test (own settled error −16.4 ps).
 
 ## Bias limit and counter reset
 
