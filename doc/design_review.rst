@@ -272,14 +272,14 @@ The first loops at tt and ff, and the blocks at ss, were read against the change
      - The loop gain and the step comparison were read from a settling that had not ended.
      - serious
      - K fitted against the held error over the cycles after the first two, failing where the fit's own settled error lies more than 2 ps from the held one. The step comparison runs the model from the same start and compares from the step on, each run less its own held error.
-     - tests/test_measure.py and tests/test_loop_step.py: a geometric settle behind two wild start cycles gives its K, a fit 3 ps from the held error fails, and a settle with a step against the same model gives under 5 % (at K = 0.25 with 0.2 ps of alternation it gives 5.3 %, an expected failure). The tt loop of this tree (schematic, searches on the core) settles from 68 ps a cycle off and holds 20 of 20 cycles at −7.9 ps, but its fit gives K = 0.211 with its own settled error at −16.4 ps, 8.5 ps from the held error, so it gives no bandwidth; the earlier sign-off run gave K = 0.127 with its own settled error 22 ps from the held −3.6 ps. The model's step_20ps now starts from the run's band and free-running error with the controller's outputs held, and takes the step on the same edge (tb/nipsy_tb.sv); from the tt run's start it settles with K of about 0.13 and still moves 0.93 ps over its last 8 edges, so its check fails and step_agreement has no figure. Open (bandwidth_tt, step_agreement).
+     - tests/test_measure.py and tests/test_loop_step.py: a geometric settle behind two wild start cycles gives its K, a fit 3 ps from the held error fails, and a settle with a step against the same model gives under 5 % (at K = 0.25 with 0.2 ps of alternation it gives 5.3 %, an expected failure). In the sign-off run of 802fbf1 (schematic, searches on the core) the tt loop settles from 69 ps a cycle off and holds 20 of 20 cycles at −7.9 ps, but its fit gives K = 0.288 with its own settled error at −16.3 ps, 8.4 ps from the held error, so it gives no bandwidth, and the ff loop's fit gives K = 0.075 and fails the same test; at ff the step comparison gives 94.2 %; the earlier sign-off run gave K = 0.127 with its own settled error 22 ps from the held −3.6 ps. The model's step_20ps now starts from the run's band and free-running error with the controller's outputs held, and takes the step on the same edge (tb/nipsy_tb.sv); from the tt run's start it settles with K of about 0.13 and still moves 0.93 ps over its last 8 edges, so its check fails and step_agreement has no figure. Open (bandwidth_tt, step_agreement).
    * - R39
      - The loop does not settle with one K.
      - serious
      - A charge linear in the error over ±50 ps and a fast vctrl path.
-     - The loop bench prints the ring's own error between replacements beside the PFD's every cycle, and K from vctrl's response to the step. In the tt loop of this tree the error overshoots from +60 ps to −20 ps by cycle 9 while vctrl keeps rising for five cycles after the error changes sign, the ring's own error fits K = 0.592, and vctrl's 4.95 mV correction of the step at −49.9 ps/V gives K = 0.311; in the earlier sign-off run the cycle ratio ran about 0.9 at 50 to 100 ps and 0.8 near 10 ps, and the step gave K = 0.284. The vctrl path's time constant is about 3 ns in these cells. Open (bandwidth_tt).
+     - The loop bench prints the ring's own error between replacements beside the PFD's every cycle, and K from vctrl's response to the step. In the sign-off run of 802fbf1 the tt error overshoots from +60 ps to −20 ps by cycle 9 while vctrl keeps rising for five cycles after the error changes sign, the ring's own error fits K = 0.651, and vctrl's correction of the step gives K = 0.313 at tt and 0.453 at ff; in the earlier sign-off run the cycle ratio ran about 0.9 at 50 to 100 ps and 0.8 near 10 ps, and the step gave K = 0.284. The vctrl path's time constant is about 3 ns in these cells. Open (bandwidth_tt).
    * - R40
      - At ff the replaced cycle is 31 ps long while the PFD reads 6.5 ps.
      - serious
      - The reference reaches the mux's reference pair with the ring's own swing, level and edge rate.
-     - The loop bench prints the PFD's error less the ring's own over the held cycles. In the tt loop of this tree the PFD reads 1.60 ps above the ring's own error over the held cycles, and 59.2, 17.5 and 31.3 ps away from it in cycles 0, 1 and 2. Not built at ff (period_error).
+     - The loop bench prints the PFD's error less the ring's own over the held cycles. In the sign-off run of 802fbf1 the PFD reads 1.60 ps above the ring's own error over the held cycles at tt and 23.9 ps above it at ff, where the period error is 31.81 ps. Not built (period_error).

@@ -18,18 +18,18 @@ The gate latch that starts the PFD's ring input is clocked straight from stage 3
 
 ## Results
 
-Every analog block is a transistor schematic on the PDK, and the loop bench joins them all at N = 30. The figures below come from the schematic, none from an extracted layout, and each names its corner. The loop figures are from benches/loop.py (`make loop`) in this tree before the probe of the reference path was timed from arm: 89,267 steps in 2,510 s at tt and 89,270 steps in 3,142 s at ff on one thread, with other runs on the machine. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
+Every analog block is a transistor schematic on the PDK, and the loop bench joins them all at N = 30. The figures below come from the schematic, none from an extracted layout, and each names its corner. The loop figures are from benches/loop.py in the sign-off run of commit 802fbf1 (`.ci/run` in a fresh clone): 89,271 steps in 2,769 s at tt and 89,273 steps in 3,506 s at ff on one thread. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
-| Loop bandwidth, K fitted to the settling against the held error | no figure at tt: K = 0.211 with the fit's own settled error 8.5 ps from the held −7.9 ps; no figure at ff, where the loop stops | 3 to 5 MHz at tt, 1.9 to 8 MHz | loop, tt and ff runs of this tree |
-| K from vctrl's correction of the phase step | 0.311 at tt (−4.95 mV at −49.9 ps/V of ring period) | | loop, tt run of this tree |
-| Start of the settling, off lock | 68 ps a cycle at tt (against the held error), from a start 36.9 ps a cycle slow of 3.0 GHz where 23 ps was aimed at | at least 50 ps | loop, tt run of this tree |
-| Held reference cycles after the step | 20 of the last 20 at tt; at ff the path probe left the replica latch set and the PFD saw 29 of 44 reference edges; no band at ss | at least 20 | loop, tt, ff and ss runs of this tree |
-| Period error of the replaced cycle, trim at 0 | 9.48 ps at tt (4.72 ps in the earlier sign-off run, locked in another band) | at most 4 ps | loop, tt run of this tree |
-| Reference spur at 3.0 GHz | −33.0 dBc at tt (−40.7 dBc in the earlier sign-off run) | at most −35 dBc | loop, tt run of this tree |
-| Power at 3.0 GHz | 34.73 mW | at most 28 mW | loop, tt run of this tree |
-| Model against transistors after the 20 ps step | no figure: from the tt run's start the model settles with K of about 0.13 and is still moving over its last 8 edges, so its check fails; 139 % at tt and 54 % at ff in earlier runs against a model with its settled error taken off | at most 20 % | loop, tt run of this tree, read again with `--from` |
+| Loop bandwidth, K fitted to the settling against the held error | no figure at tt: K = 0.288 with the fit's own settled error 8.4 ps from the held −7.9 ps; none at ff, where the fit gives K = 0.075 and fails the same test | 3 to 5 MHz at tt, 1.9 to 8 MHz | loop, sign-off run of 802fbf1, tt and ff |
+| K from vctrl's correction of the phase step | 0.313 at tt, 0.453 at ff | | loop, sign-off run of 802fbf1, tt and ff |
+| Start of the settling, off lock | 69 ps a cycle at tt and 87 ps at ff (against the held error), from starts 36.9 and 47.6 ps a cycle slow of 3.0 GHz where 23 ps was aimed at | at least 50 ps | loop, sign-off run of 802fbf1, tt and ff |
+| Held reference cycles after the step | 20 of the last 20 at tt and ff; no band at ss | at least 20 | loop, sign-off run of 802fbf1, tt, ff and ss |
+| Period error of the replaced cycle, trim at 0 | 9.48 ps at tt, 31.81 ps at ff (4.72 ps at tt in an earlier run, locked in another band) | at most 4 ps | loop, sign-off run of 802fbf1, tt and ff |
+| Reference spur at 3.0 GHz | −33.0 dBc at tt, −21.1 dBc at ff (−40.7 dBc at tt in an earlier run) | at most −35 dBc | loop, sign-off run of 802fbf1, tt and ff |
+| Power at 3.0 GHz | 34.73 mW at tt, 40.71 mW at ff | at most 28 mW at tt | loop, sign-off run of 802fbf1, tt and ff |
+| Model against transistors after the 20 ps step | 94.2 % at ff; no figure at tt, where the model settles with K of about 0.13 and is still moving over its last 8 edges, so its check fails | at most 20 % | loop, sign-off run of 802fbf1, tt and ff |
 | Replaced edge after the reference, references 1 to 33 ps after the ring edge | 55.3 to 55.9 ps | | review-r1, tt |
 | Move of the edges next to the replaced one, within ±50 ps | 31 ps (1.8 ps from −10 to +33 ps) | 0 | review-r1, tt |
 | PFD gain against the free-running error, N = 30, 27, 24 | 1.063, 1.044, 1.033 | 0.9 to 1.1 | review-r12, tt |
@@ -53,7 +53,7 @@ The ilfd is a time-scaled copy of the ring stage: a third of the stage's tail wi
 
 The loop bench runs the controller's cold-start searches on the core's own ring in its warm-up. With the pump held, vctrl forced and suppress keeping the window shut, its control lines search the band at the ladder midpoint with five comparisons, as search_band makes them, and move vctrl in the chosen band to the start's aim by two secant steps; the bench then makes the choices again from the printed trials and fails where they differ. No ratio between decks is used, which the ff loop needed: the ratio taken at tt with the old tap_buf had started it 93.6 ps a cycle fast. The same trials time the ring bench's deck 3.7 to 4.7 % slower than the core, so the ring bench's band figures and the model's ring still carry that offset (ring_deck_agreement in `signoff/pending`). The ring bench now starts a point that finds no operating point from its forced nodes or a kick from the bias's own point with 1 GΩ shunts, which gives it every point at ff.
 
-At tt the loop starts 36.9 ps a cycle slow of 3.0 GHz, 68 ps off its lock point, settles with an overshoot to −20 ps, holds all 20 counted cycles at −7.9 ps after the 20 ps step, and meets lock_tran_tt. It locks in band 6 at vctrl 1.273 V, where the pump's offset at trim 0 puts the period error at 9.48 ps and the spur at −33.0 dBc, against 4.72 ps and −40.7 dBc in the earlier sign-off run, which locked in another band; the trim search that moves the lock point is not in the loop bench yet. The fit against the held error fails its 2 ps test, which leaves bandwidth_tt without a figure. At ff the ring started 32.8 ps a cycle slow, as aimed, but the reference pulse that times the reference path overlapped an arm pulse and left the replica latch set, so the first comparison gave DN alone and the loop ran away. That pulse is now placed clear of arm; this commit's tree ran through the warm-up with it at tt and ff, and the sign-off run gives the whole loop. At ss the core's band 0 runs at 2.885 GHz at the ladder midpoint, so the bench stops after its band search. In the model the cold start fails at ff, because band 15 runs at 2.48 GHz at the ladder midpoint there, so the band search raises cal_fail as the plan asks. At ss the block fit stops, because the PFD's pulses move no net charge there. The window closes about 124 ps after the rejected edge, and the reference sweep of `make review-r1` shows the replaced edge 55.3 to 55.9 ps after the reference from 1 to 33 ps. An earlier reference still moves the ring's next edge, because that edge then meets the window's close, so the sweep fails its ±50 ps bar and stands in `signoff/pending`.
+At tt the loop starts 36.9 ps a cycle slow of 3.0 GHz, 69 ps off its lock point, settles with an overshoot to −20 ps, holds all 20 counted cycles at −7.9 ps after the 20 ps step, and meets lock_tran_tt. It locks in band 6 at vctrl 1.273 V, where the pump's offset at trim 0 puts the period error at 9.48 ps and the spur at −33.0 dBc, against 4.72 ps and −40.7 dBc in an earlier run, which locked in another band; the trim search that moves the lock point is not in the loop bench yet. The fit against the held error fails its 2 ps test, which leaves bandwidth_tt without a figure. At ff the loop holds 20 of 20 again: an earlier run of this tree lost it because the reference pulse that times the reference path overlapped an arm pulse and left the replica latch set, and that pulse is now placed clear of arm. At ff the PFD holds at −7.9 ps while the ring's own error between replacements is −31.8 ps, the mux path mismatch of R40, so the period error is 31.81 ps and the spur −21.1 dBc. At ss the core's band 0 runs at 2.885 GHz at the ladder midpoint, so the bench stops after its band search. In the model the cold start fails at ff, because band 15 runs at 2.48 GHz at the ladder midpoint there, so the band search raises cal_fail as the plan asks. At ss the block fit stops, because the PFD's pulses move no net charge there. The window closes about 124 ps after the rejected edge, and the reference sweep of `make review-r1` shows the replaced edge 55.3 to 55.9 ps after the reference from 1 to 33 ps. An earlier reference still moves the ring's next edge, because that edge then meets the window's close, so the sweep fails its ±50 ps bar and stands in `signoff/pending`.
 
 ### Power by block
 
@@ -93,7 +93,7 @@ make loop     # the closed transistor loop at N = 30, typical corner (CORNER=ss 
 make test     # netlists from the schematics, the unit tests, the whole sign-off, and the pending list
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it. The last whole run on record, `.ci/run` in a fresh clone on 8 cores with an empty HOME, took about 60 minutes and ended SIGNOFF OPEN; its CPU time was not measured. It met lock_tran_tt (20 of 20 held at tt), divider_margin, divider_margin_mismatch and the three logic rows, and the logic fault was caught. Every other failing row and the band switch fault stand in `signoff/pending`. The loop bench took 44 minutes at tt and 56 at ff on one thread, and stops after its band search at ss. signoff judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
+`signoff` is the project's sign-off tool, and the project needs it. The last whole run on record, `.ci/run` on commit 802fbf1 in a fresh clone on 8 cores with an empty HOME, took 60 minutes and 176 CPU-minutes of user time and ended SIGNOFF OPEN. It met lock_tran_tt, band_low, band_overlap, divider_margin, divider_margin_mismatch and the three logic rows, and the logic fault was caught. Every other failing row and the band switch fault stand in `signoff/pending`. The loop bench took 46 minutes at tt and 58 at ff on one thread, and stops after its band search at ss. signoff judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
 
 ## Make targets
 
