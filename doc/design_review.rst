@@ -197,7 +197,7 @@ The first loops at tt and ff, and the blocks at ss, were read against the change
      - The ring bench loaded each node with a 15 fF stand-in and ran 5.8 % slower than the core at tt, and the one ratio taken at tt mispredicted ff by about 80 ps a cycle.
      - serious
      - One deck for the ring bench, the loop's searches and the model's fit, with every block that loads the ring in the core. No ratio.
-     - The loop bench no longer scales by a ratio: in its warm-up, with the pump held, vctrl forced and the window shut, it runs the band search (five comparisons, as search_band makes them) and two secant steps of vctrl on the core's own ring, and the bench makes the choices again from the printed trials and fails where they differ (tests/test_core_search.py). The same runs time the ring bench's deck 4.74 % slower than the core at tt, 4.71 % at ff and 3.71 % at ss, against 0.5 %. A loaded deck built in the third ring attempt still differed by about 1 %, part of which was the held vctrl drifting 26 mV from the ladder's value over the warm-up (doc/failures.md). ngspice finds no operating point for the core or for the core without the PFD and the pump, so the ring bench and the block fit keep their deck. Open (ring_deck_agreement, step_agreement).
+     - The loop bench no longer scales by a ratio: in its warm-up, with the pump held, vctrl forced and the window shut, it runs the band search (five comparisons, as search_band makes them) and two secant steps of vctrl on the core's own ring, and the bench makes the choices again from the printed trials and fails where they differ (tests/test_core_search.py). In the sign-off run of 802fbf1 the same trials time the ring bench's deck 4.74 % slower than the core at tt, 4.85 % at ff and 3.72 % at ss, against 0.5 %. A loaded deck built in the third ring attempt still differed by about 1 %, part of which was the held vctrl drifting 26 mV from the ladder's value over the warm-up (doc/failures.md). ngspice finds no operating point for the core or for the core without the PFD and the pump, so the ring bench and the block fit keep their deck. Open (ring_deck_agreement, step_agreement).
    * - R24
      - The loop's start depended on how the bias starts, and ngspice found no operating point at ff.
      - serious

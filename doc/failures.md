@@ -191,7 +191,7 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **Ring headroom, first attempt (not in the cells).** Removing one load at a time from the ring bench's deck at ss, band 0 showed the bank's off-state capacitance (+36 % without it), the wire estimates (+14 %) and the cross-coupled pair's share of the tail as the largest costs. In scratch netlists a 28 % latch share with 12-unit tails, 2.8 um load resistors and lv bank switches gave 3.47 GHz at ss in band 0, 2.39 GHz at ff in band 15 and 4.46 mW at tt, but the ss swing fell to 293 mV and the least Vce to 0.38 V. At ss the swing and Vce leave a window of only 300 to 320 mV, and the swing still moves about 14 % with band and vctrl. A latch share under 40 % dropped the ss swing to 183 to 263 mV, and steering half of the tuning current to the diodes moved the swing by 11 % with vctrl. The cells are unchanged.
 
-**No operating point at −40 °C.** At ff ngspice finds no operating point for the ring bench (singular matrix, or trouble with bias_beta's HBTs) in either of its starts. While ngspice searches, the swing amplifier rails low and M18 drives vbn to about 2 V, about 12 times the unit tail in every CML tail, and the ring's HBTs overflow. bias_beta alone converges at ff by every method, so the circuit's own solution is sound. A pMOS in M18's source, limiting vbn to about twice the unit tail from a diode fed by an 80 kohm rppd, let every ff ring point converge (2.25 to 4.61 GHz, 5.06 % overlap on the ring bench) and moved the tt unit tail by −0.7 %, but it was taken out again. With it alone in the core the transistor loop at tt (benches/loop.py on the schematic) lost the reference edge at the PFD in 11 of 43 cycles, with the first reference edge placed at 170.1 ns in place of 162 ns because the bias starts later, and the loop failed. bias_beta is unchanged, and the limit must come back with a start that the loop's warm-up still places right.
+**No operating point at −40 °C.** At ff ngspice finds no operating point for the ring bench (singular matrix, or trouble with bias_beta's HBTs) in either of its starts. While ngspice searches, the swing amplifier rails low and M18 drives vbn to about 2 V, about 12 times the unit tail in every CML tail, and the ring's HBTs overflow. bias_beta alone converges at ff by every method, so the circuit's own solution is sound. A pMOS in M18's source, limiting vbn to about twice the unit tail from a diode fed by an 80 kohm rppd, let every ff ring point converge (2.25 to 4.61 GHz, 5.06 % overlap on the ring bench) and moved the tt unit tail by −0.7 %, but it was taken out again. With it alone in the core the transistor loop at tt (benches/loop.py on the schematic) lost the reference edge at the PFD in 11 of 43 cycles, with the first reference edge placed at 170.1 ns in place of 162 ns because the bias starts later, and the loop failed. bias_beta is unchanged, and the limit must come back with a start that the loop's warm-up still places right. The ring bench now has a third start, a kick from the bias's own point as `.ic` with 1 GΩ shunts, as the divider bench starts, and every tt, ss and ff point then runs without the limit (benches/ring.py, schematic): at ff the bands span 2.246 to 4.761 GHz with 7.81 % least overlap.
 
 **Pump inputs left floating in the trim and ladder decks.** The pump bench's trim and ladder decks, and the block fit's trim deck, drove neither UP nor DN. The inputs floated to 0.6 to 0.9 V, which the pump's input gates take as high at ff, so both 300 uA switches conducted once the hold was released and pulled vctrl down to about 0.3 V. The preset comparator then never tripped, and the trim DAC seemed to give 190 nA a code. Every pump deck now holds UP and DN low through kit buffers unless it drives them, and at ff the trim DAC gives 18.1 nA a code (18.4 at tt).
 
@@ -213,7 +213,7 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **Loop at ff after the ilfd was scaled.** In the sign-off run with the scaled ilfd and tap_buf (benches/loop.py on the schematic), the tt loop held 20 of 20 cycles, but at ff the searches aimed the start 27 ps a cycle fast of 3.0 GHz and the core ran 93.6 ps fast late in the warm-up, so the PFD saw 30 of 43 reference edges and the bench stopped (89,231 steps in 3,374 s). At tt the core started 4.7 ps slow where 21.6 ps fast was aimed at. The searches still scale the ring bench's deck by one ratio taken at tt with the old tap_buf, and the new tap_buf, four units into 750 ohm with scaled dummy injector gates, loads stage 3 differently, so the ratio no longer predicts the core at either corner. The ff loop held 20 of 20 with the old tap_buf. The fix is the one ring deck that carries the core's own loads, which is not in the tree yet.
 
-**ilfd rate set by half-on injectors.** The R4 tracking holds tap_buf's input balanced, so the injector gates sit at tap_buf's common mode and the three injectors conduct part of the time between the divider nodes. In band 8 at 1.2 V (benches/divider.py's free-running deck on the schematic), three times the ilfd's rate against the ring's is 0.983 at tt, 0.949 at ss and 1.044 at ff with the input balanced, and 1.130, 1.103 and 1.083 with tap_buf's input held at its two static levels. The injectors' conduction therefore moves the divider's rate by 8 to 15 %, and more than half of its corner spread (9.6 % balanced against 4.3 % held) comes with that conduction, which the ring's rate does not have. Tracking within 1 % needs injectors that are off at tap_buf's common mode, or a tracking measure taken at the injection's own mean conduction; neither is built.
+**ilfd rate set by half-on injectors.** The R4 tracking holds tap_buf's input balanced, so the injector gates sit at tap_buf's common mode and the three injectors conduct part of the time between the divider nodes. In band 8 at 1.2 V (benches/divider.py's free-running deck on the schematic, with its input sources changed by a scratch script that is not kept in the tree), three times the ilfd's rate against the ring's is 0.983 at tt, 0.949 at ss and 1.044 at ff with the input balanced, and 1.130, 1.103 and 1.083 with tap_buf's input held at its two static levels. The injectors' conduction therefore moves the divider's rate by 8 to 15 %, and more than half of its corner spread (9.6 % balanced against 4.3 % held) comes with that conduction, which the ring's rate does not have. Tracking within 1 % needs injectors that are off at tap_buf's common mode, or a tracking measure taken at the injection's own mean conduction; neither is built.
 
 ## Ring for the spread, third attempt
 
@@ -233,9 +233,9 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 ## Searches on the core
 
-**The held core's vctrl is not the ladder's.** A run of the whole core at tt with the pump held, every replacement suppressed and no reference (band 7, trim 0, vctrl preset to 1.2055 V, the ladder's value at code 64) showed vctrl moving with the ladder's own time constant: 1.204 V at 50 ns, 1.239 V at 120 to 140 ns and 1.232 V at 152 ns. The hold ties vctrl through a pass gate to a ladder tap of about 60 kΩ, which with the 2 pF loop capacitor settles with about 120 ns, against a 160 ns warm-up. The ring then ran at 2.9517 GHz at 152 ns, 0.34 % above the 2.9416 GHz of the same core with vctrl forced to 1.2055 V. So a start predicted from the ladder's code is off by a third of a percent at tt whatever deck predicts the ring, and the loop bench now forces vctrl through 10 mS until it releases the pump.
+**The held core's vctrl is not the ladder's.** A scratch run of the loop deck's whole core at tt, not kept in the tree, with the pump held, every replacement suppressed and no reference (band 7, trim 0, vctrl preset to 1.2055 V, the ladder's value at code 64) showed vctrl moving with the ladder's own time constant: 1.204 V at 50 ns, 1.239 V at 120 to 140 ns and 1.232 V at 152 ns. The hold ties vctrl through a pass gate to a ladder tap of about 60 kΩ, which with the 2 pF loop capacitor settles with about 120 ns, against a 160 ns warm-up. The ring then ran at 2.9517 GHz at 152 ns, 0.34 % above the 2.9416 GHz of the same core with vctrl forced to 1.2055 V. So a start predicted from the ladder's code is off by a third of a percent at tt whatever deck predicts the ring, and the loop bench now forces vctrl through 10 mS until it releases the pump.
 
-**The ring bench's deck against the core.** With vctrl forced to 1.2055 V in band 7 at tt, the whole core's ring ran at 2.94161 GHz at 152 ns (within 0.03 % of its rate at 80 ns), and the ring bench's deck with its 15 fF stand-ins at 2.75968 GHz, 6.2 % slower. The core's ring needs about 60 ns from power-up to settle to 0.1 %, because bias_beta starts only about 20 ns after the supplies, so timing the core costs about 3,000 steps at 24 ms a step for each point. ngspice finds no operating point for the whole core, nor for the core without the PFD and the pump: with the bias's own point and the ring nodes as `.ic` and 1 GΩ shunts, with `noopiter`, and with gmin at 1e-10, each stops at "trouble with xcore.xbias.xq1", the NaN in a VBIC device's self-heating noted under the bias limit, and a `uic` start with the supplies already up stops at its first time point in the same device. The ring bench and the block fit therefore keep their deck, and the loop's searches run on the core itself (below).
+**The ring bench's deck against the core.** In the same scratch run with vctrl forced to 1.2055 V in band 7 at tt, the whole core's ring ran at 2.94161 GHz at 152 ns (within 0.03 % of its rate at 80 ns), and the ring bench's deck with its 15 fF stand-ins at 2.75968 GHz, 6.2 % slower. The core's ring needs about 60 ns from power-up to settle to 0.1 %, because bias_beta starts only about 20 ns after the supplies, so timing the core costs about 3,000 steps at 24 ms a step for each point. ngspice finds no operating point for the whole core, nor for the core without the PFD and the pump: with the bias's own point and the ring nodes as `.ic` and 1 GΩ shunts, with `noopiter`, and with gmin at 1e-10, each stops at "trouble with xcore.xbias.xq1", the NaN in a VBIC device's self-heating noted under the bias limit, and a `uic` start with the supplies already up stops at its first time point in the same device. The ring bench and the block fit therefore keep their deck, and the loop's searches run on the core itself (below).
 
 **Searches timed through the mux window.** The first searches in the loop's warm-up timed 12 ring periods wherever a trial fell. With the pump held and no reference, the window still opens once every 30 ring periods and holds the ring's edge until it closes, so a trial that spanned a window read slow: at tt band 6 read 2.983 GHz and, 27 ns later, 2.889 GHz, and at ff band 10 read 2.990 and then 3.071 GHz. The check that makes the choices again with search_band stopped the ff run, because the deck's choice asked for a band it had not tried. suppress is now held high until the searches end, so the window stays shut while they time the ring, and the two readings of one band agree within 0.12 % at tt and 0.14 % at ff.
 
@@ -246,6 +246,8 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 **Probe placed in the past.** The first timing of the probe from arm took the last fall of arm before the pause at 139 ns and put the probe 1 ns after it, at 130.4 ns in a tt run, which the transient had already passed, so no reference came, the path measure failed and the run placed no first edge. The probe now goes 1 ns after a fall of arm counted on by whole periods of arm, timed from two falls in the 25 ns before the pause, so that it comes after the pause and ends 2 ns before the next arm pulse.
 
 **The tt loop in the core's own band.** With the searches on the core, the tt loop (89,267 steps in 2,510 s, schematic, probe at a fixed 140 ns) chose band 6 and started 36.9 ps a cycle slow, 68 ps a cycle off its lock point. It held 20 of 20 cycles after the step at −7.9 ps, in band 6 at vctrl 1.273 V, where the earlier sign-off run held at −3.6 ps in the band that the ratio-scaled searches chose, so the period error at trim 0 rose from 4.72 to 9.48 ps and the spur from −40.7 to −33.0 dBc. The lock point follows the pump's offset at the vctrl where the loop locks, which the trim search that the loop bench does not run would remove. The settling overshot: the error went from +60 ps through zero to −20 ps by cycle 9 while vctrl kept rising for five cycles after the error changed sign, and then crept back to −7.9 ps, so the fit against the held error failed its 2 ps test (own settled error −16.4 ps).
+
+**The model's step case too slow to settle at tt.** Started from the tt run's band and free-running error (36.9 ps a cycle), the model's step_20ps settles with a cycle ratio of about 0.87, K = 0.13, where the transistors' step gives 0.31, so after 43 edges its error still moves 0.93 ps over the last eight and its settling check fails (sign-off run of 802fbf1, model with params_tt.svh). At ff it settles and the comparison gives 94.2 %. The model's ring and K_v come from the ring bench's deck, which runs about 4.7 % slower than the core; the fit is not changed, so step_agreement stays listed.
 
 ## Bias limit and counter reset
 
