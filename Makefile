@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CORNER ?= tt
 
-.PHONY: all netlists test pytest signoff pending loop loop-behavioural ring-sweep review-r1 review-r4 review-r5 review-r6 review-r8 review-r12 crossings blocks model logic layout datasheet clean
+.PHONY: all netlists test pytest signoff pending loop loop-behavioural ring-sweep review-r1 review-r4 review-r5 review-r6 review-r8 review-r12 review-r23 crossings blocks model logic layout datasheet clean
 
 all: netlists
 
@@ -39,6 +39,10 @@ review-r6: netlists
 # PFD gain, offset and arm margins with the pump held, at N = 24, 27 and 30
 review-r12: netlists
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/pfd_gain.py
+
+# The ring with every block that loads it against the whole core, both held in the loop's band (about 8 minutes)
+review-r23: netlists
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/deck_agreement.py
 
 # Every band at five vctrl points, with K_v at the search point and the fractional slope (outside sign-off)
 ring-sweep: netlists

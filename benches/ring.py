@@ -21,6 +21,15 @@ SETTLE = 2.5e-9
 WINDOW = 3e-9
 TMAX = 5e-12
 LOAD_SIDE = 3.1  # cap_cmim side in um, about 15 fF
+# vctrl step: band 8 from 0.1 V under to 0.1 V over the ladder midpoint, after the ring has settled
+STEP_BAND = 8
+STEP_SIZE = 0.2
+STEP_AT = 4e-9
+STEP_RUN = 20e-9         # after the step, about six of the first ring's 3 ns time constants
+STEP_EDGE = 50e-12
+# temperature check: bands picked at one end of the temperature range, run at the other
+TEMPS = (-40.0, 125.0)
+TEMP_BANDS = (0, 8, 15)
 
 CELLS = ["bias_beta", "osc_tail", "osc_stage", "osc_mux", "osc_bank"]
 BIAS = "xbias vbn vcc vss bias_beta"
@@ -145,6 +154,80 @@ def search_point_kv(vctrl, freqs, v_search):
     return float((freqs[high] - freqs[low]) / (vctrl[high] - vctrl[low]))
 
 
+def frequency_track(time_s, signal):
+    """Instantaneous frequency in Hz from each pair of rising zero crossings, at the pair's midpoint."""
+    edges = crossings(time_s, signal)
+    if len(edges) < 3:
+        raise ValueError(f"{len(edges)} rising crossings, need three")
+    return 0.5 * (edges[1:] + edges[:-1]), 1.0 / np.diff(edges)
+
+
+def step_time_constant(times, freqs, t_step, rising=True):
+    """Time in s from t_step for the frequency to cover 1 - 1/e of its move.
+
+    The start is the mean before the step, the end the mean of the last quarter of the points
+    after it. The move must go the way that rising gives and the end must be settled: the last
+    quarter may spread by no more than a tenth of the move, the first half of the points
+    after the step must reach the 1 - 1/e level, and the run must last four time constants
+    after the step, else it is too short to give one.
+    """
+    times = measure._times("times", times, least=3)
+    freqs = measure._series("frequencies", freqs, least=3)
+    measure._same_length(times=times, frequencies=freqs)
+    before, after = times < t_step, times >= t_step
+    if before.sum() < 2 or after.sum() < 8:
+        raise ValueError(f"{before.sum()} points before the step and {after.sum()} after, need 2 and 8")
+    t_after, f_after = times[after], freqs[after]
+    start = float(freqs[before].mean())
+    tail = f_after[-max(2, len(f_after) // 4):]
+    end = float(tail.mean())
+    move = end - start
+    if (move <= 0) if rising else (move >= 0):
+        raise ValueError(f"the frequency moves by {move / 1e6:.2f} MHz, the wrong way for a "
+                         f"{'rising' if rising else 'falling'} step")
+    if np.ptp(tail) > 0.1 * abs(move):
+        raise ValueError(f"the frequency is not settled at the end: its last points spread by "
+                         f"{np.ptp(tail) / abs(move) * 100:.0f} % of the move")
+    level = start + (1 - np.exp(-1)) * move
+    crossed = np.where((f_after - level) * np.sign(move) >= 0)[0]
+    if crossed.size == 0 or crossed[0] > len(f_after) // 2:
+        raise ValueError("the frequency does not reach 1 - 1/e of its move in the first half of the run")
+    k = crossed[0]
+    if k == 0:
+        tau = float(t_after[0] - t_step)
+    else:
+        t0, t1, f0, f1 = t_after[k - 1], t_after[k], f_after[k - 1], f_after[k]
+        tau = float(t0 + (level - f0) * (t1 - t0) / (f1 - f0) - t_step)
+    if t_after[-1] - t_step < 4 * tau:
+        raise ValueError(f"the run lasts {(t_after[-1] - t_step) * 1e9:.2f} ns after the step, under four "
+                         f"time constants of {tau * 1e9:.2f} ns")
+    return tau
+
+
+def temperature_margin_pct(cold, hot):
+    """Least margin in % with which a band picked at one temperature reaches its target at the other.
+
+    cold and hot are the band's frequencies at the lowest, middle and highest vctrl at the two ends
+    of the temperature range. A band picked at one end runs at its middle vctrl there, so its target
+    is that frequency; at the other end vctrl must bring the ring to it, so the target must lie
+    within that end's lowest and highest frequency. The margin is the least distance of a target
+    to the other end's limits, in % of the target, over both picks; negative where one is out of reach.
+    """
+    ends = []
+    for name, triple in (("cold", cold), ("hot", hot)):
+        triple = measure._series(f"{name} frequencies", triple, least=3)
+        if triple.size != 3:
+            raise ValueError(f"{name} needs three frequencies, lowest, middle and highest vctrl")
+        if not (0 < triple[0] < triple[1] < triple[2]):
+            raise ValueError(f"{name} frequencies must be positive and rise with vctrl")
+        ends.append(triple)
+    margins = []
+    for picked, other in ((ends[0], ends[1]), (ends[1], ends[0])):
+        target = picked[1]
+        margins += [other[2] / target - 1.0, 1.0 - other[0] / target]
+    return 100.0 * min(margins)
+
+
 # Deck
 
 def code_bits(band):
@@ -156,8 +239,12 @@ def ring_node(stage, name):
     return name if name in RING_NODES else f"xring.{stage}.{name}"
 
 
-def deck(band, vctrl, kick=False, bias_point=None):
-    """The ring deck; bias_point, node voltages of the bias alone, starts it from them with 1 GOhm shunts."""
+def deck(band, vctrl, kick=False, bias_point=None, step_to=None, temp=None):
+    """The ring deck; bias_point, node voltages of the bias alone, starts it from them with 1 GOhm shunts.
+
+    With step_to, vctrl steps from vctrl to step_to at STEP_AT and the run lasts STEP_RUN after it.
+    With temp, the deck runs at that temperature in the corner's process and supplies.
+    """
     c = spice.corner()
     vdd, vddl = c["vdd"], c["vddl"]
     bits = code_bits(band)
@@ -165,6 +252,7 @@ def deck(band, vctrl, kick=False, bias_point=None):
     lines = [
         f"ring band {band} vctrl {vctrl}",
         spice.header(),
+        "" if temp is None else f"* the temperature check's own temperature, after the corner's\n.temp {temp:g}",
         spice.cells(CELLS),
         spice.include_spice("osc_ring.spice"),
         "",
@@ -175,7 +263,8 @@ def deck(band, vctrl, kick=False, bias_point=None):
         BIAS,
         "",
         "* static inputs behind real source impedance",
-        f"vctl vctl_src 0 {vctrl}",
+        f"vctl vctl_src 0 {vctrl}" if step_to is None else
+        f"vctl vctl_src 0 PWL(0 {vctrl} {STEP_AT:.4e} {vctrl} {STEP_AT + STEP_EDGE:.4e} {step_to})",
         "xrctl vctl_src vctrl vss rppd w=1e-6 l=2e-6 m=1 b=0",
     ]
     for name, bit in zip(("band3", "band2", "band1", "band0"), bits):
@@ -213,7 +302,7 @@ def deck(band, vctrl, kick=False, bias_point=None):
         lines += [".ic " + " ".join(f"v({node})={value:.5f}" for node, value in bias_point.items())]
     lines += [
         ".options method=trap" + (" rshunt=1e9" if bias_point else ""),
-        f".tran 1p {SETTLE + WINDOW} 0 {TMAX}",
+        f".tran 1p {SETTLE + WINDOW if step_to is None else STEP_AT + STEP_RUN} 0 {TMAX}",
         ".control",
         "run",
     ]
@@ -230,7 +319,7 @@ def deck(band, vctrl, kick=False, bias_point=None):
     return "\n".join(lines) + "\n"
 
 
-def run_point(folder, band, vctrl):
+def run_point(folder, band, vctrl, step_to=None, temp=None):
     """Run one ring point into folder, trying its three starts in turn; returns the start used.
 
     An operating point with forced ring nodes can fail to converge; a current kick from the
@@ -242,7 +331,7 @@ def run_point(folder, band, vctrl):
               ("a kick from the bias's own point", lambda: dict(kick=True, bias_point=divider.bias_point())))
     for index, (name, options) in enumerate(starts):
         try:
-            spice.run(deck(band, vctrl, **options()), folder, "ring")
+            spice.run(deck(band, vctrl, step_to=step_to, temp=temp, **options()), folder, "ring")
             return name
         except spice.SimulationError as error:
             if index == len(starts) - 1:
@@ -250,10 +339,10 @@ def run_point(folder, band, vctrl):
             print(f"band {band} vctrl {vctrl}: {error}; starting with {starts[index + 1][0]} instead", flush=True)
 
 
-def simulate(band, vctrl):
-    folder = spice.workdir("ring") / f"b{band:02d}_v{vctrl:.2f}"
+def simulate(band, vctrl, temp=None):
+    folder = spice.workdir("ring") / (f"b{band:02d}_v{vctrl:.2f}" + ("" if temp is None else f"_t{temp:g}"))
     begun = time.time()
-    run_point(folder, band, vctrl)
+    run_point(folder, band, vctrl, temp=temp)
     elapsed = time.time() - begun
     data = spice.read_wrdata(folder / "ring.txt")
     time_s = data[:, 0]
@@ -268,12 +357,13 @@ def simulate(band, vctrl):
 
     # stopped ring: a failed band point
     if len(crossings(time_s[keep], diff[keep])) < 3:
-        return dict(band=band, vctrl=vctrl, stopped=True, seconds=elapsed)
+        return dict(band=band, vctrl=vctrl, temp=temp, stopped=True, seconds=elapsed)
 
     steps = np.gradient(time_s)[keep]
     result = dict(
         band=band,
         vctrl=vctrl,
+        temp=temp,
         stopped=False,
         freq=frequency(time_s, diff, SETTLE),
         swing=min(swing(nodes[keep, k]) for k in range(6)),
@@ -287,6 +377,17 @@ def simulate(band, vctrl):
     edges = [crossings(time_s[keep], nodes[keep, 2 * k] - nodes[keep, 2 * k + 1]) for k in range(3)]
     result["delays"] = stage_delays(edges)
     return result
+
+
+def vctrl_step(band, v_from, v_to):
+    """The ring's frequency by period through a vctrl step; returns times, frequencies and the time constant."""
+    folder = spice.workdir("ring") / f"step_b{band:02d}"
+    run_point(folder, band, v_from, step_to=v_to)
+    data = spice.read_wrdata(folder / "ring.txt")
+    time_s, nodes = data[:, 0], data[:, 1:13:2]
+    keep = time_s >= SETTLE
+    mids, freqs = frequency_track(time_s[keep], nodes[keep, 4] - nodes[keep, 5])
+    return mids, freqs, step_time_constant(mids, freqs, STEP_AT, rising=v_to > v_from)
 
 
 def stage_delays(edges):
@@ -402,6 +503,38 @@ def main():
     print(f"mux_delay_ps = {1e12 * reference['delays'][0]:.2f}")
     print(f"stage_delay_ps = {1e12 * 0.5 * (reference['delays'][1] + reference['delays'][2]):.2f}")
     print(f"transient_s = {np.mean([r['seconds'] for r in every]):.1f}")
+
+    # temperature check: each band picked at one end of the temperature range must reach its target at the other
+    temp_bands = [b for b in TEMP_BANDS if b in bands]
+    if not temp_bands:
+        print(f"ring: temperature check not run, since none of bands {', '.join(map(str, TEMP_BANDS))} is in this run")
+    else:
+        ends = (vctrls[0], searches.V_MID, vctrls[-1])
+        points = [(b, v, t) for b in temp_bands for t in TEMPS for v in ends]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            checked = {(r["band"], r["vctrl"], r["temp"]): r for r in pool.map(lambda p: simulate(*p), points)}
+        stopped = [p for p, r in checked.items() if r["stopped"]]
+        if stopped:
+            for band, v, t in stopped:
+                print(f"stopped: band {band} vctrl {v:.4f} at {t:g} C")
+            print(f"stopped_points = {len(stopped)}")
+            return 1
+        margins = []
+        for band in temp_bands:
+            cold, hot = ([checked[(band, v, t)]["freq"] for v in ends] for t in TEMPS)
+            margins.append(temperature_margin_pct(cold, hot))
+            print(f"ring: band {band} at {TEMPS[0]:g} C " + "/".join(f"{f / 1e9:.4f}" for f in cold)
+                  + f" GHz and at {TEMPS[1]:g} C " + "/".join(f"{f / 1e9:.4f}" for f in hot)
+                  + f" GHz at vctrl {ends[0]:.2f}/{ends[1]:.4f}/{ends[2]:.2f} V, margin {margins[-1]:.2f} %")
+        print(f"temp_margin_pct = {min(margins):.2f}")
+
+    # the frequency's time constant after a vctrl step, which the loop gain needs well within a reference period
+    v_from, v_to = searches.V_MID - STEP_SIZE / 2, searches.V_MID + STEP_SIZE / 2
+    mids, freqs, tau = vctrl_step(STEP_BAND, v_from, v_to)
+    shown = [(t, f) for t, f in zip(mids, freqs) if t >= STEP_AT - 1e-9][::3]
+    print(f"ring: band {STEP_BAND}, vctrl {v_from:.4f} to {v_to:.4f} V at {STEP_AT * 1e9:.1f} ns, frequency by period: "
+          + ", ".join(f"{f / 1e9:.4f} GHz at {t * 1e9:.2f} ns" for t, f in shown))
+    print(f"vctrl_tau_ns = {tau * 1e9:.3f}")
     return 0
 
 

@@ -34,7 +34,7 @@ ps=3.28u
 pd=3.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 200 100 0 1 {name=p3 sig_type=std_logic lab=s0p}
-C {devices/lab_pin.sym} 160 130 0 0 {name=p4 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 160 130 0 0 {name=p4 sig_type=std_logic lab=g0}
 C {devices/lab_pin.sym} 200 160 0 1 {name=p5 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 200 130 0 1 {name=p6 sig_type=std_logic lab=vss}
 T {m=1: 1.3u a unit, off 0.7 fF, Q 5 on at 3 GHz} 240 80 0 0 0.25 0.25 {}
@@ -67,7 +67,7 @@ ps=3.28u
 pd=3.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 450 100 0 1 {name=p11 sig_type=std_logic lab=s1p}
-C {devices/lab_pin.sym} 410 130 0 0 {name=p12 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 410 130 0 0 {name=p12 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 450 160 0 1 {name=p13 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 450 130 0 1 {name=p14 sig_type=std_logic lab=vss}
 T {m=2: bit 1} 490 80 0 0 0.25 0.25 {}
@@ -100,7 +100,7 @@ ps=3.28u
 pd=3.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 700 100 0 1 {name=p19 sig_type=std_logic lab=s2p}
-C {devices/lab_pin.sym} 660 130 0 0 {name=p20 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 660 130 0 0 {name=p20 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 700 160 0 1 {name=p21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 700 130 0 1 {name=p22 sig_type=std_logic lab=vss}
 T {m=4: bit 2} 740 80 0 0 0.25 0.25 {}
@@ -133,7 +133,7 @@ ps=3.28u
 pd=3.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 950 100 0 1 {name=p27 sig_type=std_logic lab=s3p}
-C {devices/lab_pin.sym} 910 130 0 0 {name=p28 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 910 130 0 0 {name=p28 sig_type=std_logic lab=g3}
 C {devices/lab_pin.sym} 950 160 0 1 {name=p29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 950 130 0 1 {name=p30 sig_type=std_logic lab=vss}
 T {m=8: bit 3} 990 80 0 0 0.25 0.25 {}
@@ -166,7 +166,7 @@ ps=3.28u
 pd=3.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1400 100 0 1 {name=p35 sig_type=std_logic lab=s0n}
-C {devices/lab_pin.sym} 1360 130 0 0 {name=p36 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 1360 130 0 0 {name=p36 sig_type=std_logic lab=g0}
 C {devices/lab_pin.sym} 1400 160 0 1 {name=p37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1400 130 0 1 {name=p38 sig_type=std_logic lab=vss}
 T {m=1: 1.3u a unit, off 0.7 fF, Q 5 on at 3 GHz} 1440 80 0 0 0.25 0.25 {}
@@ -199,7 +199,7 @@ ps=3.28u
 pd=3.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1650 100 0 1 {name=p43 sig_type=std_logic lab=s1n}
-C {devices/lab_pin.sym} 1610 130 0 0 {name=p44 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 1610 130 0 0 {name=p44 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 1650 160 0 1 {name=p45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1650 130 0 1 {name=p46 sig_type=std_logic lab=vss}
 T {m=2: bit 1} 1690 80 0 0 0.25 0.25 {}
@@ -232,7 +232,7 @@ ps=3.28u
 pd=3.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1900 100 0 1 {name=p51 sig_type=std_logic lab=s2n}
-C {devices/lab_pin.sym} 1860 130 0 0 {name=p52 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 1860 130 0 0 {name=p52 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 1900 160 0 1 {name=p53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1900 130 0 1 {name=p54 sig_type=std_logic lab=vss}
 T {m=4: bit 2} 1940 80 0 0 0.25 0.25 {}
@@ -265,7 +265,7 @@ ps=3.28u
 pd=3.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2150 100 0 1 {name=p59 sig_type=std_logic lab=s3n}
-C {devices/lab_pin.sym} 2110 130 0 0 {name=p60 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 2110 130 0 0 {name=p60 sig_type=std_logic lab=g3}
 C {devices/lab_pin.sym} 2150 160 0 1 {name=p61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2150 130 0 1 {name=p62 sig_type=std_logic lab=vss}
 T {m=8: bit 3} 2190 80 0 0 0.25 0.25 {}
@@ -318,3 +318,50 @@ C=5f}
 C {devices/lab_pin.sym} -400 370 0 0 {name=p75 sig_type=std_logic lab=band3}
 C {devices/lab_pin.sym} -400 430 0 0 {name=p76 sig_type=std_logic lab=vss}
 T {5f wire estimate} -340 350 0 0 0.25 0.25 {}
+T {Gate resistors: a switch turned off fast leaves its channel charge on the floating plate,
+about -0.3 V, and the off bank then loads the ring by more than from its operating point,
+so the rate after a band change depended on the codes before it (0.3 % on the ring alone,
+2.4 % with the ilfd's banks, tt). 25 kohm with the gates (about 20 fF at m=8) turns each
+switch off over about 0.5 ns, so the charge drains to vss, and a band change settles within
+the band trial's 3 ns. No current flows in them, and the switch's on-state Q is unchanged.} -450 480 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} -100 650 0 0 {name=R1
+w=0.5e-6
+l=8e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} -100 620 0 0 {name=p84 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} -100 680 0 0 {name=p85 sig_type=std_logic lab=g0}
+T {25k: 16 squares of rhigh} -60 600 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} -200 650 0 0 {name=R2
+w=0.5e-6
+l=8e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} -200 620 0 0 {name=p86 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} -200 680 0 0 {name=p87 sig_type=std_logic lab=g1}
+C {sg13g2_pr/rhigh.sym} -300 650 0 0 {name=R3
+w=0.5e-6
+l=8e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} -300 620 0 0 {name=p88 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} -300 680 0 0 {name=p89 sig_type=std_logic lab=g2}
+C {sg13g2_pr/rhigh.sym} -400 650 0 0 {name=R4
+w=0.5e-6
+l=8e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} -400 620 0 0 {name=p90 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} -400 680 0 0 {name=p91 sig_type=std_logic lab=g3}

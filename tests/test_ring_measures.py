@@ -310,3 +310,99 @@ def test_kv_at_the_search_point_needs_both_sides():
     print("K_v with every point below the search point")
     with pytest.raises(ValueError):
         ring.search_point_kv([0.6, 0.9], [2e9, 2.1e9], 1.2055)
+
+
+# frequency by period and the time constant after a vctrl step
+
+def exponential_step(tau, f0=2.6e9, f1=2.67e9, t_step=4e-9, stop=24e-9, period=0.37e-9):
+    times = np.arange(2.6e-9, stop, period)
+    freqs = np.where(times < t_step, f0, f1 - (f1 - f0) * np.exp(-(times - t_step) / tau))
+    return times, freqs
+
+
+def test_frequency_track_of_a_clock_whose_period_changes():
+    rising = 1e-9 + np.cumsum([T] * 5 + [1.1 * T] * 5)
+    t, v = clock(rising, high_time=0.4 * T)
+    mids, freqs = ring.frequency_track(t, v)
+    assert freqs[:4] == pytest.approx(1 / T, rel=1e-9)
+    assert freqs[-4:] == pytest.approx(1 / (1.1 * T), rel=1e-9)
+    assert mids[0] == pytest.approx(0.5 * (rising[0] + rising[1]), abs=1e-16)
+
+
+def test_frequency_track_needs_three_rising_edges():
+    t, v = clock([1e-9, 1e-9 + T], high_time=0.5 * T)
+    with pytest.raises(ValueError):
+        ring.frequency_track(t, v)
+
+
+@pytest.mark.parametrize("tau", [1e-9, 2e-9, 3e-9])
+def test_time_constant_of_an_exponential_step(tau):
+    times, freqs = exponential_step(tau)
+    assert ring.step_time_constant(times, freqs, 4e-9) == pytest.approx(tau, rel=0.03)
+
+
+def test_time_constant_of_a_falling_step():
+    times, freqs = exponential_step(2e-9, f0=2.67e9, f1=2.6e9)
+    assert ring.step_time_constant(times, freqs, 4e-9, rising=False) == pytest.approx(2e-9, rel=0.03)
+
+
+def test_time_constant_fails_where_the_frequency_moves_the_wrong_way():
+    times, freqs = exponential_step(2e-9, f0=2.67e9, f1=2.6e9)
+    with pytest.raises(ValueError, match="wrong way"):
+        ring.step_time_constant(times, freqs, 4e-9, rising=True)
+    times, freqs = exponential_step(2e-9)
+    with pytest.raises(ValueError, match="wrong way"):
+        ring.step_time_constant(times, freqs, 4e-9, rising=False)
+
+
+def test_time_constant_fails_on_a_run_that_has_not_settled():
+    times, freqs = exponential_step(15e-9)
+    with pytest.raises(ValueError):
+        ring.step_time_constant(times, freqs, 4e-9)
+
+
+def test_time_constant_fails_on_no_move():
+    times, freqs = exponential_step(2e-9, f1=2.6e9)
+    with pytest.raises(ValueError):
+        ring.step_time_constant(times, freqs, 4e-9)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "unsorted", "lengths"])
+def test_time_constant_fails_on_garbled_input(garble):
+    times, freqs = exponential_step(2e-9)
+    if garble == "nan":
+        freqs[20] = np.nan
+    elif garble == "short":
+        times, freqs = times[:12], freqs[:12]
+    elif garble == "unsorted":
+        times[[10, 11]] = times[[11, 10]]
+    else:
+        freqs = freqs[:-1]
+    with pytest.raises(FAILS):
+        ring.step_time_constant(times, freqs, 4e-9)
+
+
+# temperature check
+
+def test_temperature_margin_of_bands_that_just_reach():
+    cold, hot = (2.9e9, 3.0e9, 3.1e9), (2.8e9, 2.9e9, 3.0e9)
+    assert ring.temperature_margin_pct(cold, hot) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_temperature_margin_is_the_least_of_both_picks_in_either_order():
+    cold, hot = (2.9e9, 3.0e9, 3.1e9), (2.85e9, 2.95e9, 3.05e9)
+    expected = 100 * (3.05 / 3.0 - 1)
+    assert ring.temperature_margin_pct(cold, hot) == pytest.approx(expected, rel=1e-9)
+    assert ring.temperature_margin_pct(hot, cold) == pytest.approx(expected, rel=1e-9)
+
+
+def test_temperature_margin_is_negative_out_of_reach():
+    cold, hot = (2.9e9, 3.0e9, 3.1e9), (2.6e9, 2.7e9, 2.8e9)
+    assert ring.temperature_margin_pct(cold, hot) == pytest.approx(100 * (1 - 2.9 / 2.7), rel=1e-9)
+    assert ring.temperature_margin_pct(cold, hot) < 0
+
+
+@pytest.mark.parametrize("cold", [(3.0e9, 2.9e9, 3.1e9), (2.9e9, np.nan, 3.1e9), (2.9e9, 3.0e9), (-1.0, 3.0e9, 3.1e9)])
+def test_temperature_margin_fails_on_garbled_input(cold):
+    with pytest.raises(FAILS):
+        ring.temperature_margin_pct(cold, (2.8e9, 2.9e9, 3.0e9))

@@ -40,6 +40,9 @@ Every analog block is a transistor schematic on the PDK, and the loop bench join
 | Ring bands, lowest and highest | 1.98 to 3.69 GHz at tt, 1.79 to 2.89 GHz at ss, 2.25 to 4.76 GHz at ff | 2.4 and 3.0 GHz covered | ring, tt, ss and ff |
 | Least band overlap | 6.1 % at tt, 4.5 % at ss, 7.8 % at ff | at least 3 % | ring, tt, ss and ff |
 | Ring bench's deck against the core's own ring, chosen band at the ladder midpoint | −4.74 % at tt (band 5), −3.72 % at ss (band 0), −4.85 % at ff (band 10) | within 0.5 % | loop, sign-off run of 802fbf1 (warm-up band search against one ring bench point), tt, ss, ff |
+| The ring with every block that loads it against the whole core, both held in the loop's band at the ladder midpoint | +0.0004 % at tt (band 5), −0.038 % at ss (band 0), −0.010 % at ff (band 10) | within 0.5 % | review-r23, tt, ss, ff |
+| Ring's frequency after a 0.2 V vctrl step in band 8, time constant | 2.20 ns at tt, 2.89 ns at ss, 1.62 ns at ff | about 1 ns | ring bench (stand-in deck), tt, ss, ff |
+| Temperature check, least margin of a band picked at −40 or 125 °C at the other (bands 0, 8, 15) | −6.29 % at tt, −5.57 % at ss, −7.41 % at ff | at least 0 | ring bench --quick (stand-in deck), tt, ss, ff |
 | Fractional tuning slope, largest departure from its mean, bands 0 and 8 | 33.5 and 33.8 % at tt, 31.6 and 31.0 % at ss, 27.7 and 23.2 % at ff | within 25 % | ring-sweep, tt, ss, ff |
 | PFD and pump charge gain, arm past the reset overlap | 0.258 fC/ps at tt; no valid gain at ss, where the fit gives −8.97 fC/ps with the ring edge lost and ref_first wrong | | pump, tt and ss |
 | Least divider lock margin, ilfd scaled by impedance | 7.50 % at tt, ss and ff (7.5 % is the end of the search) | at least 3 % | divider --signoff, sign-off run, tt, ss, ff |
@@ -51,7 +54,7 @@ Every analog block is a transistor schematic on the PDK, and the loop bench join
 
 The ilfd is a time-scaled copy of the ring stage: a third of the stage's tail width on the same vbm and vbx, three of the ring's loads in series, one band bank a node pair and 7 fF fixed capacitors, so it swings as the ring does at a third of its current. The divider figures come from benches/divider.py and benches/divider_mc.py on the schematic. Its free-running rate moves by 8 to 15 % with the injectors' partial conduction at tap_buf's balanced common mode, which brings more than half of its corner spread against a third of the ring's (doc/failures.md).
 
-The loop bench runs the controller's cold-start searches on the core's own ring in its warm-up. With the pump held, vctrl forced and suppress keeping the window shut, its control lines search the band at the ladder midpoint with five comparisons, as search_band makes them, and move vctrl in the chosen band to the start's aim by two secant steps; the bench then makes the choices again from the printed trials and fails where they differ. No ratio between decks is used, which the ff loop needed: the ratio taken at tt with the old tap_buf had started it 93.6 ps a cycle fast. In the sign-off run of 802fbf1 the same trials time the ring bench's deck 3.7 to 4.9 % slower than the core, so the ring bench's band figures and the model's ring still carry that offset (ring_deck_agreement in `signoff/pending`). The ring bench now starts a point that finds no operating point from its forced nodes or a kick from the bias's own point with 1 GΩ shunts, which gives it every point at ff.
+The loop bench runs the controller's cold-start searches on the core's own ring in its warm-up. With the pump held, vctrl forced and suppress keeping the window shut, its control lines search the band at the ladder midpoint with five comparisons, as search_band makes them, and move vctrl in the chosen band to the start's aim by two secant steps; the bench then makes the choices again from the printed trials and fails where they differ. No ratio between decks is used, which the ff loop needed: the ratio taken at tt with the old tap_buf had started it 93.6 ps a cycle fast. In the sign-off run of 802fbf1 the same trials time the ring bench's deck 3.7 to 4.9 % slower than the core. `make review-r23` shows why: the core without its PFD and pump, which is the ring with every block that loads it, runs within 0.04 % of the whole core at tt, ss and ff when both are held in one band from their start, while the stand-in deck runs 6.7 % under it at tt, and the search's own trials read up to 3.2 % low, because after a band change the ring and the ilfd keep one of two locked states. The ring bench and the model's ring still use the stand-in deck, since the loaded deck finds no operating point and costs about 300 s a run from zero (ring_deck_agreement in `signoff/pending`). The bank's switches now turn off through 25 kΩ gate resistors, which leave no channel charge on the off capacitors. The ring bench now starts a point that finds no operating point from its forced nodes or a kick from the bias's own point with 1 GΩ shunts, which gives it every point at ff.
 
 At tt the loop starts 36.9 ps a cycle slow of 3.0 GHz, 69 ps off its lock point, settles with an overshoot to −20 ps, holds all 20 counted cycles at −7.9 ps after the 20 ps step, and meets lock_tran_tt. It locks in band 6 at vctrl 1.273 V, where the pump's offset at trim 0 puts the period error at 9.48 ps and the spur at −33.0 dBc, against 4.72 ps and −40.7 dBc in an earlier run, which locked in another band; the trim search that moves the lock point is not in the loop bench yet. The fit against the held error fails its 2 ps test, which leaves bandwidth_tt without a figure. At ff the loop holds 20 of 20 again: an earlier run of this tree lost it because the reference pulse that times the reference path overlapped an arm pulse and left the replica latch set, and that pulse is now placed clear of arm. At ff the PFD holds at −7.9 ps while the ring's own error between replacements is −31.8 ps, the mux path mismatch of R40, so the period error is 31.81 ps and the spur −21.1 dBc. At ss the core's band 0 runs at 2.885 GHz at the ladder midpoint, so the bench stops after its band search. In the model the cold start fails at ff, because band 15 runs at 2.48 GHz at the ladder midpoint there, so the band search raises cal_fail as the plan asks. At ss the block fit stops, because the PFD's pulses move no net charge there. The window closes about 124 ps after the rejected edge, and the reference sweep of `make review-r1` shows the replaced edge 55.3 to 55.9 ps after the reference from 1 to 33 ps. An earlier reference still moves the ring's next edge, because that edge then meets the window's close, so the sweep fails its ±50 ps bar and stands in `signoff/pending`.
 
@@ -103,6 +106,7 @@ make test     # netlists from the schematics, the unit tests, the whole sign-off
 | `make review-r12` | The PFD gain, offset and arm margins with the pump held at N = 24, 27 and 30 (benches/pfd_gain.py) |
 | `make review-r5`, `make review-r6` | The loop with one suppressed replacement, and with the trim forced to +20 codes |
 | `make review-r4`, `make review-r8` | The divider's tracking, and the least swing and Vce of the ring and out_buf |
+| `make review-r23` | The ring with every block that loads it against the whole core, both held in the loop's band (benches/deck_agreement.py), CORNER=tt, ss or ff |
 | `make ring-sweep` | Every band at five vctrl points, with each band's K_v at the search point and the fractional slope of bands 0 and 8 (benches/ring.py), CORNER=tt, ss or ff |
 | `make logic` | The controller's testbench around the core model, and the reset test (benches/logic.py) |
 | `make model` | The controller and the core model at N = 24, 27 and 30 (benches/model.py), CORNER=tt |

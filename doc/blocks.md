@@ -17,7 +17,7 @@ The ring tail is split by osc_tail into vbm (switching pair) and vbx (cross-coup
 
 The ilfd is the ring stage scaled in impedance by three, so it swings as the ring does and runs three times slower on the same node capacitance. Each of its stages has tails a third of the ring stage's width on the ring's own vbm and vbx, and three ring loads in series. The tails are 3 % wider than a third, because under the dropped ilfd rail they sit at about 0.7 V Vds against the ring's 1.5 V. Each node pair carries one osc_bank on the ring's band code, and a 7 fF fixed capacitor on each node stands in for the ring node's loads that the ilfd lacks. When the ring stage, its loads or its bank change, apply the same rule to the ilfd and set the fixed capacitors again with the divider bench. tap_buf drives the three injectors from four units.
 
-Codes arrive at 1.2 V from the controller's registers. A block that needs a code at 2.5 V shifts it itself. The band bank switches are grounded sg13_hv_nmos devices, which a 1.2 V gate drives without a shifter.
+Codes arrive at 1.2 V from the controller's registers. A block that needs a code at 2.5 V shifts it itself. The band bank switches are grounded sg13_hv_nmos devices, which a 1.2 V gate drives without a shifter. Each bit's gate line passes a 25 kΩ rhigh resistor inside osc_bank, so a switch turns off over about 0.5 ns and its channel charge drains to vss instead of staying on the off capacitor's floating plate.
 
 ## Compared edges
 
