@@ -298,7 +298,8 @@ def static_inputs(band, vctrl):
     return lines
 
 
-def ring_deck(band, vctrl):
+def ring_deck(band, vctrl, start=None):
+    """The ring alone for its rate; start, node voltages of the bias alone, starts it from them with 1 GOhm shunts."""
     bias, bias_cells = bias_lines()
     lines = [
         f"ring for the divider, band {band} vctrl {vctrl}",
@@ -326,7 +327,11 @@ def ring_deck(band, vctrl):
         lines.append(f"xload_{node} {node} vss cap_cmim w={LOAD_SIDE}e-6 l={LOAD_SIDE}e-6 m=1")
     lines += [
         "ikick 0 n1p pulse(0 0.5m 0 10p 10p 20p 1)",
-        ".options method=trap",
+    ]
+    if start:
+        lines += [".ic " + " ".join(f"v({node})={value:.5f}" for node, value in start.items())]
+    lines += [
+        ".options method=trap" + (" rshunt=1e9" if start else ""),
         f".tran 1p {RING_SETTLE + RING_WINDOW} 0 5p",
         ".control",
         "set wr_singlescale",
@@ -445,8 +450,14 @@ def timed_run(deck, folder, name):
 
 
 def ring_frequency(band, vctrl):
+    """The ring's rate, from its operating point, or where ngspice finds none (the NaN in an HBT's
+    self-heating on the first Newton step), from the bias's own point as the ring bench does."""
     folder = spice.workdir("divider") / f"ring_b{band:02d}_v{vctrl:.2f}"
-    data, seconds = timed_run(ring_deck(band, vctrl), folder, "ring")
+    try:
+        data, seconds = timed_run(ring_deck(band, vctrl), folder, "ring")
+    except spice.SimulationError as error:
+        print(f"band {band} vctrl {vctrl}: {error}; starting from the bias's own point instead", flush=True)
+        data, seconds = timed_run(ring_deck(band, vctrl, start=bias_point()), folder, "ring")
     return frequency(data[:, 0], data[:, 1], RING_SETTLE), seconds
 
 

@@ -273,3 +273,5 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 **No operating point for the loaded deck.** Forced ring nodes, a kick, the bias's own point as `.ic` or `.nodeset`, and `.nodeset` of all 1,141 nodes from an 80 ns warm-up each stop at "trouble with xbias.xq1", the NaN in a VBIC device's self-heating. `.ic` of every node from the warm-up gives an operating point at tt, ss and ff, but the ring then runs 0.2 % under the warm-up's own continuation (tt, band 5), and adding the PFD and pump, or only a capacitor on vctrl, makes it fail again. The agreement bench therefore starts both decks from zero with the supplies ramped, about 300 s for the loaded deck and 450 to 620 s for the core to 100 ns on one thread. The ring bench's 48 sign-off points on the loaded deck would cost about 30 CPU-minutes a corner in one transient with the band stepped, which the 200 CPU-minute sign-off can't take while the loop runs 46 to 58 minutes a corner, and band steps within one run meet the two locked states above; so the ring bench and the block fit keep the stand-in deck.
 
 **Temperature check.** The ring bench now runs bands 0, 8 and 15 at the lowest, middle and highest vctrl at −40 and 125 °C in the corner's process and supplies. Band 0, with every switch off, runs 9 to 10 % slower hot; band 15, with every switch on, runs about 9 % faster, since the switches' on-resistance rises with temperature and hides part of the bank. No band picked at one end reaches its target at the other with a margin: the least margin is −6.29 % at tt, −5.57 % at ss and −7.41 % at ff (benches/ring.py --quick, schematic, this tree), short of the ±6 % a band that the plan asks for.
+
+**Divider bench's ring after the gate resistors.** In the sign-off run of c29966d the divider bench's ring deck at ss (band 0, vctrl 1.8 V) found no operating point, the same NaN in bias_beta's xq1, where it had found one before the bank's gate resistors; which points fail changes with small circuit changes, as noted under the bias limit. Its ring deck now falls back, as the ring bench does, to the bias's own point as `.ic` with 1 GΩ shunts, and the bench then runs at ss and ff (benches/divider.py --signoff, this tree). The same run's planted open band switch no longer applied to osc_bank.sch, whose gate labels are now g0 to g3; the patch ties g3 to vss.
