@@ -320,10 +320,10 @@ C {devices/lab_pin.sym} -400 430 0 0 {name=p76 sig_type=std_logic lab=vss}
 T {5f wire estimate} -340 350 0 0 0.25 0.25 {}
 T {Gate resistors: a switch turned off fast leaves its channel charge on the floating plate,
 about -0.3 V, and the off bank then loads the ring by more than from its operating point,
-so the rate after a band change depended on the codes before it (0.3 % on the ring alone,
-2.4 % with the ilfd's banks, tt). 25 kohm with the gates (about 20 fF at m=8) turns each
-switch off over about 0.5 ns, so the charge drains to vss, and a band change settles within
-the band trial's 3 ns. No current flows in them, and the switch's on-state Q is unchanged.} -450 480 0 0 0.25 0.25 {}
+so the rate after a band change depended on the codes before it (0.3 % on the ring alone
+at tt, 0.1 % with these resistors). 25 kohm with the gates (about 20 fF at m=8, estimated)
+turns each switch off over about 0.5 ns, so the charge drains to vss, and a band change
+settles within the band trial's 3 ns. No current flows in them, and a held band's rate is unchanged.} -450 480 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} -100 650 0 0 {name=R1
 w=0.5e-6
 l=8e-6

@@ -197,7 +197,7 @@ The first loops at tt and ff, and the blocks at ss, were read against the change
      - The ring bench loaded each node with a 15 fF stand-in and ran 5.8 % slower than the core at tt, and the one ratio taken at tt mispredicted ff by about 80 ps a cycle.
      - serious
      - One deck for the ring bench, the loop's searches and the model's fit, with every block that loads the ring in the core. No ratio.
-     - The loop bench no longer scales by a ratio: in its warm-up, with the pump held, vctrl forced and the window shut, it runs the band search (five comparisons, as search_band makes them) and two secant steps of vctrl on the core's own ring, and the bench makes the choices again from the printed trials and fails where they differ (tests/test_core_search.py). ``make review-r23`` (benches/deck_agreement.py, schematic) holds the whole core with its pump held and the core without its PFD and pump in the loop's band from their start: the loaded ring runs within 0.0004 % of the core at tt, 0.038 % at ss and 0.010 % at ff, so a deck with every loading block meets the 0.5 %. The ring bench's 15 fF deck runs 6.7 % under the core in band 5 at tt. The search's trials read bands up to 3.2 % under the held core, because the ring and the ilfd keep one of two locked states after a band change (2.0 % apart at tt on the loaded deck), and fast-switched bank capacitors kept their channel charge (0.3 %, now cut to about 0.1 % by gate resistors in osc_bank). ngspice finds no operating point for the loaded deck and its start from zero costs about 300 s a run, so the ring bench and the block fit keep their stand-in deck (doc/failures.md). Open (ring_deck_agreement, step_agreement).
+     - The loop bench no longer scales by a ratio: in its warm-up, with the pump held, vctrl forced and the window shut, it runs the band search (five comparisons, as search_band makes them) and two secant steps of vctrl on the core's own ring, and the bench makes the choices again from the printed trials and fails where they differ (tests/test_core_search.py). ``make review-r23`` (benches/deck_agreement.py, schematic, run once a corner on the cells of c29966d) holds the whole core with its pump held and the core without its PFD and pump in the loop's band from their start: the loaded ring runs within 0.0004 % of the core at tt, 0.038 % at ss and 0.010 % at ff, so a deck with every loading block meets the 0.5 %. The ring bench's 15 fF deck runs 6.7 % under the core in band 5 at tt. The search's trials read bands up to 3.2 % under the held core, because the ring and the ilfd keep one of two locked states after a band change (2.0 % apart at tt on the loaded deck), and fast-switched bank capacitors kept their channel charge (0.3 %, now cut to about 0.1 % by gate resistors in osc_bank). ngspice finds no operating point for the loaded deck and its start from zero costs about 300 s a run, so the ring bench and the block fit keep their stand-in deck (doc/failures.md). Open (ring_deck_agreement, step_agreement).
    * - R24
      - The loop's start depended on how the bias starts, and ngspice found no operating point at ff.
      - serious
@@ -247,7 +247,7 @@ The first loops at tt and ff, and the blocks at ss, were read against the change
      - Equal ladder steps do not move every ratio alike.
      - serious
      - osc_tail keeps the fractional slope within ±25 %.
-     - ``make ring-sweep`` (benches/ring.py, five vctrl points, schematic): the fractional slope departs from its mean by 33.5 and 33.8 % in bands 0 and 8 at tt, 31.6 and 31.0 % at ss, and 27.7 and 23.2 % at ff; K_v at the search point runs 0.279 to 0.343 GHz/V over the bands at tt, 0.194 to 0.213 at ss and 0.307 to 0.534 at ff. The third ring attempt gave 30 to 34 % at tt. The ring bench's temperature check (bands 0, 8 and 15 at −40 and 125 °C) gives a least margin of −6.29 % at tt, −5.57 % at ss and −7.41 % at ff, where no band picked at one temperature may miss its target at the other. Open (review_band_span).
+     - ``make ring-sweep`` (benches/ring.py, five vctrl points, schematic): the fractional slope departs from its mean by 33.5 and 33.8 % in bands 0 and 8 at tt, 31.6 and 31.0 % at ss, and 27.7 and 23.2 % at ff; K_v at the search point runs 0.279 to 0.343 GHz/V over the bands at tt, 0.194 to 0.213 at ss and 0.307 to 0.534 at ff. The third ring attempt gave 30 to 34 % at tt. The ring bench's temperature check (bands 0, 8 and 15 at −40 and 125 °C) gives a least margin of −6.29 % at tt, −5.57 % at ss and −7.41 % at ff (sign-off run of c29966d, schematic), where no band picked at one temperature may miss its target at the other. Open (review_band_span).
    * - R34
      - The static offset leaves out the pump's mismatch times the reset overlap.
      - serious
@@ -277,7 +277,7 @@ The first loops at tt and ff, and the blocks at ss, were read against the change
      - The loop does not settle with one K.
      - serious
      - A charge linear in the error over ±50 ps and a fast vctrl path.
-     - The loop bench prints the ring's own error between replacements beside the PFD's every cycle, and K from vctrl's response to the step. In the sign-off run of 802fbf1 the tt error overshoots from +60 ps to −20 ps by cycle 9 while vctrl keeps rising for five cycles after the error changes sign, the ring's own error fits K = 0.651, and vctrl's correction of the step gives K = 0.313 at tt and 0.453 at ff; in the earlier sign-off run the cycle ratio ran about 0.9 at 50 to 100 ps and 0.8 near 10 ps, and the step gave K = 0.284. The ring bench now times the frequency's response to a 0.2 V vctrl step in band 8: 2.20 ns at tt, 2.89 ns at ss and 1.62 ns at ff (stand-in deck, schematic), against the 1 ns aimed at. Open (bandwidth_tt, vctrl_path_speed).
+     - The loop bench prints the ring's own error between replacements beside the PFD's every cycle, and K from vctrl's response to the step. In the sign-off run of 802fbf1 the tt error overshoots from +60 ps to −20 ps by cycle 9 while vctrl keeps rising for five cycles after the error changes sign, the ring's own error fits K = 0.651, and vctrl's correction of the step gives K = 0.313 at tt and 0.453 at ff; in the earlier sign-off run the cycle ratio ran about 0.9 at 50 to 100 ps and 0.8 near 10 ps, and the step gave K = 0.284. The ring bench now times the frequency's response to a 0.2 V vctrl step in band 8: 2.20 ns at tt, 2.89 ns at ss and 1.62 ns at ff (stand-in deck, schematic), against the 1 ns aimed at (sign-off run of c29966d). Open (bandwidth_tt, vctrl_path_speed).
    * - R40
      - At ff the replaced cycle is 31 ps long while the PFD reads 6.5 ps.
      - serious

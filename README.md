@@ -40,9 +40,9 @@ Every analog block is a transistor schematic on the PDK, and the loop bench join
 | Ring bands, lowest and highest | 1.98 to 3.69 GHz at tt, 1.79 to 2.89 GHz at ss, 2.25 to 4.76 GHz at ff | 2.4 and 3.0 GHz covered | ring, tt, ss and ff |
 | Least band overlap | 6.1 % at tt, 4.5 % at ss, 7.8 % at ff | at least 3 % | ring, tt, ss and ff |
 | Ring bench's deck against the core's own ring, chosen band at the ladder midpoint | −4.74 % at tt (band 5), −3.72 % at ss (band 0), −4.85 % at ff (band 10) | within 0.5 % | loop, sign-off run of 802fbf1 (warm-up band search against one ring bench point), tt, ss, ff |
-| The ring with every block that loads it against the whole core, both held in the loop's band at the ladder midpoint | +0.0004 % at tt (band 5), −0.038 % at ss (band 0), −0.010 % at ff (band 10) | within 0.5 % | review-r23, tt, ss, ff |
-| Ring's frequency after a 0.2 V vctrl step in band 8, time constant | 2.20 ns at tt, 2.89 ns at ss, 1.62 ns at ff | about 1 ns | ring bench (stand-in deck), tt, ss, ff |
-| Temperature check, least margin of a band picked at −40 or 125 °C at the other (bands 0, 8, 15) | −6.29 % at tt, −5.57 % at ss, −7.41 % at ff | at least 0 | ring bench --quick (stand-in deck), tt, ss, ff |
+| The ring with every block that loads it against the whole core, both held in the loop's band at the ladder midpoint | +0.0004 % at tt (band 5), −0.038 % at ss (band 0), −0.010 % at ff (band 10) | within 0.5 % | review-r23 on the cells of c29966d, outside sign-off, tt, ss, ff |
+| Ring's frequency after a 0.2 V vctrl step in band 8, time constant | 2.20 ns at tt, 2.89 ns at ss, 1.62 ns at ff | about 1 ns | ring bench in the sign-off run of c29966d (stand-in deck), tt, ss, ff |
+| Temperature check, least margin of a band picked at −40 or 125 °C at the other (bands 0, 8, 15) | −6.29 % at tt, −5.57 % at ss, −7.41 % at ff | at least 0 | ring bench in the sign-off run of c29966d (stand-in deck), tt, ss, ff |
 | Fractional tuning slope, largest departure from its mean, bands 0 and 8 | 33.5 and 33.8 % at tt, 31.6 and 31.0 % at ss, 27.7 and 23.2 % at ff | within 25 % | ring-sweep, tt, ss, ff |
 | PFD and pump charge gain, arm past the reset overlap | 0.258 fC/ps at tt; no valid gain at ss, where the fit gives −8.97 fC/ps with the ring edge lost and ref_first wrong | | pump, tt and ss |
 | Least divider lock margin, ilfd scaled by impedance | 7.50 % at tt, ss and ff (7.5 % is the end of the search) | at least 3 % | divider --signoff, sign-off run, tt, ss, ff |

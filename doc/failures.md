@@ -264,14 +264,16 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 ## Band history and the deck agreement
 
-**The ring bench's stand-ins against the loaded ring.** `make review-r23` (benches/deck_agreement.py, schematic) runs the loop deck's whole core with its pump held and the same core without its PFD and pump, which leaves the ring with every block that loads it, both held in the loop's band at the ladder midpoint from their start. The loaded ring runs 0.0004 % above the core at tt (band 5, 3.16216 GHz), 0.038 % below it at ss (band 0) and 0.010 % below it at ff (band 10). The ring bench's deck with its 15 fF stand-ins gives 2.9496 GHz in band 5 at tt, 6.7 % under the core held in that band. The warm-up's band search had timed the core's band 5 at 3.0963 GHz, which made the stand-in deck look only 4.74 % slow.
+**The ring bench's stand-ins against the loaded ring.** `make review-r23` (benches/deck_agreement.py, schematic, run once a corner on the cells of c29966d, outside sign-off) runs the loop deck's whole core with its pump held and the same core without its PFD and pump, which leaves the ring with every block that loads it, both held in the loop's band at the ladder midpoint from their start. The loaded ring runs 0.0004 % above the core at tt (band 5, 3.16216 GHz), 0.038 % below it at ss (band 0) and 0.010 % below it at ff (band 10). The ring bench's deck with its 15 fF stand-ins gives 2.9496 GHz in band 5 at tt, 6.7 % under the core held in that band. The warm-up's band search had timed the core's band 5 at 3.0963 GHz, which made the stand-in deck look only 4.74 % slow.
 
-**Bank switches turned off fast.** A switch turned off in about 50 ps leaves its channel charge on the floating plate of its capacitor, about −0.3 V, and the off bit then loads the ring more than it does from the operating point. On the ring bench's deck at tt a change from band 8 or band 15 to band 5 left the ring 0.30 and 0.36 % slow, with no recovery over 26 ns. A 25 kΩ rhigh resistor in each bit's gate line in osc_bank turns the switches off over about 0.5 ns, and the same changes then leave 0.08 and 0.13 %, with band 5's own rate unchanged (2.9500 GHz) and the divider's margin and tracking unchanged (benches/divider.py --signoff at tt: 7.50 % and 1.56 %). Pull-downs of 100 kΩ on the plates removed the history as well but slowed band 5 by 2.1 %, so they are not in the cell.
+**Bank switches turned off fast.** A switch turned off in about 50 ps leaves its channel charge on the floating plate of its capacitor, about −0.3 V, and the off bit then loads the ring more than it does from the operating point. On the ring bench's deck at tt, in scratch runs with the band sources stepped at 3 ns (not kept in the tree, schematic), a change from band 8 or band 15 to band 5 left the ring 0.30 and 0.36 % slow, with no recovery over 26 ns. A 25 kΩ rhigh resistor in each bit's gate line in osc_bank turns the switches off over about 0.5 ns, and the same changes then leave 0.08 and 0.13 %, with band 5's own rate unchanged (2.9500 GHz) and the divider's margin and tracking unchanged (benches/divider.py --signoff at tt: 7.50 % and 1.56 %). Pull-downs of 100 kΩ on the plates removed the history as well but slowed band 5 by 2.1 %, so they are not in the cell.
 
-**The ring and the ilfd keep one of two locked states.** On the loaded deck at tt the search's codes (band 8 to 60 ns, then 4, 6 and 5 from 78 ns) leave the ring at 3.0979 GHz from 80 to 100 ns against 3.1622 GHz held in band 5 from the start, 2.0 % slow with the gate resistors (2.35 % without them). The ilfd is locked in both runs (three times its rate equals the ring's within 0.01 %), and vbn, vbm and vbx agree within 0.1 mV, so the ring's rate depends on the state that the ilfd locked in, which reaches the ring back through tap_buf. The warm-up's band search on the core meets the same: at ss it timed band 0 at 2.885 GHz, where the core held in band 0 runs at 2.979 GHz. The path in tap_buf was not found; this stays open under ring_deck_agreement.
+**The ring and the ilfd keep one of two locked states.** On the loaded deck at tt, in scratch runs of that deck with its band sources stepped (not kept in the tree, schematic), the search's codes (band 8 to 60 ns, then 4, 6 and 5 from 78 ns) leave the ring at 3.0979 GHz from 80 to 100 ns against 3.1622 GHz held in band 5 from the start, 2.0 % slow with the gate resistors (2.35 % without them). The ilfd is locked in both runs (three times its rate equals the ring's within 0.01 %), and vbn, vbm and vbx agree within 0.1 mV, so the ring's rate depends on the state that the ilfd locked in, which reaches the ring back through tap_buf. The warm-up's band search on the core meets the same: at ss it timed band 0 at 2.885 GHz, where the core held in band 0 runs at 2.979 GHz. The path in tap_buf was not found; this stays open under ring_deck_agreement.
 
 **No operating point for the loaded deck.** Forced ring nodes, a kick, the bias's own point as `.ic` or `.nodeset`, and `.nodeset` of all 1,141 nodes from an 80 ns warm-up each stop at "trouble with xbias.xq1", the NaN in a VBIC device's self-heating. `.ic` of every node from the warm-up gives an operating point at tt, ss and ff, but the ring then runs 0.2 % under the warm-up's own continuation (tt, band 5), and adding the PFD and pump, or only a capacitor on vctrl, makes it fail again. The agreement bench therefore starts both decks from zero with the supplies ramped, about 300 s for the loaded deck and 450 to 620 s for the core to 100 ns on one thread. The ring bench's 48 sign-off points on the loaded deck would cost about 30 CPU-minutes a corner in one transient with the band stepped, which the 200 CPU-minute sign-off can't take while the loop runs 46 to 58 minutes a corner, and band steps within one run meet the two locked states above; so the ring bench and the block fit keep the stand-in deck.
 
-**Temperature check.** The ring bench now runs bands 0, 8 and 15 at the lowest, middle and highest vctrl at −40 and 125 °C in the corner's process and supplies. Band 0, with every switch off, runs 9 to 10 % slower hot; band 15, with every switch on, runs about 9 % faster, since the switches' on-resistance rises with temperature and hides part of the bank. No band picked at one end reaches its target at the other with a margin: the least margin is −6.29 % at tt, −5.57 % at ss and −7.41 % at ff (benches/ring.py --quick, schematic, this tree), short of the ±6 % a band that the plan asks for.
+**Temperature check.** The ring bench now runs bands 0, 8 and 15 at the lowest, middle and highest vctrl at −40 and 125 °C in the corner's process and supplies. Band 0, with every switch off, runs 9 to 10 % slower hot; band 15, with every switch on, runs about 9 % faster, since the switches' on-resistance rises with temperature and hides part of the bank. No band picked at one end reaches its target at the other with a margin: the least margin is −6.29 % at tt, −5.57 % at ss and −7.41 % at ff (benches/ring.py in the sign-off run of c29966d, schematic, stand-in deck), short of the ±6 % a band that the plan asks for.
 
-**Divider bench's ring after the gate resistors.** In the sign-off run of c29966d the divider bench's ring deck at ss (band 0, vctrl 1.8 V) found no operating point, the same NaN in bias_beta's xq1, where it had found one before the bank's gate resistors; which points fail changes with small circuit changes, as noted under the bias limit. Its ring deck now falls back, as the ring bench does, to the bias's own point as `.ic` with 1 GΩ shunts, and the bench then runs at ss and ff (benches/divider.py --signoff, this tree). The same run's planted open band switch no longer applied to osc_bank.sch, whose gate labels are now g0 to g3; the patch ties g3 to vss.
+**Divider bench's ring after the gate resistors.** In the sign-off run of c29966d the divider bench's ring deck at ss (band 0, vctrl 1.8 V) found no operating point, the same NaN in bias_beta's xq1, where it had found one before the bank's gate resistors; which points fail changes with small circuit changes, as noted under the bias limit. Its ring deck now falls back, as the ring bench does, to the bias's own point as `.ic` with 1 GΩ shunts, and the bench then runs at ss and ff (benches/divider.py --signoff run alone on 7231d08, schematic: lock margin 7.50 % at both). The same run's planted open band switch no longer applied to osc_bank.sch, whose gate labels are now g0 to g3; the patch ties g3 to vss.
+
+**ff loop past its time limit.** In the sign-off run of c29966d the same tt loop took 3,624 s for 89,270 steps against 2,769 s in the run of 802fbf1, on the same design, and the ff loop passed its bench's 75-minute limit and gave no figure. The cause is the loop's length on a slower machine, not a circuit change; the fix is the two-run form of the plan, which is not built yet (loop_two_run).
