@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CORNER ?= tt
 
-.PHONY: all netlists test pytest signoff pending loop loop-behavioural ring-sweep review-r1 review-r4 review-r5 review-r6 review-r8 review-r12 review-r23 crossings blocks model logic layout datasheet clean
+.PHONY: all netlists test pytest signoff pending loop loop-two-run loop-behavioural ring ring-sweep review-r1 review-r4 review-r5 review-r6 review-r8 review-r12 review-r23 crossings blocks model logic layout datasheet clean
 
 all: netlists
 
@@ -19,8 +19,12 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# Closed loop on transistors at one corner
+# The whole closed loop on transistors at one corner, from preset codes with a phase error (outside sign-off)
 loop: netlists
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py --whole
+
+# The sign-off's two runs at one corner: the transistor run started in lock and the settling run
+loop-two-run: netlists
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py
 
 loop-behavioural:
@@ -43,6 +47,10 @@ review-r12: netlists
 # The ring with every block that loads it against the whole core, both held in the loop's band (about 8 minutes)
 review-r23: netlists
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/deck_agreement.py
+
+# The ring at 0.6, 1.2 and 1.8 V with what sign-off leaves out: tuning, K_v, swing, Vce, the temperature check and the vctrl step (3 to 4 minutes)
+ring: netlists
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/ring.py --vctrl 0.6,1.2,1.8
 
 # Every band at five vctrl points, with K_v at the search point and the fractional slope (outside sign-off)
 ring-sweep: netlists

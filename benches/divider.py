@@ -528,10 +528,11 @@ def counter_ok(result, modulus):
 
 
 def main():
+    spice.behind_loop()
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--quick", action="store_true", help="band 8 at three vctrl points, lock at 3 %% only")
     parser.add_argument("--signoff", action="store_true",
-                        help="bands 0 and 15 at the vctrl ends, least margin only, no counter runs")
+                        help="bands 0 and 15 at the vctrl ends, least margin only, no power or counter runs")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     parser.add_argument("--skip", default="", help="comma-separated steps to leave out: power, lock, count")
     args = parser.parse_args()
@@ -540,7 +541,7 @@ def main():
     vctrls = QUICK_VCTRL if args.quick else VCTRL
     if args.signoff:
         bands, vctrls = SIGNOFF_BANDS, SIGNOFF_VCTRL
-        skip.add("count")
+        skip |= {"power", "count"}
     extremes = (vctrls[0], vctrls[-1])
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs)
     seconds = []

@@ -38,6 +38,7 @@ def tight_side(f_ring, f_free):
 
 
 def main():
+    spice.behind_loop()
     seed = os.environ.get("SIGNOFF_SEED", "")
     print(f"corner {spice.corner_name()}, seed {seed or 'none'}, band {TOP_BAND} vctrl {TOP_VCTRL}", flush=True)
     site = (TOP_BAND, TOP_VCTRL)

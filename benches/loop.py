@@ -15,6 +15,7 @@ import logic  # noqa: E402
 import measure  # noqa: E402
 import ring  # noqa: E402
 import searches  # noqa: E402
+import settling_fit  # noqa: E402
 import spice  # noqa: E402
 
 CELLS = [
@@ -181,19 +182,29 @@ def search_sources(c, codes):
     return lines
 
 
-def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets=None, probes=None, search=None):
-    """The loop deck; search, as dict(target=, start_target=), runs the searches in the warm-up."""
+def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets=None, probes=None, search=None,
+         core="nipsy_core", cells=CELLS, hierarchy=LEVELS, warmup=WARMUP, steps=None, force=False, snapshot=None,
+         params=()):
+    """The loop deck; search, as dict(target=, start_target=), runs the searches in the warm-up.
+
+    steps lists (edge, shift) reference phase steps, each shift in s from the first edge on; by
+    default one step of `step` on STEP_EDGE. force holds vctrl at codes["vctrl"] until the pump is
+    released. snapshot, as dict(file=, probes=), writes those vectors once the searches end and
+    prints "snapshot written", so that a second run can be fitted to the warm-up while this one goes on.
+    """
     c = spice.corner()
     n = codes.get("n", N)
     levels = code_levels(codes)
     probes = PROBES if probes is None else probes
     driven = DRIVEN + (BAND_PORTS if search else ())
+    steps = [(STEP_EDGE, step)] if steps is None else list(steps)
     lines = [
         f"* NIPSY closed loop, N = {n}",
         spice.header(),
         f".include {spice.STDCELL}",
-        spice.cells(CELLS),
-        spice.include_spice(*LEVELS),
+        spice.cells(cells),
+        spice.include_spice(*hierarchy),
+        *params,
         "* supplies ramped at power-up",
         f"vcc vcc 0 PWL(0 0 {RAMP:.3e} {c['vdd']})",
         f"vddl vddl 0 PWL(0 0 {RAMP:.3e} {c['vddl']})",
@@ -212,10 +223,12 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets
                   for port in CODE_PORTS]
     if search:
         lines += ["* band registers and forced vctrl for the searches in the warm-up", *search_sources(c, codes)]
+    elif force:
+        lines += ["* vctrl forced to the start until the pump is released", *search_sources(c, codes)[-2:]]
     lines += [
         "* core",
         "xcore ref_in clk_out_p clk_out_n " + " ".join(core_ports) + " "
-        + " ".join(FLAG_PORTS) + " vcc vddl 0 nipsy_core",
+        + " ".join(FLAG_PORTS) + f" vcc vddl 0 {core}",
         "* serializer clock input, 150 fF a side",
         "xcload_p clk_out_p 0 cap_cmim w=10e-6 l=10e-6",
         "xcload_n clk_out_n 0 cap_cmim w=10e-6 l=10e-6",
@@ -229,42 +242,46 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets
         ".options method=trap",
         ".control",
         "save " + " ".join(probes),
-        f"stop when time > {core_search.SEARCH_START if search else WARMUP - PROBE - 1e-9:.6e}",
+        f"stop when time > {core_search.SEARCH_START if search else warmup - PROBE - 1e-9:.6e}",
         f"tran {FIRST_STEP:.1e} {stop:.6e} 0 {T_MAX:.4e} uic",
     ]
     if search:
-        if core_search.end_time() > WARMUP - PROBE - 1e-9:
+        if core_search.end_time() > warmup - PROBE - 1e-9:
             raise ValueError("the searches run past the warm-up's probe")
         lines += [
             "* band and preset searches on the core's ring",
             *core_search.control_lines(search["target"], search["start_target"], codes["vctrl"], c["vddl"]),
             "if out_of_range = 0",
+        ]
+        if snapshot:
+            lines += [f"wrdata {snapshot['file']} " + " ".join(snapshot["probes"]), "echo snapshot written"]
+        lines += [
             "delete all",
-            f"stop when time > {WARMUP - PROBE - 1e-9:.6e}",
+            f"stop when time > {warmup - PROBE - 1e-9:.6e}",
             "resume",
         ]
     lines += [
         "* time the probe 1 ns after a fall of arm, from two falls of the last 25 ns and the count period",
         "* between them, so that it neither meets an arm pulse nor leaves the replica latch set; a probe",
         "* that overlapped arm held ref_cmos high into the first comparison",
-        f"meas tran arm_fall1 when v(xcore.arm)={c['vddl'] / 2:.4f} fall=1 td={WARMUP - PROBE - 26e-9:.6e}",
-        f"meas tran arm_fall2 when v(xcore.arm)={c['vddl'] / 2:.4f} fall=2 td={WARMUP - PROBE - 26e-9:.6e}",
+        f"meas tran arm_fall1 when v(xcore.arm)={c['vddl'] / 2:.4f} fall=1 td={warmup - PROBE - 26e-9:.6e}",
+        f"meas tran arm_fall2 when v(xcore.arm)={c['vddl'] / 2:.4f} fall=2 td={warmup - PROBE - 26e-9:.6e}",
         "let arm_period = arm_fall2 - arm_fall1",
-        f"let probe_at = arm_fall2 + 1e-9 + arm_period * (1 + floor(({WARMUP - PROBE - 0.8e-9:.6e} - arm_fall2 - 1e-9) / arm_period))",
+        f"let probe_at = arm_fall2 + 1e-9 + arm_period * (1 + floor(({warmup - PROBE - 0.8e-9:.6e} - arm_fall2 - 1e-9) / arm_period))",
         "let probe_ns = probe_at * 1e9",
         "echo probe_ns = $&probe_ns",
         "alter vt_probe $&probe_ns",
         "delete all",
-        f"stop when time > {WARMUP:.6e}",
+        f"stop when time > {warmup:.6e}",
         "resume",
 
         "* place the first reference edge on a window centre, one count cycle ahead",
         "let window = v(xcore.sel_p) - v(xcore.sel_n)",
         "let clock = v(clk_out_p) - v(clk_out_n)",
-        f"meas tran window_open when window=0 rise=1 td={WARMUP - 12e-9:.6e}",
+        f"meas tran window_open when window=0 rise=1 td={warmup - 12e-9:.6e}",
         "meas tran window_close when window=0 fall=1 td=$&window_open",
-        f"meas tran clock_first when clock=0 rise=1 td={WARMUP - 12e-9:.6e}",
-        f"meas tran clock_last when clock=0 rise={n + 1} td={WARMUP - 12e-9:.6e}",
+        f"meas tran clock_first when clock=0 rise=1 td={warmup - 12e-9:.6e}",
+        f"meas tran clock_last when clock=0 rise={n + 1} td={warmup - 12e-9:.6e}",
         "let count_period = clock_last - clock_first",
         "let centre = (window_open + window_close) / 2",
         "let reference = v(xcore.ref_p) - v(xcore.ref_n)",
@@ -273,7 +290,7 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets
         "let path = probe_mux - probe_at",
         "let path_ps = path * 1e12",
         "echo reference_path_ps = $&path_ps",
-        f"let first = centre - path + count_period * (1 + floor(({WARMUP + 1.5e-9:.6e} - centre) / count_period))",
+        f"let first = centre - path + count_period * (1 + floor(({warmup + 1.5e-9:.6e} - centre) / count_period))",
         "let first_ns = first * 1e9",
         "echo first_edge_ns = $&first_ns",
         "let count_period_ns = count_period * 1e9",
@@ -281,14 +298,19 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets
         "alter vt_first $&first_ns",
         *(drift_lines(n) if offsets else []),
         "delete all",
+    ]
 
-        "* move the reference 20 ps later between two of its edges",
-        f"let step_at = first + {(STEP_EDGE - 0.25) * T_REF:.6e}",
-        "stop when time > $&step_at",
-        "resume",
-        f"let stepped_ns = first_ns + {step * 1e9:.6e}",
-        "alter vt_first $&stepped_ns",
-        "delete all",
+    # move the reference between two of its edges, each step's shift counted from the first edge
+    for edge, shift in steps:
+        lines += [
+            f"let step_at = first + {(edge - 0.25) * T_REF:.6e}",
+            "stop when time > $&step_at",
+            "resume",
+            f"let stepped_ns = first_ns + {shift * 1e9:.6e}",
+            "alter vt_first $&stepped_ns",
+            "delete all",
+        ]
+    lines += [
         "resume",
     ]
     if search:
@@ -363,8 +385,12 @@ def windows(t, v):
     return np.array(centres)
 
 
-def figures(t, v, vddl, vdd, first_edge):
-    """The loop bench's figures from the main run's waveforms, and its table by reference cycle."""
+def figures(t, v, vddl, vdd, first_edge, step_edge=STEP_EDGE, counted_end=None):
+    """The loop bench's figures from a run's waveforms, and its table by reference cycle.
+
+    The held stretch is the last 20 cycles before reference edge counted_end, or before the
+    run's end, that start 5 cycles or more after step_edge.
+    """
     clk = measure.edges(t, v["v(clk_out_p)"] - v["v(clk_out_n)"])
     ref_mux = measure.edges(t, v["v(xcore.ref_p)"] - v["v(xcore.ref_n)"])
     ref_mux = ref_mux[ref_mux > first_edge - 1e-9]
@@ -373,8 +399,8 @@ def figures(t, v, vddl, vdd, first_edge):
     ref_pfd = ref_pfd[ref_pfd > first_edge - 1e-9]
     if ref_pfd.size != ref_mux.size:
         raise ValueError(f"{ref_mux.size} reference edges at the mux, {ref_pfd.size} at the PFD")
-    if ref_mux.size <= STEP_EDGE + 2:
-        raise ValueError(f"{ref_mux.size} reference edges, the step lands on edge {STEP_EDGE}")
+    if ref_mux.size <= step_edge + 2:
+        raise ValueError(f"{ref_mux.size} reference edges, the step lands on edge {step_edge}")
 
     # window at each reference edge, PFD error per cycle
     sel = v["v(xcore.sel_p)"] - v["v(xcore.sel_n)"]
@@ -391,7 +417,7 @@ def figures(t, v, vddl, vdd, first_edge):
     pulses = measure.pump_pulses(t, v["v(xcore.up)"], v["v(xcore.dn)"], vddl / 2, ref_pfd)
 
     # held stretch
-    cycles = measure.counted_cycles(ref_mux.size, STEP_EDGE)
+    cycles = measure.counted_cycles(ref_mux.size if counted_end is None else counted_end, step_edge)
     held = measure.held(ref_mux, in_window, clk, pfd_error, pulses["up"], pulses["dn"], N, cycles)
     result = dict(held_cycles=int(np.count_nonzero(held)))
     held_error = np.nan
@@ -404,7 +430,7 @@ def figures(t, v, vddl, vdd, first_edge):
 
     # loop gain from the settling before the step, against the held error
     # Edge 0 meets the ring's free-running phase, so the sequence starts at edge 1.
-    settle = pfd_error[1:STEP_EDGE]
+    settle = pfd_error[1:step_edge]
     try:
         gain, own = measure.settling_fit(settle, held_error)
         result["fit_settled_error_ps"] = own * 1e12
@@ -417,7 +443,7 @@ def figures(t, v, vddl, vdd, first_edge):
     # the same fit to the ring's own error, for comparison
     try:
         ring_held = float(np.mean(ring_error[cycles][held])) if np.any(held) else np.nan
-        gain, own = measure.settling_fit(ring_error[1:STEP_EDGE], ring_held)
+        gain, own = measure.settling_fit(ring_error[1:step_edge], ring_held)
         print(f"loop: the ring's own error fits K = {gain:.3f} against its held {ring_held * 1e12:.2f} ps, "
               f"and settles toward {own * 1e12:.2f} ps by itself", flush=True)
     except ValueError as error:
@@ -429,10 +455,10 @@ def figures(t, v, vddl, vdd, first_edge):
     try:
         free = np.isfinite(ring_period)
         slope = measure.tuning_slope(ring_period[free], vctrl_at_edge[free])
-        step = float(vctrl_at_edge[STEP_EDGE + 1] - vctrl_at_edge[STEP_EDGE])
+        step = float(vctrl_at_edge[step_edge + 1] - vctrl_at_edge[step_edge])
         result["tuning_slope_ps_per_v"] = slope * 1e12
         result["step_vctrl_mv"] = step * 1e3
-        result["step_loop_gain"] = measure.step_gain(step, slope, N, pfd_error[STEP_EDGE] - held_error)
+        result["step_loop_gain"] = measure.step_gain(step, slope, N, pfd_error[step_edge] - held_error)
     except ValueError as error:
         print(f"loop: no loop gain from the step's correction: {error}", flush=True)
 
@@ -452,9 +478,9 @@ def figures(t, v, vddl, vdd, first_edge):
     return result, table
 
 
-def print_table(table):
+def print_table(table, run="loop", steps=f"the step on edge {STEP_EDGE}"):
     """One line a reference cycle: the PFD's error beside the ring's own."""
-    print(f"loop: by reference cycle, the step on edge {STEP_EDGE}; ring error is N times the ring's mean "
+    print(f"{run}: by reference cycle, {steps}; ring error is N times the ring's mean "
           f"period between replacements less {T_REF * 1e9:.0f} ns")
     print("cycle  pfd_error_ps  ring_error_ps  difference_ps  ring_period_ps  vctrl_v  window  up/dn")
     for k in range(table["pfd_error"].size):
@@ -514,7 +540,7 @@ def model_errors(text, edges):
     return errors
 
 
-def model_step(corner, band, start_error_ps, edges):
+def model_step(corner, band, start_error_ps, edges, step_edge=STEP_EDGE):
     """Run the model of the same start and step at this corner; None when the model has no parameters there.
 
     The model starts in the run's band with the run's free-running error, rather than at its preset,
@@ -526,10 +552,10 @@ def model_step(corner, band, start_error_ps, edges):
 
     # Build in a folder of its own, because the model bench may compile the same corner at the same time
     print(f"loop: running the model's {MODEL_CASE} with model/{params}, band {band}, start {start_error_ps:.2f} ps "
-          f"a cycle off, step on edge {STEP_EDGE}, {edges} edges", flush=True)
+          f"a cycle off, step on edge {step_edge}, {edges} edges", flush=True)
     bench = logic.compile_bench(logic.ROOT / "build" / "loop_model" / corner, params)
     text = logic.run(["vvp", "-n", str(bench), f"+case={MODEL_CASE}", f"+band={band}",
-                      f"+start_error_ps={start_error_ps:.3f}", f"+step_edge={STEP_EDGE}", f"+edges={edges}"])
+                      f"+start_error_ps={start_error_ps:.3f}", f"+step_edge={step_edge}", f"+edges={edges}"])
     return model_errors(text, edges)
 
 
@@ -563,16 +589,8 @@ def finished_run(folder):
     return t, v, float(first.group(1)) * 1e-9, t.size
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cycles", type=int, default=CYCLES)
-    parser.add_argument("--trim", type=int, help="force the pump trim code (review R6)")
-    parser.add_argument("--suppress-at", type=int, help="suppress the replacement at this edge (review R5)")
-    parser.add_argument("--from", dest="finished", nargs=2, metavar=("FOLDER", "LOG"),
-                        help="take the figures from a finished run's loop.txt and loop.log in FOLDER, "
-                             "with its codes from the bench's printout LOG, without running ngspice")
-    args = parser.parse_args()
-
+def whole_run(args):
+    """The whole transistor loop from the searches' start, settling, the step and the held stretch."""
     c = spice.corner()
     if args.finished:
         # read the finished run
@@ -665,10 +683,488 @@ def main():
     print(f"step_error_pct = {step_comparison(pfd_error, model):.4g}")
 
 
+# Two-run form: a transistor run started in lock, and a settling run with behavioural oscillator and dividers
+
+TRANSISTOR_EDGES = 13        # reference edges 0 to 12, twelve cycles
+TRANSISTOR_STEP_EDGE = 2
+FIT_CYCLES = range(1, 12)    # comparisons whose vctrl move the fit reads; edge 0 meets the free-running ring
+VCTRL_BEFORE = 2e-9          # vctrl is read this long before each reference edge, clear of the pump's dip
+CLK_CYCLES = 5               # last cycles whose clk_out period error is printed beside the fit's
+MODEL_EDGES = 60             # the model runs on past the transistor run until its own error settles
+SETTLING_WARMUP = 80e-9
+SETTLING_EDGES = 42
+SETTLING_STEP_EDGE = 14      # the +20 ps step, after 13 cycles of settling
+SETTLING_DOWN_EDGE = 39      # the -20 ps step, after the held stretch of edges 19 to 38
+SETTLING_AIM = 70e-12        # the settling run's ring starts this much a cycle slow of N f_ref
+K_SPREAD = 20.0              # % by which K from the settling and both steps may differ
+
+SNAPSHOT_PROBES = [
+    "v(clk_out_p)", "v(clk_out_n)", "v(xcore.n1p)", "v(xcore.n1n)", "v(xcore.n2p)", "v(xcore.n2n)",
+    "v(xcore.n3p)", "v(xcore.n3n)", "v(xcore.clk_p)", "v(xcore.clk_n)", "v(xcore.div_p)", "v(xcore.div_n)",
+    "v(xcore.div_cmos)", "v(pulse)",
+]
+TRANSISTOR_PROBES = list(dict.fromkeys(PROBES + SNAPSHOT_PROBES))
+SETTLING_CELLS = ["bias_beta", "tap_buf", "cml2cmos", "sel_gen", "ref_buf", "pfd", "pump", "out_buf"]
+SETTLING_LEVELS = ["behavioural/osc.spice", "behavioural/ilfd.spice", "behavioural/counter.spice",
+                   "nipsy_settling.spice"]
+
+
+class CheckFailed(RuntimeError):
+    pass
+
+
+def snapshot_fit(data, found, vdd, vddl, v_mid):
+    """Parameters of the behavioural oscillator and dividers from the transistor run's warm-up.
+
+    data holds the snapshot's columns in SNAPSHOT_PROBES order, found the searches' result. The ring
+    is timed in the chosen band at the ladder midpoint and at both vctrl trials, whose settled rates
+    and shared time constant come from fitting each trial's frequency by period; the levels and
+    delays of ring, ilfd and counter come from the last vctrl trial, when band and vctrl stand still.
+    """
+    t = data[:, 0]
+    v = {probe: data[:, 2 * i + 1] for i, probe in enumerate(SNAPSHOT_PROBES)}
+    trial0 = core_search.SEARCH_START + core_search.TRIALS * core_search.BAND_TRIAL
+    trial1 = trial0 + core_search.PRESET_TRIAL
+    end = trial1 + core_search.PRESET_TRIAL
+    if t[-1] < end - 0.2e-9:
+        raise spice.SimulationError(f"the snapshot ends at {t[-1] * 1e9:.2f} ns, before the searches' end")
+
+    # settled rate and time constant of both vctrl trials
+    mids, freqs = ring.frequency_track(t, v["v(clk_out_p)"] - v["v(clk_out_n)"])
+    tau, (f1, f2) = settling_fit.exponential_settling(mids, freqs, [(trial0, trial1), (trial1, end)])
+    (v1, _), (v2, _) = found["vctrl_trials"]
+    rate = settling_fit.rate_curve([(v_mid, found["f0"]), (v1, f1), (v2, f2)], v_mid)
+
+    # ring levels and the mux's ring-path delay
+    last = (t >= trial1 + 2e-9) & (t <= end)
+    high, low = settling_fit.levels(v["v(xcore.n3p)"][last])
+    stages = [measure.edges(t[last], v[f"v(xcore.n{k}p)"][last] - v[f"v(xcore.n{k}n)"][last]) for k in (1, 2, 3)]
+    tmux = ring.stage_delays(stages)[0]
+
+    # ilfd delay from tap_buf's edge, its levels and edge
+    clk = measure.edges(t[last], v["v(xcore.clk_p)"][last] - v["v(xcore.clk_n)"][last])
+    div = measure.edges(t[last], v["v(xcore.div_p)"][last] - v["v(xcore.div_n)"][last])
+    div_high, div_low = settling_fit.levels(v["v(xcore.div_p)"][last])
+    div_edge = settling_fit.edge_time(t[last], v["v(xcore.div_p)"][last], div_high, div_low) / 0.6
+    div_period = float(np.median(np.diff(div)))
+    clk_period = float(np.median(np.diff(clk)))
+    if abs(div_period / clk_period - 3) > 0.01:
+        raise spice.SimulationError(f"the ilfd runs at 1/{div_period / clk_period:.3f} of tap_buf's rate, not 1/3")
+    ilfd_delay = settling_fit.delay_after(div, clk)
+
+    # counter delay, modulus and edge over the searches
+    counting = t >= core_search.SEARCH_START
+    clock = measure.edges(t[counting], v["v(xcore.div_cmos)"][counting], vddl / 2)
+    pulses = measure.edges(t[counting], v["v(pulse)"][counting], vddl / 2)
+    if pulses.size < 3:
+        raise spice.SimulationError(f"{pulses.size} counter pulses in the searches, need three")
+    counts = np.diff(np.searchsorted(clock, pulses))
+    if np.any(counts != N // 3):
+        raise spice.SimulationError(f"the counter counts {sorted(set(counts.tolist()))} ilfd cycles a pulse, "
+                                    f"not {N // 3}")
+    count_delay = settling_fit.delay_after(pulses, clock)
+    count_edge = settling_fit.edge_time(t[counting], v["v(pulse)"][counting], vddl, 0.0) / 0.6
+
+    return dict(
+        osc_fa=rate[0], osc_fb=rate[1], osc_fc=rate[2], osc_v0=v_mid, osc_tau=tau, core_tmux=tmux,
+        osc_voff=vdd - high, osc_vsw=high - low,
+        ilfd_tdelay=ilfd_delay, ilfd_voff=vdd - div_high, ilfd_vsw=div_high - div_low, ilfd_tedge=div_edge,
+        count_tdelay=count_delay, count_tedge=count_edge, count_vth=vddl / 2,
+    )
+
+
+def calibrate_oscillator(fit, folder, target_error=2e-4, swing_error=5e-3, tries=6):
+    """Stage time constant and state amplitude that give the behavioural ring the fitted rate and swing.
+
+    Runs the oscillator alone at fit's v0, window shut, at the loop's time step, and scales both
+    until the ring's period lies within target_error of 1/fa and its swing within swing_error of
+    vsw. Both scale exactly with the stage time constant, so the rate converges in one or two runs.
+    """
+    scale, amp = 0.31, 0.58
+    for attempt in range(tries):
+        lines = [
+            "* behavioural oscillator alone",
+            spice.include_spice("behavioural/osc.spice"),
+            f"vcc vcc 0 {fit['osc_voff'] + 2.3:.6f}",
+            f"vctrl vctrl 0 {fit['osc_v0']:.6f}",
+            "vsel_p sel_p 0 1.5",
+            "vsel_n sel_n 0 1.8",
+            "vref_p ref_p 0 2.0",
+            "vref_n ref_n 0 2.3",
+            "xosc vctrl ref_p ref_n sel_p sel_n n1p n1n n2p n2n n3p n3n vcc 0 osc_beh "
+            + " ".join(f"{name}={fit['osc_' + name]:.6e}" for name in ("fa", "fb", "fc", "v0", "tau", "voff", "vsw"))
+            + f" scale={scale:.8f} amp={amp:.6f}",
+            f".ic v(xosc.vlag)={fit['osc_v0']:.6f}",
+            ".options method=trap",
+            ".control",
+            f"tran {FIRST_STEP:.1e} 25n 0 {T_MAX:.4e} uic",
+            "let ring = v(n3p) - v(n3n)",
+            "meas tran first when ring=0 rise=10 td=5n",
+            "meas tran last when ring=0 rise=50 td=5n",
+            "meas tran high max v(n3p) from=5n",
+            "meas tran low min v(n3p) from=5n",
+            "let period_ps = (last - first) / 40 * 1e12",
+            "let swing_mv = (high - low) * 1e3",
+            "echo calibration: period_ps = $&period_ps swing_mv = $&swing_mv",
+            ".endc",
+            ".end",
+        ]
+        text = spice.run("\n".join(lines) + "\n", folder, f"calibrate{attempt}")
+        found = re.search(r"^calibration: period_ps = (\S+) swing_mv = (\S+)$", text, re.M)
+        if not found:
+            raise spice.SimulationError(f"the oscillator's calibration run {attempt} printed no period")
+        period, swing = float(found.group(1)) * 1e-12, float(found.group(2)) * 1e-3
+        target = 1.0 / fit["osc_fa"]
+        if abs(period / target - 1) < target_error and abs(swing / fit["osc_vsw"] - 1) < swing_error:
+            return scale, amp
+        scale *= target / period
+        amp *= swing / fit["osc_vsw"]
+    raise spice.SimulationError(f"the behavioural ring's period {period * 1e12:.3f} ps and swing {swing * 1e3:.1f} mV "
+                                f"did not reach {target * 1e12:.3f} ps and {fit['osc_vsw'] * 1e3:.1f} mV in {tries} runs")
+
+
+def print_fit(fit):
+    print(f"settling: oscillator fitted to the core's warm-up: {fit['osc_fa'] / 1e9:.5f} GHz at "
+          f"{fit['osc_v0']:.4f} V, {fit['osc_fb'] / 1e9:.4f} GHz/V, {fit['osc_fc'] / 1e9:.4f} GHz/V^2, "
+          f"vctrl time constant {fit['osc_tau'] * 1e9:.3f} ns, the core's mux ring-path delay {fit['core_tmux'] * 1e12:.2f} ps, "
+          f"high level {fit['osc_voff'] * 1e3:.1f} mV under vcc, swing {fit['osc_vsw'] * 1e3:.1f} mV", flush=True)
+    print(f"settling: ilfd {fit['ilfd_tdelay'] * 1e12:.1f} ps after tap_buf's edge, high level "
+          f"{fit['ilfd_voff'] * 1e3:.0f} mV under vcc, swing {fit['ilfd_vsw'] * 1e3:.0f} mV, edge "
+          f"{fit['ilfd_tedge'] * 1e12:.1f} ps; counter {fit['count_tdelay'] * 1e12:.1f} ps after div_cmos, "
+          f"edge {fit['count_tedge'] * 1e12:.1f} ps", flush=True)
+    print(f"settling: the behavioural ring alone runs at the fitted rate with its stage time constant "
+          f"{fit['osc_scale']:.4f} of a period and its states swinging +-{fit['osc_amp']:.3f}", flush=True)
+    print(f"settling_vctrl_tau_ns = {fit['osc_tau'] * 1e9:.4g}")
+
+
+def ring_slope(fit, vctrl):
+    """N times the ring period's slope against vctrl at vctrl, in s/V, from the fitted rate."""
+    x = vctrl - fit["osc_v0"]
+    f = fit["osc_fa"] + fit["osc_fb"] * x + fit["osc_fc"] * x * x
+    return -N * (fit["osc_fb"] + 2 * fit["osc_fc"] * x) / (f * f)
+
+
+def zero_charge_error(errors, vctrl):
+    """PFD error at which a run's vctrl stops moving, from a straight line of each move against its error."""
+    errors = measure._series("errors", errors, least=4)
+    vctrl = measure._series("vctrl", vctrl, least=5)
+    if vctrl.size != errors.size + 1:
+        raise ValueError(f"{vctrl.size} vctrl samples for {errors.size} errors, need one more")
+    gain, offset = np.polyfit(errors, np.diff(vctrl), 1)
+    if gain == 0:
+        raise ValueError("vctrl does not follow the error")
+    return float(-offset / gain)
+
+
+def cycle_table(t, v, vddl, first):
+    """Per reference edge: PFD error, the ring's own error and period, vctrl before the edge, edge counts."""
+    clk = measure.edges(t, v["v(clk_out_p)"] - v["v(clk_out_n)"])
+    ref_mux = measure.edges(t, v["v(xcore.ref_p)"] - v["v(xcore.ref_n)"])
+    ref_mux = ref_mux[ref_mux > first - 1e-9]
+    ref_pfd = measure.edges(t, v["v(xcore.ref_cmos)"], vddl / 2)
+    ref_pfd = ref_pfd[ref_pfd > first - 1e-9]
+    ring_pfd = measure.edges(t, v["v(xcore.ring_cmos)"], vddl / 2)
+    if ref_pfd.size != ref_mux.size:
+        raise ValueError(f"{ref_mux.size} reference edges at the mux, {ref_pfd.size} at the PFD")
+    sel = v["v(xcore.sel_p)"] - v["v(xcore.sel_n)"]
+    pulses = measure.pump_pulses(t, v["v(xcore.up)"], v["v(xcore.dn)"], vddl / 2, ref_pfd)
+    return dict(
+        clk=clk, ref_mux=ref_mux, pfd_error=measure.pfd_errors(ref_pfd, ring_pfd, T_REF),
+        ring_error=measure.ring_errors(ref_mux, clk, N, T_REF), ring_period=measure.free_periods(ref_mux, clk, N),
+        vctrl=measure.sample(t, v["v(xcore.vctrl)"], ref_mux - VCTRL_BEFORE),
+        in_window=measure.sample(t, sel, ref_mux) > 0, counts=measure.edge_counts(ref_mux, clk),
+        up=pulses["up"], dn=pulses["dn"],
+    )
+
+
+def print_cycles(run, table, steps):
+    print(f"{run}: by reference cycle, {steps}; ring error is N times the ring's mean period between "
+          f"replacements less {T_REF * 1e9:.0f} ns, vctrl {VCTRL_BEFORE * 1e9:.0f} ns before the edge")
+    print("cycle  pfd_error_ps  ring_error_ps  difference_ps  ring_period_ps  vctrl_v  edges  window  up/dn")
+    for k in range(table["pfd_error"].size):
+        pfd, own = table["pfd_error"][k] * 1e12, table["ring_error"][k] * 1e12
+        print(f"{k:5d}  {pfd:12.2f}  {own:13.2f}  {pfd - own:13.2f}  {table['ring_period'][k] * 1e12:14.3f}  "
+              f"{table['vctrl'][k]:7.5f}  {int(table['counts'][k]):5d}  {int(table['in_window'][k]):6d}  "
+              f"{table['up'][k]:.0f}/{table['dn'][k]:.0f}", flush=True)
+
+
+def transistor_figures(t, v, c, first, fit):
+    """Figures of the transistor run: K and the settled period error from the correction fit, power."""
+    table = cycle_table(t, v, c["vddl"], first)
+    if table["ref_mux"].size < TRANSISTOR_EDGES:
+        raise CheckFailed(f"{table['ref_mux'].size} reference edges of {TRANSISTOR_EDGES}")
+    edges = slice(0, TRANSISTOR_EDGES)
+    for name in ("pfd_error", "ring_error", "ring_period", "vctrl", "in_window", "counts", "up", "dn"):
+        table[name] = table[name][edges]
+    table["ref_mux"] = table["ref_mux"][edges]
+    print_cycles("transistor", table, f"the 20 ps step on edge {TRANSISTOR_STEP_EDGE}")
+
+    # N edges in every cycle
+    counts = table["counts"][1:]
+    if np.any(counts != N):
+        raise CheckFailed(f"the transistor run's cycles hold {sorted(set(counts.tolist()))} clk_out edges, not {N}")
+    print(f"transistor: every one of {counts.size} cycles holds {N} clk_out edges", flush=True)
+
+    # K and the zero-charge error from each cycle's vctrl move against its error and the one before
+    # A quarter of a comparison's charge reaches vctrl only in the next cycle, as the pump's output settles.
+    cycles = np.array(FIT_CYCLES)
+    errors, vctrl = table["pfd_error"][cycles], table["vctrl"][np.append(cycles, cycles[-1] + 1)]
+    slope = ring_slope(fit, float(np.mean(vctrl)))
+    found = measure.correction_fit(errors, vctrl, slope, lagged=True)
+    e_zero = found["zero_charge_error"]
+    immediate = found["immediate_share"] * found["volts_per_second"]
+    late = found["volts_per_second"] - immediate
+
+    # first correction of the step, less the late charge of the cycle before
+    step = TRANSISTOR_STEP_EDGE
+    error = float(table["pfd_error"][step] - e_zero)
+    move = float(table["vctrl"][step + 1] - table["vctrl"][step])
+    own = move - late * float(table["pfd_error"][step - 1] - e_zero)
+    if own * error <= 0 or immediate <= 0:
+        raise CheckFailed(f"the step's correction moves vctrl {own * 1e3:.2f} mV, the wrong way for its "
+                          f"{error * 1e12:.1f} ps error from the zero-charge point")
+    step_k = -slope * own / found["immediate_share"] / error
+    print(f"transistor: the step's {error * 1e12:.1f} ps error from the zero-charge point moves vctrl "
+          f"{own * 1e3:.2f} mV at once, a correction of the right sign (K {step_k:.3f} from it alone); "
+          f"{found['immediate_share'] * 100:.0f} % of a comparison's charge reaches vctrl within its cycle", flush=True)
+
+    # settled period error and spur
+    # The step and the start move the two errors apart for a cycle or two, so the last cycles give the
+    # ring's own error less the PFD's.
+    difference = (table["ring_error"] - table["pfd_error"])[-CLK_CYCLES:]
+    difference = difference[np.isfinite(difference)]
+    if difference.size < CLK_CYCLES - 1:
+        raise CheckFailed(f"{difference.size} cycles give the ring's own error beside the PFD's")
+    settled = measure.settled_period_error(e_zero, difference)
+    clk_error = measure.period_errors(table["ref_mux"], table["clk"], N,
+                                      np.arange(TRANSISTOR_EDGES - CLK_CYCLES, TRANSISTOR_EDGES))
+    result = dict(
+        transistor_ring_slope_ps_per_v=slope * 1e12,
+        transistor_loop_gain=found["loop_gain"],
+        transistor_step_loop_gain=step_k,
+        transistor_immediate_share=found["immediate_share"],
+        transistor_fit_residual_mv=found["residual_rms"] * 1e3,
+        transistor_zero_charge_error_ps=e_zero * 1e12,
+        transistor_ring_less_pfd_ps=float(np.mean(difference)) * 1e12,
+        period_error_ps=abs(settled) * 1e12,
+        ref_spur_dbc=measure.spur_from_period_error(settled, N, N / T_REF),
+        clk_period_error_ps=float(np.mean(clk_error)) * 1e12,
+        power_mw=measure.power_mw(t, [-v["i(vcc)"], -v["i(vddl)"]], [c["vdd"], c["vddl"]],
+                                  table["ref_mux"][1], table["ref_mux"][-1]),
+    )
+    print(f"transistor: the fit of {cycles.size} vctrl moves gives K = {found['loop_gain']:.3f}, the error at zero "
+          f"charge {e_zero * 1e12:.2f} ps and the ring's own error {float(np.mean(difference)) * 1e12:.2f} ps from the "
+          f"PFD's, so the loop settles to a period error of {settled * 1e12:.2f} ps; clk_out's replaced cycle in the "
+          f"last {CLK_CYCLES} cycles is {result['clk_period_error_ps']:.2f} ps from its neighbours", flush=True)
+    return result, table, e_zero
+
+
+def transistor_step_comparison(corner, band, start_error_ps, pfd_error, e_zero):
+    """step_error_pct of the transistor run against the model's same start and step, or None."""
+    model = model_step(corner, band, start_error_ps, MODEL_EDGES, TRANSISTOR_STEP_EDGE)
+    if model is None:
+        return None
+    model_zero = float(np.mean(model[-HELD_TAIL:]))
+    print("transistor: model PFD error by edge (ps): " + " ".join(f"{e:.1f}" for e in model[:TRANSISTOR_EDGES]),
+          flush=True)
+    transistor = np.asarray(pfd_error, dtype=float) * 1e12 - e_zero * 1e12
+    model = model[:TRANSISTOR_EDGES] - model_zero
+    count = TRANSISTOR_EDGES - TRANSISTOR_STEP_EDGE - 2
+    return measure.step_error_pct(transistor[TRANSISTOR_STEP_EDGE:], model[TRANSISTOR_STEP_EDGE:], count=count)
+
+
+def settling_figures(t, v, c, first, fit):
+    """Figures of the settling run: held cycles, K from the settling and from both steps."""
+    result, table = figures(t, v, c["vddl"], c["vdd"], first, SETTLING_STEP_EDGE, SETTLING_DOWN_EDGE)
+    print_table(table, "settling", f"+20 ps on edge {SETTLING_STEP_EDGE} and back on edge {SETTLING_DOWN_EDGE}")
+    pfd_error = table["pfd_error"]
+    if "held_error_ps" in result and np.isfinite(pfd_error[1]):
+        result["start_error_ps"] = pfd_error[1] * 1e12 - result["held_error_ps"]
+    if "bandwidth_mhz" in result and abs(result.get("start_error_ps", 0.0)) < START_ERROR * 1e12:
+        print(f"settling: the start lies only {result['start_error_ps']:.1f} ps a cycle off lock, under "
+              f"{START_ERROR * 1e12:.0f} ps, so bandwidth_mhz is not given", flush=True)
+        del result["bandwidth_mhz"]
+
+    # K from the -20 ps step, against the held error
+    gains = {}
+    if "loop_gain" in result:
+        gains["settling"] = result["loop_gain"]
+    if "step_loop_gain" in result:
+        gains["+20 ps step"] = result["step_loop_gain"]
+    if "tuning_slope_ps_per_v" in result and "held_error_ps" in result:
+        edge = SETTLING_DOWN_EDGE
+        move = float(table["vctrl"][edge + 1] - table["vctrl"][edge])
+        try:
+            result["down_step_loop_gain"] = measure.step_gain(
+                move, result["tuning_slope_ps_per_v"] * 1e-12, N, pfd_error[edge] - result["held_error_ps"] * 1e-12)
+            gains["-20 ps step"] = result["down_step_loop_gain"]
+        except ValueError as error:
+            print(f"settling: no loop gain from the -20 ps step: {error}", flush=True)
+    if len(gains) == 3:
+        values = np.array(list(gains.values()))
+        result["loop_gain_spread_pct"] = 100 * float(np.ptp(values) / np.mean(values))
+        verdict = "within" if result["loop_gain_spread_pct"] <= K_SPREAD else "outside"
+        print("settling: K " + ", ".join(f"{value:.3f} from the {name}" for name, value in gains.items())
+              + f", spread {result['loop_gain_spread_pct']:.1f} % of their mean, {verdict} {K_SPREAD:.0f} %",
+              flush=True)
+    else:
+        print(f"settling: K from {', '.join(gains) or 'nothing'} only, no spread", flush=True)
+
+    # only held_cycles and bandwidth_mhz are this run's row figures
+    rows = ("held_cycles", "bandwidth_mhz")
+    return {(name if name in rows else f"settling_{name}"): value for name, value in result.items()}
+
+
+def transistor_deck(codes, folder, search):
+    stop = WARMUP + (TRANSISTOR_EDGES + 0.5) * T_REF
+    snapshot = dict(file=f"{folder}/warmup.txt", probes=SNAPSHOT_PROBES)
+    return deck(stop, codes, folder, search=search, probes=TRANSISTOR_PROBES, snapshot=snapshot,
+                steps=[(TRANSISTOR_STEP_EDGE, STEP)])
+
+
+def settling_deck(codes, folder, fit):
+    stop = SETTLING_WARMUP + (SETTLING_EDGES + 0.5) * T_REF
+    params = [".param " + " ".join(f"{name}={value:.8e}" for name, value in fit.items() if not name.startswith("core_"))]
+    return deck(stop, codes, folder, core="nipsy_settling", cells=SETTLING_CELLS, hierarchy=SETTLING_LEVELS,
+                warmup=SETTLING_WARMUP, steps=[(SETTLING_STEP_EDGE, STEP), (SETTLING_DOWN_EDGE, 0.0)], force=True,
+                params=params)
+
+
+def first_edge(text, run):
+    found = re.search(r"^first_edge_ns = (\S+)", text, re.M)
+    if not found:
+        raise spice.SimulationError(f"{run}: no mux window found after the warm-up")
+    return float(found.group(1)) * 1e-9
+
+
+def two_runs():
+    """The transistor run and the settling run of one corner, side by side."""
+    c = spice.corner()
+    folder = spice.workdir("loop")
+    v_mid = searches.V_MID
+    target = N / T_REF
+    search = dict(target=target, start_target=target)
+    codes = dict(PRESETS[c["name"]], band=searches.BANDS // 2, preset=searches.MIDPOINT, vctrl=v_mid)
+
+    # transistor run: the searches, then twelve cycles started in lock
+    print(f"transistor: corner {c['name']}, N = {N}, band search for {target / 1e9:.4f} GHz at {v_mid:.4f} V and "
+          f"vctrl for the same rate on the core's own ring, then {TRANSISTOR_EDGES - 1} cycles with the 20 ps step "
+          f"on edge {TRANSISTOR_STEP_EDGE}, every block on transistors", flush=True)
+    started = time.time()
+    transistor = spice.Background(transistor_deck(codes, folder / "transistor", search), folder / "transistor", "loop")
+    runs = [transistor]
+    try:
+        try:
+            text = transistor.wait_for("snapshot written")
+        except spice.SimulationError:
+            # out of range ends the run after the searches, which the full printout tells
+            text = transistor.finish()
+        found = core_search.choices(text, target, target, v_mid)
+        for code, f in found["trials"]:
+            print(f"transistor: band trial {int(code):2d} at {v_mid:.4f} V: {f / 1e9:.4f} GHz", flush=True)
+        if found["vctrl"] is None:
+            transistor.stop()
+            raise searches.OutOfRange(f"no band reaches {target / 1e9:.4f} GHz at the ladder midpoint in the core's "
+                                      "own ring, so neither run goes on")
+        for vctrl, f in found["vctrl_trials"]:
+            print(f"transistor: vctrl trial at {vctrl:.4f} V: {f / 1e9:.4f} GHz", flush=True)
+        print(f"band = {found['band']}")
+        print(f"start_vctrl_v = {found['vctrl']:.5f}")
+        searched = time.time() - started
+
+        # settling run, fitted to the warm-up while the transistor run goes on
+        try:
+            fit = snapshot_fit(spice.read_wrdata(folder / "transistor" / "warmup.txt"), found, c["vdd"], c["vddl"], v_mid)
+        except (ValueError, spice.SimulationError):
+            transistor.stop()
+            raise
+        fit["osc_scale"], fit["osc_amp"] = calibrate_oscillator(fit, folder / "calibration")
+        print_fit(fit)
+        start_rate = N / (T_REF + SETTLING_AIM)
+        settling_codes = dict(codes, band=found["band"],
+                              vctrl=settling_fit.vctrl_for((fit["osc_fa"], fit["osc_fb"], fit["osc_fc"]), v_mid,
+                                                           start_rate, core_search.V_LOW, core_search.V_HIGH))
+        print(f"settling: started {SETTLING_AIM * 1e12:.0f} ps a cycle slow, {start_rate / 1e9:.4f} GHz at vctrl "
+              f"{settling_codes['vctrl']:.4f} V, after a {SETTLING_WARMUP * 1e9:.0f} ns warm-up; +20 ps on edge "
+              f"{SETTLING_STEP_EDGE}, back on edge {SETTLING_DOWN_EDGE}; ring, mux, ilfd and counter behavioural, tap_buf, "
+              "cml2cmos, sel_gen, PFD, pump, ref_buf, bias and out_buf on transistors", flush=True)
+        settling = spice.Background(settling_deck(settling_codes, folder / "settling", fit), folder / "settling", "loop")
+        runs.append(settling)
+        settling_started = time.time()
+
+        # both runs' figures
+        failed = []
+        try:
+            text = transistor.finish()
+        except spice.SimulationError:
+            settling.stop()
+            raise
+        wall = time.time() - started
+        t, v = columns(folder / "transistor" / "loop.txt", TRANSISTOR_PROBES)
+        print(f"transistor: {t.size} steps in {wall:.0f} s ({searched:.0f} s to the searches' end)", flush=True)
+        print(f"transistor_steps = {t.size}")
+        print(f"transistor_wall_s = {wall:.0f}")
+        try:
+            result, table, e_zero = transistor_figures(t, v, c, first_edge(text, "transistor"), fit)
+        except (CheckFailed, ValueError) as error:
+            print(f"transistor: {error}", flush=True)
+            failed.append("transistor")
+            result, table = {}, None
+        for name, value in result.items():
+            print(f"{name} = {value:.4g}")
+        if table is not None:
+            start_ps = float(table["ring_error"][1]) * 1e12 if np.isfinite(table["ring_error"][1]) else 0.0
+            try:
+                share = transistor_step_comparison(c["name"], found["band"], start_ps, table["pfd_error"], e_zero)
+                if share is None:
+                    print(f"transistor: the model has no parameters at {c['name']}, so step_error_pct is not given")
+                else:
+                    print(f"step_error_pct = {share:.4g}")
+            except (logic.BenchError, ValueError) as error:
+                print(f"transistor: the model's {MODEL_CASE} failed, so step_error_pct is not given: {error}", flush=True)
+
+        text = settling.finish()
+        wall = time.time() - settling_started
+        t, v = columns(folder / "settling" / "loop.txt")
+        print(f"settling: {t.size} steps in {wall:.0f} s", flush=True)
+        print(f"settling_steps = {t.size}")
+        print(f"settling_wall_s = {wall:.0f}")
+        try:
+            result = settling_figures(t, v, c, first_edge(text, "settling"), fit)
+        except ValueError as error:
+            print(f"settling: {error}", flush=True)
+            failed.append("settling")
+            result = {}
+        for name, value in result.items():
+            print(f"{name} = {value:.4g}")
+        print(f"loop: both runs in {time.time() - started:.0f} s", flush=True)
+        if failed:
+            raise CheckFailed(f"the {' and the '.join(failed)} run failed its checks")
+    finally:
+        for run in runs:
+            run.stop()
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--whole", action="store_true",
+                        help="run the whole transistor loop from preset codes with a phase error, not the two runs")
+    parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--trim", type=int, help="force the pump trim code (review R6, whole loop)")
+    parser.add_argument("--suppress-at", type=int, help="suppress the replacement at this edge (review R5, whole loop)")
+    parser.add_argument("--from", dest="finished", nargs=2, metavar=("FOLDER", "LOG"),
+                        help="take the whole loop's figures from a finished run's loop.txt and loop.log in FOLDER, "
+                             "with its codes from the bench's printout LOG, without running ngspice")
+    args = parser.parse_args()
+    if args.whole or args.finished or args.trim is not None or args.suppress_at is not None:
+        return whole_run(args)
+    return two_runs()
+
+
 if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, logic.BenchError, ValueError, searches.OutOfRange,
-            core_search.SearchError) as error:
+            core_search.SearchError, CheckFailed) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -468,3 +468,104 @@ def worst(values):
     """The value of largest magnitude, with its sign."""
     values = _series("values", values)
     return float(values[np.argmax(np.abs(values))])
+
+
+def correction_fit(errors, vctrl, ring_slope, lagged=False):
+    """Loop gain K and the zero-charge PFD error from vctrl's moves against the PFD errors.
+
+    errors holds the PFD error e[k] of each cycle in seconds, and vctrl the
+    control voltage sampled at a fixed time before each reference edge, with
+    one sample more than errors so that the pump's charge for comparison k
+    lands between vctrl[k] and vctrl[k + 1]. A free line
+    dv[k] = g e[k] + b is fitted, and the zero-charge error is -b / g, where
+    the loop settles. ring_slope is N times the ring period's slope against
+    vctrl in s/V, and K = -ring_slope g. The result holds "loop_gain",
+    "zero_charge_error" (s), "volts_per_second" (g) and "residual_rms" (V).
+    A fit whose K lies outside 0..2 raises ValueError.
+
+    With lagged, part of each comparison's charge may reach vctrl only after
+    the next sample, as the pump's output settles, so the move is fitted as
+    dv[k] = g0 e[k] + g1 e[k - 1] + b from the second cycle on, with g = g0 + g1;
+    "immediate_share" is then g0 / g.
+    """
+    errors = _series("PFD errors", errors, least=4)
+    vctrl = _series("vctrl", vctrl, least=5)
+    if vctrl.size != errors.size + 1:
+        raise ValueError(f"vctrl has {vctrl.size} samples for {errors.size} errors, "
+                         f"needs one before each comparison and one after the last")
+    ring_slope = float(ring_slope)
+    if not np.isfinite(ring_slope) or ring_slope == 0:
+        raise ValueError(f"ring slope {ring_slope!r} is not a finite, non-zero s/V")
+
+    # Errors of a microsecond or more cannot be PFD errors in seconds, so refuse them:
+    # vctrl passed in their place would otherwise fit a small positive K.
+    if np.max(np.abs(errors)) >= 1e-6:
+        raise ValueError("PFD errors reach a microsecond, they are not in seconds")
+    if np.ptp(errors) <= 0.1e-12:
+        raise ValueError("PFD errors lie within 0.1 ps of each other, no slope to fit")
+
+    # fit vctrl's moves
+    moves = np.diff(vctrl)
+    if lagged:
+        if errors.size < 5:
+            raise ValueError(f"{errors.size} errors, a lagged fit needs 5")
+        basis = np.column_stack([errors[1:], errors[:-1], np.ones(errors.size - 1)])
+        moves = moves[1:]
+    else:
+        basis = np.column_stack([errors, np.ones(errors.size)])
+    scale = np.array([1e-12] * (basis.shape[1] - 1) + [1.0])
+    coefficients = np.linalg.lstsq(basis / scale, moves, rcond=None)[0] / scale
+    slope, offset = float(np.sum(coefficients[:-1])), float(coefficients[-1])
+    k = -ring_slope * slope
+    if not 0 < k < 2:
+        raise ValueError(f"loop gain {k:.3g} lies outside 0..2, the correction does not settle")
+
+    residual = moves - basis @ coefficients
+    return dict(loop_gain=float(k), zero_charge_error=float(-offset / slope), volts_per_second=slope,
+                residual_rms=float(np.sqrt(np.mean(residual * residual))),
+                immediate_share=float(coefficients[0] / slope))
+
+
+def settled_period_error(zero_charge_error, ring_less_pfd):
+    """The ring's own error once the loop has settled, in s.
+
+    zero_charge_error is the PFD error where the pump's charge vanishes, and
+    ring_less_pfd the ring's own error less the PFD's, one value or one a
+    cycle, whose mean is taken; this is the mux path's mismatch that the PFD
+    cannot see. The replaced period then differs from the others by minus
+    the result, so its magnitude is the period error figure.
+    """
+    zero_charge_error = float(zero_charge_error)
+    if not np.isfinite(zero_charge_error):
+        raise ValueError("zero-charge error is not finite")
+    ring_less_pfd = _series("ring less PFD error", np.atleast_1d(ring_less_pfd))
+    return zero_charge_error + float(ring_less_pfd.mean())
+
+
+def spur_from_period_error(period_error, n, f_out, cycles=8):
+    """Reference spur in dBc of a loop whose replaced period is period_error longer than the others.
+
+    The clk edges of `cycles` reference cycles are built with n - 1 equal
+    periods and the replaced one in each, each cycle lasting exactly n / f_out,
+    and measured by ref_spur_dbc as the bench measures clk_out.
+    """
+    period_error = float(period_error)
+    f_out = float(f_out)
+    if not np.isfinite(f_out) or f_out <= 0:
+        raise ValueError(f"output rate {f_out!r} is not a positive frequency")
+    if int(n) != n or n < 2:
+        raise ValueError(f"n {n!r} is not a whole number of at least 2")
+    if int(cycles) != cycles or cycles < 2:
+        raise ValueError(f"cycles {cycles!r} is not a whole number of at least 2")
+    n, cycles = int(n), int(cycles)
+    if not np.isfinite(period_error) or abs(period_error) >= 1 / f_out:
+        raise ValueError(f"period error {period_error!r} is not a time within one clock period")
+    if period_error == 0:
+        raise ValueError("no period error, no reference spur")
+
+    # build the clk edges
+    others = (n / f_out - period_error) / n
+    periods = np.full(cycles * n, others)
+    periods[n - 1::n] += period_error
+    clk_edges = np.concatenate([[0.0], np.cumsum(periods)])
+    return ref_spur_dbc(clk_edges, n)

@@ -6,6 +6,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import spice  # noqa: E402
 from logic import ROOT, BenchError, compile_bench, figures, parse_case, require, run_case, tools  # noqa: E402
 
 CASE = "lock_times"
@@ -35,6 +36,7 @@ def fitted_params(corner, folder):
 
 
 def main():
+    spice.behind_loop()
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--fit", action="store_true", help="fit the parameters here instead of reading model/")

@@ -405,6 +405,7 @@ def measure_ladder(data, codes, dwell, sweep, stop):
 
 
 def main():
+    spice.behind_loop()
     print(f"corner {spice.corner_name()}", flush=True)
     jobs = {f"current_{level}": current_bench(level) for level in LEVELS}
     pfd_text, cycles = pfd_bench()

@@ -16,6 +16,7 @@ BANDS = range(16)
 VCTRL = (0.6, 0.9, 1.2, 1.5, 1.8)
 QUICK_BANDS = (0, 8, 15)
 QUICK_VCTRL = (0.6, 1.2, 1.8)
+SIGNOFF_VCTRL = (0.6, 1.8)
 KV_BAND = 8
 SETTLE = 2.5e-9
 WINDOW = 3e-9
@@ -99,6 +100,13 @@ def band_overlap(ranges):
         facing = 0.5 * (min(high_a, high_b) + max(low_a, low_b))
         worst = min(worst, 100.0 * shared / facing)
     return worst
+
+
+def inner_points_outside(freqs_by_vctrl):
+    """Indices of the inner vctrl points whose frequency lies outside those at the two ends."""
+    freqs = measure._series("frequencies", freqs_by_vctrl, least=2)
+    low, high = sorted((freqs[0], freqs[-1]))
+    return [k for k in range(1, len(freqs) - 1) if not low <= freqs[k] <= high]
 
 
 def tuning(freqs_by_vctrl):
@@ -420,23 +428,32 @@ def stage_delays(edges):
 
 
 def main():
+    spice.behind_loop()
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--quick", action="store_true", help="three bands at three vctrl points")
     parser.add_argument("--bands", help="comma-separated band codes")
-    parser.add_argument("--vctrl", help="comma-separated vctrl points in V, three or more")
+    parser.add_argument("--vctrl", help="comma-separated vctrl points in V, three or more, or two with --signoff")
+    parser.add_argument("--signoff", action="store_true",
+                        help="each band at the ladder ends, with the band figures alone")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     args = parser.parse_args()
 
     bands = QUICK_BANDS if args.quick else BANDS
     vctrls = QUICK_VCTRL if args.quick else VCTRL
+    if args.signoff:
+        vctrls = SIGNOFF_VCTRL
     if args.bands:
         bands = [int(b) for b in args.bands.split(",")]
     if args.vctrl:
         vctrls = sorted(float(v) for v in args.vctrl.split(","))
-        if len(vctrls) < 3:
-            parser.error("--vctrl takes three or more points")
+        least = 2 if args.signoff else 3
+        if len(vctrls) < least:
+            parser.error("--vctrl takes three or more points, or two or more with --signoff")
     points = [(band, v) for band in bands for v in vctrls]
     print(f"corner {spice.corner_name()}: {len(points)} transients, {args.jobs} at a time", flush=True)
+    if args.signoff:
+        print("ring: band ends only; make ring runs the tuning, K_v, swing and Vce figures, "
+              "the temperature check and the vctrl step", flush=True)
 
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -462,12 +479,26 @@ def main():
         print(f"stopped_points = {len(stopped)}")
         return 1
 
-    ranges = []
-    for band in bands:
-        freqs = [results[(band, v)]["freq"] for v in vctrls]
-        ranges.append((min(freqs), max(freqs)))
-    tunings = [tuning([results[(band, v)]["freq"] for v in vctrls]) for band in bands]
+    # band figures
     every = list(results.values())
+    by_band = {band: [results[(band, v)]["freq"] for v in vctrls] for band in bands}
+    ranges = [(min(by_band[band]), max(by_band[band])) for band in bands]
+    print(f"f_low_ghz = {min(r[0] for r in ranges) / 1e9:.3f}")
+    print(f"f_high_ghz = {max(r[1] for r in ranges) / 1e9:.3f}")
+    print(f"band_overlap_pct = {band_overlap(ranges):.2f}")
+    if args.signoff:
+        print(f"transient_s = {np.mean([r['seconds'] for r in every]):.1f}")
+        return 0
+
+    # inner points against the band ends
+    # The sign-off run reads each band at its ladder ends alone, so an inner point that runs
+    # outside them fails this run.
+    outside = [(band, vctrls[k]) for band in bands for k in inner_points_outside(by_band[band])]
+    for band, v in outside:
+        print(f"ring: band {band} at vctrl {v:.2f} V runs outside its frequencies at the ladder ends", flush=True)
+    print(f"inner_points_outside = {len(outside)}")
+
+    tunings = [tuning(by_band[band]) for band in bands]
     kv_band = KV_BAND if KV_BAND in bands else bands[len(bands) // 2]
     middle = vctrls[len(vctrls) // 2]
     near = [v for v in vctrls if abs(v - middle) <= 0.31]
@@ -476,10 +507,6 @@ def main():
     kv = slope(near, [results[(kv_band, v)]["freq"] / 1e9 for v in near])
     reference = results[(kv_band, middle)]
     ir = 6 * reference["tail_unit"] * reference["load_res"]
-
-    print(f"f_low_ghz = {min(r[0] for r in ranges) / 1e9:.3f}")
-    print(f"f_high_ghz = {max(r[1] for r in ranges) / 1e9:.3f}")
-    print(f"band_overlap_pct = {band_overlap(ranges):.2f}")
     print(f"kv_ghz_per_v = {kv:.3f}")
     print(f"tuning_pct = {min(tunings):.2f}")
 
@@ -535,7 +562,7 @@ def main():
     print(f"ring: band {STEP_BAND}, vctrl {v_from:.4f} to {v_to:.4f} V at {STEP_AT * 1e9:.1f} ns, frequency by period: "
           + ", ".join(f"{f / 1e9:.4f} GHz at {t * 1e9:.2f} ns" for t, f in shown))
     print(f"vctrl_tau_ns = {tau * 1e9:.3f}")
-    return 0
+    return 1 if outside else 0
 
 
 if __name__ == "__main__":

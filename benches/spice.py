@@ -3,7 +3,9 @@
 import os
 import pathlib
 import re
+import shutil
 import subprocess
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -174,3 +176,76 @@ def read_wrdata(path):
     if data.ndim != 2 or data.shape[0] < 2:
         raise SimulationError(f"{path}: no data")
     return data
+
+
+class Background:
+    """One deck run in batch mode in the background, its printout readable while it runs.
+
+    ngspice's output is line-buffered through stdbuf, so that lines echoed
+    by the deck's control section reach the log as soon as they are printed.
+    """
+
+    def __init__(self, deck, folder, name="deck"):
+        self.folder = pathlib.Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(spiceinit())
+        (self.folder / f"{name}.spice").write_text(deck)
+        self.name = name
+        self.log = self.folder / f"{name}.log"
+        self.output = open(self.log, "w")
+        command = ["ngspice", "-b", f"{name}.spice"]
+        if shutil.which("stdbuf"):
+            command = ["stdbuf", "-oL", "-eL"] + command
+        self.proc = subprocess.Popen(command, cwd=self.folder, stdout=self.output, stderr=subprocess.STDOUT,
+                                     stdin=subprocess.DEVNULL)
+
+    def text(self):
+        return self.log.read_text()
+
+    def wait_for(self, marker, poll=2.0):
+        """Printout so far once a line holds marker; fails if the run ends or errs first."""
+        while True:
+            text = self.text()
+            if marker in text:
+                return text
+            match = ERRORS.search(text)
+            if match:
+                self.stop()
+                raise SimulationError(f"{self.name}: {match.group(0).strip()} (see {self.log})")
+            if self.proc.poll() is not None:
+                self.output.close()
+                raise SimulationError(f"{self.name}: ngspice ended before printing {marker!r}, see {self.log}")
+            time.sleep(poll)
+
+    def finish(self, timeout=None):
+        """The whole printout; any ngspice error fails the run."""
+        try:
+            code = self.proc.wait(timeout=timeout)
+        except subprocess.TimeoutExpired as exc:
+            self.stop()
+            raise SimulationError(f"{self.name}: ngspice passed its time limit") from exc
+        self.output.close()
+        text = self.text()
+        if code != 0:
+            raise SimulationError(f"{self.name}: ngspice exited {code}, see {self.log}")
+        match = ERRORS.search(text)
+        if match:
+            raise SimulationError(f"{self.name}: {match.group(0).strip()} (see {self.log})")
+        return text
+
+    def stop(self):
+        if self.proc.poll() is None:
+            self.proc.kill()
+            self.proc.wait()
+        if not self.output.closed:
+            self.output.close()
+
+
+def behind_loop():
+    """Under sign-off, lower this bench's priority, so that the loop bench, which sets the run's length, keeps its cores."""
+    if "SIGNOFF_DIR" not in os.environ:
+        return
+    try:
+        os.nice(10)
+    except OSError as error:
+        print(f"could not lower the bench's priority: {error}", flush=True)

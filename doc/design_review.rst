@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below is a failing case worked by hand through the plan before design work, with its severity, the fix that the plan took, and the test or run that covers it. A second set of cases, found later by reading the plan and the specification, follows the first, and the review of the first transistor loop follows that.
+Each finding below is a failing case, given with its severity, the fix that the plan took, and the test or run that covers it. The cases of the first review were worked by hand through the plan before design work. A second set of cases, found later by reading the plan and the specification, follows the first. The reviews of the first transistor loop, of the corners, of the ring, divider and loop start, and of the plan for the two-run loop follow in that order.
 
 First review
 ------------
@@ -283,3 +283,88 @@ The first loops at tt and ff, and the blocks at ss, were read against the change
      - serious
      - The reference reaches the mux's reference pair with the ring's own swing, level and edge rate.
      - The loop bench prints the PFD's error less the ring's own over the held cycles. In the sign-off run of 802fbf1 the PFD reads 1.60 ps above the ring's own error over the held cycles at tt and 23.9 ps above it at ff, where the period error is 31.81 ps. Not built (period_error).
+
+Review of the ring, divider and loop start
+------------------------------------------
+
+The band switches behind gate resistors, the loaded ring against the whole core (``make review-r23``) and the divider bench's start from the bias's own point were read as netlists, failure notes and the pending list. The faults below lie between the ring, the divider and the loop's start, and each fix is in the plan. Where a fix is not in the design yet, the last column names the check that will cover it and its row in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R41
+     - The injectors' gates sit on tap_buf's collectors, which reach stage 3 through the pair's base-collector capacitance alone. The ring ran 2.0 % apart at tt with the ilfd locked in one state or the other, a band search that steps codes within one run timed band 5 at tt 2.1 % and band 0 at ss 3.2 % under the core held in that band, and the injectors, half on at tap_buf's balanced common mode, moved the ilfd's rate by 8 to 15 %.
+     - serious
+     - tap_buf gets a cascode, which leaves two junctions between the divider's nodes and the ring. The injectors' gate level is set for the ilfd's tracking instead of at tap_buf's balanced common mode.
+     - Not built. A band-step case of ``make review-r23`` will cover it, in which codes stepped within one run must land within 0.1 % of the band held from its start at tt, ss and ff and the warm-up search's timings within 0.2 % of the held core, together with the divider's tracking case of R4 (ring_deck_agreement, review_r4_tracking).
+   * - R42
+     - One transistor loop run took 2,769 to 3,624 s at tt and from 3,506 s to beyond the bench's 75-minute limit at ff for about 89,000 steps, and the whole CI run took 58 to 60 minutes on 8 cores. The result is decided by the 160 ns warm-up and its search history, and the bias limit, the PFD with its own clear and each ring attempt broke the tt loop through its start rather than its lock.
+     - serious
+     - At every corner sign-off runs the specification's two-run form, a transistor run of the core's searches and about twelve cycles started in lock with the 20 ps step in the second cycle, and a settling run on the behavioural blocks of R50 fitted to the core's search timings. ``make loop`` keeps the whole transistor loop outside sign-off.
+     - Covered by benches/loop.py in its two-run form (transistor run and settling run), which must finish each corner within 30 minutes on one thread. The transistor run must show N edges in every cycle and a first correction of the right sign, and the settling run must hold 20 cycles from at least 50 ps a cycle off. FIGURES
+   * - R43
+     - With the bank's on-to-off ratio near 7, 3.45 GHz at ss allows about 21 least units while 2.33 GHz at ff needs about 23. The third ring attempt's five-bit ring meets every band row at every corner, with 1.274 to 3.401 GHz at ss, 1.663 to 5.686 GHz at ff and at least 8.68 % overlap, but reaches only 3.22 GHz at ss at the ladder midpoint.
+     - serious
+     - The five-bit ring goes into the cells with the two-run loop, because it meets every row of the specification. The 3.45 GHz aim at the ladder midpoint stays open with its three attempts.
+     - Not built. The ring bench rows band_low, band_high and band_overlap at tt, ss and ff will cover it, and ring_headroom stays listed with its best figure (ring_headroom, five_band_bits).
+   * - R44
+     - The planted open band switch is aimed at lock_model, which already fails at ss and ff without the patch because no band reaches the target at the ladder midpoint. The fault therefore stays listed, and the band bank's failure mode goes unguarded.
+     - serious
+     - The model is made to lock at every corner on the fitted bands of the five-bit ring. The fault's row is then met without the patch and fails with it.
+     - Not built. lock_model, lock_time_start and lock_time_ratio_change met at tt, ss and ff, with the fault caught, will cover it (nipsy:faults:band_switch_open).
+   * - R45
+     - The plan allowed 12 % for the drawn block's wiring, but extracted rings have run at 0.45 to 0.8 of their bare schematics. At 0.8 the five-bit ring's 3.401 GHz at ss falls to 2.72 GHz, and band_high, met on the schematic, fails on the drawn block.
+     - serious
+     - The wire estimates on the ring's nodes come from the drawn block's floor plan, as each node's length and layer times the kit's capacitance per micron. Where the drawn wiring exceeds them, the bank's fixed capacitance gives it back, and the loop is designed from the gain measured on the extracted ring.
+     - Not built. The ring bench will print band_high at ss with the floor plan's wire estimates, and the extracted ring must keep every band row that the schematic meets (drawn_oscillator).
+
+Review of the plan for the two-run loop
+---------------------------------------
+
+The specification, the plan as changed for the two-run loop, R1 to R45, the pending list and the failure notes were read again, and the cases below were worked by hand. Each finding was checked against the numbers it cites, and the plan was fixed. R51 came from a separate run of the ilfd's lock range at tt, kept apart from the project's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R46
+     - A start within 0.15 % of lock is 15 ps a cycle, and at K = 0.25 it still leaves 8.4 ps in the third cycle against the step's 5 ps answer, so K read from the next error can lie anywhere from −0.17 to 0.67. vctrl's lag of 2.20, 2.89 and 1.62 ns passes on only 0.78, 0.72 and 0.84 of a correction, which reads K 16 to 28 % low even from a clean start, and at K = 0.15 the 3.2 ps left in cycle 12 turns 1 ps of static error into a 4.2 ps period error.
+     - serious
+     - Each cycle's vctrl move is fitted against its PFD error over the twelve cycles, and the slope times the core's ring slope gives K. The error at zero charge, plus the ring's own error less the PFD's, gives the settled period error and the spur, and the clk_out figure of the last cycles is printed beside it.
+     - Covered by benches/loop.py in its two-run form (transistor run and settling run) and by tests/test_correction_fit.py. Its unit sequences start ±15 ps off with K of 0.15, 0.25 and 0.45, a 2.9 ns vctrl lag, the step in cycle 2 and 1 ps of static error, and the fit must give K within 5 % and the period error within 0.3 ps. FIGURES
+   * - R47
+     - On the loaded deck 48 points took 30 CPU-minutes a corner. Thirty-two bands at five vctrl points make 160 points, about 100 CPU-minutes a corner and 300 over three corners, before the loop's 17 to 27 minutes a corner and the divider's doubled points.
+     - serious
+     - Sign-off runs on the loaded deck only the points that the rows read, which are the top of band 0 at ss, the bottom of band 31 at ff, both ladder ends of the bands that cover 2.33 to 3.09 GHz and five points in the loop's band. The full sweep is a make target with recorded results, and the README keeps each bench's CPU-minutes, which must sum to under 200.
+     - The README gives each bench's CPU-minutes in the sign-off run in a table, under 200 in all. FIGURES
+   * - R48
+     - The ring bench's temperature check moves band 0 9 to 10 % slower from −40 to 125 °C and band 15 about 9 % faster (least margins −6.29, −5.57 and −7.41 %), against the 3 % that the bands were sized for. A cold start at ss that warms up needs +9.5 % from vctrl where a band gives about 6 %, so the tracking search ends at an end code and cal_fail holds a loop that was running.
+     - serious
+     - While tracking, a preset within two ladder steps of either ladder end makes the controller hold the pump, step the band one code toward the drift, rerun the preset search and alignment, and shift the stored codes of every ratio, all within the 3 us of a relock.
+     - Not built. A model case ramping from −40 to 125 °C and back at ss and ff on the measured drift will cover it, with no cal_fail and every band step and ratio change relocking within 3 us, together with the five-bit ring's temperature check at each corner (review_band_span).
+   * - R49
+     - With stage 3's high level near vcc, tap_buf's emitters sit one Vbe below it, while the swing and two Vce of 0.4 V need 1.1 V. Vbe is about 0.95 V cold and 0.75 V hot, which leaves the pair and the cascode 0.45 V when hot, where both saturate and a forward-biased cascode junction reopens the path that R41 closes.
+     - serious
+     - A follower pair ahead of the cascoded pair gives two Vbe of headroom, and its current is counted in tap_buf's 1.3 mW line. The replica tap buffer on the reference path uses the same circuit, because the static PFD offset already takes −10 ps of its ±12 ps.
+     - Not built. The ring bench will print tap_buf's least Vce at every corner and crossing, and the band-step case of R41 also covers it. The case has no row in the pending list yet.
+   * - R50
+     - The specification allows only the oscillator and dividers to be behavioural, but the plan also made sel_gen behavioural. On transistors the gain at 40 to 80 ps of error was half that at 4 to 6 ps, the PFD's reading alternated by ±10 ps above 40 ps and the clean replacement range is about 45 ps wide, whereas a behavioural window and gate started 50 ps off fits about 4 MHz against the transistors' 1.9 MHz and cannot fail as the tt loop did.
+     - serious
+     - Only the ring with its mux, the ilfd and the counter are behavioural, and tap_buf, cml2cmos, sel_gen, PFD, pump, ref_buf and bias stay on transistors. The behavioural ring is fitted at each corner to the core's search trials, to vctrl's time constant and to the mux's replaced-edge curve from a short reference sweep.
+     - Covered by benches/loop.py in its two-run form (transistor run and settling run) and by tests/test_settling_fit.py for the fit of the behavioural ring. K from the settling and from a +20 ps and a −20 ps step must agree within 20 % at every corner (R39), and the short reference sweep that feeds the fit is run at each corner. FIGURES
+   * - R51
+     - The injectors pull the ilfd's lock range several per cent away from three times its free-running rate. An ilfd held within 1 % of a third of the ring's rate (R4) then keeps much less margin on one side than on the other, and review_r4_tracking judges the wrong quantity.
+     - moderate
+     - The ilfd's free-running rate aims at the rate that centres its lock range on the ring's band, measured from both edges of the lock range at each band end.
+     - Not built. The divider bench will search both edges beyond its present 7.5 % end and print the lock range's centre against the ring's rate at every corner, and review_r4_tracking will be judged against that centre (review_r4_tracking).

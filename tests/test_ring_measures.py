@@ -158,6 +158,50 @@ def test_overlap_rejects_missing_bands(ranges):
         ring.band_overlap(ranges)
 
 
+# inner points against the band ends
+
+@pytest.mark.parametrize("freqs", [
+    [2.7e9, 2.8e9, 3.0e9],
+    [3.0e9, 2.8e9, 2.7e9],
+    [2.7e9, 2.7e9, 3.0e9],
+    [2.5e9, 2.6e9, 2.7e9, 2.8e9, 2.95e9],
+    [2.7e9, 3.0e9],
+])
+def test_inner_points_within_the_ends(freqs):
+    assert ring.inner_points_outside(freqs) == []
+
+
+@pytest.mark.parametrize("freqs, expected", [
+    ([2.7e9, 3.05e9, 3.0e9], [1]),
+    ([3.0e9, 2.65e9, 2.7e9], [1]),
+    ([2.5e9, 2.45e9, 2.7e9, 2.9e9, 2.95e9], [1]),
+    ([2.5e9, 2.45e9, 2.7e9, 3.0e9, 2.95e9], [1, 3]),
+])
+def test_inner_points_past_an_end_are_found(freqs, expected):
+    found = ring.inner_points_outside(freqs)
+    print(f"{[f / 1e9 for f in freqs]} GHz: inner points {found} outside the ends")
+    assert found == expected
+
+
+@pytest.mark.parametrize("freqs", [[], [2.8e9], [2.7e9, np.nan, 3.0e9], [np.nan, 2.8e9]])
+def test_inner_points_reject_garbled_input(freqs):
+    with pytest.raises(FAILS):
+        ring.inner_points_outside(freqs)
+
+
+def test_signoff_points_are_the_ladder_ends():
+    assert ring.SIGNOFF_VCTRL == (ring.VCTRL[0], ring.VCTRL[-1])
+    assert ring.SIGNOFF_VCTRL == (ring.QUICK_VCTRL[0], ring.QUICK_VCTRL[-1])
+
+
+@pytest.mark.parametrize("argv", [["--vctrl", "0.6,1.8"], ["--signoff", "--vctrl", "1.2"]])
+def test_too_few_vctrl_points_stop_the_bench_before_any_run(argv, monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["ring.py", *argv])
+    with pytest.raises(SystemExit) as stop:
+        ring.main()
+    assert stop.value.code == 2
+
+
 # tuning
 
 @pytest.mark.parametrize("freqs, expected", [
