@@ -691,11 +691,13 @@ FIT_CYCLES = range(1, 12)    # comparisons whose vctrl move the fit reads; edge 
 VCTRL_BEFORE = 2e-9          # vctrl is read this long before each reference edge, clear of the pump's dip
 CLK_CYCLES = 5               # last cycles whose clk_out period error is printed beside the fit's
 MODEL_EDGES = 60             # the model runs on past the transistor run until its own error settles
-SETTLING_WARMUP = 80e-9
-SETTLING_EDGES = 42
-SETTLING_STEP_EDGE = 14      # the +20 ps step, after 13 cycles of settling
-SETTLING_DOWN_EDGE = 39      # the -20 ps step, after the held stretch of edges 19 to 38
-SETTLING_AIM = 70e-12        # the settling run's ring starts this much a cycle slow of N f_ref
+SETTLING_WARMUP = 100e-9
+SETTLING_EDGES = 52
+SETTLING_STEP_EDGE = 24      # the +20 ps step, after 23 cycles of settling
+SETTLING_DOWN_EDGE = 49      # the -20 ps step, after the held stretch of edges 29 to 48
+SETTLING_AIM = -80e-12       # the settling run's ring starts this much a cycle fast of N f_ref
+# The start is fast, so that the first references come late into the mux window. A reference more than
+# about 50 ps early stops these cells' ring until it falls (make review-r1), and a start 70 ps slow did so.
 K_SPREAD = 20.0              # % by which K from the settling and both steps may differ
 
 SNAPSHOT_PROBES = [
@@ -1084,7 +1086,7 @@ def two_runs():
         settling_codes = dict(codes, band=found["band"],
                               vctrl=settling_fit.vctrl_for((fit["osc_fa"], fit["osc_fb"], fit["osc_fc"]), v_mid,
                                                            start_rate, core_search.V_LOW, core_search.V_HIGH))
-        print(f"settling: started {SETTLING_AIM * 1e12:.0f} ps a cycle slow, {start_rate / 1e9:.4f} GHz at vctrl "
+        print(f"settling: started {-SETTLING_AIM * 1e12:.0f} ps a cycle fast, {start_rate / 1e9:.4f} GHz at vctrl "
               f"{settling_codes['vctrl']:.4f} V, after a {SETTLING_WARMUP * 1e9:.0f} ns warm-up; +20 ps on edge "
               f"{SETTLING_STEP_EDGE}, back on edge {SETTLING_DOWN_EDGE}; ring, mux, ilfd and counter behavioural, tap_buf, "
               "cml2cmos, sel_gen, PFD, pump, ref_buf, bias and out_buf on transistors", flush=True)

@@ -277,3 +277,13 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 **Divider bench's ring after the gate resistors.** In the sign-off run of c29966d the divider bench's ring deck at ss (band 0, vctrl 1.8 V) found no operating point, the same NaN in bias_beta's xq1, where it had found one before the bank's gate resistors; which points fail changes with small circuit changes, as noted under the bias limit. Its ring deck now falls back, as the ring bench does, to the bias's own point as `.ic` with 1 GΩ shunts, and the bench then runs at ss and ff (benches/divider.py --signoff run alone on 7231d08, schematic: lock margin 7.50 % at both). The same run's planted open band switch no longer applied to osc_bank.sch, whose gate labels are now g0 to g3; the patch ties g3 to vss.
 
 **ff loop past its time limit.** In the sign-off run of c29966d the same tt loop took 3,624 s for 89,270 steps against 2,769 s in the run of 802fbf1, on the same design, and the ff loop passed its bench's 75-minute limit and gave no figure. The cause is the loop's length on a slower machine, not a circuit change; the fix is the two-run form of the plan, which is not built yet (loop_two_run).
+
+## Loop in two runs
+
+**Behavioural ring held to the time step.** The first settling run used the behavioural ring of the first loop, whose stages ramp at a fixed rate and hand over when the input crosses within about 5 ps. At the loop's 6.67 ps largest step and the transistors' default tolerances, nothing made ngspice shorten a step at a hand-over, so each stage delay was rounded to the step grid. The ring's own period between replacements then moved by up to 4 ps from cycle to cycle at a steady vctrl, and the PFD error wandered from −100 to +30 ps over the whole run (tt, scratch run of the settling deck, behavioural oscillator). Each stage is now a first-order lag towards the limited sign of its input, like a CML stage, so its waveforms are smooth over many steps. Its stage time constant and state amplitude are set from three short runs of the ring alone at the loop's time step, which bring the period within 0.02 % of the fitted rate and the swing within 0.5 %.
+
+**Parameter arithmetic inside B-source expressions.** In the first smooth ring, `v(vcc, vss) - {voff + vsw/2}` gave levels 0.285 V high, and `tanh({gain}*v(m)/{vsw/2})` gave a quarter of the gain, so the ring did not start. The braces were not taken as one number. Every expression in the behavioural cells now uses single parameters in parentheses, computed on a `.param` line.
+
+**Settling run started slow stopped its ring.** A settling run started 70 ps a cycle slow of 3.0 GHz brought its second reference 70 ps before the ring's edge. The mux then held stage 1 at the reference's level, the ring stood still for 5.5 ns, and the PFD's 5 ns pulse drove vctrl from 1.20 to 2.09 V, after which the loop ran down to 0 V (tt, scratch run). These cells stop the ring for a reference more than about 50 ps early (review_r1_sweep). The settling run now starts 70 ps a cycle fast, so the first references come late into the window, as the whole loop's start reaches the same side after its first correction.
+
+**A slow current into vctrl after power-up.** Between comparisons, with no pump pulse, vctrl keeps rising: by 2.9 mV in the 5 ns before the first reference edge of the whole loop at tt, 1.1 mV at edge 11 and 0.52 mV at edge 41, where the loop holds with each comparison taking 0.53 mV back (benches/loop.py --whole at tt, this tree, schematic). The current is still settling 400 ns after the supplies ramp, so the zero-charge point that a run of twelve cycles sees lies about 10 ps from the one the loop holds at in the end. The transistor run fits each vctrl move against its own PFD error and the previous one, which takes in the quarter of a comparison's charge that reaches vctrl only in the next cycle, but it can't take in a current that settles over 40 cycles. At tt the fit gives a zero-charge error of −17.5 ps and a period error of 19.4 ps where the whole loop holds at −7.75 ps with a period error of 9.34 ps. The source of the current (the pump's bias filters are the likely place) was not found, and it stays open under period_error.
