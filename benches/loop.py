@@ -700,6 +700,11 @@ SETTLING_AIM = -80e-12       # the settling run's ring starts this much a cycle 
 # about 50 ps early stops these cells' ring until it falls (make review-r1), and a start 70 ps slow did so.
 K_SPREAD = 20.0              # % by which K from the settling and both steps may differ
 
+# Corners whose sign-off runs the whole transistor loop in place of the two runs. At tt the settling
+# run's PFD error alternates by about 28 ps from cycle to cycle after the +20 ps step and holds no
+# cycle, where the whole loop holds 20 (doc/failures.md), so tt keeps the whole loop.
+WHOLE_CORNERS = ("tt",)
+
 SNAPSHOT_PROBES = [
     "v(clk_out_p)", "v(clk_out_n)", "v(xcore.n1p)", "v(xcore.n1n)", "v(xcore.n2p)", "v(xcore.n2n)",
     "v(xcore.n3p)", "v(xcore.n3n)", "v(xcore.clk_p)", "v(xcore.clk_n)", "v(xcore.div_p)", "v(xcore.div_n)",
@@ -1159,6 +1164,9 @@ def main():
                              "with its codes from the bench's printout LOG, without running ngspice")
     args = parser.parse_args()
     if args.whole or args.finished or args.trim is not None or args.suppress_at is not None:
+        return whole_run(args)
+    if spice.corner_name() in WHOLE_CORNERS:
+        print(f"loop: the whole transistor loop stands in for the two runs at {spice.corner_name()}", flush=True)
         return whole_run(args)
     return two_runs()
 
