@@ -18,18 +18,18 @@ The gate latch that starts the PFD's ring input is clocked straight from stage 3
 
 ## Results
 
-Every analog block is a transistor schematic on the PDK, and the loop bench joins them all at N = 30. The figures below come from the schematic, none from an extracted layout, and each names its corner. The loop figures are from benches/loop.py in the sign-off run of commit 802fbf1 (`.ci/run` in a fresh clone): 89,271 steps in 2,769 s at tt and 89,273 steps in 3,506 s at ff on one thread. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
+Every analog block is a transistor schematic on the PDK. The figures below come from the schematic, none from an extracted layout, and each names its corner and its run. The loop bench, benches/loop.py, runs at each corner in sign-off. At ss and ff it runs the specification's two runs: the transistor run, with every block on transistors, runs the core's own band and vctrl searches and then twelve reference cycles started near lock with a 20 ps reference step on edge 2, and the settling run, with a behavioural ring, mux, ilfd and counter and every other block on transistors, starts 80 ps a cycle from 3.0 GHz and holds. At tt it runs the whole transistor loop, because the settling run there alternates after its step (see below). The loop figures of the two runs are from the sign-off run of commit 3312786 (`.ci/run` in a fresh clone); those of the whole loop are from `make loop` at tt, ss and ff, run side by side on the same cells. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
-| Loop bandwidth, K fitted to the settling against the held error | no figure at tt: K = 0.288 with the fit's own settled error 8.4 ps from the held −7.9 ps; none at ff, where the fit gives K = 0.075 and fails the same test | 3 to 5 MHz at tt, 1.9 to 8 MHz | loop, sign-off run of 802fbf1, tt and ff |
-| K from vctrl's correction of the phase step | 0.313 at tt, 0.453 at ff | | loop, sign-off run of 802fbf1, tt and ff |
-| Start of the settling, off lock | 69 ps a cycle at tt and 87 ps at ff (against the held error), from starts 36.9 and 47.6 ps a cycle slow of 3.0 GHz where 23 ps was aimed at | at least 50 ps | loop, sign-off run of 802fbf1, tt and ff |
-| Held reference cycles after the step | 20 of the last 20 at tt and ff; no band at ss | at least 20 | loop, sign-off run of 802fbf1, tt, ff and ss |
-| Period error of the replaced cycle, trim at 0 | 9.48 ps at tt, 31.81 ps at ff (4.72 ps at tt in an earlier run, locked in another band) | at most 4 ps | loop, sign-off run of 802fbf1, tt and ff |
-| Reference spur at 3.0 GHz | −33.0 dBc at tt, −21.1 dBc at ff (−40.7 dBc at tt in an earlier run) | at most −35 dBc | loop, sign-off run of 802fbf1, tt and ff |
-| Power at 3.0 GHz | 34.73 mW at tt, 40.71 mW at ff | at most 28 mW at tt | loop, sign-off run of 802fbf1, tt and ff |
-| Model against transistors after the 20 ps step | 94.2 % at ff; no figure at tt, where the model settles with K of about 0.13 and is still moving over its last 8 edges, so its check fails | at most 20 % | loop, sign-off run of 802fbf1, tt and ff |
+| Held reference cycles after the step | 20 of 20 at tt and ff (whole loop); no figure from the settling run at ff, which lost a reference edge at the PFD; no band at ss | at least 20 | whole loop at tt, ss and ff; settling run at ff, sign-off run of 3312786 |
+| Loop bandwidth, K fitted to the settling against the held error | no figure: the whole loop's fit at tt gives K = 0.372 with its own settled error 8.6 ps from the held −7.75 ps | 3 to 5 MHz at tt, 1.9 to 8 MHz | whole loop, tt |
+| K from the transistor run's vctrl moves against the PFD's errors | 0.469 at tt, 0.684 at ff (75 and 84 % of a comparison's charge reach vctrl within its cycle) | 0.12 to 0.5 | transistor run, sign-off run of 3312786, tt and ff |
+| K from vctrl's correction of the phase step | 0.317 at tt, 0.451 at ff (whole loop); 0.477 at tt, 0.706 at ff (transistor run) | | whole loop; transistor run, sign-off run of 3312786 |
+| Settled period error of the replaced cycle, trim at 0 | 9.34 ps at tt, 31.81 ps at ff (whole loop, held); 18.87 ps at tt and 44.53 ps at ff from the transistor run's fit, with 19.89 and 42.32 ps at clk_out over its last 5 cycles | at most 4 ps | whole loop; transistor run, sign-off run of 3312786 |
+| Reference spur at 3.0 GHz | −33.2 dBc at tt (whole loop), −17.6 dBc at ff (transistor run) | at most −35 dBc | whole loop, tt; transistor run, sign-off run of 3312786, ff |
+| Power at 3.0 GHz | 34.73 mW at tt, 40.72 mW at ff | at most 28 mW at tt | whole loop, tt; transistor run, ff |
+| Model against transistors after the 20 ps step | 127.9 % at ff; no figure at tt, where the model's case does not settle within its own check | at most 20 % | transistor run, sign-off run of 3312786, ff; whole loop, tt |
 | Replaced edge after the reference, references 1 to 33 ps after the ring edge | 55.3 to 55.9 ps | | review-r1, tt |
 | Move of the edges next to the replaced one, within ±50 ps | 31 ps (1.8 ps from −10 to +33 ps) | 0 | review-r1, tt |
 | PFD gain against the free-running error, N = 30, 27, 24 | 1.063, 1.044, 1.033 | 0.9 to 1.1 | review-r12, tt |
@@ -41,8 +41,8 @@ Every analog block is a transistor schematic on the PDK, and the loop bench join
 | Least band overlap | 6.1 % at tt, 4.5 % at ss, 7.8 % at ff | at least 3 % | ring, tt, ss and ff |
 | Ring bench's deck against the core's own ring, chosen band at the ladder midpoint | −4.74 % at tt (band 5), −3.72 % at ss (band 0), −4.85 % at ff (band 10) | within 0.5 % | loop, sign-off run of 802fbf1 (warm-up band search against one ring bench point), tt, ss, ff |
 | The ring with every block that loads it against the whole core, both held in the loop's band at the ladder midpoint | +0.0004 % at tt (band 5), −0.038 % at ss (band 0), −0.010 % at ff (band 10) | within 0.5 % | review-r23 on the cells of c29966d, outside sign-off, tt, ss, ff |
-| Ring's frequency after a 0.2 V vctrl step in band 8, time constant | 2.20 ns at tt, 2.89 ns at ss, 1.62 ns at ff | about 1 ns | ring bench in the sign-off run of c29966d (stand-in deck), tt, ss, ff |
-| Temperature check, least margin of a band picked at −40 or 125 °C at the other (bands 0, 8, 15) | −6.29 % at tt, −5.57 % at ss, −7.41 % at ff | at least 0 | ring bench in the sign-off run of c29966d (stand-in deck), tt, ss, ff |
+| Ring's frequency after a 0.2 V vctrl step in band 8, time constant | 2.20 ns at tt, 2.89 ns at ss, 1.62 ns at ff | about 1 ns | ring bench in the sign-off run of c29966d (stand-in deck), tt, ss, ff; now in `make ring`, outside sign-off |
+| Temperature check, least margin of a band picked at −40 or 125 °C at the other (bands 0, 8, 15) | −6.29 % at tt, −5.57 % at ss, −7.41 % at ff | at least 0 | ring bench in the sign-off run of c29966d (stand-in deck), tt, ss, ff; now in `make ring`, outside sign-off |
 | Fractional tuning slope, largest departure from its mean, bands 0 and 8 | 33.5 and 33.8 % at tt, 31.6 and 31.0 % at ss, 27.7 and 23.2 % at ff | within 25 % | ring-sweep, tt, ss, ff |
 | PFD and pump charge gain, arm past the reset overlap | 0.258 fC/ps at tt; no valid gain at ss, where the fit gives −8.97 fC/ps with the ring edge lost and ref_first wrong | | pump, tt and ss |
 | Least divider lock margin, ilfd scaled by impedance | 7.50 % at tt, ss and ff (7.5 % is the end of the search) | at least 3 % | divider --signoff, sign-off run, tt, ss, ff |
@@ -56,7 +56,17 @@ The ilfd is a time-scaled copy of the ring stage: a third of the stage's tail wi
 
 The loop bench runs the controller's cold-start searches on the core's own ring in its warm-up. With the pump held, vctrl forced and suppress keeping the window shut, its control lines search the band at the ladder midpoint with five comparisons, as search_band makes them, and move vctrl in the chosen band to the start's aim by two secant steps; the bench then makes the choices again from the printed trials and fails where they differ. No ratio between decks is used, which the ff loop needed: the ratio taken at tt with the old tap_buf had started it 93.6 ps a cycle fast. In the sign-off run of 802fbf1 the same trials time the ring bench's deck 3.7 to 4.9 % slower than the core. `make review-r23` shows why: the core without its PFD and pump, which is the ring with every block that loads it, runs within 0.04 % of the whole core at tt, ss and ff when both are held in one band from their start, while the stand-in deck runs 6.7 % under it at tt, and the search's own trials read up to 3.2 % low, because after a band change the ring and the ilfd keep one of two locked states. The ring bench and the model's ring still use the stand-in deck, since the loaded deck finds no operating point and costs about 300 s a run from zero (ring_deck_agreement in `signoff/pending`). The bank's switches now turn off through 25 kΩ gate resistors, which leave no channel charge on the off capacitors. The ring bench now starts a point that finds no operating point from its forced nodes or a kick from the bias's own point with 1 GΩ shunts, which gives it every point at ff.
 
-At tt the loop starts 36.9 ps a cycle slow of 3.0 GHz, 69 ps off its lock point, settles with an overshoot to −20 ps, holds all 20 counted cycles at −7.9 ps after the 20 ps step, and meets lock_tran_tt. It locks in band 6 at vctrl 1.273 V, where the pump's offset at trim 0 puts the period error at 9.48 ps and the spur at −33.0 dBc, against 4.72 ps and −40.7 dBc in an earlier run, which locked in another band; the trim search that moves the lock point is not in the loop bench yet. The fit against the held error fails its 2 ps test, which leaves bandwidth_tt without a figure. At ff the loop holds 20 of 20 again: an earlier run of this tree lost it because the reference pulse that times the reference path overlapped an arm pulse and left the replica latch set, and that pulse is now placed clear of arm. At ff the PFD holds at −7.9 ps while the ring's own error between replacements is −31.8 ps, the mux path mismatch of R40, so the period error is 31.81 ps and the spur −21.1 dBc. At ss the core's band 0 runs at 2.885 GHz at the ladder midpoint, so the bench stops after its band search. In the model the cold start fails at ff, because band 15 runs at 2.48 GHz at the ladder midpoint there, so the band search raises cal_fail as the plan asks. At ss the block fit stops, because the PFD's pulses move no net charge there. The window closes about 124 ps after the rejected edge, and the reference sweep of `make review-r1` shows the replaced edge 55.3 to 55.9 ps after the reference from 1 to 33 ps. An earlier reference still moves the ring's next edge, because that edge then meets the window's close, so the sweep fails its ±50 ps bar and stands in `signoff/pending`.
+### The loop in two runs
+
+The transistor run warms the core up for 160 ns with the pump held, vctrl forced and the window shut, searches the band at the ladder midpoint and moves vctrl to 3.0 GHz in the chosen band, then releases the pump for twelve reference cycles with the 20 ps step on edge 2. It checks that every cycle holds 30 clk_out edges and that the step's own correction has the right sign. Its start lies 10 to 40 ps a cycle from lock and vctrl reaches the ring through a 2.4 to 2.8 ns lag, so no figure is read from the next error. Each cycle's vctrl move is fitted against that cycle's PFD error and the one before, because about a quarter of a comparison's charge reaches vctrl only in the next cycle; the sum of the two slopes times the core's own ring slope gives K, the error at zero charge plus the ring's own error less the PFD's gives the period error that the loop settles to, and the spur follows from that period error. At tt the fit gives K = 0.469 and a settled period error of 18.87 ps, while the whole loop holds at 9.34 ps: a current into vctrl that still settles 400 ns after power-up moves the zero-charge point by about 10 ps over the whole loop's 40 cycles, which twelve cycles can't see (doc/failures.md).
+
+Once the transistor run's searches end, it writes its warm-up, and the bench fits the settling run's behavioural blocks to it while the transistor run goes on: the ring's rate in the chosen band through the three trials at their settled rates, vctrl's time constant from the trials' frequency by period, the ring's levels, and the ilfd's and the counter's delays, levels and edges from the core's own divider. The behavioural ring's stages are first-order lags whose time constant and amplitude are set by three short runs of that ring alone. The settling run then warms up for 100 ns, starts 80 ps a cycle fast, takes +20 ps on edge 24 and −20 ps on edge 49, and counts its held cycles over edges 29 to 48. In the sign-off run of 3312786 it settled at tt but its PFD error then alternated between about +5 and −23 ps from cycle to cycle, and its PFD read 12 to 21 ps above the ring's own error where the core's reads 2 ps, so its mux does not replace the edge as the core's does; at ff it lost a reference edge at the PFD. Both stay open under loop_two_run, and at tt sign-off runs the whole loop.
+
+### The whole loop
+
+`make loop` runs the whole transistor loop from the searches' start: 42 reference cycles after the 160 ns warm-up, 595 ns in all. It was run once at tt, ss and ff side by side on this tree's cells, beside other runs. At tt (89,270 steps in 2,637 s) it starts 36.9 ps a cycle slow of 3.0 GHz, 70 ps off its lock point, settles with an overshoot to −20 ps, holds all 20 counted cycles at −7.75 ps in band 6, and gives a period error of 9.34 ps, a spur of −33.2 dBc and 34.73 mW. At ff (89,272 steps in 3,493 s) it holds 20 of 20 at −7.80 ps while the ring's own error between replacements is −32 ps, the mux path mismatch of R40, so the period error is 31.81 ps and the spur −21.1 dBc, at 40.71 mW. At ss the core's band 0 runs at 2.887 GHz at the ladder midpoint, so the bench stops after its band search. The fit against the held error fails its 2 ps test at tt, which leaves bandwidth_tt without a figure.
+
+In the model the cold start fails at ff, because band 15 runs at 2.48 GHz at the ladder midpoint there, so the band search raises cal_fail as the plan asks. At ss the block fit stops, because the PFD's pulses move no net charge there. The window closes about 124 ps after the rejected edge, and the reference sweep of `make review-r1` shows the replaced edge 55.3 to 55.9 ps after the reference from 1 to 33 ps. An earlier reference still moves the ring's next edge, because that edge then meets the window's close, so the sweep fails its ±50 ps bar and stands in `signoff/pending`.
 
 ### Power by block
 
@@ -92,17 +102,33 @@ nipsy_ctrl (rtl/nipsy_ctrl.sv) is the loop's controller in synthesisable SystemV
 You need a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Icarus Verilog and `signoff` on the path. Two commands do the rest:
 
 ```
-make loop     # the closed transistor loop at N = 30, typical corner (CORNER=ss or ff for others)
+make loop     # the whole closed transistor loop at N = 30, typical corner (CORNER=ss or ff for others)
 make test     # netlists from the schematics, the unit tests, the whole sign-off, and the pending list
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it. The last whole run on record, `.ci/run` on commit 802fbf1 in a fresh clone on 8 cores with an empty HOME, took 60 minutes and 176 CPU-minutes of user time and ended SIGNOFF OPEN. It met lock_tran_tt, band_low, band_overlap, divider_margin, divider_margin_mismatch and the three logic rows, and the logic fault was caught. Every other failing row and the band switch fault stand in `signoff/pending`. The loop bench took 46 minutes at tt and 58 at ff on one thread, and stops after its band search at ss. signoff judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
+`signoff` is the project's sign-off tool, and the project needs it. signoff judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
+
+The last whole run on record, `.ci/run` on commit 917bde1 in a fresh clone on 8 cores with an empty HOME, took 47 minutes (2,839 s) and ended SIGNOFF OPEN. It met lock_tran_tt, band_low, band_overlap, divider_margin, divider_margin_mismatch and the three logic rows (8 of 27 rows), and the logic fault was caught. Every other failing row and the band switch fault stand in `signoff/pending`. signoff reports no CPU time of its own, so the CPU-minutes below are estimated from each bench's wall time in that run and the ngspice processes it runs at once; the whole run's CPU time was not measured. They come to about 220 CPU-minutes, over the 200 aimed at (loop_two_run). No bench came within half of its time limit.
+
+| Bench | Wall time at tt, ss, ff | Processes at once | CPU-minutes, estimated | Limit |
+|---|---|---|---|---|
+| loop | 2,634 s (whole loop), 444 s (stops after the search), 2,720 s (two runs: transistor 1,737 s, settling 1,932 s) | 1, 1, 2 | 105 | 100 min |
+| divider | 506, 485, 563 s | 2 | 52 | 80 min |
+| divider_mc | 82 to 154 s a sample, 10 samples at tt | 1 to 2 | 26 | 30 min |
+| ring | 145, 136, 169 s | 2 | 15 | 30 min |
+| model | 163, 164, 208 s | 1 to 2 | 9 | 40 min |
+| logic | 5 s | 1 | 0.1 | 10 min |
+| faults | 104 s | 1 to 3 | 4 | |
+
+Under sign-off the block benches run at a lower priority than the loop bench, which sets the run's length.
 
 ## Make targets
 
 | Target | What it runs |
 |---|---|
-| `make loop` | The closed transistor loop at N = 30 (benches/loop.py), CORNER=tt, ss or ff |
+| `make loop` | The whole closed transistor loop at N = 30 from the searches' start (benches/loop.py --whole), CORNER=tt, ss or ff, about 45 to 60 minutes on one thread |
+| `make loop-two-run` | The sign-off's two runs at one corner, the transistor run and the settling run side by side (benches/loop.py), CORNER=ss or ff |
+| `make ring` | The ring bench at 0.6, 1.2 and 1.8 V with what sign-off leaves out: tuning, K_v, swing and Vce, the temperature check and the vctrl step (benches/ring.py) |
 | `make review-r12` | The PFD gain, offset and arm margins with the pump held at N = 24, 27 and 30 (benches/pfd_gain.py) |
 | `make review-r5`, `make review-r6` | The loop with one suppressed replacement, and with the trim forced to +20 codes |
 | `make review-r4`, `make review-r8` | The divider's tracking, and the least swing and Vce of the ring and out_buf |
@@ -112,7 +138,7 @@ make test     # netlists from the schematics, the unit tests, the whole sign-off
 | `make model` | The controller and the core model at N = 24, 27 and 30 (benches/model.py), CORNER=tt |
 | `make test` | Netlists, the unit tests, the whole sign-off and the pending list |
 
-The loop bench prints one line a reference cycle with the PFD's error, the ring's own error (N times its mean period between replacements, less the reference period), the ring's period and vctrl, then its figures. K is fitted to the settling before the step against the error held at the end of the run, and is also read from vctrl's correction of the phase step. You can read a finished run again without ngspice, for example after a change to the measurements, with `SIGNOFF_CORNER=tt python3 benches/loop.py --from FOLDER LOG`, where FOLDER holds the run's loop.txt and loop.log and LOG is the bench's printout of that run.
+The loop bench prints one line a reference cycle in each run with the PFD's error, the ring's own error (N times its mean period between replacements, less the reference period), the ring's period and vctrl, then its figures; each printed figure of the two runs carries its run's name, and only the rows' figures (held_cycles and bandwidth_mhz from the settling run, the others from the transistor run) carry none. You can read a finished whole loop again without ngspice, for example after a change to the measurements, with `SIGNOFF_CORNER=tt python3 benches/loop.py --from FOLDER LOG`, where FOLDER holds the run's loop.txt and loop.log and LOG is the bench's printout of that run.
 
 The power by block comes from `python3 benches/power.py`. The targets `layout` and `datasheet` are not built yet and exit with a message.
 

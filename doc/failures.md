@@ -286,4 +286,6 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **Settling run started slow stopped its ring.** A settling run started 70 ps a cycle slow of 3.0 GHz brought its second reference 70 ps before the ring's edge. The mux then held stage 1 at the reference's level, the ring stood still for 5.5 ns, and the PFD's 5 ns pulse drove vctrl from 1.20 to 2.09 V, after which the loop ran down to 0 V (tt, scratch run). These cells stop the ring for a reference more than about 50 ps early (review_r1_sweep). The settling run now starts 70 ps a cycle fast, so the first references come late into the window, as the whole loop's start reaches the same side after its first correction.
 
-**A slow current into vctrl after power-up.** Between comparisons, with no pump pulse, vctrl keeps rising: by 2.9 mV in the 5 ns before the first reference edge of the whole loop at tt, 1.1 mV at edge 11 and 0.52 mV at edge 41, where the loop holds with each comparison taking 0.53 mV back (benches/loop.py --whole at tt, this tree, schematic). The current is still settling 400 ns after the supplies ramp, so the zero-charge point that a run of twelve cycles sees lies about 10 ps from the one the loop holds at in the end. The transistor run fits each vctrl move against its own PFD error and the previous one, which takes in the quarter of a comparison's charge that reaches vctrl only in the next cycle, but it can't take in a current that settles over 40 cycles. At tt the fit gives a zero-charge error of −17.5 ps and a period error of 19.4 ps where the whole loop holds at −7.75 ps with a period error of 9.34 ps. The source of the current (the pump's bias filters are the likely place) was not found, and it stays open under period_error.
+**A slow current into vctrl after power-up.** Between comparisons, with no pump pulse, vctrl keeps rising: by 2.9 mV in the 5 ns before the first reference edge of the whole loop at tt, 1.1 mV at edge 11 and 0.52 mV at edge 41, where the loop holds with each comparison taking 0.53 mV back (benches/loop.py --whole at tt, this tree, schematic). The current is still settling 400 ns after the supplies ramp, so the zero-charge point that a run of twelve cycles sees lies about 10 ps from the one the loop holds at in the end. The transistor run fits each vctrl move against its own PFD error and the previous one, which takes in the quarter of a comparison's charge that reaches vctrl only in the next cycle, but it can't take in a current that settles over 40 cycles. At tt the fit gives a zero-charge error of −16.87 ps and a period error of 18.87 ps (sign-off run of 3312786) where the whole loop holds at −7.75 ps with a period error of 9.34 ps. The source of the current (the pump's bias filters are the likely place) was not found, and it stays open under period_error.
+
+**Settling run alternating at tt.** In the sign-off run of 3312786 the settling run at tt settled from 80 ps a cycle fast to about −16 ps over 23 cycles, but after its +20 ps step its PFD error alternated between about +5 and −23 ps and vctrl by 2.2 mV from cycle to cycle, and no counted cycle held. Its PFD read 12 to 21 ps above the behavioural ring's own error where the core's reads 2 ps, so the behavioural mux, which blends the reference and the ring's edge through its select, replaces the edge later than the core's mux and with a delay that depends on where the reference falls. The whole loop on transistors at tt holds after the same step. The settling run's mux is not fitted to a reference sweep yet, and sign-off runs the whole loop at tt. At ff the same run lost one reference edge at the PFD (53 edges at the mux, 52 at the PFD) and gave no figure.
