@@ -6,6 +6,8 @@
 * transistor cell on the same nets and wire loads. The sampler takes part
 * only on suppressed cycles, which this run has none of, so it is left out
 * and early is held low.
+* The behavioural ilfd has no injector gates, so tap_buf's outputs carry only
+* sel_gen's inputs and the wire loads here, lighter than in the core.
 .subckt nipsy_settling ref_in clk_out_p clk_out_n
 + band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
 + strim5 strim4 strim3 strim2 strim1 strim0
