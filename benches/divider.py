@@ -412,7 +412,7 @@ def divider_deck(band, vctrl, injection=None, ratio=2, swallow=False, tstop=LOCK
         ]
         probes = "v(div_p)-v(div_n) v(div_cmos) v(pulse) i(vdiv)"
     lines += [
-        "* sel_gen input pairs and controller inputs",
+        "* sel_retime input pairs and controller inputs",
         "xsel1 sel_c1 clk_p sel_e1 vss npn13G2 Nx=1",
         "xsel2 sel_c2 clk_n sel_e1 vss npn13G2 Nx=1",
         f"xsel3 sel_e1 vbn vss vss {UNIT}",

@@ -13,6 +13,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import core_search  # noqa: E402
 import logic  # noqa: E402
 import measure  # noqa: E402
+import replacement  # noqa: E402
 import ring  # noqa: E402
 import searches  # noqa: E402
 import settling_fit  # noqa: E402
@@ -20,7 +21,7 @@ import spice  # noqa: E402
 
 CELLS = [
     "bias_beta", "osc_tail", "osc_mux", "osc_stage", "osc_bank",
-    "tap_buf", "ilfd", "cml2cmos", "tspc_div", "sel_gen",
+    "tap_buf", "ilfd", "cml2cmos", "tspc_div", "sel_gen", "sel_retime",
     "ref_buf", "pfd", "pump", "sampler", "out_buf",
 ]
 LEVELS = ["osc_ring.spice", "divider.spice", "nipsy_core.spice"]
@@ -189,8 +190,9 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets
 
     steps lists (edge, shift) reference phase steps, each shift in s from the first edge on; by
     default one step of `step` on STEP_EDGE. force holds vctrl at codes["vctrl"] until the pump is
-    released. snapshot, as dict(file=, probes=), writes those vectors once the searches end and
-    prints "snapshot written", so that a second run can be fitted to the warm-up while this one goes on.
+    released. snapshot, as dict(file=, probes=), writes those vectors once the first reference edge's
+    window has closed and prints "snapshot written", so that a second run can be fitted to the warm-up
+    while this one goes on.
     """
     c = spice.corner()
     n = codes.get("n", N)
@@ -253,8 +255,6 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets
             *core_search.control_lines(search["target"], search["start_target"], codes["vctrl"], c["vddl"]),
             "if out_of_range = 0",
         ]
-        if snapshot:
-            lines += [f"wrdata {snapshot['file']} " + " ".join(snapshot["probes"]), "echo snapshot written"]
         lines += [
             "delete all",
             f"stop when time > {warmup - PROBE - 1e-9:.6e}",
@@ -299,6 +299,16 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets
         *(drift_lines(n) if offsets else []),
         "delete all",
     ]
+    if snapshot:
+        lines += [
+            "* write the warm-up and the first window, which the settling run's fit reads",
+            f"let snapshot_at = first + {SNAPSHOT_AFTER:.4e}",
+            "stop when time > $&snapshot_at",
+            "resume",
+            f"wrdata {snapshot['file']} " + " ".join(snapshot["probes"]),
+            "echo snapshot written",
+            "delete all",
+        ]
 
     # move the reference between two of its edges, each step's shift counted from the first edge
     for edge, shift in steps:
@@ -691,6 +701,7 @@ FIT_CYCLES = range(1, 12)    # comparisons whose vctrl move the fit reads; edge 
 VCTRL_BEFORE = 2e-9          # vctrl is read this long before each reference edge, clear of the pump's dip
 CLK_CYCLES = 5               # last cycles whose clk_out period error is printed beside the fit's
 MODEL_EDGES = 60             # the model runs on past the transistor run until its own error settles
+SNAPSHOT_AFTER = 1e-9        # the snapshot is written this long after the first reference edge
 SETTLING_WARMUP = 100e-9
 SETTLING_EDGES = 52
 SETTLING_STEP_EDGE = 24      # the +20 ps step, after 23 cycles of settling
@@ -699,28 +710,29 @@ SETTLING_AIM = -80e-12       # the settling run's ring starts this much a cycle 
 # The start is fast, so that the first references come late into the mux window. A reference more than
 # about 50 ps early stops these cells' ring until it falls (make review-r1), and a start 70 ps slow did so.
 K_SPREAD = 20.0              # % by which K from the settling and both steps may differ
+CURVE_SPAN = (-5e-12, 50e-12)  # reference offsets from the ring's edge around the loop's lock point
 
 # Corners whose sign-off runs the whole transistor loop in place of the two runs. At tt the settling
 # run's PFD error alternates by about 28 ps from cycle to cycle after the +20 ps step and holds no
 # cycle, where the whole loop holds 20 (doc/failures.md), so tt keeps the whole loop.
-WHOLE_CORNERS = ("tt",)
+WHOLE_CORNERS = ()
 
 SNAPSHOT_PROBES = [
     "v(clk_out_p)", "v(clk_out_n)", "v(xcore.n1p)", "v(xcore.n1n)", "v(xcore.n2p)", "v(xcore.n2n)",
     "v(xcore.n3p)", "v(xcore.n3n)", "v(xcore.clk_p)", "v(xcore.clk_n)", "v(xcore.div_p)", "v(xcore.div_n)",
-    "v(xcore.div_cmos)", "v(pulse)",
+    "v(xcore.div_cmos)", "v(pulse)", "v(xcore.sel_p)", "v(xcore.sel_n)",
 ]
 TRANSISTOR_PROBES = list(dict.fromkeys(PROBES + SNAPSHOT_PROBES))
 SETTLING_CELLS = ["bias_beta", "tap_buf", "cml2cmos", "sel_gen", "ref_buf", "pfd", "pump", "out_buf"]
 SETTLING_LEVELS = ["behavioural/osc.spice", "behavioural/ilfd.spice", "behavioural/counter.spice",
-                   "nipsy_settling.spice"]
+                   "behavioural/sel_retime.spice", "nipsy_settling.spice"]
 
 
 class CheckFailed(RuntimeError):
     pass
 
 
-def snapshot_fit(data, found, vdd, vddl, v_mid):
+def snapshot_fit(data, found, vdd, vddl, v_mid, first):
     """Parameters of the behavioural oscillator and dividers from the transistor run's warm-up.
 
     data holds the snapshot's columns in SNAPSHOT_PROBES order, found the searches' result. The ring
@@ -748,6 +760,21 @@ def snapshot_fit(data, found, vdd, vddl, v_mid):
     stages = [measure.edges(t[last], v[f"v(xcore.n{k}p)"][last] - v[f"v(xcore.n{k}n)"][last]) for k in (1, 2, 3)]
     tmux = ring.stage_delays(stages)[0]
 
+    # window opening and close about the ring edge that it rejects, at the mux's ring input, for the
+    # first reference edge (the window is shut through the searches)
+    near = t >= first - 0.5e-9
+    opens = measure.edges(t[near], v["v(xcore.sel_p)"][near] - v["v(xcore.sel_n)"][near])
+    closes = measure.edges(t[near], v["v(xcore.sel_n)"][near] - v["v(xcore.sel_p)"][near])
+    rises = measure.edges(t[near], v["v(xcore.n3n)"][near] - v["v(xcore.n3p)"][near])
+    if opens.size == 0 or closes[closes > opens[0]].size == 0:
+        raise spice.SimulationError("the snapshot holds no whole window at the first reference edge")
+    closed = closes[closes > opens[0]][0]
+    rejected = rises[(rises > opens[0]) & (rises < closed)]
+    if rejected.size != 1:
+        raise spice.SimulationError(f"the first window holds {rejected.size} rising ring edges at the mux's "
+                                    "ring input, not one")
+    window_open, window_close = rejected[0] - opens[0], closed - rejected[0]
+
     # ilfd delay from tap_buf's edge, its levels and edge
     clk = measure.edges(t[last], v["v(xcore.clk_p)"][last] - v["v(xcore.clk_n)"][last])
     div = measure.edges(t[last], v["v(xcore.div_p)"][last] - v["v(xcore.div_n)"][last])
@@ -774,60 +801,41 @@ def snapshot_fit(data, found, vdd, vddl, v_mid):
 
     return dict(
         osc_fa=rate[0], osc_fb=rate[1], osc_fc=rate[2], osc_v0=v_mid, osc_tau=tau, core_tmux=tmux,
-        osc_voff=vdd - high, osc_vsw=high - low,
+        osc_voff=vdd - high, osc_vsw=high - low, core_window_open=float(window_open),
+        core_window_close=float(window_close),
         ilfd_tdelay=ilfd_delay, ilfd_voff=vdd - div_high, ilfd_vsw=div_high - div_low, ilfd_tedge=div_edge,
         count_tdelay=count_delay, count_tedge=count_edge, count_vth=vddl / 2,
     )
 
 
-def calibrate_oscillator(fit, folder, target_error=2e-4, swing_error=5e-3, tries=6):
-    """Stage time constant and state amplitude that give the behavioural ring the fitted rate and swing.
+def fit_oscillator(fit, folder, band, vctrl, temp):
+    """The behavioural ring's stage split, reference skew, time constant and amplitude.
 
-    Runs the oscillator alone at fit's v0, window shut, at the loop's time step, and scales both
-    until the ring's period lies within target_error of 1/fa and its swing within swing_error of
-    vsw. Both scale exactly with the stage time constant, so the rate converges in one or two runs.
+    The mux's replaced-edge curve comes from a reference sweep on the ring bench's deck in the run's
+    band and vctrl, with the window placed about the ring's own edge as the core's sel_gen placed it
+    for the transistor run's first reference edge. The window's opening can delay the edge that it
+    rejects, and the sweep places its
+    windows about the undelayed edge, so a first sweep measures that delay and a second one
+    places the windows with it. The behavioural ring is then fitted to the curve and calibrated to
+    the fitted rate and swing.
     """
-    scale, amp = 0.31, 0.58
-    for attempt in range(tries):
-        lines = [
-            "* behavioural oscillator alone",
-            spice.include_spice("behavioural/osc.spice"),
-            f"vcc vcc 0 {fit['osc_voff'] + 2.3:.6f}",
-            f"vctrl vctrl 0 {fit['osc_v0']:.6f}",
-            "vsel_p sel_p 0 1.5",
-            "vsel_n sel_n 0 1.8",
-            "vref_p ref_p 0 2.0",
-            "vref_n ref_n 0 2.3",
-            "xosc vctrl ref_p ref_n sel_p sel_n n1p n1n n2p n2n n3p n3n vcc 0 osc_beh "
-            + " ".join(f"{name}={fit['osc_' + name]:.6e}" for name in ("fa", "fb", "fc", "v0", "tau", "voff", "vsw"))
-            + f" scale={scale:.8f} amp={amp:.6f}",
-            f".ic v(xosc.vlag)={fit['osc_v0']:.6f}",
-            ".options method=trap",
-            ".control",
-            f"tran {FIRST_STEP:.1e} 25n 0 {T_MAX:.4e} uic",
-            "let ring = v(n3p) - v(n3n)",
-            "meas tran first when ring=0 rise=10 td=5n",
-            "meas tran last when ring=0 rise=50 td=5n",
-            "meas tran high max v(n3p) from=5n",
-            "meas tran low min v(n3p) from=5n",
-            "let period_ps = (last - first) / 40 * 1e12",
-            "let swing_mv = (high - low) * 1e3",
-            "echo calibration: period_ps = $&period_ps swing_mv = $&swing_mv",
-            ".endc",
-            ".end",
-        ]
-        text = spice.run("\n".join(lines) + "\n", folder, f"calibrate{attempt}")
-        found = re.search(r"^calibration: period_ps = (\S+) swing_mv = (\S+)$", text, re.M)
-        if not found:
-            raise spice.SimulationError(f"the oscillator's calibration run {attempt} printed no period")
-        period, swing = float(found.group(1)) * 1e-12, float(found.group(2)) * 1e-3
-        target = 1.0 / fit["osc_fa"]
-        if abs(period / target - 1) < target_error and abs(swing / fit["osc_vsw"] - 1) < swing_error:
-            return scale, amp
-        scale *= target / period
-        amp *= swing / fit["osc_vsw"]
-    raise spice.SimulationError(f"the behavioural ring's period {period * 1e12:.3f} ps and swing {swing * 1e3:.1f} mV "
-                                f"did not reach {target * 1e12:.3f} ps and {fit['osc_vsw'] * 1e3:.1f} mV in {tries} runs")
+    window = (fit["core_window_open"], fit["core_window_close"])
+    for attempt in range(2):
+        sweep = folder / f"sweep{attempt}"
+        spice.run(replacement.transistor_deck(band, vctrl, window), sweep, "replacement")
+        offset, shift, phase, _ = replacement.replacements(*replacement.read(sweep))
+        delay = float(np.median(shift))
+        window = (fit["core_window_open"] - delay, fit["core_window_close"] + delay) if attempt == 0 else window
+    replacement.print_sweep("settling: core sweep", offset, shift, phase, _)
+    target = replacement.curve(offset, phase, CURVE_SPAN)
+    params = {name[4:]: value for name, value in fit.items() if name.startswith("osc_")}
+    params["vsel"] = 2 * 1.380649e-23 * (temp + 273.15) / 1.602177e-19
+    params, found = replacement.fit_mux(target, params, spice.corner()["vdd"], folder / "fit", T_MAX, window,
+                                        span=CURVE_SPAN)
+    fit.update({f"osc_{name}": value for name, value in params.items()})
+    fit.update(core_curve_slope=target[0], core_curve_phase=target[1], core_rejected_delay=delay,
+               beh_curve_slope=found[0], beh_curve_phase=found[1])
+    return fit
 
 
 def print_fit(fit):
@@ -839,6 +847,14 @@ def print_fit(fit):
           f"{fit['ilfd_voff'] * 1e3:.0f} mV under vcc, swing {fit['ilfd_vsw'] * 1e3:.0f} mV, edge "
           f"{fit['ilfd_tedge'] * 1e12:.1f} ps; counter {fit['count_tdelay'] * 1e12:.1f} ps after div_cmos, "
           f"edge {fit['count_tedge'] * 1e12:.1f} ps", flush=True)
+    print(f"settling: the core's first window opens {fit['core_window_open'] * 1e12:.1f} ps before the ring edge "
+          f"that it rejects and closes {fit['core_window_close'] * 1e12:.1f} ps after it; its opening delays that edge "
+          f"{fit['core_rejected_delay'] * 1e12:.1f} ps on the ring deck", flush=True)
+    print(f"settling: replaced-edge curve, the new phase's slope against the reference's offset and its value at "
+          f"zero offset: core {fit['core_curve_slope']:.3f} and {fit['core_curve_phase'] * 1e12:.2f} ps, behavioural "
+          f"{fit['beh_curve_slope']:.3f} and {fit['beh_curve_phase'] * 1e12:.2f} ps, with the fast lag "
+          f"{fit['osc_split']:.3f} of the stage time constant and the reference path {fit['osc_skew'] * 1e12:.2f} ps "
+          "slower than the ring path", flush=True)
     print(f"settling: the behavioural ring alone runs at the fitted rate with its stage time constant "
           f"{fit['osc_scale']:.4f} of a period and its states swinging +-{fit['osc_amp']:.3f}", flush=True)
     print(f"settling_vctrl_tau_ns = {fit['osc_tau'] * 1e9:.4g}")
@@ -1031,7 +1047,7 @@ def transistor_deck(codes, folder, search):
 
 def settling_deck(codes, folder, fit):
     stop = SETTLING_WARMUP + (SETTLING_EDGES + 0.5) * T_REF
-    params = [".param " + " ".join(f"{name}={value:.8e}" for name, value in fit.items() if not name.startswith("core_"))]
+    params = [".param " + " ".join(f"{name}={value:.8e}" for name, value in fit.items() if name.startswith(("osc_", "ilfd_", "count_")))]
     return deck(stop, codes, folder, core="nipsy_settling", cells=SETTLING_CELLS, hierarchy=SETTLING_LEVELS,
                 warmup=SETTLING_WARMUP, steps=[(SETTLING_STEP_EDGE, STEP), (SETTLING_DOWN_EDGE, 0.0)], force=True,
                 params=params)
@@ -1081,11 +1097,12 @@ def two_runs():
 
         # settling run, fitted to the warm-up while the transistor run goes on
         try:
-            fit = snapshot_fit(spice.read_wrdata(folder / "transistor" / "warmup.txt"), found, c["vdd"], c["vddl"], v_mid)
+            fit = snapshot_fit(spice.read_wrdata(folder / "transistor" / "warmup.txt"), found, c["vdd"], c["vddl"], v_mid,
+                               first_edge(text, "transistor"))
         except (ValueError, spice.SimulationError):
             transistor.stop()
             raise
-        fit["osc_scale"], fit["osc_amp"] = calibrate_oscillator(fit, folder / "calibration")
+        fit = fit_oscillator(fit, folder / "calibration", found["band"], found["vctrl"], c["temp"])
         print_fit(fit)
         start_rate = N / (T_REF + SETTLING_AIM)
         settling_codes = dict(codes, band=found["band"],

@@ -24,7 +24,7 @@ BUDGET = [
     ("ring, mux, stages and osc_tail", ("xring",), 6.0),
     ("divider: tap_buf, ilfd, cml2cmos, tspc_div", ("xdiv",), 1.3 + 2.0 + 1.5),
     ("bias_beta", ("xbias",), 1.75),
-    ("sel_gen", ("xsel",), 6.0),
+    ("sel_gen", ("xsel", "xretime"), 6.0),
     ("ref_buf, pfd, sampler", ("xref", "xpfd", "xsamp"), 2.5),
     ("pump", ("xpump",), 1.5),
     ("out_buf", ("xout",), 3.5),

@@ -2,6 +2,7 @@
 
 import argparse
 import pathlib
+import re
 import sys
 import time
 
@@ -151,11 +152,15 @@ def expected_gate(i, delay):
     return first + delay * T + 1.5 * T
 
 
-def deck(stop):
+def deck(stop, behavioural=False):
     vdd, vddl = spice.corner()["vdd"], spice.corner()["vddl"]
     high, low = vdd, vdd - 0.3
     div_high, div_low = vdd - DIV_DROP, vdd - DIV_DROP - 0.35
-    lines = [spice.header(), f".include {spice.STDCELL}", spice.cells(["sel_gen"])]
+    lines = [spice.header(), f".include {spice.STDCELL}"]
+    if behavioural:
+        lines += [spice.cells(["sel_gen"]), spice.include_spice("behavioural/sel_retime.spice")]
+    else:
+        lines.append(spice.cells(["sel_gen", "sel_retime"]))
     lines.append("""
 * skip the operating point: the chain of symmetric latches has no DC solution that Newton
 * finds, and a transient from zero settles within 1 ns
@@ -208,9 +213,12 @@ Xbn vbn vbn 0 0 sg13_hv_nmos w=100u l=1u ng=20 m=1 as=20.5p ad=19p ps=118.2u pd=
     lines.append("Xrrf_p rfp_s ref_p 0 rppd w=1u l=1.66u m=1 b=0")
     lines.append("Xrrf_n rfn_s ref_n 0 rppd w=1u l=1.66u m=1 b=0")
 
-    lines.append("""
-Xdut pulse div_p div_n clk_p clk_n ring_p ring_n ref_p ref_n delay1 delay0 suppress sel_p sel_n gate_p gate_n
-+ rgate_p rgate_n arm in_window vbn vcc vddl 0 sel_gen
+    retime = "sel_retime_beh" if behavioural else "sel_retime"
+    lines.append(f"""
+Xretime pulse div_p div_n clk_p clk_n delay1 delay0 suppress l4_p l4_n vref l3_p l3_n l5_p arm_p arm_n sup arm
++ vbn vcc vddl 0 {retime}
+Xdut ring_p ring_n ref_p ref_n l3_p l3_n l5_p arm_p arm_n sup sel_p sel_n gate_p gate_n
++ rgate_p rgate_n in_window l4_p l4_n vref vbn vcc vddl 0 sel_gen
 
 * mux select pair, six units
 Xms_p vccl sel_p ms_e 0 npn13G2 Nx=1
@@ -395,17 +403,23 @@ def ring_timing(data, ring_data, vddl):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ratio", type=int, default=30, choices=(24, 27, 30))
+    parser.add_argument("--behavioural-retime", action="store_true",
+                        help="run sel_retime as the behavioural model of the settling run")
     args = parser.parse_args()
     set_ratio(args.ratio)
-    folder = spice.workdir(f"sel_gen_n{args.ratio}")
+    suffix = "_beh" if args.behavioural_retime else ""
+    folder = spice.workdir(f"sel_gen_n{args.ratio}{suffix}")
     # run one cycle past the plan
     # in_window is read a counter cycle after each reference edge, so the last swept cycle's read
     # needs that much more waveform.
     stop = START + (len(PLAN) + 1) * CYCLE
-    print(f"sel_gen at {spice.corner_name()}, N = {args.ratio}: transient to {stop * 1e9:.1f} ns", flush=True)
+    retime = "behavioural" if args.behavioural_retime else "transistor"
+    print(f"sel_gen at {spice.corner_name()}, N = {args.ratio}, {retime} sel_retime: "
+          f"transient to {stop * 1e9:.1f} ns", flush=True)
     began = time.time()
-    spice.run(deck(stop), folder, "sel_gen")
-    print(f"transient took {time.time() - began:.0f} s", flush=True)
+    text = spice.run(deck(stop, args.behavioural_retime), folder, "sel_gen")
+    steps = re.search(r"No\. of Data Rows\s*:\s*(\d+)", text)
+    print(f"transient took {time.time() - began:.0f} s, {steps.group(1) if steps else 'unknown'} steps", flush=True)
     data = spice.read_wrdata(folder / "sel_gen.dat")
     timing = ring_timing(data, spice.read_wrdata(folder / "sel_gen_ring.dat"), spice.corner()["vddl"])
     for name, value in timing.items():
@@ -413,6 +427,7 @@ def main():
     result = measure(data, spice.corner()["vddl"])
     for name, value in result.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
 
 
 if __name__ == "__main__":

@@ -1,10 +1,13 @@
 """ngspice runner"""
 
+import atexit
 import os
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
+import sys
 import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -31,6 +34,22 @@ CROSSINGS = {
 
 class SimulationError(RuntimeError):
     pass
+
+
+_STARTED = time.time()
+
+
+def _time_report():
+    """Wall and CPU time of the bench and every ngspice run it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
+    print(f"bench time: {time.time() - _STARTED:.0f} s wall, {cpu:.0f} s CPU", file=sys.stderr, flush=True)
+
+
+# log each sign-off bench's time for the README's table
+if "SIGNOFF_DIR" in os.environ:
+    atexit.register(_time_report)
 
 
 def corner_name():

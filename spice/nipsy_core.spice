@@ -22,8 +22,11 @@ xdiv n3p n3n vbm vbx vbn band3 band2 band1 band0 ratio1 ratio0 swallow div_reset
 * The gate latch is clocked from stage 3 itself (ring_p = n3n, the mux's
 * ring_p input), so the PFD sees the ring's own N-th edge before the mux
 * drops it, and the replica latch is clocked from ref_p/ref_n at the mux.
-xsel pulse div_p div_n clk_p clk_n n3n n3p ref_p ref_n delay1 delay0 suppress
-+ sel_p sel_n gate_p gate_n rgate_p rgate_n arm in_window vbn vcc vddl vss sel_gen
+* The routes between xretime and xsel are loaded inside the two cells.
+xretime pulse div_p div_n clk_p clk_n delay1 delay0 suppress sel_l4_p sel_l4_n sel_vref
++ sel_l3_p sel_l3_n sel_l5_p sel_arm_p sel_arm_n sel_sup arm vbn vcc vddl vss sel_retime
+xsel n3n n3p ref_p ref_n sel_l3_p sel_l3_n sel_l5_p sel_arm_p sel_arm_n sel_sup
++ sel_p sel_n gate_p gate_n rgate_p rgate_n in_window sel_l4_p sel_l4_n sel_vref vbn vcc vddl vss sel_gen
 
 * reference and the PFD inputs
 xref ref_in rgate_p rgate_n gate_p gate_n ref_p ref_n ref_cmos ring_cmos vbn vcc vddl vss ref_buf

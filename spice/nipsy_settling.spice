@@ -2,8 +2,10 @@
 
 * The oscillator (ring and mux) and the dividers (ilfd and counter) are
 * behavioural, fitted by the loop bench at its corner through the .param
-* values osc_* , ilfd_* and count_*. Every other block is the core's own
-* transistor cell on the same nets and wire loads. The sampler takes part
+* values osc_* , ilfd_* and count_*. sel_gen's divided-rate half,
+* sel_retime, is behavioural with its tt timing (its own defaults); the
+* ring-rate half, sel_gen, stays on transistors. Every other block is the
+* core's own transistor cell on the same nets and wire loads. The sampler takes part
 * only on suppressed cycles, which this run has none of, so it is left out
 * and early is held low.
 * The behavioural ilfd has no injector gates, so tap_buf's outputs carry only
@@ -21,7 +23,7 @@ xbias vbn vcc vss bias_beta
 * ring with its mux
 xring vctrl ref_p ref_n sel_p sel_n n1p n1n n2p n2n n3p n3n vcc vss osc_beh
 + fa={osc_fa} fb={osc_fb} fc={osc_fc} v0={osc_v0} tau={osc_tau} scale={osc_scale} amp={osc_amp}
-+ voff={osc_voff} vsw={osc_vsw}
++ voff={osc_voff} vsw={osc_vsw} split={osc_split} skew={osc_skew} vsel={osc_vsel}
 
 * tap buffer on the mux's ring input, then the dividers
 xtap n3p n3n clk_p clk_n vbn vcc vss tap_buf
@@ -32,8 +34,10 @@ xcount div_cmos pulse vddl vss counter_beh modulus=10 tdelay={count_tdelay} tedg
 + vth={count_vth}
 
 * window, PFD gate, its replica and the arm pulse
-xsel pulse div_p div_n clk_p clk_n n3n n3p ref_p ref_n delay1 delay0 suppress
-+ sel_p sel_n gate_p gate_n rgate_p rgate_n arm in_window vbn vcc vddl vss sel_gen
+xretime pulse div_p div_n clk_p clk_n delay1 delay0 suppress sel_l4_p sel_l4_n sel_vref
++ sel_l3_p sel_l3_n sel_l5_p sel_arm_p sel_arm_n sel_sup arm vbn vcc vddl vss sel_retime_beh
+xsel n3n n3p ref_p ref_n sel_l3_p sel_l3_n sel_l5_p sel_arm_p sel_arm_n sel_sup
++ sel_p sel_n gate_p gate_n rgate_p rgate_n in_window sel_l4_p sel_l4_n sel_vref vbn vcc vddl vss sel_gen
 
 * reference and the PFD inputs
 xref ref_in rgate_p rgate_n gate_p gate_n ref_p ref_n ref_cmos ring_cmos vbn vcc vddl vss ref_buf

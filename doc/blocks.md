@@ -118,20 +118,41 @@ An output limit for bias_beta (M20, a pMOS in M18's source whose gate comes from
 
 ### sel_gen
 
+sel_gen holds only the latches that a ring or reference edge decides: the window latch H3 and the gate latch L4 on stage 3, the replica latch on the reference, the in_window flop, the window NOR with its select followers and the gate's NOR stage. Their data come from sel_retime.
+
+| Port | Dir | Level | Meaning |
+|---|---|---|---|
+| ring_p, ring_n | in | CML1 | Stage 3 output, the mux's ring input (n3n, n3p), clocks H3 and L4 |
+| ref_p, ref_n | in | CML1 | Reference at the mux, clocks the replica latch and the in_window flop |
+| l3_p, l3_n | in | CML1 | Data of H3, from sel_retime's L3 |
+| l5_p | in | CML1 | Second input of the gate NOR, low while the gate rises |
+| arm_p, arm_n | in | CML1 | Data of the replica latch |
+| sup | in | CMOS | Suppress key for the window NOR, set at the counter pulse |
+| sel_p, sel_n | out | CML2 | Half-period mux window |
+| gate_p, gate_n | out | CML1 | One-period PFD gate, rising on the ring's own N-th edge at the mux input |
+| rgate_p, rgate_n | out | CML1 | Replica gate, rising on the reference edge through a copy of the gate's latch and NOR |
+| in_window | out | CMOS | The reference edge fell inside the mux window |
+| l4_p, l4_n | out | CML1 | L4's output, the data of sel_retime's H4 |
+| vref | out | analog | Mid-swing reference for sel_retime's arm OR |
+| vbn | in | analog | |
+| vcc, vddl, vss | supply | | |
+
+### sel_retime
+
+sel_retime retimes the counter pulse on div_p and delays it by 0 to 2 ring cycles in a flop chain on the clock followers, then drives the window and gate data, the arm pulse and the suppress key. None of its outputs is an edge that the PFD compares, so the loop bench's settling run can use its behavioural model (spice/behavioural/sel_retime.spice) beside sel_gen on transistors.
+
 | Port | Dir | Level | Meaning |
 |---|---|---|---|
 | pulse | in | CMOS | Counter pulse |
 | div_p, div_n | in | DIV | ilfd output, retimes the counter pulse |
-| clk_p, clk_n | in | CML1 | Full-rate ring phase from tap_buf, clocks the counter retiming and most of the flop chain |
-| ring_p, ring_n | in | CML1 | Stage 3 output, the mux's ring input (n3n, n3p), clocks the window latch H3 and the gate latch L4 |
-| ref_p, ref_n | in | CML1 | Reference at the mux, clocks the replica latch and the in_window flop |
+| clk_p, clk_n | in | CML1 | Full-rate ring phase from tap_buf, clocks the followers of the flop chain |
 | delay1, delay0 | in | CMOS | Delay select, 0 to 2 ring cycles |
 | suppress | in | CMOS | Blocks the mux window of the next cycle |
-| sel_p, sel_n | out | CML2 | Half-period mux window |
-| gate_p, gate_n | out | CML1 | One-period PFD gate, rising on the ring's own N-th edge at the mux input |
-| rgate_p, rgate_n | out | CML1 | Replica gate, rising on the reference edge through a copy of the gate's latch and NOR |
+| l4_p, l4_n | in | CML1 | From sel_gen's L4, into H4 and L5 |
+| vref | in | analog | From sel_gen |
+| l3_p, l3_n, l5_p, arm_p, arm_n | out | CML1 | To sel_gen |
+| sup | out | CMOS | To sel_gen |
 | arm | out | CMOS | PFD arm, high from two ring cycles before to four after the compared edges |
-| in_window | out | CMOS | The reference edge fell inside the mux window |
 | vbn | in | analog | |
 | vcc, vddl, vss | supply | | |
 
@@ -152,7 +173,7 @@ An output limit for bias_beta (M20, a pMOS in M18's source whose gate comes from
 | Port | Dir | Level | Meaning |
 |---|---|---|---|
 | ref_cmos, ring_cmos | in | CMOS | |
-| arm | in | CMOS | From sel_gen, arms the PFD for one edge pair and clears it after |
+| arm | in | CMOS | From sel_retime, arms the PFD for one edge pair and clears it after |
 | up, dn | out | CMOS | up when the reference leads |
 | ref_first | out | CMOS | The reference edge came first in the last comparison |
 | vddl, vss | supply | | |
@@ -198,5 +219,5 @@ nipsy_ctrl is SystemVerilog clocked by ref_in (rtl/nipsy_ctrl.sv and doc/control
 |---|---|
 | Window alignment | The mux stays active during alignment. After each one-cycle move of the window (delay select or a swallowed count), the controller waits at least three reference cycles before it reads ref_first again, so that the mux clamp can finish pulling the ring's phase. Without the wait, a reference 167 ps from the window centre makes the window alternate between two positions for ever. |
 | Alignment time-out | When in_window has not held for four edges within the alignment limit, the controller reruns the preset search, and the band search if the preset ends at an end code, stores the codes and aligns again. If that fails too, it raises cal_fail and holds the loop. Stored codes taken at one temperature can be 1 to 3 % off at another, which is 100 to 300 ps a reference cycle against an 83 ps clamp, so alignment alone cannot recover them. |
-| Counter retiming | The counter pulse is retimed in sel_gen by a CML flop clocked by the ilfd output, one divided period after the counter's own clock edge, before it reaches the full-rate flops. |
+| Counter retiming | The counter pulse is retimed in sel_retime by a CML flop clocked by the ilfd output, one divided period after the counter's own clock edge, before it reaches the full-rate flops. |
 | in_window | in_window is the held result of a CML flop clocked by the CML reference, converted to CMOS after the flop. |

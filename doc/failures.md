@@ -289,3 +289,11 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 **A slow current into vctrl after power-up.** Between comparisons, with no pump pulse, vctrl keeps rising: by 2.9 mV in the 5 ns before the first reference edge of the whole loop at tt, 1.1 mV at edge 11 and 0.52 mV at edge 41, where the loop holds with each comparison taking 0.53 mV back (benches/loop.py --whole at tt, this tree, schematic). The current is still settling 400 ns after the supplies ramp, so the zero-charge point that a run of twelve cycles sees lies about 10 ps from the one the loop holds at in the end. The transistor run fits each vctrl move against its own PFD error and the previous one, which takes in the quarter of a comparison's charge that reaches vctrl only in the next cycle, but it can't take in a current that settles over 40 cycles. At tt the fit gives a zero-charge error of −16.87 ps and a period error of 18.87 ps (sign-off run of 3312786) where the whole loop holds at −7.75 ps with a period error of 9.34 ps. The source of the current (the pump's bias filters are the likely place) was not found, and it stays open under period_error.
 
 **Settling run alternating at tt.** In the sign-off run of 3312786 the settling run at tt settled from 80 ps a cycle fast to about −16 ps over 23 cycles, but after its +20 ps step its PFD error alternated between about +5 and −23 ps and vctrl by 2.2 mV from cycle to cycle, and no counted cycle held. Its PFD read 12 to 21 ps above the behavioural ring's own error where the core's reads 2 ps, so the behavioural mux, which blends the reference and the ring's edge through its select, replaces the edge later than the core's mux and with a delay that depends on where the reference falls. The whole loop on transistors at tt holds after the same step. The settling run's mux is not fitted to a reference sweep yet, and sign-off runs the whole loop at tt. At ff the same run lost one reference edge at the PFD (53 edges at the mux, 52 at the PFD) and gave no figure.
+
+**The behavioural ring's memory made the settling run alternate.** Each stage of that ring was one first-order lag whose state swung only about ±0.59 of its limit, so a stage that the mux had forced kept part of the reference's timing into the next edges: the ring's edge at stage 3 after a replacement moved by 0.7 to 0.8 ps for each picosecond that the reference lay from the ring's own edge (ff settling run of the sign-off run of 3312786, read edge by edge), where the core's moves by 0.25 to 0.30 (the transistor run of the same sign-off run). With that carry-over p, the PFD's error is e_k = ε_k − p·e_(k−1) for a ring error ε_k, and the loop's characteristic equation is (z − 1)(z + p) + K·z = 0: with p = 0.8 and K = 0.68 it has a root at −1.17, an alternation that grows; with p = 0.3 the root moves to about −0.5, which decays, and the core's own PFD error alternates in that way. Each stage is now a fast lag on the limited input, a tanh of three times its state and a slow lag, which swings the state fully, and the mux blends the two inputs through lags of their own (5 ps plus and minus a fitted skew), with its select's sharpness 2kT/q. The loop bench fits the split between the two lags and the skew to a reference sweep of the core's own ring deck with the core's window timing (benches/replacement.py).
+
+**Reference sweep read through the wrong window.** The first sweeps of the ring deck used a fixed window, 120 ps before and 95 ps after the rejected edge, and at tt found a slope of 0.37 to 0.55 and a rejected edge delayed by about 18 ps, neither like the core. The core's own window at tt opens 80.5 ps before the rejected edge and closes 124.0 ps after it (the transistor run's first reference window), and with it the ring deck gives a slope of 0.070, a replaced edge 2.68 ps from the reference's offset line and no delay of the rejected edge. The window's timing is now read from the transistor run's first window; the warm-up's searches keep sel low, so the snapshot that the settling run is fitted to is written 1 ns after the first reference edge, which adds about 24 ns of whole-core transient before the settling run can start.
+
+**sel_gen's bench window at ff.** sel_gen's own bench gives a window opening 102.4 ps before and closing 94.7 ps after the rejected edge at ff, where the core's opens 125.8 ps before and closes 92.9 ps after it; at tt the two agree within 0.5 ps (80.7 and 124.3 ps). The fit therefore takes the window from the core and not from sel_gen's bench.
+
+**The behavioural mux does not reproduce a late reference.** Over references from −5 to 50 ps after the ring's edge both curves are fitted within a picosecond, but for a reference later than about 50 ps the core's replaced edge falls back towards the ring's own, because the window's close cuts the replacement short, and at ff the core delays the rejected edge by 10.3 ps; the behavioural mux does neither. A stall parameter that delayed the rejected edge with the select had no effect on the fit and was removed. The settling run's references stay within the fitted span once it has settled; its start, 80 ps a cycle fast, passes through the unfitted range.
