@@ -712,9 +712,7 @@ SETTLING_AIM = -80e-12       # the settling run's ring starts this much a cycle 
 K_SPREAD = 20.0              # % by which K from the settling and both steps may differ
 CURVE_SPAN = (-5e-12, 50e-12)  # reference offsets from the ring's edge around the loop's lock point
 
-# Corners whose sign-off runs the whole transistor loop in place of the two runs. At tt the settling
-# run's PFD error alternates by about 28 ps from cycle to cycle after the +20 ps step and holds no
-# cycle, where the whole loop holds 20 (doc/failures.md), so tt keeps the whole loop.
+# Corners whose sign-off runs the whole transistor loop in place of the two runs
 WHOLE_CORNERS = ()
 
 SNAPSHOT_PROBES = [
@@ -1110,8 +1108,8 @@ def two_runs():
                                                            start_rate, core_search.V_LOW, core_search.V_HIGH))
         print(f"settling: started {-SETTLING_AIM * 1e12:.0f} ps a cycle fast, {start_rate / 1e9:.4f} GHz at vctrl "
               f"{settling_codes['vctrl']:.4f} V, after a {SETTLING_WARMUP * 1e9:.0f} ns warm-up; +20 ps on edge "
-              f"{SETTLING_STEP_EDGE}, back on edge {SETTLING_DOWN_EDGE}; ring, mux, ilfd and counter behavioural, tap_buf, "
-              "cml2cmos, sel_gen, PFD, pump, ref_buf, bias and out_buf on transistors", flush=True)
+              f"{SETTLING_STEP_EDGE}, back on edge {SETTLING_DOWN_EDGE}; ring, mux, ilfd, counter and sel_retime behavioural, "
+              "tap_buf, cml2cmos, sel_gen, PFD, pump, ref_buf, bias and out_buf on transistors", flush=True)
         settling = spice.Background(settling_deck(settling_codes, folder / "settling", fit), folder / "settling", "loop")
         runs.append(settling)
         settling_started = time.time()

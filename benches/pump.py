@@ -1,5 +1,6 @@
 """pump and pfd testbench"""
 
+import argparse
 import pathlib
 import sys
 import time
@@ -9,6 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from measure import _same_length, _series, _times, edges, sample  # noqa: E402
+import bias  # noqa: E402
+import searches  # noqa: E402
 import spice  # noqa: E402
 
 LEVELS = [0.8, 1.2, 1.6]
@@ -404,7 +407,204 @@ def measure_ladder(data, codes, dwell, sweep, stop):
     return dict(taps=taps, settle=settle, trip_up=trip_up, trip_down=trip_down, correct=correct)
 
 
+# drift after power-up
+
+DRIFT_RAMP = 0.5e-9
+DRIFT_HOLD = 100e-9
+DRIFT_STOP = 600e-9
+DRIFT_STEP = 50e-12
+DRIFT_WINDOWS = [100e-9, 160e-9, 200e-9, 250e-9, 300e-9, 400e-9, 500e-9, 580e-9]
+DRIFT_NODES = ["vbnf", "vbp", "vrep", "vdum", "vbp_a", "vbn_a", "vbpa", "tr_p", "tr_n", "n6"]
+SETTLE_TOLERANCE = 1e-3
+
+
+def instance_nodes(words):
+    """Node names of one instance line: between the name and the model, which precedes the first parameter."""
+    end = next((k for k, word in enumerate(words) if "=" in word), len(words))
+    return words[1:end - 1]
+
+
+def probe_node(text, subckt, node):
+    """The netlist with a 0 V source between node and every device of subckt on it, and those devices.
+
+    Each device keeps its own copy of the node, node_<device>, fed through vprobe_<device>, so the
+    source's current is the current from the node into that device. Devices are (name, model) pairs.
+    """
+    lines = text.splitlines()
+    found_subckt = False
+    inside = False
+    devices = []
+    out = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[:2] == [".subckt", subckt]:
+            found_subckt = inside = True
+        elif inside and words and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words and not words[0].startswith(("*", "+", ".")) and node in instance_nodes(words):
+            # a continued instance line would keep the node on its next line
+            if index + 1 < len(lines) and lines[index + 1].startswith("+"):
+                raise ValueError(f"{words[0]} continues on a second line, which the probe cannot follow")
+            name = words[0].lower()
+            nodes = instance_nodes(words)
+            words = [words[0]] + [f"{node}_{name}" if word == node else word for word in nodes] + words[1 + len(nodes):]
+            out += [" ".join(words), f"vprobe_{name} {node} {node}_{name} 0"]
+            devices.append((name, words[1 + len(nodes)]))
+            continue
+        out.append(line)
+    if not found_subckt:
+        raise ValueError(f"no .subckt {subckt} in the netlist")
+    if not devices:
+        raise ValueError(f"no device of {subckt} is on {node}")
+    return "\n".join(out) + "\n", devices
+
+
+def mean_current(t, current, start, stop):
+    """Time average of a current over a window, from its trapezoid integral."""
+    t = _times("time", t, least=2)
+    current = _series("current", current, least=2)
+    _same_length(time=t, current=current)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError("current window lies outside the waveform")
+    inside = (t > start) & (t < stop)
+    times = np.r_[start, t[inside], stop]
+    values = np.r_[np.interp(start, t, current), current[inside], np.interp(stop, t, current)]
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def settled_at(t, v, tolerance, start=None):
+    """Last time after start (by default the first sample) at which v lies more than tolerance from its
+    value at the end."""
+    t = _times("time", t, least=2)
+    v = _series("waveform", v, least=2)
+    _same_length(time=t, waveform=v)
+    if not tolerance > 0:
+        raise ValueError(f"tolerance {tolerance!r} is not positive")
+    start = t[0] if start is None else start
+    if not t[0] <= start < t[-1]:
+        raise ValueError("start lies outside the waveform")
+    outside = np.nonzero((t >= start) & (np.abs(v - v[-1]) > tolerance))[0]
+    if not outside.size:
+        return float(start)
+
+    # interpolate where the last excursion comes back inside
+    last = outside[-1]
+    before, after = abs(v[last] - v[-1]), abs(v[last + 1] - v[-1])
+    return float(t[last] + (before - tolerance) / (before - after) * (t[last + 1] - t[last]))
+
+
+def drift_bench(preset=searches.MIDPOINT, hold=DRIFT_HOLD, stop=DRIFT_STOP, tmax=DRIFT_STEP):
+    """bias_beta and the pump from zero supplies, the ladder holding vctrl until hold, then vctrl left alone."""
+    cells, devices = probe_node(spice.cells(["bias_beta", "pump"]), "pump", "vctrl")
+    start = searches.LADDER_ZERO + searches.LADDER_STEP * preset
+    nodes = " ".join(f"v(xpump.{node})" for node in DRIFT_NODES)
+    currents = " ".join(f"i(v.xpump.vprobe_{name})" for name, _model in devices)
+    copies = " ".join(f"v(xpump.vctrl_{name})={start:.4f}" for name, _model in devices)
+    text = f"""pump drift after power-up
+{spice.header()}
+.include {spice.STDCELL}
+{cells}
+* supplies ramped from zero, as in the loop deck
+vcc vcc 0 pwl(0 0 {DRIFT_RAMP:.3g} {{vdd}})
+vdl vddl 0 pwl(0 0 {DRIFT_RAMP:.3g} {{vddl}})
+
+* bias with the chip's tails on vbn
+xbias vbn vcc 0 bias_beta
+vload load 0 1.0
+xload load vbn 0 0 sg13_hv_nmos w=10u l=1u ng=2 m={bias.LOAD_UNITS} as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
+* codes, loop_hold and an idle pfd
+{idle_inputs()}
+{code_sources("trim", 6, [(0, 0)])}
+{code_sources("preset", 7, [(0, preset)])}
+{code_sources("loop_hold", 1, [(0, 1), (hold, 0)])}
+xpump up dn trim5 trim4 trim3 trim2 trim1 trim0 preset6 preset5 preset4 preset3 preset2 preset1 preset0
++ loop_hold0 vctrl above_preset vbn vcc vddl 0 pump
+
+* vctrl starts on the tap, on both of the loop capacitor's nodes and on every probed copy
+.ic v(vctrl)={start:.4f} v(xpump.xc1.1)={start:.4f}
+.ic {copies}
+.options method=trap
+.control
+tran 1p {stop:.6g} 0 {tmax:.4g} uic
+wrdata data.txt v(vctrl) v(vbn) {nodes} {currents}
+.endc
+.end
+"""
+    return text, devices
+
+
+def measure_drift(data, devices, windows=DRIFT_WINDOWS, span=PERIOD, start=DRIFT_HOLD):
+    """vctrl's move and the current into the loop capacitor in each window, each device's current into
+    vctrl, and each probed node's settling time."""
+    t, vectors = columns(data)
+    expected = 2 + len(DRIFT_NODES) + len(devices)
+    if len(vectors) != expected:
+        raise ValueError(f"{len(vectors)} vectors in the drift data, need {expected}")
+    vctrl, vbn = vectors[:2]
+    nodes = dict(zip(["vbn"] + DRIFT_NODES, [vbn] + vectors[2:2 + len(DRIFT_NODES)]))
+    probes = vectors[2 + len(DRIFT_NODES):]
+    capacitors = [k for k, (_name, model) in enumerate(devices) if model == "cap_cmim"]
+    if len(capacitors) != 1:
+        raise ValueError(f"{len(capacitors)} cap_cmim devices on vctrl, need the loop capacitor alone")
+    loop_cap = capacitors[0]
+
+    # Read window means only: at 50 ps steps trap leaves a point-to-point ring of about 400 nA on
+    # the capacitor's current, which averages out over a window.
+    rows = []
+    for begin in windows:
+        end = begin + span
+        # a probe's current runs from vctrl into its device
+        into = {name: -mean_current(t, probe, begin, end) for (name, _model), probe in zip(devices, probes)}
+        rows.append(dict(start=begin, move=step(t, vctrl, begin, end),
+                         capacitor=-into.pop(devices[loop_cap][0]), devices=into))
+    settle = {name: settled_at(t, v, SETTLE_TOLERANCE) for name, v in nodes.items()}
+    charge = mean_current(t, probes[loop_cap], start, t[-1]) * (t[-1] - start)
+    return dict(rows=rows, settle=settle, release=value_at(t, vctrl, start), charge=charge,
+                move=value_at(t, vctrl, t[-1]) - value_at(t, vctrl, start))
+
+
+def drift_main(tmax):
+    c = spice.corner()
+    folder = spice.workdir("pump_drift") / f"max_step_{tmax * 1e12:g}ps"
+    print(f"drift: corner {c['name']}, preset {searches.MIDPOINT}, loop_hold low at {DRIFT_HOLD * 1e9:.0f} ns, "
+          f"run to {DRIFT_STOP * 1e9:.0f} ns with {tmax * 1e12:.3g} ps steps at most", flush=True)
+    began = time.time()
+    text, devices = drift_bench(preset=searches.MIDPOINT, tmax=tmax)
+    spice.run(text, folder, "drift")
+    print(f"drift: run took {time.time() - began:.0f} s", flush=True)
+    result = measure_drift(spice.read_wrdata(folder / "data.txt"), devices)
+
+    # print each window with the devices that carry most of the current
+    print("window_ns  vctrl_mv  loop_cap_na  largest currents into vctrl (nA)")
+    for row in result["rows"]:
+        largest = sorted(row["devices"].items(), key=lambda item: -abs(item[1]))[:3]
+        named = "  ".join(f"{name} {current * 1e9:+.1f}" for name, current in largest)
+        print(f"{row['start'] * 1e9:9.0f}  {row['move'] * 1e3:+8.3f}  {row['capacitor'] * 1e9:+11.1f}  {named}")
+
+    # print the figures
+    print(f"drift_vctrl_release_v = {result['release']:.4f}")
+    print(f"drift_vctrl_move_mv = {result['move'] * 1e3:.2f}")
+    print(f"drift_charge_fc = {result['charge'] * 1e15:.1f}")
+    for row in result["rows"]:
+        tag = f"{row['start'] * 1e9:.0f}ns"
+        print(f"drift_mv_{tag} = {row['move'] * 1e3:.3f}")
+        print(f"drift_na_{tag} = {row['capacitor'] * 1e9:.1f}")
+    for name, when in result["settle"].items():
+        print(f"settle_ns_{name} = {when * 1e9:.0f}")
+    return 0
+
+
 def main():
+    parser = argparse.ArgumentParser(description="Pump and PFD figures, or vctrl's drift after power-up")
+    parser.add_argument("--drift", action="store_true",
+                        help="run bias_beta and the pump from zero supplies and report vctrl's drift instead")
+    parser.add_argument("--max-step", type=float, default=DRIFT_STEP,
+                        help="largest time step of the drift run in s (default %(default)g)")
+    args = parser.parse_args()
+    if args.drift:
+        return drift_main(args.max_step)
+
     spice.behind_loop()
     print(f"corner {spice.corner_name()}", flush=True)
     jobs = {f"current_{level}": current_bench(level) for level in LEVELS}
@@ -488,4 +688,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

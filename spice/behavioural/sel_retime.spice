@@ -23,16 +23,14 @@ Cdiv_n div_n vss {cdiv}
 Cl4_p l4_p vss {cl4}
 Cl4_n l4_n vss {cl4}
 
-* Sharpen the clock before its bridge. A bridge sees a crossing only at the
-* next time step, up to 5 ps late in the sel_gen bench, but the steep edge
-* into a large capacitor makes the solver step finely at every clock crossing.
-Bsharp sharp vss V = tanh(v(clk_p, clk_n)/20m)
-Rsharp sharp sharp_c 1
-Csharp sharp_c vss 0.2p
-
-* sense CML pairs at their crossing and CMOS inputs at half vddl
+* Sense CML pairs at their crossing and CMOS inputs at half vddl. A bridge
+* sees a crossing at the next time step, up to one step late; the clock is
+* sensed directly, as the ilfd's is, because a sharpened clock node made
+* the solver step finely at every clock crossing and nearly doubled the
+* settling run's steps. The sel_gen bench's window, gate and arm edges lie
+* within 2.4 ps of the transistor cell's at tt, most within 1 ps.
 Bmid mid vss V = 0.5*v(vddl, vss)
-acml [%vd(sharp_c vss) %vd(div_p div_n) %vd(l4_p l4_n)] [clk dv l4] sense
+acml [%vd(clk_p clk_n) %vd(div_p div_n) %vd(l4_p l4_n)] [clk dv l4] sense
 acmos [%vd(pulse mid) %vd(delay1 mid) %vd(delay0 mid) %vd(suppress mid)] [pl d1 d0 sp] sense
 .model sense adc_bridge(in_low=0 in_high=0 rise_delay=0.1p fall_delay=0.1p)
 
