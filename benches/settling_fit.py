@@ -33,6 +33,12 @@ def exponential_settling(times, freqs, windows, taus=TAUS):
             raise ValueError(f"{np.count_nonzero(inside)} points in the step at {t_step * 1e9:.2f} ns, need 8")
         picks.append((t_step, times[inside], freqs[inside]))
 
+    # refuse a flat window before the fit, whose residuals are then rounding alone
+    for t_step, _t, f in picks:
+        if np.ptp(f) < 5e-4 * abs(float(np.mean(f))):
+            raise ValueError(f"the frequency hardly moves after the step at {t_step * 1e9:.2f} ns, "
+                             "no time constant to fit")
+
     # residual of each candidate
     residuals, fits = [], []
     for tau in taus:
