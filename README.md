@@ -18,18 +18,18 @@ The gate latch that starts the PFD's ring input is clocked straight from stage 3
 
 ## Results
 
-Every analog block is a transistor schematic on the PDK. The figures below come from the schematic, none from an extracted layout, and each names its corner and its run. The loop bench, benches/loop.py, runs at each corner in sign-off. At ss and ff it runs the specification's two runs: the transistor run, with every block on transistors, runs the core's own band and vctrl searches and then twelve reference cycles started near lock with a 20 ps reference step on edge 2, and the settling run, with a behavioural ring, mux, ilfd and counter and every other block on transistors, starts 80 ps a cycle from 3.0 GHz and holds. At tt it runs the whole transistor loop, because the settling run there alternates after its step (see below). The loop figures of the two runs are from the sign-off run of commit 3312786 (`.ci/run` in a fresh clone); those of the whole loop are from `make loop` at tt, ss and ff, run side by side on the same cells. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
+Every analog block is a transistor schematic on the PDK. The figures below come from the schematic, none from an extracted layout, and each names its corner and its run. The loop bench, benches/loop.py, runs the specification's two runs at each corner in sign-off. The transistor run, with every block on transistors, runs the core's own band and vctrl searches and then twelve reference cycles started near lock with a 20 ps reference step on edge 2. The settling run, with a behavioural ring, mux, ilfd, counter and sel_retime and every other block on transistors, starts 80 ps a cycle from 3.0 GHz, settles and holds. Each loop figure below names the run that made it. The figures of the two runs are from the sign-off run of commit 45962e0 (`.ci/run` in a fresh clone), where `make loop-two-run` at tt and ff on the same cells gave the same figures; those of the whole loop are from `make loop` at tt, ss and ff on the cells of 452c461, whose flattened core is the same circuit. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
-| Held reference cycles after the step | 20 of 20 at tt and ff (whole loop); no figure from the settling run at ff, which lost a reference edge at the PFD; no band at ss | at least 20 | whole loop at tt, ss and ff; settling run at ff, sign-off run of 3312786 |
-| Loop bandwidth, K fitted to the settling against the held error | no figure: the whole loop's fit at tt gives K = 0.372 with its own settled error 8.6 ps from the held −7.75 ps | 3 to 5 MHz at tt, 1.9 to 8 MHz | whole loop, tt |
-| K from the transistor run's vctrl moves against the PFD's errors | 0.469 at tt, 0.684 at ff (75 and 84 % of a comparison's charge reach vctrl within its cycle) | 0.12 to 0.5 | transistor run, sign-off run of 3312786, tt and ff |
-| K from vctrl's correction of the phase step | 0.317 at tt, 0.451 at ff (whole loop); 0.477 at tt, 0.706 at ff (transistor run) | | whole loop; transistor run, sign-off run of 3312786 |
-| Settled period error of the replaced cycle, trim at 0 | 9.34 ps at tt, 31.81 ps at ff (whole loop, held); 18.87 ps at tt and 44.53 ps at ff from the transistor run's fit, with 19.89 and 42.32 ps at clk_out over its last 5 cycles | at most 4 ps | whole loop; transistor run, sign-off run of 3312786 |
-| Reference spur at 3.0 GHz | −33.2 dBc at tt (whole loop), −17.6 dBc at ff (transistor run) | at most −35 dBc | whole loop, tt; transistor run, sign-off run of 3312786, ff |
-| Power at 3.0 GHz | 34.73 mW at tt, 40.72 mW at ff | at most 28 mW at tt | whole loop, tt; transistor run, ff |
-| Model against transistors after the 20 ps step | 127.9 % at ff; no figure at tt, where the model's case does not settle within its own check | at most 20 % | transistor run, sign-off run of 3312786, ff; whole loop, tt |
+| Held reference cycles after the step | 20 of 20 at tt (−7.41 ps) and ff (−5.24 ps); no band at ss | at least 20 | settling run, tt and ff |
+| Loop bandwidth, K fitted to the settling against the held error | no figure: the fit's own settled error lies 4.6 ps (tt) and 11.8 ps (ff) from the held error | 3 to 5 MHz at tt, 1.9 to 8 MHz | settling run, tt and ff |
+| K from the settling run's +20 and −20 ps steps | 0.228 and 0.231 at tt, 0.410 and 0.413 at ff | | settling run, tt and ff |
+| K from the transistor run's vctrl moves against the PFD's errors | 0.469 at tt, 0.682 at ff (75 and 84 % of a comparison's charge reach vctrl within its cycle) | 0.12 to 0.5 | transistor run, tt and ff |
+| Settled period error of the replaced cycle, trim at 0 | 18.86 ps at tt and 44.57 ps at ff from the transistor run's fit, with 19.88 and 42.33 ps at clk_out over its last 5 cycles; 9.34 ps at tt and 31.81 ps at ff (whole loop, held) | at most 4 ps | transistor run, tt and ff; whole loop |
+| Reference spur at 3.0 GHz | −25.1 dBc at tt, −17.6 dBc at ff; −33.2 dBc at tt (whole loop) | at most −35 dBc | transistor run, tt and ff; whole loop, tt |
+| Power at 3.0 GHz | 34.73 mW at tt, 40.72 mW at ff | at most 28 mW at tt | transistor run, tt and ff |
+| Model against transistors after the 20 ps step | 74.8 % at tt, 128.2 % at ff | at most 20 % | transistor run, tt and ff |
 | Replaced edge after the reference, references 1 to 33 ps after the ring edge | 55.3 to 55.9 ps | | review-r1, tt |
 | Move of the edges next to the replaced one, within ±50 ps | 31 ps (1.8 ps from −10 to +33 ps) | 0 | review-r1, tt |
 | PFD gain against the free-running error, N = 30, 27, 24 | 1.063, 1.044, 1.033 | 0.9 to 1.1 | review-r12, tt |
@@ -58,13 +58,17 @@ The loop bench runs the controller's cold-start searches on the core's own ring 
 
 ### The loop in two runs
 
-The transistor run warms the core up for 160 ns with the pump held, vctrl forced and the window shut, searches the band at the ladder midpoint and moves vctrl to 3.0 GHz in the chosen band, then releases the pump for twelve reference cycles with the 20 ps step on edge 2. It checks that every cycle holds 30 clk_out edges and that the step's own correction has the right sign. Its start lies 10 to 40 ps a cycle from lock and vctrl reaches the ring through a 2.4 to 2.8 ns lag, so no figure is read from the next error. Each cycle's vctrl move is fitted against that cycle's PFD error and the one before, because about a quarter of a comparison's charge reaches vctrl only in the next cycle; the sum of the two slopes times the core's own ring slope gives K, the error at zero charge plus the ring's own error less the PFD's gives the period error that the loop settles to, and the spur follows from that period error. At tt the fit gives K = 0.469 and a settled period error of 18.87 ps, while the whole loop holds at 9.34 ps: a current into vctrl that still settles 400 ns after power-up moves the zero-charge point by about 10 ps over the whole loop's 40 cycles, which twelve cycles can't see (doc/failures.md).
+The transistor run warms the core up for 160 ns with the pump held, vctrl forced and the window shut, searches the band at the ladder midpoint and moves vctrl to 3.0 GHz in the chosen band, then releases the pump for twelve reference cycles with the 20 ps step on edge 2. It checks that every cycle holds 30 clk_out edges and that the step's own correction has the right sign. Its start lies 10 to 40 ps a cycle from lock and vctrl reaches the ring through a 2.4 to 2.8 ns lag, so no figure is read from the next error. Each cycle's vctrl move is fitted against that cycle's PFD error and the one before, because about a quarter of a comparison's charge reaches vctrl only in the next cycle; the sum of the two slopes times the core's own ring slope gives K, the error at zero charge plus the ring's own error less the PFD's gives the period error that the loop settles to, and the spur follows from that period error. At tt the fit gives K = 0.469 and a settled period error of 18.86 ps, while the whole loop holds at 9.34 ps: the trim DAC's current into vctrl, which settles about 300 ns after power-up, moves the zero-charge point by about 10 ps over the whole loop's 40 cycles, which twelve cycles can't see (doc/failures.md).
 
-Once the transistor run's searches end, it writes its warm-up, and the bench fits the settling run's behavioural blocks to it while the transistor run goes on: the ring's rate in the chosen band through the three trials at their settled rates, vctrl's time constant from the trials' frequency by period, the ring's levels, and the ilfd's and the counter's delays, levels and edges from the core's own divider. The behavioural ring's stages are first-order lags whose time constant and amplitude are set by three short runs of that ring alone. The settling run then warms up for 100 ns, starts 80 ps a cycle fast, takes +20 ps on edge 24 and −20 ps on edge 49, and counts its held cycles over edges 29 to 48. In the sign-off run of 3312786 it settled at tt but its PFD error then alternated between about +5 and −23 ps from cycle to cycle, and its PFD read 12 to 21 ps above the ring's own error where the core's reads 2 ps, so its mux does not replace the edge as the core's does; at ff it lost a reference edge at the PFD. Both stay open under loop_two_run, and at tt sign-off runs the whole loop.
+Once the transistor run's first reference window has closed, it writes its warm-up, and the bench fits the settling run's behavioural blocks to it while the transistor run goes on. The ring's rate in the chosen band comes from the search's trials at their settled rates, vctrl's time constant from the trials' frequency by period, and the ring's levels, the ilfd's and the counter's delays, levels and edges from the core's own divider. Each behavioural stage is a fast lag on its limited input, limited again and followed by a slow lag, and the mux blends the reference and the ring's edge through lags of their own. The bench sweeps the reference over seven offsets on the core's ring deck with the window timing of the core's first window, and fits the split between the two lags and the skew between the mux's two inputs to the replaced edge's curve from −5 to 50 ps (benches/replacement.py). At tt the core's curve has a slope of 0.070 and lies 2.68 ps from the reference at zero offset, and the fitted ring gives 0.043 and 2.70 ps; at ff 0.424 and −0.46 ps against 0.411 and −0.62 ps. sel_gen's divided-rate half, sel_retime, is behavioural with its tt timing, and its full-rate latches stay on transistors.
+
+The settling run then warms up for 100 ns, starts 80 ps a cycle fast, takes +20 ps on edge 24 and −20 ps on edge 49, and counts its held cycles over edges 29 to 48. At tt it holds 20 of 20 at −7.41 ps, where the whole loop holds at −7.75 ps, and at ff 20 of 20 at −5.24 ps. Its settling is slower than its steps show: at tt the error falls by about 2.5 ps a cycle from −40 to −11 ps where K = 0.23 from the steps would take 7 ps, because the trim DAC puts up to 686 nA into vctrl until about 300 ns after power-up and the ring settles toward a target that moves with it (doc/failures.md). The bandwidth fit therefore fails its 2 ps test at both corners, and the bandwidth rows stay in `signoff/pending`. The settling run's PFD reads 9.3 ps (tt) and 6.4 ps (ff) above its ring's own error, where the core's reads 2.0 ps below it at tt.
+
+In the sign-off run of 45962e0 the loop bench took 2,020 s at tt (the transistor run 1,126 s, 614 s of them to the searches' end, and the settling run 1,392 s for 128,619 steps) and 2,399 s at ff (1,568 s, 776 s and 1,603 s for 135,603 steps), over the 30 minutes aimed at (loop_two_run). The settling run starts only after the searches, and its pump and PFD take about 40 and 32 % of its step time.
 
 ### The whole loop
 
-`make loop` runs the whole transistor loop from the searches' start: 42 reference cycles after the 160 ns warm-up, 595 ns in all. It was run once at tt, ss and ff side by side on this tree's cells, beside other runs. At tt (89,270 steps in 2,637 s) it starts 36.9 ps a cycle slow of 3.0 GHz, 70 ps off its lock point, settles with an overshoot to −20 ps, holds all 20 counted cycles at −7.75 ps in band 6, and gives a period error of 9.34 ps, a spur of −33.2 dBc and 34.73 mW. At ff (89,272 steps in 3,493 s) it holds 20 of 20 at −7.80 ps while the ring's own error between replacements is −32 ps, the mux path mismatch of R40, so the period error is 31.81 ps and the spur −21.1 dBc, at 40.71 mW. At ss the core's band 0 runs at 2.887 GHz at the ladder midpoint, so the bench stops after its band search. The fit against the held error fails its 2 ps test at tt, which leaves bandwidth_tt without a figure.
+`make loop` runs the whole transistor loop from the searches' start: 42 reference cycles after the 160 ns warm-up, 595 ns in all. It was run once at tt, ss and ff side by side on the cells of 452c461, beside other runs. At tt (89,270 steps in 2,637 s) it starts 36.9 ps a cycle slow of 3.0 GHz, 70 ps off its lock point, settles with an overshoot to −20 ps, holds all 20 counted cycles at −7.75 ps in band 6, and gives a period error of 9.34 ps, a spur of −33.2 dBc and 34.73 mW. At ff (89,272 steps in 3,493 s) it holds 20 of 20 at −7.80 ps while the ring's own error between replacements is −32 ps, the mux path mismatch of R40, so the period error is 31.81 ps and the spur −21.1 dBc, at 40.71 mW. At ss the core's band 0 runs at 2.887 GHz at the ladder midpoint, so the bench stops after its band search. The fit against the held error fails its 2 ps test at tt, which leaves bandwidth_tt without a figure.
 
 In the model the cold start fails at ff, because band 15 runs at 2.48 GHz at the ladder midpoint there, so the band search raises cal_fail as the plan asks. At ss the block fit stops, because the PFD's pulses move no net charge there. The window closes about 124 ps after the rejected edge, and the reference sweep of `make review-r1` shows the replaced edge 55.3 to 55.9 ps after the reference from 1 to 33 ps. An earlier reference still moves the ring's next edge, because that edge then meets the window's close, so the sweep fails its ±50 ps bar and stands in `signoff/pending`.
 
@@ -108,17 +112,17 @@ make test     # netlists from the schematics, the unit tests, the whole sign-off
 
 `signoff` is the project's sign-off tool, and the project needs it. signoff judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
 
-The last whole run on record, `.ci/run` on commit 917bde1 in a fresh clone on 8 cores with an empty HOME, took 47 minutes (2,839 s) and ended SIGNOFF OPEN. It met lock_tran_tt, band_low, band_overlap, divider_margin, divider_margin_mismatch and the three logic rows (8 of 27 rows), and the logic fault was caught. Every other failing row and the band switch fault stand in `signoff/pending`. signoff reports no CPU time of its own, so the CPU-minutes below are estimated from each bench's wall time in that run and the ngspice processes it runs at once; the whole run's CPU time was not measured. They come to about 220 CPU-minutes, over the 200 aimed at (loop_two_run). No bench came within half of its time limit.
+The last whole run on record, `.ci/run` on commit 45962e0 in a fresh clone on 8 cores with an empty HOME, took 41.5 minutes of wall time (2,489 s) and 155.6 CPU-minutes (9,335 s of user and system time, measured with GNU time around `.ci/run`), and ended SIGNOFF OPEN with exit status 0. It met lock_tran_tt, band_low, band_overlap, divider_margin, divider_margin_mismatch and the three logic rows (8 of 27 rows), and the logic fault was caught. Every other failing row and the band switch fault stand in `signoff/pending`. Each bench prints its own wall and CPU time as its last line under sign-off, and the table gives them. No bench came within half of its time limit.
 
-| Bench | Wall time at tt, ss, ff | Processes at once | CPU-minutes, estimated | Limit |
+| Bench | Wall time at tt, ss, ff | CPU time at tt, ss, ff | CPU-minutes | Limit |
 |---|---|---|---|---|
-| loop | 2,634 s (whole loop), 444 s (stops after the search), 2,720 s (two runs: transistor 1,737 s, settling 1,932 s) | 1, 1, 2 | 105 | 100 min |
-| divider | 506, 485, 563 s | 2 | 52 | 80 min |
-| divider_mc | 82 to 154 s a sample, 10 samples at tt | 1 to 2 | 26 | 30 min |
-| ring | 145, 136, 169 s | 2 | 15 | 30 min |
-| model | 163, 164, 208 s | 1 to 2 | 9 | 40 min |
-| logic | 5 s | 1 | 0.1 | 10 min |
-| faults | 104 s | 1 to 3 | 4 | |
+| loop | 2,020, 374, 2,399 s (ss stops after the band search) | 2,525, 373, 3,180 s | 101.3 | 100 min |
+| divider | 408, 390, 438 s | 389, 389, 461 s | 20.7 | 80 min |
+| divider_mc | 52 to 103 s a sample, 10 samples at tt | 77 to 98 s a sample | 14.4 | 30 min |
+| model | 121, 117, 148 s | 118, 113, 149 s | 6.3 | 40 min |
+| ring | 96, 94, 126 s | 97, 93, 140 s | 5.5 | 30 min |
+| logic, faults, netlists, unit tests and set-up | | | 7.4, the rest of the measured total | 10 min (logic) |
+| Total | 2,489 s for the whole of `.ci/run` | | 155.6 | 200 |
 
 Under sign-off the block benches run at a lower priority than the loop bench, which sets the run's length.
 
@@ -127,7 +131,7 @@ Under sign-off the block benches run at a lower priority than the loop bench, wh
 | Target | What it runs |
 |---|---|
 | `make loop` | The whole closed transistor loop at N = 30 from the searches' start (benches/loop.py --whole), CORNER=tt, ss or ff, about 45 to 60 minutes on one thread |
-| `make loop-two-run` | The sign-off's two runs at one corner, the transistor run and the settling run side by side (benches/loop.py), CORNER=ss or ff |
+| `make loop-two-run` | The sign-off's two runs at one corner, the transistor run and the settling run side by side (benches/loop.py), CORNER=tt, ss or ff, about 35 to 45 minutes |
 | `make ring` | The ring bench at 0.6, 1.2 and 1.8 V with what sign-off leaves out: tuning, K_v, swing and Vce, the temperature check and the vctrl step (benches/ring.py) |
 | `make review-r12` | The PFD gain, offset and arm margins with the pump held at N = 24, 27 and 30 (benches/pfd_gain.py) |
 | `make review-r5`, `make review-r6` | The loop with one suppressed replacement, and with the trim forced to +20 codes |

@@ -298,6 +298,6 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **The behavioural mux does not reproduce a late reference.** Over references from −5 to 50 ps after the ring's edge both curves are fitted within a picosecond, but for a reference later than about 50 ps the core's replaced edge falls back towards the ring's own, because the window's close cuts the replacement short, and at ff the core delays the rejected edge by 10.3 ps; the behavioural mux does neither. A stall parameter that delayed the rejected edge with the select had no effect on the fit and was removed. The settling run's references stay within the fitted span once it has settled; its start, 80 ps a cycle fast, passes through the unfitted range.
 
-**Sharpened clock in the behavioural sel_retime.** The first behavioural sel_retime drove its clock bridge from a tanh of the clock pair into 0.2 pF through 1 Ω, so that the bridge would see the crossing within a step. That node made ngspice step at about 1 ps for 20 to 50 ps after every stage 3 edge: the settling run took 177,236 steps (3.5 ps on average) and 2,441 s at tt, where the whole core runs at the 6.67 ps largest step (tt two-run loop on this tree's cells, schematic, outside sign-off). The clock is now sensed directly, as the ilfd's is, and the sel_gen bench's window, gate and arm edges with the behavioural sel_retime lie within 2.4 ps of the transistor cell's at tt, most within 1 ps (benches/sel_gen.py with and without --behavioural-retime).
+**Sharpened clock in the behavioural sel_retime.** The first behavioural sel_retime drove its clock bridge from a tanh of the clock pair into 0.2 pF through 1 Ω, so that the bridge would see the crossing within a step. That node made ngspice step at about 1 ps for 20 to 50 ps after every stage 3 edge: the settling run took 177,236 steps (3.5 ps on average) and 2,441 s at tt, where the whole core runs at the 6.67 ps largest step (tt two-run loop on the cells of db0ae46, schematic, outside sign-off). The clock is now sensed directly, as the ilfd's is, and the sel_gen bench's window, gate and arm edges with the behavioural sel_retime lie within 2.4 ps of the transistor cell's at tt, most within 1 ps (benches/sel_gen.py with and without --behavioural-retime).
 
 **The drift of vctrl after power-up comes from the trim DAC.** `python3 benches/pump.py --drift` runs bias_beta, the 45 tail units on vbn and the pump from zero supplies with UP and DN low, trim 0 and loop_hold released at 100 ns, with a 0 V probe in series with every device on vctrl (schematic, tt). At code 0 the DAC's fixed +32 step source M80 copies the reference diode tr_p, which settles in about 75 ns, while the 32 step sinks share the gate line tr_n, a diode fed by one 0.69 µA copy and loaded by 96 unit gates of 0.5 by 3 µm. tr_n must move about 0.57 V on about 260 fF, so it settles about 320 ns after the supplies ramp, and until then M80's 686 nA flows into vctrl: 663 nA from 160 to 170 ns, 246 nA from 250 to 260 ns and 13 nA from 300 ns on, a rise of 38.7 mV from 160 to 300 ns. The cell's note gave 60 ns. The replica amplifier and the vdum buffer add up to ±0.8 µA through their input pairs' gate capacitance until about 150 ns (past 160 ns at ss). Copying M80 from the sink line through a diode of its own fed by 30 step cells cut the current from 160 to 250 ns to within 35 nA at tt, ss and ff with the pump bench's figures unchanged, but the new diode's own charge then drew up to −205 nA between 270 and 420 ns, inside the settling run's step and held stretch, so the cell is unchanged. Feeding tr_n with four times the current moved the remainder to −350 nA near 165 ns, and an nMOS follower from vbn leaked 160 nA into tr_n at ss. The fix needs tr_n settled before the pump is released (pump_trim_settling).
