@@ -18,7 +18,7 @@ The gate latch that starts the PFD's ring input is clocked straight from stage 3
 
 ## Results
 
-Every analog block is a transistor schematic on the PDK. The figures below come from the schematic, none from an extracted layout, and each names its corner and its run. The loop bench, benches/loop.py, runs the specification's two runs at each corner in sign-off. The transistor run, with every block on transistors, runs the core's own band and vctrl searches and then twelve reference cycles started near lock with a 20 ps reference step on edge 2. The settling run, with a behavioural ring, mux, ilfd, counter and sel_retime and every other block on transistors, starts 80 ps a cycle from 3.0 GHz, settles and holds. Each loop figure below names the run that made it. The figures of the two runs are from the sign-off run of commit 45962e0 (`.ci/run` in a fresh clone), where `make loop-two-run` at tt and ff on the same cells gave the same figures; those of the whole loop are from `make loop` at tt, ss and ff on the cells of 452c461, whose flattened core is the same circuit. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
+Every analog block is a transistor schematic on the PDK. The figures below come from the schematic, none from an extracted layout, and each names its corner and its run. The loop bench, benches/loop.py, runs the specification's two runs at each corner in sign-off. The transistor run, with every block on transistors, runs the core's own band and vctrl searches and then twelve reference cycles started near lock with a 20 ps reference step on edge 2. The settling run, with a behavioural ring, mux, ilfd, counter and sel_retime and every other block on transistors, starts 80 ps a cycle from 3.0 GHz, settles and holds. Each loop figure below names the run that made it, and all of them come from the schematic. The figures of the two runs are from the sign-off run of commit 45962e0 (`.ci/run` in a fresh clone), where `make loop-two-run` at tt and ff on the same cells gave the same figures; those of the whole loop are from `make loop` at tt, ss and ff on the cells of 452c461, whose flattened core is the same circuit. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
@@ -60,11 +60,11 @@ The loop bench runs the controller's cold-start searches on the core's own ring 
 
 The transistor run warms the core up for 160 ns with the pump held, vctrl forced and the window shut, searches the band at the ladder midpoint and moves vctrl to 3.0 GHz in the chosen band, then releases the pump for twelve reference cycles with the 20 ps step on edge 2. It checks that every cycle holds 30 clk_out edges and that the step's own correction has the right sign. Its start lies 10 to 40 ps a cycle from lock and vctrl reaches the ring through a 2.4 to 2.8 ns lag, so no figure is read from the next error. Each cycle's vctrl move is fitted against that cycle's PFD error and the one before, because about a quarter of a comparison's charge reaches vctrl only in the next cycle; the sum of the two slopes times the core's own ring slope gives K, the error at zero charge plus the ring's own error less the PFD's gives the period error that the loop settles to, and the spur follows from that period error. At tt the fit gives K = 0.469 and a settled period error of 18.86 ps, while the whole loop holds at 9.34 ps: the trim DAC's current into vctrl, which settles about 300 ns after power-up, moves the zero-charge point by about 10 ps over the whole loop's 40 cycles, which twelve cycles can't see (doc/failures.md).
 
-Once the transistor run's first reference window has closed, it writes its warm-up, and the bench fits the settling run's behavioural blocks to it while the transistor run goes on. The ring's rate in the chosen band comes from the search's trials at their settled rates, vctrl's time constant from the trials' frequency by period, and the ring's levels, the ilfd's and the counter's delays, levels and edges from the core's own divider. Each behavioural stage is a fast lag on its limited input, limited again and followed by a slow lag, and the mux blends the reference and the ring's edge through lags of their own. The bench sweeps the reference over seven offsets on the core's ring deck with the window timing of the core's first window, and fits the split between the two lags and the skew between the mux's two inputs to the replaced edge's curve from −5 to 50 ps (benches/replacement.py). At tt the core's curve has a slope of 0.070 and lies 2.68 ps from the reference at zero offset, and the fitted ring gives 0.043 and 2.70 ps; at ff 0.424 and −0.46 ps against 0.411 and −0.62 ps. sel_gen's divided-rate half, sel_retime, is behavioural with its tt timing, and its full-rate latches stay on transistors.
+Once the transistor run's first reference window has closed, it writes its warm-up, and the bench fits the settling run's behavioural blocks to it while the transistor run goes on. The ring's rate in the chosen band comes from the search's trials at their settled rates, vctrl's time constant from the trials' frequency by period, and the ring's levels, the ilfd's and the counter's delays, levels and edges from the core's own divider. Each behavioural stage is a fast lag on its limited input, limited again and followed by a slow lag, and the mux blends the reference and the ring's edge through lags of their own. The bench sweeps the reference over seven offsets on the core's ring deck with the window timing of the core's first window, and fits the split between the two lags and the skew between the mux's two inputs to the replaced edge's curve from −5 to 50 ps (benches/replacement.py). In the sign-off run of 45962e0 the core's curve at tt has a slope of 0.070 and lies 2.68 ps from the reference at zero offset, and the fitted ring gives 0.043 and 2.70 ps; at ff 0.424 and −0.46 ps against 0.411 and −0.62 ps. The sweep drives sel and the reference from tanh sources through 500 Ω with 25 ps edges on both decks, where sel_gen's own window rises in 47 ps from 20 to 80 % at tt (benches/sel_gen.py at tt on the cells of ad628ae, schematic), so the fit is made at sharper select edges than the settling run meets (loop_two_run). sel_gen's divided-rate half, sel_retime, is behavioural with its tt timing, and its full-rate latches stay on transistors.
 
 The settling run then warms up for 100 ns, starts 80 ps a cycle fast, takes +20 ps on edge 24 and −20 ps on edge 49, and counts its held cycles over edges 29 to 48. At tt it holds 20 of 20 at −7.41 ps, where the whole loop holds at −7.75 ps, and at ff 20 of 20 at −5.24 ps. Its settling is slower than its steps show: at tt the error falls by about 2.5 ps a cycle from −40 to −11 ps where K = 0.23 from the steps would take 7 ps, because the trim DAC puts up to 686 nA into vctrl until about 300 ns after power-up and the ring settles toward a target that moves with it (doc/failures.md). The bandwidth fit therefore fails its 2 ps test at both corners, and the bandwidth rows stay in `signoff/pending`. The settling run's PFD reads 9.3 ps (tt) and 6.4 ps (ff) above its ring's own error, where the core's reads 2.0 ps below it at tt.
 
-In the sign-off run of 45962e0 the loop bench took 2,020 s at tt (the transistor run 1,126 s, 614 s of them to the searches' end, and the settling run 1,392 s for 128,619 steps) and 2,399 s at ff (1,568 s, 776 s and 1,603 s for 135,603 steps), over the 30 minutes aimed at (loop_two_run). The settling run starts only after the searches, and its pump and PFD take about 40 and 32 % of its step time.
+In the sign-off run of 45962e0 the loop bench took 2,020 s at tt (the transistor run 1,126 s, 614 s of them to the searches' end, and the settling run 1,392 s for 128,619 steps) and 2,399 s at ff (1,568 s, 776 s and 1,603 s for 135,603 steps), over the 30 minutes aimed at (loop_two_run). The settling run starts only after the searches, and its pump and PFD take about 40 and 32 % of its step time (30 ns runs of the tt settling deck on the cells of db0ae46 with each block taken out, not kept in the tree, schematic).
 
 ### The whole loop
 

@@ -292,12 +292,14 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **The behavioural ring's memory made the settling run alternate.** Each stage of that ring was one first-order lag whose state swung only about ±0.59 of its limit, so a stage that the mux had forced kept part of the reference's timing into the next edges: the ring's edge at stage 3 after a replacement moved by 0.7 to 0.8 ps for each picosecond that the reference lay from the ring's own edge (ff settling run of the sign-off run of 3312786, read edge by edge), where the core's moves by 0.25 to 0.30 (the transistor run of the same sign-off run). With that carry-over p, the PFD's error is e_k = ε_k − p·e_(k−1) for a ring error ε_k, and the loop's characteristic equation is (z − 1)(z + p) + K·z = 0: with p = 0.8 and K = 0.68 it has a root at −1.17, an alternation that grows; with p = 0.3 the root moves to about −0.5, which decays, and the core's own PFD error alternates in that way. Each stage is now a fast lag on the limited input, a tanh of three times its state and a slow lag, which swings the state fully, and the mux blends the two inputs through lags of their own (5 ps plus and minus a fitted skew), with its select's sharpness 2kT/q. The loop bench fits the split between the two lags and the skew to a reference sweep of the core's own ring deck with the core's window timing (benches/replacement.py).
 
-**Reference sweep read through the wrong window.** The first sweeps of the ring deck used a fixed window, 120 ps before and 95 ps after the rejected edge, and at tt found a slope of 0.37 to 0.55 and a rejected edge delayed by about 18 ps, neither like the core. The core's own window at tt opens 80.5 ps before the rejected edge and closes 124.0 ps after it (the transistor run's first reference window), and with it the ring deck gives a slope of 0.070, a replaced edge 2.68 ps from the reference's offset line and no delay of the rejected edge. The window's timing is now read from the transistor run's first window; the warm-up's searches keep sel low, so the snapshot that the settling run is fitted to is written 1 ns after the first reference edge, which adds about 24 ns of whole-core transient before the settling run can start.
+**Reference sweep read through the wrong window.** The first sweeps of the ring deck used a fixed window, 120 ps before and 95 ps after the rejected edge, and at tt found a slope of 0.37 to 0.55 and a rejected edge delayed by about 18 ps, neither like the core. The core's own window at tt opens 80.5 ps before the rejected edge and closes 124.0 ps after it (the transistor run's first reference window in the tt two-run loop on the cells of db0ae46, schematic), and with it the ring deck gives a slope of 0.070, a replaced edge 2.68 ps from the reference's offset line and no delay of the rejected edge. The window's timing is now read from the transistor run's first window; the warm-up's searches keep sel low, so the snapshot that the settling run is fitted to is written 1 ns after the first reference edge, which adds about 24 ns of whole-core transient before the settling run can start.
 
-**sel_gen's bench window at ff.** sel_gen's own bench gives a window opening 102.4 ps before and closing 94.7 ps after the rejected edge at ff, where the core's opens 125.8 ps before and closes 92.9 ps after it; at tt the two agree within 0.5 ps (80.7 and 124.3 ps). The fit therefore takes the window from the core and not from sel_gen's bench.
+**sel_gen's bench window at ff.** sel_gen's own bench (benches/sel_gen.py on the cells of b65e43b, schematic) gives a window opening 102.4 ps before and closing 94.7 ps after the rejected edge at ff, where the core's opens 125.8 ps before and closes 92.9 ps after it; at tt the two agree within 0.5 ps (80.7 and 124.3 ps). The fit therefore takes the window from the core and not from sel_gen's bench.
 
-**The behavioural mux does not reproduce a late reference.** Over references from −5 to 50 ps after the ring's edge both curves are fitted within a picosecond, but for a reference later than about 50 ps the core's replaced edge falls back towards the ring's own, because the window's close cuts the replacement short, and at ff the core delays the rejected edge by 10.3 ps; the behavioural mux does neither. A stall parameter that delayed the rejected edge with the select had no effect on the fit and was removed. The settling run's references stay within the fitted span once it has settled; its start, 80 ps a cycle fast, passes through the unfitted range.
+**The behavioural mux does not reproduce a late reference.** Over references from −5 to 50 ps after the ring's edge both curves are fitted within a picosecond, but for a reference later than about 50 ps the core's replaced edge falls back towards the ring's own, because the window's close cuts the replacement short, and at ff the core delays the rejected edge by 10.3 ps (reference sweeps of the ff two-run loop on the cells of db0ae46, schematic); the behavioural mux does neither. A stall parameter that delayed the rejected edge with the select had no effect on the fit and was removed. The settling run's references stay within the fitted span once it has settled; its start, 80 ps a cycle fast, passes through the unfitted range.
 
-**Sharpened clock in the behavioural sel_retime.** The first behavioural sel_retime drove its clock bridge from a tanh of the clock pair into 0.2 pF through 1 Ω, so that the bridge would see the crossing within a step. That node made ngspice step at about 1 ps for 20 to 50 ps after every stage 3 edge: the settling run took 177,236 steps (3.5 ps on average) and 2,441 s at tt, where the whole core runs at the 6.67 ps largest step (tt two-run loop on the cells of db0ae46, schematic, outside sign-off). The clock is now sensed directly, as the ilfd's is, and the sel_gen bench's window, gate and arm edges with the behavioural sel_retime lie within 2.4 ps of the transistor cell's at tt, most within 1 ps (benches/sel_gen.py with and without --behavioural-retime).
+**Sharpened clock in the behavioural sel_retime.** The first behavioural sel_retime drove its clock bridge from a tanh of the clock pair into 0.2 pF through 1 Ω, so that the bridge would see the crossing within a step. That node made ngspice step at about 1 ps for 20 to 50 ps after every stage 3 edge: the settling run took 177,236 steps (3.5 ps on average) and 2,441 s at tt, where the whole core runs at the 6.67 ps largest step (tt two-run loop on the cells of db0ae46, schematic, outside sign-off). The clock is now sensed directly, as the ilfd's is, and the sel_gen bench's window, gate and arm edges with the behavioural sel_retime lie within 2.4 ps of the transistor cell's at tt, most within 1 ps (benches/sel_gen.py at tt with and without --behavioural-retime on the cells of ad628ae, schematic).
 
-**The drift of vctrl after power-up comes from the trim DAC.** `python3 benches/pump.py --drift` runs bias_beta, the 45 tail units on vbn and the pump from zero supplies with UP and DN low, trim 0 and loop_hold released at 100 ns, with a 0 V probe in series with every device on vctrl (schematic, tt). At code 0 the DAC's fixed +32 step source M80 copies the reference diode tr_p, which settles in about 75 ns, while the 32 step sinks share the gate line tr_n, a diode fed by one 0.69 µA copy and loaded by 96 unit gates of 0.5 by 3 µm. tr_n must move about 0.57 V on about 260 fF, so it settles about 320 ns after the supplies ramp, and until then M80's 686 nA flows into vctrl: 663 nA from 160 to 170 ns, 246 nA from 250 to 260 ns and 13 nA from 300 ns on, a rise of 38.7 mV from 160 to 300 ns. The cell's note gave 60 ns. The replica amplifier and the vdum buffer add up to ±0.8 µA through their input pairs' gate capacitance until about 150 ns (past 160 ns at ss). Copying M80 from the sink line through a diode of its own fed by 30 step cells cut the current from 160 to 250 ns to within 35 nA at tt, ss and ff with the pump bench's figures unchanged, but the new diode's own charge then drew up to −205 nA between 270 and 420 ns, inside the settling run's step and held stretch, so the cell is unchanged. Feeding tr_n with four times the current moved the remainder to −350 nA near 165 ns, and an nMOS follower from vbn leaked 160 nA into tr_n at ss. The fix needs tr_n settled before the pump is released (pump_trim_settling).
+**The drift of vctrl after power-up comes from the trim DAC.** `python3 benches/pump.py --drift` (run on the cells of ad628ae, schematic) runs bias_beta, the 45 tail units on vbn and the pump from zero supplies with UP and DN low, trim 0 and loop_hold released at 100 ns, with a 0 V probe in series with every device on vctrl (schematic, tt). At code 0 the DAC's fixed +32 step source M80 copies the reference diode tr_p, which settles in about 75 ns, while the 32 step sinks share the gate line tr_n, a diode fed by one 0.69 µA copy and loaded by 96 unit gates of 0.5 by 3 µm. tr_n must move about 0.57 V on about 260 fF, so it settles about 320 ns after the supplies ramp, and until then M80's 686 nA flows into vctrl: 663 nA from 160 to 170 ns, 246 nA from 250 to 260 ns and 13 nA from 300 ns on, a rise of 38.7 mV from 160 to 300 ns. The cell's note gave 60 ns. The replica amplifier and the vdum buffer add up to ±0.8 µA through their input pairs' gate capacitance until about 150 ns (past 160 ns at ss). Copying M80 from the sink line through a diode of its own fed by 30 step cells cut the current from 160 to 250 ns to within 35 nA at tt, ss and ff with the pump bench's figures unchanged, but the new diode's own charge then drew up to −205 nA between 270 and 420 ns, inside the settling run's step and held stretch, so the cell is unchanged. Feeding tr_n with four times the current moved the remainder to −350 nA near 165 ns, and an nMOS follower from vbn leaked 160 nA into tr_n at ss. The fix needs tr_n settled before the pump is released (pump_trim_settling).
+
+**Flat window in the settling fit on a fresh clone.** In the first `.ci/run` of this work, in a fresh clone with an empty environment, the unit test that feeds the vctrl time-constant fit a flat frequency track failed: every candidate time constant then fits to rounding alone, and the numerical library in use picked the last one, so the fit reported a time constant at the end of its range where it should have refused the track. The fit now refuses a window whose frequency moves by less than 0.05 % before it fits, and the test passes in both environments.
