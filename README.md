@@ -64,7 +64,7 @@ Once the transistor run's first reference window has closed, it writes its warm-
 
 The settling run then warms up for 100 ns, starts 80 ps a cycle fast, takes +20 ps on edge 24 and −20 ps on edge 49, and counts its held cycles over edges 29 to 48. At tt it holds 20 of 20 at −7.41 ps, where the whole loop holds at −7.75 ps, and at ff 20 of 20 at −5.24 ps. Its settling is slower than its steps show: at tt the error falls by about 2.5 ps a cycle from −40 to −11 ps where K = 0.23 from the steps would take 7 ps, because the trim DAC puts up to 686 nA into vctrl until about 300 ns after power-up and the ring settles toward a target that moves with it (doc/failures.md). The bandwidth fit therefore fails its 2 ps test at both corners, and the bandwidth rows stay in `signoff/pending`. The settling run's PFD reads 9.3 ps (tt) and 6.4 ps (ff) above its ring's own error, where the core's reads 2.0 ps below it at tt.
 
-In the sign-off run of 45962e0 the loop bench took 2,020 s at tt (the transistor run 1,126 s, 614 s of them to the searches' end, and the settling run 1,392 s for 128,619 steps) and 2,399 s at ff (1,568 s, 776 s and 1,603 s for 135,603 steps), over the 30 minutes aimed at (loop_two_run). The settling run starts only after the searches, and its pump and PFD take about 40 and 32 % of its step time (30 ns runs of the tt settling deck on the cells of db0ae46 with each block taken out, not kept in the tree, schematic).
+In the sign-off run of 45962e0 the loop bench took 2,020 s at tt (the transistor run 1,126 s, 614 s of them to the searches' end, and the settling run 1,392 s for 128,619 steps) and 2,399 s at ff (1,568 s, 776 s and 1,603 s for 135,603 steps), and in that of 5b690a6 2,457 s and 2,927 s, over the 30 minutes aimed at (loop_two_run). The settling run starts only after the searches, and its pump and PFD take about 40 and 32 % of its step time (30 ns runs of the tt settling deck on the cells of db0ae46 with each block taken out, not kept in the tree, schematic).
 
 ### The whole loop
 
@@ -112,17 +112,17 @@ make test     # netlists from the schematics, the unit tests, the whole sign-off
 
 `signoff` is the project's sign-off tool, and the project needs it. signoff judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
 
-The last whole run on record, `.ci/run` on commit 45962e0 in a fresh clone on 8 cores with an empty HOME, took 41.5 minutes of wall time (2,489 s) and 155.6 CPU-minutes (9,335 s of user and system time, measured with GNU time around `.ci/run`), and ended SIGNOFF OPEN with exit status 0. It met lock_tran_tt, band_low, band_overlap, divider_margin, divider_margin_mismatch and the three logic rows (8 of 27 rows), and the logic fault was caught. Every other failing row and the band switch fault stand in `signoff/pending`. Each bench prints its own wall and CPU time as its last line under sign-off, and the table gives them. No bench came within half of its time limit.
+The last whole run on record, `.ci/run` on commit 5b690a6 in a fresh clone with a read-only copy of the project's shared documents beside it, on 8 cores with an empty HOME, took 50.3 minutes of wall time (3,020 s) and 192.5 CPU-minutes (11,547 s of user and system time, measured with GNU time around `.ci/run`), and ended SIGNOFF OPEN with exit status 0. It met lock_tran_tt, band_low, band_overlap, divider_margin, divider_margin_mismatch and the three logic rows (8 of 27 rows), the lock check passed, and the logic fault was caught. Every other failing row and the band switch fault stand in `signoff/pending`. Each bench prints its own wall and CPU time as its last line under sign-off, and the table gives them. The same tree's code in the run of 45962e0 an hour earlier gave the same figures in 41.5 minutes and 155.6 CPU-minutes, so this run met a busier or slower machine. The ff loop bench used 49 % of its 100 minutes, only just within half of its limit (loop_two_run).
 
 | Bench | Wall time at tt, ss, ff | CPU time at tt, ss, ff | CPU-minutes | Limit |
 |---|---|---|---|---|
-| loop | 2,020, 374, 2,399 s (ss stops after the band search) | 2,525, 373, 3,180 s | 101.3 | 100 min |
-| divider | 408, 390, 438 s | 389, 389, 461 s | 20.7 | 80 min |
-| divider_mc | 52 to 103 s a sample, 10 samples at tt | 77 to 98 s a sample | 14.4 | 30 min |
-| model | 121, 117, 148 s | 118, 113, 149 s | 6.3 | 40 min |
-| ring | 96, 94, 126 s | 97, 93, 140 s | 5.5 | 30 min |
-| logic, faults, netlists, unit tests and set-up | | | 7.4, the rest of the measured total | 10 min (logic) |
-| Total | 2,489 s for the whole of `.ci/run` | | 155.6 | 200 |
+| loop | 2,457, 530, 2,927 s (ss stops after the band search) | 3,029, 527, 3,764 s | 122.0 | 100 min |
+| divider | 551, 525, 586 s | 524, 519, 621 s | 27.7 | 80 min |
+| divider_mc | 68 to 140 s a sample, 10 samples at tt | 94 to 125 s a sample | 18.7 | 30 min |
+| model | 165, 157, 208 s | 161, 156, 206 s | 8.7 | 40 min |
+| ring | 132, 131, 179 s | 132, 127, 197 s | 7.6 | 30 min |
+| logic, faults, netlists, unit tests and set-up | | | 7.8, the rest of the measured total | 10 min (logic) |
+| Total | 3,020 s for the whole of `.ci/run` | | 192.5 | 200 |
 
 Under sign-off the block benches run at a lower priority than the loop bench, which sets the run's length.
 
