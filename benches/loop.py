@@ -185,14 +185,15 @@ def search_sources(c, codes):
 
 def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets=None, probes=None, search=None,
          core="nipsy_core", cells=CELLS, hierarchy=LEVELS, warmup=WARMUP, steps=None, force=False, snapshot=None,
-         params=()):
+         params=(), xspice=False):
     """The loop deck; search, as dict(target=, start_target=), runs the searches in the warm-up.
 
     steps lists (edge, shift) reference phase steps, each shift in s from the first edge on; by
     default one step of `step` on STEP_EDGE. force holds vctrl at codes["vctrl"] until the pump is
     released. snapshot, as dict(file=, probes=), writes those vectors once the first reference edge's
     window has closed and prints "snapshot written", so that a second run can be fitted to the warm-up
-    while this one goes on.
+    while this one goes on. xspice marks a deck with XSPICE devices, whose time step control is then
+    set back to the transistor run's.
     """
     c = spice.corner()
     n = codes.get("n", N)
@@ -243,6 +244,7 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets
     lines += [
         ".options method=trap",
         ".control",
+        *(XSPICE_TRTOL if xspice else []),
         "save " + " ".join(probes),
         f"stop when time > {core_search.SEARCH_START if search else warmup - PROBE - 1e-9:.6e}",
         f"tran {FIRST_STEP:.1e} {stop:.6e} 0 {T_MAX:.4e} uic",
@@ -702,10 +704,10 @@ VCTRL_BEFORE = 2e-9          # vctrl is read this long before each reference edg
 CLK_CYCLES = 5               # last cycles whose clk_out period error is printed beside the fit's
 MODEL_EDGES = 60             # the model runs on past the transistor run until its own error settles
 SNAPSHOT_AFTER = 1e-9        # the snapshot is written this long after the first reference edge
-SETTLING_WARMUP = 100e-9
-SETTLING_EDGES = 52
-SETTLING_STEP_EDGE = 24      # the +20 ps step, after 23 cycles of settling
-SETTLING_DOWN_EDGE = 49      # the -20 ps step, after the held stretch of edges 29 to 48
+SETTLING_WARMUP = 80e-9       # bias within 0.1 % by 60 ns (tt core, pump held), then the probe and the window
+SETTLING_EDGES = 47          # edges 0 to 46; edge 46 ends the cycle whose vctrl move the -20 ps step reads
+SETTLING_STEP_EDGE = 20      # the +20 ps step, after 19 cycles of settling
+SETTLING_DOWN_EDGE = 45      # the -20 ps step, after the held stretch of edges 25 to 44
 SETTLING_AIM = -80e-12       # the settling run's ring starts this much a cycle fast of N f_ref
 # The start is fast, so that the first references come late into the mux window. A reference more than
 # about 50 ps early stops these cells' ring until it falls (make review-r1), and a start 70 ps slow did so.
@@ -714,6 +716,13 @@ CURVE_SPAN = (-5e-12, 50e-12)  # reference offsets from the ring's edge around t
 
 # Corners whose sign-off runs the whole transistor loop in place of the two runs
 WHOLE_CORNERS = ()
+# ngspice cuts the truncation error tolerance trtol from its default 7 to 1 in any deck with XSPICE
+# devices, as the settling run's behavioural dividers are; the transistor run has none and keeps 7.
+# At 1 the tt settling deck of the sign-off run of 5b690a6 took 1,583 s and at 7 1,103 s, but at 7
+# the fitted ring's fast lag at ff (6.5 ps, under the 6.67 ps largest step) scattered the held error
+# by 3 to 6 ps from cycle to cycle and one cycle fell out of the held stretch. At 3 the tt and ff
+# settling decks hold 20 of 20, within about 0.7 ps from cycle to cycle at ff (doc/failures.md).
+XSPICE_TRTOL = ["set xtrtol=3"]
 
 SNAPSHOT_PROBES = [
     "v(clk_out_p)", "v(clk_out_n)", "v(xcore.n1p)", "v(xcore.n1n)", "v(xcore.n2p)", "v(xcore.n2n)",
@@ -1048,7 +1057,7 @@ def settling_deck(codes, folder, fit):
     params = [".param " + " ".join(f"{name}={value:.8e}" for name, value in fit.items() if name.startswith(("osc_", "ilfd_", "count_")))]
     return deck(stop, codes, folder, core="nipsy_settling", cells=SETTLING_CELLS, hierarchy=SETTLING_LEVELS,
                 warmup=SETTLING_WARMUP, steps=[(SETTLING_STEP_EDGE, STEP), (SETTLING_DOWN_EDGE, 0.0)], force=True,
-                params=params)
+                params=params, xspice=True)
 
 
 def first_edge(text, run):
