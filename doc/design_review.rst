@@ -307,7 +307,7 @@ The band switches behind gate resistors, the loaded ring against the whole core 
      - One transistor loop run took 2,769 to 3,624 s at tt and from 3,506 s to beyond the bench's 75-minute limit at ff for about 89,000 steps, and the whole CI run took 58 to 60 minutes on 8 cores. The result is decided by the 160 ns warm-up and its search history, and the bias limit, the PFD with its own clear and each ring attempt broke the tt loop through its start rather than its lock.
      - serious
      - At every corner sign-off runs the specification's two-run form, a transistor run of the core's searches and about twelve cycles started in lock with the 20 ps step in the second cycle, and a settling run on the behavioural blocks of R50 fitted to the core's search timings. ``make loop`` keeps the whole transistor loop outside sign-off.
-     - Covered by benches/loop.py in its two-run form (transistor run and settling run), which must finish each corner within 30 minutes on one thread. The transistor run must show N edges in every cycle and a first correction of the right sign, and the settling run must hold 20 cycles from at least 50 ps a cycle off. In the sign-off run of 45962e0 (schematic) the settling run holds 20 of 20 at tt and ff and sign-off runs the two runs at every corner, but the loop bench took 2,020 s at tt and 2,399 s at ff (2,457 s and 2,927 s in the sign-off run of 5b690a6), over 30 minutes, because the settling run starts only after the transistor run's searches. Open (loop_two_run).
+     - Covered by benches/loop.py in its two-run form (transistor run and settling run), which must finish each corner within 30 minutes on one thread. The transistor run must show N edges in every cycle and a first correction of the right sign, and the settling run must hold 20 cycles from at least 50 ps a cycle off. In the sign-off run of d49da50 (schematic) the settling run holds 20 of 20 at tt and ff and sign-off runs the two runs at every corner; the loop bench took 1,711 s at tt, under 30 minutes, and 2,117 s at ff, over them (2,457 s and 2,927 s in the sign-off run of 5b690a6), because the settling run starts only after the transistor run's searches and the transistor run's steps are all at its largest step. Open at ff (loop_two_run).
    * - R43
      - With the bank's on-to-off ratio near 7, 3.45 GHz at ss allows about 21 least units while 2.33 GHz at ff needs about 23. The third ring attempt's five-bit ring meets every band row at every corner, with 1.274 to 3.401 GHz at ss, 1.663 to 5.686 GHz at ff and at least 8.68 % overlap, but reaches only 3.22 GHz at ss at the ladder midpoint.
      - serious
@@ -347,7 +347,7 @@ The specification, the plan as changed for the two-run loop, R1 to R45, the pend
      - On the loaded deck 48 points took 30 CPU-minutes a corner. Thirty-two bands at five vctrl points make 160 points, about 100 CPU-minutes a corner and 300 over three corners, before the loop's 17 to 27 minutes a corner and the divider's doubled points.
      - serious
      - Sign-off runs on the loaded deck only the points that the rows read, which are the top of band 0 at ss, the bottom of band 31 at ff, both ladder ends of the bands that cover 2.33 to 3.09 GHz and five points in the loop's band. The full sweep is a make target with recorded results, and the README keeps each bench's CPU-minutes, which must sum to under 200.
-     - The README gives each bench's wall and CPU time in the sign-off run of 5b690a6, 192.5 CPU-minutes and 50.3 minutes of wall time in all (155.6 and 41.5 in that of 45962e0), under 200 CPU-minutes but close to it. The ring bench's sign-off reads only the ladder ends, and its other figures moved to ``make ring``.
+     - The README gives each bench's wall and CPU time in the sign-off run of d49da50, 157.9 CPU-minutes and 36.8 minutes of wall time in all (192.5 and 50.3 in that of 5b690a6), under 200 CPU-minutes. The ring bench's sign-off reads only the ladder ends, and its other figures moved to ``make ring``.
    * - R48
      - The ring bench's temperature check moves band 0 9 to 10 % slower from −40 to 125 °C and band 15 about 9 % faster (least margins −6.29, −5.57 and −7.41 %), against the 3 % that the bands were sized for. A cold start at ss that warms up needs +9.5 % from vctrl where a band gives about 6 %, so the tracking search ends at an end code and cal_fail holds a loop that was running.
      - serious

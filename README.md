@@ -18,13 +18,13 @@ The gate latch that starts the PFD's ring input is clocked straight from stage 3
 
 ## Results
 
-Every analog block is a transistor schematic on the PDK. The figures below come from the schematic, none from an extracted layout, and each names its corner and its run. The loop bench, benches/loop.py, runs the specification's two runs at each corner in sign-off. The transistor run, with every block on transistors, runs the core's own band and vctrl searches and then twelve reference cycles started near lock with a 20 ps reference step on edge 2. The settling run, with a behavioural ring, mux, ilfd, counter and sel_retime and every other block on transistors, starts 80 ps a cycle from 3.0 GHz, settles and holds. Each loop figure below names the run that made it, and all of them come from the schematic. The figures of the two runs are from the sign-off run of commit 45962e0 (`.ci/run` in a fresh clone), where `make loop-two-run` at tt and ff on the same cells gave the same figures; those of the whole loop are from `make loop` at tt, ss and ff on the cells of 452c461, whose flattened core is the same circuit. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
+Every analog block is a transistor schematic on the PDK. The figures below come from the schematic, none from an extracted layout, and each names its corner and its run. The loop bench, benches/loop.py, runs the specification's two runs at each corner in sign-off. The transistor run, with every block on transistors, runs the core's own band and vctrl searches and then twelve reference cycles started near lock with a 20 ps reference step on edge 2. The settling run, with a behavioural ring, mux, ilfd, counter and sel_retime and every other block on transistors, starts 80 ps a cycle from 3.0 GHz, settles and holds. Each loop figure below names the run that made it, and all of them come from the schematic. The transistor run's figures are from the sign-off runs of commits 45962e0 and d49da50 (`.ci/run` in a fresh clone), which gave the same, and the settling run's from that of d49da50; those of the whole loop are from `make loop` at tt, ss and ff on the cells of 452c461, whose flattened core is the same circuit. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
-| Held reference cycles after the step | 20 of 20 at tt (−7.41 ps) and ff (−5.24 ps); no band at ss | at least 20 | settling run, tt and ff |
-| Loop bandwidth, K fitted to the settling against the held error | no figure: the fit's own settled error lies 4.6 ps (tt) and 11.8 ps (ff) from the held error | 3 to 5 MHz at tt, 1.9 to 8 MHz | settling run, tt and ff |
-| K from the settling run's +20 and −20 ps steps | 0.228 and 0.231 at tt, 0.410 and 0.413 at ff | | settling run, tt and ff |
+| Held reference cycles after the step | 20 of 20 at tt (−8.00 ps) and ff (−6.22 ps); no band at ss | at least 20 | settling run, tt and ff |
+| Loop bandwidth, K fitted to the settling against the held error | no figure: the fit's own settled error lies 298 ps (tt) and 15.2 ps (ff) from the held error | 3 to 5 MHz at tt, 1.9 to 8 MHz | settling run, tt and ff |
+| K from the settling run's +20 and −20 ps steps | 0.216 and 0.222 at tt, 0.381 and 0.387 at ff | | settling run, tt and ff |
 | K from the transistor run's vctrl moves against the PFD's errors | 0.469 at tt, 0.682 at ff (75 and 84 % of a comparison's charge reach vctrl within its cycle) | 0.12 to 0.5 | transistor run, tt and ff |
 | Settled period error of the replaced cycle, trim at 0 | 18.86 ps at tt and 44.57 ps at ff from the transistor run's fit, with 19.88 and 42.33 ps at clk_out over its last 5 cycles; 9.34 ps at tt and 31.81 ps at ff (whole loop, held) | at most 4 ps | transistor run, tt and ff; whole loop |
 | Reference spur at 3.0 GHz | −25.1 dBc at tt, −17.6 dBc at ff; −33.2 dBc at tt (whole loop) | at most −35 dBc | transistor run, tt and ff; whole loop, tt |
@@ -62,9 +62,9 @@ The transistor run warms the core up for 160 ns with the pump held, vctrl forced
 
 Once the transistor run's first reference window has closed, it writes its warm-up, and the bench fits the settling run's behavioural blocks to it while the transistor run goes on. The ring's rate in the chosen band comes from the search's trials at their settled rates, vctrl's time constant from the trials' frequency by period, and the ring's levels, the ilfd's and the counter's delays, levels and edges from the core's own divider. Each behavioural stage is a fast lag on its limited input, limited again and followed by a slow lag, and the mux blends the reference and the ring's edge through lags of their own. The bench sweeps the reference over seven offsets on the core's ring deck with the window timing of the core's first window, and fits the split between the two lags and the skew between the mux's two inputs to the replaced edge's curve from −5 to 50 ps (benches/replacement.py). In the sign-off run of 45962e0 the core's curve at tt has a slope of 0.070 and lies 2.68 ps from the reference at zero offset, and the fitted ring gives 0.043 and 2.70 ps; at ff 0.424 and −0.46 ps against 0.411 and −0.62 ps. The sweep drives sel and the reference from tanh sources through 500 Ω with 25 ps edges on both decks, where sel_gen's own window rises in 47 ps from 20 to 80 % at tt (benches/sel_gen.py at tt on the cells of ad628ae, schematic), so the fit is made at sharper select edges than the settling run meets (loop_two_run). sel_gen's divided-rate half, sel_retime, is behavioural with its tt timing, and its full-rate latches stay on transistors.
 
-The settling run then warms up for 100 ns, starts 80 ps a cycle fast, takes +20 ps on edge 24 and −20 ps on edge 49, and counts its held cycles over edges 29 to 48. At tt it holds 20 of 20 at −7.41 ps, where the whole loop holds at −7.75 ps, and at ff 20 of 20 at −5.24 ps. Its settling is slower than its steps show: at tt the error falls by about 2.5 ps a cycle from −40 to −11 ps where K = 0.23 from the steps would take 7 ps, because the trim DAC puts up to 686 nA into vctrl until about 300 ns after power-up and the ring settles toward a target that moves with it (doc/failures.md). The bandwidth fit therefore fails its 2 ps test at both corners, and the bandwidth rows stay in `signoff/pending`. The settling run's PFD reads 9.3 ps (tt) and 6.4 ps (ff) above its ring's own error, where the core's reads 2.0 ps below it at tt.
+The settling run then warms up for 80 ns, starts 80 ps a cycle fast, takes +20 ps on edge 20 and −20 ps on edge 45, and counts its held cycles over edges 25 to 44. ngspice cuts trtol to 1 in any deck with XSPICE devices, as the settling run's behavioural dividers are, and the run sets it to 3; the transistor run keeps the default 7 (doc/failures.md). In the sign-off run of d49da50 it holds 20 of 20 at tt at −8.00 ps, where the whole loop holds at −7.75 ps, and 20 of 20 at −6.22 ps at ff. Its settling is slower than its steps show: the trim DAC puts up to 686 nA into vctrl until about 300 ns after power-up, so at tt vctrl rises by about 23 mV over the first five cycles while the ring is already fast, and the ring settles toward a target that moves with it (doc/failures.md). The bandwidth fit therefore fails its 2 ps test at both corners, and the bandwidth rows stay in `signoff/pending`; K from the +20 and −20 ps steps is 0.216 and 0.222 at tt and 0.381 and 0.387 at ff. The settling run's PFD reads 9.08 ps (tt) and 6.73 ps (ff) above its ring's own error, where the core's reads 2.0 ps below it at tt.
 
-In the sign-off run of 45962e0 the loop bench took 2,020 s at tt (the transistor run 1,126 s, 614 s of them to the searches' end, and the settling run 1,392 s for 128,619 steps) and 2,399 s at ff (1,568 s, 776 s and 1,603 s for 135,603 steps), and in that of 5b690a6 2,457 s and 2,927 s, over the 30 minutes aimed at (loop_two_run). The settling run starts only after the searches, and its pump and PFD take about 40 and 32 % of its step time (30 ns runs of the tt settling deck on the cells of db0ae46 with each block taken out, not kept in the tree, schematic).
+In the sign-off run of d49da50 the loop bench took 1,711 s at tt (the transistor run 1,312 s, 736 s of them to the searches' end, and the settling run 960 s for 92,101 steps) and 2,117 s at ff (1,750 s, 956 s and 1,144 s for 93,890 steps), against 2,457 and 2,927 s in that of 5b690a6 before the settling run's trtol and length were changed. tt is under the 30 minutes aimed at, ff is not (loop_two_run). The settling run starts only after the transistor run's searches, and every step of the transistor run is its largest, 6.67 ps, which a longer step can't shorten without moving the ring's rate: the core held in band 5 at tt runs 0.30 % faster at 6.67 ps and 0.90 % faster at 10 ps than at 4 ps (doc/failures.md). The settling run's pump and PFD take about 40 and 32 % of its step time (30 ns runs of the tt settling deck on the cells of db0ae46 with each block taken out, not kept in the tree, schematic).
 
 ### The whole loop
 
@@ -112,17 +112,17 @@ make test     # netlists from the schematics, the unit tests, the whole sign-off
 
 `signoff` is the project's sign-off tool, and the project needs it. signoff judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
 
-The last whole run on record, `.ci/run` on commit 5b690a6 in a fresh clone with a read-only copy of the project's shared documents beside it, on 8 cores with an empty HOME, took 50.3 minutes of wall time (3,020 s) and 192.5 CPU-minutes (11,547 s of user and system time, measured with GNU time around `.ci/run`), and ended SIGNOFF OPEN with exit status 0. It met lock_tran_tt, band_low, band_overlap, divider_margin, divider_margin_mismatch and the three logic rows (8 of 27 rows), the lock check passed, and the logic fault was caught. Every other failing row and the band switch fault stand in `signoff/pending`. Each bench prints its own wall and CPU time as its last line under sign-off, and the table gives them. The same tree's code in the run of 45962e0 an hour earlier gave the same figures in 41.5 minutes and 155.6 CPU-minutes, so this run met a busier or slower machine. The ff loop bench used 49 % of its 100 minutes, only just within half of its limit (loop_two_run).
+The last whole run on record, `.ci/run` on commit d49da50 in a fresh clone with a read-only copy of the project's shared documents beside it, on 8 cores with an empty HOME, took 36.8 minutes of wall time (2,209 s) and 157.9 CPU-minutes (9,475 s of user and system time, measured with GNU time around `.ci/run`), and ended SIGNOFF OPEN with exit status 0. It met lock_tran_tt, band_low, band_overlap, divider_margin, divider_margin_mismatch and the three logic rows (8 of 27 rows), the lock check passed, and the logic fault was caught. Every other failing row and the band switch fault stand in `signoff/pending`. Each bench prints its own wall and CPU time as its last line under sign-off, and the table gives them. The run of 5b690a6 before it took 50.3 minutes and 192.5 CPU-minutes. The longest bench, the ff loop, used 35 % of its 100 minutes.
 
 | Bench | Wall time at tt, ss, ff | CPU time at tt, ss, ff | CPU-minutes | Limit |
 |---|---|---|---|---|
-| loop | 2,457, 530, 2,927 s (ss stops after the band search) | 3,029, 527, 3,764 s | 122.0 | 100 min |
-| divider | 551, 525, 586 s | 524, 519, 621 s | 27.7 | 80 min |
-| divider_mc | 68 to 140 s a sample, 10 samples at tt | 94 to 125 s a sample | 18.7 | 30 min |
-| model | 165, 157, 208 s | 161, 156, 206 s | 8.7 | 40 min |
-| ring | 132, 131, 179 s | 132, 127, 197 s | 7.6 | 30 min |
-| logic, faults, netlists, unit tests and set-up | | | 7.8, the rest of the measured total | 10 min (logic) |
-| Total | 3,020 s for the whole of `.ci/run` | | 192.5 | 200 |
+| loop | 1,711, 456, 2,117 s (ss stops after the band search) | 2,279, 454, 2,902 s | 93.9 | 100 min |
+| divider | 504, 488, 545 s | 481, 483, 567 s | 25.5 | 80 min |
+| divider_mc | 56 to 133 s a sample, 10 samples at tt | 89 to 121 s a sample | 17.9 | 30 min |
+| model | 128, 121, 164 s | 124, 119, 164 s | 6.8 | 40 min |
+| ring | 98, 95, 161 s | 97, 94, 175 s | 6.1 | 30 min |
+| logic, faults, netlists, unit tests and set-up | | | 7.7, the rest of the measured total | 10 min (logic) |
+| Total | 2,209 s for the whole of `.ci/run` | | 157.9 | 200 |
 
 Under sign-off the block benches run at a lower priority than the loop bench, which sets the run's length.
 
@@ -131,7 +131,7 @@ Under sign-off the block benches run at a lower priority than the loop bench, wh
 | Target | What it runs |
 |---|---|
 | `make loop` | The whole closed transistor loop at N = 30 from the searches' start (benches/loop.py --whole), CORNER=tt, ss or ff, about 45 to 60 minutes on one thread |
-| `make loop-two-run` | The sign-off's two runs at one corner, the transistor run and the settling run side by side (benches/loop.py), CORNER=tt, ss or ff, about 35 to 45 minutes |
+| `make loop-two-run` | The sign-off's two runs at one corner, the transistor run and the settling run side by side (benches/loop.py), CORNER=tt, ss or ff, about 26 to 35 minutes |
 | `make ring` | The ring bench at 0.6, 1.2 and 1.8 V with what sign-off leaves out: tuning, K_v, swing and Vce, the temperature check and the vctrl step (benches/ring.py) |
 | `make review-r12` | The PFD gain, offset and arm margins with the pump held at N = 24, 27 and 30 (benches/pfd_gain.py) |
 | `make review-r5`, `make review-r6` | The loop with one suppressed replacement, and with the trim forced to +20 codes |

@@ -303,3 +303,9 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 **The drift of vctrl after power-up comes from the trim DAC.** `python3 benches/pump.py --drift` (run on the cells of ad628ae, schematic) runs bias_beta, the 45 tail units on vbn and the pump from zero supplies with UP and DN low, trim 0 and loop_hold released at 100 ns, with a 0 V probe in series with every device on vctrl (schematic, tt). At code 0 the DAC's fixed +32 step source M80 copies the reference diode tr_p, which settles in about 75 ns, while the 32 step sinks share the gate line tr_n, a diode fed by one 0.69 µA copy and loaded by 96 unit gates of 0.5 by 3 µm. tr_n must move about 0.57 V on about 260 fF, so it settles about 320 ns after the supplies ramp, and until then M80's 686 nA flows into vctrl: 663 nA from 160 to 170 ns, 246 nA from 250 to 260 ns and 13 nA from 300 ns on, a rise of 38.7 mV from 160 to 300 ns. The cell's note gave 60 ns. The replica amplifier and the vdum buffer add up to ±0.8 µA through their input pairs' gate capacitance until about 150 ns (past 160 ns at ss). Copying M80 from the sink line through a diode of its own fed by 30 step cells cut the current from 160 to 250 ns to within 35 nA at tt, ss and ff with the pump bench's figures unchanged, but the new diode's own charge then drew up to −205 nA between 270 and 420 ns, inside the settling run's step and held stretch, so the cell is unchanged. Feeding tr_n with four times the current moved the remainder to −350 nA near 165 ns, and an nMOS follower from vbn leaked 160 nA into tr_n at ss. The fix needs tr_n settled before the pump is released (pump_trim_settling).
 
 **Flat window in the settling fit on a fresh clone.** In the first `.ci/run` of this work, in a fresh clone with an empty environment, the unit test that feeds the vctrl time-constant fit a flat frequency track failed: every candidate time constant then fits to rounding alone, and the numerical library in use picked the last one, so the fit reported a time constant at the end of its range where it should have refused the track. The fit now refuses a window whose frequency moves by less than 0.05 % before it fits, and the test passes in both environments.
+
+**XSPICE tightened the settling run's step control.** ngspice sets trtol to 1 in any deck with XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices" in every settling run's log), and the settling run's behavioural ilfd, counter and sel_retime are such devices, while the transistor run and the behavioural ring's calibration runs have none and keep the default 7. The tt settling deck of the sign-off run of 5b690a6, rerun side by side at trtol 1, 7 and 3 and with a 10 ps largest step (schematic, outside sign-off), took 1,583 s at 1 (128,619 steps), 1,103 s at 7 (99,758 steps, held −7.72 ps against −7.41, step K 0.2225 against 0.2278) and 905 s at 7 with the 10 ps step, where the behavioural ring, calibrated at 6.67 ps, started 6 ps a cycle from lock instead of 60 and the run no longer met its start. At 7 the shortened ff settling run (below) held only 19 of 20: its fitted fast lag is 6.5 ps, under the largest step, and the held error scattered by 3 to 6 ps from cycle to cycle, where at 1 it stays within about 0.5 ps. The settling run now sets trtol to 3 (`set xtrtol=3`); the shortened tt and ff decks then hold 20 of 20 at −8.00 and −6.22 ps, within about 0.7 ps from cycle to cycle at ff, in 847 and 1,007 s (both decks side by side, fits from the loop bench's runs on d49da50's cells, schematic).
+
+**The ring's rate depends on the largest time step.** The core of the loop deck held in band 5 at tt with its pump held (benches/deck_agreement.py's core deck, 100 ns from zero, schematic, three runs side by side) runs at 3.15287 GHz with a 4 ps largest step, 3.16223 GHz with the loop's 6.67 ps (+0.30 %) and 3.18126 GHz with 10 ps (+0.90 %), in 25,019, 15,013 and 10,021 steps: every step is the largest one, so the transistor run's time is set by its largest step and its 285 ns, and a longer step would move the ring's rate by more than the loop's searches resolve. The ring bench runs at 5 ps, so it times the same ring a little slower than the loop deck does; that difference is not corrected.
+
+**Shorter settling run.** The settling run's warm-up is now 80 ns (from 100), its +20 ps step comes on edge 20 (from 24), its held stretch is edges 25 to 44 and its −20 ps step comes on edge 45, 47 reference edges in all (from 52), 555 ns against 625. With trtol 3 the tt run held 20 of 20 from edge 25 on. The earlier release also meets more of the trim DAC's settling current (pump_trim_settling): in the tt deck at trtol 3 vctrl rose by 23 mV over the first five cycles while the ring was already fast, and the PFD error moved from −70 to −92 ps before it turned, so the fit against the held error gives K = 0.064 (0.561 at ff, with its own settled error 15.2 ps from the held one) and still no bandwidth figure.
