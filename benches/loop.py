@@ -192,8 +192,8 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets
     default one step of `step` on STEP_EDGE. force holds vctrl at codes["vctrl"] until the pump is
     released. snapshot, as dict(file=, probes=), writes those vectors once the first reference edge's
     window has closed and prints "snapshot written", so that a second run can be fitted to the warm-up
-    while this one goes on. xspice marks a deck with XSPICE devices, whose time step control is then
-    set back to the transistor run's.
+    while this one goes on. xspice marks a deck with XSPICE devices, for which ngspice would cut trtol
+    to 1; the deck sets it to XSPICE_TRTOL's value instead.
     """
     c = spice.corner()
     n = codes.get("n", N)
@@ -704,7 +704,7 @@ VCTRL_BEFORE = 2e-9          # vctrl is read this long before each reference edg
 CLK_CYCLES = 5               # last cycles whose clk_out period error is printed beside the fit's
 MODEL_EDGES = 60             # the model runs on past the transistor run until its own error settles
 SNAPSHOT_AFTER = 1e-9        # the snapshot is written this long after the first reference edge
-SETTLING_WARMUP = 80e-9       # bias within 0.1 % by 60 ns (tt core, pump held), then the probe and the window
+SETTLING_WARMUP = 80e-9       # the tt core's bias is within 0.1 % by 60 ns; the path probe comes at about 59 ns
 SETTLING_EDGES = 47          # edges 0 to 46; edge 46 ends the cycle whose vctrl move the -20 ps step reads
 SETTLING_STEP_EDGE = 20      # the +20 ps step, after 19 cycles of settling
 SETTLING_DOWN_EDGE = 45      # the -20 ps step, after the held stretch of edges 25 to 44

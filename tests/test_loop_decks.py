@@ -1,4 +1,4 @@
-"""The settling run's deck keeps the transistor run's time step control."""
+"""The settling run's deck sets trtol to 3, where its XSPICE devices would make ngspice use 1; the transistor deck keeps ngspice's default."""
 
 import pathlib
 import sys

@@ -308,4 +308,4 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **The ring's rate depends on the largest time step.** The core of the loop deck held in band 5 at tt with its pump held (benches/deck_agreement.py's core deck, 100 ns from zero, schematic, three runs side by side) runs at 3.15287 GHz with a 4 ps largest step, 3.16223 GHz with the loop's 6.67 ps (+0.30 %) and 3.18126 GHz with 10 ps (+0.90 %), in 25,019, 15,013 and 10,021 steps: every step is the largest one, so the transistor run's time is set by its largest step and its 285 ns, and a longer step would move the ring's rate by more than the loop's searches resolve. The ring bench runs at 5 ps, so it times the same ring a little slower than the loop deck does; that difference is not corrected.
 
-**Shorter settling run.** The settling run's warm-up is now 80 ns (from 100), its +20 ps step comes on edge 20 (from 24), its held stretch is edges 25 to 44 and its −20 ps step comes on edge 45, 47 reference edges in all (from 52), 555 ns against 625. With trtol 3 the tt run held 20 of 20 from edge 25 on. The earlier release also meets more of the trim DAC's settling current (pump_trim_settling): in the tt deck at trtol 3 vctrl rose by 23 mV over the first five cycles while the ring was already fast, and the PFD error moved from −70 to −92 ps before it turned, so the fit against the held error gives K = 0.064 (0.561 at ff, with its own settled error 15.2 ps from the held one) and still no bandwidth figure.
+**Shorter settling run.** The settling run's warm-up is now 80 ns (from 100), its +20 ps step comes on edge 20 (from 24), its held stretch is edges 25 to 44 and its −20 ps step comes on edge 45, 47 reference edges in all (from 52), 555 ns against 625. With trtol 3 the tt run held 20 of 20 from edge 25 on. The earlier release also meets more of the trim DAC's settling current (pump_trim_settling): in the tt deck at trtol 3 vctrl rose by 23 mV over the first five cycles while the ring was already fast, and the PFD error moved from −70 to −92 ps before it turned, so the fit against the held error gives K = 0.064 (0.561 at ff, with its own settled error 15.2 ps from the held one) and still no bandwidth figure. The fix belongs in the pump's trim DAC, which must settle before the pump is released; it stays open under pump_trim_settling and the bandwidth rows.
