@@ -266,6 +266,7 @@ def simulate(folder, jobs=2):
 def params_text(fit, corner, command):
     """params_<corner>.svh in the form the model includes, one value a line."""
     kv_ghz = fit["kv"] / 1e9
+    reach = (-32 * fit["trim_ps"], 31 * fit["trim_ps"])
     points = ", ".join(f"{f / 1e9:.4f} GHz at {v:.1f} V" for v, f in fit["band_points"])
     lines = [
         f"// Core model parameters, {corner['name']} corner",
@@ -317,7 +318,8 @@ def params_text(fit, corner, command):
         lines.append(f"localparam real   PFD_OFFSET_{ratio}_PS = {offset:.1f};")
     lines += [
         "",
-        f"// Trim DAC: {fit['trim_lsb'] * 1e9:.2f} nA a code, lock point move a code",
+        f"// Trim DAC: {fit['trim_lsb'] * 1e9:.2f} nA a code, lock point move a code, "
+        f"{min(reach):+.1f} to {max(reach):+.1f} ps over codes -32 to +31",
         f"localparam real   TRIM_STEP_PS    = {fit['trim_ps']:.3f};",
         "",
         "// Sampler and mux: the sampler bench's tt values, not fitted here",

@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import core_search  # noqa: E402
+import held_point  # noqa: E402
 import logic  # noqa: E402
 import measure  # noqa: E402
 import replacement  # noqa: E402
@@ -39,10 +40,14 @@ CYCLES = 42             # reference edges after the pump is released
 STEP_EDGE = 17          # first reference edge moved by the phase step
 STEP = 20e-12
 START_ERROR = 50e-12    # least error a cycle at the start, from the lock point
+HELD_SKIP = ("xpump.xc1.1",)  # the loop capacitor's plate, which the deck starts at its own vctrl
+HELD_RELEASE = 2e-9     # bias and pump let go of their held point
 MODEL_CASE = "step_20ps"
 HELD_TAIL = 8           # last edges whose mean is a run's held error in the step comparison
 MODEL_LINE = re.compile(r"^model_error_ps\b.*$", re.M)
 MODEL_VALUE = re.compile(r"^model_error_ps (\d+) = (\S+)$")
+MODEL_GAIN = re.compile(r"^model_loop_gain = (\S+)$", re.M)
+PUMP_PARAM = re.compile(r"^\s*localparam\s+real\s+PUMP_V_PER_PS\s*=\s*([^;]+);", re.M)
 
 # Stored codes a calibration would have left, per corner, for the benches that start from
 # them. This bench searches its own band and preset.
@@ -185,7 +190,7 @@ def search_sources(c, codes):
 
 def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets=None, probes=None, search=None,
          core="nipsy_core", cells=CELLS, hierarchy=LEVELS, warmup=WARMUP, steps=None, force=False, snapshot=None,
-         params=(), xspice=False):
+         params=(), xspice=False, held=None):
     """The loop deck; search, as dict(target=, start_target=), runs the searches in the warm-up.
 
     steps lists (edge, shift) reference phase steps, each shift in s from the first edge on; by
@@ -193,7 +198,8 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets
     released. snapshot, as dict(file=, probes=), writes those vectors once the first reference edge's
     window has closed and prints "snapshot written", so that a second run can be fitted to the warm-up
     while this one goes on. xspice marks a deck with XSPICE devices, for which ngspice would cut trtol
-    to 1; the deck sets it to XSPICE_TRTOL's value instead.
+    to 1; the deck sets it to XSPICE_TRTOL's value instead. held, node voltages from held_point, pulls
+    bias_beta and the pump onto their held operating point until HELD_RELEASE.
     """
     c = spice.corner()
     n = codes.get("n", N)
@@ -241,6 +247,9 @@ def deck(stop, codes, folder, suppress_edge=None, hold=False, step=STEP, offsets
     # preset vctrl on the loop capacitor, on both its plates' nodes
     ladder = codes.get("vctrl", LADDER_ZERO + LADDER_STEP * codes["preset"])
     lines += [f".ic v(xcore.vctrl)={ladder:.4f} v(xcore.xpump.xc1.1)={ladder:.4f}"]
+    if held:
+        lines += ["* bias_beta and the pump pulled onto their held operating point until the release",
+                  *held_point.force_lines(held, ramp=RAMP, release=HELD_RELEASE, skip=HELD_SKIP)]
     lines += [
         ".options method=trap",
         ".control",
@@ -552,23 +561,90 @@ def model_errors(text, edges):
     return errors
 
 
-def model_step(corner, band, start_error_ps, edges, step_edge=STEP_EDGE):
-    """Run the model of the same start and step at this corner; None when the model has no parameters there.
+def model_gain(text):
+    """The model's loop gain at the step, as its step case prints it."""
+    found = MODEL_GAIN.findall(text)
+    if len(found) != 1:
+        raise logic.BenchError(f"{MODEL_CASE} printed model_loop_gain {len(found)} times, not once")
+    try:
+        gain = float(found[0])
+    except ValueError:
+        raise logic.BenchError(f"{MODEL_CASE} printed a garbled loop gain {found[0]!r}") from None
+    if not np.isfinite(gain) or gain <= 0:
+        raise logic.BenchError(f"{MODEL_CASE} printed a loop gain of {gain}")
+    return gain
 
-    The model starts in the run's band with the run's free-running error, rather than at its preset,
-    because the model's ring comes from the ring bench's deck, which runs slower than the core's.
+
+def lag_share(tau, period=T_REF):
+    """Share of a vctrl step that the ring's phase takes up within the cycle, for a first-order lag tau."""
+    if not np.isfinite(tau) or not 0 < tau < 10 * period:
+        raise ValueError(f"vctrl time constant {tau!r} s is not a lag the model can carry")
+    return 1.0 - tau / period * (1.0 - np.exp(-period / tau))
+
+
+def model_args(fit):
+    """Plusargs that give the model the core's ring curve, replaced-edge slope and vctrl lag at this corner."""
+    for name in ("osc_fa", "osc_fb", "osc_fc", "osc_v0", "osc_tau", "core_curve_slope"):
+        if name not in fit or not np.isfinite(fit[name]):
+            raise ValueError(f"the fit has no {name}")
+    return [f"+ring_fa_hz={fit['osc_fa']:.8e}", f"+ring_fb_hz_per_v={fit['osc_fb']:.8e}",
+            f"+ring_fc_hz_per_v2={fit['osc_fc']:.8e}", f"+ring_v0={fit['osc_v0']:.6f}",
+            f"+carry={fit['core_curve_slope']:.5f}", f"+lag_share={lag_share(fit['osc_tau']):.5f}"]
+
+
+def model_run(corner, band, start_error_ps, edges, step_edge=STEP_EDGE, down_edge=None, extra=()):
+    """Run the model of the same start and step at this corner: its PFD errors (ps) and its loop gain, or
+    None when the model has no parameters there.
+
+    The model starts in the run's band with the run's free-running error, rather than at its preset.
+    extra, from model_args, gives it the core's own ring, replaced-edge slope and vctrl lag.
     """
     params = f"params_{corner}.svh"
     if not (logic.ROOT / "model" / params).is_file():
         return None
 
     # Build in a folder of its own, because the model bench may compile the same corner at the same time
+    down = f", back on edge {down_edge}" if down_edge is not None else ""
     print(f"loop: running the model's {MODEL_CASE} with model/{params}, band {band}, start {start_error_ps:.2f} ps "
-          f"a cycle off, step on edge {step_edge}, {edges} edges", flush=True)
+          f"a cycle off, step on edge {step_edge}{down}, {edges} edges {' '.join(extra)}", flush=True)
     bench = logic.compile_bench(logic.ROOT / "build" / "loop_model" / corner, params)
-    text = logic.run(["vvp", "-n", str(bench), f"+case={MODEL_CASE}", f"+band={band}",
-                      f"+start_error_ps={start_error_ps:.3f}", f"+step_edge={step_edge}", f"+edges={edges}"])
-    return model_errors(text, edges)
+    command = ["vvp", "-n", str(bench), f"+case={MODEL_CASE}", f"+band={band}",
+               f"+start_error_ps={start_error_ps:.3f}", f"+step_edge={step_edge}", f"+edges={edges}", *extra]
+    if down_edge is not None:
+        command.append(f"+down_edge={down_edge}")
+    text = logic.run(command)
+    return dict(errors=model_errors(text, edges), loop_gain=model_gain(text))
+
+
+def model_step(corner, band, start_error_ps, edges, step_edge=STEP_EDGE):
+    """The model's PFD errors of the same start and step, with its band table, or None."""
+    run = model_run(corner, band, start_error_ps, edges, step_edge)
+    return None if run is None else run["errors"]
+
+
+def pump_volts_per_ps(corner):
+    """The pump bench's vctrl move a ps of PFD error, as the model's parameters at this corner hold it."""
+    path = logic.ROOT / "model" / f"params_{corner}.svh"
+    if not path.is_file():
+        return None
+    found = PUMP_PARAM.findall(path.read_text())
+    if len(found) != 1:
+        raise ValueError(f"{path.name} sets PUMP_V_PER_PS {len(found)} times, not once")
+    value = float(found[0])
+    if not 0 < value < 1e-2:
+        raise ValueError(f"{path.name} sets PUMP_V_PER_PS to {value}")
+    return value
+
+
+def gain_readings(readings, spread=None):
+    """Spread of the loop gain's readings as a share of their mean in %, and whether it lies within spread
+    (K_SPREAD by default)."""
+    spread = K_SPREAD if spread is None else spread
+    values = np.array([value for value in readings.values() if value is not None], dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError(f"loop gain readings {readings} hold fewer than two positive values")
+    figure = 100.0 * float(np.ptp(values) / np.mean(values))
+    return figure, figure <= spread
 
 
 def step_comparison(pfd_error, model):
@@ -961,10 +1037,10 @@ def transistor_figures(t, v, c, first, fit):
     # settled period error and spur
     # The step and the start move the two errors apart for a cycle or two, so the last cycles give the
     # ring's own error less the PFD's.
-    difference = (table["ring_error"] - table["pfd_error"])[-CLK_CYCLES:]
-    difference = difference[np.isfinite(difference)]
-    if difference.size < CLK_CYCLES - 1:
-        raise CheckFailed(f"{difference.size} cycles give the ring's own error beside the PFD's")
+    # The replaced edge carries part of each error into the next cycle, so the difference is read against
+    # the error before it, at the zero-charge point, over the cycles after the step.
+    difference = measure.carried_difference(table["pfd_error"], table["ring_error"], e_zero,
+                                            TRANSISTOR_STEP_EDGE + 1)
     settled = measure.settled_period_error(e_zero, difference)
     clk_error = measure.period_errors(table["ref_mux"], table["clk"], N,
                                       np.arange(TRANSISTOR_EDGES - CLK_CYCLES, TRANSISTOR_EDGES))
@@ -975,7 +1051,7 @@ def transistor_figures(t, v, c, first, fit):
         transistor_immediate_share=found["immediate_share"],
         transistor_fit_residual_mv=found["residual_rms"] * 1e3,
         transistor_zero_charge_error_ps=e_zero * 1e12,
-        transistor_ring_less_pfd_ps=float(np.mean(difference)) * 1e12,
+        transistor_ring_less_pfd_ps=difference * 1e12,
         period_error_ps=abs(settled) * 1e12,
         ref_spur_dbc=measure.spur_from_period_error(settled, N, N / T_REF),
         clk_period_error_ps=float(np.mean(clk_error)) * 1e12,
@@ -983,24 +1059,40 @@ def transistor_figures(t, v, c, first, fit):
                                   table["ref_mux"][1], table["ref_mux"][-1]),
     )
     print(f"transistor: the fit of {cycles.size} vctrl moves gives K = {found['loop_gain']:.3f}, the error at zero "
-          f"charge {e_zero * 1e12:.2f} ps and the ring's own error {float(np.mean(difference)) * 1e12:.2f} ps from the "
+          f"charge {e_zero * 1e12:.2f} ps and the ring's own error {difference * 1e12:.2f} ps from the "
           f"PFD's, so the loop settles to a period error of {settled * 1e12:.2f} ps; clk_out's replaced cycle in the "
           f"last {CLK_CYCLES} cycles is {result['clk_period_error_ps']:.2f} ps from its neighbours", flush=True)
     return result, table, e_zero
 
 
-def transistor_step_comparison(corner, band, start_error_ps, pfd_error, e_zero):
-    """step_error_pct of the transistor run against the model's same start and step, or None."""
-    model = model_step(corner, band, start_error_ps, MODEL_EDGES, TRANSISTOR_STEP_EDGE)
+def transistor_step_comparison(corner, band, start_error_ps, pfd_error, e_zero, extra=()):
+    """step_error_pct of the transistor run against the model's same start and step, and the model's loop
+    gain, or None."""
+    model = model_run(corner, band, start_error_ps, MODEL_EDGES, TRANSISTOR_STEP_EDGE, extra=extra)
     if model is None:
         return None
-    model_zero = float(np.mean(model[-HELD_TAIL:]))
-    print("transistor: model PFD error by edge (ps): " + " ".join(f"{e:.1f}" for e in model[:TRANSISTOR_EDGES]),
+    errors = model["errors"]
+    model_zero = float(np.mean(errors[-HELD_TAIL:]))
+    print("transistor: model PFD error by edge (ps): " + " ".join(f"{e:.1f}" for e in errors[:TRANSISTOR_EDGES]),
           flush=True)
     transistor = np.asarray(pfd_error, dtype=float) * 1e12 - e_zero * 1e12
-    model = model[:TRANSISTOR_EDGES] - model_zero
+    errors = errors[:TRANSISTOR_EDGES] - model_zero
     count = TRANSISTOR_EDGES - TRANSISTOR_STEP_EDGE - 2
-    return measure.step_error_pct(transistor[TRANSISTOR_STEP_EDGE:], model[TRANSISTOR_STEP_EDGE:], count=count)
+    share = measure.step_error_pct(transistor[TRANSISTOR_STEP_EDGE:], errors[TRANSISTOR_STEP_EDGE:], count=count)
+    return share, model["loop_gain"]
+
+
+def model_settling(corner, band, start_error_ps, extra):
+    """The model's own settling fit over the settling run's start and steps: K and its settled error (ps)."""
+    model = model_run(corner, band, start_error_ps, SETTLING_EDGES, SETTLING_STEP_EDGE, SETTLING_DOWN_EDGE, extra)
+    if model is None:
+        return None
+    errors = model["errors"] * 1e-12
+    cycles = measure.counted_cycles(SETTLING_DOWN_EDGE, SETTLING_STEP_EDGE)
+    held = float(np.mean(errors[cycles]))
+    gain, own = measure.settling_fit(errors[1:SETTLING_STEP_EDGE], held)
+    print("settling: model PFD error by edge (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors), flush=True)
+    return dict(loop_gain=gain, settled_error_ps=own * 1e12, held_error_ps=held * 1e12)
 
 
 def settling_figures(t, v, c, first, fit):
@@ -1016,48 +1108,38 @@ def settling_figures(t, v, c, first, fit):
         del result["bandwidth_mhz"]
 
     # K from the -20 ps step, against the held error
-    gains = {}
-    if "loop_gain" in result:
-        gains["settling"] = result["loop_gain"]
-    if "step_loop_gain" in result:
-        gains["+20 ps step"] = result["step_loop_gain"]
+    # The settling fit is not among the charge readings, since the replaced edge's carry-over slows the
+    # settling itself; it is compared with the model's own settling fit instead.
     if "tuning_slope_ps_per_v" in result and "held_error_ps" in result:
         edge = SETTLING_DOWN_EDGE
         move = float(table["vctrl"][edge + 1] - table["vctrl"][edge])
         try:
             result["down_step_loop_gain"] = measure.step_gain(
                 move, result["tuning_slope_ps_per_v"] * 1e-12, N, pfd_error[edge] - result["held_error_ps"] * 1e-12)
-            gains["-20 ps step"] = result["down_step_loop_gain"]
         except ValueError as error:
             print(f"settling: no loop gain from the -20 ps step: {error}", flush=True)
-    if len(gains) == 3:
-        values = np.array(list(gains.values()))
-        result["loop_gain_spread_pct"] = 100 * float(np.ptp(values) / np.mean(values))
-        verdict = "within" if result["loop_gain_spread_pct"] <= K_SPREAD else "outside"
-        print("settling: K " + ", ".join(f"{value:.3f} from the {name}" for name, value in gains.items())
-              + f", spread {result['loop_gain_spread_pct']:.1f} % of their mean, {verdict} {K_SPREAD:.0f} %",
-              flush=True)
-    else:
-        print(f"settling: K from {', '.join(gains) or 'nothing'} only, no spread", flush=True)
+    print("settling: K " + ", ".join(f"{result[name]:.3f} from the {label}" for name, label in (
+        ("loop_gain", "settling"), ("step_loop_gain", "+20 ps step"), ("down_step_loop_gain", "-20 ps step"))
+        if name in result), flush=True)
 
     # only held_cycles and bandwidth_mhz are this run's row figures
     rows = ("held_cycles", "bandwidth_mhz")
     return {(name if name in rows else f"settling_{name}"): value for name, value in result.items()}
 
 
-def transistor_deck(codes, folder, search):
+def transistor_deck(codes, folder, search, held=None):
     stop = WARMUP + (TRANSISTOR_EDGES + 0.5) * T_REF
     snapshot = dict(file=f"{folder}/warmup.txt", probes=SNAPSHOT_PROBES)
     return deck(stop, codes, folder, search=search, probes=TRANSISTOR_PROBES, snapshot=snapshot,
-                steps=[(TRANSISTOR_STEP_EDGE, STEP)])
+                steps=[(TRANSISTOR_STEP_EDGE, STEP)], held=held)
 
 
-def settling_deck(codes, folder, fit):
+def settling_deck(codes, folder, fit, held=None):
     stop = SETTLING_WARMUP + (SETTLING_EDGES + 0.5) * T_REF
     params = [".param " + " ".join(f"{name}={value:.8e}" for name, value in fit.items() if name.startswith(("osc_", "ilfd_", "count_")))]
     return deck(stop, codes, folder, core="nipsy_settling", cells=SETTLING_CELLS, hierarchy=SETTLING_LEVELS,
                 warmup=SETTLING_WARMUP, steps=[(SETTLING_STEP_EDGE, STEP), (SETTLING_DOWN_EDGE, 0.0)], force=True,
-                params=params, xspice=True)
+                params=params, xspice=True, held=held)
 
 
 def first_edge(text, run):
@@ -1081,7 +1163,9 @@ def two_runs():
           f"vctrl for the same rate on the core's own ring, then {TRANSISTOR_EDGES - 1} cycles with the 20 ps step "
           f"on edge {TRANSISTOR_STEP_EDGE}, every block on transistors", flush=True)
     started = time.time()
-    transistor = spice.Background(transistor_deck(codes, folder / "transistor", search), folder / "transistor", "loop")
+    held = held_point.held_point(folder / "held_transistor", codes, codes["vctrl"])
+    transistor = spice.Background(transistor_deck(codes, folder / "transistor", search, held), folder / "transistor",
+                                  "loop")
     runs = [transistor]
     try:
         try:
@@ -1111,6 +1195,10 @@ def two_runs():
             raise
         fit = fit_oscillator(fit, folder / "calibration", found["band"], found["vctrl"], c["temp"])
         print_fit(fit)
+        extra = model_args(fit)
+        print(f"loop: the model carries the core's replaced-edge slope {fit['core_curve_slope']:.3f} and passes "
+              f"{lag_share(fit['osc_tau']):.3f} of a correction within its cycle (vctrl time constant "
+              f"{fit['osc_tau'] * 1e9:.2f} ns), on the core's fitted ring", flush=True)
         start_rate = N / (T_REF + SETTLING_AIM)
         settling_codes = dict(codes, band=found["band"],
                               vctrl=settling_fit.vctrl_for((fit["osc_fa"], fit["osc_fb"], fit["osc_fc"]), v_mid,
@@ -1119,7 +1207,9 @@ def two_runs():
               f"{settling_codes['vctrl']:.4f} V, after a {SETTLING_WARMUP * 1e9:.0f} ns warm-up; +20 ps on edge "
               f"{SETTLING_STEP_EDGE}, back on edge {SETTLING_DOWN_EDGE}; ring, mux, ilfd, counter and sel_retime behavioural, "
               "tap_buf, cml2cmos, sel_gen, PFD, pump, ref_buf, bias and out_buf on transistors", flush=True)
-        settling = spice.Background(settling_deck(settling_codes, folder / "settling", fit), folder / "settling", "loop")
+        held = held_point.held_point(folder / "held_settling", settling_codes, settling_codes["vctrl"])
+        settling = spice.Background(settling_deck(settling_codes, folder / "settling", fit, held), folder / "settling",
+                                    "loop")
         runs.append(settling)
         settling_started = time.time()
 
@@ -1143,14 +1233,18 @@ def two_runs():
             result, table = {}, None
         for name, value in result.items():
             print(f"{name} = {value:.4g}")
+        share, readings = None, {}
         if table is not None:
+            readings["transistor fit"] = result.get("transistor_loop_gain")
             start_ps = float(table["ring_error"][1]) * 1e12 if np.isfinite(table["ring_error"][1]) else 0.0
             try:
-                share = transistor_step_comparison(c["name"], found["band"], start_ps, table["pfd_error"], e_zero)
-                if share is None:
+                compared = transistor_step_comparison(c["name"], found["band"], start_ps, table["pfd_error"], e_zero,
+                                                      extra)
+                if compared is None:
                     print(f"transistor: the model has no parameters at {c['name']}, so step_error_pct is not given")
                 else:
-                    print(f"step_error_pct = {share:.4g}")
+                    share, readings["model"] = compared
+                    print(f"transistor_model_step_error_pct = {share:.4g}")
             except (logic.BenchError, ValueError) as error:
                 print(f"transistor: the model's {MODEL_CASE} failed, so step_error_pct is not given: {error}", flush=True)
 
@@ -1168,6 +1262,46 @@ def two_runs():
             result = {}
         for name, value in result.items():
             print(f"{name} = {value:.4g}")
+
+        # the model's own settling over the settling run's start and steps
+        try:
+            model = model_settling(c["name"], found["band"], SETTLING_AIM * 1e12, extra)
+            if model is not None and "settling_loop_gain" in result:
+                print(f"settling: the settling fits K = {result['settling_loop_gain']:.3f} on the run and "
+                      f"{model['loop_gain']:.3f} on the model, which settles to {model['settled_error_ps']:.2f} ps "
+                      f"against its held {model['held_error_ps']:.2f} ps", flush=True)
+                print(f"settling_model_loop_gain = {model['loop_gain']:.4g}")
+        except (logic.BenchError, ValueError) as error:
+            print(f"settling: the model's settling failed: {error}", flush=True)
+
+        # one loop gain, however it is read
+        readings["+20 ps step"] = result.get("settling_step_loop_gain")
+        readings["-20 ps step"] = result.get("settling_down_step_loop_gain")
+        pump_gain = pump_volts_per_ps(c["name"])
+        equation = None
+        if pump_gain is not None:
+            equation = pump_gain * 1e12 * abs(ring_slope(fit, found["vctrl"]))
+            print(f"loop: the blocks give K = {equation:.3f}, the pump bench's {pump_gain * 1e6:.1f} uV a ps of error "
+                  f"times N and the core's ring period slope {abs(ring_slope(fit, found['vctrl'])) * 1e12:.0f} ps/V "
+                  f"at {found['vctrl']:.4f} V", flush=True)
+            print(f"loop_gain_blocks = {equation:.4g}")
+        print("loop: K read by charge: " + ", ".join(
+            f"{name} {value:.3f}" if value is not None else f"{name} none" for name, value in readings.items())
+            + (f", against {equation:.3f} from the blocks" if equation is not None else ""), flush=True)
+        agree = False
+        try:
+            figure, agree = gain_readings(dict(readings, blocks=equation))
+            print(f"loop_gain_readings_spread_pct = {figure:.4g}")
+            print(f"loop: the readings lie {figure:.1f} % apart, {'within' if agree else 'outside'} "
+                  f"{K_SPREAD:.0f} %", flush=True)
+        except ValueError as error:
+            print(f"loop: no spread of the loop gain's readings: {error}", flush=True)
+        missing = [name for name, value in readings.items() if value is None]
+        if share is not None and agree and not missing:
+            print(f"step_error_pct = {share:.4g}")
+        elif share is not None:
+            print("loop: step_error_pct is not given, because the loop gain's readings "
+                  + (f"lack {', '.join(missing)}" if missing else f"lie more than {K_SPREAD:.0f} % apart"), flush=True)
         print(f"loop: both runs in {time.time() - started:.0f} s", flush=True)
         if failed:
             raise CheckFailed(f"the {' and the '.join(failed)} run failed its checks")

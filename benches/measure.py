@@ -542,6 +542,34 @@ def settled_period_error(zero_charge_error, ring_less_pfd):
     return zero_charge_error + float(ring_less_pfd.mean())
 
 
+def carried_difference(pfd_error, ring_error, zero_charge_error, first):
+    """The ring's own error less the PFD's once the loop has settled, in s.
+
+    The replaced edge keeps part of each cycle's PFD error into the next, so the difference of
+    cycle k follows the PFD error of cycle k - 1. A free line through the cycles from first on gives
+    it at the zero-charge error, where the loop settles.
+    """
+    pfd_error = np.asarray(pfd_error, dtype=float)
+    ring_error = np.asarray(ring_error, dtype=float)
+    if pfd_error.ndim != 1 or ring_error.ndim != 1 or pfd_error.size != ring_error.size:
+        raise ValueError(f"PFD errors of shape {pfd_error.shape} against ring errors of {ring_error.shape}")
+    zero_charge_error = float(zero_charge_error)
+    if not np.isfinite(zero_charge_error):
+        raise ValueError("zero-charge error is not finite")
+    if not 1 <= first < pfd_error.size:
+        raise ValueError(f"first cycle {first} outside 1..{pfd_error.size - 1}")
+    before = pfd_error[first - 1:-1]
+    difference = (ring_error - pfd_error)[first:]
+    keep = np.isfinite(before) & np.isfinite(difference)
+    if np.count_nonzero(keep) < 4:
+        raise ValueError(f"{np.count_nonzero(keep)} cycles give the ring's own error beside the PFD's, need four")
+    before, difference = before[keep], difference[keep]
+    if np.ptp(before) < 1e-13:
+        return float(np.mean(difference))
+    slope, offset = np.polyfit(before, difference, 1)
+    return float(offset + slope * zero_charge_error)
+
+
 def spur_from_period_error(period_error, n, f_out, cycles=8):
     """Reference spur in dBc of a loop whose replaced period is period_error longer than the others.
 

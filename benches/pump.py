@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from measure import _same_length, _series, _times, edges, sample  # noqa: E402
 import bias  # noqa: E402
+import held_point  # noqa: E402
 import searches  # noqa: E402
 import spice  # noqa: E402
 
@@ -407,13 +408,75 @@ def measure_ladder(data, codes, dwell, sweep, stop):
     return dict(taps=taps, settle=settle, trip_up=trip_up, trip_down=trip_down, correct=correct)
 
 
+TRIM_LOW, TRIM_HIGH = -32, 31
+
+
+def trim_ends(codes, currents, icp, period=PERIOD):
+    """Mean current a code between the end codes, and the lock point's move at each end (I_t * T_ref / I_cp)."""
+    currents = _series("trim currents", currents)
+    codes = [int(c) for c in codes]
+    if len(codes) != currents.size:
+        raise ValueError(f"{len(codes)} codes for {currents.size} trim currents")
+    if not np.isfinite(icp) or icp <= 0:
+        raise ValueError(f"pump current {icp!r} is not a positive value")
+    if not np.isfinite(period) or period <= 0:
+        raise ValueError(f"reference period {period!r} is not a positive value")
+    ends = {}
+    for end in (TRIM_LOW, TRIM_HIGH):
+        found = [i for c, i in zip(codes, currents) if c == end]
+        if not found:
+            raise ValueError(f"no trim current at code {end}")
+        ends[end] = float(np.mean(found))
+    return dict(step=(ends[TRIM_HIGH] - ends[TRIM_LOW]) / (TRIM_HIGH - TRIM_LOW),
+                reach_low=ends[TRIM_LOW] * period / icp, reach_high=ends[TRIM_HIGH] * period / icp)
+
+
+HELD_CODES = [TRIM_LOW, 0, TRIM_HIGH]
+HELD_DWELL = 400e-9
+
+
+def held_trim_bench():
+    """The loop held on the midpoint tap while the trim steps through both end codes."""
+    start = searches.LADDER_ZERO + searches.LADDER_STEP * searches.MIDPOINT
+    schedule = [(k * HELD_DWELL, twos_complement(c)) for k, c in enumerate(HELD_CODES)]
+    return deck("trim DAC with the loop held", "", len(HELD_CODES) * HELD_DWELL, round(start, 4),
+                preset=searches.MIDPOINT, hold_schedule=[(0, 1)], trim_schedule=schedule,
+                probes="v(xpump.vdum)", tmax=1e-9), HELD_CODES, HELD_DWELL
+
+
+def measure_held(data, codes, dwell):
+    """At the end of each code's dwell: vctrl less the ladder tap, vctrl's move from its value at code 0,
+    and vdum less vctrl.
+
+    The move is what catches a trim current through the hold gate: that current pulls the tap itself
+    along, so vctrl less the tap shows only the gate's own drop.
+    """
+    if 0 not in codes:
+        raise ValueError("no code 0 to measure the held vctrl from")
+    if not np.isfinite(dwell) or dwell <= 0:
+        raise ValueError(f"dwell {dwell!r} is not a positive time")
+    t, vectors = columns(data)
+    if len(vectors) != 7:
+        raise ValueError(f"{len(vectors)} vectors in the held data, need the deck's six and vdum")
+    vctrl, _up, _dn, _above, tap, _supply, dummy = vectors
+    ends = [(k + 1) * dwell - 1e-9 for k in range(len(codes))]
+    held = [value_at(t, vctrl, end) for end in ends]
+    offsets = [v - value_at(t, tap, end) for v, end in zip(held, ends)]
+    dummies = [value_at(t, dummy, end) - v for v, end in zip(held, ends)]
+    zero = held[list(codes).index(0)]
+    return dict(offsets=offsets, moves=[v - zero for v in held], dummies=dummies)
+
+
 # drift after power-up
 
 DRIFT_RAMP = 0.5e-9
-DRIFT_HOLD = 100e-9
-DRIFT_STOP = 600e-9
+DRIFT_RELEASE = 2e-9
+DRIFT_HOLD = 30e-9
+DRIFT_STOP = 520e-9
 DRIFT_STEP = 50e-12
-DRIFT_WINDOWS = [100e-9, 160e-9, 200e-9, 250e-9, 300e-9, 400e-9, 500e-9, 580e-9]
+DRIFT_SWITCHING = 5e-9
+DRIFT_WINDOWS = [35e-9, 40e-9, 50e-9, 100e-9, 200e-9, 300e-9, 400e-9, 500e-9]
+DRIFT_LIMIT = 20e-9
 DRIFT_NODES = ["vbnf", "vbp", "vrep", "vdum", "vbp_a", "vbn_a", "vbpa", "tr_p", "tr_n", "n6"]
 SETTLE_TOLERANCE = 1e-3
 
@@ -422,6 +485,25 @@ def instance_nodes(words):
     """Node names of one instance line: between the name and the model, which precedes the first parameter."""
     end = next((k for k, word in enumerate(words) if "=" in word), len(words))
     return words[1:end - 1]
+
+
+def gate_devices(text, subckt, node, other):
+    """Names of the devices of subckt whose nodes include both node and other."""
+    inside = False
+    names = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", subckt]:
+            inside = True
+        elif inside and words and words[0].lower() == ".ends":
+            break
+        elif inside and words and not words[0].startswith(("*", "+", ".")):
+            nodes = instance_nodes(words)
+            if node in nodes and other in nodes:
+                names.append(words[0].lower())
+    if not names:
+        raise ValueError(f"no device of {subckt} lies between {node} and {other}")
+    return names
 
 
 def probe_node(text, subckt, node):
@@ -493,13 +575,26 @@ def settled_at(t, v, tolerance, start=None):
     return float(t[last] + (before - tolerance) / (before - after) * (t[last + 1] - t[last]))
 
 
-def drift_bench(preset=searches.MIDPOINT, hold=DRIFT_HOLD, stop=DRIFT_STOP, tmax=DRIFT_STEP):
-    """bias_beta and the pump from zero supplies, the ladder holding vctrl until hold, then vctrl left alone."""
-    cells, devices = probe_node(spice.cells(["bias_beta", "pump"]), "pump", "vctrl")
+def drift_bench(preset=searches.MIDPOINT, hold=DRIFT_HOLD, stop=DRIFT_STOP, tmax=DRIFT_STEP, points=None,
+                release=DRIFT_RELEASE):
+    """bias_beta and the pump with the supplies ramped, the ladder holding vctrl until hold, then vctrl
+    left alone. points, the held operating point, starts every node of the two cells there, pulled
+    onto it until release."""
+    text = spice.cells(["bias_beta", "pump"])
+    hold_gate = gate_devices(text, "pump", "vctrl", "n6")
+    cells, devices = probe_node(text, "pump", "vctrl")
     start = searches.LADDER_ZERO + searches.LADDER_STEP * preset
     nodes = " ".join(f"v(xpump.{node})" for node in DRIFT_NODES)
     currents = " ".join(f"i(v.xpump.vprobe_{name})" for name, _model in devices)
     copies = " ".join(f"v(xpump.vctrl_{name})={start:.4f}" for name, _model in devices)
+    held = ["* bias and pump from zero"]
+    if points is not None:
+        if not release < hold:
+            raise ValueError(f"the held point is let go at {release!r} s, after the pump's release at {hold!r} s")
+        skip = {"xpump.vctrl", "xpump.xc1.1"}
+        held = ["* bias and pump pulled onto their held operating point until the release",
+                *held_point.force_lines(points, prefix="", ramp=DRIFT_RAMP, release=release, skip=skip)]
+    held = "\n".join(held)
     text = f"""pump drift after power-up
 {spice.header()}
 .include {spice.STDCELL}
@@ -520,6 +615,7 @@ xload load vbn 0 0 sg13_hv_nmos w=10u l=1u ng=2 m={bias.LOAD_UNITS} as=3.4p ad=1
 {code_sources("loop_hold", 1, [(0, 1), (hold, 0)])}
 xpump up dn trim5 trim4 trim3 trim2 trim1 trim0 preset6 preset5 preset4 preset3 preset2 preset1 preset0
 + loop_hold0 vctrl above_preset vbn vcc vddl 0 pump
+{held}
 
 * vctrl starts on the tap, on both of the loop capacitor's nodes and on every probed copy
 .ic v(vctrl)={start:.4f} v(xpump.xc1.1)={start:.4f}
@@ -531,12 +627,13 @@ wrdata data.txt v(vctrl) v(vbn) {nodes} {currents}
 .endc
 .end
 """
-    return text, devices
+    return text, devices, hold_gate
 
 
-def measure_drift(data, devices, windows=DRIFT_WINDOWS, span=PERIOD, start=DRIFT_HOLD):
+def measure_drift(data, devices, hold_gate=(), windows=DRIFT_WINDOWS, span=PERIOD, start=DRIFT_HOLD):
     """vctrl's move and the current into the loop capacitor in each window, each device's current into
-    vctrl, and each probed node's settling time."""
+    vctrl, the pump's own current into vctrl (every device but the loop capacitor and the hold gate),
+    and each probed node's settling time."""
     t, vectors = columns(data)
     expected = 2 + len(DRIFT_NODES) + len(devices)
     if len(vectors) != expected:
@@ -548,6 +645,10 @@ def measure_drift(data, devices, windows=DRIFT_WINDOWS, span=PERIOD, start=DRIFT
     if len(capacitors) != 1:
         raise ValueError(f"{len(capacitors)} cap_cmim devices on vctrl, need the loop capacitor alone")
     loop_cap = capacitors[0]
+    names = [name for name, _model in devices]
+    stray = [name for name in hold_gate if name not in names]
+    if stray:
+        raise ValueError(f"hold gate devices {', '.join(stray)} are not on vctrl")
 
     # Read window means only: at 50 ps steps trap leaves a point-to-point ring of about 400 nA on
     # the capacitor's current, which averages out over a window.
@@ -556,54 +657,80 @@ def measure_drift(data, devices, windows=DRIFT_WINDOWS, span=PERIOD, start=DRIFT
         end = begin + span
         # a probe's current runs from vctrl into its device
         into = {name: -mean_current(t, probe, begin, end) for (name, _model), probe in zip(devices, probes)}
-        rows.append(dict(start=begin, move=step(t, vctrl, begin, end),
-                         capacitor=-into.pop(devices[loop_cap][0]), devices=into))
+        capacitor = -into.pop(devices[loop_cap][0])
+        pump = sum(current for name, current in into.items() if name not in hold_gate)
+        rows.append(dict(start=begin, move=step(t, vctrl, begin, end), capacitor=capacitor, pump=pump,
+                         devices=into))
     settle = {name: settled_at(t, v, SETTLE_TOLERANCE) for name, v in nodes.items()}
     charge = mean_current(t, probes[loop_cap], start, t[-1]) * (t[-1] - start)
-    return dict(rows=rows, settle=settle, release=value_at(t, vctrl, start), charge=charge,
-                move=value_at(t, vctrl, t[-1]) - value_at(t, vctrl, start))
+    # the switching charge of the release, from every device but the hold gate
+    switched = sum(-mean_current(t, probe, start, start + DRIFT_SWITCHING) * DRIFT_SWITCHING
+                   for (name, model), probe in zip(devices, probes) if model != "cap_cmim" and name not in hold_gate)
+    return dict(rows=rows, settle=settle, release=value_at(t, vctrl, start), charge=charge, switched=switched,
+                move=value_at(t, vctrl, t[-1]) - value_at(t, vctrl, start),
+                worst=max((row["pump"] for row in rows), key=abs))
 
 
-def drift_main(tmax):
+def drift_main(tmax, from_zero=False):
     c = spice.corner()
     folder = spice.workdir("pump_drift") / f"max_step_{tmax * 1e12:g}ps"
-    print(f"drift: corner {c['name']}, preset {searches.MIDPOINT}, loop_hold low at {DRIFT_HOLD * 1e9:.0f} ns, "
-          f"run to {DRIFT_STOP * 1e9:.0f} ns with {tmax * 1e12:.3g} ps steps at most", flush=True)
+    start = "zero" if from_zero else "the held operating point"
+    print(f"drift: corner {c['name']}, preset {searches.MIDPOINT}, trim 0, started from {start}, loop_hold low at "
+          f"{DRIFT_HOLD * 1e9:.0f} ns, run to {DRIFT_STOP * 1e9:.0f} ns with {tmax * 1e12:.3g} ps steps at most",
+          flush=True)
     began = time.time()
-    text, devices = drift_bench(preset=searches.MIDPOINT, tmax=tmax)
+    points = None
+    if not from_zero:
+        vctrl = searches.LADDER_ZERO + searches.LADDER_STEP * searches.MIDPOINT
+        points = held_point.held_point(folder / "held", dict(trim=0, preset=searches.MIDPOINT), vctrl)
+    text, devices, hold_gate = drift_bench(preset=searches.MIDPOINT, tmax=tmax, points=points)
     spice.run(text, folder, "drift")
     print(f"drift: run took {time.time() - began:.0f} s", flush=True)
-    result = measure_drift(spice.read_wrdata(folder / "data.txt"), devices)
+    result = measure_drift(spice.read_wrdata(folder / "data.txt"), devices, hold_gate)
 
     # print each window with the devices that carry most of the current
-    print("window_ns  vctrl_mv  loop_cap_na  largest currents into vctrl (nA)")
+    print(f"drift: the pump's current is every device's on vctrl but the loop capacitor's and the hold gate's "
+          f"({', '.join(hold_gate)}), whose current after the release is its own switching charge")
+    print("window_ns  vctrl_mv  loop_cap_na  pump_na  largest currents into vctrl (nA)")
     for row in result["rows"]:
         largest = sorted(row["devices"].items(), key=lambda item: -abs(item[1]))[:3]
         named = "  ".join(f"{name} {current * 1e9:+.1f}" for name, current in largest)
-        print(f"{row['start'] * 1e9:9.0f}  {row['move'] * 1e3:+8.3f}  {row['capacitor'] * 1e9:+11.1f}  {named}")
+        print(f"{row['start'] * 1e9:9.0f}  {row['move'] * 1e3:+8.3f}  {row['capacitor'] * 1e9:+11.1f}  "
+              f"{row['pump'] * 1e9:+7.1f}  {named}")
 
     # print the figures
     print(f"drift_vctrl_release_v = {result['release']:.4f}")
     print(f"drift_vctrl_move_mv = {result['move'] * 1e3:.2f}")
     print(f"drift_charge_fc = {result['charge'] * 1e15:.1f}")
+    print(f"drift_release_fc = {result['switched'] * 1e15:.2f}")
     for row in result["rows"]:
         tag = f"{row['start'] * 1e9:.0f}ns"
         print(f"drift_mv_{tag} = {row['move'] * 1e3:.3f}")
         print(f"drift_na_{tag} = {row['capacitor'] * 1e9:.1f}")
+        print(f"drift_pump_na_{tag} = {row['pump'] * 1e9:.1f}")
     for name, when in result["settle"].items():
         print(f"settle_ns_{name} = {when * 1e9:.0f}")
-    return 0
+    print(f"drift_worst_na = {result['worst'] * 1e9:.1f}")
+    met = abs(result["worst"]) < DRIFT_LIMIT
+    print(f"drift: the release puts {result['switched'] * 1e15:.2f} fC into vctrl in its first "
+          f"{DRIFT_SWITCHING * 1e9:.0f} ns, then the pump puts at most {abs(result['worst']) * 1e9:.1f} nA into vctrl "
+          f"in any window from {DRIFT_WINDOWS[0] * 1e9:.0f} ns, {'under' if met else 'over'} "
+          f"{DRIFT_LIMIT * 1e9:.0f} nA", flush=True)
+    return 0 if met else 1
 
 
 def main():
     parser = argparse.ArgumentParser(description="Pump and PFD figures, or vctrl's drift after power-up")
     parser.add_argument("--drift", action="store_true",
-                        help="run bias_beta and the pump from zero supplies and report vctrl's drift instead")
+                        help="run bias_beta and the pump from their held operating point and report vctrl's drift "
+                             "instead")
+    parser.add_argument("--from-zero", action="store_true",
+                        help="start the drift run from zero, with no held operating point")
     parser.add_argument("--max-step", type=float, default=DRIFT_STEP,
                         help="largest time step of the drift run in s (default %(default)g)")
     args = parser.parse_args()
     if args.drift:
-        return drift_main(args.max_step)
+        return drift_main(args.max_step, args.from_zero)
 
     spice.behind_loop()
     print(f"corner {spice.corner_name()}", flush=True)
@@ -611,7 +738,8 @@ def main():
     pfd_text, cycles = pfd_bench()
     trim_text, codes, schedule = trim_bench()
     ladder_text, ladder_codes, dwell, sweep, stop = ladder_bench()
-    jobs.update(pfd=pfd_text, trim=trim_text, ladder=ladder_text)
+    held_text, held_codes, held_dwell = held_trim_bench()
+    jobs.update(pfd=pfd_text, trim=trim_text, ladder=ladder_text, held=held_text)
 
     # run two decks at a time
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -670,6 +798,19 @@ def main():
     print(f"trim_zero_na = {trim['zero'] * 1e9:.2f}")
     print(f"trim_range_ps = {31 * trim['lsb'] * PERIOD / gain:.1f}")
     print(f"trim_nonlinearity_na = {trim['residual'] * 1e9:.2f}")
+    ends = trim_ends(codes, trim["currents"], icp)
+    print(f"trim_step_na = {ends['step'] * 1e9:.2f}")
+    print(f"trim_reach_low_ps = {ends['reach_low'] * 1e12:.1f}")
+    print(f"trim_reach_high_ps = {ends['reach_high'] * 1e12:.1f}")
+
+    # measure vctrl against the tap with the loop held at the trim's ends
+    held = measure_held(results["held"][0], held_codes, held_dwell)
+    for code, offset, move, dummy in zip(held_codes, held["offsets"], held["moves"], held["dummies"]):
+        tag = f"m{-code}" if code < 0 else f"p{code}" if code > 0 else "0"
+        print(f"held_offset_mv_{tag} = {offset * 1e3:.2f}")
+        if code:
+            print(f"held_move_mv_{tag} = {move * 1e3:.2f}")
+        print(f"held_vdum_mv_{tag} = {dummy * 1e3:.2f}")
 
     # measure the ladder and comparator
     ladder = measure_ladder(results["ladder"][0], ladder_codes, dwell, sweep, stop)

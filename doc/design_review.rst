@@ -362,9 +362,64 @@ The specification, the plan as changed for the two-run loop, R1 to R45, the pend
      - The specification allows only the oscillator and dividers to be behavioural, but the plan also made sel_gen behavioural. On transistors the gain at 40 to 80 ps of error was half that at 4 to 6 ps, the PFD's reading alternated by ±10 ps above 40 ps and the clean replacement range is about 45 ps wide, whereas a behavioural window and gate started 50 ps off fits about 4 MHz against the transistors' 1.9 MHz and cannot fail as the tt loop did.
      - serious
      - Only the ring with its mux, the ilfd and the counter are behavioural, and tap_buf, cml2cmos, sel_gen, PFD, pump, ref_buf and bias stay on transistors. The behavioural ring is fitted at each corner to the core's search trials, to vctrl's time constant and to the mux's replaced-edge curve from a short reference sweep.
-     - Covered by benches/loop.py in its two-run form (transistor run and settling run) and by tests/test_settling_fit.py for the fit of the behavioural ring. K from the settling and from a +20 ps and a −20 ps step must agree within 20 % at every corner (R39), and the short reference sweep that feeds the fit is run at each corner. The reference sweep runs at each corner inside the loop bench (benches/replacement.py, tests/test_replacement.py) and fits the mux's lag split and input skew, which give a replaced-edge curve of slope 0.043 and 2.70 ps at zero offset at tt against the core's 0.070 and 2.68 ps. The three K figures do not agree yet, because the settling fit fails its 2 ps test while the trim DAC's current into vctrl settles (pump_trim_settling), and sel_retime, behavioural in the settling run, keeps its tt timing at every corner (loop_two_run).
+     - Covered by benches/loop.py in its two-run form (transistor run and settling run) and by tests/test_settling_fit.py for the fit of the behavioural ring. K from the settling and from a +20 ps and a −20 ps step must agree within 20 % at every corner (R39), and the short reference sweep that feeds the fit is run at each corner. The reference sweep runs at each corner inside the loop bench (benches/replacement.py, tests/test_replacement.py) and fits the mux's lag split and input skew, which give a replaced-edge curve of slope 0.043 and 2.70 ps at zero offset at tt against the core's 0.070 and 2.68 ps. With the held start of R52 the settling fit passes its 2 ps test at tt and ff, and K from the settling and both steps lies within 10 % at both corners (0.279, 0.254 and 0.261 at tt, 0.438, 0.418 and 0.425 at ff, make loop-two-run on this tree); sel_retime, behavioural in the settling run, keeps its tt timing at every corner (loop_two_run).
    * - R51
      - The injectors pull the ilfd's lock range several per cent away from three times its free-running rate. An ilfd held within 1 % of a third of the ring's rate (R4) then keeps much less margin on one side than on the other, and review_r4_tracking judges the wrong quantity.
      - moderate
      - The ilfd's free-running rate aims at the rate that centres its lock range on the ring's band, measured from both edges of the lock range at each band end.
      - Not built. The divider bench will search both edges beyond its present 7.5 % end and print the lock range's centre against the ring's rate at every corner, and review_r4_tracking will be judged against that centre (review_r4_tracking).
+
+Review of three landings on the loop in two runs
+------------------------------------------------
+
+Three landings were read as netlists, decks, cycle tables and failure notes, and a clean clone of 358ac9c was run through ``.ci/run`` with an empty HOME. The findings below lie between the pump's start, the loop's two runs and the model, and between the controller's relocks, the stored codes and the sign-off's CPU budget. The figures under the tests come from ``make loop-two-run`` at tt and ff on the schematic, run on this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R52
+     - The trim DAC's sink gate line settled about 320 ns after power-up and put up to 686 nA into vctrl meanwhile. The settling run, released after 80 ns, settled toward a moving target (K = 0.064 with its own settled error 298 ps from the held −8.00 ps at tt), and the transistor run's zero-charge point lay about 10 ps from where the whole loop holds.
+     - serious
+     - The controller holds the pump for 64 reference cycles after enable. Both loop runs and the drift bench pull every node of bias_beta and the held pump onto their operating point from a .op of the two cells at that corner, run inside the same script, and let go 2 ns after power-up.
+     - ``benches/pump.py --drift`` from the held point gives at most 11.8, 13.4 and 9.0 nA into vctrl at tt, ss and ff from 5 ns after the pump's release, against 20 nA; the release puts 0.6 to 2.7 fC into vctrl in its first 5 ns. At tt the settling fit gives K = 0.279 with its own settled error 0.73 ps from the held −8.23 ps, inside its 2 ps test, and the transistor run's zero-charge error is −8.44 ps. ``make logic`` checks the 64-cycle hold at the cold start, at every start from stored codes and through a ratio change during the hold. At ff the settling fit gives K = 0.438 with its own settled error 1.21 ps from the held −6.93 ps, and the transistor run's zero-charge error is −8.98 ps.
+   * - R53
+     - Four readings of one loop gain disagreed by a factor of 3.6 at tt (the model about 0.13, the two steps 0.216 and 0.222, the transistor fit 0.469), because the transistor fit read the step against a drifting zero-charge point and the model ran on the stand-in deck's band table.
+     - serious
+     - The loop bench prints the charge readings side by side (the transistor fit, the model, both steps) with the product of the pump bench's vctrl move a picosecond and the core's ring slope, and gives step_error_pct only where they lie within 20 % of each other. The model runs on the core's fitted ring curve in the loop bench.
+     - At tt the transistor fit gives 0.258, the +20 and −20 ps steps 0.254 and 0.261, and the model and the blocks' product 0.195, 28.4 % apart, so step_error_pct is not given (step_agreement). The three readings on transistors agree within 3 %, while the pump bench's 158.7 uV a picosecond gives 25 % less than the loop draws. tests/test_loop_sequence.py reads K within 5 % through the transistor fit from unit sequences with K of 0.15, 0.25 and 0.45, a 2.8 ns lag, a ±15 ps start and 1 ps of static error. At ff the transistor fit gives 0.413, the steps 0.418 and 0.425, and the model and the blocks' product 0.330, 25.1 % apart. Open (step_agreement).
+   * - R54
+     - The core's replaced edge moves 0.070 ps at tt and 0.424 ps at ff for each picosecond of reference offset, and vctrl passes 0.72 to 0.84 of a correction within its cycle, while the model replaced exactly. At ff a model with exact replacement differs from the transistors' step by 76 to 102 %.
+     - serious
+     - The model carries the replaced-edge slope (carry) and the share of a correction that reaches the ring within its cycle (lag share), set in the loop bench from that corner's reference sweep and vctrl time constant. The settling fit is compared with the model's own settling fit.
+     - tests/test_loop_sequence.py runs the model with K 0.385, carry 0.275 and lag 0.84 against the same Python sequence (2.58 % edge by edge), and the model without the carry differs by 509 %. At tt the loop bench gives the model carry 0.068 and lag share 0.723, and the model's settling fit reads 0.182 against the run's 0.279, following its lower K. The settling fit reads 14 % under the charge at K 0.385, carry 0.275 and lag 0.84, kept as a listed miss in the tests. At ff the carry is 0.449 and the lag share 0.758, and the model's settling fit reads 0.330 against the run's 0.438.
+   * - R55
+     - A band step while tracking reruns the preset search, which takes 36 to 47 us where a relock has 3 us.
+     - serious
+     - At a band step the controller loads a preset predicted from the two bands' measured rates at cold start, aligns and releases the pump without a search.
+     - Not built (review_r55_band_step).
+   * - R56
+     - The stored presets of the other ratios follow the running ratio's drift rather than their own, so N = 24's preset is 2.6 % stale after a rise from 27 to 85 °C at tt.
+     - moderate
+     - The model gives each band its measured drift, and the controller shifts each ratio's stored preset by the running preset's change weighted by the two bands' drift.
+     - Not built (review_r56_stale_presets).
+   * - R57
+     - While the pump is held, the trim current flowed through the hold gate into the ladder's tap, so 20 codes moved the held vctrl by 9 to 20 mV, 0.12 to 0.4 % of the rate.
+     - moderate
+     - While loop_hold is high the trim DAC's output is steered to vdum, which its amplifier holds at vctrl, so the DAC's output sees no voltage step when it is switched back.
+     - The pump bench held at trim −32, 0 and +31 keeps vctrl within 0.01 mV of the tap at tt, ss and ff, and moves the held vctrl by at most 0.06 mV from code 0 (13 to 19 mV before). The relock from an end code after tracking is not run on the logic bench yet.
+   * - R58
+     - The sign-off run overruns 200 CPU-minutes once the ss loop runs whole.
+     - serious
+     - Every bench has a CPU line in the plan's Budgets, and a bench over its line cuts its sign-off run to what its rows read.
+     - Not built (review_r58_cpu_lines).
+   * - R59
+     - The trim's 18 nA steps reached ±19 ps, while the ring's own error at ff lay 26.65 ps from where the PFD holds.
+     - serious
+     - The DAC steps about 30 nA, 1 ps at the loop's I_cp, for about ±32 ps, with a cascode that keeps code 0 balanced over vctrl.
+     - The pump bench gives 29.8, 31.1 and 28.5 nA a code and reaches −34.2 to +33.5, −35.3 to +34.7 and −33.6 to +32.8 ps at tt, ss and ff. The model's tt step is −1.158 ps a code, and the logic bench's trim_reach case calibrates a ±27 ps offset to ±23 codes. params_ff.svh keeps the old step (model_ff_trim_step). The loop's calibration at ff is not run by the loop bench.

@@ -40,6 +40,17 @@ module nipsy_model #(
     int  counter_state    = 0;
     int  drop_windows     = 0;
 
+    // Replaced-edge slope and vctrl's lag, exact unless set
+    real carry            = 0.0;
+    real lag_share        = 1.0;
+
+    // Ring rate as fa + fb (v - v0) + fc (v - v0)^2 in place of the band table, once ring_fitted is set
+    bit  ring_fitted       = 1'b0;
+    real ring_fa_hz        = 3.0e9;
+    real ring_fb_hz_per_v  = 0.0;
+    real ring_fc_hz_per_v2 = 0.0;
+    real ring_v0           = V_MID;
+
     // State a testbench may read
     real vctrl            = V_MID;
     real period_ps        = 1.0e12 / band_centre_hz(8);
@@ -51,6 +62,7 @@ module nipsy_model #(
     integer seed = SEED;
     real    ref_rise = -1.0e12;
     real    anchor, last_update;
+    real    correction = 0.0;
     int     swallows = 0;
     int     delay_now, first_extra;
     event   vctrl_moved;
@@ -65,10 +77,20 @@ module nipsy_model #(
 
     function automatic real ring_hz(input logic [3:0] code, input real v);
         real drift, centre, gain;
+        if (ring_fitted)
+            return ring_fa_hz + ring_fb_hz_per_v * (v - ring_v0) + ring_fc_hz_per_v2 * (v - ring_v0) * (v - ring_v0);
         drift  = 1.0 + RING_TC_PER_K * (temp_c - NOMINAL_TEMP_C);
         centre = band_centre_hz(code) * ring_scale / drift;
         gain   = band_kv_hz_per_v(code) * ring_scale / drift;
         return centre * (1.0 + TUNING_SPAN * $tanh(gain * (v - V_MID) / (centre * TUNING_SPAN)));
+    endfunction
+
+    // Loop gain at a band and vctrl: the pump's vctrl a ps times N times the ring period's slope in ps a volt
+    function automatic real loop_gain(input logic [3:0] code, input real v, input logic [1:0] ratio_code);
+        real f, slope;
+        f     = ring_hz(code, v);
+        slope = (ring_hz(code, v + 1.0e-4) - ring_hz(code, v - 1.0e-4)) / 2.0e-4;
+        return PUMP_V_PER_PS * 3 * modulus(ratio_code) * 1.0e12 * slope / (f * f);
     endfunction
 
     function automatic real pfd_offset_ps(input logic [1:0] code);
@@ -114,16 +136,18 @@ module nipsy_model #(
         delay_now   = $isunknown(delay_select) ? 0 : delay_select;
         swallows    = 0;
         first_extra = 3 * counter_state + divider_phase + release_cycles;
+        correction  = 0.0;
     endtask
 
     // One count cycle
     task automatic count_cycle();
         int  edges;
-        real t_window, t_open, t_close, rise_at_open, t_out, t_ref, e, x;
+        real t_window, t_open, t_close, rise_at_open, t_out, t_ref, e, x, previous;
         bit  high_at_open, blocked, rose, caught;
 
+        // Run the ring on the last correction's share that has reached it
         settle_hold();
-        period_ps = 1.0e12 / ring_hz(band, vctrl);
+        period_ps = 1.0e12 / ring_hz(band, vctrl - (1.0 - lag_share) * correction);
         edges     = 3 * modulus(ratio) + first_extra + (delay_select - delay_now) - 3 * swallows;
         delay_now   = delay_select;
         swallows    = 0;
@@ -145,13 +169,15 @@ module nipsy_model #(
         rose   = ref_rise != rise_at_open;
         caught = rose && ref_rise <= t_close;
 
-        // Replace the edge inside the window, clamp it to the window's edge outside
+        // Replace the edge inside the window, clamp it to the window's edge outside.
+        // The replaced edge lies carry times the reference's lead on the ring's own edge beyond the
+        // reference, as the mux's replaced-edge curve has it, so part of the error reaches the next cycle.
         if (blocked)
             t_out = t_window;
         else if (high_at_open)
             t_out = t_open;
         else if (caught)
-            t_out = ref_rise;
+            t_out = ref_rise + carry * (ref_rise - t_window);
         else
             t_out = t_close;
         replaced = !blocked && caught;
@@ -181,10 +207,13 @@ module nipsy_model #(
         end
 
         // Pump correction once released
+        correction = 0.0;
         if (loop_hold === 1'b0) begin
-            vctrl = vctrl + PUMP_V_PER_PS * (e - lock_offset_ps());
+            previous = vctrl;
+            vctrl  = vctrl + PUMP_V_PER_PS * (e - lock_offset_ps());
             if (vctrl < VCTRL_MIN) vctrl = VCTRL_MIN;
             if (vctrl > VCTRL_MAX) vctrl = VCTRL_MAX;
+            correction = vctrl - previous;
             ->vctrl_moved;
         end
 

@@ -7,7 +7,7 @@ localparam string CORNER          = "tt";
 localparam real   NOMINAL_TEMP_C  = 27.0;
 localparam real   REF_PERIOD_PS   = 10000.0;
 
-// Ring bands at vctrl = V_MID. Band 8: 2.4708 GHz at 0.6 V, 2.5239 GHz at 0.9 V, 2.6323 GHz at 1.2 V, 2.7284 GHz at 1.5 V, 2.7935 GHz at 1.8 V.
+// Ring bands at vctrl = V_MID. Band 8: 2.4711 GHz at 0.6 V, 2.5241 GHz at 0.9 V, 2.6327 GHz at 1.2 V, 2.7288 GHz at 1.5 V, 2.7939 GHz at 1.8 V.
 // K_v and the span come from the tanh fit to those points, and K_v scales with the centre.
 localparam real   V_MID           = 1.2;
 localparam real   TUNING_SPAN     = 0.0751;
@@ -16,27 +16,27 @@ localparam real   VCTRL_MAX       = 1.8;
 
 function automatic real band_centre_hz(input int code);
     case (code)
-        0:       return 3.5161e9;
-        1:       return 3.4145e9;
-        2:       return 3.2841e9;
-        3:       return 3.1887e9;
-        4:       return 3.0354e9;
-        5:       return 2.9476e9;
-        6:       return 2.8385e9;
-        7:       return 2.7576e9;
-        8:       return 2.6323e9;
-        9:       return 2.5597e9;
-        10:      return 2.4709e9;
-        11:      return 2.4044e9;
-        12:      return 2.3046e9;
-        13:      return 2.2454e9;
-        14:      return 2.1741e9;
-        default: return 2.1204e9;
+        0:       return 3.5169e9;
+        1:       return 3.4153e9;
+        2:       return 3.2850e9;
+        3:       return 3.1893e9;
+        4:       return 3.0361e9;
+        5:       return 2.9482e9;
+        6:       return 2.8389e9;
+        7:       return 2.7580e9;
+        8:       return 2.6327e9;
+        9:       return 2.5600e9;
+        10:      return 2.4712e9;
+        11:      return 2.4046e9;
+        12:      return 2.3048e9;
+        13:      return 2.2455e9;
+        14:      return 2.1742e9;
+        default: return 2.1205e9;
     endcase
 endfunction
 
 function automatic real band_kv_hz_per_v(input int code);
-    return 0.3773e9 * band_centre_hz(code) / band_centre_hz(8);
+    return 0.3775e9 * band_centre_hz(code) / band_centre_hz(8);
 endfunction
 
 // Ring drift with temperature: rppd tc1 from the kit's model, not fitted here
@@ -44,21 +44,21 @@ localparam real   RING_TC_PER_K   = 0.00017;
 
 // Preset ladder: taps at codes 0, 64, 127 with the loop held.
 // The hold time constant and the comparator offset are not fitted here.
-localparam real   LADDER_ZERO_V   = 0.6041;
-localparam real   LADDER_STEP_V   = 0.009398;
+localparam real   LADDER_ZERO_V   = 0.6038;
+localparam real   LADDER_STEP_V   = 0.009408;
 localparam real   LADDER_TAU_PS   = 100000.0;
 localparam real   COMPARATOR_OFFSET_V = 0.0;
 
-// Pump: PFD charge a ps over the vctrl capacitance of 1.634 pF.
+// Pump: PFD charge a ps over the vctrl capacitance of 1.620 pF.
 // The PFD offsets are those of make review-r12 at tt, because that bench needs the ring and runs
 // for hours; they are not fitted at this corner.
-localparam real   PUMP_V_PER_PS   = 158.0e-6;
+localparam real   PUMP_V_PER_PS   = 158.7e-6;
 localparam real   PFD_OFFSET_24_PS = -6.0;
 localparam real   PFD_OFFSET_27_PS = -7.1;
 localparam real   PFD_OFFSET_30_PS = -7.9;
 
-// Trim DAC: 18.13 nA a code, lock point move a code
-localparam real   TRIM_STEP_PS    = -0.702;
+// Trim DAC: 29.79 nA a code, lock point move a code, -35.9 to +37.1 ps over codes -32 to +31
+localparam real   TRIM_STEP_PS    = -1.158;
 
 // Sampler and mux: the sampler bench's tt values, not fitted here
 localparam real   SAMPLER_STEP_PS  = 0.88;

@@ -35,6 +35,9 @@ module nipsy_ctrl (
     localparam int COUNT_CYCLES  = 512;
     localparam int SETTLE_CYCLES = 64;
     localparam int RELOCK_SETTLE = 32;
+    // Hold the pump this long after enable, since the trim DAC's gate lines take about 320 ns to settle
+    // and meanwhile put up to 686 nA into vctrl.
+    localparam int START_SETTLE  = 64;
     localparam int READ_DELAY    = 8;
     // Skip six samples after each window move. The mux clamp needs four cycles to pull a whole ring
     // period, the flags one more to come back, and drift of up to 0.25 % a cycle slows the pull.
@@ -391,7 +394,7 @@ module nipsy_ctrl (
                             preset       <= preset_store[ratio_request];
                             trim         <= trim_store[ratio_request];
                             sampler_trim <= strim_store[ratio_request];
-                            timer        <= 9'(RELOCK_SETTLE);
+                            timer        <= 9'(START_SETTLE);
                             state        <= SETTLE;
                         end
                     end
@@ -654,7 +657,8 @@ module nipsy_ctrl (
                     retried      <= 1'b0;
                     if (codes_valid[ratio_request]) begin
                         suppress <= 1'b0;
-                        timer    <= 9'(RELOCK_SETTLE);
+                        // Keep the rest of a longer hold, since a change just after enable would cut START_SETTLE short
+                        timer    <= (state == SETTLE && timer > 9'(RELOCK_SETTLE)) ? timer : 9'(RELOCK_SETTLE);
                         state    <= SETTLE;
                     end else begin
                         suppress <= 1'b1;

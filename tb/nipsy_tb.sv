@@ -9,6 +9,10 @@ module nipsy_tb;
     localparam real STORED_PCT     = 0.5;
     localparam real EDGE_ERROR_PS  = 2.0;
     localparam int  HOLD_CYCLES    = 300;
+    localparam int  PUMP_HOLD      = 64;
+    localparam real TRIM_MARGIN_PS = 5.0;
+    // Lock point before trim that the ff loop held (26.65 ps, rounded up), tried either way
+    localparam real FF_OFFSET_PS   = 27.0;
 
     logic       ref_in = 1'b0;
     logic       reset_n = 1'b0;
@@ -65,6 +69,21 @@ module nipsy_tb;
             lock_drops++;
         locked_before = locked;
     end
+
+    // Count the reference cycles from enable's rise to the pump's first release
+    int  held_cycles  = 0;
+    bit  released     = 1'b0;
+
+    always @(posedge ref_in)
+        if (enable !== 1'b1) begin
+            held_cycles = 0;
+            released    = 1'b0;
+        end else if (!released) begin
+            if (loop_hold === 1'b1)
+                held_cycles++;
+            else
+                released = 1'b1;
+        end
 
     // Print the sequencer's steps with +trace, and each alignment cycle with +trace_align
     bit trace       = $test$plusargs("trace");
@@ -281,11 +300,13 @@ module nipsy_tb;
     task automatic case_lock_times();
         bit  ok, held;
         real took, worst_start, worst_change;
-        int  searches_before, searches_after, locked_ratios;
+        int  searches_before, searches_after, locked_ratios, cold_hold, shortest_hold, change_hold;
         logic [1:0] from;
         logic [1:0] order [6] = '{2'd0, 2'd1, 2'd2, 2'd1, 2'd0, 2'd2};
 
         cold_start(2'd2, ok);
+        cold_hold     = released ? held_cycles : -1;
+        shortest_hold = 1 << 30;
         worst_start   = 0.0;
         worst_change  = 0.0;
         locked_ratios = 0;
@@ -303,6 +324,8 @@ module nipsy_tb;
                   $sformatf("start from stored codes at N = %0d locks within %.0f us (%.2f us)", ratio_n(2'(q)), LOCK_LIMIT_US, took));
             if (took > worst_start || took < 0.0)
                 worst_start = took < 0.0 ? 1.0e3 : took;
+            if (!released || held_cycles < shortest_hold)
+                shortest_hold = released ? held_cycles : -1;
             held = locked;
             hold_check(HOLD_CYCLES, $sformatf("N = %0d after start", ratio_n(2'(q))));
             if (held && locked)
@@ -322,8 +345,22 @@ module nipsy_tb;
             hold_check(HOLD_CYCLES, $sformatf("N = %0d after a change", ratio_n(order[k])));
             from = order[k];
         end
+
+        // Change the ratio during the hold after enable, which must not cut it short
+        enable = 1'b0;
+        cycles(100);
+        enable = 1'b1;
+        cycles(8);
+        ratio = 2'd1;
+        wait_locked(20.0, took);
+        check(took >= 0.0 && took <= LOCK_LIMIT_US,
+              $sformatf("change to N = 27 eight cycles after enable locks within %.0f us (%.2f us)", LOCK_LIMIT_US, took));
+        change_hold = released ? held_cycles : -1;
         comparisons(searches_after);
         check(searches_after == searches_before, "starts and ratio changes run no search");
+        check(cold_hold >= PUMP_HOLD && shortest_hold >= PUMP_HOLD && change_hold >= PUMP_HOLD,
+              $sformatf("pump held %0d cycles or more after enable, %0d at the cold start, %0d at the shortest start from stored codes and %0d with the ratio changed during the hold",
+                        PUMP_HOLD, cold_hold, shortest_hold, change_hold));
 
         $display("ratios_locked = %0d", locked_ratios);
         $display("lock_time_start_us = %.3f", worst_start);
@@ -440,12 +477,21 @@ module nipsy_tb;
         $display("cal_fail_flagged = %0d", flagged);
     endtask
 
+    // Trim reach in ps toward a later or an earlier lock point, from the trim step's sign
+    function automatic real trim_reach_ps(input bit later);
+        return ((later == (core.TRIM_STEP_PS < 0.0)) ? 31.0 : 32.0) * magnitude(core.TRIM_STEP_PS);
+    endfunction
+
     // Pump offset beyond the trim's reach
     task automatic case_trim_range();
-        bit ok;
+        bit  ok;
+        real lock_ps;
         logic [7:0] cause;
         power_up();
-        core.pfd_extra_ps = 30.0;
+        lock_ps = trim_reach_ps(1'b1) + TRIM_MARGIN_PS;
+        core.pfd_extra_ps = lock_ps - core.PFD_OFFSET_30_PS;
+        $display("%s: lock point %.2f ps late before trim, %.1f ps past the trim's reach", case_name, lock_ps,
+                 TRIM_MARGIN_PS);
         ratio = 2'd2;
         cycles(3);
         enable = 1'b1;
@@ -460,6 +506,28 @@ module nipsy_tb;
             check(trim == 6'b100000, $sformatf("trim pinned at -32 (%0d)", $signed(trim)));
         cycles(100);
         check(cal_fail && loop_hold && !locked, "loop held in reset");
+    endtask
+
+    // The ff loop's offset either way, which the trim must reach inside its code range
+    task automatic case_trim_reach();
+        real signs [2] = '{1.0, -1.0};
+        bit  ok;
+        real lock_ps, expected;
+        logic [3:0] code_band;
+        logic [6:0] code_preset;
+        logic [5:0] code_trim, code_strim;
+        $display("trim_step_ps = %.3f", core.TRIM_STEP_PS);
+        $display("trim_reach_ps = %.2f", trim_reach_ps(1'b1) < trim_reach_ps(1'b0) ? trim_reach_ps(1'b1) : trim_reach_ps(1'b0));
+        foreach (signs[k]) begin
+            lock_ps = signs[k] * FF_OFFSET_PS;
+            core.pfd_extra_ps = lock_ps - core.PFD_OFFSET_30_PS;
+            $display("%s: lock point %.1f ps before trim", case_name, lock_ps);
+            cold_start(2'd2, ok);
+            read_codes(2'd2, code_band, code_preset, code_trim, code_strim);
+            expected = -lock_ps / core.TRIM_STEP_PS;
+            check(magnitude($signed(code_trim) - expected) <= 2.0,
+                  $sformatf("trim of N = 30 at %0d, within 2 codes of the %.1f that cancel the offset", $signed(code_trim), expected));
+        end
     endtask
 
     // Sampler skew beyond its trim's reach
@@ -613,23 +681,102 @@ module nipsy_tb;
         return magnitude(core.free_running_error(code_band, code_preset, 2'd2));
     endfunction
 
+    // A number given as +NAME=value; ok is low when it is absent or garbled
+    task automatic number_arg(input string name, output bit given, output bit ok, output real value);
+        string text, rest;
+        value = 0.0;
+        given = $value$plusargs({name, "=%s"}, text);
+        ok    = given && $sscanf(text, "%f%s", value, rest) == 1 && value == value;
+    endtask
+
+    task automatic count_arg(input string name, output bit given, output bit ok, output int value);
+        real number;
+        number_arg(name, given, ok, number);
+        ok    = ok && number == $floor(number) && number >= 0.0 && number < 1.0e6;
+        value = ok ? $rtoi(number) : 0;
+    endtask
+
     // The transistor loop bench's start and step: its band and free-running error, the pump released at the
     // first reference edge with the controller's outputs held, the 20 ps step on one edge, and the PFD error of
     // every edge from the first. The model's error is read 3 ns after each edge, and edge 0 starts the ring on
     // the reference, so it prints 0.
     logic [3:0] bench_band;
 
-    task automatic bench_step_20ps(input int edges);
-        int  code_band, step_edge;
-        real start_ps, low, high, v, tail, spread, error_ps [];
+    task automatic bench_step_20ps();
+        int  edges, code_band, step_edge, down_edge, present, settled_from;
+        real start_ps, low, high, v, tail, spread, gain, error_ps [], vctrl_v [];
+        real fa, fb, fc, v0, carry, share;
+        bit  given, ok, all_ok, down_given;
+        string down_text, ring_text;
 
-        if (!$value$plusargs("band=%d", code_band) || !$value$plusargs("start_error_ps=%f", start_ps)
-            || !$value$plusargs("step_edge=%d", step_edge) || edges < step_edge + 8 || step_edge < 1) begin
-            check(1'b0, "+band, +start_error_ps and +step_edge given with +edges, the step 8 edges or more before the end");
+        // Read the start and the step
+        count_arg("edges", given, ok, edges);
+        all_ok = ok;
+        count_arg("band", given, ok, code_band);
+        all_ok &= ok && code_band < 16;
+        number_arg("start_error_ps", given, ok, start_ps);
+        all_ok &= ok;
+        count_arg("step_edge", given, ok, step_edge);
+        all_ok &= ok;
+        if (!all_ok || edges < step_edge + 8 || step_edge < 1) begin
+            check(1'b0, "+band, +start_error_ps and +step_edge given as numbers with +edges, the step 8 edges or more before the end");
             return;
         end
 
-        // vctrl that gives the start's free-running error, by bisection, a higher vctrl being faster
+        // Read the optional down step
+        count_arg("down_edge", down_given, ok, down_edge);
+        if (down_given && (!ok || down_edge < step_edge + 8 || down_edge >= edges)) begin
+            check(1'b0, "+down_edge given as a whole number, 8 edges or more after +step_edge and before the end");
+            return;
+        end
+
+        // Read the ring's own rate, all four terms or none
+        number_arg("ring_fa_hz", given, ok, fa);
+        present = given;
+        all_ok  = ok;
+        number_arg("ring_fb_hz_per_v", given, ok, fb);
+        present += given;
+        all_ok  &= ok;
+        number_arg("ring_fc_hz_per_v2", given, ok, fc);
+        present += given;
+        all_ok  &= ok;
+        number_arg("ring_v0", given, ok, v0);
+        present += given;
+        all_ok  &= ok;
+        if (present != 0 && (present != 4 || !all_ok || fa <= 0.0 || fb <= 0.0)) begin
+            check(1'b0, "+ring_fa_hz, +ring_fb_hz_per_v, +ring_fc_hz_per_v2 and +ring_v0 all given as numbers or none, the rate and its slope positive");
+            return;
+        end
+        if (present == 4) begin
+            core.ring_fitted       = 1'b1;
+            core.ring_fa_hz        = fa;
+            core.ring_fb_hz_per_v  = fb;
+            core.ring_fc_hz_per_v2 = fc;
+            core.ring_v0           = v0;
+        end
+
+        // Read the replaced-edge slope and vctrl's lag
+        number_arg("carry", given, ok, carry);
+        if (given && (!ok || carry <= -1.0 || carry >= 1.0)) begin
+            check(1'b0, "+carry given as a number between -1 and 1");
+            return;
+        end
+        core.carry = given ? carry : 0.0;
+        number_arg("lag_share", given, ok, share);
+        if (given && (!ok || share <= 0.0 || share > 1.0)) begin
+            check(1'b0, "+lag_share given as a number above 0 and at most 1");
+            return;
+        end
+        core.lag_share = given ? share : 1.0;
+        down_text = down_given ? $sformatf(" and back on edge %0d", down_edge) : "";
+        ring_text = "ring from the band table";
+        if (core.ring_fitted)
+            ring_text = $sformatf("ring %.6g Hz %+.6g Hz/V %+.6g Hz/V^2 about %.4f V", core.ring_fa_hz,
+                                  core.ring_fb_hz_per_v, core.ring_fc_hz_per_v2, core.ring_v0);
+        $display("%s: band %0d, start %.3f ps a cycle, step on edge %0d%s, %0d edges, carry %.4f, lag share %.4f, %s",
+                 case_name, code_band, start_ps, step_edge, down_text, edges, core.carry, core.lag_share, ring_text);
+
+        // Find the vctrl that gives the start's free-running error, by bisection, a higher vctrl being faster
         low  = core.VCTRL_MIN;
         high = core.VCTRL_MAX;
         repeat (60) begin
@@ -657,27 +804,38 @@ module nipsy_tb;
         @(negedge ref_in);
         enable = 1'b1;
 
+        // Take vctrl at each edge, before that edge's correction, and the error 3 ns after it.
+        // vctrl stands still between corrections, so this is the value 1 ns before the edge.
         error_ps = new[edges];
+        vctrl_v  = new[edges];
         for (int k = 0; k < edges; k++) begin
             @(posedge ref_in);
+            vctrl_v[k] = core.vctrl;
             if (k == step_edge - 1)
                 ref_step_ps = 20.0;
+            if (down_given && k == down_edge - 1)
+                ref_step_ps = -20.0;
             #3000.0;
             error_ps[k] = k == 0 ? 0.0 : core.error_ps;
             $display("model_error_ps %0d = %.4f", k, error_ps[k]);
+            $display("model_vctrl_v %0d = %.6f", k, vctrl_v[k]);
         end
+        gain = core.loop_gain(bench_band, vctrl_v[step_edge], 2'd2);
+        $display("model_loop_gain = %.5f", gain);
 
-        // the last 8 edges settled again after the step
+        // Check that the error settles again, over the last 8 edges before the down step or the end
+        settled_from = (down_given ? down_edge : edges) - 8;
         tail = 0.0;
         low  = 1.0e9;
         high = -1.0e9;
-        for (int k = edges - 8; k < edges; k++) begin
+        for (int k = settled_from; k < settled_from + 8; k++) begin
             tail += error_ps[k] / 8.0;
             low  = error_ps[k] < low ? error_ps[k] : low;
             high = error_ps[k] > high ? error_ps[k] : high;
         end
         spread = high - low;
-        check(spread < 0.5, $sformatf("PFD error settled over the last 8 edges (%.2f ps, spread %.3f ps)", tail, spread));
+        check(spread < 0.5, $sformatf("PFD error settled over edges %0d to %0d (%.2f ps, spread %.3f ps)",
+                                      settled_from, settled_from + 7, tail, spread));
     endtask
 
     // Reference phase step of 20 ps at N = 30, from stored codes with the offset trim at 0 and no calibration
@@ -754,7 +912,7 @@ module nipsy_tb;
     endtask
 
     string cases [] = '{"cold_24", "cold_27", "cold_30", "lock_times", "align_phases", "phase_sweep", "preset_error",
-                        "too_slow", "trim_range", "sampler_range", "temp_ramp", "stale_codes", "misses", "phase_step", "restart",
+                        "too_slow", "trim_range", "trim_reach", "sampler_range", "temp_ramp", "stale_codes", "misses", "phase_step", "restart",
                         "step_20ps"};
 
     // Give up on a case that runs away
@@ -795,6 +953,7 @@ module nipsy_tb;
         else if (case_name == "preset_error")  case_preset_error();
         else if (case_name == "too_slow")      case_too_slow();
         else if (case_name == "trim_range")    case_trim_range();
+        else if (case_name == "trim_reach")    case_trim_reach();
         else if (case_name == "sampler_range") case_sampler_range();
         else if (case_name == "temp_ramp")     case_temp_ramp();
         else if (case_name == "stale_codes")   case_stale_codes();
@@ -802,9 +961,8 @@ module nipsy_tb;
         else if (case_name == "phase_step")    case_phase_step();
         else if (case_name == "restart")       case_restart();
         else if (case_name == "step_20ps") begin
-            int edges;
-            if ($value$plusargs("edges=%d", edges))
-                bench_step_20ps(edges);
+            if ($test$plusargs("edges"))
+                bench_step_20ps();
             else
                 case_step_20ps();
         end

@@ -146,3 +146,19 @@ def test_garbled_model_figure():
                                             "lock_time_change_us = 0.810"])
     with pytest.raises(BenchError):
         model.parse_model(text)
+
+
+# Parameter file the model includes
+
+def test_params_file_gives_the_trim_reach():
+    import blocks
+
+    fit = dict(bands=[3.5e9 - 0.09e9 * k for k in range(16)], kv=0.377e9, span=0.0751,
+               band_points=[(0.6, 2.47e9), (0.9, 2.52e9), (1.2, 2.63e9), (1.5, 2.73e9), (1.8, 2.79e9)],
+               volts_per_ps=158.0e-6, capacitance=1.634e-12, ladder_zero=0.6041, ladder_step=0.009398,
+               trim_lsb=30.0e-9, trim_ps=-1.163)
+    text = blocks.params_text(fit, dict(name="tt", process="tt", vdd=2.5, temp=27), "make blocks CORNER=tt")
+    print("parameter file: trim step -1.163 ps reaches +37.2 ps at code -32 and -36.1 ps at +31")
+    assert "// Trim DAC: 30.00 nA a code, lock point move a code, -36.1 to +37.2 ps over codes -32 to +31" \
+        in text.splitlines()
+    assert "localparam real   TRIM_STEP_PS    = -1.163;" in text.splitlines()

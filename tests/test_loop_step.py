@@ -37,7 +37,7 @@ def model_output(errors, failures=0, extra=()):
     lines = [f"case {loop.MODEL_CASE}", f"pass {loop.MODEL_CASE}: lock held through the step"]
     lines += [f"model_error_ps {i} = {e:.4f}" for i, e in enumerate(errors)]
     lines += [f"model_vctrl_v {i} = {1.18 + 1e-4 * i:.5f}" for i in range(len(errors))]
-    lines += list(extra) + ["checks = 6", f"failures = {failures}"]
+    lines += ["model_loop_gain = 0.20000"] + list(extra) + ["checks = 6", f"failures = {failures}"]
     return "\n".join(lines) + "\n"
 
 
@@ -157,3 +157,89 @@ def test_model_run_gets_the_bench_start_and_step(monkeypatch, tmp_path):
 
 def test_no_model_at_a_corner_without_parameters():
     assert loop.model_step("xx", 6, 36.9, EDGES) is None
+
+
+# the model's loop gain, lag and carry
+
+def test_model_gain_read_once():
+    assert loop.model_gain(GOOD) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("text", [
+    GOOD.replace("model_loop_gain = 0.20000\n", ""),
+    GOOD.replace("model_loop_gain = 0.20000", "model_loop_gain = 0.2x"),
+    GOOD.replace("model_loop_gain = 0.20000", "model_loop_gain = -0.2"),
+    GOOD.replace("model_loop_gain = 0.20000", "model_loop_gain = 0.2\nmodel_loop_gain = 0.3"),
+])
+def test_model_gain_fails_on_a_missing_or_garbled_line(text):
+    with pytest.raises(logic.BenchError):
+        loop.model_gain(text)
+
+
+def test_lag_share_of_known_time_constants():
+    # a 2.8 ns lag over 10 ns passes 1 - 0.28 (1 - e^-3.571) of a step
+    assert loop.lag_share(2.8e-9) == pytest.approx(0.7278, abs=1e-4)
+    assert loop.lag_share(1.6e-9) == pytest.approx(0.8403, abs=1e-4)
+    assert loop.lag_share(1e-12) == pytest.approx(1.0, abs=1e-3)
+    for tau in (0.0, -1e-9, float("nan"), 1e-6):
+        with pytest.raises(ValueError):
+            loop.lag_share(tau)
+
+
+FIT = dict(osc_fa=3.0e9, osc_fb=0.367e9, osc_fc=-0.05e9, osc_v0=1.2055, osc_tau=2.8e-9, core_curve_slope=0.07)
+
+
+def test_model_args_carry_the_fit():
+    args = loop.model_args(FIT)
+    assert "+carry=0.07000" in args and "+lag_share=0.72787" in args
+    assert "+ring_fa_hz=3.00000000e+09" in args and "+ring_v0=1.205500" in args
+    with pytest.raises(ValueError):
+        loop.model_args({k: v for k, v in FIT.items() if k != "core_curve_slope"})
+    with pytest.raises(ValueError):
+        loop.model_args(dict(FIT, osc_tau=float("nan")))
+
+
+def test_model_run_passes_the_down_step_and_the_fit(monkeypatch, tmp_path):
+    commands = []
+    monkeypatch.setattr(logic, "compile_bench", lambda folder, params: tmp_path / "nipsy_tb.vvp")
+    monkeypatch.setattr(logic, "run", lambda command: commands.append(command) or GOOD)
+    run = loop.model_run("tt", 6, -80.0, EDGES, 2, down_edge=14, extra=loop.model_args(FIT))
+    assert run["loop_gain"] == pytest.approx(0.2) and run["errors"].size == EDGES
+    assert "+down_edge=14" in commands[0] and "+carry=0.07000" in commands[0]
+
+
+def test_pump_volts_per_ps_from_the_parameters(monkeypatch, tmp_path):
+    (tmp_path / "model").mkdir()
+    monkeypatch.setattr(logic, "ROOT", tmp_path)
+    path = tmp_path / "model" / "params_tt.svh"
+    path.write_text("// generated\nlocalparam real   PUMP_V_PER_PS   = 158.0e-6;\n")
+    assert loop.pump_volts_per_ps("tt") == pytest.approx(158e-6)
+    assert loop.pump_volts_per_ps("ss") is None
+    for text in ("", "localparam real   PUMP_V_PER_PS   = 1.58;\n",
+                 "localparam real   PUMP_V_PER_PS   = 158.0e-6;\nlocalparam real   PUMP_V_PER_PS   = 1e-4;\n"):
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            loop.pump_volts_per_ps("tt")
+
+
+def test_equation_gain_from_the_pump_and_the_ring():
+    # 158 uV/ps into a ring at 3 GHz with 0.367 GHz/V: K = 158e-6 * 1e12 * 30 * 0.367e9 / 9e18
+    slope = abs(loop.ring_slope(dict(osc_fa=3.0e9, osc_fb=0.367e9, osc_fc=0.0, osc_v0=1.2), 1.2))
+    assert 158e-6 * 1e12 * slope == pytest.approx(0.1933, abs=1e-3)
+
+
+@pytest.mark.parametrize("readings, figure, agree", [
+    (dict(a=0.20, b=0.22, c=0.21), 100 * 0.02 / 0.21, True),
+    (dict(a=0.469, b=0.216, c=0.222), 100 * 0.253 / (0.907 / 3), False),
+    (dict(a=0.216, b=0.469, c=0.222), 100 * 0.253 / (0.907 / 3), False),
+    (dict(a=0.20, b=None, c=0.25), 100 * 0.05 / 0.225, False),
+])
+def test_gain_readings_spread_in_either_order(readings, figure, agree):
+    assert loop.gain_readings(readings) == (pytest.approx(figure, rel=1e-6), agree)
+
+
+@pytest.mark.parametrize("readings", [dict(a=0.2), dict(a=0.2, b=None), dict(a=0.2, b=float("nan")),
+                                      dict(a=0.2, b=-0.2), {}])
+def test_gain_readings_need_two_positive_values(readings):
+    with pytest.raises(ValueError):
+        loop.gain_readings(readings)

@@ -778,3 +778,38 @@ def test_pump_pulses_of_one_edge_with_windows():
     t, up, dn = pump_data()
     pulses = measure.pump_pulses(t, up, dn, VDDL / 2, PULSE_REF[:1], before=1e-9, after=1e-9)
     assert list(pulses["up"]) == [1] and list(pulses["dn"]) == [1]
+
+
+# ring's own error less the PFD's through the carry-over
+
+PS_ = 1e-12
+
+
+@pytest.mark.parametrize("carry", [0.275, -0.275, 0.0])
+def test_carried_difference_at_the_zero_charge_error(carry):
+    pfd = np.array([0.0, 15.0, 35.0, 12.0, 6.5, 3.8, 2.4, 1.7, 1.35, 1.17, 1.08, 1.04, 1.02]) * PS_
+    ring = np.full(pfd.size, np.nan)
+    ring[1:] = pfd[1:] + 4.0 * PS_ + carry * pfd[:-1]
+    # settled at 1 ps the difference is 4 ps plus carry times 1 ps, where the last cycles' mean is not
+    assert measure.carried_difference(pfd, ring, 1.0 * PS_, 3) == pytest.approx((4.0 + carry) * PS_, abs=1e-15)
+    assert measure.carried_difference(pfd, ring, -2.0 * PS_, 3) == pytest.approx((4.0 - 2 * carry) * PS_, abs=1e-15)
+
+
+def test_carried_difference_skips_unread_cycles():
+    pfd = np.array([0.0, 15.0, 35.0, 12.0, 6.5, 3.8, 2.4, 1.7]) * PS_
+    ring = np.r_[np.nan, pfd[1:] + 2.0 * PS_ + 0.4 * pfd[:-1]]
+    ring[5] = np.nan
+    assert measure.carried_difference(pfd, ring, 1.0 * PS_, 2) == pytest.approx(2.4 * PS_, abs=1e-15)
+
+
+@pytest.mark.parametrize("pfd, ring, zero, first", [
+    ([1.0, 2.0, 3.0, 4.0, 5.0], [1.0, 2.0, 3.0, 4.0], 0.0, 1),
+    ([1.0, 2.0, 3.0, 4.0, 5.0], [1.0, 2.0, np.nan, 4.0, 5.0], 0.0, 1),
+    ([1.0, 2.0, 3.0, 4.0, 5.0], [1.0, 2.0, 3.0, 4.0, 5.0], np.nan, 1),
+    ([1.0, 2.0, 3.0, 4.0, 5.0], [1.0, 2.0, 3.0, 4.0, 5.0], 0.0, 0),
+    ([1.0, 2.0, 3.0, 4.0, 5.0], [1.0, 2.0, 3.0, 4.0, 5.0], 0.0, 5),
+    ([], [], 0.0, 1),
+])
+def test_carried_difference_rejects_what_it_cannot_read(pfd, ring, zero, first):
+    with pytest.raises(ValueError):
+        measure.carried_difference(pfd, ring, zero, first)

@@ -182,9 +182,57 @@ def test_drift_figures_reject_a_nan_sample():
 
 # deck
 
+HOLD_NETLIST = NETLIST.replace("x7 y vctrl", "XM5 vctrl lh n6 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1\nx7 y vctrl")
+
+
+def test_gate_devices_finds_the_hold_gate():
+    assert pump.gate_devices(HOLD_NETLIST, "pump", "vctrl", "n6") == ["xm5"]
+    assert pump.gate_devices(HOLD_NETLIST, "pump", "vctrl", "g") == ["xm1"]
+    with pytest.raises(ValueError):
+        pump.gate_devices(NETLIST, "pump", "vctrl", "n6")
+    with pytest.raises(ValueError):
+        pump.gate_devices(HOLD_NETLIST, "other", "vctrl", "n6")
+
+
+def test_drift_pump_current_leaves_out_the_hold_gate():
+    devices = DEVICES + [("xm128", "sg13_hv_nmos")]
+    t = np.arange(0, pump.DRIFT_STOP, 0.5 * NS)
+    # the hold gate takes 50 nA back out of the 400 nA that the source and sink leave
+    vctrl = 1.2 + (SOURCE - SINK - 50 * NA) / CAP * t
+    nodes = [np.full(t.size, 1.0) for _ in pump.DRIFT_NODES]
+    currents = {"xm80": -SOURCE, "xc1": SOURCE - SINK - 50 * NA, "xm92": SINK, "xm128": 50 * NA}
+    probes = [np.full(t.size, currents[name]) for name, _model in devices]
+    data = wrdata(t, vctrl, np.full(t.size, 1.08), *nodes, *probes)
+    result = pump.measure_drift(data, devices, ["xm128"])
+    for row in result["rows"]:
+        assert row["capacitor"] == pytest.approx(SOURCE - SINK - 50 * NA, rel=1e-9, abs=0)
+        assert row["pump"] == pytest.approx(SOURCE - SINK, rel=1e-9, abs=0)
+    assert result["worst"] == pytest.approx(SOURCE - SINK, rel=1e-9, abs=0)
+    # the release's switching charge counts the pump's devices, not the hold gate
+    assert result["switched"] == pytest.approx((SOURCE - SINK) * pump.DRIFT_SWITCHING, rel=1e-6, abs=0)
+    assert pump.measure_drift(data, devices)["worst"] == pytest.approx(SOURCE - SINK - 50 * NA, rel=1e-9, abs=0)
+    with pytest.raises(ValueError):
+        pump.measure_drift(data, devices, ["xm99"])
+
+
+def test_drift_worst_window_of_either_sign():
+    t = np.arange(0, pump.DRIFT_STOP, 0.5 * NS)
+    for sign in (1, -1):
+        # 30 nA in the 50 ns window alone, 5 nA of the other sign elsewhere
+        inside = (t >= 50 * NS) & (t < 60 * NS)
+        current = np.where(inside, sign * 30 * NA, -sign * 5 * NA)
+        probes = [-current, current, np.zeros(t.size)]
+        vctrl = 1.2 + np.cumsum(current) * 0.5 * NS / CAP
+        nodes = [np.full(t.size, 1.0) for _ in pump.DRIFT_NODES]
+        data = wrdata(t, vctrl, np.full(t.size, 1.08), *nodes, *probes)
+        assert pump.measure_drift(data, DEVICES)["worst"] == pytest.approx(sign * 30 * NA, rel=0.05, abs=0)
+
+
 def test_drift_deck_probes_every_device_it_reads(monkeypatch):
-    monkeypatch.setattr(pump.spice, "cells", lambda names: NETLIST)
-    text, devices = pump.drift_bench(preset=64, hold=100 * NS)
+    monkeypatch.setattr(pump.spice, "cells", lambda names: HOLD_NETLIST)
+    text, devices, hold_gate = pump.drift_bench(preset=64, hold=100 * NS)
+    assert hold_gate == ["xm5"]
+    assert "bheld" not in text
     lines = text.splitlines()
     wrdata_line = next(line for line in lines if line.startswith("wrdata "))
     assert len(wrdata_line.split()) - 2 == 2 + len(pump.DRIFT_NODES) + len(devices)
@@ -193,3 +241,15 @@ def test_drift_deck_probes_every_device_it_reads(monkeypatch):
         assert f"v(xpump.vctrl_{name})=1.2055" in text
     assert "vloop_hold0 loop_hold0_s 0 pwl(0 {vddl} 1e-07 {vddl} 1.001e-07 0)" in lines
     assert any(line.startswith("tran ") and line.endswith(" uic") for line in lines)
+
+
+def test_drift_deck_pulls_the_held_point_until_its_release(monkeypatch):
+    monkeypatch.setattr(pump.spice, "cells", lambda names: HOLD_NETLIST)
+    points = {"vbn": 1.08, "xpump.tr_n": 0.58, "xpump.vctrl": 1.2, "xpump.xc1.1": 1.2}
+    text, _devices, _hold_gate = pump.drift_bench(preset=64, points=points)
+    pulls = [line for line in text.splitlines() if line.startswith("bheld")]
+    assert len(pulls) == 2
+    assert any(" vbn 0 " in line and "1.08 *" in line for line in pulls)
+    assert all("2.0000e-09 - time" in line for line in pulls)
+    with pytest.raises(ValueError):
+        pump.drift_bench(preset=64, points=points, hold=1 * NS, release=2 * NS)

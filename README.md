@@ -18,18 +18,20 @@ The gate latch that starts the PFD's ring input is clocked straight from stage 3
 
 ## Results
 
-Every analog block is a transistor schematic on the PDK. The figures below come from the schematic, none from an extracted layout, and each names its corner and its run. The loop bench, benches/loop.py, runs the specification's two runs at each corner in sign-off. The transistor run, with every block on transistors, runs the core's own band and vctrl searches and then twelve reference cycles started near lock with a 20 ps reference step on edge 2. The settling run, with a behavioural ring, mux, ilfd, counter and sel_retime and every other block on transistors, starts 80 ps a cycle from 3.0 GHz, settles and holds. Each loop figure below names the run that made it, and all of them come from the schematic. The transistor run's figures are from the sign-off runs of commits 45962e0 and d49da50 (`.ci/run` in a fresh clone), which gave the same, and the settling run's from that of d49da50; those of the whole loop are from `make loop` at tt, ss and ff on the cells of 452c461, whose flattened core is the same circuit. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
+Every analog block is a transistor schematic on the PDK. The figures below come from the schematic, none from an extracted layout, and each names its corner and its run. The loop bench, benches/loop.py, runs the specification's two runs at each corner in sign-off. The transistor run, with every block on transistors, runs the core's own band and vctrl searches and then twelve reference cycles started near lock with a 20 ps reference step on edge 2. The settling run, with a behavioural ring, mux, ilfd, counter and sel_retime and every other block on transistors, starts 80 ps a cycle from 3.0 GHz, settles and holds. Each loop figure below names the run that made it, and all of them come from the schematic. The two runs' figures are from `make loop-two-run` at tt and ff on the tree of the commit that brought the held start ("this tree" in the table), and their times from the sign-off run of d49da50; those of the whole loop are from `make loop` at tt, ss and ff on the cells of 452c461, whose flattened core is the same circuit. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
 
-| Figure | Result | Limit | Run |
-|---|---|---|---|
-| Held reference cycles after the step | 20 of 20 at tt (−8.00 ps) and ff (−6.22 ps); no band at ss | at least 20 | settling run, tt and ff |
-| Loop bandwidth, K fitted to the settling against the held error | no figure: the fit's own settled error lies 298 ps (tt) and 15.2 ps (ff) from the held error | 3 to 5 MHz at tt, 1.9 to 8 MHz | settling run, tt and ff |
-| K from the settling run's +20 and −20 ps steps | 0.216 and 0.222 at tt, 0.381 and 0.387 at ff | | settling run, tt and ff |
-| K from the transistor run's vctrl moves against the PFD's errors | 0.469 at tt, 0.682 at ff (75 and 84 % of a comparison's charge reach vctrl within its cycle) | 0.12 to 0.5 | transistor run, tt and ff |
-| Settled period error of the replaced cycle, trim at 0 | 18.86 ps at tt and 44.57 ps at ff from the transistor run's fit, with 19.88 and 42.33 ps at clk_out over its last 5 cycles; 9.34 ps at tt and 31.81 ps at ff (whole loop, held) | at most 4 ps | transistor run, tt and ff; whole loop |
-| Reference spur at 3.0 GHz | −25.1 dBc at tt, −17.6 dBc at ff; −33.2 dBc at tt (whole loop) | at most −35 dBc | transistor run, tt and ff; whole loop, tt |
-| Power at 3.0 GHz | 34.73 mW at tt, 40.72 mW at ff | at most 28 mW at tt | transistor run, tt and ff |
-| Model against transistors after the 20 ps step | 74.8 % at tt, 128.2 % at ff | at most 20 % | transistor run, tt and ff |
+| Held reference cycles after the step | 20 of 20 at tt (−8.23 ps) and ff (−6.93 ps); no band at ss | at least 20 | settling run, tt and ff, loop-two-run on this tree |
+| Loop bandwidth, K fitted to the settling against the held error | 4.44 MHz at tt (K 0.279, its own settled error 0.73 ps from the held), 6.97 MHz at ff (K 0.438, 1.21 ps); no band at ss | 3 to 5 MHz at tt, 1.9 to 8 MHz | settling run, tt and ff, loop-two-run on this tree |
+| K from the settling run's +20 and −20 ps steps | 0.254 and 0.261 at tt, 0.418 and 0.425 at ff | | settling run, tt and ff, loop-two-run on this tree |
+| K from the transistor run's vctrl moves against the PFD's errors | 0.258 at tt, 0.413 at ff (91 and 102 % of a comparison's charge reach vctrl within its cycle) | 0.12 to 0.5 | transistor run, tt and ff, loop-two-run on this tree |
+| K from the pump bench's vctrl move a ps times the core's ring slope, as the model runs it | 0.195 at tt (158.7 µV/ps), 0.330 at ff (194.1 µV/ps), so the readings of K lie 28.4 and 25.1 % apart | within 20 % of each other | loop bench, tt and ff, loop-two-run on this tree |
+| Settled period error of the replaced cycle, trim at 0 | 11.84 ps at tt and 33.45 ps at ff from the transistor run's fit, with 5.94 and 32.86 ps at clk_out over its last 5 cycles; 9.34 ps at tt and 31.81 ps at ff (whole loop on the cells of 452c461, held) | at most 4 ps | transistor run, tt and ff, loop-two-run on this tree; whole loop |
+| Reference spur at 3.0 GHz | −29.1 dBc at tt, −20.1 dBc at ff; −33.2 dBc at tt (whole loop) | at most −35 dBc | transistor run, tt and ff, loop-two-run on this tree; whole loop, tt |
+| Power at 3.0 GHz | 34.74 mW at tt, 40.73 mW at ff | at most 28 mW at tt | transistor run, tt and ff, loop-two-run on this tree |
+| Model against transistors after the 20 ps step | not given, because the readings of K lie over 20 % apart; the model with the core's ring, carry and lag differs by 75.4 % at tt and 430.5 % at ff | at most 20 % | transistor run, tt and ff, loop-two-run on this tree |
+| Trim DAC step and reach at the loop's I_cp | 29.8, 31.1, 28.5 nA a code; −34.2 to +33.5, −35.3 to +34.7, −33.6 to +32.8 ps at tt, ss, ff | about ±32 ps | pump, tt, ss and ff, this tree |
+| Held vctrl moved by the trim at −32 and +31 | at most 0.06 mV at tt, ss and ff | within 2 mV | pump, tt, ss and ff, this tree |
+| Current into vctrl from the held start, from 5 ns after the pump's release at 30 ns | at most 11.8, 13.4, 9.0 nA at tt, ss, ff; 1.45, 0.62, 2.71 fC in the release's first 5 ns | under 20 nA | pump --drift, tt, ss and ff, this tree |
 | Replaced edge after the reference, references 1 to 33 ps after the ring edge | 55.3 to 55.9 ps | | review-r1, tt |
 | Move of the edges next to the replaced one, within ±50 ps | 31 ps (1.8 ps from −10 to +33 ps) | 0 | review-r1, tt |
 | PFD gain against the free-running error, N = 30, 27, 24 | 1.063, 1.044, 1.033 | 0.9 to 1.1 | review-r12, tt |
@@ -49,7 +51,7 @@ Every analog block is a transistor schematic on the PDK. The figures below come 
 | Divider lock margin over 10 mismatch samples | 4.01 to 14.02 % | at least 3 % | divider_mc, sign-off run, tt |
 | ilfd free-running rate against a third of the ring's | 1.53 % at tt, 5.97 % at ss, 8.47 % at ff | at most 1 % | divider --signoff, tt, ss, ff |
 | ilfd and tap_buf power | 1.84 mW and 1.17 mW | 2.0 and 1.3 mW | divider, tt |
-| Model lock, 3 ratios, and lock times | 3 ratios, 0.80 and 0.81 µs at tt; at ff the band search raises cal_fail; no fit at ss | 3 ratios, at most 3 µs | model, parameters from make blocks |
+| Model lock, 3 ratios, and lock times | 3 ratios, 1.12 and 0.81 µs at tt with the pump held 64 cycles after enable; at ff the band search raises cal_fail; no fit at ss | 3 ratios, at most 3 µs | model, parameters from make blocks |
 | Least CML swing and HBT Vce in the ring | 304 mV, 0.505 V | 300 mV, 0.4 V | benches/ring.py, tt |
 
 The ilfd is a time-scaled copy of the ring stage: a third of the stage's tail width on the same vbm and vbx, three of the ring's loads in series, one band bank a node pair and 7 fF fixed capacitors, so it swings as the ring does at a third of its current. The divider figures come from benches/divider.py and benches/divider_mc.py on the schematic. Its free-running rate moves by 8 to 15 % with the injectors' partial conduction at tap_buf's balanced common mode, which brings more than half of its corner spread against a third of the ring's (doc/failures.md).
@@ -58,11 +60,11 @@ The loop bench runs the controller's cold-start searches on the core's own ring 
 
 ### The loop in two runs
 
-The transistor run warms the core up for 160 ns with the pump held, vctrl forced and the window shut, searches the band at the ladder midpoint and moves vctrl to 3.0 GHz in the chosen band, then releases the pump for twelve reference cycles with the 20 ps step on edge 2. It checks that every cycle holds 30 clk_out edges and that the step's own correction has the right sign. Its start lies 10 to 40 ps a cycle from lock and vctrl reaches the ring through a 2.4 to 2.8 ns lag, so no figure is read from the next error. Each cycle's vctrl move is fitted against that cycle's PFD error and the one before, because about a quarter of a comparison's charge reaches vctrl only in the next cycle; the sum of the two slopes times the core's own ring slope gives K, the error at zero charge plus the ring's own error less the PFD's gives the period error that the loop settles to, and the spur follows from that period error. At tt the fit gives K = 0.469 and a settled period error of 18.86 ps, while the whole loop holds at 9.34 ps: the trim DAC's current into vctrl, which settles about 300 ns after power-up, moves the zero-charge point by about 10 ps over the whole loop's 40 cycles, which twelve cycles can't see (doc/failures.md).
+The transistor run warms the core up for 160 ns with the pump held, vctrl forced and the window shut, searches the band at the ladder midpoint and moves vctrl to 3.0 GHz in the chosen band, then releases the pump for twelve reference cycles with the 20 ps step on edge 2. It checks that every cycle holds 30 clk_out edges and that the step's own correction has the right sign. Its start lies 10 to 40 ps a cycle from lock and vctrl reaches the ring through a 2.4 to 2.8 ns lag, so no figure is read from the next error. Each cycle's vctrl move is fitted against that cycle's PFD error and the one before, because about a quarter of a comparison's charge reaches vctrl only in the next cycle; the sum of the two slopes times the core's own ring slope gives K, the error at zero charge plus the ring's own error less the PFD's gives the period error that the loop settles to, and the spur follows from that period error. Both runs pull every node of bias_beta and the pump onto their operating point for the first 2 ns, from a .op of the two cells with the pump held at that corner and vctrl, run inside the same script (benches/held_point.py), because the product holds its pump for 64 reference cycles while the bias and the trim DAC settle. At tt the fit gives K = 0.258 and a zero-charge error of −8.44 ps, within 0.3 ps of the settling run's held −8.23 ps, and the ring's own error lies 3.41 ps from the PFD's, so the loop settles to a period error of 11.84 ps; clk_out's replaced cycle reads 5.94 ps, since the ring's own error still moves by about 1 ps a cycle at the end. At ff the fit gives K = 0.413 and −8.98 ps, and the ring's own error lies 24.47 ps from the PFD's, the mux path mismatch of R40, which gives 33.45 ps against 32.86 ps at clk_out. The ring's own error less the PFD's is read against the previous cycle's error at the zero-charge point, because the replaced edge carries part of each error into the next cycle (doc/failures.md).
 
 Once the transistor run's first reference window has closed, it writes its warm-up, and the bench fits the settling run's behavioural blocks to it while the transistor run goes on. The ring's rate in the chosen band comes from the search's trials at their settled rates, vctrl's time constant from the trials' frequency by period, and the ring's levels, the ilfd's and the counter's delays, levels and edges from the core's own divider. Each behavioural stage is a fast lag on its limited input, limited again and followed by a slow lag, and the mux blends the reference and the ring's edge through lags of their own. The bench sweeps the reference over seven offsets on the core's ring deck with the window timing of the core's first window, and fits the split between the two lags and the skew between the mux's two inputs to the replaced edge's curve from −5 to 50 ps (benches/replacement.py). In the sign-off run of 45962e0 the core's curve at tt has a slope of 0.070 and lies 2.68 ps from the reference at zero offset, and the fitted ring gives 0.043 and 2.70 ps; at ff 0.424 and −0.46 ps against 0.411 and −0.62 ps. The sweep drives sel and the reference from tanh sources through 500 Ω with 25 ps edges on both decks, where sel_gen's own window rises in 47 ps from 20 to 80 % at tt (benches/sel_gen.py at tt on the cells of ad628ae, schematic), so the fit is made at sharper select edges than the settling run meets (loop_two_run). sel_gen's divided-rate half, sel_retime, is behavioural with its tt timing, and its full-rate latches stay on transistors.
 
-The settling run then warms up for 80 ns, starts 80 ps a cycle fast, takes +20 ps on edge 20 and −20 ps on edge 45, and counts its held cycles over edges 25 to 44. ngspice cuts trtol to 1 in any deck with XSPICE devices, as the settling run's behavioural dividers are, and the run sets it to 3; the transistor run keeps the default 7 (doc/failures.md). In the sign-off run of d49da50 it holds 20 of 20 at tt at −8.00 ps, where the whole loop holds at −7.75 ps, and 20 of 20 at −6.22 ps at ff. Its settling is slower than its steps show: the trim DAC puts up to 686 nA into vctrl until about 300 ns after power-up, so at tt vctrl rises by about 23 mV over the first five cycles while the ring is already fast, and the ring settles toward a target that moves with it (doc/failures.md). The bandwidth fit therefore fails its 2 ps test at both corners, and the bandwidth rows stay in `signoff/pending`; K from the +20 and −20 ps steps is 0.216 and 0.222 at tt and 0.381 and 0.387 at ff. The settling run's PFD reads 9.08 ps (tt) and 6.73 ps (ff) above its ring's own error, where the core's reads 2.0 ps below it at tt.
+The settling run then warms up for 80 ns, starts 80 ps a cycle fast, takes +20 ps on edge 20 and −20 ps on edge 45, and counts its held cycles over edges 25 to 44. ngspice cuts trtol to 1 in any deck with XSPICE devices, as the settling run's behavioural dividers are, and the run sets it to 3; the transistor run keeps the default 7 (doc/failures.md). It holds 20 of 20 at −8.23 ps at tt and at −6.93 ps at ff. Its settling fit gives K = 0.279 at tt (4.44 MHz) and 0.438 at ff (6.97 MHz), with its own settled error 0.73 and 1.21 ps from the held error, inside the 2 ps test. The loop bench prints the readings of K by charge side by side: the transistor fit, the +20 and −20 ps steps, and the model, whose pump gain is the pump bench's vctrl move a picosecond and whose ring is the core's fitted curve, with its replaced-edge slope (0.068 at tt, 0.449 at ff) and the share of a correction that reaches the ring within its cycle (0.723 and 0.758). The three transistor readings agree within 3 % (0.258, 0.254 and 0.261 at tt, 0.413, 0.418 and 0.425 at ff), but the pump bench's gain gives 0.195 and 0.330, 28.4 and 25.1 % apart, so step_error_pct is not given and step_agreement stays in `signoff/pending`. The settling run's PFD reads 9.13 ps (tt) and 7.33 ps (ff) above its ring's own error, where the core's reads 3.41 and 24.47 ps above it.
 
 In the sign-off run of d49da50 the loop bench took 1,711 s at tt (the transistor run 1,312 s, 736 s of them to the searches' end, and the settling run 960 s for 92,101 steps) and 2,117 s at ff (1,750 s, 956 s and 1,144 s for 93,890 steps), against 2,457 and 2,927 s in that of 5b690a6 before the settling run's trtol and length were changed. tt is under the 30 minutes aimed at, ff is not (loop_two_run). The settling run starts only after the transistor run's searches, and every step of the transistor run is its largest, 6.67 ps, which a longer step can't shorten without moving the ring's rate: the core held in band 5 at tt runs 0.30 % faster at 6.67 ps and 0.90 % faster at 10 ps than at 4 ps (doc/failures.md). The settling run's pump and PFD take about 40 and 32 % of its step time (30 ns runs of the tt settling deck on the cells of db0ae46 with each block taken out, not kept in the tree, schematic).
 
@@ -99,7 +101,7 @@ nipsy_ctrl (rtl/nipsy_ctrl.sv) is the loop's controller in synthesisable SystemV
 | cal_fail raised for a ring too slow in every band | 1 | 1 | `make logic` |
 | Unknown outputs after reset | 0 | 0 | `make logic`, Icarus reset test |
 | Ratios that lock and hold | 3 | 3 | `make model`, tt parameters |
-| Lock time from stored codes, at start and after a ratio change | 0.80 µs, 0.81 µs | 3 µs | `make model`, tt parameters |
+| Lock time from stored codes, at start and after a ratio change | 1.12 µs, 0.81 µs | 3 µs | `make model`, tt parameters |
 
 ## Set-up
 

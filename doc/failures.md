@@ -309,3 +309,21 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 **The ring's rate depends on the largest time step.** The core of the loop deck held in band 5 at tt with its pump held (benches/deck_agreement.py's core deck, 100 ns from zero, schematic, three runs side by side) runs at 3.15287 GHz with a 4 ps largest step, 3.16223 GHz with the loop's 6.67 ps (+0.30 %) and 3.18126 GHz with 10 ps (+0.90 %), in 25,019, 15,013 and 10,021 steps: every step is the largest one, so the transistor run's time is set by its largest step and its 285 ns, and a longer step would move the ring's rate by more than the loop's searches resolve. The ring bench runs at 5 ps, so it times the same ring a little slower than the loop deck does; that difference is not corrected.
 
 **Shorter settling run.** The settling run's warm-up is now 80 ns (from 100), its +20 ps step comes on edge 20 (from 24), its held stretch is edges 25 to 44 and its −20 ps step comes on edge 45, 47 reference edges in all (from 52), 555 ns against 625. With trtol 3 the tt run held 20 of 20 from edge 25 on. The earlier release also meets more of the trim DAC's settling current (pump_trim_settling): in the tt deck at trtol 3 vctrl rose by 23 mV over the first five cycles while the ring was already fast, and the PFD error moved from −70 to −92 ps before it turned, so the fit against the held error gives K = 0.064 (0.561 at ff, with its own settled error 15.2 ps from the held one) and still no bandwidth figure. The fix belongs in the pump's trim DAC, which must settle before the pump is released; it stays open under pump_trim_settling and the bandwidth rows.
+
+## Pump start, trim and loop gain
+
+**A held start by .ic stopped at the first time point.** Started with the supplies on from t = 0, uic and .ic lines for every node of bias_beta and the pump at their operating point, the drift bench and the loop deck stopped at once ("Timestep too small; initial timepoint: trouble with xbias.xq1", and "The temperature limiting function received NaN"). uic starts the internal nodes of every VBIC and PSP device at zero against terminals at the operating point. The decks now keep the 0.5 ns supply ramp and pull each node of the two cells onto its held point through 100 mA/V sources scaled with the ramp, which let go over 100 ps at 2 ns (benches/held_point.py).
+
+**The held point not found at tt after the DAC's cascode.** With the trim DAC's new cascode, the operating point of bias_beta and the held pump failed at tt (gmin and source stepping both failed), though not at ff. A 1 Tohm shunt on every node (`.options rshunt=1e12`, 1.2 pA at vctrl) finds it at every corner and vctrl tried, including a settling run's 1.324 V, where the old cell had failed as well.
+
+**The old DAC's drift.** Started from zero, the trim DAC put up to 686 nA into vctrl until about 300 ns after power-up. Started from the held point with the new cell, `benches/pump.py --drift` (schematic, this tree) gives at most 11.8, 13.4 and 9.0 nA at tt, ss and ff in 10 ns windows from 5 ns after the pump's release at 30 ns, and 4 to 6 nA once settled. The release itself puts 1.45, 0.62 and 2.71 fC into vctrl in its first 5 ns, mostly through the trim steering switch and the comparator's input gate, and the pump's amplifiers settle for about 25 ns after the pulls let go, so a pump released earlier than about 30 ns after them meets up to 50 nA.
+
+**Code 0 of the scaled trim DAC was not balanced.** Scaling the DAC to 30 nA a code left the sinks' drains on vctrl while their diode sat near 0.55 V, so code 0 drew −3 to −46 nA over 0.8 to 1.6 V at ff and −13 to −56 nA at ss. A cascode (M156 with its bias diode M155) now holds the sinks' drains at tr_n, and code 0 stays within 0.4 to 10 nA from 0.6 to 1.8 V at all three corners. Each bit switch is now as wide as its step, since the single bit-5 switch dropped 7.6 mV at ss.
+
+**The held test read the tap after the trim had moved it.** vctrl less the ladder tap read only −1.5 mV at tt with the old cell at trim −32, because the trim current pulls the tap itself through its 24 to 50 kOhm. The pump bench now also prints held_move_mv, the held vctrl at each end code less that at code 0: 13 to 19 mV with the old cell and under 0.06 mV with the DAC steered to vdum while held.
+
+**A ratio change cut the start hold short.** A ratio change within the 64 reference cycles after enable loaded the 32-cycle relock hold, so the pump was released after 56 cycles. The change now keeps what is left of the longer hold, and the logic bench's lock_times case checks it.
+
+**The settling fit among the charge readings.** The settling run compared K from its settling fit with K from its two steps. The replaced edge carries part of each error into the next cycle, so the settling fit reads K 14 % under the charge at K 0.385, carry 0.275 and lag 0.84 (unit sequences in tests/test_loop_sequence.py). The settling fit is now compared with the model's own settling fit, and the charge readings (both steps, the transistor fit, the model and the blocks' product) with each other.
+
+**The period error read through the carry-over.** The transistor run took the ring's own error less the PFD's as the mean of its last five cycles. With carry-over that difference follows the error of the cycle before, which has not settled by then, and from a +15 ps start it read 1.62 ps where the loop settles to 1.275 ps. The difference is now fitted against the previous cycle's error over the cycles after the step and taken at the zero-charge error.
