@@ -114,17 +114,17 @@ make test     # netlists from the schematics, the unit tests, the whole sign-off
 
 `signoff` is the project's sign-off tool, and the project needs it. signoff judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
 
-The last whole run on record, `.ci/run` on commit d49da50 in a fresh clone with a read-only copy of the project's shared documents beside it, on 8 cores with an empty HOME, took 36.8 minutes of wall time (2,209 s) and 157.9 CPU-minutes (9,475 s of user and system time, measured with GNU time around `.ci/run`), and ended SIGNOFF OPEN with exit status 0. It met lock_tran_tt, band_low, band_overlap, divider_margin, divider_margin_mismatch and the three logic rows (8 of 27 rows), the lock check passed, and the logic fault was caught. Every other failing row and the band switch fault stand in `signoff/pending`. Each bench prints its own wall and CPU time as its last line under sign-off, and the table gives them. The run of 5b690a6 before it took 50.3 minutes and 192.5 CPU-minutes. The longest bench, the ff loop, used 35 % of its 100 minutes.
+The last whole run on record, `.ci/run` on commit ee9ae1b in a fresh clone with a read-only copy of the project's shared documents beside it, on 8 cores with an empty HOME, took 43.6 minutes of wall time (from the creation of its venv to the last line of its log), and ended SIGNOFF OPEN with exit status 0. It met lock_tran_tt, bandwidth_tt (4.44 MHz), band_low, band_overlap, divider_margin, divider_margin_mismatch and the three logic rows (9 of 27 rows), the lock check passed, and the logic fault was caught. Every other failing row and the band switch fault stand in `signoff/pending`. Each bench prints its own wall and CPU time as its last line under sign-off, and the table gives them; they sum to 175.2 CPU-minutes. The CPU time of the logic bench, the faults, the netlists, the unit tests and the set-up was not measured in this run, and took 7.7 CPU-minutes in the run of d49da50 (36.8 minutes and 157.9 CPU-minutes in all, measured with GNU time). The longest bench, the ff loop, used 42 % of its 100 minutes. The loop's three runs take 111.9 CPU-minutes.
 
 | Bench | Wall time at tt, ss, ff | CPU time at tt, ss, ff | CPU-minutes | Limit |
 |---|---|---|---|---|
-| loop | 1,711, 456, 2,117 s (ss stops after the band search) | 2,279, 454, 2,902 s | 93.9 | 100 min |
-| divider | 504, 488, 545 s | 481, 483, 567 s | 25.5 | 80 min |
-| divider_mc | 56 to 133 s a sample, 10 samples at tt | 89 to 121 s a sample | 17.9 | 30 min |
-| model | 128, 121, 164 s | 124, 119, 164 s | 6.8 | 40 min |
-| ring | 98, 95, 161 s | 97, 94, 175 s | 6.1 | 30 min |
-| logic, faults, netlists, unit tests and set-up | | | 7.7, the rest of the measured total | 10 min (logic) |
-| Total | 2,209 s for the whole of `.ci/run` | | 157.9 | 200 |
+| loop | 2,184, 591, 2,520 s (ss stops after the band search) | 2,820, 583, 3,313 s | 111.9 | 100 min |
+| divider | 583, 575, 646 s | 530, 539, 651 s | 28.7 | 80 min |
+| divider_mc | 78 to 169 s a sample, 10 samples at tt | 100 to 141 s a sample | 20.0 | 30 min |
+| model | 136, 144, 186 s | 134, 142, 185 s | 7.7 | 40 min |
+| ring | 122, 117, 170 s | 118, 116, 185 s | 7.0 | 30 min |
+| logic, faults, netlists, unit tests and set-up | | | not measured (7.7 in the run of d49da50) | 10 min (logic) |
+| Total | 2,617 s for the whole of `.ci/run` | | 175.2 for the benches | 200 |
 
 Under sign-off the block benches run at a lower priority than the loop bench, which sets the run's length.
 

@@ -327,3 +327,5 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 **The settling fit among the charge readings.** The settling run compared K from its settling fit with K from its two steps. The replaced edge carries part of each error into the next cycle, so the settling fit reads K 14 % under the charge at K 0.385, carry 0.275 and lag 0.84 (unit sequences in tests/test_loop_sequence.py). The settling fit is now compared with the model's own settling fit, and the charge readings (both steps, the transistor fit, the model and the blocks' product) with each other.
 
 **The period error read through the carry-over.** The transistor run took the ring's own error less the PFD's as the mean of its last five cycles. With carry-over that difference follows the error of the cycle before, which has not settled by then, and from a +15 ps start it read 1.62 ps where the loop settles to 1.275 ps. The difference is now fitted against the previous cycle's error over the cycles after the step and taken at the zero-charge error.
+
+**The pump bench's charge per picosecond read 25 % under the loop's.** The model's K, the pump bench's vctrl move a picosecond times N times the core's ring slope, gave 0.195 at tt and 0.330 at ff where the transistor fit and both steps gave 0.254 to 0.261 and 0.413 to 0.425 (`make loop-two-run` on the tree of ee9ae1b, schematic). The vctrl capacitance, the PFD's pulse widths and the ring slope agree between the bench and the loop within about 1 %. The bench biases the pump from 100 uA in one unit diode, which puts vbn at 1.054 V at tt and 0.995 V at ff, while bias_beta holds 1.083 and 1.038 V in the core, and its alternating phases (0, 5, −5, 10, ...) leave about 6 % of each comparison's charge to the next reading, whose sign is opposite. The bench's own PFD deck with the core's vbn and two zero-phase cycles after each phase gives 209.9 and 254.8 uV a ps, K 0.257 and 0.433. The pump bench, the block fit and the model's parameters still carry the old reading (step_agreement).
