@@ -362,7 +362,7 @@ The specification, the plan as changed for the two-run loop, R1 to R45, the pend
      - The specification allows only the oscillator and dividers to be behavioural, but the plan also made sel_gen behavioural. On transistors the gain at 40 to 80 ps of error was half that at 4 to 6 ps, the PFD's reading alternated by ±10 ps above 40 ps and the clean replacement range is about 45 ps wide, whereas a behavioural window and gate started 50 ps off fits about 4 MHz against the transistors' 1.9 MHz and cannot fail as the tt loop did.
      - serious
      - Only the ring with its mux, the ilfd and the counter are behavioural, and tap_buf, cml2cmos, sel_gen, PFD, pump, ref_buf and bias stay on transistors. The behavioural ring is fitted at each corner to the core's search trials, to vctrl's time constant and to the mux's replaced-edge curve from a short reference sweep.
-     - Covered by benches/loop.py in its two-run form (transistor run and settling run) and by tests/test_settling_fit.py for the fit of the behavioural ring. K from the settling and from a +20 ps and a −20 ps step must agree within 20 % at every corner (R39), and the short reference sweep that feeds the fit is run at each corner. The reference sweep runs at each corner inside the loop bench (benches/replacement.py, tests/test_replacement.py) and fits the mux's lag split and input skew, which give a replaced-edge curve of slope 0.043 and 2.70 ps at zero offset at tt against the core's 0.070 and 2.68 ps. With the held start of R52 the settling fit passes its 2 ps test at tt and ff, and K from the settling and both steps lies within 10 % at both corners (0.279, 0.254 and 0.261 at tt, 0.438, 0.418 and 0.425 at ff, make loop-two-run on this tree); sel_retime, behavioural in the settling run, keeps its tt timing at every corner (loop_two_run).
+     - Covered by benches/loop.py in its two-run form (transistor run and settling run) and by tests/test_settling_fit.py for the fit of the behavioural ring. K from the settling and from a +20 ps and a −20 ps step must agree within 20 % at every corner (R39), and the short reference sweep that feeds the fit is run at each corner. The reference sweep runs at each corner inside the loop bench (benches/replacement.py, tests/test_replacement.py) and fits the mux's lag split and input skew, which give a replaced-edge curve of slope 0.043 and 2.70 ps at zero offset at tt against the core's 0.070 and 2.68 ps. With the held start of R52 the settling fit passes its 2 ps test at tt and ff, and K from the settling and both steps lies within 10 % at both corners (0.279, 0.254 and 0.261 at tt, 0.438, 0.418 and 0.425 at ff, sign-off runs of ee9ae1b and b5a0427, schematic); sel_retime, behavioural in the settling run, keeps its tt timing at every corner (loop_two_run).
    * - R51
      - The injectors pull the ilfd's lock range several per cent away from three times its free-running rate. An ilfd held within 1 % of a third of the ring's rate (R4) then keeps much less margin on one side than on the other, and review_r4_tracking judges the wrong quantity.
      - moderate
@@ -372,7 +372,7 @@ The specification, the plan as changed for the two-run loop, R1 to R45, the pend
 Review of three landings on the loop in two runs
 ------------------------------------------------
 
-Three landings were read as netlists, decks, cycle tables and failure notes, and a clean clone of 358ac9c was run through ``.ci/run`` with an empty HOME. The findings below lie between the pump's start, the loop's two runs and the model, and between the controller's relocks, the stored codes and the sign-off's CPU budget. The figures under the tests come from ``make loop-two-run`` at tt and ff on the schematic, run on this tree.
+Three landings were read as netlists, decks, cycle tables and failure notes, and a clean clone of 358ac9c was run through ``.ci/run`` with an empty HOME. The findings below lie between the pump's start, the loop's two runs and the model, and between the controller's relocks, the stored codes and the sign-off's CPU budget. The figures under the tests come from the schematic, the loop's from the sign-off runs of ee9ae1b and b5a0427 and the pump's from the pump bench on the cells of ee9ae1b.
 
 .. list-table::
    :header-rows: 1

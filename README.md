@@ -18,20 +18,20 @@ The gate latch that starts the PFD's ring input is clocked straight from stage 3
 
 ## Results
 
-Every analog block is a transistor schematic on the PDK. The figures below come from the schematic, none from an extracted layout, and each names its corner and its run. The loop bench, benches/loop.py, runs the specification's two runs at each corner in sign-off. The transistor run, with every block on transistors, runs the core's own band and vctrl searches and then twelve reference cycles started near lock with a 20 ps reference step on edge 2. The settling run, with a behavioural ring, mux, ilfd, counter and sel_retime and every other block on transistors, starts 80 ps a cycle from 3.0 GHz, settles and holds. Each loop figure below names the run that made it, and all of them come from the schematic. The two runs' figures are from `make loop-two-run` at tt and ff on the tree of the commit that brought the held start ("this tree" in the table), and their times from the sign-off run of d49da50; those of the whole loop are from `make loop` at tt, ss and ff on the cells of 452c461, whose flattened core is the same circuit. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
+Every analog block is a transistor schematic on the PDK. The figures below come from the schematic, none from an extracted layout, and each names its corner and its run. The loop bench, benches/loop.py, runs the specification's two runs at each corner in sign-off. The transistor run, with every block on transistors, runs the core's own band and vctrl searches and then twelve reference cycles started near lock with a 20 ps reference step on edge 2. The settling run, with a behavioural ring, mux, ilfd, counter and sel_retime and every other block on transistors, starts 80 ps a cycle from 3.0 GHz, settles and holds. Each loop figure below names the run that made it, and all of them come from the schematic. The two runs' figures are from the sign-off runs of ee9ae1b and b5a0427 (`.ci/run` in a fresh clone), which gave the same figures, and from `make loop-two-run` at tt and ff on the same tree, which gave them too; those of the whole loop are from `make loop` at tt, ss and ff on the cells of 452c461, whose flattened core is the same circuit. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
 
-| Held reference cycles after the step | 20 of 20 at tt (−8.23 ps) and ff (−6.93 ps); no band at ss | at least 20 | settling run, tt and ff, loop-two-run on this tree |
-| Loop bandwidth, K fitted to the settling against the held error | 4.44 MHz at tt (K 0.279, its own settled error 0.73 ps from the held), 6.97 MHz at ff (K 0.438, 1.21 ps); no band at ss | 3 to 5 MHz at tt, 1.9 to 8 MHz | settling run, tt and ff, loop-two-run on this tree |
-| K from the settling run's +20 and −20 ps steps | 0.254 and 0.261 at tt, 0.418 and 0.425 at ff | | settling run, tt and ff, loop-two-run on this tree |
-| K from the transistor run's vctrl moves against the PFD's errors | 0.258 at tt, 0.413 at ff (91 and 102 % of a comparison's charge reach vctrl within its cycle) | 0.12 to 0.5 | transistor run, tt and ff, loop-two-run on this tree |
-| K from the pump bench's vctrl move a ps times the core's ring slope, as the model runs it | 0.195 at tt (158.7 µV/ps), 0.330 at ff (194.1 µV/ps), so the readings of K lie 28.4 and 25.1 % apart | within 20 % of each other | loop bench, tt and ff, loop-two-run on this tree |
-| Settled period error of the replaced cycle, trim at 0 | 11.84 ps at tt and 33.45 ps at ff from the transistor run's fit, with 5.94 and 32.86 ps at clk_out over its last 5 cycles; 9.34 ps at tt and 31.81 ps at ff (whole loop on the cells of 452c461, held) | at most 4 ps | transistor run, tt and ff, loop-two-run on this tree; whole loop |
-| Reference spur at 3.0 GHz | −29.1 dBc at tt, −20.1 dBc at ff; −33.2 dBc at tt (whole loop) | at most −35 dBc | transistor run, tt and ff, loop-two-run on this tree; whole loop, tt |
-| Power at 3.0 GHz | 34.74 mW at tt, 40.73 mW at ff | at most 28 mW at tt | transistor run, tt and ff, loop-two-run on this tree |
-| Model against transistors after the 20 ps step | not given, because the readings of K lie over 20 % apart; the model with the core's ring, carry and lag differs by 75.4 % at tt and 430.5 % at ff | at most 20 % | transistor run, tt and ff, loop-two-run on this tree |
-| Trim DAC step and reach at the loop's I_cp | 29.8, 31.1, 28.5 nA a code; −34.2 to +33.5, −35.3 to +34.7, −33.6 to +32.8 ps at tt, ss, ff | about ±32 ps | pump, tt, ss and ff, this tree |
-| Held vctrl moved by the trim at −32 and +31 | at most 0.06 mV at tt, ss and ff | within 2 mV | pump, tt, ss and ff, this tree |
-| Current into vctrl from the held start, from 5 ns after the pump's release at 30 ns | at most 11.8, 13.4, 9.0 nA at tt, ss, ff; 1.45, 0.62, 2.71 fC in the release's first 5 ns | under 20 nA | pump --drift, tt, ss and ff, this tree |
+| Held reference cycles after the step | 20 of 20 at tt (−8.23 ps) and ff (−6.93 ps); no band at ss | at least 20 | settling run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic |
+| Loop bandwidth, K fitted to the settling against the held error | 4.44 MHz at tt (K 0.279, its own settled error 0.73 ps from the held), 6.97 MHz at ff (K 0.438, 1.21 ps); no band at ss | 3 to 5 MHz at tt, 1.9 to 8 MHz | settling run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic |
+| K from the settling run's +20 and −20 ps steps | 0.254 and 0.261 at tt, 0.418 and 0.425 at ff | | settling run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic |
+| K from the transistor run's vctrl moves against the PFD's errors | 0.258 at tt, 0.413 at ff (91 and 102 % of a comparison's charge reach vctrl within its cycle) | 0.12 to 0.5 | transistor run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic |
+| K from the pump bench's vctrl move a ps times the core's ring slope, as the model runs it | 0.195 at tt (158.7 µV/ps), 0.330 at ff (194.1 µV/ps), so the readings of K lie 28.4 and 25.1 % apart | within 20 % of each other | loop bench, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic |
+| Settled period error of the replaced cycle, trim at 0 | 11.84 ps at tt and 33.45 ps at ff from the transistor run's fit, with 5.94 and 32.86 ps at clk_out over its last 5 cycles; 9.34 ps at tt and 31.81 ps at ff (whole loop on the cells of 452c461, held) | at most 4 ps | transistor run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic; whole loop |
+| Reference spur at 3.0 GHz | −29.1 dBc at tt, −20.1 dBc at ff; −33.2 dBc at tt (whole loop) | at most −35 dBc | transistor run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic; whole loop, tt |
+| Power at 3.0 GHz | 34.74 mW at tt, 40.73 mW at ff | at most 28 mW at tt | transistor run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic |
+| Model against transistors after the 20 ps step | not given, because the readings of K lie over 20 % apart; the model with the core's ring, carry and lag differs by 75.4 % at tt and 430.5 % at ff | at most 20 % | transistor run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic |
+| Trim DAC step and reach at the loop's I_cp | 29.8, 31.1, 28.5 nA a code; −34.2 to +33.5, −35.3 to +34.7, −33.6 to +32.8 ps at tt, ss, ff | about ±32 ps | pump, tt, ss and ff, cells of ee9ae1b, schematic |
+| Held vctrl moved by the trim at −32 and +31 | at most 0.06 mV at tt, ss and ff | within 2 mV | pump, tt, ss and ff, cells of ee9ae1b, schematic |
+| Current into vctrl from the held start, from 5 ns after the pump's release at 30 ns | at most 11.8, 13.4, 9.0 nA at tt, ss, ff; 1.45, 0.62, 2.71 fC in the release's first 5 ns | under 20 nA | pump --drift, tt, ss and ff, cells of ee9ae1b, schematic |
 | Replaced edge after the reference, references 1 to 33 ps after the ring edge | 55.3 to 55.9 ps | | review-r1, tt |
 | Move of the edges next to the replaced one, within ±50 ps | 31 ps (1.8 ps from −10 to +33 ps) | 0 | review-r1, tt |
 | PFD gain against the free-running error, N = 30, 27, 24 | 1.063, 1.044, 1.033 | 0.9 to 1.1 | review-r12, tt |
@@ -66,7 +66,7 @@ Once the transistor run's first reference window has closed, it writes its warm-
 
 The settling run then warms up for 80 ns, starts 80 ps a cycle fast, takes +20 ps on edge 20 and −20 ps on edge 45, and counts its held cycles over edges 25 to 44. ngspice cuts trtol to 1 in any deck with XSPICE devices, as the settling run's behavioural dividers are, and the run sets it to 3; the transistor run keeps the default 7 (doc/failures.md). It holds 20 of 20 at −8.23 ps at tt and at −6.93 ps at ff. Its settling fit gives K = 0.279 at tt (4.44 MHz) and 0.438 at ff (6.97 MHz), with its own settled error 0.73 and 1.21 ps from the held error, inside the 2 ps test. The loop bench prints the readings of K by charge side by side: the transistor fit, the +20 and −20 ps steps, and the model, whose pump gain is the pump bench's vctrl move a picosecond and whose ring is the core's fitted curve, with its replaced-edge slope (0.068 at tt, 0.449 at ff) and the share of a correction that reaches the ring within its cycle (0.723 and 0.758). The three transistor readings agree within 3 % (0.258, 0.254 and 0.261 at tt, 0.413, 0.418 and 0.425 at ff), but the pump bench's gain gives 0.195 and 0.330, 28.4 and 25.1 % apart, so step_error_pct is not given and step_agreement stays in `signoff/pending`. The settling run's PFD reads 9.13 ps (tt) and 7.33 ps (ff) above its ring's own error, where the core's reads 3.41 and 24.47 ps above it.
 
-In the sign-off run of d49da50 the loop bench took 1,711 s at tt (the transistor run 1,312 s, 736 s of them to the searches' end, and the settling run 960 s for 92,101 steps) and 2,117 s at ff (1,750 s, 956 s and 1,144 s for 93,890 steps), against 2,457 and 2,927 s in that of 5b690a6 before the settling run's trtol and length were changed. tt is under the 30 minutes aimed at, ff is not (loop_two_run). The settling run starts only after the transistor run's searches, and every step of the transistor run is its largest, 6.67 ps, which a longer step can't shorten without moving the ring's rate: the core held in band 5 at tt runs 0.30 % faster at 6.67 ps and 0.90 % faster at 10 ps than at 4 ps (doc/failures.md). The settling run's pump and PFD take about 40 and 32 % of its step time (30 ns runs of the tt settling deck on the cells of db0ae46 with each block taken out, not kept in the tree, schematic).
+In the sign-off run of b5a0427 the loop bench took 2,067 s at tt (the transistor run 1,541 s, 924 s of them to the searches' end, and the settling run 1,124 s for 92,053 steps) and 2,499 s at ff (2,053 s, 1,177 s and 1,303 s for 93,834 steps), against 1,711 and 2,117 s in that of d49da50 with the pump started from zero. Neither is under the 30 minutes aimed at in that run, which shares the machine with the other benches; run alone side by side, tt took 1,811 s and ff 2,240 s (loop_two_run). The settling run starts only after the transistor run's searches, and every step of the transistor run is its largest, 6.67 ps, which a longer step can't shorten without moving the ring's rate: the core held in band 5 at tt runs 0.30 % faster at 6.67 ps and 0.90 % faster at 10 ps than at 4 ps (doc/failures.md). The settling run's pump and PFD take about 40 and 32 % of its step time (30 ns runs of the tt settling deck on the cells of db0ae46 with each block taken out, not kept in the tree, schematic).
 
 ### The whole loop
 
@@ -114,17 +114,18 @@ make test     # netlists from the schematics, the unit tests, the whole sign-off
 
 `signoff` is the project's sign-off tool, and the project needs it. signoff judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
 
-The last whole run on record, `.ci/run` on commit ee9ae1b in a fresh clone with a read-only copy of the project's shared documents beside it, on 8 cores with an empty HOME, took 43.6 minutes of wall time (from the creation of its venv to the last line of its log), and ended SIGNOFF OPEN with exit status 0. It met lock_tran_tt, bandwidth_tt (4.44 MHz), band_low, band_overlap, divider_margin, divider_margin_mismatch and the three logic rows (9 of 27 rows), the lock check passed, and the logic fault was caught. Every other failing row and the band switch fault stand in `signoff/pending`. Each bench prints its own wall and CPU time as its last line under sign-off, and the table gives them; they sum to 175.2 CPU-minutes. The CPU time of the logic bench, the faults, the netlists, the unit tests and the set-up was not measured in this run, and took 7.7 CPU-minutes in the run of d49da50 (36.8 minutes and 157.9 CPU-minutes in all, measured with GNU time). The longest bench, the ff loop, used 42 % of its 100 minutes. The loop's three runs take 111.9 CPU-minutes.
+The last whole run on record, `.ci/run` on commit b5a0427 in a fresh clone with a read-only copy of the project's shared documents beside it, on 8 cores with an empty HOME, took 43.3 minutes of wall time (from the creation of its venv to the last line of its log), and ended SIGNOFF OPEN with exit status 0. It met lock_tran_tt, bandwidth_tt (4.44 MHz), band_low, band_overlap, divider_margin, divider_margin_mismatch and the three logic rows (9 of 27 rows), the lock check passed, and the logic fault was caught. Every other failing row and the band switch fault stand in `signoff/pending`. The run of ee9ae1b before it took 43.6 minutes with the same figures. Each bench prints its own wall and CPU time as its last line under sign-off, and the table gives them beside the CPU line of the plan's Budgets and the time-out of one run; they sum to 174.0 CPU-minutes. The logic bench prints no time line, and the faults, netlists, unit tests and set-up were not timed in this run; they took 7.7 CPU-minutes in the run of d49da50, measured with GNU time. The longest run, the ff loop, used 42 % of its 100 minutes. The loop, the divider and divider_mc are over their CPU lines (review_r58_cpu_lines).
 
-| Bench | Wall time at tt, ss, ff | CPU time at tt, ss, ff | CPU-minutes | Limit |
-|---|---|---|---|---|
-| loop | 2,184, 591, 2,520 s (ss stops after the band search) | 2,820, 583, 3,313 s | 111.9 | 100 min |
-| divider | 583, 575, 646 s | 530, 539, 651 s | 28.7 | 80 min |
-| divider_mc | 78 to 169 s a sample, 10 samples at tt | 100 to 141 s a sample | 20.0 | 30 min |
-| model | 136, 144, 186 s | 134, 142, 185 s | 7.7 | 40 min |
-| ring | 122, 117, 170 s | 118, 116, 185 s | 7.0 | 30 min |
-| logic, faults, netlists, unit tests and set-up | | | not measured (7.7 in the run of d49da50) | 10 min (logic) |
-| Total | 2,617 s for the whole of `.ci/run` | | 175.2 for the benches | 200 |
+| Bench | Wall time at tt, ss, ff | CPU time at tt, ss, ff | CPU-minutes | Budgets line | Time-out of one run |
+|---|---|---|---|---|---|
+| loop | 2,067, 630, 2,499 s (ss stops after the band search) | 2,664, 616, 3,354 s | 110.6 | 100 | 100 min |
+| divider | 577, 561, 637 s | 538, 545, 650 s | 28.9 | 20 | 80 min |
+| divider_mc | 71 to 149 s a sample, 10 samples at tt | 105 to 128 s a sample | 19.6 | 5 | 30 min |
+| model | 142, 150, 201 s | 134, 142, 190 s | 7.8 | 8 | 40 min |
+| ring | 127, 127, 172 s | 118, 116, 190 s | 7.1 | 25 | 30 min |
+| pump | not run in sign-off, since no row reads it | | | 6 | 30 min |
+| logic, faults, netlists, unit tests and set-up | | | not timed (7.7 in the run of d49da50) | 16 (logic and flow) | 10 min (logic) |
+| Total | 2,600 s for the whole of `.ci/run` | | 174.0 for the benches | 200 | |
 
 Under sign-off the block benches run at a lower priority than the loop bench, which sets the run's length.
 

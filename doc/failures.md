@@ -316,7 +316,7 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **The held point not found at tt after the DAC's cascode.** With the trim DAC's new cascode, the operating point of bias_beta and the held pump failed at tt (gmin and source stepping both failed), though not at ff. A 1 Tohm shunt on every node (`.options rshunt=1e12`, 1.2 pA at vctrl) finds it at every corner and vctrl tried, including a settling run's 1.324 V, where the old cell had failed as well.
 
-**The old DAC's drift.** Started from zero, the trim DAC put up to 686 nA into vctrl until about 300 ns after power-up. Started from the held point with the new cell, `benches/pump.py --drift` (schematic, this tree) gives at most 11.8, 13.4 and 9.0 nA at tt, ss and ff in 10 ns windows from 5 ns after the pump's release at 30 ns, and 4 to 6 nA once settled. The release itself puts 1.45, 0.62 and 2.71 fC into vctrl in its first 5 ns, mostly through the trim steering switch and the comparator's input gate, and the pump's amplifiers settle for about 25 ns after the pulls let go, so a pump released earlier than about 30 ns after them meets up to 50 nA.
+**The old DAC's drift.** Started from zero, the trim DAC put up to 686 nA into vctrl until about 300 ns after power-up. Started from the held point with the new cell, `benches/pump.py --drift` (schematic, cells of ee9ae1b) gives at most 11.8, 13.4 and 9.0 nA at tt, ss and ff in 10 ns windows from 5 ns after the pump's release at 30 ns, and 4 to 6 nA once settled. The release itself puts 1.45, 0.62 and 2.71 fC into vctrl in its first 5 ns, mostly through the trim steering switch and the comparator's input gate, and the pump's amplifiers settle for about 25 ns after the pulls let go, so a pump released earlier than about 30 ns after them meets up to 50 nA.
 
 **Code 0 of the scaled trim DAC was not balanced.** Scaling the DAC to 30 nA a code left the sinks' drains on vctrl while their diode sat near 0.55 V, so code 0 drew −3 to −46 nA over 0.8 to 1.6 V at ff and −13 to −56 nA at ss. A cascode (M156 with its bias diode M155) now holds the sinks' drains at tr_n, and code 0 stays within 0.4 to 10 nA from 0.6 to 1.8 V at all three corners. Each bit switch is now as wide as its step, since the single bit-5 switch dropped 7.6 mV at ss.
 
