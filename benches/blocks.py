@@ -36,9 +36,9 @@ SAMPLER_NOISE_PS = 0.5
 MUX_PATH_PS = 0.0
 
 
-# Bounds of log(kv / centre) in 1/V and log(span) for the tuning fit
-LOG_LOW = np.log([1e-3, 1e-3])
-LOG_HIGH = np.log([10.0, 1.0])
+# Bounds of log(kv / centre) in 1/V and of log(span) below and above the centre for the tuning fit
+LOG_LOW = np.log([1e-3, 1e-3, 1e-3])
+LOG_HIGH = np.log([10.0, 1.0, 1.0])
 
 
 class BlockError(RuntimeError):
@@ -62,17 +62,21 @@ def band_table(freqs):
     return freqs, out_of_order
 
 
-def tanh_curve(offsets, centre, kv, span):
-    """The model's ring: the centre, tuned at kv around it and saturating at +-span of it."""
+def tanh_curve(offsets, centre, kv, span_low, span_high=None):
+    """The model's ring: the centre, tuned at kv around it and saturating at span_low of it below and
+    span_high above (span_low on both sides when span_high is not given)."""
     offsets = np.asarray(offsets, dtype=float)
+    span = np.where(offsets < 0, span_low, span_low if span_high is None else span_high)
     return centre * (1.0 + span * np.tanh(kv * offsets / (centre * span)))
 
 
 def tuning_fit(vctrl, freqs, v_mid=V_MID):
-    """K_v in Hz/V and the span as a share of the centre, from one band's points.
+    """K_v in Hz/V and the spans below and above the centre as a share of it, from one band's points.
 
-    The point at v_mid fixes the centre. The two others come from a least-squares fit of the
-    tanh curve in log(kv) and log(span), which keeps both positive.
+    The point at v_mid fixes the centre. The others come from a least-squares fit of the tanh curve
+    in log(kv) and the log of each span, which keeps all three positive. The ring saturates sooner
+    above the centre than below it at ff (band 8: 4.4 % and 4.6 % a 0.3 V step on either side, then
+    4.6 % below and 3.1 % above), which one span can't follow within 0.5 %.
     """
     vctrl = _series("vctrl", vctrl, least=3)
     freqs = _series("frequencies", freqs, least=3)
@@ -89,24 +93,27 @@ def tuning_fit(vctrl, freqs, v_mid=V_MID):
     centre = float(freqs[middle][0])
     offsets = vctrl - v_mid
     target = freqs / centre - 1.0
+    below = offsets < 0
 
-    # start from the steepest chord and the widest point
+    # start from the steepest chord and the widest point on each side
     order = np.argsort(np.abs(offsets))
     slope = float(np.polyfit(offsets[order[:3]], target[order[:3]], 1)[0])
     if slope <= 0:
         raise ValueError("the frequency does not rise with vctrl")
-    params = np.clip(np.log([slope, 1.5 * float(np.max(np.abs(target)))]), LOG_LOW, LOG_HIGH)
+    widest = [1.5 * float(np.max(np.abs(target[side]))) for side in (below, ~below)]
+    params = np.clip(np.log([slope, *widest]), LOG_LOW, LOG_HIGH)
 
     def residual(p):
-        k, s = np.exp(p)
+        k, low, high = np.exp(p)
+        s = np.where(below, low, high)
         return s * np.tanh(k * offsets / s) - target
 
     # Gauss-Newton with halving steps
     for _ in range(200):
         r = residual(params)
-        jacobian = np.empty((offsets.size, 2))
-        for column in range(2):
-            nudge = np.zeros(2)
+        jacobian = np.empty((offsets.size, params.size))
+        for column in range(params.size):
+            nudge = np.zeros(params.size)
             nudge[column] = 1e-6
             jacobian[:, column] = (residual(params + nudge) - r) / 1e-6
         step = np.linalg.lstsq(jacobian, -r, rcond=None)[0]
@@ -122,11 +129,11 @@ def tuning_fit(vctrl, freqs, v_mid=V_MID):
         params = trial
         if np.max(np.abs(scale * step)) < 1e-10:
             break
-    k, s = np.exp(params)
+    k, low, high = np.exp(params)
     worst = float(np.max(np.abs(residual(params))))
     if worst > 0.005:
         raise ValueError(f"the tanh curve misses a point by {100 * worst:.2f} % of the centre")
-    return dict(centre=centre, kv=float(k) * centre, span=float(s), residual=worst)
+    return dict(centre=centre, kv=float(k) * centre, span_low=float(low), span_high=float(high), residual=worst)
 
 
 def ladder_fit(codes, taps):
@@ -250,12 +257,13 @@ def simulate(folder, jobs=2):
 
     # fit the pump, ladder and trim
     pfd = pump.measure_pfd(results[("pump", "pfd")], cycles)
-    gain = pump_gain(pump.PHASES_PS, pfd["charges"][:len(pump.PHASES_PS)], pfd["capacitance"])
+    gain = pump_gain(pump.PHASES_PS, pump.phase_charges(pfd["charges"]), pfd["capacitance"])
     ladder = ladder_fit(LADDER_CODES, ladder_taps(results[("pump", "ladder")]))
     trim = pump.measure_trim(results[("pump", "trim")], list(TRIM_CODES), trim_schedule, pfd["capacitance"])
     trim_ps = trim_step(trim["lsb"], gain["charge_per_ps"])
 
-    return dict(bands=table, kv=tune["kv"], span=tune["span"], tune_residual=tune["residual"],
+    return dict(bands=table, kv=tune["kv"], span_low=tune["span_low"], span_high=tune["span_high"],
+                tune_residual=tune["residual"],
                 band_points=band_points, volts_per_ps=gain["volts_per_ps"], capacitance=pfd["capacitance"],
                 ladder_zero=ladder["zero"], ladder_step=ladder["step"], trim_lsb=trim["lsb"], trim_ps=trim_ps,
                 seconds=time.time() - begun)
@@ -279,9 +287,11 @@ def params_text(fit, corner, command):
         f"localparam real   REF_PERIOD_PS   = {REF_PERIOD * 1e12:.1f};",
         "",
         f"// Ring bands at vctrl = V_MID. Band {KV_BAND}: {points}.",
-        "// K_v and the span come from the tanh fit to those points, and K_v scales with the centre.",
+        "// K_v and the spans below and above V_MID come from the tanh fit to those points, and K_v scales",
+        "// with the centre.",
         f"localparam real   V_MID           = {V_MID};",
-        f"localparam real   TUNING_SPAN     = {fit['span']:.4f};",
+        f"localparam real   TUNING_SPAN_LOW  = {fit['span_low']:.4f};",
+        f"localparam real   TUNING_SPAN_HIGH = {fit['span_high']:.4f};",
         f"localparam real   VCTRL_MIN       = {VCTRL_MIN};",
         f"localparam real   VCTRL_MAX       = {VCTRL_MAX};",
         "",
@@ -362,7 +372,8 @@ def main():
     print(f"band_0_ghz = {fit['bands'][0] / 1e9:.4f}")
     print(f"band_15_ghz = {fit['bands'][-1] / 1e9:.4f}")
     print(f"kv_ghz_per_v = {fit['kv'] / 1e9:.4f}")
-    print(f"tuning_span = {fit['span']:.4f}")
+    print(f"tuning_span_low = {fit['span_low']:.4f}")
+    print(f"tuning_span_high = {fit['span_high']:.4f}")
     print(f"pump_uv_per_ps = {fit['volts_per_ps'] * 1e6:.1f}")
     print(f"ladder_zero_v = {fit['ladder_zero']:.4f}")
     print(f"ladder_step_mv = {fit['ladder_step'] * 1e3:.3f}")

@@ -13,6 +13,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import core_search  # noqa: E402
 import held_point  # noqa: E402
 import logic  # noqa: E402
+import loop_sequence  # noqa: E402
 import measure  # noqa: E402
 import replacement  # noqa: E402
 import ring  # noqa: E402
@@ -583,13 +584,36 @@ def lag_share(tau, period=T_REF):
 
 
 def model_args(fit):
-    """Plusargs that give the model the core's ring curve, replaced-edge slope and vctrl lag at this corner."""
+    """Plusargs that give the model the core's ring curve, replaced-edge curve and vctrl lag at this corner.
+
+    The replaced-edge curve is the core's reference sweep, point by point: its slope runs from about 0.6
+    for a reference 15 to 35 ps early to under 0.1 for a later one, and the window's close bends it past
+    40 ps, so no one carry follows the transistor run's first cycles. The straight carry is still given,
+    and the model uses it only where no curve is.
+    """
     for name in ("osc_fa", "osc_fb", "osc_fc", "osc_v0", "osc_tau", "core_curve_slope"):
         if name not in fit or not np.isfinite(fit[name]):
             raise ValueError(f"the fit has no {name}")
-    return [f"+ring_fa_hz={fit['osc_fa']:.8e}", f"+ring_fb_hz_per_v={fit['osc_fb']:.8e}",
+    args = [f"+ring_fa_hz={fit['osc_fa']:.8e}", f"+ring_fb_hz_per_v={fit['osc_fb']:.8e}",
             f"+ring_fc_hz_per_v2={fit['osc_fc']:.8e}", f"+ring_v0={fit['osc_v0']:.6f}",
             f"+carry={fit['core_curve_slope']:.5f}", f"+lag_share={lag_share(fit['osc_tau']):.5f}"]
+    if "core_curve_points" in fit:
+        offsets, phases = (np.asarray(values, dtype=float) for values in fit["core_curve_points"])
+        if offsets.ndim != 1 or offsets.shape != phases.shape or offsets.size < 2 or not np.all(np.isfinite(offsets)) \
+                or not np.all(np.isfinite(phases)) or np.any(np.diff(offsets) <= 0):
+            raise ValueError("the replaced-edge curve needs two or more finite points with rising offsets")
+        args.append(f"+curve_points={offsets.size}")
+        for k, (offset, phase) in enumerate(zip(offsets, phases)):
+            args += [f"+curve_offset_ps_{k}={offset * 1e12:.4f}", f"+curve_phase_ps_{k}={phase * 1e12:.4f}"]
+    return args
+
+
+def model_shift(fit):
+    """The replaced edge's place from the reference (ps) for a PFD error (ps), as model_args gives the model."""
+    curve = None
+    if "core_curve_points" in fit:
+        curve = [(x * 1e12, y * 1e12) for x, y in zip(*fit["core_curve_points"])]
+    return lambda error: loop_sequence.replaced_shift(error, fit["core_curve_slope"], curve)
 
 
 def model_run(corner, band, start_error_ps, edges, step_edge=STEP_EDGE, down_edge=None, extra=()):
@@ -916,8 +940,10 @@ def fit_oscillator(fit, folder, band, vctrl, temp):
     params, found = replacement.fit_mux(target, params, spice.corner()["vdd"], folder / "fit", T_MAX, window,
                                         span=CURVE_SPAN)
     fit.update({f"osc_{name}": value for name, value in params.items()})
+    order = np.argsort(offset)
     fit.update(core_curve_slope=target[0], core_curve_phase=target[1], core_rejected_delay=delay,
-               beh_curve_slope=found[0], beh_curve_phase=found[1])
+               beh_curve_slope=found[0], beh_curve_phase=found[1],
+               core_curve_points=(np.asarray(offset)[order], np.asarray(phase)[order]))
     return fit
 
 
@@ -1065,18 +1091,29 @@ def transistor_figures(t, v, c, first, fit):
     return result, table, e_zero
 
 
-def transistor_step_comparison(corner, band, start_error_ps, pfd_error, e_zero, extra=()):
+def transistor_step_comparison(corner, band, start_error_ps, pfd_error, e_zero, extra=(), shift=None):
     """step_error_pct of the transistor run against the model's same start and step, and the model's loop
-    gain, or None."""
-    model = model_run(corner, band, start_error_ps, MODEL_EDGES, TRANSISTOR_STEP_EDGE, extra=extra)
-    if model is None:
+    gain, or None.
+
+    start_error_ps is the run's ring error on edge 1 less the ring error that the run settles to, since
+    the mux path's mismatch puts the transistors' lock 3 to 33 ps from a zero ring error. A first model
+    run finds the model's held PFD error e, where its ring runs e - s(e) a cycle off, s being shift, the
+    replaced edge's place from the reference that the model is given; the second starts from there.
+    """
+    first = model_run(corner, band, start_error_ps, MODEL_EDGES, TRANSISTOR_STEP_EDGE, extra=extra)
+    if first is None:
         return None
+    held = float(np.mean(first["errors"][-HELD_TAIL:]))
+    held_ring = held - (shift(held) if shift is not None else 0.0)
+    model = model_run(corner, band, start_error_ps + held_ring, MODEL_EDGES, TRANSISTOR_STEP_EDGE, extra=extra)
     errors = model["errors"]
     model_zero = float(np.mean(errors[-HELD_TAIL:]))
     print("transistor: model PFD error by edge (ps): " + " ".join(f"{e:.1f}" for e in errors[:TRANSISTOR_EDGES]),
           flush=True)
     transistor = np.asarray(pfd_error, dtype=float) * 1e12 - e_zero * 1e12
     errors = errors[:TRANSISTOR_EDGES] - model_zero
+    print("transistor: step responses from each one's held error (ps), transistors then model: "
+          + " ".join(f"{a:.1f}/{b:.1f}" for a, b in zip(transistor, errors)), flush=True)
     count = TRANSISTOR_EDGES - TRANSISTOR_STEP_EDGE - 2
     share = measure.step_error_pct(transistor[TRANSISTOR_STEP_EDGE:], errors[TRANSISTOR_STEP_EDGE:], count=count)
     return share, model["loop_gain"]
@@ -1196,7 +1233,8 @@ def two_runs():
         fit = fit_oscillator(fit, folder / "calibration", found["band"], found["vctrl"], c["temp"])
         print_fit(fit)
         extra = model_args(fit)
-        print(f"loop: the model carries the core's replaced-edge slope {fit['core_curve_slope']:.3f} and passes "
+        print(f"loop: the model carries the core's replaced-edge curve, its {len(fit['core_curve_points'][0])} sweep "
+              f"points (straight slope {fit['core_curve_slope']:.3f} from -5 to 50 ps, unused), and passes "
               f"{lag_share(fit['osc_tau']):.3f} of a correction within its cycle (vctrl time constant "
               f"{fit['osc_tau'] * 1e9:.2f} ns), on the core's fitted ring", flush=True)
         start_rate = N / (T_REF + SETTLING_AIM)
@@ -1236,10 +1274,12 @@ def two_runs():
         share, readings = None, {}
         if table is not None:
             readings["transistor fit"] = result.get("transistor_loop_gain")
-            start_ps = float(table["ring_error"][1]) * 1e12 if np.isfinite(table["ring_error"][1]) else 0.0
+            # the ring's error on edge 1 from the error it settles to, as the model's start
+            settled_ps = result["transistor_zero_charge_error_ps"] + result["transistor_ring_less_pfd_ps"]
+            start_ps = float(table["ring_error"][1]) * 1e12 - settled_ps if np.isfinite(table["ring_error"][1]) else 0.0
             try:
                 compared = transistor_step_comparison(c["name"], found["band"], start_ps, table["pfd_error"], e_zero,
-                                                      extra)
+                                                      extra, model_shift(fit))
                 if compared is None:
                     print(f"transistor: the model has no parameters at {c['name']}, so step_error_pct is not given")
                 else:

@@ -24,16 +24,48 @@ def share_in_cycle(tau, period=10e-9):
     return 1.0 - tau / period * (1.0 - math.exp(-period / tau))
 
 
-def error_sequence(loop_gain, edges, start_error=0.0, carry=0.0, lag_share=1.0, lock_offset=0.0, steps=()):
+def _curve(curve):
+    """The replaced-edge curve's offsets and phases in ps, two or more points with the offsets rising."""
+    try:
+        points = [(_number("curve offset", x), _number("curve phase", y)) for x, y in curve]
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"replaced-edge curve {curve!r} is not a list of (offset, phase) points: {error}") from None
+    if len(points) < 2 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise ValueError("the replaced-edge curve needs two or more points with rising offsets")
+    return points
+
+
+def replaced_shift(error, carry=0.0, curve=None):
+    """Where the replaced edge lies from the reference in ps for a PFD error e, the reference lying -e from
+    the ring's own edge: -carry e, or with a curve of (offset, phase) points from a reference sweep, its
+    phase at -e less its phase at 0, straight between points and along the end segments beyond them."""
+    error = _number("PFD error", error)
+    if curve is None:
+        return -_number("carry", carry) * error
+    points = _curve(curve)
+
+    def phase(offset):
+        k = 1
+        while k < len(points) - 1 and offset > points[k][0]:
+            k += 1
+        (x0, y0), (x1, y1) = points[k - 1], points[k]
+        return y0 + (y1 - y0) * (offset - x0) / (x1 - x0)
+
+    return phase(-error) - phase(0.0)
+
+
+def error_sequence(loop_gain, edges, start_error=0.0, carry=0.0, lag_share=1.0, lock_offset=0.0, steps=(),
+                   curve=None):
     """PFD error e_k in ps at reference edges 0 to edges - 1 of a first-order replaced loop.
 
     The ring starts on reference edge 0 running start_error ps a cycle slow (N T - T_ref), so e_0 is 0,
     and the pump is released at once. steps lists (edge, ps) moves of the reference, a positive one
     later. Each cycle's free-running error d_k takes lag_share of the newest correction and the rest
     of the one before. The replaced edge lies carry times the reference's lead on the ring's own edge
-    beyond the reference, so -carry e_k reaches the next error:
+    beyond the reference, so -carry e_k reaches the next error, or where the curve puts it
+    (replaced_shift, s below):
 
-        e_k     = d_k - carry e_(k-1) - step_k
+        e_k     = d_k + s(e_(k-1)) - step_k,   s(e) = -carry e without a curve
         q_k     = K (e_k - lock_offset)
         d_(k+1) = d_k - lag_share q_k - (1 - lag_share) q_(k-1)
     """
@@ -46,6 +78,8 @@ def error_sequence(loop_gain, edges, start_error=0.0, carry=0.0, lag_share=1.0, 
         raise ValueError(f"{edges!r} edges, need a whole number of at least 2")
     if not 0.0 < lag_share <= 1.0 or not -1.0 < carry < 1.0:
         raise ValueError(f"lag share {lag_share} or carry {carry} lies outside (0, 1] and (-1, 1)")
+    if curve is not None:
+        curve = _curve(curve)
 
     # reference moves by edge
     moved = {}
@@ -60,7 +94,7 @@ def error_sequence(loop_gain, edges, start_error=0.0, carry=0.0, lag_share=1.0, 
     free = start_error
     newest = 0.0
     for k in range(1, edges):
-        error = free - carry * errors[-1] - moved.get(k, 0.0)
+        error = free + replaced_shift(errors[-1], carry, curve) - moved.get(k, 0.0)
         correction = loop_gain * (error - lock_offset)
         free -= lag_share * correction + (1.0 - lag_share) * newest
         newest = correction
@@ -68,8 +102,9 @@ def error_sequence(loop_gain, edges, start_error=0.0, carry=0.0, lag_share=1.0, 
     return errors
 
 
-def ring_errors(errors, carry=0.0, steps=()):
-    """The ring's own error d_k of each cycle in ps, e_k + carry e_(k-1) + step_k, NaN at edge 0."""
+def ring_errors(errors, carry=0.0, steps=(), curve=None):
+    """The ring's own error d_k of each cycle in ps, e_k - s(e_(k-1)) + step_k, NaN at edge 0, with s the
+    replaced edge's shift (-carry e without a curve)."""
     carry = _number("carry", carry)
     errors = [_number("PFD error", e) for e in errors]
     if len(errors) < 2:
@@ -79,7 +114,8 @@ def ring_errors(errors, carry=0.0, steps=()):
         if isinstance(edge, bool) or not isinstance(edge, numbers.Integral) or not 1 <= edge < len(errors):
             raise ValueError(f"step on edge {edge!r} does not lie on edges 1 to {len(errors) - 1}")
         moved[int(edge)] = moved.get(int(edge), 0.0) + _number("step", ps)
-    return [math.nan] + [errors[k] + carry * errors[k - 1] + moved.get(k, 0.0) for k in range(1, len(errors))]
+    return [math.nan] + [errors[k] - replaced_shift(errors[k - 1], carry, curve) + moved.get(k, 0.0)
+                         for k in range(1, len(errors))]
 
 
 def corrections(errors, loop_gain, lock_offset=0.0):

@@ -106,9 +106,14 @@ def twos_complement(code, bits=6):
 # decks
 
 def bias_lines():
-    """vbn from 100 uA into a diode-connected unit tail, the contract bias_beta meets."""
-    return ("ibias vcc vbn 100u\n"
-            "xdiode vbn vbn 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u\n")
+    """bias_beta with the chip's other tails on vbn, as the core biases the pump. 100 uA into one unit
+    diode gives a lower vbn (1.054 V against the core's 1.083 V at tt, 0.995 against 1.038 V at ff), and
+    with it a pump about 9 % weaker than the loop's."""
+    return ("xbias vbn vcc 0 bias_beta\n"
+            "* gate load of the chip's CML tails, as the bias bench loads vbn\n"
+            "vload load 0 1.0\n"
+            f"xload load vbn 0 0 sg13_hv_nmos w=10u l=1u ng=2 m={bias.LOAD_UNITS} as=3.4p ad=1.9p "
+            "ps=21.36u pd=10.76u\n")
 
 
 def pwl(points):
@@ -153,7 +158,7 @@ def deck(title, body, stop, start, preset=63, trim=0, hold_schedule=None, preset
     return f"""{title}
 {spice.header()}
 .include {spice.STDCELL}
-{spice.cells(["pfd", "pump", "osc_tail"])}
+{spice.cells(["bias_beta", "pfd", "pump", "osc_tail"])}
 vcc vcc 0 {{vdd}}
 vpump vcc_pump vcc 0
 vdl vddl 0 {{vddl}}
@@ -310,11 +315,43 @@ FIRST_PS = [150, -150]
 ARM_WIDTH = 2e-9
 
 
+# Each compared phase is followed by two cycles at zero phase. The pump's own loops settle for longer
+# than the 10 ns window of one comparison, and about 6 % of a comparison's charge reaches vctrl in the
+# next two cycles; with alternating phases that charge went into the next, opposite reading.
+SETTLE_CYCLES = 2
+
+
+def pfd_schedule():
+    """Phase of each compared cycle: every phase of the fit and of the first-edge check, each followed by
+    SETTLE_CYCLES cycles at zero phase."""
+    if PHASES_PS[0] != 0:
+        raise ValueError("the fit's phases must start at zero phase, which gives the settle cycles' charge")
+    phases = []
+    for phase in PHASES_PS + FIRST_PS:
+        phases += [phase] + [0] * SETTLE_CYCLES
+    return phases
+
+
+def compared(k):
+    """Index of the k-th compared phase among the cycles of the PFD deck."""
+    return k * (1 + SETTLE_CYCLES)
+
+
+def phase_charges(charges, count=len(PHASES_PS)):
+    """The whole charge of each of the first count compared phases: its own cycle's and its settle cycles',
+    less what the settle cycles give at zero phase on their own. That is the mean of the zero phase's own
+    cycle and its settle cycles, which follow cycles at zero phase only."""
+    charges = _series("charges", charges, least=compared(count))
+    span = 1 + SETTLE_CYCLES
+    zero = float(np.mean(charges[:span]))
+    return [float(np.sum(charges[compared(k):compared(k) + span]) - SETTLE_CYCLES * zero) for k in range(count)]
+
+
 def pfd_bench():
-    """One reference cycle per phase, two beyond the first-edge flop's setup time, then a missing ring edge
-    and a missing reference edge."""
+    """The compared phases with their settle cycles, after two cycles at zero phase, then a missing ring
+    edge and a missing reference edge."""
     first = 50e-9
-    phases = PHASES_PS + FIRST_PS
+    phases = pfd_schedule()
     cycles = [first + k * PERIOD for k in range(len(phases) + 2)]
     ref_times = [c for c in cycles[:-1]]
     ring_times = [c + p * 1e-12 for c, p in zip(cycles, phases)] + [cycles[-1]]
@@ -770,26 +807,26 @@ def main():
 
     # measure the pfd through the pump
     pfd = measure_pfd(results["pfd"][0], cycles)
-    phase_charges = pfd["charges"][:len(PHASES_PS)]
-    for phase, charge in zip(PHASES_PS, phase_charges):
+    whole = phase_charges(pfd["charges"])
+    for phase, charge in zip(PHASES_PS, whole):
         sign = "m" if phase < 0 else "p"
         print(f"charge_fc_{sign}{abs(phase)}ps = {charge * 1e15:.2f}")
-    gain, offset, residual = line_fit(PHASES_PS, phase_charges)
+    gain, offset, residual = line_fit(PHASES_PS, whole)
     print(f"pfd_gain_fc_per_ps = {gain * 1e15:.3f}")
     print(f"vctrl_step_uv_per_ps = {gain / pfd['capacitance'] * 1e6:.1f}")
-    print(f"static_offset_ps = {phase_charges[0] / icp * 1e12:.2f}")
+    print(f"static_offset_ps = {whole[0] / icp * 1e12:.2f}")
     print(f"zero_charge_phase_ps = {-offset / gain:.2f}")
     print(f"dead_zone_residual_fc = {residual * 1e15:.2f}")
     reset = pfd["widths_dn"][0]
     print(f"pfd_reset_ps = {reset[0] * 1e12:.1f}" if reset else "pfd_reset_ps = nan")
-    missing = len(PHASES_PS) + len(FIRST_PS)
+    missing = compared(len(PHASES_PS) + len(FIRST_PS))
     missing_up = pfd["widths_up"][missing]
     missing_dn = pfd["widths_dn"][missing + 1]
     print(f"missing_ring_up_width_ps = {missing_up[0] * 1e12:.0f}" if missing_up else "missing_ring_up_width_ps = nan")
     print(f"missing_ref_dn_width_ps = {missing_dn[0] * 1e12:.0f}" if missing_dn else "missing_ref_dn_width_ps = nan")
     print(f"missing_ring_step_mv = {pfd['charges'][missing] / pfd['capacitance'] * 1e3:.1f}")
     print(f"missing_ref_step_mv = {pfd['charges'][missing + 1] / pfd['capacitance'] * 1e3:.1f}")
-    seen = pfd["firsts"][len(PHASES_PS):missing]
+    seen = [pfd["firsts"][compared(len(PHASES_PS) + k)] for k in range(len(FIRST_PS))]
     print(f"ref_first_correct = {int(seen == [p > 0 for p in FIRST_PS])}")
 
     # measure the trim DAC

@@ -44,6 +44,12 @@ module nipsy_model #(
     real carry            = 0.0;
     real lag_share        = 1.0;
 
+    // The core's replaced-edge curve from a reference sweep, used in place of carry once given: the new
+    // edge's phase from the reference (ps) at each offset of the reference from the ring's own edge (ps),
+    // the offsets rising
+    real curve_offset_ps [];
+    real curve_phase_ps  [];
+
     // Ring rate as fa + fb (v - v0) + fc (v - v0)^2 in place of the band table, once ring_fitted is set
     bit  ring_fitted       = 1'b0;
     real ring_fa_hz        = 3.0e9;
@@ -76,13 +82,32 @@ module nipsy_model #(
     endfunction
 
     function automatic real ring_hz(input logic [3:0] code, input real v);
-        real drift, centre, gain;
+        real drift, centre, gain, span;
         if (ring_fitted)
             return ring_fa_hz + ring_fb_hz_per_v * (v - ring_v0) + ring_fc_hz_per_v2 * (v - ring_v0) * (v - ring_v0);
         drift  = 1.0 + RING_TC_PER_K * (temp_c - NOMINAL_TEMP_C);
         centre = band_centre_hz(code) * ring_scale / drift;
         gain   = band_kv_hz_per_v(code) * ring_scale / drift;
-        return centre * (1.0 + TUNING_SPAN * $tanh(gain * (v - V_MID) / (centre * TUNING_SPAN)));
+        span   = v < V_MID ? TUNING_SPAN_LOW : TUNING_SPAN_HIGH;
+        return centre * (1.0 + span * $tanh(gain * (v - V_MID) / (centre * span)));
+    endfunction
+
+    // The curve's phase at an offset, straight between its points and along its end segments beyond them
+    function automatic real curve_phase_at(input real offset);
+        int k;
+        k = 1;
+        while (k < curve_offset_ps.size() - 1 && offset > curve_offset_ps[k])
+            k++;
+        return curve_phase_ps[k - 1] + (curve_phase_ps[k] - curve_phase_ps[k - 1])
+               * (offset - curve_offset_ps[k - 1]) / (curve_offset_ps[k] - curve_offset_ps[k - 1]);
+    endfunction
+
+    // Where the replaced edge lies from the reference for a PFD error e (the reference -e from the ring's
+    // own edge): -carry e, or the curve's phase less its phase at zero offset
+    function automatic real replaced_shift(input real e);
+        if (curve_offset_ps.size() < 2)
+            return -carry * e;
+        return curve_phase_at(-e) - curve_phase_at(0.0);
     endfunction
 
     // Loop gain at a band and vctrl: the pump's vctrl a ps times N times the ring period's slope in ps a volt
@@ -171,13 +196,14 @@ module nipsy_model #(
 
         // Replace the edge inside the window, clamp it to the window's edge outside.
         // The replaced edge lies carry times the reference's lead on the ring's own edge beyond the
-        // reference, as the mux's replaced-edge curve has it, so part of the error reaches the next cycle.
+        // reference, or where the core's replaced-edge curve puts it, so part of the error reaches the
+        // next cycle.
         if (blocked)
             t_out = t_window;
         else if (high_at_open)
             t_out = t_open;
         else if (caught)
-            t_out = ref_rise + carry * (ref_rise - t_window);
+            t_out = ref_rise + replaced_shift(t_window - ref_rise);
         else
             t_out = t_close;
         replaced = !blocked && caught;

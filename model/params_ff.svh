@@ -7,36 +7,38 @@ localparam string CORNER          = "ff";
 localparam real   NOMINAL_TEMP_C  = -40.0;
 localparam real   REF_PERIOD_PS   = 10000.0;
 
-// Ring bands at vctrl = V_MID. Band 8: 2.8939 GHz at 0.6 V, 2.9971 GHz at 0.9 V, 3.1330 GHz at 1.2 V, 3.2777 GHz at 1.5 V, 3.3739 GHz at 1.8 V.
-// K_v and the span come from the tanh fit to those points, and K_v scales with the centre.
+// Ring bands at vctrl = V_MID. Band 8: 2.8585 GHz at 0.6 V, 2.9957 GHz at 0.9 V, 3.1335 GHz at 1.2 V, 3.2781 GHz at 1.5 V, 3.3740 GHz at 1.8 V.
+// K_v and the spans below and above V_MID come from the tanh fit to those points, and K_v scales
+// with the centre.
 localparam real   V_MID           = 1.2;
-localparam real   TUNING_SPAN     = 0.1089;
+localparam real   TUNING_SPAN_LOW  = 0.2123;
+localparam real   TUNING_SPAN_HIGH = 0.1156;
 localparam real   VCTRL_MIN       = 0.6;
 localparam real   VCTRL_MAX       = 1.8;
 
 function automatic real band_centre_hz(input int code);
     case (code)
-        0:       return 4.5328e9;
-        1:       return 4.3620e9;
-        2:       return 4.0361e9;
-        3:       return 3.8926e9;
-        4:       return 3.6831e9;
-        5:       return 3.5560e9;
-        6:       return 3.4657e9;
-        7:       return 3.2937e9;
-        8:       return 3.1330e9;
-        9:       return 3.0345e9;
-        10:      return 2.9204e9;
-        11:      return 2.8329e9;
-        12:      return 2.7109e9;
-        13:      return 2.6348e9;
-        14:      return 2.5494e9;
-        default: return 2.4811e9;
+        0:       return 4.3847e9;
+        1:       return 4.2274e9;
+        2:       return 4.0369e9;
+        3:       return 3.8934e9;
+        4:       return 3.7664e9;
+        5:       return 3.6287e9;
+        6:       return 3.4074e9;
+        7:       return 3.2942e9;
+        8:       return 3.1335e9;
+        9:       return 3.0590e9;
+        10:      return 2.9207e9;
+        11:      return 2.8543e9;
+        12:      return 2.7110e9;
+        13:      return 2.6403e9;
+        14:      return 2.5470e9;
+        default: return 2.4797e9;
     endcase
 endfunction
 
 function automatic real band_kv_hz_per_v(input int code);
-    return 0.4971e9 * band_centre_hz(code) / band_centre_hz(8);
+    return 0.4859e9 * band_centre_hz(code) / band_centre_hz(8);
 endfunction
 
 // Ring drift with temperature: rppd tc1 from the kit's model, not fitted here
@@ -44,21 +46,21 @@ localparam real   RING_TC_PER_K   = 0.00017;
 
 // Preset ladder: taps at codes 0, 64, 127 with the loop held.
 // The hold time constant and the comparator offset are not fitted here.
-localparam real   LADDER_ZERO_V   = 0.6339;
-localparam real   LADDER_STEP_V   = 0.009872;
+localparam real   LADDER_ZERO_V   = 0.6338;
+localparam real   LADDER_STEP_V   = 0.009883;
 localparam real   LADDER_TAU_PS   = 100000.0;
 localparam real   COMPARATOR_OFFSET_V = 0.0;
 
-// Pump: PFD charge a ps over the vctrl capacitance of 1.462 pF.
+// Pump: PFD charge a ps over the vctrl capacitance of 1.440 pF.
 // The PFD offsets are those of make review-r12 at tt, because that bench needs the ring and runs
 // for hours; they are not fitted at this corner.
-localparam real   PUMP_V_PER_PS   = 194.1e-6;
+localparam real   PUMP_V_PER_PS   = 252.3e-6;
 localparam real   PFD_OFFSET_24_PS = -6.0;
 localparam real   PFD_OFFSET_27_PS = -7.1;
 localparam real   PFD_OFFSET_30_PS = -7.9;
 
-// Trim DAC: 18.04 nA a code, lock point move a code
-localparam real   TRIM_STEP_PS    = -0.636;
+// Trim DAC: 35.23 nA a code, lock point move a code, -30.1 to +31.0 ps over codes -32 to +31
+localparam real   TRIM_STEP_PS    = -0.970;
 
 // Sampler and mux: the sampler bench's tt values, not fitted here
 localparam real   SAMPLER_STEP_PS  = 0.88;

@@ -8,9 +8,11 @@ localparam real   NOMINAL_TEMP_C  = 27.0;
 localparam real   REF_PERIOD_PS   = 10000.0;
 
 // Ring bands at vctrl = V_MID. Band 8: 2.4711 GHz at 0.6 V, 2.5241 GHz at 0.9 V, 2.6327 GHz at 1.2 V, 2.7288 GHz at 1.5 V, 2.7939 GHz at 1.8 V.
-// K_v and the span come from the tanh fit to those points, and K_v scales with the centre.
+// K_v and the spans below and above V_MID come from the tanh fit to those points, and K_v scales
+// with the centre.
 localparam real   V_MID           = 1.2;
-localparam real   TUNING_SPAN     = 0.0751;
+localparam real   TUNING_SPAN_LOW  = 0.0763;
+localparam real   TUNING_SPAN_HIGH = 0.0737;
 localparam real   VCTRL_MIN       = 0.6;
 localparam real   VCTRL_MAX       = 1.8;
 
@@ -36,7 +38,7 @@ function automatic real band_centre_hz(input int code);
 endfunction
 
 function automatic real band_kv_hz_per_v(input int code);
-    return 0.3775e9 * band_centre_hz(code) / band_centre_hz(8);
+    return 0.3779e9 * band_centre_hz(code) / band_centre_hz(8);
 endfunction
 
 // Ring drift with temperature: rppd tc1 from the kit's model, not fitted here
@@ -49,16 +51,16 @@ localparam real   LADDER_STEP_V   = 0.009408;
 localparam real   LADDER_TAU_PS   = 100000.0;
 localparam real   COMPARATOR_OFFSET_V = 0.0;
 
-// Pump: PFD charge a ps over the vctrl capacitance of 1.620 pF.
+// Pump: PFD charge a ps over the vctrl capacitance of 1.614 pF.
 // The PFD offsets are those of make review-r12 at tt, because that bench needs the ring and runs
 // for hours; they are not fitted at this corner.
-localparam real   PUMP_V_PER_PS   = 158.7e-6;
+localparam real   PUMP_V_PER_PS   = 210.8e-6;
 localparam real   PFD_OFFSET_24_PS = -6.0;
 localparam real   PFD_OFFSET_27_PS = -7.1;
 localparam real   PFD_OFFSET_30_PS = -7.9;
 
-// Trim DAC: 29.79 nA a code, lock point move a code, -35.9 to +37.1 ps over codes -32 to +31
-localparam real   TRIM_STEP_PS    = -1.158;
+// Trim DAC: 33.49 nA a code, lock point move a code, -30.5 to +31.5 ps over codes -32 to +31
+localparam real   TRIM_STEP_PS    = -0.984;
 
 // Sampler and mux: the sampler bench's tt values, not fitted here
 localparam real   SAMPLER_STEP_PS  = 0.88;

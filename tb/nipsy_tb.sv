@@ -705,7 +705,9 @@ module nipsy_tb;
     task automatic bench_step_20ps();
         int  edges, code_band, step_edge, down_edge, present, settled_from;
         real start_ps, low, high, v, tail, spread, gain, error_ps [], vctrl_v [];
-        real fa, fb, fc, v0, carry, share;
+        real fa, fb, fc, v0, carry, share, x;
+        real offsets [], phases [];
+        int  points;
         bit  given, ok, all_ok, down_given;
         string down_text, ring_text;
 
@@ -768,13 +770,40 @@ module nipsy_tb;
             return;
         end
         core.lag_share = given ? share : 1.0;
+
+        // Read the replaced-edge curve, +curve_points=N with N offsets and phases, in place of the carry
+        count_arg("curve_points", given, ok, points);
+        if (given) begin
+            all_ok = ok && points >= 2 && points <= 64;
+            offsets = new[all_ok ? points : 0];
+            phases  = new[all_ok ? points : 0];
+            for (int k = 0; all_ok && k < points; k++) begin
+                number_arg($sformatf("curve_offset_ps_%0d", k), given, ok, x);
+                all_ok &= ok;
+                offsets[k] = x;
+                number_arg($sformatf("curve_phase_ps_%0d", k), given, ok, x);
+                all_ok &= ok;
+                phases[k] = x;
+                if (all_ok && k > 0)
+                    all_ok &= offsets[k] > offsets[k - 1];
+            end
+            if (!all_ok) begin
+                check(1'b0, "+curve_points given as a whole number from 2 to 64, with every +curve_offset_ps_K and +curve_phase_ps_K a number and the offsets rising");
+                return;
+            end
+            core.curve_offset_ps = offsets;
+            core.curve_phase_ps  = phases;
+        end
         down_text = down_given ? $sformatf(" and back on edge %0d", down_edge) : "";
         ring_text = "ring from the band table";
         if (core.ring_fitted)
             ring_text = $sformatf("ring %.6g Hz %+.6g Hz/V %+.6g Hz/V^2 about %.4f V", core.ring_fa_hz,
                                   core.ring_fb_hz_per_v, core.ring_fc_hz_per_v2, core.ring_v0);
-        $display("%s: band %0d, start %.3f ps a cycle, step on edge %0d%s, %0d edges, carry %.4f, lag share %.4f, %s",
-                 case_name, code_band, start_ps, step_edge, down_text, edges, core.carry, core.lag_share, ring_text);
+        $display("%s: band %0d, start %.3f ps a cycle, step on edge %0d%s, %0d edges, %s, lag share %.4f, %s",
+                 case_name, code_band, start_ps, step_edge, down_text, edges,
+                 core.curve_offset_ps.size() >= 2 ? $sformatf("replaced-edge curve of %0d points", core.curve_offset_ps.size())
+                                                  : $sformatf("carry %.4f", core.carry),
+                 core.lag_share, ring_text);
 
         // Find the vctrl that gives the start's free-running error, by bisection, a higher vctrl being faster
         low  = core.VCTRL_MIN;

@@ -61,7 +61,26 @@ def test_tuning_fit_known_answer(kv, span):
     fit = blocks.tuning_fit(VCTRL, freqs)
     assert fit["centre"] == pytest.approx(2.66e9)
     assert fit["kv"] == pytest.approx(kv, rel=1e-4)
-    assert fit["span"] == pytest.approx(span, rel=1e-4)
+    assert fit["span_low"] == pytest.approx(span, rel=1e-4)
+    assert fit["span_high"] == pytest.approx(span, rel=1e-4)
+
+
+@pytest.mark.parametrize("low, high", [(0.12, 0.07), (0.07, 0.12)])
+def test_tuning_fit_of_a_band_that_saturates_sooner_on_one_side(low, high):
+    print(f"tuning fit: spans {low} below and {high} above the centre")
+    freqs = blocks.tanh_curve(VCTRL - 1.2, 3.13e9, 0.5e9, low, high)
+    fit = blocks.tuning_fit(VCTRL, freqs)
+    assert fit["kv"] == pytest.approx(0.5e9, rel=1e-4)
+    assert fit["span_low"] == pytest.approx(low, rel=1e-3)
+    assert fit["span_high"] == pytest.approx(high, rel=1e-3)
+
+
+def test_tuning_fit_of_the_ff_band_8_points():
+    print("tuning fit: band 8 at ff, 2.8585 to 3.3740 GHz, which one span misses by 0.55 %")
+    freqs = np.array([2.8585e9, 2.9957e9, 3.1335e9, 3.2781e9, 3.3740e9])
+    fit = blocks.tuning_fit(VCTRL, freqs)
+    assert fit["residual"] < 0.005
+    assert fit["span_low"] > fit["span_high"]
 
 
 def test_tuning_fit_either_order():
@@ -72,7 +91,8 @@ def test_tuning_fit_either_order():
     shuffled = blocks.tuning_fit(VCTRL[[3, 0, 4, 2, 1]], freqs[[3, 0, 4, 2, 1]])
     for other in (backward, shuffled):
         assert other["kv"] == pytest.approx(forward["kv"], rel=1e-6)
-        assert other["span"] == pytest.approx(forward["span"], rel=1e-6)
+        assert other["span_low"] == pytest.approx(forward["span_low"], rel=1e-6)
+        assert other["span_high"] == pytest.approx(forward["span_high"], rel=1e-6)
 
 
 def test_tuning_fit_rejects_a_falling_band():
@@ -191,7 +211,7 @@ def test_trim_step_rejects_garbled_input(lsb, charge):
 
 def test_params_text_holds_one_value_a_line():
     print("parameter file: every value on its own line, generated header")
-    fit = dict(bands=BANDS, kv=0.377e9, span=0.0751, band_points=list(zip(VCTRL, BANDS[6:11])),
+    fit = dict(bands=BANDS, kv=0.377e9, span_low=0.0751, span_high=0.0642, band_points=list(zip(VCTRL, BANDS[6:11])),
                volts_per_ps=224.8e-6, capacitance=1.634e-12, ladder_zero=0.6041, ladder_step=0.009398,
                trim_lsb=18.13e-9, trim_ps=-0.494)
     corner = dict(name="ss", process="ss", vdd=2.375, temp=125)
@@ -203,7 +223,8 @@ def test_params_text_holds_one_value_a_line():
     centres = [float(m) for m in re.findall(r"return (\d\.\d+)e9;", text)]
     assert centres == pytest.approx(BANDS / 1e9, abs=1e-4)
     values = dict(re.findall(r"localparam real\s+(\w+)\s*=\s*([-\d.e]+);", text))
-    assert float(values["TUNING_SPAN"]) == pytest.approx(0.0751)
+    assert float(values["TUNING_SPAN_LOW"]) == pytest.approx(0.0751)
+    assert float(values["TUNING_SPAN_HIGH"]) == pytest.approx(0.0642)
     assert float(values["PUMP_V_PER_PS"]) == pytest.approx(224.8e-6)
     assert float(values["LADDER_STEP_V"]) == pytest.approx(0.009398)
     assert float(values["TRIM_STEP_PS"]) == pytest.approx(-0.494)

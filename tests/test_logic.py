@@ -153,7 +153,7 @@ def test_garbled_model_figure():
 def test_params_file_gives_the_trim_reach():
     import blocks
 
-    fit = dict(bands=[3.5e9 - 0.09e9 * k for k in range(16)], kv=0.377e9, span=0.0751,
+    fit = dict(bands=[3.5e9 - 0.09e9 * k for k in range(16)], kv=0.377e9, span_low=0.0751, span_high=0.0737,
                band_points=[(0.6, 2.47e9), (0.9, 2.52e9), (1.2, 2.63e9), (1.5, 2.73e9), (1.8, 2.79e9)],
                volts_per_ps=158.0e-6, capacitance=1.634e-12, ladder_zero=0.6041, ladder_step=0.009398,
                trim_lsb=30.0e-9, trim_ps=-1.163)

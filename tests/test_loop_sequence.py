@@ -329,3 +329,106 @@ def test_step_comparison_without_the_carry(bench):
     share = step_share(*step_pair(bench, 0.0))
     print(f"step_error_pct of the carry-over sequence against the model without it: {share:.1f} %")
     assert share > 5.0
+
+
+# The replaced-edge curve
+
+# the tt core's sweep: steep for a reference 15 to 35 ps early, flat for a later one
+TT_CURVE = [(-34.8, -13.79), (-15.0, -2.44), (4.7, 3.29), (25.0, 3.95), (44.8, 6.03)]
+
+
+def test_curve_on_a_line_is_the_straight_carry():
+    line = [(x, 1.0 - 0.3 * x) for x in (-40.0, -10.0, 0.0, 30.0)]
+    for error in (-50.0, -12.0, 0.0, 7.5, 45.0):
+        assert loop_sequence.replaced_shift(error, curve=line) == pytest.approx(
+            loop_sequence.replaced_shift(error, carry=-0.3), abs=1e-12)
+
+
+def test_curve_keeps_each_side_its_own_slope():
+    # the reference 20 ps early (e = +20) on the steep side, 20 ps late on the flat side
+    zero = -2.44 + 5.73 * 15.0 / 19.7
+    assert loop_sequence.replaced_shift(20.0, curve=TT_CURVE) == pytest.approx(
+        -13.79 + 11.35 * 14.8 / 19.8 - zero, abs=1e-9)
+    assert loop_sequence.replaced_shift(-20.0, curve=TT_CURVE) == pytest.approx(
+        3.29 + 0.66 * 15.3 / 20.3 - zero, abs=1e-9)
+    # beyond the ends, along the end segments
+    assert loop_sequence.replaced_shift(45.0, curve=TT_CURVE) == pytest.approx(
+        -13.79 - 11.35 * 10.2 / 19.8 - zero, abs=1e-9)
+
+
+@pytest.mark.parametrize("curve", [
+    [(0.0, 1.0)], [(5.0, 1.0), (0.0, 2.0)], [(0.0, 1.0), (0.0, 2.0)], [(0.0, 1.0), (5.0, math.nan)],
+    [(0.0, 1.0), (5.0,)], "curve",
+])
+def test_garbled_curves(curve):
+    with pytest.raises(ValueError):
+        loop_sequence.replaced_shift(1.0, curve=curve)
+    with pytest.raises(ValueError):
+        loop_sequence.error_sequence(0.3, 12, 20.0, curve=curve)
+
+
+def curve_args(curve):
+    args = [f"+curve_points={len(curve)}"]
+    for k, (offset, phase) in enumerate(curve):
+        args += [f"+curve_offset_ps_{k}={offset}", f"+curve_phase_ps_{k}={phase}"]
+    return args
+
+
+def curve_share(bench, carry, extra=()):
+    """The model's settling run against the sequence of the tt curve, in %, with the model's carry and extra."""
+    errors, gain = model_run(bench, carry, FF_LAG, SETTLING_START, SETTLING_EDGES,
+                             *[edge for edge, _ in SETTLING_STEPS], extra=extra)
+    sequence = loop_sequence.error_sequence(gain, SETTLING_EDGES, SETTLING_START, 0.0, FF_LAG, LOCK_OFFSET,
+                                            SETTLING_STEPS, curve=TT_CURVE)
+    share = loop_sequence.edge_difference_pct(errors, sequence, LOCK_OFFSET)
+    print(f"model with carry {carry} and {len(extra)} more settings at K = {gain:.4f} against the tt curve's "
+          f"sequence: {share:.2f} %")
+    return share
+
+
+def test_model_with_the_curve_follows_the_sequence(bench):
+    assert curve_share(bench, 0.0, curve_args(TT_CURVE)) < 5.0
+
+
+def test_model_with_the_straight_slope_misses_the_curve(bench):
+    assert curve_share(bench, 0.068) > 5.0
+
+
+@pytest.mark.parametrize("extra", [
+    ["+curve_points=1", "+curve_offset_ps_0=0", "+curve_phase_ps_0=0"],
+    ["+curve_points=2", "+curve_offset_ps_0=5", "+curve_phase_ps_0=0", "+curve_offset_ps_1=0", "+curve_phase_ps_1=1"],
+    ["+curve_points=2", "+curve_offset_ps_0=0", "+curve_phase_ps_0=0", "+curve_offset_ps_1=5"],
+    ["+curve_points=2", "+curve_offset_ps_0=0", "+curve_phase_ps_0=0x", "+curve_offset_ps_1=5", "+curve_phase_ps_1=1"],
+    ["+curve_points=2.5"],
+])
+def test_model_refuses_a_garbled_curve(bench, extra):
+    command = ["vvp", "-n", str(bench), f"+case={loop.MODEL_CASE}", *extra, "+band=6", "+start_error_ps=15",
+               "+step_edge=2", "+edges=12", f"+ring_fa_hz={RING_HZ:.6g}", "+ring_fb_hz_per_v=7e8",
+               "+ring_fc_hz_per_v2=0", "+ring_v0=1.2", "+lag_share=0.9"]
+    text = logic.run(command)
+    assert any(line.startswith("FAIL") and "+curve_points" in line for line in text.splitlines())
+    with pytest.raises(logic.BenchError):
+        loop.model_errors(text, 12)
+
+
+def test_step_comparison_starts_the_model_where_the_run_starts(bench, monkeypatch):
+    """A sequence of the model's own loop, started 30 ps from its settled ring error, read as a transistor
+    run would be: the comparison starts the model at the same place and agrees within 5 %."""
+    monkeypatch.setattr(logic, "compile_bench", lambda folder, params: bench)
+    gain, lag = FF_GAIN, FF_LAG
+    extra = [f"+ring_fa_hz={RING_HZ:.6g}", f"+ring_fb_hz_per_v={ring_slope_hz_per_v(gain):.6g}",
+             "+ring_fc_hz_per_v2=0", f"+ring_v0={RING_V0}", f"+lag_share={lag}", *curve_args(TT_CURVE)]
+    held_ring = LOCK_OFFSET - loop_sequence.replaced_shift(LOCK_OFFSET, curve=TT_CURVE)
+    start = 30.0
+    errors = loop_sequence.error_sequence(gain, loop.TRANSISTOR_EDGES, held_ring + start, 0.0, lag, LOCK_OFFSET,
+                                          [(loop.TRANSISTOR_STEP_EDGE, 20.0)], curve=TT_CURVE)
+    shift = lambda e: loop_sequence.replaced_shift(e, curve=TT_CURVE)  # noqa: E731
+    share, model_gain = loop.transistor_step_comparison("tt", 6, start, np.array(errors) * PS, LOCK_OFFSET * PS,
+                                                        extra, shift)
+    print(f"step comparison of the model's own sequence: {share:.2f} % at K = {model_gain:.4f}")
+    assert share < 5.0
+    # the same sequence read from the ring's absolute error misses
+    wrong, _ = loop.transistor_step_comparison("tt", 6, held_ring + start, np.array(errors) * PS, LOCK_OFFSET * PS,
+                                               extra, shift)
+    print(f"started from the absolute ring error: {wrong:.2f} %")
+    assert wrong > share + 5.0

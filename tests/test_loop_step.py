@@ -243,3 +243,36 @@ def test_gain_readings_spread_in_either_order(readings, figure, agree):
 def test_gain_readings_need_two_positive_values(readings):
     with pytest.raises(ValueError):
         loop.gain_readings(readings)
+
+
+# the core's replaced-edge curve
+
+CURVE_S = (np.array([-35e-12, -15e-12, 5e-12, 25e-12, 45e-12]), np.array([-14e-12, -2.5e-12, 3.3e-12, 4.0e-12, 6.0e-12]))
+
+
+def test_model_args_give_the_curve_point_by_point():
+    args = loop.model_args(dict(FIT, core_curve_points=CURVE_S))
+    assert "+curve_points=5" in args
+    assert "+curve_offset_ps_0=-35.0000" in args and "+curve_phase_ps_0=-14.0000" in args
+    assert "+curve_offset_ps_4=45.0000" in args and "+curve_phase_ps_4=6.0000" in args
+    assert "+carry=0.07000" in args
+
+
+@pytest.mark.parametrize("points", [
+    (CURVE_S[0][::-1], CURVE_S[1]),
+    (CURVE_S[0][:1], CURVE_S[1][:1]),
+    (CURVE_S[0], CURVE_S[1][:4]),
+    (CURVE_S[0], np.where(CURVE_S[1] > 5e-12, np.nan, CURVE_S[1])),
+])
+def test_model_args_refuse_a_garbled_curve(points):
+    with pytest.raises(ValueError):
+        loop.model_args(dict(FIT, core_curve_points=points))
+
+
+def test_model_shift_follows_the_curve_on_both_sides():
+    shift = loop.model_shift(dict(FIT, core_curve_points=CURVE_S))
+    # phase at zero offset: -2.5 + 5.8 * 15 / 20 = 1.85 ps
+    assert shift(-10.0) == pytest.approx(3.3 + 0.7 * 5 / 20 - 1.85, abs=1e-9)
+    assert shift(25.0) == pytest.approx(-14.0 + 11.5 * 10 / 20 - 1.85, abs=1e-9)
+    # without a curve, the straight carry
+    assert loop.model_shift(FIT)(10.0) == pytest.approx(-0.7, abs=1e-12)

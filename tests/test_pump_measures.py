@@ -363,6 +363,64 @@ def test_pfd_figures_reject_nan_sample():
         pump.measure_pfd(data, PFD_CYCLES)
 
 
+def settled_schedule(gain, zero, share):
+    """Per-cycle charges of the PFD deck's compared phases: each phase's charge beyond the zero-phase
+    charge is split, 1 - sum(share) in its own cycle and share over its settle cycles."""
+    own = 1 - sum(share)
+    charges = []
+    for phase in pump.pfd_schedule()[::1 + pump.SETTLE_CYCLES]:
+        extra = gain * phase
+        charges += [zero + own * extra] + [zero + part * extra for part in share]
+    return charges
+
+
+def test_phase_charges_collect_what_the_settle_cycles_carry():
+    gain, zero = 0.21e-15, -2.5e-15
+    charges = settled_schedule(gain, zero, [0.04, 0.02])
+    whole = pump.phase_charges(charges)
+    assert whole == pytest.approx([zero + gain * p for p in pump.PHASES_PS], rel=0, abs=1e-21)
+    fitted, offset, _residual = pump.line_fit(pump.PHASES_PS, whole)
+    assert fitted == pytest.approx(gain, rel=1e-9)
+    assert offset == pytest.approx(zero, rel=1e-9)
+    # the own cycles alone read 6 % low
+    own = charges[::1 + pump.SETTLE_CYCLES][:len(pump.PHASES_PS)]
+    assert pump.line_fit(pump.PHASES_PS, own)[0] == pytest.approx(0.94 * gain, rel=1e-9)
+
+
+def test_phase_charges_keep_a_reversed_gain_reversed():
+    charges = settled_schedule(-0.3e-15, 1e-15, [0.05, 0.01])
+    gain, _offset, _residual = pump.line_fit(pump.PHASES_PS, pump.phase_charges(charges))
+    assert gain == pytest.approx(-0.3e-15, rel=1e-9)
+
+
+def test_phase_charges_reject_a_short_run():
+    charges = settled_schedule(0.2e-15, 0.0, [0.04, 0.02])
+    with pytest.raises(FAILS):
+        pump.phase_charges(charges[:pump.compared(len(pump.PHASES_PS)) - 1])
+
+
+def test_phase_charges_reject_nan():
+    charges = settled_schedule(0.2e-15, 0.0, [0.04, 0.02])
+    charges[4] = float("nan")
+    with pytest.raises(FAILS):
+        pump.phase_charges(charges)
+
+
+def test_pfd_schedule_needs_zero_phase_first(monkeypatch):
+    monkeypatch.setattr(pump, "PHASES_PS", [5, 0, -5])
+    with pytest.raises(ValueError, match="zero phase"):
+        pump.pfd_schedule()
+
+
+def test_pfd_deck_places_each_phase_before_its_settle_cycles(no_cells):
+    text, cycles = pump.pfd_bench()
+    phases = pump.pfd_schedule()
+    assert len(cycles) == len(phases) + 2
+    for k, phase in enumerate(pump.PHASES_PS + pump.FIRST_PS):
+        assert phases[pump.compared(k)] == phase
+        assert phases[pump.compared(k) + 1:pump.compared(k + 1)] == [0] * pump.SETTLE_CYCLES
+
+
 # trim figures
 
 def test_trim_figures_of_a_straight_dac():

@@ -24,13 +24,13 @@ Every analog block is a transistor schematic on the PDK. The figures below come 
 | Loop bandwidth, K fitted to the settling against the held error | 4.44 MHz at tt (K 0.279, its own settled error 0.73 ps from the held), 6.97 MHz at ff (K 0.438, 1.21 ps); no band at ss | 3 to 5 MHz at tt, 1.9 to 8 MHz | settling run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic |
 | K from the settling run's +20 and −20 ps steps | 0.254 and 0.261 at tt, 0.418 and 0.425 at ff | | settling run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic |
 | K from the transistor run's vctrl moves against the PFD's errors | 0.258 at tt, 0.413 at ff (91 and 102 % of a comparison's charge reach vctrl within its cycle) | 0.12 to 0.5 | transistor run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic |
-| K from the pump bench's vctrl move a ps times the core's ring slope, as the model runs it | 0.195 at tt (158.7 µV/ps), 0.330 at ff (194.1 µV/ps), so the readings of K lie 28.4 and 25.1 % apart | within 20 % of each other | loop bench, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic |
+| K from the pump bench's vctrl move a ps times the core's ring slope, and the model's K | blocks 0.259 at tt (210.8 µV/ps) and 0.428 at ff (252.3 µV/ps), model 0.260 and 0.430, so the readings of K lie 2.6 and 3.8 % apart | within 20 % of each other | loop bench, tt and ff, make loop-two-run on the tree of this commit, schematic |
 | Settled period error of the replaced cycle, trim at 0 | 11.84 ps at tt and 33.45 ps at ff from the transistor run's fit, with 5.94 and 32.86 ps at clk_out over its last 5 cycles; 9.34 ps at tt and 31.81 ps at ff (whole loop on the cells of 452c461, held) | at most 4 ps | transistor run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic; whole loop |
 | Reference spur at 3.0 GHz | −29.1 dBc at tt, −20.1 dBc at ff; −33.2 dBc at tt (whole loop) | at most −35 dBc | transistor run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic; whole loop, tt |
 | Power at 3.0 GHz | 34.74 mW at tt, 40.73 mW at ff | at most 28 mW at tt | transistor run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic |
-| Model against transistors after the 20 ps step | not given, because the readings of K lie over 20 % apart; the model with the core's ring, carry and lag differs by 75.4 % at tt and 430.5 % at ff | at most 20 % | transistor run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic |
-| Trim DAC step and reach at the loop's I_cp | 29.8, 31.1, 28.5 nA a code; −34.2 to +33.5, −35.3 to +34.7, −33.6 to +32.8 ps at tt, ss, ff | about ±32 ps | pump, tt, ss and ff, cells of ee9ae1b, schematic |
-| Held vctrl moved by the trim at −32 and +31 | at most 0.06 mV at tt, ss and ff | within 2 mV | pump, tt, ss and ff, cells of ee9ae1b, schematic |
+| Model against transistors after the 20 ps step | 65.61 % at tt and 22.92 % at ff, the model with the core's ring, its replaced-edge sweep point by point and vctrl's lag, started at the transistor run's distance from lock | at most 20 % | transistor run and model, tt and ff, make loop-two-run on the tree of this commit, schematic |
+| Trim DAC step and reach at the loop's I_cp | 33.5, 32.0, 35.1 nA a code; −33.9 to +33.2, −35.3 to +34.6, −33.2 to +32.4 ps at tt, ss, ff | about ±32 ps | pump, tt, ss and ff, pump biased from bias_beta, cells of this tree, schematic |
+| Held vctrl moved by the trim at −32 and +31 | at most 0.06 mV at tt, ss and ff | within 2 mV | pump, tt, ss and ff, pump biased from bias_beta, cells of this tree, schematic |
 | Current into vctrl from the held start, from 5 ns after the pump's release at 30 ns | at most 11.8, 13.4, 9.0 nA at tt, ss, ff; 1.45, 0.62, 2.71 fC in the release's first 5 ns | under 20 nA | pump --drift, tt, ss and ff, cells of ee9ae1b, schematic |
 | Replaced edge after the reference, references 1 to 33 ps after the ring edge | 55.3 to 55.9 ps | | review-r1, tt |
 | Move of the edges next to the replaced one, within ±50 ps | 31 ps (1.8 ps from −10 to +33 ps) | 0 | review-r1, tt |
@@ -46,7 +46,7 @@ Every analog block is a transistor schematic on the PDK. The figures below come 
 | Ring's frequency after a 0.2 V vctrl step in band 8, time constant | 2.20 ns at tt, 2.89 ns at ss, 1.62 ns at ff | about 1 ns | ring bench in the sign-off run of c29966d (stand-in deck), tt, ss, ff; now in `make ring`, outside sign-off |
 | Temperature check, least margin of a band picked at −40 or 125 °C at the other (bands 0, 8, 15) | −6.29 % at tt, −5.57 % at ss, −7.41 % at ff | at least 0 | ring bench in the sign-off run of c29966d (stand-in deck), tt, ss, ff; now in `make ring`, outside sign-off |
 | Fractional tuning slope, largest departure from its mean, bands 0 and 8 | 33.5 and 33.8 % at tt, 31.6 and 31.0 % at ss, 27.7 and 23.2 % at ff | within 25 % | ring-sweep, tt, ss, ff |
-| PFD and pump charge gain, arm past the reset overlap | 0.258 fC/ps at tt; no valid gain at ss, where the fit gives −8.97 fC/ps with the ring edge lost and ref_first wrong | | pump, tt and ss |
+| PFD and pump charge gain, arm past the reset overlap, each phase's charge with the two zero-phase cycles after it | 0.340 fC/ps at tt (210.8 µV/ps), 0.363 fC/ps at ff (252.3 µV/ps); no valid gain at ss, where the fit gives −2.31 fC/ps with ref_first wrong | | pump, tt, ss and ff, pump biased from bias_beta, cells of this tree, schematic |
 | Least divider lock margin, ilfd scaled by impedance | 7.50 % at tt, ss and ff (7.5 % is the end of the search) | at least 3 % | divider --signoff, sign-off run, tt, ss, ff |
 | Divider lock margin over 10 mismatch samples | 4.01 to 14.02 % | at least 3 % | divider_mc, sign-off run, tt |
 | ilfd free-running rate against a third of the ring's | 1.53 % at tt, 5.97 % at ss, 8.47 % at ff | at most 1 % | divider --signoff, tt, ss, ff |
@@ -64,7 +64,7 @@ The transistor run warms the core up for 160 ns with the pump held, vctrl forced
 
 Once the transistor run's first reference window has closed, it writes its warm-up, and the bench fits the settling run's behavioural blocks to it while the transistor run goes on. The ring's rate in the chosen band comes from the search's trials at their settled rates, vctrl's time constant from the trials' frequency by period, and the ring's levels, the ilfd's and the counter's delays, levels and edges from the core's own divider. Each behavioural stage is a fast lag on its limited input, limited again and followed by a slow lag, and the mux blends the reference and the ring's edge through lags of their own. The bench sweeps the reference over seven offsets on the core's ring deck with the window timing of the core's first window, and fits the split between the two lags and the skew between the mux's two inputs to the replaced edge's curve from −5 to 50 ps (benches/replacement.py). In the sign-off run of 45962e0 the core's curve at tt has a slope of 0.070 and lies 2.68 ps from the reference at zero offset, and the fitted ring gives 0.043 and 2.70 ps; at ff 0.424 and −0.46 ps against 0.411 and −0.62 ps. The sweep drives sel and the reference from tanh sources through 500 Ω with 25 ps edges on both decks, where sel_gen's own window rises in 47 ps from 20 to 80 % at tt (benches/sel_gen.py at tt on the cells of ad628ae, schematic), so the fit is made at sharper select edges than the settling run meets (loop_two_run). sel_gen's divided-rate half, sel_retime, is behavioural with its tt timing, and its full-rate latches stay on transistors.
 
-The settling run then warms up for 80 ns, starts 80 ps a cycle fast, takes +20 ps on edge 20 and −20 ps on edge 45, and counts its held cycles over edges 25 to 44. ngspice cuts trtol to 1 in any deck with XSPICE devices, as the settling run's behavioural dividers are, and the run sets it to 3; the transistor run keeps the default 7 (doc/failures.md). It holds 20 of 20 at −8.23 ps at tt and at −6.93 ps at ff. Its settling fit gives K = 0.279 at tt (4.44 MHz) and 0.438 at ff (6.97 MHz), with its own settled error 0.73 and 1.21 ps from the held error, inside the 2 ps test. The loop bench prints the readings of K by charge side by side: the transistor fit, the +20 and −20 ps steps, and the model, whose pump gain is the pump bench's vctrl move a picosecond and whose ring is the core's fitted curve, with its replaced-edge slope (0.068 at tt, 0.449 at ff) and the share of a correction that reaches the ring within its cycle (0.723 and 0.758). The three transistor readings agree within 3 % (0.258, 0.254 and 0.261 at tt, 0.413, 0.418 and 0.425 at ff), but the pump bench's gain gives 0.195 and 0.330, 28.4 and 25.1 % apart, so step_error_pct is not given and step_agreement stays in `signoff/pending`. The settling run's PFD reads 9.13 ps (tt) and 7.33 ps (ff) above its ring's own error, where the core's reads 3.41 and 24.47 ps above it.
+The settling run then warms up for 80 ns, starts 80 ps a cycle fast, takes +20 ps on edge 20 and −20 ps on edge 45, and counts its held cycles over edges 25 to 44. ngspice cuts trtol to 1 in any deck with XSPICE devices, as the settling run's behavioural dividers are, and the run sets it to 3; the transistor run keeps the default 7 (doc/failures.md). It holds 20 of 20 at −8.23 ps at tt and at −6.93 ps at ff. Its settling fit gives K = 0.279 at tt (4.44 MHz) and 0.438 at ff (6.97 MHz), with its own settled error 0.73 and 1.21 ps from the held error, inside the 2 ps test. The loop bench prints the readings of K by charge side by side: the transistor fit, the +20 and −20 ps steps, and the model, whose pump gain is the pump bench's vctrl move a picosecond and whose ring is the core's fitted curve, with the core's replaced-edge curve from the reference sweep point by point and the share of a correction that reaches the ring within its cycle (0.723 at tt and 0.758 at ff). With the pump bench biased from bias_beta and each compared phase followed by two zero-phase cycles (doc/failures.md), the readings agree within 2.6 % at tt (0.258, 0.254, 0.261, model 0.260, blocks 0.259) and 3.8 % at ff (0.413, 0.418, 0.425, model 0.430, blocks 0.428), so step_error_pct is given: 65.61 % at tt and 22.92 % at ff, over the 20 % of step_agreement (make loop-two-run on the tree of this commit, schematic). The model's own settling fit reads 0.198 at tt and 0.214 at ff against the run's 0.279 and 0.438: the settling run's behavioural mux does not follow a reference later than about 50 ps, where the core's sweep, which the model now follows, bends at the window's close. The settling run's PFD reads 9.13 ps (tt) and 7.33 ps (ff) above its ring's own error, where the core's reads 3.41 and 24.47 ps above it.
 
 In the sign-off run of b5a0427 the loop bench took 2,067 s at tt (the transistor run 1,541 s, 924 s of them to the searches' end, and the settling run 1,124 s for 92,053 steps) and 2,499 s at ff (2,053 s, 1,177 s and 1,303 s for 93,834 steps), against 1,711 and 2,117 s in that of d49da50 with the pump started from zero. Neither is under the 30 minutes aimed at in that run, which shares the machine with the other benches; run alone side by side, tt took 1,811 s and ff 2,240 s (loop_two_run). The settling run starts only after the transistor run's searches, and every step of the transistor run is its largest, 6.67 ps, which a longer step can't shorten without moving the ring's rate: the core held in band 5 at tt runs 0.30 % faster at 6.67 ps and 0.90 % faster at 10 ps than at 4 ps (doc/failures.md). The settling run's pump and PFD take about 40 and 32 % of its step time (30 ns runs of the tt settling deck on the cells of db0ae46 with each block taken out, not kept in the tree, schematic).
 
