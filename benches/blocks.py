@@ -75,8 +75,9 @@ def tuning_fit(vctrl, freqs, v_mid=V_MID):
 
     The point at v_mid fixes the centre. The others come from a least-squares fit of the tanh curve
     in log(kv) and the log of each span, which keeps all three positive. The ring saturates sooner
-    above the centre than below it at ff (band 8: 4.4 % and 4.6 % a 0.3 V step on either side, then
-    4.6 % below and 3.1 % above), which one span can't follow within 0.5 %.
+    above the centre than below it at ff: band 8 moves 4.4, 4.4, 4.6 and 3.1 % of its centre over the
+    0.3 V steps from 0.6 to 1.8 V (make blocks CORNER=ff on the cells of 9b1051b, schematic), which one
+    span can't follow within 0.5 %.
     """
     vctrl = _series("vctrl", vctrl, least=3)
     freqs = _series("frequencies", freqs, least=3)

@@ -1234,7 +1234,8 @@ def two_runs():
         print_fit(fit)
         extra = model_args(fit)
         print(f"loop: the model carries the core's replaced-edge curve, its {len(fit['core_curve_points'][0])} sweep "
-              f"points (straight slope {fit['core_curve_slope']:.3f} from -5 to 50 ps, unused), and passes "
+              f"points (straight slope {fit['core_curve_slope']:.3f} from {CURVE_SPAN[0] * 1e12:.0f} to "
+              f"{CURVE_SPAN[1] * 1e12:.0f} ps, unused), and passes "
               f"{lag_share(fit['osc_tau']):.3f} of a correction within its cycle (vctrl time constant "
               f"{fit['osc_tau'] * 1e9:.2f} ns), on the core's fitted ring", flush=True)
         start_rate = N / (T_REF + SETTLING_AIM)
@@ -1274,10 +1275,12 @@ def two_runs():
         share, readings = None, {}
         if table is not None:
             readings["transistor fit"] = result.get("transistor_loop_gain")
-            # the ring's error on edge 1 from the error it settles to, as the model's start
-            settled_ps = result["transistor_zero_charge_error_ps"] + result["transistor_ring_less_pfd_ps"]
-            start_ps = float(table["ring_error"][1]) * 1e12 - settled_ps if np.isfinite(table["ring_error"][1]) else 0.0
             try:
+                # the ring's error on edge 1 from the error it settles to, as the model's start
+                if not np.isfinite(table["ring_error"][1]):
+                    raise ValueError("the transistor run gives no ring error on edge 1 to start the model from")
+                settled_ps = result["transistor_zero_charge_error_ps"] + result["transistor_ring_less_pfd_ps"]
+                start_ps = float(table["ring_error"][1]) * 1e12 - settled_ps
                 compared = transistor_step_comparison(c["name"], found["band"], start_ps, table["pfd_error"], e_zero,
                                                       extra, model_shift(fit))
                 if compared is None:
@@ -1286,7 +1289,7 @@ def two_runs():
                     share, readings["model"] = compared
                     print(f"transistor_model_step_error_pct = {share:.4g}")
             except (logic.BenchError, ValueError) as error:
-                print(f"transistor: the model's {MODEL_CASE} failed, so step_error_pct is not given: {error}", flush=True)
+                print(f"transistor: no step comparison with the model, so step_error_pct is not given: {error}", flush=True)
 
         text = settling.finish()
         wall = time.time() - settling_started

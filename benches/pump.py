@@ -107,8 +107,8 @@ def twos_complement(code, bits=6):
 
 def bias_lines():
     """bias_beta with the chip's other tails on vbn, as the core biases the pump. 100 uA into one unit
-    diode gives a lower vbn (1.054 V against the core's 1.083 V at tt, 0.995 against 1.038 V at ff), and
-    with it a pump about 9 % weaker than the loop's."""
+    diode gave a lower vbn (1.054 V against the core's 1.083 V at tt, 0.995 against 1.038 V at ff, the
+    held points of the loop bench), and with it a weaker pump than the loop's."""
     return ("xbias vbn vcc 0 bias_beta\n"
             "* gate load of the chip's CML tails, as the bias bench loads vbn\n"
             "vload load 0 1.0\n"

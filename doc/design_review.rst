@@ -392,12 +392,12 @@ Three landings were read as netlists, decks, cycle tables and failure notes, and
      - Four readings of one loop gain disagreed by a factor of 3.6 at tt (the model about 0.13, the two steps 0.216 and 0.222, the transistor fit 0.469), because the transistor fit read the step against a drifting zero-charge point and the model ran on the stand-in deck's band table.
      - serious
      - The loop bench prints the charge readings side by side (the transistor fit, the model, both steps) with the product of the pump bench's vctrl move a picosecond and the core's ring slope, and gives step_error_pct only where they lie within 20 % of each other. The model runs on the core's fitted ring curve in the loop bench.
-     - At tt the transistor fit gives 0.258, the +20 and −20 ps steps 0.254 and 0.261, the model 0.260 and the blocks' product 0.259, 2.6 % apart; at ff 0.413, 0.418, 0.425, 0.430 and 0.428, 3.8 % apart (make loop-two-run on the tree of this commit, schematic). The pump bench had read 25 % low: it biased the pump from 100 uA in one unit diode, below the core's vbn, and its alternating phases left about 6 % of each comparison's charge to the next, opposite reading; it now biases the pump from bias_beta and follows each phase with two zero-phase cycles (210.8 and 252.3 uV a ps at tt and ff, tests/test_pump_measures.py). tests/test_loop_sequence.py reads K within 5 % through the transistor fit from unit sequences with K of 0.15, 0.25 and 0.45, a 2.8 ns lag, a ±15 ps start and 1 ps of static error. Met at tt and ff; ss has no PFD gain (pump_corners), and step_error_pct, now given, is 65.61 % at tt and 22.92 % at ff (step_agreement).
+     - At tt the transistor fit gives 0.258, the +20 and −20 ps steps 0.254 and 0.261, the model 0.260 and the blocks' product 0.259, 2.6 % apart; at ff 0.413, 0.418, 0.425, 0.430 and 0.428, 3.8 % apart (the sign-off run of 9b1051b and make loop-two-run on its tree, which gave the same, schematic). The pump bench had read 25 % low: it biased the pump from 100 uA in one unit diode, below the core's vbn, and its alternating phases left about 6 % of each comparison's charge to the next, opposite reading; it now biases the pump from bias_beta and follows each phase with two zero-phase cycles (210.8 and 252.3 uV a ps at tt and ff, tests/test_pump_measures.py). tests/test_loop_sequence.py reads K within 5 % through the transistor fit from unit sequences with K of 0.15, 0.25 and 0.45, a 2.8 ns lag, a ±15 ps start and 1 ps of static error. Met at tt and ff; ss has no PFD gain (pump_corners), and step_error_pct, now given, is 65.61 % at tt and 22.92 % at ff (step_agreement).
    * - R54
      - The core's replaced edge moves 0.070 ps at tt and 0.424 ps at ff for each picosecond of reference offset, and vctrl passes 0.72 to 0.84 of a correction within its cycle, while the model replaced exactly. At ff a model with exact replacement differs from the transistors' step by 76 to 102 %.
      - serious
      - The model carries the core's replaced-edge curve, the reference sweep's points with straight lines between them, and the share of a correction that reaches the ring within its cycle (lag share), set in the loop bench from that corner's reference sweep and vctrl time constant; one straight slope (carry) stands in only where no sweep is given. The step comparison starts the model at the transistor run's distance from lock. The settling fit is compared with the model's own settling fit.
-     - tests/test_loop_sequence.py runs the model with K 0.385, carry 0.275 and lag 0.84 against the same Python sequence (2.58 % edge by edge), and the model without the carry differs by 509 %. The settling fit reads 14 % under the charge at K 0.385, carry 0.275 and lag 0.84, kept as a listed miss in the tests. The model with the tt sweep as its curve follows the same Python sequence within 5 %, and with the sweep's straight slope of 0.068 misses it by more than 5 %; the step comparison of the model's own sequence gives under 5 % and, started from the ring's absolute error, misses (tests/test_loop_sequence.py). In the loop bench one straight slope gave 0.068 at tt, under the sweep's 0.57 for a reference 15 to 35 ps early, and 0.449 at ff, taken from a point where the window's close bends the curve; with the sweep point by point and the start from lock, the step comparison gives 65.61 % at tt (74.1 % with the slope) and 22.92 % at ff (171.7 %), the lag share is 0.723 and 0.758, and the model's settling fit reads 0.198 and 0.214 against the run's 0.279 and 0.438, since the settling run's behavioural mux does not follow a reference later than about 50 ps, where the sweep bends (make loop-two-run on the tree of this commit, schematic). Open (step_agreement).
+     - tests/test_loop_sequence.py runs the model with K 0.385, carry 0.275 and lag 0.84 against the same Python sequence (2.58 % edge by edge), and the model without the carry differs by 509 %. The settling fit reads 14 % under the charge at K 0.385, carry 0.275 and lag 0.84, kept as a listed miss in the tests. The model with the tt sweep as its curve follows the same Python sequence within 5 %, and with the sweep's straight slope of 0.068 misses it by more than 5 %; the step comparison of the model's own sequence gives under 5 % and, started from the ring's absolute error, misses (tests/test_loop_sequence.py). In the loop bench one straight slope gave 0.068 at tt, under the sweep's 0.57 for a reference 15 to 35 ps early, and 0.449 at ff, taken from a point where the window's close bends the curve; with the sweep point by point and the start from lock, the step comparison gives 65.61 % at tt (74.1 % with the slope) and 22.92 % at ff (171.7 %), the lag share is 0.723 and 0.758, and the model's settling fit reads 0.198 and 0.214 against the run's 0.279 and 0.438, since the settling run's behavioural mux does not follow a reference later than about 50 ps, where the sweep bends (the sign-off run of 9b1051b and make loop-two-run on its tree, which gave the same, schematic). Open (step_agreement).
    * - R55
      - A band step while tracking reruns the preset search, which takes 36 to 47 us where a relock has 3 us.
      - serious
@@ -422,4 +422,4 @@ Three landings were read as netlists, decks, cycle tables and failure notes, and
      - The trim's 18 nA steps reached ±19 ps, while the ring's own error at ff lay 26.65 ps from where the PFD holds.
      - serious
      - The DAC steps about 30 nA, 1 ps at the loop's I_cp, for about ±32 ps, with a cascode that keeps code 0 balanced over vctrl.
-     - The pump bench, with the pump biased from bias_beta as in the core, gives 33.5, 32.0 and 35.1 nA a code and reaches −33.9 to +33.2, −35.3 to +34.6 and −33.2 to +32.4 ps at tt, ss and ff (``python3 benches/pump.py`` on the cells of this tree, schematic). The model's step is −0.984 ps a code at tt and −0.970 at ff (``make blocks``), and the logic bench's trim_reach case calibrates a ±27 ps offset to within 2 codes of the ±27.4 codes that cancel it. The loop's calibration at ff is not run by the loop bench.
+     - The pump bench, with the pump biased from bias_beta as in the core, gives 33.5, 32.0 and 35.1 nA a code and reaches −33.9 to +33.2, −35.3 to +34.6 and −33.2 to +32.4 ps at tt, ss and ff (``python3 benches/pump.py`` on the cells of 9b1051b, schematic). The model's step is −0.984 ps a code at tt and −0.970 at ff (``make blocks``), and the logic bench's trim_reach case calibrates a ±27 ps offset to within 2 codes of the ±27.4 codes that cancel it. The loop's calibration at ff is not run by the loop bench.

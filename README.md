@@ -24,13 +24,13 @@ Every analog block is a transistor schematic on the PDK. The figures below come 
 | Loop bandwidth, K fitted to the settling against the held error | 4.44 MHz at tt (K 0.279, its own settled error 0.73 ps from the held), 6.97 MHz at ff (K 0.438, 1.21 ps); no band at ss | 3 to 5 MHz at tt, 1.9 to 8 MHz | settling run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic |
 | K from the settling run's +20 and −20 ps steps | 0.254 and 0.261 at tt, 0.418 and 0.425 at ff | | settling run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic |
 | K from the transistor run's vctrl moves against the PFD's errors | 0.258 at tt, 0.413 at ff (91 and 102 % of a comparison's charge reach vctrl within its cycle) | 0.12 to 0.5 | transistor run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic |
-| K from the pump bench's vctrl move a ps times the core's ring slope, and the model's K | blocks 0.259 at tt (210.8 µV/ps) and 0.428 at ff (252.3 µV/ps), model 0.260 and 0.430, so the readings of K lie 2.6 and 3.8 % apart | within 20 % of each other | loop bench, tt and ff, make loop-two-run on the tree of this commit, schematic |
+| K from the pump bench's vctrl move a ps times the core's ring slope, and the model's K | blocks 0.259 at tt (210.8 µV/ps) and 0.428 at ff (252.3 µV/ps), model 0.260 and 0.430, so the readings of K lie 2.6 and 3.8 % apart | within 20 % of each other | loop bench, tt and ff, the sign-off run of 9b1051b and make loop-two-run on its tree, which gave the same, schematic |
 | Settled period error of the replaced cycle, trim at 0 | 11.84 ps at tt and 33.45 ps at ff from the transistor run's fit, with 5.94 and 32.86 ps at clk_out over its last 5 cycles; 9.34 ps at tt and 31.81 ps at ff (whole loop on the cells of 452c461, held) | at most 4 ps | transistor run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic; whole loop |
 | Reference spur at 3.0 GHz | −29.1 dBc at tt, −20.1 dBc at ff; −33.2 dBc at tt (whole loop) | at most −35 dBc | transistor run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic; whole loop, tt |
 | Power at 3.0 GHz | 34.74 mW at tt, 40.73 mW at ff | at most 28 mW at tt | transistor run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic |
-| Model against transistors after the 20 ps step | 65.61 % at tt and 22.92 % at ff, the model with the core's ring, its replaced-edge sweep point by point and vctrl's lag, started at the transistor run's distance from lock | at most 20 % | transistor run and model, tt and ff, make loop-two-run on the tree of this commit, schematic |
-| Trim DAC step and reach at the loop's I_cp | 33.5, 32.0, 35.1 nA a code; −33.9 to +33.2, −35.3 to +34.6, −33.2 to +32.4 ps at tt, ss, ff | about ±32 ps | pump, tt, ss and ff, pump biased from bias_beta, cells of this tree, schematic |
-| Held vctrl moved by the trim at −32 and +31 | at most 0.06 mV at tt, ss and ff | within 2 mV | pump, tt, ss and ff, pump biased from bias_beta, cells of this tree, schematic |
+| Model against transistors after the 20 ps step | 65.61 % at tt and 22.92 % at ff, the model with the core's ring, its replaced-edge sweep point by point and vctrl's lag, started at the transistor run's distance from lock | at most 20 % | transistor run and model, tt and ff, the sign-off run of 9b1051b and make loop-two-run on its tree, which gave the same, schematic |
+| Trim DAC step and reach at the loop's I_cp | 33.5, 32.0, 35.1 nA a code; −33.9 to +33.2, −35.3 to +34.6, −33.2 to +32.4 ps at tt, ss, ff | about ±32 ps | pump, tt, ss and ff, pump biased from bias_beta, cells of 9b1051b, schematic |
+| Held vctrl moved by the trim at −32 and +31 | at most 0.06 mV at tt, ss and ff | within 2 mV | pump, tt, ss and ff, pump biased from bias_beta, cells of 9b1051b, schematic |
 | Current into vctrl from the held start, from 5 ns after the pump's release at 30 ns | at most 11.8, 13.4, 9.0 nA at tt, ss, ff; 1.45, 0.62, 2.71 fC in the release's first 5 ns | under 20 nA | pump --drift, tt, ss and ff, cells of ee9ae1b, schematic |
 | Replaced edge after the reference, references 1 to 33 ps after the ring edge | 55.3 to 55.9 ps | | review-r1, tt |
 | Move of the edges next to the replaced one, within ±50 ps | 31 ps (1.8 ps from −10 to +33 ps) | 0 | review-r1, tt |
@@ -46,7 +46,7 @@ Every analog block is a transistor schematic on the PDK. The figures below come 
 | Ring's frequency after a 0.2 V vctrl step in band 8, time constant | 2.20 ns at tt, 2.89 ns at ss, 1.62 ns at ff | about 1 ns | ring bench in the sign-off run of c29966d (stand-in deck), tt, ss, ff; now in `make ring`, outside sign-off |
 | Temperature check, least margin of a band picked at −40 or 125 °C at the other (bands 0, 8, 15) | −6.29 % at tt, −5.57 % at ss, −7.41 % at ff | at least 0 | ring bench in the sign-off run of c29966d (stand-in deck), tt, ss, ff; now in `make ring`, outside sign-off |
 | Fractional tuning slope, largest departure from its mean, bands 0 and 8 | 33.5 and 33.8 % at tt, 31.6 and 31.0 % at ss, 27.7 and 23.2 % at ff | within 25 % | ring-sweep, tt, ss, ff |
-| PFD and pump charge gain, arm past the reset overlap, each phase's charge with the two zero-phase cycles after it | 0.340 fC/ps at tt (210.8 µV/ps), 0.363 fC/ps at ff (252.3 µV/ps); no valid gain at ss, where the fit gives −2.31 fC/ps with ref_first wrong | | pump, tt, ss and ff, pump biased from bias_beta, cells of this tree, schematic |
+| PFD and pump charge gain, arm past the reset overlap, each phase's charge with the two zero-phase cycles after it | 0.340 fC/ps at tt (210.8 µV/ps), 0.363 fC/ps at ff (252.3 µV/ps); no valid gain at ss, where the fit gives −2.31 fC/ps with ref_first wrong | | pump, tt, ss and ff, pump biased from bias_beta, cells of 9b1051b, schematic |
 | Least divider lock margin, ilfd scaled by impedance | 7.50 % at tt, ss and ff (7.5 % is the end of the search) | at least 3 % | divider --signoff, sign-off run, tt, ss, ff |
 | Divider lock margin over 10 mismatch samples | 4.01 to 14.02 % | at least 3 % | divider_mc, sign-off run, tt |
 | ilfd free-running rate against a third of the ring's | 1.53 % at tt, 5.97 % at ss, 8.47 % at ff | at most 1 % | divider --signoff, tt, ss, ff |
@@ -64,9 +64,9 @@ The transistor run warms the core up for 160 ns with the pump held, vctrl forced
 
 Once the transistor run's first reference window has closed, it writes its warm-up, and the bench fits the settling run's behavioural blocks to it while the transistor run goes on. The ring's rate in the chosen band comes from the search's trials at their settled rates, vctrl's time constant from the trials' frequency by period, and the ring's levels, the ilfd's and the counter's delays, levels and edges from the core's own divider. Each behavioural stage is a fast lag on its limited input, limited again and followed by a slow lag, and the mux blends the reference and the ring's edge through lags of their own. The bench sweeps the reference over seven offsets on the core's ring deck with the window timing of the core's first window, and fits the split between the two lags and the skew between the mux's two inputs to the replaced edge's curve from −5 to 50 ps (benches/replacement.py). In the sign-off run of 45962e0 the core's curve at tt has a slope of 0.070 and lies 2.68 ps from the reference at zero offset, and the fitted ring gives 0.043 and 2.70 ps; at ff 0.424 and −0.46 ps against 0.411 and −0.62 ps. The sweep drives sel and the reference from tanh sources through 500 Ω with 25 ps edges on both decks, where sel_gen's own window rises in 47 ps from 20 to 80 % at tt (benches/sel_gen.py at tt on the cells of ad628ae, schematic), so the fit is made at sharper select edges than the settling run meets (loop_two_run). sel_gen's divided-rate half, sel_retime, is behavioural with its tt timing, and its full-rate latches stay on transistors.
 
-The settling run then warms up for 80 ns, starts 80 ps a cycle fast, takes +20 ps on edge 20 and −20 ps on edge 45, and counts its held cycles over edges 25 to 44. ngspice cuts trtol to 1 in any deck with XSPICE devices, as the settling run's behavioural dividers are, and the run sets it to 3; the transistor run keeps the default 7 (doc/failures.md). It holds 20 of 20 at −8.23 ps at tt and at −6.93 ps at ff. Its settling fit gives K = 0.279 at tt (4.44 MHz) and 0.438 at ff (6.97 MHz), with its own settled error 0.73 and 1.21 ps from the held error, inside the 2 ps test. The loop bench prints the readings of K by charge side by side: the transistor fit, the +20 and −20 ps steps, and the model, whose pump gain is the pump bench's vctrl move a picosecond and whose ring is the core's fitted curve, with the core's replaced-edge curve from the reference sweep point by point and the share of a correction that reaches the ring within its cycle (0.723 at tt and 0.758 at ff). With the pump bench biased from bias_beta and each compared phase followed by two zero-phase cycles (doc/failures.md), the readings agree within 2.6 % at tt (0.258, 0.254, 0.261, model 0.260, blocks 0.259) and 3.8 % at ff (0.413, 0.418, 0.425, model 0.430, blocks 0.428), so step_error_pct is given: 65.61 % at tt and 22.92 % at ff, over the 20 % of step_agreement (make loop-two-run on the tree of this commit, schematic). The model's own settling fit reads 0.198 at tt and 0.214 at ff against the run's 0.279 and 0.438: the settling run's behavioural mux does not follow a reference later than about 50 ps, where the core's sweep, which the model now follows, bends at the window's close. The settling run's PFD reads 9.13 ps (tt) and 7.33 ps (ff) above its ring's own error, where the core's reads 3.41 and 24.47 ps above it.
+The settling run then warms up for 80 ns, starts 80 ps a cycle fast, takes +20 ps on edge 20 and −20 ps on edge 45, and counts its held cycles over edges 25 to 44. ngspice cuts trtol to 1 in any deck with XSPICE devices, as the settling run's behavioural dividers are, and the run sets it to 3; the transistor run keeps the default 7 (doc/failures.md). It holds 20 of 20 at −8.23 ps at tt and at −6.93 ps at ff. Its settling fit gives K = 0.279 at tt (4.44 MHz) and 0.438 at ff (6.97 MHz), with its own settled error 0.73 and 1.21 ps from the held error, inside the 2 ps test. The loop bench prints the readings of K by charge side by side: the transistor fit, the +20 and −20 ps steps, and the model, whose pump gain is the pump bench's vctrl move a picosecond and whose ring is the core's fitted curve, with the core's replaced-edge curve from the reference sweep point by point and the share of a correction that reaches the ring within its cycle (0.723 at tt and 0.758 at ff). With the pump bench biased from bias_beta and each compared phase followed by two zero-phase cycles (doc/failures.md), the readings agree within 2.6 % at tt (0.258, 0.254, 0.261, model 0.260, blocks 0.259) and 3.8 % at ff (0.413, 0.418, 0.425, model 0.430, blocks 0.428), so step_error_pct is given: 65.61 % at tt and 22.92 % at ff, over the 20 % of step_agreement (the sign-off run of 9b1051b and make loop-two-run on its tree, which gave the same, schematic). The model's own settling fit reads 0.198 at tt and 0.214 at ff against the run's 0.279 and 0.438: the settling run's behavioural mux does not follow a reference later than about 50 ps, where the core's sweep, which the model now follows, bends at the window's close. The settling run's PFD reads 9.13 ps (tt) and 7.33 ps (ff) above its ring's own error, where the core's reads 3.41 and 24.47 ps above it.
 
-In the sign-off run of b5a0427 the loop bench took 2,067 s at tt (the transistor run 1,541 s, 924 s of them to the searches' end, and the settling run 1,124 s for 92,053 steps) and 2,499 s at ff (2,053 s, 1,177 s and 1,303 s for 93,834 steps), against 1,711 and 2,117 s in that of d49da50 with the pump started from zero. Neither is under the 30 minutes aimed at in that run, which shares the machine with the other benches; run alone side by side, tt took 1,811 s and ff 2,240 s (loop_two_run). The settling run starts only after the transistor run's searches, and every step of the transistor run is its largest, 6.67 ps, which a longer step can't shorten without moving the ring's rate: the core held in band 5 at tt runs 0.30 % faster at 6.67 ps and 0.90 % faster at 10 ps than at 4 ps (doc/failures.md). The settling run's pump and PFD take about 40 and 32 % of its step time (30 ns runs of the tt settling deck on the cells of db0ae46 with each block taken out, not kept in the tree, schematic).
+In the sign-off run of 9b1051b the loop bench took 1,698 s at tt (the transistor run 1,308 s, 764 s of them to the searches' end, and the settling run 919 s for 92,053 steps) and 2,007 s at ff (1,715 s, 977 s and 1,011 s for 93,834 steps), so ff is still over 30 minutes. In that of b5a0427 it took 2,067 s at tt (the transistor run 1,541 s, 924 s of them to the searches' end, and the settling run 1,124 s for 92,053 steps) and 2,499 s at ff (2,053 s, 1,177 s and 1,303 s for 93,834 steps), against 1,711 and 2,117 s in that of d49da50 with the pump started from zero. Neither is under the 30 minutes aimed at in that run, which shares the machine with the other benches; run alone side by side, tt took 1,811 s and ff 2,240 s (loop_two_run). The settling run starts only after the transistor run's searches, and every step of the transistor run is its largest, 6.67 ps, which a longer step can't shorten without moving the ring's rate: the core held in band 5 at tt runs 0.30 % faster at 6.67 ps and 0.90 % faster at 10 ps than at 4 ps (doc/failures.md). The settling run's pump and PFD take about 40 and 32 % of its step time (30 ns runs of the tt settling deck on the cells of db0ae46 with each block taken out, not kept in the tree, schematic).
 
 ### The whole loop
 
@@ -114,18 +114,18 @@ make test     # netlists from the schematics, the unit tests, the whole sign-off
 
 `signoff` is the project's sign-off tool, and the project needs it. signoff judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
 
-The last whole run on record, `.ci/run` on commit b5a0427 in a fresh clone with a read-only copy of the project's shared documents beside it, on 8 cores with an empty HOME, took 43.3 minutes of wall time (from the creation of its venv to the last line of its log), and ended SIGNOFF OPEN with exit status 0. It met lock_tran_tt, bandwidth_tt (4.44 MHz), band_low, band_overlap, divider_margin, divider_margin_mismatch and the three logic rows (9 of 27 rows), the lock check passed, and the logic fault was caught. Every other failing row and the band switch fault stand in `signoff/pending`. The run of ee9ae1b before it took 43.6 minutes with the same figures. Each bench prints its own wall and CPU time as its last line under sign-off, and the table gives them beside the CPU line of the plan's Budgets and the time-out of one run; they sum to 174.0 CPU-minutes. The logic bench prints no time line, and the faults, netlists, unit tests and set-up were not timed in this run; they took 7.7 CPU-minutes in the run of d49da50, measured with GNU time. The longest run, the ff loop, used 42 % of its 100 minutes. The loop, the divider and divider_mc are over their CPU lines (review_r58_cpu_lines).
+The last whole run on record, `.ci/run` on commit 9b1051b in a fresh clone with a read-only copy of the project's shared documents beside it, on 8 cores with an empty HOME, took 35.5 minutes of wall time (from the clone to the last line of its log), and ended SIGNOFF OPEN with exit status 0. It met lock_tran_tt, bandwidth_tt (4.44 MHz), band_low, band_overlap, divider_margin, divider_margin_mismatch and the three logic rows (9 of 27 rows), the lock check passed, and the logic fault was caught. Every other failing row and the band switch fault stand in `signoff/pending`. The runs of ee9ae1b and b5a0427 before it took 43.6 and 43.3 minutes with the same loop figures. Each bench prints its own wall and CPU time as its last line under sign-off, and the table gives them beside the CPU line of the plan's Budgets and the time-out of one run; they sum to 147.4 CPU-minutes. The logic bench prints no time line, and the faults, netlists, unit tests and set-up were not timed in this run; they took 7.7 CPU-minutes in the run of d49da50, measured with GNU time. The longest run, the ff loop, used 33 % of its 100 minutes. The divider, divider_mc and the model bench are over their CPU lines (review_r58_cpu_lines); the model bench's block fit now runs the PFD deck with two zero-phase cycles after each phase, which made it 10.4 CPU-minutes against 7.8 in the run of b5a0427.
 
 | Bench | Wall time at tt, ss, ff | CPU time at tt, ss, ff | CPU-minutes | Budgets line | Time-out of one run |
 |---|---|---|---|---|---|
-| loop | 2,067, 630, 2,499 s (ss stops after the band search) | 2,664, 616, 3,354 s | 110.6 | 100 | 100 min |
-| divider | 577, 561, 637 s | 538, 545, 650 s | 28.9 | 20 | 80 min |
-| divider_mc | 71 to 149 s a sample, 10 samples at tt | 105 to 128 s a sample | 19.6 | 5 | 30 min |
-| model | 142, 150, 201 s | 134, 142, 190 s | 7.8 | 8 | 40 min |
-| ring | 127, 127, 172 s | 118, 116, 190 s | 7.1 | 25 | 30 min |
+| loop | 1,698, 499, 2,007 s (ss stops after the band search) | 2,240, 498, 2,741 s | 91.3 | 100 | 100 min |
+| divider | 454, 428, 472 s | 439, 432, 512 s | 23.1 | 20 | 80 min |
+| divider_mc | 79 to 106 s a sample, 10 samples at tt | 89 to 112 s a sample | 16.6 | 5 | 30 min |
+| model | 226, 209, 224 s | 196, 193, 235 s | 10.4 | 8 | 40 min |
+| ring | 104, 106, 133 s | 105, 102, 157 s | 6.1 | 25 | 30 min |
 | pump | not run in sign-off, since no row reads it | | | 6 | 30 min |
 | logic, faults, netlists, unit tests and set-up | | | not timed (7.7 in the run of d49da50) | 16 (logic and flow) | 10 min (logic) |
-| Total | 2,600 s for the whole of `.ci/run` | | 174.0 for the benches | 200 | |
+| Total | 2,131 s for the whole of `.ci/run` | | 147.4 for the benches | 200 | |
 
 Under sign-off the block benches run at a lower priority than the loop bench, which sets the run's length.
 

@@ -328,10 +328,10 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **The period error read through the carry-over.** The transistor run took the ring's own error less the PFD's as the mean of its last five cycles. With carry-over that difference follows the error of the cycle before, which has not settled by then, and from a +15 ps start it read 1.62 ps where the loop settles to 1.275 ps. The difference is now fitted against the previous cycle's error over the cycles after the step and taken at the zero-charge error.
 
-**The pump bench's charge per picosecond read 25 % under the loop's.** The model's K, the pump bench's vctrl move a picosecond times N times the core's ring slope, gave 0.195 at tt and 0.330 at ff where the transistor fit and both steps gave 0.254 to 0.261 and 0.413 to 0.425 (`make loop-two-run` on the tree of ee9ae1b, schematic). The vctrl capacitance, the PFD's pulse widths and the ring slope agree between the bench and the loop within about 1 %. The bench biases the pump from 100 uA in one unit diode, which puts vbn at 1.054 V at tt and 0.995 V at ff, while bias_beta holds 1.083 and 1.038 V in the core, and its alternating phases (0, 5, −5, 10, ...) leave about 6 % of each comparison's charge to the next reading, whose sign is opposite. The bench's own PFD deck with the core's vbn and two zero-phase cycles after each phase gives 209.9 and 254.8 uV a ps, K 0.257 and 0.433. The pump bench now biases the pump from bias_beta with the 45 tail units' gate load on vbn and follows each compared phase with two cycles at zero phase, counting the charge of all three less the zero-phase charge of the two: `python3 benches/pump.py` (cells of this tree, schematic) gives 210.8, 252.3 and −1280 uV a ps at tt, ff and ss (ss has no valid gain, pump_corners), and `make blocks` carries 210.8 and 252.3 into the model's parameters. The stronger bias also raised the trim DAC's step to 33.5 nA at tt and 35.1 nA at ff, and lowered static_offset_ps at tt from 11.88 to 9.69 ps.
+**The pump bench's charge per picosecond read 25 % under the loop's.** The model's K, the pump bench's vctrl move a picosecond times N times the core's ring slope, gave 0.195 at tt and 0.330 at ff where the transistor fit and both steps gave 0.254 to 0.261 and 0.413 to 0.425 (`make loop-two-run` on the tree of ee9ae1b, schematic). The vctrl capacitance, the PFD's pulse widths and the ring slope agree between the bench and the loop within about 1 %. The bench biases the pump from 100 uA in one unit diode, which puts vbn at 1.054 V at tt and 0.995 V at ff, while bias_beta holds 1.083 and 1.038 V in the core, and its alternating phases (0, 5, −5, 10, ...) leave about 6 % of each comparison's charge to the next reading, whose sign is opposite. The bench's own PFD deck with the core's vbn and two zero-phase cycles after each phase gives 209.9 and 254.8 uV a ps, K 0.257 and 0.433. The pump bench now biases the pump from bias_beta with the 45 tail units' gate load on vbn and follows each compared phase with two cycles at zero phase, counting the charge of all three less the zero-phase charge of the two: `python3 benches/pump.py` (cells of 9b1051b, schematic) gives 210.8, 252.3 and −1280 uV a ps at tt, ff and ss (ss has no valid gain, pump_corners), and `make blocks` carries 210.8 and 252.3 into the model's parameters. The stronger bias also raised the trim DAC's step to 33.5 nA at tt and 35.1 nA at ff, and lowered static_offset_ps at tt from 11.88 to 9.69 ps.
 
-**The ff block fit stopped on a stale ring.** `make blocks CORNER=ff` stopped because the tanh curve missed band 8's point at 0.6 V by 0.55 % against its 0.5 %. That point now starts only with a kick and reads 2.8585 GHz where the committed parameters held 2.8939 GHz; run 15 ns from a kick, from a kick at the bias's own point and from forced nodes at the bias's point (ring deck at ff, band 8, 0.6 V, schematic), the ring settles at 2.857 to 2.860 GHz in all three, so the old figure was a start that had not settled, on cells before the bank's gate resistors. Band 8 at ff rises 4.4 % from 0.6 to 0.9 V and 4.6 % from 1.2 to 1.5 V but only 2.9 % from 1.5 to 1.8 V: it saturates sooner above the centre than below it, which one symmetric span can't follow. The model's ring now has a span below and a span above V_MID (0.2123 and 0.1156 at ff, 0.0763 and 0.0737 at tt), the fit keeps its 0.5 % tolerance, and model/params_ff.svh is generated again. Its bands also moved by up to 3.3 % (band 0: 4.5328 to 4.3847 GHz), since it was last made before the bank's gate resistors.
+**The ff block fit stopped on a stale ring.** `make blocks CORNER=ff` stopped because the tanh curve missed band 8's point at 0.6 V by 0.55 % against its 0.5 %. That point now starts only with a kick and reads 2.8585 GHz where the committed parameters held 2.8939 GHz; run 15 ns from a kick, from a kick at the bias's own point and from forced nodes at the bias's point (the ring bench's deck at ff, band 8, 0.6 V, on the cells of 9b1051b, schematic, runs outside the tree), the ring settles at 2.857 to 2.860 GHz in all three, so the old figure was a start that had not settled, on cells before the bank's gate resistors. Band 8 at ff moves 4.4, 4.4, 4.6 and 3.1 % of its centre over the 0.3 V steps from 0.6 to 1.8 V (`make blocks CORNER=ff` on the cells of 9b1051b, schematic): it saturates sooner above the centre than below it, which one symmetric span can't follow. The model's ring now has a span below and a span above V_MID (0.2123 and 0.1156 at ff, 0.0763 and 0.0737 at tt, from the same runs), the fit keeps its 0.5 % tolerance, and model/params_ff.svh is generated again. Its bands also moved by up to 3.3 % (band 0: 4.5328 to 4.3847 GHz), since it was last made before the bank's gate resistors.
 
-**The step comparison started the model from the ring's own error, not from its distance to lock.** The model's step_20ps case was started at the transistor run's ring error on edge 1 (23.22 ps at tt, 8.42 ps at ff), but the transistor loop settles where its ring runs 11.85 ps (tt) and 33.45 ps (ff) a cycle short of the reference, the mux path's mismatch, while the model settles near its PFD offset. At ff the model therefore started 15.8 ps from its own lock where the transistors started 41.9 ps from theirs, its error two cycles after the step fell to 0.3 ps, and step_error_pct, read against that error, gave 1,685 % (`make loop-two-run CORNER=ff` on this tree, schematic, with the pump bench's new gain). The model now starts from the transistor run's ring error less the one it settles to, plus the model's own settled ring error, found from a first model run: 171.7 % at ff and 74.1 % at tt, the same sequences read again.
+**The step comparison started the model from the ring's own error, not from its distance to lock.** The model's step_20ps case was started at the transistor run's ring error on edge 1 (23.22 ps at tt, 8.42 ps at ff), but the transistor loop settles where its ring runs 11.85 ps (tt) and 33.45 ps (ff) a cycle short of the reference, the mux path's mismatch, while the model settles near its PFD offset. At ff the model therefore started 15.8 ps from its own lock where the transistors started 41.9 ps from theirs, its error two cycles after the step fell to 0.3 ps, and step_error_pct, read against that error, gave 1,685 % (`make loop-two-run CORNER=ff`, schematic, on the tree that became 9b1051b, before the model's start was mended and with the pump bench's new gain). The model now starts from the transistor run's ring error less the one it settles to, plus the model's own settled ring error, found from a first model run: 171.7 % at ff and 74.1 % at tt, the model run again on the printed transistor sequences of those runs (a script outside the tree).
 
-**One straight carry could not follow the core's replaced edge.** The model carried one slope of the core's replaced-edge curve, fitted between −5 and 50 ps of reference offset. At tt the sweep's new phase rises 0.57 ps a ps for a reference 15 to 35 ps early and 0.03 ps a ps for a later one, and the fit gave 0.068, so the model alternated far less than the transistor run's first cycles, whose PFD errors of +25 to +33 ps land on the steep side. At ff the fit's span took in the point at 43.7 ps, where the window's close already bends the curve to 20.95 ps, and gave 0.449, where the points at 3.9 and 23.9 ps give 0.12, so the model alternated more than the transistors. The loop bench now gives the model the core's sweep point by point, straight between points and along the end segments beyond them (tb/nipsy_tb.sv, +curve_points), and the straight slope only where there is no sweep: on the same transistor sequences step_error_pct falls to 65.6 % at tt and 23.0 % at ff.
+**One straight carry could not follow the core's replaced edge.** The model carried one slope of the core's replaced-edge curve, fitted between −5 and 50 ps of reference offset. At tt the sweep's new phase rises 0.57 ps a ps for a reference 15 to 35 ps early and 0.03 ps a ps for a later one, and the fit gave 0.068, so the model alternated far less than the transistor run's first cycles, whose PFD errors of +25 to +33 ps land on the steep side. At ff the fit's span took in the point at 43.7 ps, where the window's close already bends the curve to 20.95 ps, and gave 0.449, where the points at 3.9 and 23.9 ps give 0.12, so the model alternated more than the transistors. The loop bench now gives the model the core's sweep point by point, straight between points and along the end segments beyond them (tb/nipsy_tb.sv, +curve_points), and the straight slope only where there is no sweep: step_error_pct falls to 65.61 % at tt and 22.92 % at ff (the sign-off run of 9b1051b, transistor run on the schematic against the model).
