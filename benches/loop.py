@@ -808,9 +808,10 @@ SETTLING_WARMUP = 80e-9       # the tt core's bias is within 0.1 % by 60 ns; the
 SETTLING_EDGES = 47          # edges 0 to 46; edge 46 ends the cycle whose vctrl move the -20 ps step reads
 SETTLING_STEP_EDGE = 20      # the +20 ps step, after 19 cycles of settling
 SETTLING_DOWN_EDGE = 45      # the -20 ps step, after the held stretch of edges 25 to 44
-SETTLING_AIM = -80e-12       # the settling run's ring starts this much a cycle fast of N f_ref
+SETTLING_AIM = -90e-12       # the settling run's ring starts this much a cycle fast of N f_ref
 # The start is fast, so that the first references come late into the mux window. A reference more than
 # about 50 ps early stops these cells' ring until it falls (make review-r1), and a start 70 ps slow did so.
+# The lock itself can lie 20 ps a cycle fast (tt, band 7), and an 80 ps aim then started only 49.3 ps from it.
 K_SPREAD = 20.0              # % by which K from the settling and both steps may differ
 CURVE_SPAN = (-5e-12, 50e-12)  # reference offsets from the ring's edge around the loop's lock point
 

@@ -44,6 +44,21 @@ HBTS = {
     "xstage3": [("n3n", "em"), ("n3p", "em"), ("n3n", "ex"), ("n3p", "ex")],
 }
 
+# tap_buf on stage 3 as the core loads it, in a run of its own on the ring run's waveforms
+TAP_PORTS = "tap_in_p tap_in_n tap_out_p tap_out_n tap_vbn vcct vss"
+TAP_HBTS = {
+    "Q1": ("xtap.cn", "xtap.e"),
+    "Q2": ("xtap.cp", "xtap.e"),
+    "Q3": ("xtap.vcas", "xtap.fp"),
+    "Q4": ("xtap.vcas", "xtap.fn"),
+    "Q5": ("tap_out_n", "xtap.cn"),
+    "Q6": ("tap_out_p", "xtap.cp"),
+}
+INJECTORS = 3
+INJECTOR_DROP = 1.05      # the injectors' channels sit near the ilfd's rail, 1.45 V at tt
+TAP_SIDE_LOAD = "10f"     # sel_retime's clock followers and the wiring, each side
+PWL_POINTS = 6            # time-value pairs a deck line
+
 
 # Measurements
 
@@ -236,6 +251,21 @@ def temperature_margin_pct(cold, hot):
     return 100.0 * min(margins)
 
 
+def least_vce(vce, devices):
+    """(least Vce in V, device) over the samples of each device's column."""
+    vce = np.asarray(vce, dtype=float)
+    devices = list(devices)
+    if vce.ndim != 2 or vce.shape[0] < 1:
+        raise ValueError("Vce must be a table of samples by devices")
+    if vce.shape[1] != len(devices) or not devices:
+        raise ValueError(f"{vce.shape[1]} Vce columns for {len(devices)} devices")
+    if not np.all(np.isfinite(vce)):
+        raise ValueError("a Vce sample is NaN or infinite")
+    lows = vce.min(axis=0)
+    worst = int(np.argmin(lows))
+    return float(lows[worst]), devices[worst]
+
+
 # Deck
 
 def code_bits(band):
@@ -319,12 +349,79 @@ def deck(band, vctrl, kick=False, bias_point=None, step_to=None, temp=None):
         for collector, emitter in pairs:
             vectors.append(f"v({ring_node(stage, collector)})-v({ring_node(stage, emitter)})")
     vectors += ["i(vring)", "i(vcc)", "i(vpu)", "i(vpr)"]
+    vectors += ["v(vbn)"]
     lines += [
         "wrdata ring.txt " + " ".join(vectors),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def pwl(name, node, time_s, values):
+    """A PWL voltage source on node through the given points, a few to a line."""
+    pairs = [f"{t:.6e} {v:.6f}" for t, v in zip(time_s, values)]
+    lines = [f"{name} {node} 0 PWL("]
+    lines += ["+ " + " ".join(pairs[k:k + PWL_POINTS]) for k in range(0, len(pairs), PWL_POINTS)]
+    lines += ["+ )"]
+    return lines
+
+
+def tap_deck(data, temp=None):
+    """tap_buf driven by stage 3 and vbn of a ring run's wrdata, loaded on out_p and out_n as in the core.
+
+    Sources copy the ring's nodes, as ideal controlled sources would in the ring's own deck, but
+    in a run of their own, so that tap_buf takes no part in the ring's operating point, whose
+    convergence decides the ring's start.
+    """
+    c = spice.corner()
+    time_s = data[:, 0]
+    rising = np.concatenate(([True], np.diff(time_s) > 0))
+    columns = data[rising, 1::2]
+    time_s = time_s[rising]
+    lines = [
+        "tap_buf on the ring's stage 3",
+        spice.header(),
+        "" if temp is None else f"* the ring run's own temperature\n.temp {temp:g}",
+        spice.cells(["tap_buf"]),
+        "",
+        "* stage 3 and the bias as the ring run gave them, tap_buf on a supply of its own",
+        *pwl("vin_p", "tap_in_p", time_s, columns[:, 4]),
+        *pwl("vin_n", "tap_in_n", time_s, columns[:, 5]),
+        *pwl("vbias", "tap_vbn", time_s, columns[:, -1]),
+        f"vcct vcct 0 {c['vdd']}",
+        "vss vss 0 0",
+        f"xtap {TAP_PORTS} tap_buf",
+        "",
+        "* the ilfd's injector gates and its own input wiring on out_p",
+        f"vinj inj_channel 0 {c['vdd'] - INJECTOR_DROP:.4f}",
+    ]
+    lines += [f"xinj{k} inj_channel tap_out_p inj_channel vss sg13_hv_nmos w=7u l=0.45u ng=2 m=1 "
+              "as=2.38p ad=1.33p ps=15.36u pd=7.76u" for k in range(1, INJECTORS + 1)]
+    lines += [
+        "xinj_wire tap_out_p vss cparasitic C=20f",
+        "",
+        "* sel_retime's clock followers and wiring",
+        f"xload_p tap_out_p vss cparasitic C={TAP_SIDE_LOAD}",
+        f"xload_n tap_out_n vss cparasitic C={TAP_SIDE_LOAD}",
+        "",
+        ".options method=trap",
+        f".tran 1p {time_s[-1]:.6e} 0 {TMAX}",
+        ".control",
+        "run",
+        "wrdata tap.txt " + " ".join(f"v({collector})-v({emitter})" for collector, emitter in TAP_HBTS.values()),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def tap_vce(folder, temp=None):
+    """tap_buf's least Vce in V after SETTLE, with its device, on the ring run in folder."""
+    spice.run(tap_deck(spice.read_wrdata(folder / "ring.txt"), temp), folder, "tap")
+    data = spice.read_wrdata(folder / "tap.txt")
+    keep = data[:, 0] >= SETTLE
+    return least_vce(data[keep, 1::2], TAP_HBTS)
 
 
 def run_point(folder, band, vctrl, step_to=None, temp=None):
@@ -366,6 +463,7 @@ def simulate(band, vctrl, temp=None):
     # stopped ring: a failed band point
     if len(crossings(time_s[keep], diff[keep])) < 3:
         return dict(band=band, vctrl=vctrl, temp=temp, stopped=True, seconds=elapsed)
+    tap_low, tap_device = tap_vce(folder, temp)
 
     steps = np.gradient(time_s)[keep]
     result = dict(
@@ -376,6 +474,8 @@ def simulate(band, vctrl, temp=None):
         freq=frequency(time_s, diff, SETTLE),
         swing=min(swing(nodes[keep, k]) for k in range(6)),
         vce=float(vce[keep].min()),
+        tap_vce=tap_low,
+        tap_device=tap_device,
         power=-float(np.sum(i_ring[keep] * steps) / np.sum(steps)) * c["vdd"],
         bias_power=-float(i_bias[keep].mean()) * c["vdd"],
         tail_unit=-float(i_unit[keep].mean()),
@@ -388,14 +488,17 @@ def simulate(band, vctrl, temp=None):
 
 
 def vctrl_step(band, v_from, v_to):
-    """The ring's frequency by period through a vctrl step; returns times, frequencies and the time constant."""
+    """The ring's frequency by period through a vctrl step.
+
+    Returns times, frequencies, the time constant and tap_buf's least Vce with its device.
+    """
     folder = spice.workdir("ring") / f"step_b{band:02d}"
     run_point(folder, band, v_from, step_to=v_to)
     data = spice.read_wrdata(folder / "ring.txt")
     time_s, nodes = data[:, 0], data[:, 1:13:2]
     keep = time_s >= SETTLE
     mids, freqs = frequency_track(time_s[keep], nodes[keep, 4] - nodes[keep, 5])
-    return mids, freqs, step_time_constant(mids, freqs, STEP_AT, rising=v_to > v_from)
+    return mids, freqs, step_time_constant(mids, freqs, STEP_AT, rising=v_to > v_from), tap_vce(folder)
 
 
 def stage_delays(edges):
@@ -425,6 +528,13 @@ def stage_delays(edges):
     d3 = after(n3, n2)
     d1 = period / 2 - d2 - d3
     return (d1, d2, d3)
+
+
+def print_tap_least(points):
+    """Print the least of tap_buf's Vce over (Vce, device, point) triples, with its device and point."""
+    low, device, point = min(points, key=lambda p: p[0])
+    print(f"ring: tap_buf's least Vce is {device}'s, at {point}")
+    print(f"tap_buf_vce_min_v = {low:.3f}")
 
 
 def main():
@@ -467,7 +577,8 @@ def main():
             d1, d2, d3 = (1e12 * d for d in r["delays"])
             print(f"band {r['band']:2d} vctrl {r['vctrl']:.2f}: {r['freq'] / 1e9:.3f} GHz, "
                   f"swing {1e3 * r['swing']:.0f} mV, vce {r['vce']:.2f} V, "
-                  f"delays {d1:.1f} {d2:.1f} {d3:.1f} ps, {r['seconds']:.1f} s", flush=True)
+                  f"delays {d1:.1f} {d2:.1f} {d3:.1f} ps, tap_buf vce {r['tap_vce']:.3f} V ({r['tap_device']}), "
+                  f"{r['seconds']:.1f} s", flush=True)
 
     # report stopped points
     # A band's range is unknown once one of its points has stopped, so the band figures are
@@ -481,12 +592,14 @@ def main():
 
     # band figures
     every = list(results.values())
+    taps = [(r["tap_vce"], r["tap_device"], f"band {r['band']} vctrl {r['vctrl']:.2f}") for r in every]
     by_band = {band: [results[(band, v)]["freq"] for v in vctrls] for band in bands}
     ranges = [(min(by_band[band]), max(by_band[band])) for band in bands]
     print(f"f_low_ghz = {min(r[0] for r in ranges) / 1e9:.3f}")
     print(f"f_high_ghz = {max(r[1] for r in ranges) / 1e9:.3f}")
     print(f"band_overlap_pct = {band_overlap(ranges):.2f}")
     if args.signoff:
+        print_tap_least(taps)
         print(f"transient_s = {np.mean([r['seconds'] for r in every]):.1f}")
         return 0
 
@@ -546,6 +659,10 @@ def main():
                 print(f"stopped: band {band} vctrl {v:.4f} at {t:g} C")
             print(f"stopped_points = {len(stopped)}")
             return 1
+        for (band, v, t), r in sorted(checked.items()):
+            print(f"band {band:2d} vctrl {v:.4f} at {t:g} C: {r['freq'] / 1e9:.4f} GHz, "
+                  f"tap_buf vce {r['tap_vce']:.3f} V ({r['tap_device']})", flush=True)
+            taps.append((r["tap_vce"], r["tap_device"], f"band {band} vctrl {v:.4f} at {t:g} C"))
         margins = []
         for band in temp_bands:
             cold, hot = ([checked[(band, v, t)]["freq"] for v in ends] for t in TEMPS)
@@ -557,11 +674,14 @@ def main():
 
     # the frequency's time constant after a vctrl step, which the loop gain needs well within a reference period
     v_from, v_to = searches.V_MID - STEP_SIZE / 2, searches.V_MID + STEP_SIZE / 2
-    mids, freqs, tau = vctrl_step(STEP_BAND, v_from, v_to)
+    mids, freqs, tau, (tap_low, tap_device) = vctrl_step(STEP_BAND, v_from, v_to)
+    print(f"ring: vctrl step in band {STEP_BAND}: tap_buf vce {tap_low:.3f} V ({tap_device})", flush=True)
+    taps.append((tap_low, tap_device, f"the vctrl step in band {STEP_BAND}"))
     shown = [(t, f) for t, f in zip(mids, freqs) if t >= STEP_AT - 1e-9][::3]
     print(f"ring: band {STEP_BAND}, vctrl {v_from:.4f} to {v_to:.4f} V at {STEP_AT * 1e9:.1f} ns, frequency by period: "
           + ", ".join(f"{f / 1e9:.4f} GHz at {t * 1e9:.2f} ns" for t, f in shown))
     print(f"vctrl_tau_ns = {tau * 1e9:.3f}")
+    print_tap_least(taps)
     return 1 if outside else 0
 
 

@@ -5,7 +5,7 @@ import numpy as np
 import measure
 
 TAUS = np.linspace(0.2e-9, 8e-9, 391)   # candidate vctrl time constants, 20 ps apart
-SKIP = 0.3e-9                           # points this close after a step carry the band switch
+SKIP = 0.7e-9                           # the band switch turns over in about 0.5 ns, and the period across it is disturbed
 DISTINCT = 10e-3                        # vctrl points closer than this are one point
 
 

@@ -365,3 +365,85 @@ b=0
 m=1}
 C {devices/lab_pin.sym} -400 620 0 0 {name=p90 sig_type=std_logic lab=band3}
 C {devices/lab_pin.sym} -400 680 0 0 {name=p91 sig_type=std_logic lab=g3}
+T {Bleed resistors. An off switch leaves its capacitor's plate floating, and a plate charged up by the power-up ramp made the ring 1.5 % faster than one left at 0 V by a band change, so each plate returns to vss through 25k. They settle a plate within about 1 ns and draw no current in either state.} -450 800 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} -100 950 0 0 {name=R5
+w=0.5e-6
+l=8e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} -100 920 0 0 {name=p92 sig_type=std_logic lab=s0p}
+C {devices/lab_pin.sym} -100 980 0 0 {name=p93 sig_type=std_logic lab=vss}
+T {25k: 16 squares of rhigh, as the gate resistors; a longer one's own capacitance slowed the ring 3.8 %} -60 900 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} -200 950 0 0 {name=R6
+w=0.5e-6
+l=8e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} -200 920 0 0 {name=p94 sig_type=std_logic lab=s1p}
+C {devices/lab_pin.sym} -200 980 0 0 {name=p95 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} -300 950 0 0 {name=R7
+w=0.5e-6
+l=8e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} -300 920 0 0 {name=p96 sig_type=std_logic lab=s2p}
+C {devices/lab_pin.sym} -300 980 0 0 {name=p97 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} -400 950 0 0 {name=R8
+w=0.5e-6
+l=8e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} -400 920 0 0 {name=p98 sig_type=std_logic lab=s3p}
+C {devices/lab_pin.sym} -400 980 0 0 {name=p99 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} -500 950 0 0 {name=R9
+w=0.5e-6
+l=8e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} -500 920 0 0 {name=p100 sig_type=std_logic lab=s0n}
+C {devices/lab_pin.sym} -500 980 0 0 {name=p101 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} -600 950 0 0 {name=R10
+w=0.5e-6
+l=8e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} -600 920 0 0 {name=p102 sig_type=std_logic lab=s1n}
+C {devices/lab_pin.sym} -600 980 0 0 {name=p103 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} -700 950 0 0 {name=R11
+w=0.5e-6
+l=8e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} -700 920 0 0 {name=p104 sig_type=std_logic lab=s2n}
+C {devices/lab_pin.sym} -700 980 0 0 {name=p105 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} -800 950 0 0 {name=R12
+w=0.5e-6
+l=8e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} -800 920 0 0 {name=p106 sig_type=std_logic lab=s3n}
+C {devices/lab_pin.sym} -800 980 0 0 {name=p107 sig_type=std_logic lab=vss}

@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} -90 0 0 0 {name=l2 sig_type=std_logic lab=arm}
 C {devices/lab_pin.sym} -90 20 0 0 {name=l3 sig_type=std_logic lab=rst_n}
 C {devices/lab_pin.sym} 90 -20 0 1 {name=l4 sig_type=std_logic lab=qu}
 C {devices/lab_pin.sym} 90 0 0 1 {name=l5 sig_type=std_logic lab=qu_n}
-T {D at arm: an edge counts only while armed} -60 -70 0 0 0.2 0.2 {}
+T {D at arm: an edge counts only while armed, and one while disarmed loads 0} -60 -70 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 420 0 0 0 {name=x2 VDD=vddl VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 330 -20 0 0 {name=l6 sig_type=std_logic lab=ring_cmos}
 C {devices/lab_pin.sym} 330 0 0 0 {name=l7 sig_type=std_logic lab=arm}
@@ -49,14 +49,28 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l20 sig_type=std_logic lab=both_n}
 C {devices/lab_pin.sym} 460 600 0 1 {name=l21 sig_type=std_logic lab=both_dly_n}
 T {reset delay: 400 ps overlap, so the pump's 2.5 V switch path is fully on and linear} 360 530 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 840 600 0 0 {name=x7 VDD=vddl VSS=vss prefix=sg13g2_ }
-C {devices/lab_pin.sym} 780 580 0 0 {name=l22 sig_type=std_logic lab=arm}
+C {devices/lab_pin.sym} 780 580 0 0 {name=l22 sig_type=std_logic lab=arm_fall_n}
 C {devices/lab_pin.sym} 780 620 0 0 {name=l23 sig_type=std_logic lab=both_dly_n}
 C {devices/lab_pin.sym} 900 600 0 1 {name=l24 sig_type=std_logic lab=rst}
-T {arm low clears both flops} 780 530 0 0 0.2 0.2 {}
+T {clear after both edges, or once after arm falls; never held by arm} 780 530 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1260 600 0 0 {name=x8 VDD=vddl VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l25 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 1300 600 0 1 {name=l26 sig_type=std_logic lab=rst_n}
 T {reset polarity for the flops} 1200 530 0 0 0.2 0.2 {}
+T {clear after arm falls} 0 720 0 0 0.4 0.4 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 800 0 0 {name=x11 VDD=vddl VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} -40 800 0 0 {name=l71 sig_type=std_logic lab=arm}
+C {devices/lab_pin.sym} 40 800 0 1 {name=l72 sig_type=std_logic lab=arm_n}
+T {The flops are not held in reset while arm is low, because arm's release through reset recovery took about 600 ps at ss and both flops then set together. A lone edge's pulse ends here instead.} -60 850 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 420 800 0 0 {name=x12 VDD=vddl VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} 380 800 0 0 {name=l73 sig_type=std_logic lab=arm}
+C {devices/lab_pin.sym} 460 800 0 1 {name=l74 sig_type=std_logic lab=arm_dly}
+T {pulse width, as long as the reset delay} 360 760 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 840 800 0 0 {name=x13 VDD=vddl VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} 780 780 0 0 {name=l75 sig_type=std_logic lab=arm_n}
+C {devices/lab_pin.sym} 780 820 0 0 {name=l76 sig_type=std_logic lab=arm_dly}
+C {devices/lab_pin.sym} 900 800 0 1 {name=l77 sig_type=std_logic lab=arm_fall_n}
+T {low from arm's fall until the delayed arm falls} 780 760 0 0 0.2 0.2 {}
 T {first-edge flop} 0 1080 0 0 0.4 0.4 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1200 0 0 {name=x9 VDD=vddl VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} -90 1180 0 0 {name=l27 sig_type=std_logic lab=qd}
@@ -124,3 +138,12 @@ C {devices/lab_pin.sym} 1260 2350 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1680 2320 0 0 {name=CP17 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 1680 2290 0 1 {name=l69 sig_type=std_logic lab=ring_first_n}
 C {devices/lab_pin.sym} 1680 2350 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 2320 0 0 {name=CP18 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 2100 2290 0 1 {name=l78 sig_type=std_logic lab=arm_n}
+C {devices/lab_pin.sym} 2100 2350 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 2580 0 0 {name=CP19 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 0 2550 0 1 {name=l80 sig_type=std_logic lab=arm_dly}
+C {devices/lab_pin.sym} 0 2610 0 1 {name=l81 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 420 2580 0 0 {name=CP20 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 420 2550 0 1 {name=l82 sig_type=std_logic lab=arm_fall_n}
+C {devices/lab_pin.sym} 420 2610 0 1 {name=l83 sig_type=std_logic lab=vss}

@@ -212,7 +212,7 @@ The first loops at tt and ff, and the blocks at ss, were read against the change
      - The PFD loses its gain at ss.
      - serious
      - Flops that take arm as their data and clear themselves.
-     - Not built in this design (review_r12_corners, pump_corners).
+     - Built: the PFD's flops take arm as their data, their own AND clears them through the reset delay, and a pulse as long as that delay after arm falls clears a lone edge's flop. The pump bench (benches/pump.py on the cells of this change, schematic) gives 212.2, 205.7 and 249.2 uV of vctrl a picosecond at tt, ss and ff (0.343, 0.371 and 0.359 fC/ps), ref_first right at every corner, reset overlaps of 517, 734 and 378 ps and static offsets of 9.73, 2.20 and 9.73 ps. The tt and ff loops in two runs hold 20 of 20 cycles with it (make loop-two-run). ``make review-r12`` now takes each corner's codes from the core's own searches (review_r12_corners while its corners are not all run).
    * - R27
      - The pump has a dead zone at ss.
      - serious
@@ -302,7 +302,7 @@ The band switches behind gate resistors, the loaded ring against the whole core 
      - The injectors' gates sit on tap_buf's collectors, which reach stage 3 through the pair's base-collector capacitance alone. The ring ran 2.0 % apart at tt with the ilfd locked in one state or the other, a band search that steps codes within one run timed band 5 at tt 2.1 % and band 0 at ss 3.2 % under the core held in that band, and the injectors, half on at tap_buf's balanced common mode, moved the ilfd's rate by 8 to 15 %.
      - serious
      - tap_buf gets a cascode, which leaves two junctions between the divider's nodes and the ring. The injectors' gate level is set for the ilfd's tracking instead of at tap_buf's balanced common mode.
-     - Not built. A band-step case of ``make review-r23`` will cover it, in which codes stepped within one run must land within 0.1 % of the band held from its start at tt, ss and ff and the warm-up search's timings within 0.2 % of the held core, together with the divider's tracking case of R4 (ring_deck_agreement, review_r4_tracking).
+     - Built, and the cause was elsewhere. With tap_buf cascoded, ``make review-r23`` at tt still timed the core stepped through 8, 4, 6, 7 and 6 1.78 % under band 6 held from its start. The band switches left their capacitors' plates floating, and a run started from zero charges an off plate to about 1.6 V through its capacitor, where a plate left by a band change sits at 0 V, which ran the ring 1.5 % faster (doc/failures.md). Each plate now returns to vss through 25 kΩ in osc_bank. ``make review-r23`` at ff (schematic) then gives a band step of −0.0014 % through 8, 12, 10, 11 and 11 and the search's trials within 0.021 % of the core held in each band. The divider's lock margin stays at 7.50 % at tt (divider --signoff), and its tracking is printed at every corner (review_r4_tracking, which stays open with R51). The injectors' gate levels are unchanged, vcc and 350 mV under it, because the level that centres the lock range needs R51's measure, which is not built (review_r51_lock_centre).
    * - R42
      - One transistor loop run took 2,769 to 3,624 s at tt and from 3,506 s to beyond the bench's 75-minute limit at ff for about 89,000 steps, and the whole CI run took 58 to 60 minutes on 8 cores. The result is decided by the 160 ns warm-up and its search history, and the bias limit, the PFD with its own clear and each ring attempt broke the tt loop through its start rather than its lock.
      - serious
@@ -357,7 +357,7 @@ The specification, the plan as changed for the two-run loop, R1 to R45, the pend
      - With stage 3's high level near vcc, tap_buf's emitters sit one Vbe below it, while the swing and two Vce of 0.4 V need 1.1 V. Vbe is about 0.95 V cold and 0.75 V hot, which leaves the pair and the cascode 0.45 V when hot, where both saturate and a forward-biased cascode junction reopens the path that R41 closes.
      - serious
      - A follower pair ahead of the cascoded pair gives two Vbe of headroom, and its current is counted in tap_buf's 1.3 mW line. The replica tap buffer on the reference path uses the same circuit, because the static PFD offset already takes −10 ps of its ±12 ps.
-     - Not built. The ring bench will print tap_buf's least Vce at every corner and crossing, and the band-step case of R41 also covers it. The case has no row in the pending list yet.
+     - Built: tap_buf's follower pair drives a cascoded pair whose bases sit 175 mV under vcc, four units in all, 1.14 mW at tt (benches/divider.py). The ring bench drives a copy of tap_buf from stage 3 through ideal buffers and prints its least Vce: 0.612, 0.515 and 0.673 V at tt, ss and ff (benches/ring.py --signoff, schematic), each in Q1 at band 0 and 0.6 V; ``make crossings`` prints it at the four crossing cases, which were not run for this change. Neither PFD path passes a tap buffer, because sel_gen's followers take both compared edges, so the reference path has no replica of tap_buf to change.
    * - R50
      - The specification allows only the oscillator and dividers to be behavioural, but the plan also made sel_gen behavioural. On transistors the gain at 40 to 80 ps of error was half that at 4 to 6 ps, the PFD's reading alternated by ±10 ps above 40 ps and the clean replacement range is about 45 ps wide, whereas a behavioural window and gate started 50 ps off fits about 4 MHz against the transistors' 1.9 MHz and cannot fail as the tt loop did.
      - serious

@@ -30,7 +30,8 @@ RING_V0 = 1.2
 # Settling run's layout in the loop bench
 SETTLING_EDGES = loop.SETTLING_EDGES
 SETTLING_STEPS = [(loop.SETTLING_STEP_EDGE, 20.0), (loop.SETTLING_DOWN_EDGE, -20.0)]
-SETTLING_START = loop.SETTLING_AIM / PS
+# a start inside the model's quarter-period window, which the sequences here don't clamp
+SETTLING_START = -80.0
 HELD = slice(loop.SETTLING_STEP_EDGE + 5, loop.SETTLING_DOWN_EDGE)
 
 

@@ -262,3 +262,164 @@ def test_arm_margins_reject_garbled_input(change):
     arguments.update(change)
     with pytest.raises(ValueError):
         pfd_gain.arm_margins(**arguments)
+
+
+# start aims
+
+def test_start_targets_follow_the_aims():
+    for n in (24, 27, 30):
+        for target, aim in zip(pfd_gain.start_targets(n), pfd_gain.AIMS):
+            assert n / target - T_REF == pytest.approx(aim, abs=0.01 * PS)
+
+
+def test_fast_aim_gives_the_higher_rate():
+    fast, slow = pfd_gain.start_targets(30)
+    assert pfd_gain.AIMS[0] < pfd_gain.AIMS[1]
+    assert fast > slow
+
+
+def test_aims_leave_room_for_the_replaced_edge_and_keep_the_slow_side_short():
+    # the free-running error moves by about 0.9 of the aims' spread, a ladder step by up to 6 ps a
+    # cycle more either way, and it reads up to 30 ps slower than the aim
+    fast, slow = pfd_gain.AIMS
+    assert 0.9 * (slow - fast) >= pfd_gain.LEAST_DIFFERENCE + 2 * 6 * PS
+    assert slow + 30 * PS <= 25 * PS
+
+
+# ladder code of a searched vctrl
+
+LADDER = pfd_gain.searches
+
+
+def tap(code, vdd=2.5):
+    return (LADDER.LADDER_ZERO + LADDER.LADDER_STEP * code) * vdd / 2.5
+
+
+def test_nearest_preset_of_a_tap_is_its_code():
+    for code in (0, 1, 64, 89, 127):
+        assert pfd_gain.nearest_preset(tap(code), 2.5) == code
+
+
+@pytest.mark.parametrize("fraction, code", [(0.4, 64), (0.6, 65), (-0.4, 64), (-0.6, 63)])
+def test_nearest_preset_rounds_to_the_nearer_tap(fraction, code):
+    assert pfd_gain.nearest_preset(tap(64 + fraction), 2.5) == code
+
+
+def test_nearest_preset_of_the_midpoint():
+    assert pfd_gain.nearest_preset(LADDER.V_MID, 2.5) == LADDER.MIDPOINT
+
+
+@pytest.mark.parametrize("vdd", [2.375, 2.625])
+def test_nearest_preset_follows_the_supply(vdd):
+    # 5 % on a 1.2 V tap is about 6 codes
+    for code in (20, 64, 100):
+        assert pfd_gain.nearest_preset(tap(code, vdd), vdd) == code
+    assert pfd_gain.nearest_preset(tap(64), vdd) != 64
+
+
+@pytest.mark.parametrize("vctrl, code", [(0.0, 0), (0.55, 0), (1.85, 127), (3.3, 127)])
+def test_nearest_preset_stays_on_the_ladder(vctrl, code):
+    assert pfd_gain.nearest_preset(vctrl, 2.5) == code
+
+
+@pytest.mark.parametrize("vctrl, vdd", [(np.nan, 2.5), (np.inf, 2.5), ("garbled", 2.5), (None, 2.5),
+                                        (1.2, 0.0), (1.2, -2.5), (1.2, np.nan), (1.2, None)])
+def test_nearest_preset_refuses_a_garbled_input(vctrl, vdd):
+    with pytest.raises(ValueError):
+        pfd_gain.nearest_preset(vctrl, vdd)
+
+
+# runs without waveforms
+
+FOUND = (np.zeros(3), {}, 1 * NS, dict(band=7, vctrl=1.2), 63)
+
+
+def test_two_finished_runs_give_no_failure():
+    assert pfd_gain.run_failures(30, dict(a=FOUND, b=FOUND)) == []
+
+
+@pytest.mark.parametrize("outcomes", [
+    dict(a=pfd_gain.searches.OutOfRange("no band reaches 3.0000 GHz"), b=FOUND),
+    dict(a=FOUND, b=pfd_gain.searches.OutOfRange("no band reaches 3.0000 GHz")),
+])
+def test_out_of_range_run_fails_its_ratio(outcomes):
+    failures = pfd_gain.run_failures(30, outcomes)
+    assert len(failures) == 1
+    assert "N = 30" in failures[0] and "out of range" in failures[0]
+
+
+def test_both_runs_out_of_range_give_two_failures():
+    error = pfd_gain.searches.OutOfRange("no band reaches 3.0000 GHz")
+    assert len(pfd_gain.run_failures(30, dict(a=error, b=error))) == 2
+
+
+def test_crashed_run_fails_its_ratio():
+    failures = pfd_gain.run_failures(24, dict(a=FOUND, b=pfd_gain.spice.SimulationError("n24_b: no mux window")))
+    assert failures == ["N = 24, run b: n24_b: no mux window"]
+
+
+@pytest.mark.parametrize("outcomes", [dict(a=FOUND), dict(b=FOUND), {}])
+def test_missing_run_is_refused(outcomes):
+    with pytest.raises(ValueError):
+        pfd_gain.run_failures(27, outcomes)
+
+
+# judging a ratio
+
+GOOD = dict(ratio_gain=1.04, difference=40 * PS, offset=-3 * PS, per_cycle=[1] * 10, before=300 * PS, after=800 * PS)
+
+
+def judged(**change):
+    return pfd_gain.judge(30, **dict(GOOD, **change))
+
+
+def test_good_ratio_passes():
+    assert judged() == []
+
+
+@pytest.mark.parametrize("gain", [0.95, 1.08, 0.91, 1.09])
+def test_gain_within_tolerance_passes(gain):
+    assert judged(ratio_gain=gain) == []
+
+
+@pytest.mark.parametrize("gain", [0.5, 2.0, 0.85, 1.15, -1.0, np.nan])
+def test_gain_outside_tolerance_fails(gain):
+    assert len(judged(ratio_gain=gain)) == 1
+
+
+@pytest.mark.parametrize("difference", [40 * PS, -40 * PS])
+def test_difference_of_either_sign_passes(difference):
+    assert judged(difference=difference) == []
+
+
+@pytest.mark.parametrize("difference", [25 * PS, -25 * PS, np.nan])
+def test_small_difference_fails(difference):
+    assert len(judged(difference=difference)) == 1
+
+
+@pytest.mark.parametrize("offset, count", [(11 * PS, 0), (-11 * PS, 0), (13 * PS, 1), (-13 * PS, 1), (np.nan, 1)])
+def test_static_offset_limit(offset, count):
+    assert len(judged(offset=offset)) == count
+
+
+@pytest.mark.parametrize("per_cycle", [[1, 1, 2, 1], [1, 0, 1, 1], [2, 2], [0], []])
+def test_other_than_one_edge_a_cycle_fails(per_cycle):
+    assert len(judged(per_cycle=per_cycle)) == 1
+
+
+@pytest.mark.parametrize("before, after", [(-1 * PS, 800 * PS), (300 * PS, -1 * PS), (np.nan, 800 * PS)])
+def test_short_arm_fails(before, after):
+    assert len(judged(before=before, after=after)) == 1
+
+
+def test_every_broken_case_is_counted():
+    failures = judged(ratio_gain=0.5, difference=10 * PS, offset=20 * PS, per_cycle=[2], before=-1 * PS, after=-1 * PS)
+    assert len(failures) == 5
+
+
+# search trials
+
+@pytest.mark.parametrize("rate", [2.3e9, 2.4e9, 3.0e9])
+def test_vctrl_trial_holds_its_periods_and_the_wait_for_the_first_edge(rate):
+    window = pfd_gain.core_search.PRESET_TRIAL - pfd_gain.core_search.PRESET_SETTLE
+    assert (pfd_gain.TRIAL_PERIODS + 1) / rate < window

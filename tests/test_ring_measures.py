@@ -450,3 +450,68 @@ def test_temperature_margin_is_negative_out_of_reach():
 def test_temperature_margin_fails_on_garbled_input(cold):
     with pytest.raises(FAILS):
         ring.temperature_margin_pct(cold, (2.8e9, 2.9e9, 3.0e9))
+
+
+# tap_buf's least Vce
+
+def test_least_vce_names_the_device_and_its_lowest_sample():
+    vce = np.array([[0.90, 0.80, 0.70], [0.55, 0.85, 0.72], [0.88, 0.61, 0.75]])
+    assert ring.least_vce(vce, ["Q1", "Q2", "Q3"]) == (pytest.approx(0.55), "Q1")
+
+
+def test_least_vce_is_the_least_in_either_order():
+    vce = np.array([[0.62, 0.41], [0.70, 0.90]])
+    assert ring.least_vce(vce, ["Q5", "Q6"]) == (pytest.approx(0.41), "Q6")
+    assert ring.least_vce(vce[:, ::-1], ["Q6", "Q5"]) == (pytest.approx(0.41), "Q6")
+
+
+def test_least_vce_keeps_a_negative_vce():
+    vce = np.array([[0.3, -0.05], [0.2, 0.4]])
+    assert ring.least_vce(vce, ["Q1", "Q2"]) == (pytest.approx(-0.05), "Q2")
+
+
+@pytest.mark.parametrize("vce, devices", [
+    (np.array([[0.5, np.nan]]), ["Q1", "Q2"]),
+    (np.array([[0.5, 0.6]]), ["Q1"]),
+    (np.array([[0.5, 0.6]]), ["Q1", "Q2", "Q3"]),
+    (np.empty((0, 2)), ["Q1", "Q2"]),
+    (np.array([0.5, 0.6]), ["Q1", "Q2"]),
+    ([["0.5", "low"]], ["Q1", "Q2"]),
+])
+def test_least_vce_rejects_garbled_input(vce, devices):
+    with pytest.raises(FAILS):
+        ring.least_vce(vce, devices)
+
+
+def test_tap_buf_devices_match_the_netlist():
+    netlist = pathlib.Path(__file__).resolve().parents[1] / "build/netlist/tap_buf.spice"
+    ports = dict(zip("in_p in_n out_p out_n vbn vcc vss".split(), ring.TAP_PORTS.split()))
+    found = {}
+    for line in netlist.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("XQ") and fields[-2] == "npn13G2":
+            collector, _base, emitter = (ports.get(node, f"xtap.{node}") for node in fields[1:4])
+            found[fields[0][1:]] = (collector, emitter)
+    assert found == ring.TAP_HBTS
+
+
+def test_tap_deck_copies_stage_3_and_vbn_on_rising_times():
+    # wrdata columns: time before each of n1p..n3n, then vbn; one time repeated at a breakpoint
+    t = np.array([0.0, 1e-12, 1e-12, 3e-12, 5e-12])
+    data = np.zeros((t.size, 14))
+    data[:, 0::2] = t[:, None]
+    data[:, 9] = [2.1, 2.2, 2.2, 2.3, 2.4]
+    data[:, 11] = [2.4, 2.3, 2.3, 2.2, 2.1]
+    data[:, 13] = 0.8
+    text = ring.tap_deck(data)
+    sources = {}
+    for name in ("vin_p", "vin_n", "vbias"):
+        start = text.index(f"{name} ")
+        lines = text[start:text.index("+ )", start)].splitlines()[1:]
+        body = " ".join(line.removeprefix("+ ") for line in lines).split()
+        sources[name] = np.array(body, dtype=float).reshape(-1, 2)
+    for name, expected in (("vin_p", [2.1, 2.2, 2.3, 2.4]), ("vin_n", [2.4, 2.3, 2.2, 2.1]), ("vbias", [0.8] * 4)):
+        assert list(sources[name][:, 0]) == pytest.approx([0.0, 1e-12, 3e-12, 5e-12])
+        assert list(sources[name][:, 1]) == pytest.approx(expected)
+    assert "xtap tap_in_p tap_in_n tap_out_p tap_out_n tap_vbn vcct vss tap_buf" in text
+    assert text.count(" tap_out_p inj_channel vss sg13_hv_nmos w=7u l=0.45u ng=2") == ring.INJECTORS

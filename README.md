@@ -18,45 +18,48 @@ The gate latch that starts the PFD's ring input is clocked straight from stage 3
 
 ## Results
 
-Every analog block is a transistor schematic on the PDK. The figures below come from the schematic, none from an extracted layout, and each names its corner and its run. The loop bench, benches/loop.py, runs the specification's two runs at each corner in sign-off. The transistor run, with every block on transistors, runs the core's own band and vctrl searches and then twelve reference cycles started near lock with a 20 ps reference step on edge 2. The settling run, with a behavioural ring, mux, ilfd, counter and sel_retime and every other block on transistors, starts 80 ps a cycle from 3.0 GHz, settles and holds. Each loop figure below names the run that made it, and all of them come from the schematic. The two runs' figures are from the sign-off runs of ee9ae1b and b5a0427 (`.ci/run` in a fresh clone), which gave the same figures, and from `make loop-two-run` at tt and ff on the same tree, which gave them too; those of the whole loop are from `make loop` at tt, ss and ff on the cells of 452c461, whose flattened core is the same circuit. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
+Every analog block is a transistor schematic on the PDK. The figures below come from the schematic, none from an extracted layout, and each names its corner and its run. The loop bench, benches/loop.py, runs the specification's two runs at each corner in sign-off. The transistor run, with every block on transistors, runs the core's own band and vctrl searches and then twelve reference cycles started near lock with a 20 ps reference step on edge 2. The settling run, with a behavioural ring, mux, ilfd, counter and sel_retime and every other block on transistors, starts 90 ps a cycle fast of 3.0 GHz, settles and holds. Each loop figure below names the run that made it, and all of them come from the schematic. The table's loop figures marked this tree are from `make loop-two-run` at tt and ff on the cells with the PFD's own clear, the cascoded tap_buf and the bank's bleed resistors; the text below gives the earlier runs that it names. The earlier two runs' figures are from the sign-off runs of ee9ae1b and b5a0427 (`.ci/run` in a fresh clone), which gave the same figures, and from `make loop-two-run` at tt and ff on the same tree, which gave them too; those of the whole loop are from `make loop` at tt, ss and ff on the cells of 452c461, whose flattened core is the same circuit. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
 
-| Held reference cycles after the step | 20 of 20 at tt (−8.23 ps) and ff (−6.93 ps); no band at ss | at least 20 | settling run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic |
-| Loop bandwidth, K fitted to the settling against the held error | 4.44 MHz at tt (K 0.279, its own settled error 0.73 ps from the held), 6.97 MHz at ff (K 0.438, 1.21 ps); no band at ss | 3 to 5 MHz at tt, 1.9 to 8 MHz | settling run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic |
-| K from the settling run's +20 and −20 ps steps | 0.254 and 0.261 at tt, 0.418 and 0.425 at ff | | settling run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic |
-| K from the transistor run's vctrl moves against the PFD's errors | 0.258 at tt, 0.413 at ff (91 and 102 % of a comparison's charge reach vctrl within its cycle) | 0.12 to 0.5 | transistor run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic |
-| K from the pump bench's vctrl move a ps times the core's ring slope, and the model's K | blocks 0.259 at tt (210.8 µV/ps) and 0.428 at ff (252.3 µV/ps), model 0.260 and 0.430, so the readings of K lie 2.6 and 3.8 % apart | within 20 % of each other | loop bench, tt and ff, the sign-off run of 9b1051b and make loop-two-run on its tree, which gave the same, schematic |
-| Settled period error of the replaced cycle, trim at 0 | 11.84 ps at tt and 33.45 ps at ff from the transistor run's fit, with 5.94 and 32.86 ps at clk_out over its last 5 cycles; 9.34 ps at tt and 31.81 ps at ff (whole loop on the cells of 452c461, held) | at most 4 ps | transistor run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic; whole loop |
-| Reference spur at 3.0 GHz | −29.1 dBc at tt, −20.1 dBc at ff; −33.2 dBc at tt (whole loop) | at most −35 dBc | transistor run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic; whole loop, tt |
-| Power at 3.0 GHz | 34.74 mW at tt, 40.73 mW at ff | at most 28 mW at tt | transistor run, tt and ff, sign-off runs of ee9ae1b and b5a0427, schematic |
-| Model against transistors after the 20 ps step | 65.61 % at tt and 22.92 % at ff, the model with the core's ring, its replaced-edge sweep point by point and vctrl's lag, started at the transistor run's distance from lock | at most 20 % | transistor run and model, tt and ff, the sign-off run of 9b1051b and make loop-two-run on its tree, which gave the same, schematic |
-| Trim DAC step and reach at the loop's I_cp | 33.5, 32.0, 35.1 nA a code; −33.9 to +33.2, −35.3 to +34.6, −33.2 to +32.4 ps at tt, ss, ff | about ±32 ps | pump, tt, ss and ff, pump biased from bias_beta, cells of 9b1051b, schematic |
+| Held reference cycles after the step | 20 of 20 at tt (−10.35 ps) and ff (−1.79 ps); no band at ss | at least 20 | settling run, tt and ff, make loop-two-run on this tree, schematic (ff started with the 80 ps aim) |
+| Loop bandwidth, K fitted to the settling against the held error | 3.95 MHz at tt (K 0.248 from 57.5 ps a cycle off lock, its own settled error 0.78 ps from the held); 19.03 MHz at ff (K 1.196 from 128 ps off, the first two cycles clamped by the window); no band at ss | 3 to 5 MHz at tt, 1.9 to 8 MHz | settling run, tt and ff, make loop-two-run on this tree, schematic |
+| K from the settling run's +20 and −20 ps steps | 0.230 and 0.234 at tt, 0.438 and 0.449 at ff | | settling run, tt and ff, make loop-two-run on this tree, schematic |
+| K from the transistor run's vctrl moves against the PFD's errors | 0.241 at tt, 0.416 at ff (90 and 92 % of a comparison's charge reach vctrl within its cycle) | 0.12 to 0.5 | transistor run, tt and ff, make loop-two-run on this tree, schematic |
+| K from the pump bench's vctrl move a ps times the core's ring slope, and the model's K | blocks 0.243 at tt (210.8 µV/ps) and 0.446 at ff (252.3 µV/ps), model 0.246 and 0.465, so the readings of K lie 5.1 and 11.1 % apart | within 20 % of each other | loop bench, tt and ff, make loop-two-run on this tree, schematic |
+| Settled period error of the replaced cycle, trim at 0 | 17.17 ps at tt (band 7) and 31.88 ps at ff from the transistor run's fit, with 10.30 and 32.46 ps at clk_out over its last 5 cycles; 9.34 ps at tt and 31.81 ps at ff (whole loop on the cells of 452c461, held) | at most 4 ps | transistor run, tt and ff, make loop-two-run on this tree, schematic; whole loop |
+| Reference spur at 3.0 GHz | −25.89 dBc at tt, −20.51 dBc at ff; −33.2 dBc at tt (whole loop) | at most −35 dBc | transistor run, tt and ff, make loop-two-run on this tree, schematic; whole loop, tt |
+| Power at 3.0 GHz | 34.71 mW at tt, 40.67 mW at ff | at most 28 mW at tt | transistor run, tt and ff, make loop-two-run on this tree, schematic |
+| Model against transistors after the 20 ps step | 32.69 % at tt and 17.89 % at ff, the model with the core's ring, its replaced-edge sweep point by point and vctrl's lag, started at the transistor run's distance from lock | at most 20 % | transistor run and model, tt and ff, make loop-two-run on this tree, schematic |
+| Trim DAC step and reach at the loop's I_cp | 33.59, 32.00, 35.08 nA a code; −33.9 to +33.2, −35.3 to +34.6, −33.2 to +32.4 ps at tt, ss, ff | about ±32 ps | pump, tt, ss and ff, PFD with its own clear, this tree, schematic |
 | Held vctrl moved by the trim at −32 and +31 | at most 0.06 mV at tt, ss and ff | within 2 mV | pump, tt, ss and ff, pump biased from bias_beta, cells of 9b1051b, schematic |
 | Current into vctrl from the held start, from 5 ns after the pump's release at 30 ns | at most 11.8, 13.4, 9.0 nA at tt, ss, ff; 1.45, 0.62, 2.71 fC in the release's first 5 ns | under 20 nA | pump --drift, tt, ss and ff, cells of ee9ae1b, schematic |
 | Replaced edge after the reference, references 1 to 33 ps after the ring edge | 55.3 to 55.9 ps | | review-r1, tt |
 | Move of the edges next to the replaced one, within ±50 ps | 31 ps (1.8 ps from −10 to +33 ps) | 0 | review-r1, tt |
-| PFD gain against the free-running error, N = 30, 27, 24 | 1.063, 1.044, 1.033 | 0.9 to 1.1 | review-r12, tt |
-| Static PFD offset, N = 30, 27, 24 | −2.6, −2.3, −1.2 ps | within ±12 ps | review-r12, tt |
-| Arm margin before and after, least of the ratios | 213 ps, 564 ps | at least 0 | review-r12, tt |
+| PFD gain against the free-running error, N = 24 and 27, codes from the core's own searches | 1.032 and 1.029 at tt; N = 30 stopped on the search's check in band 7; ss and ff not run | 0.9 to 1.1 | review-r12, tt, this tree |
+| Static PFD offset, N = 24 and 27 | 3.42 and 1.29 ps at tt | within ±12 ps | review-r12, tt, this tree |
+| Arm margin before and after, least of N = 24 and 27 | 186.5 ps, 695.3 ps at tt | at least 0 | review-r12, tt, this tree |
 | Held cycles with the trim at +20 codes | 20 of 20 (K = 0.32) | at least 20 | review-r6, tt |
 | vctrl step on a suppressed cycle against one correction | 0.98 mV against 5.52 mV | at most one correction | review-r5, tt |
-| Ring bands, lowest and highest | 1.98 to 3.69 GHz at tt, 1.79 to 2.89 GHz at ss, 2.25 to 4.76 GHz at ff | 2.4 and 3.0 GHz covered | ring, tt, ss and ff |
-| Least band overlap | 6.1 % at tt, 4.5 % at ss, 7.8 % at ff | at least 3 % | ring, tt, ss and ff |
+| Ring bands, lowest and highest | 1.98 to 3.70 GHz at tt, 1.78 to 2.90 GHz at ss, 2.25 to 4.62 GHz at ff | 2.4 and 3.0 GHz covered | ring --signoff, tt, ss and ff, this tree |
+| Least band overlap | 5.86 % at tt, 4.32 % at ss, 7.95 % at ff | at least 3 % | ring --signoff, tt, ss and ff, this tree |
 | Ring bench's deck against the core's own ring, chosen band at the ladder midpoint | −4.74 % at tt (band 5), −3.72 % at ss (band 0), −4.85 % at ff (band 10) | within 0.5 % | loop, sign-off run of 802fbf1 (warm-up band search against one ring bench point), tt, ss, ff |
-| The ring with every block that loads it against the whole core, both held in the loop's band at the ladder midpoint | +0.0004 % at tt (band 5), −0.038 % at ss (band 0), −0.010 % at ff (band 10) | within 0.5 % | review-r23 on the cells of c29966d, outside sign-off, tt, ss, ff |
+| The ring with every block that loads it against the whole core, both held in the loop's band at the ladder midpoint | +0.0049 % at tt (band 7), −0.040 % at ss (band 0), −0.0086 % at ff (band 11) | within 0.5 % | review-r23 on this tree, outside sign-off, tt, ss, ff |
+| The core stepped through the search's band codes against the same band held from its start | −0.0007 % at tt, −0.0004 % at ss, −0.0014 % at ff | within 0.1 % | review-r23 on this tree, outside sign-off, tt, ss, ff |
+| The search's band trials against the core held in each band, largest | 0.071 % at tt, 0.239 % at ss (band 4), 0.021 % at ff | within 0.2 % | review-r23 on this tree, outside sign-off, tt, ss, ff |
+| tap_buf's least Vce | 0.612 V at tt, 0.515 V at ss, 0.673 V at ff | at least 0.4 V | ring --signoff, tt, ss, ff, this tree |
 | Ring's frequency after a 0.2 V vctrl step in band 8, time constant | 2.20 ns at tt, 2.89 ns at ss, 1.62 ns at ff | about 1 ns | ring bench in the sign-off run of c29966d (stand-in deck), tt, ss, ff; now in `make ring`, outside sign-off |
 | Temperature check, least margin of a band picked at −40 or 125 °C at the other (bands 0, 8, 15) | −6.29 % at tt, −5.57 % at ss, −7.41 % at ff | at least 0 | ring bench in the sign-off run of c29966d (stand-in deck), tt, ss, ff; now in `make ring`, outside sign-off |
 | Fractional tuning slope, largest departure from its mean, bands 0 and 8 | 33.5 and 33.8 % at tt, 31.6 and 31.0 % at ss, 27.7 and 23.2 % at ff | within 25 % | ring-sweep, tt, ss, ff |
-| PFD and pump charge gain, arm past the reset overlap, each phase's charge with the two zero-phase cycles after it | 0.340 fC/ps at tt (210.8 µV/ps), 0.363 fC/ps at ff (252.3 µV/ps); no valid gain at ss, where the fit gives −2.31 fC/ps with ref_first wrong | | pump, tt, ss and ff, pump biased from bias_beta, cells of 9b1051b, schematic |
+| PFD and pump charge gain, arm past the reset overlap, each phase's charge with the two zero-phase cycles after it | 0.343 fC/ps at tt (212.2 µV/ps), 0.371 fC/ps at ss (205.7 µV/ps), 0.359 fC/ps at ff (249.2 µV/ps) | | pump, tt, ss and ff, PFD with its own clear, this tree, schematic |
 | Least divider lock margin, ilfd scaled by impedance | 7.50 % at tt, ss and ff (7.5 % is the end of the search) | at least 3 % | divider --signoff, sign-off run, tt, ss, ff |
 | Divider lock margin over 10 mismatch samples | 4.01 to 14.02 % | at least 3 % | divider_mc, sign-off run, tt |
-| ilfd free-running rate against a third of the ring's | 1.53 % at tt, 5.97 % at ss, 8.47 % at ff | at most 1 % | divider --signoff, tt, ss, ff |
-| ilfd and tap_buf power | 1.84 mW and 1.17 mW | 2.0 and 1.3 mW | divider, tt |
+| ilfd free-running rate against a third of the ring's | 2.68 % at tt (1.53 % before the cascoded tap_buf), 5.97 % at ss, 8.47 % at ff | at most 1 % | divider --signoff, tt on this tree, ss and ff before it |
+| ilfd and tap_buf power | 1.82 mW and 1.14 mW | 2.0 and 1.3 mW | divider, tt, this tree |
 | Model lock, 3 ratios, and lock times | 3 ratios, 1.12 and 0.81 µs at tt with the pump held 64 cycles after enable; at ff the band search raises cal_fail; no fit at ss | 3 ratios, at most 3 µs | model, parameters from make blocks |
 | Least CML swing and HBT Vce in the ring | 304 mV, 0.505 V | 300 mV, 0.4 V | benches/ring.py, tt |
 
 The ilfd is a time-scaled copy of the ring stage: a third of the stage's tail width on the same vbm and vbx, three of the ring's loads in series, one band bank a node pair and 7 fF fixed capacitors, so it swings as the ring does at a third of its current. The divider figures come from benches/divider.py and benches/divider_mc.py on the schematic. Its free-running rate moves by 8 to 15 % with the injectors' partial conduction at tap_buf's balanced common mode, which brings more than half of its corner spread against a third of the ring's (doc/failures.md).
 
-The loop bench runs the controller's cold-start searches on the core's own ring in its warm-up. With the pump held, vctrl forced and suppress keeping the window shut, its control lines search the band at the ladder midpoint with five comparisons, as search_band makes them, and move vctrl in the chosen band to the start's aim by two secant steps; the bench then makes the choices again from the printed trials and fails where they differ. No ratio between decks is used, which the ff loop needed: the ratio taken at tt with the old tap_buf had started it 93.6 ps a cycle fast. In the sign-off run of 802fbf1 the same trials time the ring bench's deck 3.7 to 4.9 % slower than the core. `make review-r23` shows why: the core without its PFD and pump, which is the ring with every block that loads it, runs within 0.04 % of the whole core at tt, ss and ff when both are held in one band from their start, while the stand-in deck runs 6.7 % under it at tt, and the search's own trials read up to 3.2 % low, because after a band change the ring and the ilfd keep one of two locked states. The ring bench and the model's ring still use the stand-in deck, since the loaded deck finds no operating point and costs about 300 s a run from zero (ring_deck_agreement in `signoff/pending`). The bank's switches now turn off through 25 kΩ gate resistors, which leave no channel charge on the off capacitors. The ring bench now starts a point that finds no operating point from its forced nodes or a kick from the bias's own point with 1 GΩ shunts, which gives it every point at ff.
+The loop bench runs the controller's cold-start searches on the core's own ring in its warm-up. With the pump held, vctrl forced and suppress keeping the window shut, its control lines search the band at the ladder midpoint with five comparisons, as search_band makes them, and move vctrl in the chosen band to the start's aim by two secant steps; the bench then makes the choices again from the printed trials and fails where they differ. No ratio between decks is used, which the ff loop needed: the ratio taken at tt with the old tap_buf had started it 93.6 ps a cycle fast. In the sign-off run of 802fbf1 the same trials time the ring bench's deck 3.7 to 4.9 % slower than the core. `make review-r23` shows why: the core without its PFD and pump, which is the ring with every block that loads it, runs within 0.04 % of the whole core at tt, ss and ff when both are held in one band from their start, while the stand-in deck runs about 7 % under it at tt. The search's own trials once read up to 3.2 % low, because an off band switch left its capacitor's plate floating, and a run started from zero charged it to about 1.6 V where a band change left it at 0 V. Each plate now returns to vss through 25 kΩ, and `make review-r23` on this tree lands the core stepped through the search's codes within 0.0014 % of the band held from its start at tt, ss and ff, with the search's trials within 0.071 % at tt and 0.021 % at ff, and within 0.239 % at ss, where the trial in band 4 reads over the 0.2 % aimed at. The ring bench and the model's ring still use the stand-in deck, since the loaded deck finds no operating point and costs about 300 s a run from zero (ring_deck_agreement in `signoff/pending`). The bank's switches now turn off through 25 kΩ gate resistors, which leave no channel charge on the off capacitors. The ring bench now starts a point that finds no operating point from its forced nodes or a kick from the bias's own point with 1 GΩ shunts, which gives it every point at ff.
 
 ### The loop in two runs
 
@@ -72,7 +75,7 @@ In the sign-off run of 9b1051b the loop bench took 1,698 s at tt (the transistor
 
 `make loop` runs the whole transistor loop from the searches' start: 42 reference cycles after the 160 ns warm-up, 595 ns in all. It was run once at tt, ss and ff side by side on the cells of 452c461, beside other runs. At tt (89,270 steps in 2,637 s) it starts 36.9 ps a cycle slow of 3.0 GHz, 70 ps off its lock point, settles with an overshoot to −20 ps, holds all 20 counted cycles at −7.75 ps in band 6, and gives a period error of 9.34 ps, a spur of −33.2 dBc and 34.73 mW. At ff (89,272 steps in 3,493 s) it holds 20 of 20 at −7.80 ps while the ring's own error between replacements is −32 ps, the mux path mismatch of R40, so the period error is 31.81 ps and the spur −21.1 dBc, at 40.71 mW. At ss the core's band 0 runs at 2.887 GHz at the ladder midpoint, so the bench stops after its band search. The fit against the held error fails its 2 ps test at tt, which leaves bandwidth_tt without a figure.
 
-In the model the cold start fails at ff, because band 15 runs at 2.48 GHz at the ladder midpoint there, so the band search raises cal_fail as the plan asks. At ss the block fit stops, because the PFD's pulses move no net charge there. The window closes about 124 ps after the rejected edge, and the reference sweep of `make review-r1` shows the replaced edge 55.3 to 55.9 ps after the reference from 1 to 33 ps. An earlier reference still moves the ring's next edge, because that edge then meets the window's close, so the sweep fails its ±50 ps bar and stands in `signoff/pending`.
+In the model the cold start fails at ff, because band 15 runs at 2.48 GHz at the ladder midpoint there, so the band search raises cal_fail as the plan asks. At ss the block fit stopped, because the PFD's pulses moved no net charge there; the PFD's own clear now gives the pump bench a gain at ss, and the fit has not been run again. The window closes about 124 ps after the rejected edge, and the reference sweep of `make review-r1` shows the replaced edge 55.3 to 55.9 ps after the reference from 1 to 33 ps. An earlier reference still moves the ring's next edge, because that edge then meets the window's close, so the sweep fails its ±50 ps bar and stands in `signoff/pending`.
 
 ### Power by block
 
@@ -136,10 +139,10 @@ Under sign-off the block benches run at a lower priority than the loop bench, wh
 | `make loop` | The whole closed transistor loop at N = 30 from the searches' start (benches/loop.py --whole), CORNER=tt, ss or ff, about 45 to 60 minutes on one thread |
 | `make loop-two-run` | The sign-off's two runs at one corner, the transistor run and the settling run side by side (benches/loop.py), CORNER=tt, ss or ff, about 26 to 35 minutes |
 | `make ring` | The ring bench at 0.6, 1.2 and 1.8 V with what sign-off leaves out: tuning, K_v, swing and Vce, the temperature check and the vctrl step (benches/ring.py) |
-| `make review-r12` | The PFD gain, offset and arm margins with the pump held at N = 24, 27 and 30 (benches/pfd_gain.py) |
+| `make review-r12` | The PFD gain, offset and arm margins with the pump held at N = 24, 27 and 30, each ratio's band and start from the core's own searches (benches/pfd_gain.py), CORNER=tt, ss or ff |
 | `make review-r5`, `make review-r6` | The loop with one suppressed replacement, and with the trim forced to +20 codes |
 | `make review-r4`, `make review-r8` | The divider's tracking, and the least swing and Vce of the ring and out_buf |
-| `make review-r23` | The ring with every block that loads it against the whole core, both held in the loop's band (benches/deck_agreement.py), CORNER=tt, ss or ff |
+| `make review-r23` | The ring with every block that loads it against the whole core, the core stepped through the search's band codes against the band held from its start, and the search's trials against the core held in each band (benches/deck_agreement.py), CORNER=tt, ss or ff, about 30 to 40 minutes |
 | `make ring-sweep` | Every band at five vctrl points, with each band's K_v at the search point and the fractional slope of bands 0 and 8 (benches/ring.py), CORNER=tt, ss or ff |
 | `make logic` | The controller's testbench around the core model, and the reset test (benches/logic.py) |
 | `make model` | The controller and the core model at N = 24, 27 and 30 (benches/model.py), CORNER=tt |

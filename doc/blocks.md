@@ -17,7 +17,7 @@ The ring tail is split by osc_tail into vbm (switching pair) and vbx (cross-coup
 
 The ilfd is the ring stage scaled in impedance by three, so it swings as the ring does and runs three times slower on the same node capacitance. Each of its stages has tails a third of the ring stage's width on the ring's own vbm and vbx, and three ring loads in series. The tails are 3 % wider than a third, because under the dropped ilfd rail they sit at about 0.7 V Vds against the ring's 1.5 V. Each node pair carries one osc_bank on the ring's band code, and a 7 fF fixed capacitor on each node stands in for the ring node's loads that the ilfd lacks. When the ring stage, its loads or its bank change, apply the same rule to the ilfd and set the fixed capacitors again with the divider bench. tap_buf drives the three injectors from four units.
 
-Codes arrive at 1.2 V from the controller's registers. A block that needs a code at 2.5 V shifts it itself. The band bank switches are grounded sg13_hv_nmos devices, which a 1.2 V gate drives without a shifter. Each bit's gate line passes a 25 kΩ rhigh resistor inside osc_bank, so a switch turns off over about 0.5 ns and its channel charge drains to vss instead of staying on the off capacitor's floating plate.
+Codes arrive at 1.2 V from the controller's registers. A block that needs a code at 2.5 V shifts it itself. The band bank switches are grounded sg13_hv_nmos devices, which a 1.2 V gate drives without a shifter. Each bit's gate line passes a 25 kΩ rhigh resistor inside osc_bank, so a switch turns off over about 0.5 ns and its channel charge drains to vss instead of staying on the off capacitor's floating plate. Each capacitor's switched plate also returns to vss through 25 kΩ of rhigh. Without it an off plate floated, and a run started from zero charged it to about 1.6 V through its capacitor, where a band change left it at 0 V, which moved the ring's rate by 1.5 % at tt with the history of the band code.
 
 ## Compared edges
 
@@ -26,6 +26,10 @@ The PFD compares the ring's own N-th edge with the reference, both taken at the 
 The window latch H3 shares L4's followers. The window is H3 and not L4, each through a delay of its own: one slow CML buffer on H3 and three on L4, so at N = 30 and tt the window opens about 80 ps before the rejected edge and closes about 124 ps after it (scratch form of benches/mux_sweep.py, schematic). The window is not centred on the rejected edge, because the two sides of the window have different jobs. It must close only after the reference has driven the mux output through its crossing and most of its settling, about 80 ps after the reference. It must also close before the ring's next edge reaches the mux, which comes three stage delays after the replaced one, about 165 ps after the reference. A window closed too early left the replaced edge halfway and let the close time set it, so the replaced edge moved with the reference by up to one picosecond a picosecond, and the loop alternated. The select followers carry two units, so the window's edges take about 40 ps and the select pair is settled before the ring's edges on either side. A slower select delayed the ring's edge before the replaced one by 5 ps.
 
 tap_buf still buffers stage 3 for the injectors and for the rest of the flop chain, which needs no edge accuracy.
+
+tap_buf is a follower pair into a cascoded pair. The ilfd's injector gates sit on its outputs, and with a bare pair they reached stage 3 through the pair's base-collector capacitance, so the state in which the ilfd locked moved the ring's own rate by 2.0 % at tt. The cascode leaves two junctions between the divider's nodes and the ring. The followers drop the pair one Vbe further below vcc, because hot (Vbe about 0.75 V) one Vbe can't hold the swing and two Vce of 0.4 V. The cascode bases sit 175 mV under vcc, dropped by the followers' own current in 1.5 kΩ, which splits the headroom between the pair and the cascode. The outputs keep the levels of the first tap_buf (vcc and 350 mV under it), for which the ilfd's dropped rail was set. tap_buf draws four units in all, 1.14 mW at tt (benches/divider.py, band 8 at 1.2 V, schematic). No tap buffer sits on either PFD path, because both are taken by followers in sel_gen, so the reference path needs no replica of it.
+
+The PFD's flops take arm as their data and are never held in reset by it. Their own AND clears them through the reset delay, and a pulse as long as that delay after arm falls clears a flop that saw a lone edge. A PFD whose flops were held in reset while arm was low lost its gain at ss, because arm's release through a NAND, an inverter and the flops' reset recovery took about 600 ps there and both flops then set together whatever the phase.
 
 The arm pulse is the OR of L0, H0, L3 and L5 of the same chain. H0 and L0 lie before the delay select, so arm rises at least 1.5 ring cycles before the compared edges at every delay code. L5 falls four ring cycles after them, which covers the PFD's 400 ps reset overlap and a ring period at every ratio.
 
@@ -173,7 +177,7 @@ sel_retime retimes the counter pulse on div_p and delays it by 0 to 2 ring cycle
 | Port | Dir | Level | Meaning |
 |---|---|---|---|
 | ref_cmos, ring_cmos | in | CMOS | |
-| arm | in | CMOS | From sel_retime, arms the PFD for one edge pair and clears it after |
+| arm | in | CMOS | From sel_retime, the flops' data, so an edge counts only while armed; its fall clears a lone edge's flop |
 | up, dn | out | CMOS | up when the reference leads |
 | ref_first | out | CMOS | The reference edge came first in the last comparison |
 | vddl, vss | supply | | |

@@ -335,3 +335,9 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 **The step comparison started the model from the ring's own error, not from its distance to lock.** The model's step_20ps case was started at the transistor run's ring error on edge 1 (23.22 ps at tt, 8.42 ps at ff), but the transistor loop settles where its ring runs 11.85 ps (tt) and 33.45 ps (ff) a cycle short of the reference, the mux path's mismatch, while the model settles near its PFD offset. At ff the model therefore started 15.8 ps from its own lock where the transistors started 41.9 ps from theirs, its error two cycles after the step fell to 0.3 ps, and step_error_pct, read against that error, gave 1,685 % (`make loop-two-run CORNER=ff`, schematic, on the tree that became 9b1051b, before the model's start was mended and with the pump bench's new gain). The model now starts from the transistor run's ring error less the one it settles to, plus the model's own settled ring error, found from a first model run: 171.7 % at ff and 74.1 % at tt, the model run again on the printed transistor sequences of those runs (a script outside the tree).
 
 **One straight carry could not follow the core's replaced edge.** The model carried one slope of the core's replaced-edge curve, fitted between −5 and 50 ps of reference offset. At tt the sweep's new phase rises 0.57 ps a ps for a reference 15 to 35 ps early and 0.03 ps a ps for a later one, and the fit gave 0.068, so the model alternated far less than the transistor run's first cycles, whose PFD errors of +25 to +33 ps land on the steep side. At ff the fit's span took in the point at 43.7 ps, where the window's close already bends the curve to 20.95 ps, and gave 0.449, where the points at 3.9 and 23.9 ps give 0.12, so the model alternated more than the transistors. The loop bench now gives the model the core's sweep point by point, straight between points and along the end segments beyond them (tb/nipsy_tb.sv, +curve_points), and the straight slope only where there is no sweep: step_error_pct falls to 65.61 % at tt and 22.92 % at ff (the sign-off run of 9b1051b, transistor run on the schematic against the model).
+
+**The vctrl time constant fitted across the band switch.** With the cascoded tap_buf, the ff transistor run's warm-up (`make loop-two-run CORNER=ff`, schematic) switched from the search's last trial band 12 to band 11 at the moment that the first vctrl trial dropped vctrl by 0.2 V. The ring's period across that moment read 2.788 GHz between periods of 2.870 and 3.012 GHz, and the fit of vctrl's time constant, which left out only the first 0.3 ns after each step, put its best time constant at the 0.2 ns end of its search and stopped the bench. The band switch turns over in about 0.5 ns, so the fit now leaves out 0.7 ns after each step. The same warm-up then gives 2.16 ns, and 2.28 and 2.12 ns from the two trials fitted alone.
+
+**The cascode did not remove the band step.** With tap_buf cascoded behind its follower pair, `make review-r23` at tt (schematic) still timed the core stepped through the search's codes 8, 4, 6, 7 and 6 at 3.04338 GHz against 3.09859 GHz held in band 6 from its start, 1.78 % slow, and the warm-up search's trials lay 1.5 to 1.8 % under the core held in each band, except the first trial in band 8, the band the run starts in. The state of the ilfd was not the cause. An off band switch leaves its capacitor's plate floating, and the supply ramp of a run started from zero charges it through the capacitor to about 1.6 V, where the switch's drain junction is reverse biased and adds less capacitance, while a switch that was on and turned off leaves its plate at 0 V. The ring bench's deck held in band 6 at tt (scratch runs of benches/ring.py's deck, schematic) ran at 2.8405 GHz with its plates near 0.1 V and at 2.8836 GHz with the off plates started at 1.5 V, 1.5 % faster. Each plate now returns to vss through 25 kΩ of rhigh in osc_bank, and the same deck then runs at 2.84191 GHz held in band 6, 2.84195 GHz stepped through 8, 4, 6, 7 and 6, and 2.84178 GHz with the plates started at 1.5 V. A 200 kΩ bleed (72 um of rhigh) settled the plates as well, but its own capacitance slowed the ring by 3.8 %.
+
+**The settling run started too near its lock.** With the bank's bleed resistors the tt loop searched band 7 and locked with its ring 22 ps a cycle fast, the mux path mismatch at that band and vctrl, so the settling run's start, 80 ps a cycle fast of 3.0 GHz, lay only 49.3 ps from its lock, under the 50 ps that the bandwidth fit needs, and the bench gave no bandwidth (`make loop-two-run CORNER=tt`, schematic). The start now aims 90 ps a cycle fast: the tt run then starts 57.5 ps from its lock and fits K = 0.248, 3.95 MHz. The reference then comes about 90 ps after the ring's edge, inside the core's window at tt, which closes about 124 ps after it, but outside the model's quarter-period window, so the settling sequences of tests/test_loop_sequence.py keep their own 80 ps start.
