@@ -50,9 +50,9 @@ Every analog block is a transistor schematic on the PDK. The figures below come 
 | Temperature check, least margin of a band picked at −40 or 125 °C at the other (bands 0, 8, 15) | −6.29 % at tt, −5.57 % at ss, −7.41 % at ff | at least 0 | ring bench in the sign-off run of c29966d (stand-in deck), tt, ss, ff; now in `make ring`, outside sign-off |
 | Fractional tuning slope, largest departure from its mean, bands 0 and 8 | 33.5 and 33.8 % at tt, 31.6 and 31.0 % at ss, 27.7 and 23.2 % at ff | within 25 % | ring-sweep, tt, ss, ff |
 | PFD and pump charge gain, arm past the reset overlap, each phase's charge with the two zero-phase cycles after it | 0.343 fC/ps at tt (212.2 µV/ps), 0.371 fC/ps at ss (205.7 µV/ps), 0.359 fC/ps at ff (249.2 µV/ps) | | pump, tt, ss and ff, PFD with its own clear, this tree, schematic |
-| Least divider lock margin, ilfd scaled by impedance | 7.50 % at tt, ss and ff (7.5 % is the end of the search) | at least 3 % | divider --signoff, sign-off run, tt, ss, ff |
-| Divider lock margin over 10 mismatch samples | 4.01 to 14.02 % | at least 3 % | divider_mc, sign-off run, tt |
-| ilfd free-running rate against a third of the ring's | 2.68 % at tt (1.53 % before the cascoded tap_buf), 5.97 % at ss, 8.47 % at ff | at most 1 % | divider --signoff, tt on this tree, ss and ff before it |
+| Least divider lock margin, ilfd scaled by impedance | 7.50 % at tt and ff (7.5 % is the end of the search), 4.50 % at ss | at least 3 % | divider --signoff, the sign-off run of 5338a97, stopped before its end, tt, ss, ff |
+| Divider lock margin over 10 mismatch samples | at least 1.26 % (sample 8, where the search ends at 15 % from the ilfd's own rate) to 10.34 % | at least 3 % | divider_mc, the sign-off run of 5338a97, stopped before its end, tt |
+| ilfd free-running rate against a third of the ring's | 2.68 % at tt, 4.98 % at ss, 9.62 % at ff | at most 1 % | divider --signoff, the sign-off run of 5338a97, stopped before its end, tt, ss, ff |
 | ilfd and tap_buf power | 1.82 mW and 1.14 mW | 2.0 and 1.3 mW | divider, tt, this tree |
 | Model lock, 3 ratios, and lock times | 3 ratios, 1.12 and 0.81 µs at tt with the pump held 64 cycles after enable; at ff the band search raises cal_fail; no fit at ss | 3 ratios, at most 3 µs | model, parameters from make blocks |
 | Least CML swing and HBT Vce in the ring | 304 mV, 0.505 V | 300 mV, 0.4 V | benches/ring.py, tt |
