@@ -341,3 +341,5 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 **The cascode did not remove the band step.** With tap_buf cascoded behind its follower pair, `make review-r23` at tt (schematic) still timed the core stepped through the search's codes 8, 4, 6, 7 and 6 at 3.04338 GHz against 3.09859 GHz held in band 6 from its start, 1.78 % slow, and the warm-up search's trials lay 1.5 to 1.8 % under the core held in each band, except the first trial in band 8, the band the run starts in. The state of the ilfd was not the cause. An off band switch leaves its capacitor's plate floating, and the supply ramp of a run started from zero charges it through the capacitor to about 1.6 V, where the switch's drain junction is reverse biased and adds less capacitance, while a switch that was on and turned off leaves its plate at 0 V. The ring bench's deck held in band 6 at tt (scratch runs of benches/ring.py's deck, schematic) ran at 2.8405 GHz with its plates near 0.1 V and at 2.8836 GHz with the off plates started at 1.5 V, 1.5 % faster. Each plate now returns to vss through 25 kΩ of rhigh in osc_bank, and the same deck then runs at 2.84191 GHz held in band 6, 2.84195 GHz stepped through 8, 4, 6, 7 and 6, and 2.84178 GHz with the plates started at 1.5 V. A 200 kΩ bleed (72 um of rhigh) settled the plates as well, but its own capacitance slowed the ring by 3.8 %.
 
 **The settling run started too near its lock.** With the bank's bleed resistors the tt loop searched band 7 and locked with its ring 22 ps a cycle fast, the mux path mismatch at that band and vctrl, so the settling run's start, 80 ps a cycle fast of 3.0 GHz, lay only 49.3 ps from its lock, under the 50 ps that the bandwidth fit needs, and the bench gave no bandwidth (`make loop-two-run CORNER=tt`, schematic). The start now aims 90 ps a cycle fast: the tt run then starts 57.5 ps from its lock and fits K = 0.248, 3.95 MHz. The reference then comes about 90 ps after the ring's edge, inside the core's window at tt, which closes about 124 ps after it, but outside the model's quarter-period window, so the settling sequences of tests/test_loop_sequence.py keep their own 80 ps start.
+
+**The divider's lock margin over mismatch fell under its search.** In the sign-off run of 5338a97 (schematic), sample 8 of divider_mc at tt put the ilfd 16.2 % fast of a third of the ring at band 0 and 1.8 V, where the sign-off run of 9b1051b's sample 8 had given 3.69 %. The bank's bleed resistors added eight rhigh devices to each bank, so every seed now draws another mismatch sample. The bench searches the lock edge at 12 and 15 % from the ilfd's own rate, and both locked, so it could only show an edge at least 15 % away, 1.26 % beyond the ring's top. The other nine samples give 3.51 to 10.34 %. The search must reach past the ring's own distance from the ilfd plus the 3 % asked for, which it does not do yet.
