@@ -117,18 +117,18 @@ make test     # netlists from the schematics, the unit tests, the whole sign-off
 
 `signoff` is the project's sign-off tool, and the project needs it. signoff judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
 
-The last whole run on record, `.ci/run` on commit 9b1051b in a fresh clone with a read-only copy of the project's shared documents beside it, on 8 cores with an empty HOME, took 35.5 minutes of wall time (from the clone to the last line of its log), and ended SIGNOFF OPEN with exit status 0. It met lock_tran_tt, bandwidth_tt (4.44 MHz), band_low, band_overlap, divider_margin, divider_margin_mismatch and the three logic rows (9 of 27 rows), the lock check passed, and the logic fault was caught. Every other failing row and the band switch fault stand in `signoff/pending`. The runs of ee9ae1b and b5a0427 before it took 43.6 and 43.3 minutes with the same loop figures. Each bench prints its own wall and CPU time as its last line under sign-off, and the table gives them beside the CPU line of the plan's Budgets and the time-out of one run; they sum to 147.4 CPU-minutes. The logic bench prints no time line, and the faults, netlists, unit tests and set-up were not timed in this run; they took 7.7 CPU-minutes in the run of d49da50, measured with GNU time. The longest run, the ff loop, used 33 % of its 100 minutes. The divider, divider_mc and the model bench are over their CPU lines (review_r58_cpu_lines); the model bench's block fit now runs the PFD deck with two zero-phase cycles after each phase, which made it 10.4 CPU-minutes against 7.8 in the run of b5a0427.
+The last whole run on record, `.ci/run` on commit 62d0d9b in a fresh clone with a read-only copy of the project's shared documents beside it, on 8 cores with an empty HOME, took about 48 minutes of wall time (from the clone to the last line of its log), and ended SIGNOFF OPEN with exit status 0. It met lock_tran_tt, bandwidth_tt (3.95 MHz), band_low, band_overlap, divider_margin and the three logic rows (8 of 27 rows), the lock check passed, and the logic fault was caught. divider_margin_mismatch, met in the run of 9b1051b, now fails in one sample (doc/failures.md). Every other failing row and the band switch fault stand in `signoff/pending`. Each bench prints its own wall and CPU time as its last line under sign-off, and the table gives them beside the CPU line of the plan's Budgets and the time-out of one run; they sum to 181.0 CPU-minutes (147.4 in the run of 9b1051b). The wall times of the divider, divider_mc, model and ring benches are about twice their CPU times, because they shared the 8 cores with the three loop runs. The logic bench prints no time line, and the faults, netlists, unit tests and set-up were not timed in this run; they took 7.7 CPU-minutes in the run of d49da50, measured with GNU time. The longest run, the ff loop, used 42 % of its 100 minutes. The loop, the divider, divider_mc and the model bench are over their CPU lines (review_r58_cpu_lines).
 
 | Bench | Wall time at tt, ss, ff | CPU time at tt, ss, ff | CPU-minutes | Budgets line | Time-out of one run |
 |---|---|---|---|---|---|
-| loop | 1,698, 499, 2,007 s (ss stops after the band search) | 2,240, 498, 2,741 s | 91.3 | 100 | 100 min |
-| divider | 454, 428, 472 s | 439, 432, 512 s | 23.1 | 20 | 80 min |
-| divider_mc | 79 to 106 s a sample, 10 samples at tt | 89 to 112 s a sample | 16.6 | 5 | 30 min |
-| model | 226, 209, 224 s | 196, 193, 235 s | 10.4 | 8 | 40 min |
-| ring | 104, 106, 133 s | 105, 102, 157 s | 6.1 | 25 | 30 min |
+| loop | 2,109, 569, 2,544 s (ss stops after the band search) | 2,688, 559, 3,358 s | 110.1 | 100 | 100 min |
+| divider | 1,609, 1,516, 1,542 s | 547, 566, 639 s | 29.2 | 20 | 80 min |
+| divider_mc | 242 to 517 s a sample, 10 samples at tt | 117 to 134 s a sample | 20.9 | 5 | 30 min |
+| model | 614, 577, 673 s | 219, 223, 280 s | 12.0 | 8 | 40 min |
+| ring | 385, 403, 411 s | 153, 161, 216 s | 8.8 | 25 | 30 min |
 | pump | not run in sign-off, since no row reads it | | | 6 | 30 min |
 | logic, faults, netlists, unit tests and set-up | | | not timed (7.7 in the run of d49da50) | 16 (logic and flow) | 10 min (logic) |
-| Total | 2,131 s for the whole of `.ci/run` | | 147.4 for the benches | 200 | |
+| Total | about 48 minutes for the whole of `.ci/run` | | 181.0 for the benches | 200 | |
 
 Under sign-off the block benches run at a lower priority than the loop bench, which sets the run's length.
 
