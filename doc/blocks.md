@@ -179,7 +179,7 @@ sel_retime retimes the counter pulse on div_p and delays it by 0 to 2 ring cycle
 | ref_cmos, ring_cmos | in | CMOS | |
 | arm | in | CMOS | From sel_retime, the flops' data, so an edge counts only while armed; its fall clears a lone edge's flop |
 | up, dn | out | CMOS | up when the reference leads |
-| ref_first | out | CMOS | The reference edge came first in the last comparison |
+| ref_first | out | CMOS | The reference edge came first in the last comparison by more than the setup time of the flop that samples it. A smaller lead reads 0, as a late reference does. |
 | vddl, vss | supply | | |
 
 ### pump

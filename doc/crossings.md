@@ -81,4 +81,4 @@ Where the ring's forced start fails, the bench starts it with a current kick. Be
 - **ss_passives_bcs, ring.** Band 15 stays at 2.51 GHz or above, so the ring does not reach 2.4 GHz, and swing falls to 265 mV a side.
 - **bias_beta start-up.** With the passives against the transistors, the bias loop starts slowly (vbn 82 % short 20 ns after the supply at ss_passives_bcs). The output limit brought the overshoot at ff_passives_wcs from 190 % to 50 %. The ring, sampler and out_buf benches start from a DC operating point with bias_beta in place, and ngspice still finds none at several cases, because a NaN in an HBT's self-heating on the first Newton attempt spoils every later method.
 - **sel_gen bench.** benches/sel_gen.py still instantiates the sheet with its ports from before the window change, so ngspice rejects it at every case. The sel_gen crossings are not run.
-- **Not run.** The divider and the pump were not run at the crossing cases, because their benches changed while the cases ran.
+- **ss_cold and ss_passives_bcs, divider.** In the whole core with the ring free-running, the ilfd does not lock to the ring at ss_cold at any band or vctrl, nor at ss_passives_bcs except band 0 at 0.6 V. The pump was not run at the cases.
