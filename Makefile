@@ -31,6 +31,7 @@ loop-behavioural:
 	$(PYTHON) benches/loop_behavioural.py
 
 # Review benches, one corner at a time
+# The divider at every band's vctrl ends against the whole core's own ring (about 70 to 100 minutes)
 review-r4: netlists
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/divider.py
 

@@ -11,19 +11,17 @@ import time
 import numpy as np
 
 from measure import _same_length, _series, _times
+import held_point
 import spice
 
-BANDS = (0, 8, 15)
-VCTRL = (0.6, 0.9, 1.2, 1.5, 1.8)
-QUICK_BANDS = (8,)
-QUICK_VCTRL = (0.6, 1.2, 1.8)
-SIGNOFF_BANDS = (0, 15)
-SIGNOFF_VCTRL = (0.6, 1.8)
+BANDS = tuple(range(16))
+QUICK_BANDS = (0, 8, 15)
+SIGNOFF_BANDS = (0, 8, 15)
+VCTRL_ENDS = (0.6, 1.8)
+QUICK_OFFSET = 3.0
 COUNT_BAND = 8
 RATIOS = {0: 8, 1: 9, 2: 10}
 TMAX = 6.7e-12
-RING_SETTLE = 1e-9
-RING_WINDOW = 3e-9
 FREE_SETTLE = 8e-9
 FREE_WINDOW = 16e-9
 # Locks at tt settled within about 5 ns of the start, so the window begins at 10 ns
@@ -43,8 +41,30 @@ COUNT_RELEASE = 8e-9
 RELEASE_RAMP = 100e-12
 LOAD_SIDE = 3.1  # cap_cmim side in um, about 15 fF, as the ring bench's tap_buf and out_buf stand-ins
 
+# The core's own ring, free-running with the pump held, stepped through the sites in one run. The bias
+# and the pump start on their operating point, so the ring, its tails and the ilfd settle within 20 ns.
+CORE_CELLS = [
+    "bias_beta", "osc_tail", "osc_mux", "osc_stage", "osc_bank",
+    "tap_buf", "ilfd", "ilfd_bank", "cml2cmos", "tspc_div", "sel_gen", "sel_retime",
+    "ref_buf", "pfd", "pump", "sampler", "out_buf",
+]
+CORE_LEVELS = ["osc_ring.spice", "divider.spice", "nipsy_core.spice"]
+CORE_CODES = dict(trim=0, preset=64)
+CORE_RAMP = 0.5e-9
+CORE_RELEASE = 2e-9
+# After the held start the core's ring drifts for about 70 ns while its tails and the ilfd's rail settle.
+# A band step down settles within 2 ns, and a step up, which switches capacitance on, keeps a tail of
+# about 5 ns at ss, so the sites step down but once.
+CORE_WARMUP = 80e-9
+CORE_BAND_SETTLE = 6e-9
+CORE_BAND_UP_SETTLE = 30e-9
+CORE_VCTRL_SETTLE = 20e-9   # four to five times the ring's lag behind vctrl
+CORE_WINDOW = 8e-9          # five divided edges at the slowest band and corner
+CORE_SETTLED_PCT = 0.1      # the two halves of a site's window may differ by this much
+CORE_TMAX = 6.67e-12
+
 RING_CELLS = ["osc_tail", "osc_stage", "osc_mux", "osc_bank"]
-DIVIDER_CELLS = ["osc_tail", "osc_bank", "tap_buf", "ilfd", "cml2cmos", "tspc_div"]
+DIVIDER_CELLS = ["osc_tail", "ilfd_bank", "tap_buf", "ilfd", "cml2cmos", "tspc_div"]
 RING_NODES = ("n1p", "n1n", "n2p", "n2n", "n3p", "n3n")
 R500 = "rppd w=1e-6 l=1.66e-6 m=1 b=0"
 UNIT = "sg13_hv_nmos w=10u l=1u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u"
@@ -257,6 +277,56 @@ def tracking(ratios):
     return float(100.0 * np.max(np.abs(ratios - 1.0)))
 
 
+def site_schedule(sites, start=CORE_WARMUP, band_settle=CORE_BAND_SETTLE, band_up_settle=CORE_BAND_UP_SETTLE,
+                  vctrl_settle=CORE_VCTRL_SETTLE, window=CORE_WINDOW):
+    """(step, window start, window end) for each (band, vctrl) site in turn, the first from start.
+
+    A site settles after its step for the longest that applies: vctrl_settle where vctrl changed,
+    band_up_settle where the band code rose and band_settle where it fell.
+    """
+    sites = list(sites)
+    if not sites:
+        raise ValueError("no sites to schedule")
+    if len(set(sites)) != len(sites):
+        raise ValueError("a site is given twice")
+    if not (start >= 0 and band_settle > 0 and band_up_settle > 0 and vctrl_settle > 0 and window > 0):
+        raise ValueError("times must be positive")
+    rows, at, before = [], start, None
+    for band, vctrl in sites:
+        step = at
+        if before is not None:
+            settle = [vctrl_settle] if vctrl != before[1] else []
+            if band > before[0]:
+                settle.append(band_up_settle)
+            elif band < before[0]:
+                settle.append(band_settle)
+            at += max(settle)
+        rows.append((step, at, at + window))
+        at += window
+        before = (band, vctrl)
+    return rows
+
+
+def settled_rate(time_s, signal, begin, end, tolerance_pct=CORE_SETTLED_PCT):
+    """Rate in Hz over a window from rising crossings; fails where its two halves differ by more than tolerance_pct."""
+    if not end > begin:
+        raise ValueError(f"window {begin!r} to {end!r} is empty")
+    middle = 0.5 * (begin + end)
+    edges = crossings(time_s, signal)
+    halves = []
+    for a, b in ((begin, middle), (middle, end)):
+        inside = edges[(edges >= a) & (edges <= b)]
+        if len(inside) < 3:
+            raise ValueError(f"{len(inside)} rising edges from {a:.4g} to {b:.4g} s, need at least 3")
+        halves.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    spread = 100.0 * abs(halves[1] / halves[0] - 1.0)
+    if spread > tolerance_pct:
+        raise ValueError(f"the rate is not settled from {begin:.4g} to {end:.4g} s: its halves differ by "
+                         f"{spread:.3f} %, over {tolerance_pct} %")
+    inside = edges[(edges >= begin) & (edges <= end)]
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
 # Decks
 
 def code_bits(band):
@@ -296,51 +366,6 @@ def static_inputs(band, vctrl):
         lines += [f"v{name} {name}_src 0 {vddl * bit}",
                   f"xr{name} {name}_src {name} vss rppd w=1e-6 l=2e-6 m=1 b=0"]
     return lines
-
-
-def ring_deck(band, vctrl, start=None):
-    """The ring alone for its rate; start, node voltages of the bias alone, starts it from them with 1 GOhm shunts."""
-    bias, bias_cells = bias_lines()
-    lines = [
-        f"ring for the divider, band {band} vctrl {vctrl}",
-        spice.header(),
-        spice.cells(bias_cells + RING_CELLS),
-        spice.include_spice("osc_ring.spice"),
-        "vcc vcc 0 {vdd}",
-        "vss vss 0 0",
-        *bias,
-        *static_inputs(band, vctrl),
-        "",
-        "* mux held on the ring path",
-        "vseln seln_src 0 {vdd - 0.85}",
-        "vselp selp_src 0 {vdd - 1.15}",
-        f"xrseln seln_src sel_n vss {R500}",
-        f"xrselp selp_src sel_p vss {R500}",
-        "vrefp refp_src 0 {vdd - 0.35}",
-        f"xrrefp refp_src ref_p vss {R500}",
-        f"xrrefn vcc ref_n vss {R500}",
-        "",
-        "xring vctrl band3 band2 band1 band0 ref_p ref_n sel_p sel_n vbn vbm vbx",
-        "+ n1p n1n n2p n2n n3p n3n vcc vss osc_ring",
-    ]
-    for node in RING_NODES:
-        lines.append(f"xload_{node} {node} vss cap_cmim w={LOAD_SIDE}e-6 l={LOAD_SIDE}e-6 m=1")
-    lines += [
-        "ikick 0 n1p pulse(0 0.5m 0 10p 10p 20p 1)",
-    ]
-    if start:
-        lines += [".ic " + " ".join(f"v({node})={value:.5f}" for node, value in start.items())]
-    lines += [
-        ".options method=trap" + (" rshunt=1e9" if start else ""),
-        f".tran 1p {RING_SETTLE + RING_WINDOW} 0 5p",
-        ".control",
-        "set wr_singlescale",
-        "run",
-        "wrdata ring.txt v(n3p)-v(n3n)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
 
 
 def divider_deck(band, vctrl, injection=None, ratio=2, swallow=False, tstop=LOCK_TIME, release=RESET_RELEASE,
@@ -398,7 +423,7 @@ def divider_deck(band, vctrl, injection=None, ratio=2, swallow=False, tstop=LOCK
             "vilfd vccd vcc_ilfd 0",
             "xtap in_p in_n clk_p clk_n vbn vcc_tap vss tap_buf",
             "xilfd clk_p vbm vbx div_p div_n n1p n1n n2p n2n n3p n3n vcc_ilfd vss ilfd",
-            *[f"xbank{k} n{k}p n{k}n band3 band2 band1 band0 vss osc_bank" for k in (1, 2, 3)],
+            *[f"xbank{k} n{k}p n{k}n band3 band2 band1 band0 vss ilfd_bank" for k in (1, 2, 3)],
             "xconv div_p div_n div_cmos vbn vccd vddl vss cml2cmos",
             "xcount div_cmos ratio1 ratio0 swallow div_reset pulse vddl vss tspc_div",
             "",
@@ -441,24 +466,117 @@ def divider_deck(band, vctrl, injection=None, ratio=2, swallow=False, tstop=LOCK
     return "\n".join(lines) + "\n"
 
 
+def core_ports(held_high):
+    """The core's code ports in the order of its .subckt line, band bits on their registers, the rest tied."""
+    ports = [f"band{bit}" for bit in (3, 2, 1, 0)]
+    fixed = dict(trim=(6, CORE_CODES["trim"]), strim=(6, 32), preset=(7, CORE_CODES["preset"]))
+    for name, (width, value) in fixed.items():
+        ports += ["code_high" if (value >> bit) & 1 else "code_low" for bit in reversed(range(width))]
+    levels = dict(ratio1=1, ratio0=0, swallow=0, delay1=0, delay0=0, suppress=0, loop_hold=0, div_reset=0)
+    levels.update({name: 1 for name in held_high})
+    ports += ["code_high" if levels[name] else "code_low" for name in levels]
+    return ports
+
+
+def core_deck(sites, held, schedule):
+    """The whole core, ring free-running (suppress high, pump held), stepped through the sites.
+
+    held, node voltages of bias_beta and the pump from held_point, pulls both onto their operating
+    point until CORE_RELEASE. Band registers step through kit buffers, vctrl is forced through 50 ohm.
+    schedule, from site_schedule, gives each site's step.
+    """
+    c = spice.corner()
+    vddl = c["vddl"]
+    stop = schedule[-1][2]
+
+    def pwl(levels):
+        points = [(0.0, levels[0])]
+        for (step, _, _), before, after in zip(schedule[1:], levels, levels[1:]):
+            if after != before:
+                points += [(step, before), (step + 100e-12, after)]
+        return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+    lines = [
+        f"core ring at {len(sites)} sites",
+        spice.header(),
+        f".include {spice.STDCELL}",
+        spice.cells(CORE_CELLS),
+        spice.include_spice(*CORE_LEVELS),
+        f"vcc vcc 0 PWL(0 0 {CORE_RAMP:.3e} {c['vdd']})",
+        f"vddl vddl 0 PWL(0 0 {CORE_RAMP:.3e} {vddl})",
+        f"vreg vreg 0 PWL(0 0 {CORE_RAMP:.3e} {vddl})",
+        "* reference held low, replacement suppressed, pump held",
+        "vref ref_src 0 0",
+        "xrsrc ref_src ref_in 0 rppd w=10e-6 l=1.6e-6 m=1 b=0",
+        "xtie_high code_high vreg 0 sg13g2_tiehi",
+        "xtie_low code_low vreg 0 sg13g2_tielo",
+        "* band registers and vctrl stepped through the sites",
+    ]
+    for bit in (3, 2, 1, 0):
+        levels = [vddl * ((band >> bit) & 1) for band, _ in sites]
+        lines += [f"vband{bit}_reg band{bit}_reg 0 {pwl(levels)}",
+                  f"xreg_band{bit} band{bit} band{bit}_reg vreg 0 sg13g2_buf_1"]
+    lines += [f"vpre vpre 0 {pwl([vctrl for _, vctrl in sites])}",
+              "xrpre vpre xcore.vctrl 0 rppd w=10e-6 l=1.6e-6 m=1 b=0",
+              "* core, clk_out into the serializer's 150 fF a side, flags into kit buffers",
+              "xcore ref_in clk_out_p clk_out_n " + " ".join(core_ports(("suppress", "loop_hold")))
+              + " early ref_first in_window above_preset pulse vcc vddl 0 nipsy_core",
+              "xcload_p clk_out_p 0 cap_cmim w=10e-6 l=10e-6",
+              "xcload_n clk_out_n 0 cap_cmim w=10e-6 l=10e-6"]
+    lines += [f"xflag_{port} {port}_seen {port} vreg 0 sg13g2_buf_1"
+              for port in ("early", "ref_first", "in_window", "above_preset", "pulse")]
+    lines += [f".ic v(xcore.vctrl)={sites[0][1]:.4f} v(xcore.xpump.xc1.1)={sites[0][1]:.4f}",
+              "* bias_beta and the pump pulled onto their operating point until the release",
+              *held_point.force_lines(held, ramp=CORE_RAMP, release=CORE_RELEASE, skip=("xpump.xc1.1",)),
+              ".options method=trap",
+              ".control",
+              "set wr_singlescale",
+              "save v(xcore.n3p) v(xcore.n3n) v(xcore.div_p) v(xcore.div_n)",
+              f"tran 1e-12 {stop:.6e} 0 {CORE_TMAX:.4e} uic",
+              "wrdata core.txt v(xcore.n3p)-v(xcore.n3n) v(xcore.div_p)-v(xcore.div_n)",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
 # Runs
+
+def core_site(time_s, ring, divided, begin, end):
+    """The core ring's rate in Hz over a window, and whether its own ilfd held lock on it there.
+
+    The ilfd holds lock where every divided period spans exactly three ring edges. Where it slips,
+    its beat moves the ring's rate, so the mean is given and the rate is not required to have settled.
+    """
+    keep = (time_s >= begin) & (time_s <= end)
+    edges = crossings(time_s[keep], divided[keep])
+    rising = crossings(time_s[keep], ring[keep])
+    if len(rising) < 3:
+        raise ValueError(f"{len(rising)} ring edges from {begin:.4g} to {end:.4g} s, need at least 3")
+    mean = (len(rising) - 1) / (rising[-1] - rising[0])
+    locked = len(edges) >= 4 and all(count == 3 for count in counts_between(rising, edges))
+    if not locked:
+        return mean, False
+    return settled_rate(time_s, ring, begin, end), True
+
+
+def core_rates(sites, folder=None, warmup=CORE_WARMUP):
+    """The core's own ring rate in Hz at each site and whether its ilfd held lock there, from one run,
+    and the run's time in s."""
+    sites = list(sites)
+    folder = folder or spice.workdir("divider") / "core"
+    held = held_point.held_point(folder / "held", CORE_CODES, sites[0][1])
+    schedule = site_schedule(sites, start=warmup)
+    data, seconds = timed_run(core_deck(sites, held, schedule), folder, "core")
+    rates = {}
+    for site, (_, begin, end) in zip(sites, schedule):
+        rates[site] = core_site(data[:, 0], data[:, 1], data[:, 2], begin, end)
+    return rates, seconds
+
 
 def timed_run(deck, folder, name):
     begun = time.time()
     spice.run(deck, folder, name)
     return spice.read_wrdata(folder / f"{name}.txt"), time.time() - begun
-
-
-def ring_frequency(band, vctrl):
-    """The ring's rate, from its operating point, or where ngspice finds none (the NaN in an HBT's
-    self-heating on the first Newton step), from the bias's own point as the ring bench does."""
-    folder = spice.workdir("divider") / f"ring_b{band:02d}_v{vctrl:.2f}"
-    try:
-        data, seconds = timed_run(ring_deck(band, vctrl), folder, "ring")
-    except spice.SimulationError as error:
-        print(f"band {band} vctrl {vctrl}: {error}; starting from the bias's own point instead", flush=True)
-        data, seconds = timed_run(ring_deck(band, vctrl, start=bias_point()), folder, "ring")
-    return frequency(data[:, 0], data[:, 1], RING_SETTLE), seconds
 
 
 def free_running(band, vctrl):
@@ -527,76 +645,72 @@ def counter_ok(result, modulus):
     return full, swallowed, single
 
 
+def site_order(bands, vctrls):
+    """Sites for the core run: every band from the highest code down at the highest vctrl, then again
+    at the lowest, so that vctrl steps once and the band code rises once."""
+    low, high = vctrls
+    return [(band, high) for band in reversed(bands)] + [(band, low) for band in reversed(bands)]
+
+
 def main():
     spice.behind_loop()
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--quick", action="store_true", help="band 8 at three vctrl points, lock at 3 %% only")
+    parser.add_argument("--quick", action="store_true", help="bands 0, 8 and 15, lock at 3 %% only")
     parser.add_argument("--signoff", action="store_true",
-                        help="bands 0 and 15 at the vctrl ends, least margin only, no power or counter runs")
+                        help="bands 0, 8 and 15, least margin only, no free-running, power or counter runs")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     parser.add_argument("--skip", default="", help="comma-separated steps to leave out: power, lock, count")
     args = parser.parse_args()
     skip = set(filter(None, args.skip.split(",")))
     bands = QUICK_BANDS if args.quick else BANDS
-    vctrls = QUICK_VCTRL if args.quick else VCTRL
     if args.signoff:
-        bands, vctrls = SIGNOFF_BANDS, SIGNOFF_VCTRL
+        bands = SIGNOFF_BANDS
         skip |= {"power", "count"}
-    extremes = (vctrls[0], vctrls[-1])
+    extremes = VCTRL_ENDS
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs)
     seconds = []
     print(f"corner {spice.corner_name()}, {args.jobs} runs at a time", flush=True)
 
-    missing = [n for n in RING_CELLS if not (spice.ROOT / "build/netlist" / f"{n}.spice").exists()]
-    if not (spice.ROOT / "spice/osc_ring.spice").exists():
-        missing.append("spice/osc_ring.spice")
-    if "SIGNOFF_NETLIST" in os.environ:
-        missing = []
-
-    # Free-running rate against the ring
-    points = [(band, v) for band in bands for v in vctrls]
-    ring, free = {}, {}
-    futures = {pool.submit(free_running, *p): ("free", p) for p in points}
-    if not missing:
-        futures.update({pool.submit(ring_frequency, *p): ("ring", p) for p in points})
-    else:
-        print(f"ring missing ({', '.join(missing)}): lock offsets taken from the divider's own rate", flush=True)
-    for future in concurrent.futures.as_completed(futures):
-        kind, p = futures[future]
-        result = future.result()
-        seconds.append(result[-1])
-        (ring if kind == "ring" else free)[p] = result
+    # The core's own ring at each site, beside the ilfd's own rate outside sign-off
+    points = site_order(bands, extremes)
+    core = pool.submit(core_rates, points)
+    free = {} if args.signoff else dict(zip(points, pool.map(lambda p: free_running(*p), points)))
+    core_sites, core_seconds = core.result()
+    seconds.append(core_seconds)
+    print(f"core run: {len(points)} sites, {core_seconds:.1f} s", flush=True)
+    ring = {p: rate for p, (rate, _) in core_sites.items()}
+    slipping = [p for p, (_, locked) in core_sites.items() if not locked]
     ratios = []
     for p in points:
-        f_free, current, run_s = free[p]
-        line = f"band {p[0]:2d} vctrl {p[1]:.2f}: ilfd {f_free / 1e9:.4f} GHz"
-        if p in ring:
-            ratio = 3 * f_free / ring[p][0]
-            ratios.append(ratio)
-            line += f", ring {ring[p][0] / 1e9:.4f} GHz, 3 f_ilfd / f_ring {ratio:.4f}"
-        print(line + f", {run_s:.1f} s", flush=True)
-    if ratios:
+        line = f"band {p[0]:2d} vctrl {p[1]:.2f}: core ring {ring[p] / 1e9:.4f} GHz"
+        if p in slipping:
+            line += " (mean, the ilfd slips in the core)"
+        if p in free:
+            f_free, _current, run_s = free[p]
+            seconds.append(run_s)
+            ratios.append(3 * f_free / ring[p])
+            line += f", ilfd {f_free / 1e9:.4f} GHz, 3 f_ilfd / f_ring {ratios[-1]:.4f}, {run_s:.1f} s"
+        print(line, flush=True)
+    print(f"core_slipping_sites = {len(slipping)}")
+    middle = (COUNT_BAND, extremes[-1]) if (COUNT_BAND, extremes[-1]) in ring else points[0]
+    if free:
         print(f"div_tracking_pct = {tracking(ratios):.2f}")
-    middle = (COUNT_BAND, vctrls[len(vctrls) // 2]) if (COUNT_BAND, vctrls[len(vctrls) // 2]) in free else points[0]
-    print(f"div_current_ma = {1e3 * free[middle][1]:.3f}")
+        print(f"div_current_ma = {1e3 * free[middle][1]:.3f}")
 
-    def ring_rate(p):
-        return ring[p][0] if p in ring else 3 * free[p][0]
-
-    # tap_buf and ilfd power, locked at the ring's rate
+    # tap_buf and ilfd power, locked at the core ring's rate
     if "power" not in skip:
-        power = power_run(*middle, ring_rate(middle))
+        power = power_run(*middle, ring[middle])
         seconds.append(power["seconds"])
         print(f"power at band {middle[0]} vctrl {middle[1]:.2f}, {power['seconds']:.1f} s")
         print(f"ilfd_power_mw = {1e3 * power['ilfd']:.3f}")
         print(f"tap_buf_power_mw = {1e3 * power['tap_buf']:.3f}")
 
-    # Lock at the tuning extremes
+    # Lock at the tuning extremes, from the core ring's rate
     if "lock" not in skip:
         duties = []
 
         def test(band, vctrl, sign, offset):
-            r = lock_run(band, vctrl, ring_rate((band, vctrl)) * (1 + sign * offset / 100))
+            r = lock_run(band, vctrl, ring[(band, vctrl)] * (1 + sign * offset / 100))
             seconds.append(r["seconds"])
             if r["locked"]:
                 duties.append(r["duty"])
@@ -605,37 +719,37 @@ def main():
                   f"period {r['period_ratio']:.4f}), {r['seconds']:.1f} s", flush=True)
             return r["locked"]
 
-        def search(band, vctrl, sign):
-            def locked_at(offset):
-                return test(band, vctrl, sign, offset)
-
-            if args.quick:
-                return lock_margin(locked_at, first=3.0, step=3.0, limit=3.0)
-            return lock_margin(locked_at, first=3.0, step=3.0, limit=MARGIN_LIMIT, resolution=1.5)
-
-        sites = [(band, v, sign) for band in bands for v in extremes for sign in (1, -1)]
-        if args.signoff:
-            # Search first where the divider's own rate lies furthest off the ring's, on the far side
+        # a site where the ilfd slips on the core's own ring has no margin and needs no lock test
+        sites = [(band, v, sign) for band in bands for v in extremes for sign in (1, -1)
+                 if (band, v) not in slipping]
+        if not sites:
+            margins, bound, limit = {}, {}, QUICK_OFFSET if args.quick else MARGIN_LIMIT
+        elif args.quick:
+            # each site once at the least margin the specification allows
+            held = dict(zip(sites, pool.map(lambda site: test(*site, QUICK_OFFSET), sites)))
+            margins = {site: QUICK_OFFSET if locks else 0.0 for site, locks in held.items()}
+            bound = {site: "at least " if locks else "under " for site, locks in held.items()}
+            limit = QUICK_OFFSET
+        else:
+            # search first where the divider's own rate lies furthest off the ring's, on the far side
             def lean(site):
                 band, v, sign = site
-                return sign * (3 * free[(band, v)][0] / ring_rate((band, v)) - 1)
+                return sign * (3 * free[(band, v)][0] / ring[(band, v)] - 1)
 
-            sites.sort(key=lean)
+            if free:
+                sites.sort(key=lean)
             least, found = least_margin(sites, lambda site, offset: test(*site, offset),
                                         limit=MARGIN_LIMIT, resolution=1.5, jobs=args.jobs)
             margins = {site: value for site, (value, _exact) in found.items()}
             bound = {site: "" if exact else "at least " for site, (_value, exact) in found.items()}
-        else:
-            jobs = {pool.submit(search, *site): site for site in sites}
-            margins = {}
-            for future in concurrent.futures.as_completed(jobs):
-                margins[jobs[future]] = future.result()
-            bound = {site: "" for site in margins}
+            limit = MARGIN_LIMIT
+        for band, v in slipping:
+            for sign in (1, -1):
+                margins[(band, v, sign)], bound[(band, v, sign)] = 0.0, "slips in the core, "
         for (band, v, sign), m in sorted(margins.items()):
             print(f"band {band:2d} vctrl {v:.2f} {'above' if sign > 0 else 'below'}: "
                   f"margin {bound[(band, v, sign)]}{m:.2f} %")
-        limit = 3.0 if args.quick else MARGIN_LIMIT
-        print(f"lock margins searched up to {limit:.0f} %")
+        print(f"lock margins searched up to {limit:.0f} % from the core ring's rate")
         print(f"lock_margin_pct = {min(margins.values()):.2f}")
         if duties:
             print(f"div_duty_min_pct = {100 * min(duties):.1f}")
@@ -643,11 +757,8 @@ def main():
 
     # Counter
     if "count" not in skip:
-        p = (COUNT_BAND, vctrls[len(vctrls) // 2])
-        if p not in free:
-            p = points[0]
-        injection = ring_rate(p)
-        jobs = {pool.submit(count_run, p[1], injection, ratio): ratio for ratio in RATIOS}
+        injection = ring[middle]
+        jobs = {pool.submit(count_run, middle[1], injection, ratio): ratio for ratio in RATIOS}
         flags = []
         for future in concurrent.futures.as_completed(jobs):
             ratio = jobs[future]

@@ -23,7 +23,7 @@ import spice  # noqa: E402
 
 CELLS = [
     "bias_beta", "osc_tail", "osc_mux", "osc_stage", "osc_bank",
-    "tap_buf", "ilfd", "cml2cmos", "tspc_div", "sel_gen", "sel_retime",
+    "tap_buf", "ilfd", "ilfd_bank", "cml2cmos", "tspc_div", "sel_gen", "sel_retime",
     "ref_buf", "pfd", "pump", "sampler", "out_buf",
 ]
 LEVELS = ["osc_ring.spice", "divider.spice", "nipsy_core.spice"]

@@ -173,17 +173,17 @@ C {devices/lab_pin.sym} 1470 -30 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {as M1} 1390 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1710 -30 0 0 {name=C1
 model=cap_cmim
-w=2.2e-6
-l=2.2e-6
+w=2.0e-6
+l=2.0e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1710 -60 0 1 {name=l45 sig_type=std_logic lab=n1p}
 C {devices/lab_pin.sym} 1710 0 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {7 fF: the ring node's loads that the ilfd lacks, less the injectors' own, set on the schematic at tt} 1650 20 0 0 0.2 0.2 {}
+T {6 fF: the ring node's loads that the ilfd lacks, less the injectors' own, set on the schematic at tt so that the lock range, which reaches further below the free-running rate than above it, centres on the whole core's ring in band 0} 1650 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1970 -30 0 0 {name=C2
 model=cap_cmim
-w=2.2e-6
-l=2.2e-6
+w=2.0e-6
+l=2.0e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1970 -60 0 1 {name=l47 sig_type=std_logic lab=n1n}
@@ -338,8 +338,8 @@ C {devices/lab_pin.sym} 1470 410 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {as M1} 1390 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1710 410 0 0 {name=C3
 model=cap_cmim
-w=2.2e-6
-l=2.2e-6
+w=2.0e-6
+l=2.0e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1710 380 0 1 {name=l93 sig_type=std_logic lab=n2p}
@@ -347,8 +347,8 @@ C {devices/lab_pin.sym} 1710 440 0 1 {name=l94 sig_type=std_logic lab=vss}
 T {as C1} 1650 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1970 410 0 0 {name=C4
 model=cap_cmim
-w=2.2e-6
-l=2.2e-6
+w=2.0e-6
+l=2.0e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1970 380 0 1 {name=l95 sig_type=std_logic lab=n2n}
@@ -503,8 +503,8 @@ C {devices/lab_pin.sym} 1470 850 0 1 {name=l140 sig_type=std_logic lab=vss}
 T {as M1} 1390 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1710 850 0 0 {name=C5
 model=cap_cmim
-w=2.2e-6
-l=2.2e-6
+w=2.0e-6
+l=2.0e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1710 820 0 1 {name=l141 sig_type=std_logic lab=n3p}
@@ -512,8 +512,8 @@ C {devices/lab_pin.sym} 1710 880 0 1 {name=l142 sig_type=std_logic lab=vss}
 T {as C1} 1650 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1970 850 0 0 {name=C6
 model=cap_cmim
-w=2.2e-6
-l=2.2e-6
+w=2.0e-6
+l=2.0e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1970 820 0 1 {name=l143 sig_type=std_logic lab=n3n}

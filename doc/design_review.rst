@@ -423,3 +423,8 @@ Three landings were read as netlists, decks, cycle tables and failure notes, and
      - serious
      - The DAC steps about 30 nA, 1 ps at the loop's I_cp, for about ±32 ps, with a cascode that keeps code 0 balanced over vctrl.
      - The pump bench, with the pump biased from bias_beta as in the core, gives 33.5, 32.0 and 35.1 nA a code and reaches −33.9 to +33.2, −35.3 to +34.6 and −33.2 to +32.4 ps at tt, ss and ff (``python3 benches/pump.py`` on the cells of 9b1051b, schematic). The model's step is −0.984 ps a code at tt and −0.970 at ff (``make blocks``), and the logic bench's trim_reach case calibrates a ±27 ps offset to within 2 codes of the ±27.4 codes that cancel it. The loop's calibration at ff is not run by the loop bench.
+   * - R60
+     - Lock was judged on a stand-in ring 7 % slow, so the ilfd slipping on the ss core went unseen.
+     - serious
+     - Three series switches in the ilfd's bank, and lock searched from the core's own ring.
+     - ``benches/divider.py --signoff`` at tt, ss and ff, ``--quick`` at the crossings.

@@ -10,10 +10,10 @@ xtap in_p in_n clk_p clk_n vbn vcc vss tap_buf
 * divide by 3
 xilfd clk_p vbm vbx div_p div_n n1p n1n n2p n2n n3p n3n vcc vss ilfd
 
-* one bank a node pair, on the ring's band code
-xbank1 n1p n1n band3 band2 band1 band0 vss osc_bank
-xbank2 n2p n2n band3 band2 band1 band0 vss osc_bank
-xbank3 n3p n3n band3 band2 band1 band0 vss osc_bank
+* one bank a node pair, on the ring's band code, its switches three in series
+xbank1 n1p n1n band3 band2 band1 band0 vss ilfd_bank
+xbank2 n2p n2n band3 band2 band1 band0 vss ilfd_bank
+xbank3 n3p n3n band3 band2 band1 band0 vss ilfd_bank
 .ends divider_front
 
 .subckt divider in_p in_n vbm vbx vbn band3 band2 band1 band0 ratio1 ratio0 swallow div_reset

@@ -462,3 +462,96 @@ def test_supply_power_after_start():
 def test_supply_power_rejects_garbled_input(t, current, supply, start):
     with pytest.raises(FAILS):
         divider.supply_power(t, current, supply, start)
+
+
+# core sites
+
+def test_site_order_steps_vctrl_once_and_the_band_up_once():
+    order = divider.site_order((0, 8, 15), (0.6, 1.8))
+    assert order == [(15, 1.8), (8, 1.8), (0, 1.8), (15, 0.6), (8, 0.6), (0, 0.6)]
+    assert sum(a[1] != b[1] for a, b in zip(order, order[1:])) == 1
+    assert sum(b[0] > a[0] for a, b in zip(order, order[1:])) == 1
+
+
+def test_site_schedule_settles_each_step_for_its_longest_need():
+    rows = divider.site_schedule([(15, 1.8), (8, 1.8), (8, 0.6), (15, 0.6), (0, 1.8)], start=80 * NS,
+                                 band_settle=6 * NS, band_up_settle=30 * NS, vctrl_settle=20 * NS, window=8 * NS)
+    assert [row[1] - row[0] for row in rows] == pytest.approx([0, 6 * NS, 20 * NS, 30 * NS, 20 * NS])
+    assert rows[0] == pytest.approx((80 * NS, 80 * NS, 88 * NS))
+    assert rows[1] == pytest.approx((88 * NS, 94 * NS, 102 * NS))
+    assert rows[-1][2] == pytest.approx(80 * NS + 5 * 8 * NS + (6 + 20 + 30 + 20) * NS)
+
+
+@pytest.mark.parametrize("sites", [[], [(0, 0.6), (0, 0.6)]])
+def test_site_schedule_rejects_empty_or_repeated_sites(sites):
+    with pytest.raises(FAILS):
+        divider.site_schedule(sites)
+
+
+def test_settled_rate_of_a_steady_ring():
+    t, v = sine(2.5e9, 10 * NS, samples=40000)
+    assert divider.settled_rate(t, v, 2 * NS, 10 * NS) == pytest.approx(2.5e9, rel=1e-4)
+
+
+def test_settled_rate_refuses_a_ring_still_moving():
+    # 2.4 GHz for the first half of the window, 2.5 GHz for the second
+    t = np.linspace(0, 10 * NS, 40001)
+    phase = np.where(t < 6 * NS, 2.4e9 * t, 2.4e9 * 6 * NS + 2.5e9 * (t - 6 * NS))
+    v = np.sin(2 * np.pi * phase)
+    with pytest.raises(ValueError, match="not settled"):
+        divider.settled_rate(t, v, 2 * NS, 10 * NS)
+
+
+def test_settled_rate_rejects_a_window_without_edges():
+    t, v = sine(2.5e9, 10 * NS, samples=40000)
+    with pytest.raises(FAILS):
+        divider.settled_rate(t, v, 9.5 * NS, 10 * NS)
+
+
+def _ring_and_divided(f_ring, divided_rate, stop=40 * NS):
+    t = np.linspace(0, stop, 200001)
+    # the divided edges fall between ring edges, half a ring period after one
+    return t, np.sin(2 * np.pi * f_ring * t), np.sin(2 * np.pi * divided_rate * t + np.pi / 3)
+
+
+def test_core_site_locked_at_a_third():
+    t, ring, divided = _ring_and_divided(2.4e9, 0.8e9)
+    rate, locked = divider.core_site(t, ring, divided, 30 * NS, 38 * NS)
+    assert locked
+    assert rate == pytest.approx(2.4e9, rel=1e-4)
+
+
+def test_core_site_locked_on_a_ring_still_moving():
+    # the ring sweeps 1 % over the window and the divider follows it at a third
+    t = np.linspace(0, 40 * NS, 400001)
+    phase = 2.4e9 * t * (1 + 0.01 * t / (40 * NS))
+    ring, divided = np.sin(2 * np.pi * phase), np.sin(2 * np.pi * phase / 3 + np.pi / 3)
+    with pytest.raises(ValueError, match="not settled"):
+        divider.core_site(t, ring, divided, 30 * NS, 38 * NS)
+
+
+@pytest.mark.parametrize("divided_rate", [0.75e9, 0.85e9, 1.2e9])
+def test_core_site_slipping_divider_gives_the_mean_rate(divided_rate):
+    t, ring, divided = _ring_and_divided(2.4e9, divided_rate)
+    rate, locked = divider.core_site(t, ring, divided, 30 * NS, 38 * NS)
+    assert not locked
+    assert rate == pytest.approx(2.4e9, rel=1e-4)
+
+
+def test_core_site_rejects_a_window_without_ring_edges():
+    t, ring, divided = _ring_and_divided(2.4e9, 0.8e9)
+    with pytest.raises(FAILS):
+        divider.core_site(t, ring, divided, 41 * NS, 45 * NS)
+
+
+def test_core_ports_order_and_held_lines():
+    ports = divider.core_ports(("suppress", "loop_hold"))
+    assert ports[:4] == ["band3", "band2", "band1", "band0"]
+    assert len(ports) == 4 + 6 + 6 + 7 + 8
+    # trim 0, strim 32, preset 64, most significant bit first
+    assert ports[4:10] == ["code_low"] * 6
+    assert ports[10:16] == ["code_high"] + ["code_low"] * 5
+    assert ports[16:23] == ["code_high"] + ["code_low"] * 6
+    # ratio1 ratio0 swallow delay1 delay0 suppress loop_hold div_reset, N = 30
+    assert ports[23:] == ["code_high", "code_low", "code_low", "code_low", "code_low", "code_high", "code_high",
+                          "code_low"]

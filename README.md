@@ -50,14 +50,15 @@ Every analog block is a transistor schematic on the PDK. The figures below come 
 | Temperature check, least margin of a band picked at −40 or 125 °C at the other (bands 0, 8, 15) | −6.29 % at tt, −5.57 % at ss, −7.41 % at ff | at least 0 | ring bench in the sign-off run of c29966d (stand-in deck), tt, ss, ff; now in `make ring`, outside sign-off |
 | Fractional tuning slope, largest departure from its mean, bands 0 and 8 | 33.5 and 33.8 % at tt, 31.6 and 31.0 % at ss, 27.7 and 23.2 % at ff | within 25 % | ring-sweep, tt, ss, ff |
 | PFD and pump charge gain, arm past the reset overlap, each phase's charge with the two zero-phase cycles after it | 0.343 fC/ps at tt (212.2 µV/ps), 0.371 fC/ps at ss (205.7 µV/ps), 0.359 fC/ps at ff (249.2 µV/ps) | | pump, tt, ss and ff, PFD with its own clear, this tree, schematic |
-| Least divider lock margin, ilfd scaled by impedance | 7.50 % at tt and ff (7.5 % is the end of the search), 4.50 % at ss | at least 3 % | divider --signoff, the sign-off run of 5338a97, stopped before its end, tt, ss, ff |
-| Divider lock margin over 10 mismatch samples | at least 1.26 % (sample 8, where the search ends at 15 % from the ilfd's own rate) to 10.34 % | at least 3 % | divider_mc, the sign-off run of 5338a97, stopped before its end, tt |
-| ilfd free-running rate against a third of the ring's | 2.68 % at tt, 4.98 % at ss, 9.62 % at ff | at most 1 % | divider --signoff, the sign-off run of 5338a97, stopped before its end, tt, ss, ff |
+| Least divider lock margin from the whole core's own ring, bands 0, 8 and 15 at 0.6 and 1.8 V | 7.50 % at tt, 6.38 % at ss, 7.50 % at ff | at least 3 % | divider --signoff on this tree, tt, ss, ff |
+| Sites where the ilfd slips on the whole core's own ring, of 6 | 0 at tt, ss and ff; 5 at ss_cold, 4 at ss_passives_bcs | 0 | divider --signoff and --quick on this tree |
+| Divider lock margin over 10 mismatch samples, band 0 at 1.8 V | 0.00 % (sample 10) and 3.00 % (sample 1), the other eight 6.00 % (the end of the search) | at least 3 % | signoff sim divider_mc on this tree, tt |
+| Three times the ilfd's free-running rate against the whole core's own ring | −4.5 to +1.8 % at tt, −5.6 to −1.2 % at ss, −2.5 to +7.3 % at ff | within 1 % | divider --signoff on this tree before its free-running runs left sign-off, tt, ss, ff |
 | ilfd and tap_buf power | 1.82 mW and 1.14 mW | 2.0 and 1.3 mW | divider, tt, this tree |
 | Model lock, 3 ratios, and lock times | 3 ratios, 1.12 and 0.81 µs at tt with the pump held 64 cycles after enable; at ff the band search raises cal_fail; no fit at ss | 3 ratios, at most 3 µs | model, parameters from make blocks |
 | Least CML swing and HBT Vce in the ring | 304 mV, 0.505 V | 300 mV, 0.4 V | benches/ring.py, tt |
 
-The ilfd is a time-scaled copy of the ring stage: a third of the stage's tail width on the same vbm and vbx, three of the ring's loads in series, one band bank a node pair and 7 fF fixed capacitors, so it swings as the ring does at a third of its current. The divider figures come from benches/divider.py and benches/divider_mc.py on the schematic. Its free-running rate moves by 8 to 15 % with the injectors' partial conduction at tap_buf's balanced common mode, which brings more than half of its corner spread against a third of the ring's (doc/failures.md).
+The ilfd is a time-scaled copy of the ring stage: a third of the stage's tail width on the same vbm and vbx, three of the ring's loads in series, one band bank a node pair with each switch three in series (ilfd_bank) and 6 fF fixed capacitors, so it swings as the ring does at a third of its current and sees its bank as the ring does at a third of its rate. The divider figures come from benches/divider.py and benches/divider_mc.py on the schematic. Both time the whole core's own ring, free-running with the pump held, at each site in one run, and test lock on the divider's own deck from that rate. Its free-running rate moves by 8 to 15 % with the injectors' partial conduction at tap_buf's balanced common mode, which brings more than half of its corner spread against a third of the ring's (doc/failures.md).
 
 The loop bench runs the controller's cold-start searches on the core's own ring in its warm-up. With the pump held, vctrl forced and suppress keeping the window shut, its control lines search the band at the ladder midpoint with five comparisons, as search_band makes them, and move vctrl in the chosen band to the start's aim by two secant steps; the bench then makes the choices again from the printed trials and fails where they differ. No ratio between decks is used, which the ff loop needed: the ratio taken at tt with the old tap_buf had started it 93.6 ps a cycle fast. In the sign-off run of 802fbf1 the same trials time the ring bench's deck 3.7 to 4.9 % slower than the core. `make review-r23` shows why: the core without its PFD and pump, which is the ring with every block that loads it, runs within 0.04 % of the whole core at tt, ss and ff when both are held in one band from their start, while the stand-in deck runs about 7 % under it at tt. The search's own trials once read up to 3.2 % low, because an off band switch left its capacitor's plate floating, and a run started from zero charged it to about 1.6 V where a band change left it at 0 V. Each plate now returns to vss through 25 kΩ, and `make review-r23` on this tree lands the core stepped through the search's codes within 0.0014 % of the band held from its start at tt, ss and ff, with the search's trials within 0.071 % at tt and 0.021 % at ff, and within 0.239 % at ss, where the trial in band 4 reads over the 0.2 % aimed at. The ring bench and the model's ring still use the stand-in deck, since the loaded deck finds no operating point and costs about 300 s a run from zero (ring_deck_agreement in `signoff/pending`). The bank's switches now turn off through 25 kΩ gate resistors, which leave no channel charge on the off capacitors. The ring bench now starts a point that finds no operating point from its forced nodes or a kick from the bias's own point with 1 GΩ shunts, which gives it every point at ff.
 
@@ -141,7 +142,8 @@ Under sign-off the block benches run at a lower priority than the loop bench, wh
 | `make ring` | The ring bench at 0.6, 1.2 and 1.8 V with what sign-off leaves out: tuning, K_v, swing and Vce, the temperature check and the vctrl step (benches/ring.py) |
 | `make review-r12` | The PFD gain, offset and arm margins with the pump held at N = 24, 27 and 30, each ratio's band and start from the core's own searches (benches/pfd_gain.py), CORNER=tt, ss or ff |
 | `make review-r5`, `make review-r6` | The loop with one suppressed replacement, and with the trim forced to +20 codes |
-| `make review-r4`, `make review-r8` | The divider's tracking, and the least swing and Vce of the ring and out_buf |
+| `make review-r4` | The divider at both vctrl ends of every band: the whole core's own ring at each, the ilfd's own rate, the lock margin searched from the core ring's rate, power and the counter (benches/divider.py), CORNER=tt, ss or ff |
+| `make review-r8` | The least swing and Vce of the ring and out_buf |
 | `make review-r23` | The ring with every block that loads it against the whole core, the core stepped through the search's band codes against the band held from its start, and the search's trials against the core held in each band (benches/deck_agreement.py), CORNER=tt, ss or ff, about 30 to 40 minutes |
 | `make ring-sweep` | Every band at five vctrl points, with each band's K_v at the search point and the fractional slope of bands 0 and 8 (benches/ring.py), CORNER=tt, ss or ff |
 | `make logic` | The controller's testbench around the core model, and the reset test (benches/logic.py) |

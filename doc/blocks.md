@@ -1,6 +1,6 @@
 # NIPSY blocks
 
-Each analog block is one leaf xschem schematic in cells/. The hand-written levels in spice/ join the leaves, and no leaf instantiates another, so osc_bank is placed beside the ring and divider stages rather than inside them. The tables below give each leaf's ports in the order of its `.subckt` line, which is the order the levels above rely on.
+Each analog block is one leaf xschem schematic in cells/. The hand-written levels in spice/ join the leaves, and no leaf instantiates another, so osc_bank and ilfd_bank are placed beside the ring and divider stages rather than inside them. The tables below give each leaf's ports in the order of its `.subckt` line, which is the order the levels above rely on.
 
 ## Levels
 
@@ -15,7 +15,7 @@ Every CML swing is set by bias_beta. Its output vbn biases a unit tail, one sg13
 
 The ring tail is split by osc_tail into vbm (switching pair) and vbx (cross-coupled pair). A ring or divider stage has one tail device on each, each sized for the whole stage current, so the two gates share a constant total. A higher vctrl moves current from the cross-coupled pair to the switching pair and raises the frequency.
 
-The ilfd is the ring stage scaled in impedance by three, so it swings as the ring does and runs three times slower on the same node capacitance. Each of its stages has tails a third of the ring stage's width on the ring's own vbm and vbx, and three ring loads in series. The tails are 3 % wider than a third, because under the dropped ilfd rail they sit at about 0.7 V Vds against the ring's 1.5 V. Each node pair carries one osc_bank on the ring's band code, and a 7 fF fixed capacitor on each node stands in for the ring node's loads that the ilfd lacks. When the ring stage, its loads or its bank change, apply the same rule to the ilfd and set the fixed capacitors again with the divider bench. tap_buf drives the three injectors from four units.
+The ilfd is the ring stage scaled in impedance by three, so it swings as the ring does and runs three times slower on the same node capacitance. Each of its stages has tails a third of the ring stage's width on the ring's own vbm and vbx, and three ring loads in series. The tails are 3 % wider than a third, because under the dropped ilfd rail they sit at about 0.7 V Vds against the ring's 1.5 V. Each node pair carries one ilfd_bank on the ring's band code, and a 7 fF fixed capacitor on each node stands in for the ring node's loads that the ilfd lacks. ilfd_bank has the ring bank's capacitors and each switch three times in series, so the bank's time constants are three times the ring's, as the rest of the ilfd's are. With the ring's own bank the ilfd saw all of a switched capacitor, where the ring, at three times the rate, saw it only partly through its switch, and most so at ss, where the switches are weakest. When the ring stage, its loads or its bank change, apply the same rule to the ilfd and set the fixed capacitors again with the divider bench. tap_buf drives the three injectors from four units.
 
 Codes arrive at 1.2 V from the controller's registers. A block that needs a code at 2.5 V shifts it itself. The band bank switches are grounded sg13_hv_nmos devices, which a 1.2 V gate drives without a shifter. Each bit's gate line passes a 25 kΩ rhigh resistor inside osc_bank, so a switch turns off over about 0.5 ns and its channel charge drains to vss instead of staying on the off capacitor's floating plate. Each capacitor's switched plate also returns to vss through 25 kΩ of rhigh. Without it an off plate floated, and a run started from zero charged it to about 1.6 V through its capacitor, where a band change left it at 0 V, which moved the ring's rate by 1.5 % at tt with the history of the band code.
 
@@ -77,9 +77,13 @@ An output limit for bias_beta (M20, a pMOS in M18's source whose gate comes from
 
 | Port | Dir | Level | Meaning |
 |---|---|---|---|
-| p, n | inout | CML1 or DIV | The stage's output nodes |
+| p, n | inout | CML1 | The ring stage's output nodes |
 | band[3:0] as band3 band2 band1 band0 | in | CMOS | Band code, 1 adds capacitance |
 | vss | supply | | |
+
+### ilfd_bank
+
+ilfd_bank is osc_bank with each switch three in series, each of the same size as the ring bank's switch. The ports are those of osc_bank, with p and n on the ilfd's DIV nodes.
 
 ### tap_buf
 

@@ -132,6 +132,10 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **Mismatch moves the scaled ilfd's rate by up to 11 %.** Over the 10 mismatch samples at tt (band 0, vctrl 1.8 V, schematic) three times the ilfd's rate lay 4.7 % below to 11.3 % above the ring's, against 1.5 % above without mismatch. Its tails have a third of the ring's area and the rate moves faster than the tail current. With the lock edge searched only to 7.5 % from the ilfd's own rate, the run gave −2.92 to 7.38 %. Searched to 15 %, every sample locks at 12 % or more, and the margin is 5.43 to 14.88 %. The spread itself stays open.
 
+**Divider locked on the stand-in ring, not on the core's.** The divider bench centred its lock tests on the ring bench's deck, whose 15 fF stand-ins run 5 to 7 % under the whole core's own ring at ss, and tried bands 0 and 15 only. In the whole core at ss, with the ring free-running, the ilfd slipped in bands 8 to 15, and on the divider's own deck injected at the core ring's rate it locked at 0.97 of band 8's 2.474 GHz at 1.8 V but not at 1.00. The cause was the bank. The ilfd carried the ring's own bank, so at a third of the ring's rate it saw the whole of each switched capacitor, where the ring saw it only partly through the switch, most of all at ss, where a 1.2 V gate drives the sg13_hv switches weakly. Bands 8 to 15 ran 7 to 10 % under a third of the core's ring there. The ilfd's bank now has each switch three in series (ilfd_bank), so its time constants are three times the ring's. At ss this raised band 8 at 1.8 V by 6.3 % and band 15 by 6.6 to 7.7 %, and band 0, which has no switch on, not at all. The bench now times the whole core's own ring at each site in one run and searches lock from that rate. The mend does not reach the slow crossing cases. At ss_cold and ss_passives_bcs the ilfd still slips on the core's ring at 5 and 4 of 6 sites and runs 9 to 25 % under a third of it (benches/divider.py --quick, schematic), because cold or with fast passives the injectors conduct less at the DC point, and that conduction sets much of the free-running rate.
+
+**Lock range off centre over mismatch.** With the series switches, the ilfd at tt locked from at most 0.85 to about 1.11 times band 0's 3.90 GHz at 1.8 V, and one mismatch sample moved the upper edge to 1.5 to 3 % above its own core ring. The fixed capacitors went from 7 to 6 fF (2.2 to 2.0 um sides), which moves the range up by about 2 % (at most 0.88 to beyond 1.12), and the same sample then locks at 3 % above (divider_mc under signoff sim, seed 1, schematic). The spread itself stays open. With the 6 fF capacitors, sample 10 of the same run fails even 1.5 % above its core ring, and its ilfd runs 12.8 % under the nominal one (three times the free-running rate at band 0 and 1.8 V, 3.400 against 3.901 GHz, the divider's deck with that sample's header, schematic). The same deck with the injectors four times larger in area at the same W/L gives 6.5 % under its own nominal, while tails of four times the area give 12.4 % under their own nominal, and a rail resistor of four times the area gives 13.5 % under the nominal cell (its own nominal was not run). The injectors' mismatch therefore sets most of the spread, because they conduct near threshold at the DC point, and that conduction sets much of the free-running rate. Larger injectors alone slow the ilfd by 22 % and are not in the cell.
+
 ## Closed loop, PFD arming
 
 **The PFD is never armed when its edges arrive.** The counter pulse that arms the PFD rises about 1.48 ns and falls about 0.46 ns before the compared edges reach the PFD, because sel_gen cuts the window and the gate from the pulse retimed one divided period later while the PFD takes the pulse itself. With arm low the PFD's flip-flops are held in reset, so the pump never fires. In the transistor loop at tt the replacement alone holds the ring's phase, and the free-running error drifts slowly with vctrl (from 77 ps to −4 ps a cycle over 40 cycles) instead of being corrected. With the trim forced to +20 codes the drift is faster and the error runs away after the phase step. The fix under test arms the PFD with the counter pulse retimed by one divided clock, which spans the compared edges with about 460 ps before and 540 ps after.
