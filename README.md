@@ -18,49 +18,49 @@ The gate latch that starts the PFD's ring input is clocked straight from stage 3
 
 ## Results
 
-Every analog block is a transistor schematic on the PDK. The figures below come from the schematic, none from an extracted layout, and each names its corner and its run. The loop bench, benches/loop.py, runs the specification's two runs at each corner in sign-off. The transistor run, with every block on transistors, runs the core's own band and vctrl searches and then twelve reference cycles started near lock with a 20 ps reference step on edge 2. The settling run, with a behavioural ring, mux, ilfd, counter and sel_retime and every other block on transistors, starts 90 ps a cycle fast of 3.0 GHz, settles and holds. Each loop figure below names the run that made it, and all of them come from the schematic. The table's loop figures marked this tree are from `make loop-two-run` at tt and ff on the cells with the PFD's own clear, the cascoded tap_buf and the bank's bleed resistors; the text below gives the earlier runs that it names. The earlier two runs' figures are from the sign-off runs of ee9ae1b and b5a0427 (`.ci/run` in a fresh clone), which gave the same figures, and from `make loop-two-run` at tt and ff on the same tree, which gave them too; those of the whole loop are from `make loop` at tt, ss and ff on the cells of 452c461, whose flattened core is the same circuit. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
+Every analog block is a transistor schematic on the PDK. The figures below come from the schematic, none from an extracted layout, and each names its corner and its run. The loop bench, benches/loop.py, runs the specification's two runs at each corner in sign-off. The transistor run, with every block on transistors, runs the core's own band and vctrl searches and then twelve reference cycles started near lock with a 20 ps reference step on edge 2. The settling run, with a behavioural ring, mux, ilfd, counter and sel_retime and every other block on transistors, starts 90 ps a cycle fast of 3.0 GHz, settles and holds. Each loop figure below names the run that made it, and all of them come from the schematic. The table's loop figures marked the tree of 49bc9ba are from `make loop-two-run` at tt and ff on the cells with the PFD's own clear, the cascoded tap_buf and the bank's bleed resistors; the text below gives the earlier runs that it names. The earlier two runs' figures are from the sign-off runs of ee9ae1b and b5a0427 (`.ci/run` in a fresh clone), which gave the same figures, and from `make loop-two-run` at tt and ff on the same tree, which gave them too; those of the whole loop are from `make loop` at tt, ss and ff on the cells of 452c461, whose flattened core is the same circuit. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The sign-off run of 2954fb8, on the cells with the ilfd's series-switch bank and 6 fF capacitors, gave at tt 20 of 20 held, 3.91 MHz, readings of K within 2.8 % of each other, a period error of 16.97 ps, −25.99 dBc, 34.71 mW and a step comparison of 33.63 %, and its ff loop bench stopped at the settling fit (doc/failures.md), so the ff loop figures in the table are those of the tree of 49bc9ba. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
 
-| Held reference cycles after the step | 20 of 20 at tt (−10.35 ps) and ff (−1.79 ps); no band at ss | at least 20 | settling run, tt and ff, make loop-two-run on this tree, schematic (ff started with the 80 ps aim) |
-| Loop bandwidth, K fitted to the settling against the held error | 3.95 MHz at tt (K 0.248 from 57.5 ps a cycle off lock, its own settled error 0.78 ps from the held); 19.03 MHz at ff (K 1.196 from 128 ps off, the first two cycles clamped by the window); no band at ss | 3 to 5 MHz at tt, 1.9 to 8 MHz | settling run, tt and ff, make loop-two-run on this tree, schematic |
-| K from the settling run's +20 and −20 ps steps | 0.230 and 0.234 at tt, 0.438 and 0.449 at ff | | settling run, tt and ff, make loop-two-run on this tree, schematic |
-| K from the transistor run's vctrl moves against the PFD's errors | 0.241 at tt, 0.416 at ff (90 and 92 % of a comparison's charge reach vctrl within its cycle) | 0.12 to 0.5 | transistor run, tt and ff, make loop-two-run on this tree, schematic |
-| K from the pump bench's vctrl move a ps times the core's ring slope, and the model's K | blocks 0.243 at tt (210.8 µV/ps) and 0.446 at ff (252.3 µV/ps), model 0.246 and 0.465, so the readings of K lie 5.1 and 11.1 % apart | within 20 % of each other | loop bench, tt and ff, make loop-two-run on this tree, schematic |
-| Settled period error of the replaced cycle, trim at 0 | 17.17 ps at tt (band 7) and 31.88 ps at ff from the transistor run's fit, with 10.30 and 32.46 ps at clk_out over its last 5 cycles; 9.34 ps at tt and 31.81 ps at ff (whole loop on the cells of 452c461, held) | at most 4 ps | transistor run, tt and ff, make loop-two-run on this tree, schematic; whole loop |
-| Reference spur at 3.0 GHz | −25.89 dBc at tt, −20.51 dBc at ff; −33.2 dBc at tt (whole loop) | at most −35 dBc | transistor run, tt and ff, make loop-two-run on this tree, schematic; whole loop, tt |
-| Power at 3.0 GHz | 34.71 mW at tt, 40.67 mW at ff | at most 28 mW at tt | transistor run, tt and ff, make loop-two-run on this tree, schematic |
-| Model against transistors after the 20 ps step | 32.69 % at tt and 17.89 % at ff, the model with the core's ring, its replaced-edge sweep point by point and vctrl's lag, started at the transistor run's distance from lock | at most 20 % | transistor run and model, tt and ff, make loop-two-run on this tree, schematic |
-| Trim DAC step and reach at the loop's I_cp | 33.59, 32.00, 35.08 nA a code; −33.9 to +33.2, −35.3 to +34.6, −33.2 to +32.4 ps at tt, ss, ff | about ±32 ps | pump, tt, ss and ff, PFD with its own clear, this tree, schematic |
+| Held reference cycles after the step | 20 of 20 at tt (−10.35 ps) and ff (−1.79 ps); no band at ss | at least 20 | settling run, tt and ff, make loop-two-run on the tree of 49bc9ba, schematic (ff started with the 80 ps aim) |
+| Loop bandwidth, K fitted to the settling against the held error | 3.95 MHz at tt (K 0.248 from 57.5 ps a cycle off lock, its own settled error 0.78 ps from the held); 19.03 MHz at ff (K 1.196 from 128 ps off, the first two cycles clamped by the window); no band at ss | 3 to 5 MHz at tt, 1.9 to 8 MHz | settling run, tt and ff, make loop-two-run on the tree of 49bc9ba, schematic |
+| K from the settling run's +20 and −20 ps steps | 0.230 and 0.234 at tt, 0.438 and 0.449 at ff | | settling run, tt and ff, make loop-two-run on the tree of 49bc9ba, schematic |
+| K from the transistor run's vctrl moves against the PFD's errors | 0.241 at tt, 0.416 at ff (90 and 92 % of a comparison's charge reach vctrl within its cycle) | 0.12 to 0.5 | transistor run, tt and ff, make loop-two-run on the tree of 49bc9ba, schematic |
+| K from the pump bench's vctrl move a ps times the core's ring slope, and the model's K | blocks 0.243 at tt (210.8 µV/ps) and 0.446 at ff (252.3 µV/ps), model 0.246 and 0.465, so the readings of K lie 5.1 and 11.1 % apart | within 20 % of each other | loop bench, tt and ff, make loop-two-run on the tree of 49bc9ba, schematic |
+| Settled period error of the replaced cycle, trim at 0 | 17.17 ps at tt (band 7) and 31.88 ps at ff from the transistor run's fit, with 10.30 and 32.46 ps at clk_out over its last 5 cycles; 9.34 ps at tt and 31.81 ps at ff (whole loop on the cells of 452c461, held) | at most 4 ps | transistor run, tt and ff, make loop-two-run on the tree of 49bc9ba, schematic; whole loop |
+| Reference spur at 3.0 GHz | −25.89 dBc at tt, −20.51 dBc at ff; −33.2 dBc at tt (whole loop) | at most −35 dBc | transistor run, tt and ff, make loop-two-run on the tree of 49bc9ba, schematic; whole loop, tt |
+| Power at 3.0 GHz | 34.71 mW at tt, 40.67 mW at ff | at most 28 mW at tt | transistor run, tt and ff, make loop-two-run on the tree of 49bc9ba, schematic |
+| Model against transistors after the 20 ps step | 32.69 % at tt and 17.89 % at ff, the model with the core's ring, its replaced-edge sweep point by point and vctrl's lag, started at the transistor run's distance from lock | at most 20 % | transistor run and model, tt and ff, make loop-two-run on the tree of 49bc9ba, schematic |
+| Trim DAC step and reach at the loop's I_cp | 33.59, 32.00, 35.08 nA a code; −33.9 to +33.2, −35.3 to +34.6, −33.2 to +32.4 ps at tt, ss, ff | about ±32 ps | pump, tt, ss and ff, PFD with its own clear, the tree of 49bc9ba, schematic |
 | Held vctrl moved by the trim at −32 and +31 | at most 0.06 mV at tt, ss and ff | within 2 mV | pump, tt, ss and ff, pump biased from bias_beta, cells of 9b1051b, schematic |
 | Current into vctrl from the held start, from 5 ns after the pump's release at 30 ns | at most 11.8, 13.4, 9.0 nA at tt, ss, ff; 1.45, 0.62, 2.71 fC in the release's first 5 ns | under 20 nA | pump --drift, tt, ss and ff, cells of ee9ae1b, schematic |
 | Replaced edge after the reference, references 1 to 33 ps after the ring edge | 55.3 to 55.9 ps | | review-r1, tt |
 | Move of the edges next to the replaced one, within ±50 ps | 31 ps (1.8 ps from −10 to +33 ps) | 0 | review-r1, tt |
-| PFD gain against the free-running error, N = 24 and 27, codes from the core's own searches | 1.032 and 1.029 at tt; N = 30 stopped on the search's check in band 7; ss and ff not run | 0.9 to 1.1 | review-r12, tt, this tree |
-| Static PFD offset, N = 24 and 27 | 3.42 and 1.29 ps at tt | within ±12 ps | review-r12, tt, this tree |
-| Arm margin before and after, least of N = 24 and 27 | 186.5 ps, 695.3 ps at tt | at least 0 | review-r12, tt, this tree |
+| PFD gain against the free-running error, N = 24 and 27, codes from the core's own searches | 1.032 and 1.029 at tt; N = 30 stopped on the search's check in band 7; ss and ff not run | 0.9 to 1.1 | review-r12, tt, tree of 49bc9ba |
+| Static PFD offset, N = 24 and 27 | 3.42 and 1.29 ps at tt | within ±12 ps | review-r12, tt, tree of 49bc9ba |
+| Arm margin before and after, least of N = 24 and 27 | 186.5 ps, 695.3 ps at tt | at least 0 | review-r12, tt, tree of 49bc9ba |
 | Held cycles with the trim at +20 codes | 20 of 20 (K = 0.32) | at least 20 | review-r6, tt |
 | vctrl step on a suppressed cycle against one correction | 0.98 mV against 5.52 mV | at most one correction | review-r5, tt |
-| Ring bands, lowest and highest | 1.98 to 3.70 GHz at tt, 1.78 to 2.90 GHz at ss, 2.25 to 4.62 GHz at ff | 2.4 and 3.0 GHz covered | ring --signoff, tt, ss and ff, this tree |
-| Least band overlap | 5.86 % at tt, 4.32 % at ss, 7.95 % at ff | at least 3 % | ring --signoff, tt, ss and ff, this tree |
+| Ring bands, lowest and highest | 1.98 to 3.70 GHz at tt, 1.78 to 2.90 GHz at ss, 2.25 to 4.62 GHz at ff | 2.4 and 3.0 GHz covered | ring --signoff, tt, ss and ff, tree of 49bc9ba |
+| Least band overlap | 5.86 % at tt, 4.32 % at ss, 7.95 % at ff | at least 3 % | ring --signoff, tt, ss and ff, tree of 49bc9ba |
 | Ring bench's deck against the core's own ring, chosen band at the ladder midpoint | −4.74 % at tt (band 5), −3.72 % at ss (band 0), −4.85 % at ff (band 10) | within 0.5 % | loop, sign-off run of 802fbf1 (warm-up band search against one ring bench point), tt, ss, ff |
-| The ring with every block that loads it against the whole core, both held in the loop's band at the ladder midpoint | +0.0049 % at tt (band 7), −0.040 % at ss (band 0), −0.0086 % at ff (band 11) | within 0.5 % | review-r23 on this tree, outside sign-off, tt, ss, ff |
-| The core stepped through the search's band codes against the same band held from its start | −0.0007 % at tt, −0.0004 % at ss, −0.0014 % at ff | within 0.1 % | review-r23 on this tree, outside sign-off, tt, ss, ff |
-| The search's band trials against the core held in each band, largest | 0.071 % at tt, 0.239 % at ss (band 4), 0.021 % at ff | within 0.2 % | review-r23 on this tree, outside sign-off, tt, ss, ff |
-| tap_buf's least Vce | 0.612 V at tt, 0.515 V at ss, 0.673 V at ff | at least 0.4 V | ring --signoff, tt, ss, ff, this tree |
+| The ring with every block that loads it against the whole core, both held in the loop's band at the ladder midpoint | +0.0049 % at tt (band 7), −0.040 % at ss (band 0), −0.0086 % at ff (band 11) | within 0.5 % | review-r23 on the tree of 49bc9ba, outside sign-off, tt, ss, ff |
+| The core stepped through the search's band codes against the same band held from its start | −0.0007 % at tt, −0.0004 % at ss, −0.0014 % at ff | within 0.1 % | review-r23 on the tree of 49bc9ba, outside sign-off, tt, ss, ff |
+| The search's band trials against the core held in each band, largest | 0.071 % at tt, 0.239 % at ss (band 4), 0.021 % at ff | within 0.2 % | review-r23 on the tree of 49bc9ba, outside sign-off, tt, ss, ff |
+| tap_buf's least Vce | 0.612 V at tt, 0.515 V at ss, 0.673 V at ff | at least 0.4 V | ring --signoff, tt, ss, ff, tree of 49bc9ba |
 | Ring's frequency after a 0.2 V vctrl step in band 8, time constant | 2.20 ns at tt, 2.89 ns at ss, 1.62 ns at ff | about 1 ns | ring bench in the sign-off run of c29966d (stand-in deck), tt, ss, ff; now in `make ring`, outside sign-off |
 | Temperature check, least margin of a band picked at −40 or 125 °C at the other (bands 0, 8, 15) | −6.29 % at tt, −5.57 % at ss, −7.41 % at ff | at least 0 | ring bench in the sign-off run of c29966d (stand-in deck), tt, ss, ff; now in `make ring`, outside sign-off |
 | Fractional tuning slope, largest departure from its mean, bands 0 and 8 | 33.5 and 33.8 % at tt, 31.6 and 31.0 % at ss, 27.7 and 23.2 % at ff | within 25 % | ring-sweep, tt, ss, ff |
-| PFD and pump charge gain, arm past the reset overlap, each phase's charge with the two zero-phase cycles after it | 0.343 fC/ps at tt (212.2 µV/ps), 0.371 fC/ps at ss (205.7 µV/ps), 0.359 fC/ps at ff (249.2 µV/ps) | | pump, tt, ss and ff, PFD with its own clear, this tree, schematic |
-| Least divider lock margin from the whole core's own ring, bands 0, 8 and 15 at 0.6 and 1.8 V | 7.50 % at tt, 6.38 % at ss, 7.50 % at ff | at least 3 % | divider --signoff on this tree, tt, ss, ff |
-| Sites where the ilfd slips on the whole core's own ring, of 6 | 0 at tt, ss and ff; 5 at ss_cold, 4 at ss_passives_bcs | 0 | divider --signoff and --quick on this tree |
-| Divider lock margin over 10 mismatch samples, band 0 at 1.8 V | 0.00 % (sample 10) and 3.00 % (sample 1), the other eight 6.00 % (the end of the search) | at least 3 % | signoff sim divider_mc on this tree, tt |
-| Three times the ilfd's free-running rate against the whole core's own ring | −4.5 to +1.8 % at tt, −5.6 to −1.2 % at ss, −2.5 to +7.3 % at ff | within 1 % | divider --signoff on this tree before its free-running runs left sign-off, tt, ss, ff |
-| ilfd and tap_buf power | 1.82 mW and 1.14 mW | 2.0 and 1.3 mW | divider, tt, this tree |
+| PFD and pump charge gain, arm past the reset overlap, each phase's charge with the two zero-phase cycles after it | 0.343 fC/ps at tt (212.2 µV/ps), 0.371 fC/ps at ss (205.7 µV/ps), 0.359 fC/ps at ff (249.2 µV/ps) | | pump, tt, ss and ff, PFD with its own clear, the tree of 49bc9ba, schematic |
+| Least divider lock margin from the whole core's own ring, bands 0, 8 and 15 at 0.6 and 1.8 V | 7.50 % at tt, 6.38 % at ss, 7.50 % at ff | at least 3 % | divider --signoff on the tree of 2954fb8, tt, ss, ff |
+| Sites where the ilfd slips on the whole core's own ring, of 6 | 0 at tt, ss and ff; 5 at ss_cold, 4 at ss_passives_bcs | 0 | divider --signoff and --quick on the tree of 2954fb8 |
+| Divider lock margin over 10 mismatch samples, band 0 at 1.8 V | 0.00 % (sample 10) and 3.00 % (sample 1), the other eight 6.00 % (the end of the search) | at least 3 % | signoff sim divider_mc on the tree of 2954fb8, tt |
+| Three times the ilfd's free-running rate against the whole core's own ring | −4.5 to +1.8 % at tt, −5.6 to −1.2 % at ss, −2.5 to +7.3 % at ff | within 1 % | divider --signoff on the tree of 2954fb8 before its free-running runs left sign-off, tt, ss, ff |
+| ilfd and tap_buf power | 1.82 mW and 1.14 mW | 2.0 and 1.3 mW | divider, tt, tree of 49bc9ba |
 | Model lock, 3 ratios, and lock times | 3 ratios, 1.12 and 0.81 µs at tt with the pump held 64 cycles after enable; at ff the band search raises cal_fail; no fit at ss | 3 ratios, at most 3 µs | model, parameters from make blocks |
 | Least CML swing and HBT Vce in the ring | 304 mV, 0.505 V | 300 mV, 0.4 V | benches/ring.py, tt |
 
 The ilfd is a time-scaled copy of the ring stage: a third of the stage's tail width on the same vbm and vbx, three of the ring's loads in series, one band bank a node pair with each switch three in series (ilfd_bank) and 6 fF fixed capacitors, so it swings as the ring does at a third of its current and sees its bank as the ring does at a third of its rate. The divider figures come from benches/divider.py and benches/divider_mc.py on the schematic. Both time the whole core's own ring, free-running with the pump held, at each site in one run, and test lock on the divider's own deck from that rate. Its free-running rate moves by 8 to 15 % with the injectors' partial conduction at tap_buf's balanced common mode, which brings more than half of its corner spread against a third of the ring's (doc/failures.md).
 
-The loop bench runs the controller's cold-start searches on the core's own ring in its warm-up. With the pump held, vctrl forced and suppress keeping the window shut, its control lines search the band at the ladder midpoint with five comparisons, as search_band makes them, and move vctrl in the chosen band to the start's aim by two secant steps; the bench then makes the choices again from the printed trials and fails where they differ. No ratio between decks is used, which the ff loop needed: the ratio taken at tt with the old tap_buf had started it 93.6 ps a cycle fast. In the sign-off run of 802fbf1 the same trials time the ring bench's deck 3.7 to 4.9 % slower than the core. `make review-r23` shows why: the core without its PFD and pump, which is the ring with every block that loads it, runs within 0.04 % of the whole core at tt, ss and ff when both are held in one band from their start, while the stand-in deck runs about 7 % under it at tt. The search's own trials once read up to 3.2 % low, because an off band switch left its capacitor's plate floating, and a run started from zero charged it to about 1.6 V where a band change left it at 0 V. Each plate now returns to vss through 25 kΩ, and `make review-r23` on this tree lands the core stepped through the search's codes within 0.0014 % of the band held from its start at tt, ss and ff, with the search's trials within 0.071 % at tt and 0.021 % at ff, and within 0.239 % at ss, where the trial in band 4 reads over the 0.2 % aimed at. The ring bench and the model's ring still use the stand-in deck, since the loaded deck finds no operating point and costs about 300 s a run from zero (ring_deck_agreement in `signoff/pending`). The bank's switches now turn off through 25 kΩ gate resistors, which leave no channel charge on the off capacitors. The ring bench now starts a point that finds no operating point from its forced nodes or a kick from the bias's own point with 1 GΩ shunts, which gives it every point at ff.
+The loop bench runs the controller's cold-start searches on the core's own ring in its warm-up. With the pump held, vctrl forced and suppress keeping the window shut, its control lines search the band at the ladder midpoint with five comparisons, as search_band makes them, and move vctrl in the chosen band to the start's aim by two secant steps; the bench then makes the choices again from the printed trials and fails where they differ. No ratio between decks is used, which the ff loop needed: the ratio taken at tt with the old tap_buf had started it 93.6 ps a cycle fast. In the sign-off run of 802fbf1 the same trials time the ring bench's deck 3.7 to 4.9 % slower than the core. `make review-r23` shows why: the core without its PFD and pump, which is the ring with every block that loads it, runs within 0.04 % of the whole core at tt, ss and ff when both are held in one band from their start, while the stand-in deck runs about 7 % under it at tt. The search's own trials once read up to 3.2 % low, because an off band switch left its capacitor's plate floating, and a run started from zero charged it to about 1.6 V where a band change left it at 0 V. Each plate now returns to vss through 25 kΩ, and `make review-r23` on the tree of 49bc9ba lands the core stepped through the search's codes within 0.0014 % of the band held from its start at tt, ss and ff, with the search's trials within 0.071 % at tt and 0.021 % at ff, and within 0.239 % at ss, where the trial in band 4 reads over the 0.2 % aimed at. The ring bench and the model's ring still use the stand-in deck, since the loaded deck finds no operating point and costs about 300 s a run from zero (ring_deck_agreement in `signoff/pending`). The bank's switches now turn off through 25 kΩ gate resistors, which leave no channel charge on the off capacitors. The ring bench now starts a point that finds no operating point from its forced nodes or a kick from the bias's own point with 1 GΩ shunts, which gives it every point at ff.
 
 ### The loop in two runs
 
@@ -80,7 +80,7 @@ In the model the cold start fails at ff, because band 15 runs at 2.48 GHz at the
 
 ### Power by block
 
-benches/power.py runs the core of this tree at tt with the pump held (band 7, preset 89, on the schematic) and a 0 V meter on each block's supplies, which the product's core does not have, and averages the last three reference cycles. Its total is 34.43 mW. The lines are the plan's budget, grouped by the core's instances: osc_tail sits inside the ring's instance, and the divider's line joins the plan's tap_buf, ilfd and counter lines.
+benches/power.py runs the core of the tree of 49bc9ba at tt with the pump held (band 7, preset 89, on the schematic) and a 0 V meter on each block's supplies, which the product's core does not have, and averages the last three reference cycles. Its total is 34.43 mW. The lines are the plan's budget, grouped by the core's instances: osc_tail sits inside the ring's instance, and the divider's line joins the plan's tap_buf, ilfd and counter lines.
 
 | Block | Power at tt | Budget line |
 |---|---|---|
@@ -118,18 +118,18 @@ make test     # netlists from the schematics, the unit tests, the whole sign-off
 
 `signoff` is the project's sign-off tool, and the project needs it. signoff judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
 
-The last whole run on record, `.ci/run` on commit 62d0d9b in a fresh clone with a read-only copy of the project's shared documents beside it, on 8 cores with an empty HOME, took about 48 minutes of wall time (from the clone to the last line of its log), and ended SIGNOFF OPEN with exit status 0. It met lock_tran_tt, bandwidth_tt (3.95 MHz), band_low, band_overlap, divider_margin and the three logic rows (8 of 27 rows), the lock check passed, and the logic fault was caught. divider_margin_mismatch, met in the run of 9b1051b, now fails in one sample (doc/failures.md). Every other failing row and the band switch fault stand in `signoff/pending`. Each bench prints its own wall and CPU time as its last line under sign-off, and the table gives them beside the CPU line of the plan's Budgets and the time-out of one run; they sum to 181.0 CPU-minutes (147.4 in the run of 9b1051b). The wall times of the divider, divider_mc, model and ring benches are about twice their CPU times, because they shared the 8 cores with the three loop runs. The logic bench prints no time line, and the faults, netlists, unit tests and set-up were not timed in this run; they took 7.7 CPU-minutes in the run of d49da50, measured with GNU time. The longest run, the ff loop, used 42 % of its 100 minutes. The loop, the divider, divider_mc and the model bench are over their CPU lines (review_r58_cpu_lines).
+The last whole run on record, `.ci/run` on commit 2954fb8 in a fresh clone with a read-only copy of the project's shared documents beside it, on 8 cores with an empty HOME, took 54.7 minutes of wall time (from the clone to the last line of its log), over the 45 minutes aimed at, and ended SIGNOFF OPEN with exit status 0. It met lock_tran_tt (20 of 20), bandwidth_tt (3.91 MHz), band_low, band_overlap, divider_margin (7.50, 6.38 and 7.50 % at tt, ss and ff), divider_core_lock (no slipping site at any corner) and the three logic rows (9 of 28 rows), the lock check passed, and the logic fault was caught. divider_margin_mismatch fails in sample 10 (0.00 %). The ff loop bench stopped at its settling fit, where the run of 62d0d9b held 20 of 20 (lock_tran in `signoff/pending`, doc/failures.md). Every other failing row and the band switch fault stand in `signoff/pending`. Each bench prints its own wall and CPU time as its last line under sign-off, and the table gives them beside the CPU line of the plan's Budgets and the time-out of one run. They sum to 335.3 CPU-minutes against the 200 aimed at (181.0 in the run of 62d0d9b), because the divider bench and each mismatch sample now time the whole core's own ring. The whole run used 354 CPU-minutes of user time. The logic bench prints no time line, and the faults, netlists, unit tests and set-up are not timed by bench. The longest run, the tt loop, used 48 % of its 100 minutes, and the ff divider bench used 45 of its minutes, so its time-out is now 100. The loop, the divider, divider_mc and the model bench are over their CPU lines (review_r58_cpu_lines).
 
 | Bench | Wall time at tt, ss, ff | CPU time at tt, ss, ff | CPU-minutes | Budgets line | Time-out of one run |
 |---|---|---|---|---|---|
-| loop | 2,109, 569, 2,544 s (ss stops after the band search) | 2,688, 559, 3,358 s | 110.1 | 100 | 100 min |
-| divider | 1,609, 1,516, 1,542 s | 547, 566, 639 s | 29.2 | 20 | 80 min |
-| divider_mc | 242 to 517 s a sample, 10 samples at tt | 117 to 134 s a sample | 20.9 | 5 | 30 min |
-| model | 614, 577, 673 s | 219, 223, 280 s | 12.0 | 8 | 40 min |
-| ring | 385, 403, 411 s | 153, 161, 216 s | 8.8 | 25 | 30 min |
+| loop | 2,870, 708, 1,505 s (ss stops after the band search, ff at its settling fit) | 3,721, 707, 1,530 s | 99.3 | 100 | 100 min |
+| divider | 2,157, 2,218, 2,721 s | 2,139, 2,197, 2,764 s | 118.3 | 20 | 100 min |
+| divider_mc | 412 to 556 s a sample, 10 samples at tt | 495 to 590 s a sample | 89.7 | 5 | 30 min |
+| model | 314, 299, 350 s | 293, 300, 370 s | 16.1 | 8 | 40 min |
+| ring | 214, 224, 196 s | 211, 221, 282 s | 11.9 | 25 | 30 min |
 | pump | not run in sign-off, since no row reads it | | | 6 | 30 min |
-| logic, faults, netlists, unit tests and set-up | | | not timed (7.7 in the run of d49da50) | 16 (logic and flow) | 10 min (logic) |
-| Total | about 48 minutes for the whole of `.ci/run` | | 181.0 for the benches | 200 | |
+| logic, faults, netlists, unit tests and set-up | | | not timed | 16 (logic and flow) | 10 min (logic) |
+| Total | 54.7 minutes for the whole of `.ci/run` | | 335.3 for the benches | 200 | |
 
 Under sign-off the block benches run at a lower priority than the loop bench, which sets the run's length.
 

@@ -136,6 +136,8 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **Lock range off centre over mismatch.** With the series switches, the ilfd at tt locked from at most 0.85 to about 1.11 times band 0's 3.90 GHz at 1.8 V, and one mismatch sample moved the upper edge to 1.5 to 3 % above its own core ring. The fixed capacitors went from 7 to 6 fF (2.2 to 2.0 um sides), which moves the range up by about 2 % (at most 0.88 to beyond 1.12), and the same sample then locks at 3 % above (divider_mc under signoff sim, seed 1, schematic). The spread itself stays open. With the 6 fF capacitors, sample 10 of the same run fails even 1.5 % above its core ring, and its ilfd runs 12.8 % under the nominal one (three times the free-running rate at band 0 and 1.8 V, 3.400 against 3.901 GHz, the divider's deck with that sample's header, schematic). The same deck with the injectors four times larger in area at the same W/L gives 6.5 % under its own nominal, while tails of four times the area give 12.4 % under their own nominal, and a rail resistor of four times the area gives 13.5 % under the nominal cell (its own nominal was not run). The injectors' mismatch therefore sets most of the spread, because they conduct near threshold at the DC point, and that conduction sets much of the free-running rate. Larger injectors alone slow the ilfd by 22 % and are not in the cell.
 
+**ff loop stopped at the settling fit.** In the sign-off run of 2954fb8, the first with the ilfd's series-switch bank and 6 fF capacitors, the ff loop bench stopped before its settling run. The fit read vctrl's time constant from the two vctrl trials as 3.76 ns (2.44 ns in the sign-off run of 917bde1), and the parabola through the trials' settled rates bent down at −0.887 GHz/V², so the settling run's aim of 3.0272 GHz lay outside band 11's fitted range. The core's own trials rise almost straight (2.9302, 2.9991 and 3.0397 GHz at 1.0055, 1.1332 and 1.2055 V), and the ilfd held three ring edges in every divided period through both trials (the run's warm-up waveforms, read after the run). The first trial's window starts with the switch back from band 12 to band 11 as well as the vctrl step. Why the fitted time constant moved is not found, and the ff loop was not run again.
+
 ## Closed loop, PFD arming
 
 **The PFD is never armed when its edges arrive.** The counter pulse that arms the PFD rises about 1.48 ns and falls about 0.46 ns before the compared edges reach the PFD, because sel_gen cuts the window and the gate from the pulse retimed one divided period later while the PFD takes the pulse itself. With arm low the PFD's flip-flops are held in reset, so the pump never fires. In the transistor loop at tt the replacement alone holds the ring's phase, and the free-running error drifts slowly with vctrl (from 77 ps to −4 ps a cycle over 40 cycles) instead of being corrected. With the trim forced to +20 codes the drift is faster and the error runs away after the phase step. The fix under test arms the PFD with the counter pulse retimed by one divided clock, which spans the compared edges with about 460 ps before and 540 ps after.
