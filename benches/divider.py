@@ -24,9 +24,10 @@ RATIOS = {0: 8, 1: 9, 2: 10}
 TMAX = 6.7e-12
 FREE_SETTLE = 8e-9
 FREE_WINDOW = 16e-9
-# Locks at tt settled within about 5 ns of the start, so the window begins at 10 ns
-LOCK_TIME = 30e-9
-LOCK_WINDOW = 20e-9
+# Locks at tt settled within about 5 ns of the start, so the window begins at 10 ns. 12 ns holds 7 to
+# 16 divided edges, over which an injection 0.5 % past the lock edge still drifts more than 0.02 cycle.
+LOCK_TIME = 22e-9
+LOCK_WINDOW = 12e-9
 MARGIN_LIMIT = 9.0
 COUNT_SETTLE = 25e-9
 SWALLOW_AT = 52e-9
@@ -595,8 +596,19 @@ def lock_run(band, vctrl, injection):
     edges = crossings(time_s, data[:, 1])
     locked, drift, period_ratio = lock_state(edges[edges >= LOCK_TIME - LOCK_WINDOW], 1.0 / injection)
     vddl = spice.corner()["vddl"]
-    share = duty(time_s, data[:, 2], 0.5 * vddl, LOCK_TIME - LOCK_WINDOW)
+    share = cmos_duty(time_s, data[:, 2], 0.5 * vddl, LOCK_TIME - LOCK_WINDOW)
     return dict(locked=locked, drift=drift, period_ratio=period_ratio, duty=share, seconds=seconds)
+
+
+def cmos_duty(time_s, signal, level, start):
+    """duty() of cml2cmos's output, or None where it never crosses level after start: it does not switch."""
+    time_s = _times("time", time_s, least=2)
+    signal = _series("waveform", signal, least=2)
+    _same_length(time=time_s, waveform=signal)
+    later = signal[time_s >= start]
+    if later.size and (np.all(later < level) or np.all(later > level)):
+        return None
+    return duty(time_s, signal, level, start)
 
 
 def power_run(band, vctrl, injection):
@@ -707,16 +719,19 @@ def main():
 
     # Lock at the tuning extremes, from the core ring's rate
     if "lock" not in skip:
-        duties = []
+        duties, still = [], []
 
         def test(band, vctrl, sign, offset):
             r = lock_run(band, vctrl, ring[(band, vctrl)] * (1 + sign * offset / 100))
             seconds.append(r["seconds"])
-            if r["locked"]:
+            if r["locked"] and r["duty"] is not None:
                 duties.append(r["duty"])
+            if r["locked"] and r["duty"] is None:
+                still.append((band, vctrl, sign, offset))
             print(f"  band {band:2d} vctrl {vctrl:.2f} {sign * offset:+.2f} %: "
                   f"{'locked' if r['locked'] else 'free'} (drift {r['drift']:.3f}, "
-                  f"period {r['period_ratio']:.4f}), {r['seconds']:.1f} s", flush=True)
+                  f"period {r['period_ratio']:.4f}){', div_cmos does not switch' if r['duty'] is None else ''}, "
+                  f"{r['seconds']:.1f} s", flush=True)
             return r["locked"]
 
         # a site where the ilfd slips on the core's own ring has no margin and needs no lock test
@@ -728,7 +743,8 @@ def main():
             # each site once at the least margin the specification allows
             held = dict(zip(sites, pool.map(lambda site: test(*site, QUICK_OFFSET), sites)))
             margins = {site: QUICK_OFFSET if locks else 0.0 for site, locks in held.items()}
-            bound = {site: "at least " if locks else "under " for site, locks in held.items()}
+            bound = {site: "at least " if locks else f"under {QUICK_OFFSET:.2f} %, counted as "
+                     for site, locks in held.items()}
             limit = QUICK_OFFSET
         else:
             # search first where the divider's own rate lies furthest off the ring's, on the far side
@@ -751,6 +767,7 @@ def main():
                   f"margin {bound[(band, v, sign)]}{m:.2f} %")
         print(f"lock margins searched up to {limit:.0f} % from the core ring's rate")
         print(f"lock_margin_pct = {min(margins.values()):.2f}")
+        print(f"div_cmos_still_tests = {len(still)}")
         if duties:
             print(f"div_duty_min_pct = {100 * min(duties):.1f}")
             print(f"div_duty_max_pct = {100 * max(duties):.1f}")

@@ -10,10 +10,10 @@ import spice
 SITE = (0, 1.8)
 # One site and no band step: the ring is within 0.05 % of its rate 30 ns after the held start (tt)
 WARMUP = 30e-9
-# Lock tests in % from the core ring's rate, outward on each side
-FIRST = 3.0
-STEP = 3.0
-LIMIT = 6.0
+# Lock tests in % from the core ring's rate on each side: one at 4.5 %, and where that fails, one at the
+# specification's 3 % and halving below it
+FIRST = 4.5
+BAR = 3.0
 RESOLUTION = 1.5
 
 
@@ -38,14 +38,15 @@ def main():
               f"(drift {r['drift']:.3f}, period {r['period_ratio']:.4f}), {r['seconds']:.1f} s", flush=True)
         return r["locked"]
 
-    # search each side outward, the two sides at once
+    # each side at FIRST, and below it only where it fails, the two sides at once
     def side(sign):
-        return divider.lock_margin(lambda offset: locked_at(sign, offset), first=FIRST, step=STEP, limit=LIMIT,
-                                   resolution=RESOLUTION)
+        if locked_at(sign, FIRST):
+            return FIRST
+        return divider.search_below(lambda offset: locked_at(sign, offset), FIRST, first=BAR, resolution=RESOLUTION)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         above, below = pool.map(side, (1, -1))
-    print(f"margin above {above:.2f} %, below {below:.2f} %, searched up to {LIMIT:.0f} %")
+    print(f"margin above {above:.2f} %, below {below:.2f} %, searched up to {FIRST:.1f} %")
     print(f"lock_margin_pct = {min(above, below):.2f}")
     return 0
 

@@ -844,9 +844,11 @@ def snapshot_fit(data, found, vdd, vddl, v_mid, first):
     """Parameters of the behavioural oscillator and dividers from the transistor run's warm-up.
 
     data holds the snapshot's columns in SNAPSHOT_PROBES order, found the searches' result. The ring
-    is timed in the chosen band at the ladder midpoint and at both vctrl trials, whose settled rates
-    and shared time constant come from fitting each trial's frequency by period; the levels and
-    delays of ring, ilfd and counter come from the last vctrl trial, when band and vctrl stand still.
+    is timed in the chosen band at the ladder midpoint and at both vctrl trials. vctrl's time constant
+    comes from the second trial, a vctrl step alone; the first trial also switches back from the far
+    neighbour's band, whose own settling would set a shared fit, so its settled rate is fitted with that
+    time constant from 2 ns after its start. The levels and delays of ring, ilfd and counter come from
+    the last vctrl trial, when band and vctrl stand still.
     """
     t = data[:, 0]
     v = {probe: data[:, 2 * i + 1] for i, probe in enumerate(SNAPSHOT_PROBES)}
@@ -858,7 +860,8 @@ def snapshot_fit(data, found, vdd, vddl, v_mid, first):
 
     # settled rate and time constant of both vctrl trials
     mids, freqs = ring.frequency_track(t, v["v(clk_out_p)"] - v["v(clk_out_n)"])
-    tau, (f1, f2) = settling_fit.exponential_settling(mids, freqs, [(trial0, trial1), (trial1, end)])
+    tau, (f2,) = settling_fit.exponential_settling(mids, freqs, [(trial1, end)])
+    f1 = settling_fit.settled_end(mids, freqs, trial0, trial1, tau, skip=settling_fit.BAND_SKIP)
     (v1, _), (v2, _) = found["vctrl_trials"]
     rate = settling_fit.rate_curve([(v_mid, found["f0"]), (v1, f1), (v2, f2)], v_mid)
 

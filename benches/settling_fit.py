@@ -6,6 +6,7 @@ import measure
 
 TAUS = np.linspace(0.2e-9, 8e-9, 391)   # candidate vctrl time constants, 20 ps apart
 SKIP = 0.7e-9                           # the band switch turns over in about 0.5 ns, and the period across it is disturbed
+BAND_SKIP = 2e-9                        # after a band switch the ring's period stays disturbed for about 1.5 ns at ff
 DISTINCT = 10e-3                        # vctrl points closer than this are one point
 
 
@@ -59,6 +60,29 @@ def exponential_settling(times, freqs, windows, taus=TAUS):
             raise ValueError(f"the frequency hardly moves after the step at {t_step * 1e9:.2f} ns, "
                              "no time constant to fit")
     return float(taus[best]), [float(end) for end, _move in fits[best]]
+
+
+def settled_end(times, freqs, t_step, t_end, tau, skip=SKIP):
+    """Settled frequency of one step whose time constant tau is known, from points after t_step + skip.
+
+    f = f_end + b exp(-(t - t_step) / tau) is fitted by least squares in (f_end, b). A window with
+    fewer than 8 points, a tau that is not a positive time or a move under 0.05 % raises ValueError.
+    """
+    times = measure._times("times", times, least=3)
+    freqs = measure._series("frequencies", freqs, least=3)
+    measure._same_length(times=times, frequencies=freqs)
+    if not (np.isfinite(tau) and tau > 0):
+        raise ValueError(f"time constant {tau!r} is not a positive time")
+    inside = (times > t_step + skip) & (times <= t_end)
+    if np.count_nonzero(inside) < 8:
+        raise ValueError(f"{np.count_nonzero(inside)} points in the step at {t_step * 1e9:.2f} ns, need 8")
+    t, f = times[inside], freqs[inside]
+    basis = np.column_stack([np.ones_like(t), np.exp(-(t - t_step) / tau)])
+    (end, move), *_ = np.linalg.lstsq(basis, f, rcond=None)
+    if abs(move) < 5e-4 * abs(end):
+        raise ValueError(f"the frequency hardly moves after the step at {t_step * 1e9:.2f} ns, "
+                         "no time constant to fit")
+    return float(end)
 
 
 def rate_curve(points, v0):

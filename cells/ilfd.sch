@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 1210 -60 0 1 {name=l37 sig_type=std_logic lab=em1}
 C {devices/lab_pin.sym} 1170 -30 0 0 {name=l38 sig_type=std_logic lab=vbm}
 C {devices/lab_pin.sym} 1210 0 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1210 -30 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {a third of the ring stage tail, 3 % wider for the 0.7 V Vds under the dropped rail} 1130 20 0 0 0.2 0.2 {}
+T {a third of the ring stage tail, 3 % wider for the lower Vds under the ilfd's rail} 1130 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1450 -30 0 0 {name=M2
 l=1u
 w=20.6u
@@ -179,7 +179,7 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1710 -60 0 1 {name=l45 sig_type=std_logic lab=n1p}
 C {devices/lab_pin.sym} 1710 0 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {6 fF: the ring node's loads that the ilfd lacks, less the injectors' own, set on the schematic at tt so that the lock range, which reaches further below the free-running rate than above it, centres on the whole core's ring in band 0} 1650 20 0 0 0.2 0.2 {}
+T {6 fF: the ring node's loads that the ilfd lacks, less the injectors' own, set with the divider bench at ss, ss_cold and ss_passives_bcs, where the lock range is narrowest: 7 fF gains 1.5 % below band 15 at ss but loses band 8 at 0.6 V at ss_passives_bcs} 1650 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1970 -30 0 0 {name=C2
 model=cap_cmim
 w=2.0e-6
@@ -521,32 +521,32 @@ C {devices/lab_pin.sym} 1970 880 0 1 {name=l144 sig_type=std_logic lab=vss}
 T {as C1} 1910 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 1070 0 0 {name=M7
 l=0.45u
-w=7u
-ng=2
+w=3u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-as=2.38p
-ad=1.33p
-ps=15.36u
-pd=7.76u
+as=1.02p
+ad=1.02p
+ps=6.68u
+pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 170 1040 0 1 {name=l145 sig_type=std_logic lab=n1p}
 C {devices/lab_pin.sym} 130 1070 0 0 {name=l146 sig_type=std_logic lab=inj}
 C {devices/lab_pin.sym} 170 1100 0 1 {name=l147 sig_type=std_logic lab=n2n}
 C {devices/lab_pin.sym} 170 1070 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {injector, a third of the full-current one: sets the lock range} 90 1120 0 0 0.2 0.2 {}
+T {injector, 3 um: at one hv Vgs under tap_buf's level it sets the lock range, about 9 % each side at tt, and a free-running rate within 1 % of a third of the ring} 90 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 410 1070 0 0 {name=M8
 l=0.45u
-w=7u
-ng=2
+w=3u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-as=2.38p
-ad=1.33p
-ps=15.36u
-pd=7.76u
+as=1.02p
+ad=1.02p
+ps=6.68u
+pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 430 1040 0 1 {name=l149 sig_type=std_logic lab=n2n}
 C {devices/lab_pin.sym} 390 1070 0 0 {name=l150 sig_type=std_logic lab=inj}
@@ -555,15 +555,15 @@ C {devices/lab_pin.sym} 430 1070 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {as M7} 350 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 670 1070 0 0 {name=M9
 l=0.45u
-w=7u
-ng=2
+w=3u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-as=2.38p
-ad=1.33p
-ps=15.36u
-pd=7.76u
+as=1.02p
+ad=1.02p
+ps=6.68u
+pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 690 1040 0 1 {name=l153 sig_type=std_logic lab=n3p}
 C {devices/lab_pin.sym} 650 1070 0 0 {name=l154 sig_type=std_logic lab=inj}
@@ -571,16 +571,16 @@ C {devices/lab_pin.sym} 690 1100 0 1 {name=l155 sig_type=std_logic lab=n1p}
 C {devices/lab_pin.sym} 690 1070 0 1 {name=l156 sig_type=std_logic lab=vss}
 T {as M7} 610 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 930 1070 0 0 {name=R19
-w=2e-6
-l=9.55e-6
+w=1e-6
+l=65.7e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
 C {devices/lab_pin.sym} 930 1040 0 1 {name=l157 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 930 1100 0 1 {name=l158 sig_type=std_logic lab=rail}
-T {1.26 kohm: 0.7 mA drops the rail to 1.6 V, injectors near threshold at the injection peak} 870 1120 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 930 1100 0 1 {name=l158 sig_type=std_logic lab=orail}
+T {19.8 kohm: the output buffer's 47 uA drops its own rail as far as the stages' 0.7 mA through 1.26 kohm did, so out_p and out_n keep the DIV level} 870 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1190 1070 0 0 {name=C7
 model=cap_cmim
 w=25e-6
@@ -649,7 +649,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {devices/lab_pin.sym} 410 1260 0 1 {name=l177 sig_type=std_logic lab=rail}
+C {devices/lab_pin.sym} 410 1260 0 1 {name=l177 sig_type=std_logic lab=orail}
 C {devices/lab_pin.sym} 410 1320 0 1 {name=l178 sig_type=std_logic lab=out_p}
 T {6 kohm: the stage swing at a twelfth of the ring stage current} 350 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 670 1290 0 0 {name=R21
@@ -660,7 +660,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {devices/lab_pin.sym} 670 1260 0 1 {name=l179 sig_type=std_logic lab=rail}
+C {devices/lab_pin.sym} 670 1260 0 1 {name=l179 sig_type=std_logic lab=orail}
 C {devices/lab_pin.sym} 670 1320 0 1 {name=l180 sig_type=std_logic lab=out_n}
 T {6 kohm} 610 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 930 1290 0 0 {name=Q21
@@ -829,3 +829,20 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 410 1920 0 1 {name=l233 sig_type=std_logic lab=eb}
 C {devices/lab_pin.sym} 410 1980 0 1 {name=l234 sig_type=std_logic lab=vss}
 T {wire estimate} 350 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2230 1070 0 0 {name=M12
+l=0.45u
+w=320u
+ng=32
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+as=63.8p
+ad=60.8p
+ps=352.76u
+pd=332.16u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2250 1040 0 1 {name=l240 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 2210 1070 0 0 {name=l241 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 2250 1100 0 1 {name=l242 sig_type=std_logic lab=rail}
+C {devices/lab_pin.sym} 2250 1070 0 1 {name=l243 sig_type=std_logic lab=vss}
+T {rail follower, gate on vcc: the stages hang one hv Vgs under vcc, so the injectors' overdrive from tap_buf's level tracks their own threshold over corner and temperature; 320 um puts the rail at 1.52 V at tt and 1.34 V at ss_cold} 2170 1120 0 0 0.2 0.2 {}

@@ -426,5 +426,5 @@ Three landings were read as netlists, decks, cycle tables and failure notes, and
    * - R60
      - Lock was judged on a stand-in ring 7 % slow, so the ilfd slipping on the ss core went unseen.
      - serious
-     - Three series switches in the ilfd's bank, and lock searched from the core's own ring.
-     - ``benches/divider.py --signoff`` at tt, ss and ff, ``--quick`` at the crossings.
+     - Three series switches in the ilfd's bank, its stages' rail one hv Vgs under vcc so the injectors' overdrive follows their threshold, and lock searched from the core's own ring.
+     - ``benches/divider.py --signoff`` at tt, ss and ff, ``--quick`` at the crossings, divider_mc.

@@ -242,6 +242,28 @@ def test_duty_rejects_signals_without_cycles(t, v):
         divider.duty(t, v, 0.6)
 
 
+@pytest.mark.parametrize("level", [0.0, 1.2])
+def test_cmos_duty_of_an_output_that_does_not_switch(level):
+    print("an output held low or high after the start has no duty; one that switches keeps its duty")
+    t = np.arange(0, 20 * NS, 1 * PS)
+    period = 9 * T
+    v = clock(t, 0.5 * NS + period * np.arange(2), 0.3 * period)
+    v[t > 10 * NS] = level
+    assert divider.cmos_duty(t, v, 0.6, 11 * NS) is None
+    v = clock(t, 0.5 * NS + period * np.arange(6), 0.3 * period)
+    assert divider.cmos_duty(t, v, 0.6, 0.0) == pytest.approx(0.3, abs=1e-6)
+
+
+@pytest.mark.parametrize("t, v", [
+    ([], []),
+    ([0.0, 1.0, 2.0, 3.0], [0.0, np.nan, 1.2, 0.0]),
+    ([0.0, 1.0, 2.0], [0.0, 1.2]),
+])
+def test_cmos_duty_rejects_garbled_waveforms(t, v):
+    with pytest.raises(FAILS):
+        divider.cmos_duty(t, v, 0.6, 0.0)
+
+
 # lock margin
 
 def lock_test(edge, calls):

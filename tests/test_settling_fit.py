@@ -73,6 +73,43 @@ def test_exponential_settling_refuses():
 
 # rate against vctrl
 
+@pytest.mark.parametrize("f_end", [2.93 * GHZ, 3.12 * GHZ])
+def test_settled_end_known(f_end):
+    print(f"one step to {f_end / GHZ:.2f} GHz from 3.04 GHz with the time constant given, falling and rising")
+    times, freqs = track(2.3 * NS, [(14 * NS, 3.04 * GHZ), (26 * NS, f_end)], start=3.04 * GHZ, end=38 * NS)
+    assert settling_fit.settled_end(times, freqs, 26 * NS, 38 * NS, 2.3 * NS) == pytest.approx(f_end, rel=1e-6)
+    print("a time constant twice the true one reads the settled rate wrong by more than a tenth of the move")
+    wrong = settling_fit.settled_end(times, freqs, 26 * NS, 38 * NS, 4.6 * NS)
+    assert abs(wrong - f_end) > 0.1 * abs(f_end - 3.04 * GHZ)
+
+
+def test_settled_end_skips_a_band_switch():
+    print("a band switch that disturbs the first 1.5 ns of a step: skipped at 2 ns, read 5 % off at 0.7 ns")
+    times, freqs = track(2.3 * NS, [(26 * NS, 2.93 * GHZ)], start=3.04 * GHZ, end=38 * NS)
+    disturbed = (times > 26 * NS) & (times < 27.5 * NS)
+    freqs[disturbed] = 2.80 * GHZ
+    good = settling_fit.settled_end(times, freqs, 26 * NS, 38 * NS, 2.3 * NS, skip=settling_fit.BAND_SKIP)
+    assert good == pytest.approx(2.93 * GHZ, rel=1e-6)
+    bad = settling_fit.settled_end(times, freqs, 26 * NS, 38 * NS, 2.3 * NS)
+    assert abs(bad - 2.93 * GHZ) > 1e-3 * GHZ
+
+
+def test_settled_end_refuses():
+    print("flat, short, garbled tracks and a time constant that is no time are refused")
+    times, freqs = track(2.0 * NS, [])
+    with pytest.raises(ValueError, match="hardly moves"):
+        settling_fit.settled_end(times, freqs, 14 * NS, 26 * NS, 2.0 * NS)
+    times, freqs = track(2.0 * NS, [(14 * NS, 3.1 * GHZ)])
+    with pytest.raises(ValueError, match="points in the step"):
+        settling_fit.settled_end(times, freqs, 14 * NS, 15 * NS, 2.0 * NS)
+    for tau in (0.0, -2.0 * NS, float("nan")):
+        with pytest.raises(ValueError, match="positive time"):
+            settling_fit.settled_end(times, freqs, 14 * NS, 26 * NS, tau)
+    freqs[5] = np.nan
+    with pytest.raises(ValueError):
+        settling_fit.settled_end(times, freqs, 14 * NS, 26 * NS, 2.0 * NS)
+
+
 def test_rate_curve_parabola():
     print("three trials give the parabola through them")
     rate = (3.0 * GHZ, 0.3 * GHZ, -0.05 * GHZ)

@@ -18,7 +18,7 @@ The gate latch that starts the PFD's ring input is clocked straight from stage 3
 
 ## Results
 
-Every analog block is a transistor schematic on the PDK. The figures below come from the schematic, none from an extracted layout, and each names its corner and its run. The loop bench, benches/loop.py, runs the specification's two runs at each corner in sign-off. The transistor run, with every block on transistors, runs the core's own band and vctrl searches and then twelve reference cycles started near lock with a 20 ps reference step on edge 2. The settling run, with a behavioural ring, mux, ilfd, counter and sel_retime and every other block on transistors, starts 90 ps a cycle fast of 3.0 GHz, settles and holds. Each loop figure below names the run that made it, and all of them come from the schematic. The table's loop figures marked the tree of 49bc9ba are from `make loop-two-run` at tt and ff on the cells with the PFD's own clear, the cascoded tap_buf and the bank's bleed resistors; the text below gives the earlier runs that it names. The earlier two runs' figures are from the sign-off runs of ee9ae1b and b5a0427 (`.ci/run` in a fresh clone), which gave the same figures, and from `make loop-two-run` at tt and ff on the same tree, which gave them too; those of the whole loop are from `make loop` at tt, ss and ff on the cells of 452c461, whose flattened core is the same circuit. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The sign-off run of 2954fb8, on the cells with the ilfd's series-switch bank and 6 fF capacitors, gave at tt 20 of 20 held, 3.91 MHz, readings of K within 2.8 % of each other, a period error of 16.97 ps, −25.99 dBc, 34.71 mW and a step comparison of 33.63 %, and its ff loop bench stopped at the settling fit (doc/failures.md), so the ff loop figures in the table are those of the tree of 49bc9ba. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
+Every analog block is a transistor schematic on the PDK. The figures below come from the schematic, none from an extracted layout, and each names its corner and its run. The loop bench, benches/loop.py, runs the specification's two runs at each corner in sign-off. The transistor run, with every block on transistors, runs the core's own band and vctrl searches and then twelve reference cycles started near lock with a 20 ps reference step on edge 2. The settling run, with a behavioural ring, mux, ilfd, counter and sel_retime and every other block on transistors, starts 90 ps a cycle fast of 3.0 GHz, settles and holds. Each loop figure below names the run that made it, and all of them come from the schematic. The table's loop figures marked the tree of 49bc9ba are from `make loop-two-run` at tt and ff on the cells with the PFD's own clear, the cascoded tap_buf and the bank's bleed resistors; the text below gives the earlier runs that it names. The earlier two runs' figures are from the sign-off runs of ee9ae1b and b5a0427 (`.ci/run` in a fresh clone), which gave the same figures, and from `make loop-two-run` at tt and ff on the same tree, which gave them too; those of the whole loop are from `make loop` at tt, ss and ff on the cells of 452c461, whose flattened core is the same circuit. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The sign-off run of 2954fb8, on the cells with the ilfd's series-switch bank and 6 fF capacitors, gave at tt 20 of 20 held, 3.91 MHz, readings of K within 2.8 % of each other, a period error of 16.97 ps, −25.99 dBc, 34.71 mW and a step comparison of 33.63 %, and its ff loop bench stopped at the settling fit (doc/failures.md), so the ff loop figures in the table are those of the tree of 49bc9ba. With the fit mended and the ilfd on its follower rail, `make loop-two-run` holds 20 of 20 at tt (3.74 MHz, readings of K within 7.3 %) and at ff (readings within 3.2 %). The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
 
 | Held reference cycles after the step | 20 of 20 at tt (−10.35 ps) and ff (−1.79 ps); no band at ss | at least 20 | settling run, tt and ff, make loop-two-run on the tree of 49bc9ba, schematic (ff started with the 80 ps aim) |
 | Loop bandwidth, K fitted to the settling against the held error | 3.95 MHz at tt (K 0.248 from 57.5 ps a cycle off lock, its own settled error 0.78 ps from the held); 19.03 MHz at ff (K 1.196 from 128 ps off, the first two cycles clamped by the window); no band at ss | 3 to 5 MHz at tt, 1.9 to 8 MHz | settling run, tt and ff, make loop-two-run on the tree of 49bc9ba, schematic |
@@ -50,15 +50,15 @@ Every analog block is a transistor schematic on the PDK. The figures below come 
 | Temperature check, least margin of a band picked at −40 or 125 °C at the other (bands 0, 8, 15) | −6.29 % at tt, −5.57 % at ss, −7.41 % at ff | at least 0 | ring bench in the sign-off run of c29966d (stand-in deck), tt, ss, ff; now in `make ring`, outside sign-off |
 | Fractional tuning slope, largest departure from its mean, bands 0 and 8 | 33.5 and 33.8 % at tt, 31.6 and 31.0 % at ss, 27.7 and 23.2 % at ff | within 25 % | ring-sweep, tt, ss, ff |
 | PFD and pump charge gain, arm past the reset overlap, each phase's charge with the two zero-phase cycles after it | 0.343 fC/ps at tt (212.2 µV/ps), 0.371 fC/ps at ss (205.7 µV/ps), 0.359 fC/ps at ff (249.2 µV/ps) | | pump, tt, ss and ff, PFD with its own clear, the tree of 49bc9ba, schematic |
-| Least divider lock margin from the whole core's own ring, bands 0, 8 and 15 at 0.6 and 1.8 V | 7.50 % at tt, 6.38 % at ss, 7.50 % at ff | at least 3 % | divider --signoff on the tree of 2954fb8, tt, ss, ff |
-| Sites where the ilfd slips on the whole core's own ring, of 6 | 0 at tt, ss and ff; 5 at ss_cold, 4 at ss_passives_bcs | 0 | divider --signoff and --quick on the tree of 2954fb8 |
-| Divider lock margin over 10 mismatch samples, band 0 at 1.8 V | 0.00 % (sample 10) and 3.00 % (sample 1), the other eight 6.00 % (the end of the search) | at least 3 % | signoff sim divider_mc on the tree of 2954fb8, tt |
-| Three times the ilfd's free-running rate against the whole core's own ring | −4.5 to +1.8 % at tt, −5.6 to −1.2 % at ss, −2.5 to +7.3 % at ff | within 1 % | divider --signoff on the tree of 2954fb8 before its free-running runs left sign-off, tt, ss, ff |
-| ilfd and tap_buf power | 1.82 mW and 1.14 mW | 2.0 and 1.3 mW | divider, tt, tree of 49bc9ba |
+| Least divider lock margin from the whole core's own ring, bands 0, 8 and 15 at 0.6 and 1.8 V | 5.25 % at tt, 3.00 % at ss, 7.50 % at ff; at least 3 % at ss_passives_bcs, and at ss_cold 1.0 % below band 15 at 1.8 V | at least 3 % | divider --signoff (tt, ss, ff) and --quick (crossings) on the cells with the ilfd's follower rail, 30 ns lock tests |
+| Sites where the ilfd slips on the whole core's own ring, of 6 | 0 at tt, ss, ff, ss_cold and ss_passives_bcs | 0 | divider --signoff and --quick on the cells with the ilfd's follower rail |
+| Divider lock margin over 10 mismatch samples, band 0 at 1.8 V | 3.00 % (sample 7, whose ring runs 5 % under nominal) and 4.50 % (sample 6), the other eight 6.00 % (the end of that search) | at least 3 % | signoff sim divider_mc on the cells with the ilfd's follower rail, searched to 6 %, tt |
+| Three times the ilfd's free-running rate against the whole core's own ring | −3.7 to +3.6 % at tt, −2.5 to +2.1 % at ss, −8.0 to +3.2 % at ff | within 1 % | the divider bench's free-running deck against the core rates of divider --signoff, cells with the ilfd's follower rail, tt, ss, ff |
+| ilfd and tap_buf power | 1.81 mW and 1.14 mW | 2.0 and 1.3 mW | divider's power run, tt, band 8 at 1.8 V, cells with the ilfd's follower rail |
 | Model lock, 3 ratios, and lock times | 3 ratios, 1.12 and 0.81 µs at tt with the pump held 64 cycles after enable; at ff the band search raises cal_fail; no fit at ss | 3 ratios, at most 3 µs | model, parameters from make blocks |
 | Least CML swing and HBT Vce in the ring | 304 mV, 0.505 V | 300 mV, 0.4 V | benches/ring.py, tt |
 
-The ilfd is a time-scaled copy of the ring stage: a third of the stage's tail width on the same vbm and vbx, three of the ring's loads in series, one band bank a node pair with each switch three in series (ilfd_bank) and 6 fF fixed capacitors, so it swings as the ring does at a third of its current and sees its bank as the ring does at a third of its rate. The divider figures come from benches/divider.py and benches/divider_mc.py on the schematic. Both time the whole core's own ring, free-running with the pump held, at each site in one run, and test lock on the divider's own deck from that rate. Its free-running rate moves by 8 to 15 % with the injectors' partial conduction at tap_buf's balanced common mode, which brings more than half of its corner spread against a third of the ring's (doc/failures.md).
+The ilfd is a time-scaled copy of the ring stage: a third of the stage's tail width on the same vbm and vbx, three of the ring's loads in series, one band bank a node pair with each switch three in series (ilfd_bank) and 6 fF fixed capacitors, so it swings as the ring does at a third of its current and sees its bank as the ring does at a third of its rate. Its stages hang one hv Vgs under vcc from a follower, so the injectors' overdrive from tap_buf's level follows their own threshold over corner, temperature and mismatch (doc/blocks.md, doc/failures.md). The divider figures come from benches/divider.py and benches/divider_mc.py on the schematic. Both time the whole core's own ring, free-running with the pump held, at each site in one run, and test lock on the divider's own deck from that rate.
 
 The loop bench runs the controller's cold-start searches on the core's own ring in its warm-up. With the pump held, vctrl forced and suppress keeping the window shut, its control lines search the band at the ladder midpoint with five comparisons, as search_band makes them, and move vctrl in the chosen band to the start's aim by two secant steps; the bench then makes the choices again from the printed trials and fails where they differ. No ratio between decks is used, which the ff loop needed: the ratio taken at tt with the old tap_buf had started it 93.6 ps a cycle fast. In the sign-off run of 802fbf1 the same trials time the ring bench's deck 3.7 to 4.9 % slower than the core. `make review-r23` shows why: the core without its PFD and pump, which is the ring with every block that loads it, runs within 0.04 % of the whole core at tt, ss and ff when both are held in one band from their start, while the stand-in deck runs about 7 % under it at tt. The search's own trials once read up to 3.2 % low, because an off band switch left its capacitor's plate floating, and a run started from zero charged it to about 1.6 V where a band change left it at 0 V. Each plate now returns to vss through 25 kΩ, and `make review-r23` on the tree of 49bc9ba lands the core stepped through the search's codes within 0.0014 % of the band held from its start at tt, ss and ff, with the search's trials within 0.071 % at tt and 0.021 % at ff, and within 0.239 % at ss, where the trial in band 4 reads over the 0.2 % aimed at. The ring bench and the model's ring still use the stand-in deck, since the loaded deck finds no operating point and costs about 300 s a run from zero (ring_deck_agreement in `signoff/pending`). The bank's switches now turn off through 25 kΩ gate resistors, which leave no channel charge on the off capacitors. The ring bench now starts a point that finds no operating point from its forced nodes or a kick from the bias's own point with 1 GΩ shunts, which gives it every point at ff.
 
@@ -66,7 +66,7 @@ The loop bench runs the controller's cold-start searches on the core's own ring 
 
 The transistor run warms the core up for 160 ns with the pump held, vctrl forced and the window shut, searches the band at the ladder midpoint and moves vctrl to 3.0 GHz in the chosen band, then releases the pump for twelve reference cycles with the 20 ps step on edge 2. It checks that every cycle holds 30 clk_out edges and that the step's own correction has the right sign. Its start lies 10 to 40 ps a cycle from lock and vctrl reaches the ring through a 2.4 to 2.8 ns lag, so no figure is read from the next error. Each cycle's vctrl move is fitted against that cycle's PFD error and the one before, because about a quarter of a comparison's charge reaches vctrl only in the next cycle; the sum of the two slopes times the core's own ring slope gives K, the error at zero charge plus the ring's own error less the PFD's gives the period error that the loop settles to, and the spur follows from that period error. Both runs pull every node of bias_beta and the pump onto their operating point for the first 2 ns, from a .op of the two cells with the pump held at that corner and vctrl, run inside the same script (benches/held_point.py), because the product holds its pump for 64 reference cycles while the bias and the trim DAC settle. At tt the fit gives K = 0.258 and a zero-charge error of −8.44 ps, within 0.3 ps of the settling run's held −8.23 ps, and the ring's own error lies 3.41 ps from the PFD's, so the loop settles to a period error of 11.84 ps; clk_out's replaced cycle reads 5.94 ps, since the ring's own error still moves by about 1 ps a cycle at the end. At ff the fit gives K = 0.413 and −8.98 ps, and the ring's own error lies 24.47 ps from the PFD's, the mux path mismatch of R40, which gives 33.45 ps against 32.86 ps at clk_out. The ring's own error less the PFD's is read against the previous cycle's error at the zero-charge point, because the replaced edge carries part of each error into the next cycle (doc/failures.md).
 
-Once the transistor run's first reference window has closed, it writes its warm-up, and the bench fits the settling run's behavioural blocks to it while the transistor run goes on. The ring's rate in the chosen band comes from the search's trials at their settled rates, vctrl's time constant from the trials' frequency by period, and the ring's levels, the ilfd's and the counter's delays, levels and edges from the core's own divider. Each behavioural stage is a fast lag on its limited input, limited again and followed by a slow lag, and the mux blends the reference and the ring's edge through lags of their own. The bench sweeps the reference over seven offsets on the core's ring deck with the window timing of the core's first window, and fits the split between the two lags and the skew between the mux's two inputs to the replaced edge's curve from −5 to 50 ps (benches/replacement.py). In the sign-off run of 45962e0 the core's curve at tt has a slope of 0.070 and lies 2.68 ps from the reference at zero offset, and the fitted ring gives 0.043 and 2.70 ps; at ff 0.424 and −0.46 ps against 0.411 and −0.62 ps. The sweep drives sel and the reference from tanh sources through 500 Ω with 25 ps edges on both decks, where sel_gen's own window rises in 47 ps from 20 to 80 % at tt (benches/sel_gen.py at tt on the cells of ad628ae, schematic), so the fit is made at sharper select edges than the settling run meets (loop_two_run). sel_gen's divided-rate half, sel_retime, is behavioural with its tt timing, and its full-rate latches stay on transistors.
+Once the transistor run's first reference window has closed, it writes its warm-up, and the bench fits the settling run's behavioural blocks to it while the transistor run goes on. The ring's rate in the chosen band comes from the search's trials at their settled rates, vctrl's time constant from the second vctrl trial's frequency by period (the first also switches back from the far neighbour's band) and the first trial's settled rate with that time constant, and the ring's levels, the ilfd's and the counter's delays, levels and edges from the core's own divider. Each behavioural stage is a fast lag on its limited input, limited again and followed by a slow lag, and the mux blends the reference and the ring's edge through lags of their own. The bench sweeps the reference over seven offsets on the core's ring deck with the window timing of the core's first window, and fits the split between the two lags and the skew between the mux's two inputs to the replaced edge's curve from −5 to 50 ps (benches/replacement.py). In the sign-off run of 45962e0 the core's curve at tt has a slope of 0.070 and lies 2.68 ps from the reference at zero offset, and the fitted ring gives 0.043 and 2.70 ps; at ff 0.424 and −0.46 ps against 0.411 and −0.62 ps. The sweep drives sel and the reference from tanh sources through 500 Ω with 25 ps edges on both decks, where sel_gen's own window rises in 47 ps from 20 to 80 % at tt (benches/sel_gen.py at tt on the cells of ad628ae, schematic), so the fit is made at sharper select edges than the settling run meets (loop_two_run). sel_gen's divided-rate half, sel_retime, is behavioural with its tt timing, and its full-rate latches stay on transistors.
 
 The settling run then warms up for 80 ns, starts 80 ps a cycle fast, takes +20 ps on edge 20 and −20 ps on edge 45, and counts its held cycles over edges 25 to 44. ngspice cuts trtol to 1 in any deck with XSPICE devices, as the settling run's behavioural dividers are, and the run sets it to 3; the transistor run keeps the default 7 (doc/failures.md). It holds 20 of 20 at −8.23 ps at tt and at −6.93 ps at ff. Its settling fit gives K = 0.279 at tt (4.44 MHz) and 0.438 at ff (6.97 MHz), with its own settled error 0.73 and 1.21 ps from the held error, inside the 2 ps test. The loop bench prints the readings of K by charge side by side: the transistor fit, the +20 and −20 ps steps, and the model, whose pump gain is the pump bench's vctrl move a picosecond and whose ring is the core's fitted curve, with the core's replaced-edge curve from the reference sweep point by point and the share of a correction that reaches the ring within its cycle (0.723 at tt and 0.758 at ff). With the pump bench biased from bias_beta and each compared phase followed by two zero-phase cycles (doc/failures.md), the readings agree within 2.6 % at tt (0.258, 0.254, 0.261, model 0.260, blocks 0.259) and 3.8 % at ff (0.413, 0.418, 0.425, model 0.430, blocks 0.428), so step_error_pct is given: 65.61 % at tt and 22.92 % at ff, over the 20 % of step_agreement (the sign-off run of 9b1051b and make loop-two-run on its tree, which gave the same, schematic). The model's own settling fit reads 0.198 at tt and 0.214 at ff against the run's 0.279 and 0.438: the settling run's behavioural mux does not follow a reference later than about 50 ps, where the core's sweep, which the model now follows, bends at the window's close. The settling run's PFD reads 9.13 ps (tt) and 7.33 ps (ff) above its ring's own error, where the core's reads 3.41 and 24.47 ps above it.
 

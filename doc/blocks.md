@@ -8,14 +8,16 @@ Each analog block is one leaf xschem schematic in cells/. The hand-written level
 |---|---|---|---|
 | CML1 | ring nodes, ref_p/ref_n, tap_buf, gate_p/gate_n, out_buf input | vcc | vcc − 0.3 V or lower |
 | CML2 | sel_p/sel_n into the mux's select pair | vcc − Vbe (about 1.65 V) | 300 mV lower |
-| DIV | ilfd outputs | dropped ilfd rail (set by ilfd) | 300 mV lower |
+| DIV | ilfd outputs | the ilfd's output rail, dropped by its own resistor (set by ilfd) | 300 mV lower |
 | CMOS | codes, pulse, UP/DN, flags | vddl | vss |
 
 Every CML swing is set by bias_beta. Its output vbn biases a unit tail, one sg13_hv_nmos of w=10u l=1u ng=2, to 117.6 uA, which gives 350 mV across 2.98 kΩ of rppd. A ring stage uses six units (0.71 mA into 497 Ω), either repeated or as one device of six times the width. Loads are rppd, so I·R follows the replica in bias_beta over process and temperature. I·R is 350 mV rather than 300 mV because switching is incomplete at 3 GHz and the ring's least swing must still reach 300 mV a side.
 
 The ring tail is split by osc_tail into vbm (switching pair) and vbx (cross-coupled pair). A ring or divider stage has one tail device on each, each sized for the whole stage current, so the two gates share a constant total. A higher vctrl moves current from the cross-coupled pair to the switching pair and raises the frequency.
 
-The ilfd is the ring stage scaled in impedance by three, so it swings as the ring does and runs three times slower on the same node capacitance. Each of its stages has tails a third of the ring stage's width on the ring's own vbm and vbx, and three ring loads in series. The tails are 3 % wider than a third, because under the dropped ilfd rail they sit at about 0.7 V Vds against the ring's 1.5 V. Each node pair carries one ilfd_bank on the ring's band code, and a 7 fF fixed capacitor on each node stands in for the ring node's loads that the ilfd lacks. ilfd_bank has the ring bank's capacitors and each switch three times in series, so the bank's time constants are three times the ring's, as the rest of the ilfd's are. With the ring's own bank the ilfd saw all of a switched capacitor, where the ring, at three times the rate, saw it only partly through its switch, and most so at ss, where the switches are weakest. When the ring stage, its loads or its bank change, apply the same rule to the ilfd and set the fixed capacitors again with the divider bench. tap_buf drives the three injectors from four units.
+The ilfd is the ring stage scaled in impedance by three, so it swings as the ring does and runs three times slower on the same node capacitance. Each of its stages has tails a third of the ring stage's width on the ring's own vbm and vbx, and three ring loads in series. The tails are 3 % wider than a third, because under the ilfd's rail they sit at about 0.6 V Vds against the ring's 1.5 V. Each node pair carries one ilfd_bank on the ring's band code, and a 6 fF fixed capacitor on each node stands in for the ring node's loads that the ilfd lacks. ilfd_bank has the ring bank's capacitors and each switch three times in series, so the bank's time constants are three times the ring's, as the rest of the ilfd's are. With the ring's own bank the ilfd saw all of a switched capacitor, where the ring, at three times the rate, saw it only partly through its switch, and most so at ss, where the switches are weakest. When the ring stage, its loads or its bank change, apply the same rule to the ilfd and set the fixed capacitors again with the divider bench. tap_buf drives the three injectors from four units.
+
+The stages hang from a rail that an sg13_hv nMOS follower with its gate on vcc sets one hv Vgs under vcc, 1.52 V at tt and 1.33 V at ss_cold. The injectors' gates sit on tap_buf's outputs, vcc and 350 mV under it, and their sources and drains on the stage nodes, so their overdrive is the follower's Vgs less the threshold of the same device type, and follows that threshold over corner and temperature. Under a rail dropped by a fixed resistor the injectors conducted in weak inversion at the DC point, and their conduction, which sets about a fifth of the free-running rate, fell away cold and spread with their mismatch. The output buffer's loads hang from a rail of their own, dropped by the buffer's own current in one resistor, so out_p and out_n keep the DIV level that cml2cmos and sel_retime take.
 
 Codes arrive at 1.2 V from the controller's registers. A block that needs a code at 2.5 V shifts it itself. The band bank switches are grounded sg13_hv_nmos devices, which a 1.2 V gate drives without a shifter. Each bit's gate line passes a 25 kΩ rhigh resistor inside osc_bank, so a switch turns off over about 0.5 ns and its channel charge drains to vss instead of staying on the off capacitor's floating plate. Each capacitor's switched plate also returns to vss through 25 kΩ of rhigh. Without it an off plate floated, and a run started from zero charged it to about 1.6 V through its capacitor, where a band change left it at 0 V, which moved the ring's rate by 1.5 % at tt with the history of the band code.
 
@@ -27,7 +29,7 @@ The window latch H3 shares L4's followers. The window is H3 and not L4, each thr
 
 tap_buf still buffers stage 3 for the injectors and for the rest of the flop chain, which needs no edge accuracy.
 
-tap_buf is a follower pair into a cascoded pair. The ilfd's injector gates sit on its outputs, and with a bare pair they reached stage 3 through the pair's base-collector capacitance, so the state in which the ilfd locked moved the ring's own rate by 2.0 % at tt. The cascode leaves two junctions between the divider's nodes and the ring. The followers drop the pair one Vbe further below vcc, because hot (Vbe about 0.75 V) one Vbe can't hold the swing and two Vce of 0.4 V. The cascode bases sit 175 mV under vcc, dropped by the followers' own current in 1.5 kΩ, which splits the headroom between the pair and the cascode. The outputs keep the levels of the first tap_buf (vcc and 350 mV under it), for which the ilfd's dropped rail was set. tap_buf draws four units in all, 1.14 mW at tt (benches/divider.py, band 8 at 1.2 V, schematic). No tap buffer sits on either PFD path, because both are taken by followers in sel_gen, so the reference path needs no replica of it.
+tap_buf is a follower pair into a cascoded pair. The ilfd's injector gates sit on its outputs, and with a bare pair they reached stage 3 through the pair's base-collector capacitance, so the state in which the ilfd locked moved the ring's own rate by 2.0 % at tt. The cascode leaves two junctions between the divider's nodes and the ring. The followers drop the pair one Vbe further below vcc, because hot (Vbe about 0.75 V) one Vbe can't hold the swing and two Vce of 0.4 V. The cascode bases sit 175 mV under vcc, dropped by the followers' own current in 1.5 kΩ, which splits the headroom between the pair and the cascode. The outputs keep the levels of the first tap_buf (vcc and 350 mV under it), from which the ilfd's follower rail sets the injectors' overdrive. tap_buf draws four units in all, 1.14 mW at tt (benches/divider.py, band 8 at 1.2 V, schematic). No tap buffer sits on either PFD path, because both are taken by followers in sel_gen, so the reference path needs no replica of it.
 
 The PFD's flops take arm as their data and are never held in reset by it. Their own AND clears them through the reset delay, and a pulse as long as that delay after arm falls clears a flop that saw a lone edge. A PFD whose flops were held in reset while arm was low lost its gain at ss, because arm's release through a NAND, an inverter and the flops' reset recovery took about 600 ps there and both flops then set together whatever the phase.
 

@@ -136,9 +136,11 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **Lock range off centre over mismatch.** With the series switches, the ilfd at tt locked from at most 0.85 to about 1.11 times band 0's 3.90 GHz at 1.8 V, and one mismatch sample moved the upper edge to 1.5 to 3 % above its own core ring. The fixed capacitors went from 7 to 6 fF (2.2 to 2.0 um sides), which moves the range up by about 2 % (at most 0.88 to beyond 1.12), and the same sample then locks at 3 % above (divider_mc under signoff sim, seed 1, schematic). The spread itself stays open. With the 6 fF capacitors, sample 10 of the same run fails even 1.5 % above its core ring, and its ilfd runs 12.8 % under the nominal one (three times the free-running rate at band 0 and 1.8 V, 3.400 against 3.901 GHz, the divider's deck with that sample's header, schematic). The same deck with the injectors four times larger in area at the same W/L gives 6.5 % under its own nominal, while tails of four times the area give 12.4 % under their own nominal, and a rail resistor of four times the area gives 13.5 % under the nominal cell (its own nominal was not run). The injectors' mismatch therefore sets most of the spread, because they conduct near threshold at the DC point, and that conduction sets much of the free-running rate. Larger injectors alone slow the ilfd by 22 % and are not in the cell.
 
+**Injectors near threshold on a resistor-dropped rail.** R19 (1.26 kΩ) dropped the ilfd's rail by a fixed I·R, so the injectors' gate drive from tap_buf's level stayed put while their threshold, about 0.95 V with the body effect of a 1.45 V source, moved with temperature, corner and mismatch. At the DC point they conducted in weak inversion, and that conduction set much of the free-running rate. Three times the free-running rate at band 0 and 1.8 V (the divider's deck, schematic, scratch runs outside the tree) was 3.9005 GHz at tt with the injectors and 3.1515 GHz with their gates on vss, 24 % apart, but 2.8033 and 2.6888 GHz at ss_cold, 4 % apart, so the cold ilfd ran 18 % under a third of the core's ring. Over eight mismatch seeds at tt it spread from 12.8 % under to 5.5 % over nominal, and within 2 % with the gates on vss. The stages' rail now comes from an hv nMOS follower with its gate on vcc (M12, 320 um), so it sits one hv Vgs under vcc and the injectors' overdrive follows their own threshold, and the injectors are 3 um wide (7 um before). The output buffer's loads moved to a rail of their own, dropped by R19 (19.8 kΩ) with the buffer's 47 uA as far as the old rail was dropped, because under the follower's rail (1.33 V at ss_cold) cml2cmos's input pair had no headroom and its output stopped. In the same scratch runs the new cell gives 1.008, 1.009, 1.003, 1.046 and 0.984 times the core ring at tt, ss, ff, ss_cold and ss_passives_bcs (0.984, 0.973, 1.031, 0.818 and 0.899 before, the last three from the divider bench on the tree of 2954fb8), and eight seeds at tt spread from 3.4 % under to 2.8 % over nominal. 1.5 um injectors on a 160 um follower tracked as well but locked only within 3 % at ss, so the 3 um injectors were kept. On the divider bench (schematic, 30 ns lock tests) the ilfd then holds lock on the core's own ring at every site at tt, ss, ff, ss_cold and ss_passives_bcs, the least lock margin is 5.25, 3.00 and 7.50 % at tt, ss and ff, and divider_mc gives at least 3.00 % (sample 7, whose ring runs 5 % under nominal). Band 15 at 1.8 V at ss_cold still locks only 1.0 % below the ring, where the ilfd runs 7.8 % fast. There the follower's rail is 1.34 V, the ilfd's tails sit at about 0.4 V Vds and its stages swing about 9 % less than at ss (the divider's deck, band 15 at 1.8 V); whether that sets the cold rate was not run. 7 fF capacitors gave 6.00 and 4.50 % at tt and ss but missed 3 % above band 8 at 0.6 V at ss_passives_bcs and still missed 3 % below band 15 at ss_cold, so 6 fF stays.
+
 **Core ring timed before it settled.** The divider bench's first whole-core runs, started from the held bias and pump, failed their own settled-rate test (the two halves of a site's window within 0.1 %) at tt, ss and ff. The ring drifts for about 70 ns after the held start while vbm, vbx and the ilfd's rail settle (vbm 0.83 V at 8 ns and 0.935 V at 32 ns at tt), and a band step up, which switches capacitance on, keeps a tail of about 5 ns, while a step down settles within 2 ns (divider.py's core deck at tt, ss and ff, schematic). The run now warms up for 80 ns, steps the band code down but once, and settles 30 ns after that step, 6 ns after a step down and 20 ns after the vctrl step. The single-site run of each mismatch sample keeps a 30 ns warm-up, because it makes no step, and passed the test in all 10 samples.
 
-**ff loop stopped at the settling fit.** In the sign-off run of 2954fb8, the first with the ilfd's series-switch bank and 6 fF capacitors, the ff loop bench stopped before its settling run. The fit read vctrl's time constant from the two vctrl trials as 3.76 ns (2.44 ns in the sign-off run of 917bde1), and the parabola through the trials' settled rates bent down at −0.887 GHz/V², so the settling run's aim of 3.0272 GHz lay outside band 11's fitted range. The core's own trials rise almost straight (2.9302, 2.9991 and 3.0397 GHz at 1.0055, 1.1332 and 1.2055 V), and the ilfd held three ring edges in every divided period through both trials (the run's warm-up waveforms, read after the run). The first trial's window starts with the switch back from band 12 to band 11 as well as the vctrl step, and the clock's rate there rises to 3.010 GHz 1 ns after the trial starts before it falls toward 2.924 GHz. Fitted alone on the same waveforms (settling_fit.exponential_settling, run after the sign-off run on its saved warm-up), the first trial gives 5.2 ns and the second 2.28 ns, so the band switch inside the first trial's window sets the shared time constant. Why the band switch weighs more on these cells than on those of 62d0d9b is not found, and the ff loop was not run again.
+**ff loop stopped at the settling fit.** In the sign-off run of 2954fb8, the first with the ilfd's series-switch bank and 6 fF capacitors, the ff loop bench stopped before its settling run. The fit read vctrl's time constant from the two vctrl trials as 3.76 ns (2.44 ns in the sign-off run of 917bde1), and the parabola through the trials' settled rates bent down at −0.887 GHz/V², so the settling run's aim of 3.0272 GHz lay outside band 11's fitted range. The core's own trials rise almost straight (2.9302, 2.9991 and 3.0397 GHz at 1.0055, 1.1332 and 1.2055 V), and the ilfd held three ring edges in every divided period through both trials (the run's warm-up waveforms, read after the run). The first trial's window starts with the switch back from band 12 to band 11 as well as the vctrl step, and the clock's rate there rises to 3.010 GHz 1 ns after the trial starts before it falls toward 2.924 GHz. Fitted alone on the same waveforms (settling_fit.exponential_settling, run after the sign-off run on its saved warm-up), the first trial gives 5.2 ns and the second 2.28 ns, so the band switch inside the first trial's window sets the shared time constant. Why the band switch weighs more on these cells than on those of 62d0d9b is not found. The fit now takes vctrl's time constant from the second trial alone, a vctrl step with the band unchanged, and fits the first trial's settled rate with it from 2 ns after the trial's start (settling_fit.settled_end). On the saved warm-up this gives 2.28 ns, a curve of 0.533 GHz/V and −0.132 GHz/V², and 3.0272 GHz at 1.182 V. `make loop-two-run` at ff on the cells with the ilfd's follower rail (schematic) then gives 2.20 ns and 20 of 20 held, and at tt 2.54 ns (2.80 ns with the shared fit) and 20 of 20 held.
 
 ## Closed loop, PFD arming
 
