@@ -50,11 +50,11 @@ Every analog block is a transistor schematic on the PDK. The figures below come 
 | Temperature check, least margin of a band picked at −40 or 125 °C at the other (bands 0, 8, 15) | −6.29 % at tt, −5.57 % at ss, −7.41 % at ff | at least 0 | ring bench in the sign-off run of c29966d (stand-in deck), tt, ss, ff; now in `make ring`, outside sign-off |
 | Fractional tuning slope, largest departure from its mean, bands 0 and 8 | 33.5 and 33.8 % at tt, 31.6 and 31.0 % at ss, 27.7 and 23.2 % at ff | within 25 % | ring-sweep, tt, ss, ff |
 | PFD and pump charge gain, arm past the reset overlap, each phase's charge with the two zero-phase cycles after it | 0.343 fC/ps at tt (212.2 µV/ps), 0.371 fC/ps at ss (205.7 µV/ps), 0.359 fC/ps at ff (249.2 µV/ps) | | pump, tt, ss and ff, PFD with its own clear, the tree of 49bc9ba, schematic |
-| Least divider lock margin from the whole core's own ring, bands 0, 8 and 15 at 0.6 and 1.8 V | 5.25 % at tt, 3.00 % at ss, 7.50 % at ff; at least 3 % at ss_passives_bcs, and at ss_cold 1.0 % below band 15 at 1.8 V | at least 3 % | divider --signoff (tt, ss, ff) and --quick (crossings) on the cells with the ilfd's follower rail, 30 ns lock tests |
-| Sites where the ilfd slips on the whole core's own ring, of 6 | 0 at tt, ss, ff, ss_cold and ss_passives_bcs | 0 | divider --signoff and --quick on the cells with the ilfd's follower rail |
-| Divider lock margin over 10 mismatch samples, band 0 at 1.8 V | 3.00 % (sample 7, whose ring runs 5 % under nominal) and 4.50 % (sample 6), the other eight 6.00 % (the end of that search) | at least 3 % | signoff sim divider_mc on the cells with the ilfd's follower rail, searched to 6 %, tt |
-| Three times the ilfd's free-running rate against the whole core's own ring | −3.7 to +3.6 % at tt, −2.5 to +2.1 % at ss, −8.0 to +3.2 % at ff | within 1 % | the divider bench's free-running deck against the core rates of divider --signoff, cells with the ilfd's follower rail, tt, ss, ff |
-| ilfd and tap_buf power | 1.81 mW and 1.14 mW | 2.0 and 1.3 mW | divider's power run, tt, band 8 at 1.8 V, cells with the ilfd's follower rail |
+| Least divider lock margin from the whole core's own ring, bands 0, 8 and 15 at 0.6 and 1.8 V | 5.25 % at tt, 3.00 % at ss, 7.50 % at ff; at least 3 % at ss_passives_bcs, and at ss_cold 1.0 % below band 15 at 1.8 V | at least 3 % | divider --signoff (tt, ss, ff) and --quick (crossings) on the cells of fd1246f, 30 ns lock tests |
+| Sites where the ilfd slips on the whole core's own ring, of 6 | 0 at tt, ss, ff, ss_cold and ss_passives_bcs | 0 | divider --signoff and --quick on the cells of fd1246f |
+| Divider lock margin over 10 mismatch samples, band 0 at 1.8 V | 3.00 % (sample 7, whose ring runs 5 % under nominal) and 4.50 % (sample 6), the other eight 6.00 % (the end of that search) | at least 3 % | signoff sim divider_mc on the cells of fd1246f, searched to 6 %, tt |
+| Three times the ilfd's free-running rate against the whole core's own ring | −3.7 to +3.6 % at tt, −2.5 to +2.1 % at ss, −8.0 to +3.2 % at ff | within 1 % | the divider bench's free-running deck against the core rates of divider --signoff, cells of fd1246f, tt, ss, ff |
+| ilfd and tap_buf power | 1.81 mW and 1.14 mW | 2.0 and 1.3 mW | divider's power run, tt, band 8 at 1.8 V, cells of fd1246f |
 | Model lock, 3 ratios, and lock times | 3 ratios, 1.12 and 0.81 µs at tt with the pump held 64 cycles after enable; at ff the band search raises cal_fail; no fit at ss | 3 ratios, at most 3 µs | model, parameters from make blocks |
 | Least CML swing and HBT Vce in the ring | 304 mV, 0.505 V | 300 mV, 0.4 V | benches/ring.py, tt |
 

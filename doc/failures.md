@@ -140,7 +140,7 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **Core ring timed before it settled.** The divider bench's first whole-core runs, started from the held bias and pump, failed their own settled-rate test (the two halves of a site's window within 0.1 %) at tt, ss and ff. The ring drifts for about 70 ns after the held start while vbm, vbx and the ilfd's rail settle (vbm 0.83 V at 8 ns and 0.935 V at 32 ns at tt), and a band step up, which switches capacitance on, keeps a tail of about 5 ns, while a step down settles within 2 ns (divider.py's core deck at tt, ss and ff, schematic). The run now warms up for 80 ns, steps the band code down but once, and settles 30 ns after that step, 6 ns after a step down and 20 ns after the vctrl step. The single-site run of each mismatch sample keeps a 30 ns warm-up, because it makes no step, and passed the test in all 10 samples.
 
-**ff loop stopped at the settling fit.** In the sign-off run of 2954fb8, the first with the ilfd's series-switch bank and 6 fF capacitors, the ff loop bench stopped before its settling run. The fit read vctrl's time constant from the two vctrl trials as 3.76 ns (2.44 ns in the sign-off run of 917bde1), and the parabola through the trials' settled rates bent down at −0.887 GHz/V², so the settling run's aim of 3.0272 GHz lay outside band 11's fitted range. The core's own trials rise almost straight (2.9302, 2.9991 and 3.0397 GHz at 1.0055, 1.1332 and 1.2055 V), and the ilfd held three ring edges in every divided period through both trials (the run's warm-up waveforms, read after the run). The first trial's window starts with the switch back from band 12 to band 11 as well as the vctrl step, and the clock's rate there rises to 3.010 GHz 1 ns after the trial starts before it falls toward 2.924 GHz. Fitted alone on the same waveforms (settling_fit.exponential_settling, run after the sign-off run on its saved warm-up), the first trial gives 5.2 ns and the second 2.28 ns, so the band switch inside the first trial's window sets the shared time constant. Why the band switch weighs more on these cells than on those of 62d0d9b is not found. The fit now takes vctrl's time constant from the second trial alone, a vctrl step with the band unchanged, and fits the first trial's settled rate with it from 2 ns after the trial's start (settling_fit.settled_end). On the saved warm-up this gives 2.28 ns, a curve of 0.533 GHz/V and −0.132 GHz/V², and 3.0272 GHz at 1.182 V. `make loop-two-run` at ff on the cells with the ilfd's follower rail (schematic) then gives 2.20 ns and 20 of 20 held, and at tt 2.54 ns (2.80 ns with the shared fit) and 20 of 20 held.
+**ff loop stopped at the settling fit.** In the sign-off run of 2954fb8, the first with the ilfd's series-switch bank and 6 fF capacitors, the ff loop bench stopped before its settling run. The fit read vctrl's time constant from the two vctrl trials as 3.76 ns (2.44 ns in the sign-off run of 917bde1), and the parabola through the trials' settled rates bent down at −0.887 GHz/V², so the settling run's aim of 3.0272 GHz lay outside band 11's fitted range. The core's own trials rise almost straight (2.9302, 2.9991 and 3.0397 GHz at 1.0055, 1.1332 and 1.2055 V), and the ilfd held three ring edges in every divided period through both trials (the run's warm-up waveforms, read after the run). The first trial's window starts with the switch back from band 12 to band 11 as well as the vctrl step, and the clock's rate there rises to 3.010 GHz 1 ns after the trial starts before it falls toward 2.924 GHz. Fitted alone on the same waveforms (settling_fit.exponential_settling, run after the sign-off run on its saved warm-up), the first trial gives 5.2 ns and the second 2.28 ns, so the band switch inside the first trial's window sets the shared time constant. Why the band switch weighs more on these cells than on those of 62d0d9b is not found. The fit now takes vctrl's time constant from the second trial alone, a vctrl step with the band unchanged, and fits the first trial's settled rate with it from 2 ns after the trial's start (settling_fit.settled_end). On the saved warm-up this gives 2.28 ns, a curve of 0.533 GHz/V and −0.132 GHz/V², and 3.0272 GHz at 1.182 V. `make loop-two-run` at ff on the cells of fd1246f (schematic) then gives 2.20 ns and 20 of 20 held, and at tt 2.54 ns (2.80 ns with the shared fit) and 20 of 20 held.
 
 ## Closed loop, PFD arming
 
