@@ -7,7 +7,7 @@ E {}
 T {ilfd: divide-by-3 injection-locked CML ring} -100 -500 0 0 0.6 0.6 {}
 T {Each stage is the ring stage scaled in impedance by 3: tails a third of the ring stage's width (3 % wider for the lower Vds) on the same vbm and vbx,
 and three ring loads in series. It swings as the ring does and runs three times slower on the same node capacitance.
-Each node pair carries one osc_bank on the ring's code, so the fixed capacitors must equal the ring node's loads
+Each node pair carries one ilfd_bank on the ring's code, so the fixed capacitors must equal the ring node's loads
 that the ilfd lacks (the tap_buf and out_buf inputs, and the diffusion charge of the next stage and cross pair
 at three times the current). Apply the same rule whenever the ring stage, its loads or its bank change.} -100 -440 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -100 -300 0 0 {name=p1 lab=inj}
