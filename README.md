@@ -118,12 +118,12 @@ make test     # netlists from the schematics, the unit tests, the whole sign-off
 
 `signoff` is the project's sign-off tool, and the project needs it. signoff judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
 
-The last whole run on record, `.ci/run` on commit 6e09f77 in a fresh clone with a read-only copy of the project's shared documents beside it, on 8 cores with an empty HOME, took 73.0 minutes of wall time (from the start of `.ci/run` in the clone to the last line of its log), far over the 45 minutes aimed at, and ended SIGNOFF OPEN with exit status 0. It met lock_tran_tt (20 of 20), bandwidth_tt (3.74 MHz), band_low, band_overlap, divider_margin (5.25, 3.00 and 7.50 % at tt, ss and ff), divider_margin_mismatch (3.00 % in sample 7, at least 4.50 % in the other nine), divider_core_lock (no slipping site at any corner) and the three logic rows (10 of 28 rows), the lock check passed, and the logic fault was caught. The ff loop bench ran both runs again and held 20 of 20 (lock_tran stays open at ss, where no band reaches 3.0 GHz). 1104 unit tests passed and 2 are listed misses (xfail). Every other failing row and the band switch fault stand in `signoff/pending`. Each bench prints its own wall and CPU time as its last line under sign-off, and the table gives them beside the CPU line of the plan's Budgets and the time-out of one run. They sum to 420.5 CPU-minutes against the 200 aimed at (335.3 in the run of 2954fb8): the ff loop now runs its settling run, which the run of 2954fb8 did not reach, and the divider bench's whole-core runs took 1,658 to 2,404 s a corner beside the loop. The logic bench prints no time line, and the faults, netlists, unit tests and set-up are not timed by bench. The longest run, the ff loop, used 69 % of its 100 minutes. The loop, the divider, divider_mc and the model bench are over their CPU lines (review_r58_cpu_lines).
+The last whole run on record, `.ci/run` on commit 6e09f77 in a fresh clone with a read-only copy of the project's shared documents beside it, on 8 cores with an empty HOME, took 73.0 minutes of wall time (from the start of `.ci/run` in the clone to the last line of its log), far over the 45 minutes aimed at, and ended SIGNOFF OPEN with exit status 0. It met lock_tran_tt (20 of 20), bandwidth_tt (3.74 MHz), band_low, band_overlap, divider_margin (5.25, 3.00 and 7.50 % at tt, ss and ff), divider_margin_mismatch (3.00 % in sample 7, at least 4.50 % in the other nine), divider_core_lock (no slipping site at any corner) and the three logic rows (10 of 28 rows), the lock check passed, and the logic fault was caught. The ff loop bench ran both runs again and held 20 of 20 (lock_tran stays open at ss, where no band reaches 3.0 GHz). 1104 unit tests passed and 2 are listed misses (xfail). Every other failing row and the band switch fault stand in `signoff/pending`. Each bench prints its own wall and CPU time as its last line under sign-off, and the table gives them beside the CPU line of the plan's Budgets and the time-out of one run. They sum to 420.5 CPU-minutes against the 200 aimed at (335.3 in the run of 2954fb8): the ff loop now runs its settling run, which the run of 2954fb8 did not reach, and the divider bench's whole-core runs took 1,658 to 2,404 s a corner beside the loop. The logic bench prints no time line, and the faults, netlists, unit tests and set-up are not timed by bench. The longest run, the ff loop, used 69 % of its 100 minutes and the ff divider bench 51 % of its 100, so their time-outs are now 140 and 110 minutes, which leaves each at least half its time to spare. The loop, the divider, divider_mc and the model bench are over their CPU lines (review_r58_cpu_lines).
 
 | Bench | Wall time at tt, ss, ff | CPU time at tt, ss, ff | CPU-minutes | Budgets line | Time-out of one run |
 |---|---|---|---|---|---|
-| loop | 3,394, 755, 4,125 s (ss stops after the band search) | 4,533, 753, 5,528 s | 180.2 | 100 | 100 min |
-| divider | 2,519, 2,728, 3,043 s | 2,376, 2,598, 3,052 s | 133.8 | 20 | 100 min |
+| loop | 3,394, 755, 4,125 s (ss stops after the band search) | 4,533, 753, 5,528 s | 180.2 | 100 | 140 min |
+| divider | 2,519, 2,728, 3,043 s | 2,376, 2,598, 3,052 s | 133.8 | 20 | 110 min |
 | divider_mc | 325 to 680 s a sample, 10 samples at tt | 353 to 585 s a sample | 76.3 | 5 | 30 min |
 | model | 346, 329, 378 s | 319, 326, 406 s | 17.5 | 8 | 40 min |
 | ring | 226, 242, 209 s | 227, 240, 295 s | 12.7 | 25 | 30 min |
