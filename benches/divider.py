@@ -768,6 +768,9 @@ def main():
         print(f"lock margins searched up to {limit:.0f} % from the core ring's rate")
         print(f"lock_margin_pct = {min(margins.values()):.2f}")
         print(f"div_cmos_still_tests = {len(still)}")
+        # a divided clock that never reaches the counter fails the bench, but for the crossings' record
+        if still and not args.quick:
+            raise SystemExit(f"cml2cmos does not switch in {len(still)} locked tests, so the counter gets no clock")
         if duties:
             print(f"div_duty_min_pct = {100 * min(duties):.1f}")
             print(f"div_duty_max_pct = {100 * max(duties):.1f}")
