@@ -535,7 +535,7 @@ C {devices/lab_pin.sym} 170 1040 0 1 {name=l145 sig_type=std_logic lab=n1p}
 C {devices/lab_pin.sym} 130 1070 0 0 {name=l146 sig_type=std_logic lab=inj}
 C {devices/lab_pin.sym} 170 1100 0 1 {name=l147 sig_type=std_logic lab=n2n}
 C {devices/lab_pin.sym} 170 1070 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {injector, 3 um: at one hv Vgs under tap_buf's level it sets the lock range, about 9 % each side at tt, and a free-running rate within 1 % of a third of the ring} 90 1120 0 0 0.2 0.2 {}
+T {injector, 3 um: at one hv Vgs under tap_buf's level it sets the lock range; 1.5 um locked only within 3 % at ss (divider deck, band 0 at 1.8 V, schematic)} 90 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 410 1070 0 0 {name=M8
 l=0.45u
 w=3u

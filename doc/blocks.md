@@ -17,7 +17,7 @@ The ring tail is split by osc_tail into vbm (switching pair) and vbx (cross-coup
 
 The ilfd is the ring stage scaled in impedance by three, so it swings as the ring does and runs three times slower on the same node capacitance. Each of its stages has tails a third of the ring stage's width on the ring's own vbm and vbx, and three ring loads in series. The tails are 3 % wider than a third, because under the ilfd's rail they sit at about 0.6 V Vds against the ring's 1.5 V. Each node pair carries one ilfd_bank on the ring's band code, and a 6 fF fixed capacitor on each node stands in for the ring node's loads that the ilfd lacks. ilfd_bank has the ring bank's capacitors and each switch three times in series, so the bank's time constants are three times the ring's, as the rest of the ilfd's are. With the ring's own bank the ilfd saw all of a switched capacitor, where the ring, at three times the rate, saw it only partly through its switch, and most so at ss, where the switches are weakest. When the ring stage, its loads or its bank change, apply the same rule to the ilfd and set the fixed capacitors again with the divider bench. tap_buf drives the three injectors from four units.
 
-The stages hang from a rail that an sg13_hv nMOS follower with its gate on vcc sets one hv Vgs under vcc, 1.52 V at tt and 1.33 V at ss_cold. The injectors' gates sit on tap_buf's outputs, vcc and 350 mV under it, and their sources and drains on the stage nodes, so their overdrive is the follower's Vgs less the threshold of the same device type, and follows that threshold over corner and temperature. Under a rail dropped by a fixed resistor the injectors conducted in weak inversion at the DC point, and their conduction, which sets about a fifth of the free-running rate, fell away cold and spread with their mismatch. The output buffer's loads hang from a rail of their own, dropped by the buffer's own current in one resistor, so out_p and out_n keep the DIV level that cml2cmos and sel_retime take.
+The stages hang from a rail that an sg13_hv nMOS follower with its gate on vcc sets one hv Vgs under vcc, 1.52 V at tt and 1.34 V at ss_cold (the divider's deck, band 15 at 1.8 V, schematic). The injectors' gates sit on tap_buf's outputs, vcc and 350 mV under it, and their sources and drains on the stage nodes, so their overdrive is the follower's Vgs less the threshold of the same device type, and follows that threshold over corner and temperature. Under a rail dropped by a fixed resistor the injectors conducted in weak inversion at the DC point, and their conduction, which sets about a fifth of the free-running rate, fell away cold and spread with their mismatch. The output buffer's loads hang from a rail of their own, dropped by the buffer's own current in one resistor, so out_p and out_n keep the DIV level that cml2cmos and sel_retime take.
 
 Codes arrive at 1.2 V from the controller's registers. A block that needs a code at 2.5 V shifts it itself. The band bank switches are grounded sg13_hv_nmos devices, which a 1.2 V gate drives without a shifter. Each bit's gate line passes a 25 kΩ rhigh resistor inside osc_bank, so a switch turns off over about 0.5 ns and its channel charge drains to vss instead of staying on the off capacitor's floating plate. Each capacitor's switched plate also returns to vss through 25 kΩ of rhigh. Without it an off plate floated, and a run started from zero charged it to about 1.6 V through its capacitor, where a band change left it at 0 V, which moved the ring's rate by 1.5 % at tt with the history of the band code.
 

@@ -136,7 +136,9 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 
 **Lock range off centre over mismatch.** With the series switches, the ilfd at tt locked from at most 0.85 to about 1.11 times band 0's 3.90 GHz at 1.8 V, and one mismatch sample moved the upper edge to 1.5 to 3 % above its own core ring. The fixed capacitors went from 7 to 6 fF (2.2 to 2.0 um sides), which moves the range up by about 2 % (at most 0.88 to beyond 1.12), and the same sample then locks at 3 % above (divider_mc under signoff sim, seed 1, schematic). The spread itself stays open. With the 6 fF capacitors, sample 10 of the same run fails even 1.5 % above its core ring, and its ilfd runs 12.8 % under the nominal one (three times the free-running rate at band 0 and 1.8 V, 3.400 against 3.901 GHz, the divider's deck with that sample's header, schematic). The same deck with the injectors four times larger in area at the same W/L gives 6.5 % under its own nominal, while tails of four times the area give 12.4 % under their own nominal, and a rail resistor of four times the area gives 13.5 % under the nominal cell (its own nominal was not run). The injectors' mismatch therefore sets most of the spread, because they conduct near threshold at the DC point, and that conduction sets much of the free-running rate. Larger injectors alone slow the ilfd by 22 % and are not in the cell.
 
-**Injectors near threshold on a resistor-dropped rail.** R19 (1.26 kΩ) dropped the ilfd's rail by a fixed I·R, so the injectors' gate drive from tap_buf's level stayed put while their threshold, about 0.95 V with the body effect of a 1.45 V source, moved with temperature, corner and mismatch. At the DC point they conducted in weak inversion, and that conduction set much of the free-running rate. Three times the free-running rate at band 0 and 1.8 V (the divider's deck, schematic, scratch runs outside the tree) was 3.9005 GHz at tt with the injectors and 3.1515 GHz with their gates on vss, 24 % apart, but 2.8033 and 2.6888 GHz at ss_cold, 4 % apart, so the cold ilfd ran 18 % under a third of the core's ring. Over eight mismatch seeds at tt it spread from 12.8 % under to 5.5 % over nominal, and within 2 % with the gates on vss. The stages' rail now comes from an hv nMOS follower with its gate on vcc (M12, 320 um), so it sits one hv Vgs under vcc and the injectors' overdrive follows their own threshold, and the injectors are 3 um wide (7 um before). The output buffer's loads moved to a rail of their own, dropped by R19 (19.8 kΩ) with the buffer's 47 uA as far as the old rail was dropped, because under the follower's rail (1.33 V at ss_cold) cml2cmos's input pair had no headroom and its output stopped. In the same scratch runs the new cell gives 1.008, 1.009, 1.003, 1.046 and 0.984 times the core ring at tt, ss, ff, ss_cold and ss_passives_bcs (0.984, 0.973, 1.031, 0.818 and 0.899 before, the last three from the divider bench on the tree of 2954fb8), and eight seeds at tt spread from 3.4 % under to 2.8 % over nominal. 1.5 um injectors on a 160 um follower tracked as well but locked only within 3 % at ss, so the 3 um injectors were kept. On the divider bench (schematic, 30 ns lock tests) the ilfd then holds lock on the core's own ring at every site at tt, ss, ff, ss_cold and ss_passives_bcs, the least lock margin is 5.25, 3.00 and 7.50 % at tt, ss and ff, and divider_mc gives at least 3.00 % (sample 7, whose ring runs 5 % under nominal). Band 15 at 1.8 V at ss_cold still locks only 1.0 % below the ring, where the ilfd runs 7.8 % fast. There the follower's rail is 1.34 V, the ilfd's tails sit at about 0.4 V Vds and its stages swing about 9 % less than at ss (the divider's deck, band 15 at 1.8 V); whether that sets the cold rate was not run. 7 fF capacitors gave 6.00 and 4.50 % at tt and ss but missed 3 % above band 8 at 0.6 V at ss_passives_bcs and still missed 3 % below band 15 at ss_cold, so 6 fF stays.
+**Injectors near threshold on a resistor-dropped rail.** R19 (1.26 kΩ) dropped the ilfd's rail by a fixed I·R, so the injectors' gate drive from tap_buf's level stayed put while their threshold, about 0.95 V with the body effect of a 1.45 V source, moved with temperature, corner and mismatch. At the DC point they conducted in weak inversion, and that conduction set much of the free-running rate. Three times the free-running rate at band 0 and 1.8 V (the divider's deck, schematic, scratch runs outside the tree) was 3.9005 GHz at tt with the injectors and 3.1515 GHz with their gates on vss, 24 % apart, but 2.8033 and 2.6888 GHz at ss_cold, 4 % apart, so the cold ilfd ran 18 % under a third of the core's ring. Over eight mismatch seeds at tt it spread from 12.8 % under to 5.5 % over nominal, and within 2 % with the gates on vss. The stages' rail now comes from an hv nMOS follower with its gate on vcc (M12, 320 um), so it sits one hv Vgs under vcc and the injectors' overdrive follows their own threshold, and the injectors are 3 um wide (7 um before). The output buffer's loads moved to a rail of their own, dropped by R19 (19.8 kΩ) with the buffer's 47 uA as far as the old rail was dropped, because under the follower's rail (1.34 V at ss_cold) cml2cmos's input pair had no headroom and its output stopped. In the same scratch runs the new cell gives 1.008, 1.009, 1.003, 1.046 and 0.984 times the core ring at tt, ss, ff, ss_cold and ss_passives_bcs (0.984, 0.973, 1.031, 0.818 and 0.899 before, the last three from the divider bench on the tree of 2954fb8), and eight seeds at tt spread from 3.4 % under to 2.8 % over nominal. 1.5 um injectors on a 160 um follower tracked as well but locked only within 3 % at ss, so the 3 um injectors were kept. On the divider bench (schematic, 30 ns lock tests) the ilfd then holds lock on the core's own ring at every site at tt, ss, ff, ss_cold and ss_passives_bcs, the least lock margin is 5.25, 3.00 and 7.50 % at tt, ss and ff, and divider_mc gives at least 3.00 % (sample 7, whose ring runs 5 % under nominal). Band 15 at 1.8 V at ss_cold still locks only 1.0 % below the ring, where the ilfd runs 7.8 % fast. There the follower's rail is 1.34 V, the ilfd's tails sit at about 0.4 V Vds and its stages swing about 9 % less than at ss (the divider's deck, band 15 at 1.8 V); whether that sets the cold rate was not run. 7 fF capacitors gave 6.00 and 4.50 % at tt and ss but missed 3 % above band 8 at 0.6 V at ss_passives_bcs and still missed 3 % below band 15 at ss_cold, so 6 fF stays.
+
+**cml2cmos stops at the slow crossings.** With the ilfd locked on the core at ss_cold and ss_passives_bcs, cml2cmos's output does not switch at ss_cold for a divided clock of 0.70 GHz and more (bands 0 and 8) nor at ss_passives_bcs at 1.17 GHz and more, and where it switches its duty reaches 88 and 85 % (benches/divider.py --quick on the cells of fd1246f, schematic). In the free-running deck at ss_cold, band 8 at 1.8 V, the self-biased inverter's input swings 0.42 to 0.76 V and the output stays between 1.05 and 1.14 V. Before the follower rail the ilfd slipped there and the case was never reached. The bench's duty measurement stopped the run on it; a locked test whose output does not switch is now counted, fails the bench outside `--quick`, and stays listed under crossings. cml2cmos is not mended.
 
 **Core ring timed before it settled.** The divider bench's first whole-core runs, started from the held bias and pump, failed their own settled-rate test (the two halves of a site's window within 0.1 %) at tt, ss and ff. The ring drifts for about 70 ns after the held start while vbm, vbx and the ilfd's rail settle (vbm 0.83 V at 8 ns and 0.935 V at 32 ns at tt), and a band step up, which switches capacitance on, keeps a tail of about 5 ns, while a step down settles within 2 ns (divider.py's core deck at tt, ss and ff, schematic). The run now warms up for 80 ns, steps the band code down but once, and settles 30 ns after that step, 6 ns after a step down and 20 ns after the vctrl step. The single-site run of each mismatch sample keeps a 30 ns warm-up, because it makes no step, and passed the test in all 10 samples.
 
