@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CORNER ?= tt
 
-.PHONY: all netlists test pytest signoff pending loop loop-two-run loop-behavioural ring ring-sweep review-r1 review-r4 review-r5 review-r6 review-r8 review-r12 review-r23 crossings blocks model logic layout datasheet clean
+.PHONY: all netlists test pytest signoff pending loop loop-two-run loop-behavioural ring ring-sweep counter review-r1 review-r4 review-r5 review-r6 review-r8 review-r12 review-r23 crossings blocks model logic layout datasheet clean
 
 all: netlists
 
@@ -57,6 +57,10 @@ ring: netlists
 ring-sweep: netlists
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/ring.py
 
+# tspc_div at each ratio's divided rate and 5 % above, clocked through cml2cmos's output stage (about 3 minutes)
+counter: netlists
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/counter.py
+
 review-r8: netlists
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/ring.py
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/out_buf.py
@@ -67,7 +71,7 @@ review-r1: netlists
 
 # Each block's shortest bench at the four crossing cases of benches/spice.py, outside sign-off
 CROSSINGS := ss_cold ff_hot_low ss_passives_bcs ff_passives_wcs
-CROSSING_BENCHES := bias ref_buf sampler pump sel_gen out_buf ring divider
+CROSSING_BENCHES := bias ref_buf sampler pump sel_gen out_buf ring divider counter
 
 crossings: netlists
 	@mkdir -p build/crossings
