@@ -42,7 +42,7 @@ xload3 sup sup_b pulse vss vddl vddl vss sg13g2_dfrbp_1
 
 * TSPC nodes float while their clock holds both sides off
 .options method=trap rshunt=1e9
-.tran 1p {(10+7*(8+ratio))/((8+ratio)*1e8*(1+over/100))} 0 5p
+.tran 1p {(10+7*(8+ratio))/((8+ratio)*1e8*(1+over/100))} 0 10p
 
 * pulse edges and the first clock edge after the release
 .meas tran tclk param='1/((8+ratio)*1e8*(1+over/100))'

@@ -428,3 +428,8 @@ Three landings were read as netlists, decks, cycle tables and failure notes, and
      - serious
      - Three series switches in the ilfd's bank, its stages' rail one hv Vgs under vcc so the injectors' overdrive follows their threshold, and lock searched from the core's own ring.
      - ``benches/divider.py --signoff`` at tt, ss and ff, ``--quick`` at the crossings, divider_mc.
+   * - R61
+     - The counter's reload decode took five gates, too slow at ss for N = 27's 0.9 GHz, so it divided by 8.
+     - serious
+     - The terminal count is registered one state ahead.
+     - benches/counter.spice in sign-off and at the crossings.

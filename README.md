@@ -56,6 +56,7 @@ Every analog block is a transistor schematic on the PDK. The figures below come 
 | Three times the ilfd's free-running rate against the whole core's own ring | −3.7 to +3.6 % at tt, −2.5 to +2.1 % at ss, −8.0 to +3.2 % at ff | within 1 % | the divider bench's free-running deck against the core rates of divider --signoff, cells of fd1246f, tt, ss, ff |
 | ilfd and tap_buf power | 1.81 mW and 1.14 mW | 2.0 and 1.3 mW | divider's power run, tt, band 8 at 1.8 V, cells of fd1246f |
 | Model lock, 3 ratios, and lock times | 3 ratios, 1.12 and 0.81 µs at tt with the pump held 64 cycles after enable; at ff the band search raises cal_fail; no fit at ss | 3 ratios, at most 3 µs | model, parameters from make blocks |
+| Counter at each ratio's divided rate (0.8, 0.9 and 1.0 GHz) and 5 % above: the counts, the count after a swallow, the reset | right at tt, ss and ff and at the four crossing cases; at ss every ratio counts right up to at least 1.17 GHz | 8, 9 or 10, one short after a swallow | counter (benches/counter.spice) at tt, ss and ff with signoff sim, and benches/counter.py at the crossings, on the cells with the registered terminal count, schematic; the clock raised at ss in runs of the same deck |
 | Least CML swing and HBT Vce in the ring | 304 mV, 0.505 V | 300 mV, 0.4 V | benches/ring.py, tt |
 
 The ilfd is a time-scaled copy of the ring stage: a third of the stage's tail width on the same vbm and vbx, three of the ring's loads in series, one band bank a node pair with each switch three in series (ilfd_bank) and 6 fF fixed capacitors, so it swings as the ring does at a third of its current and sees its bank as the ring does at a third of its rate. Its stages hang one hv Vgs under vcc from a follower, so the injectors' overdrive from tap_buf's level follows their own threshold over corner, temperature and mismatch (doc/blocks.md, doc/failures.md). The divider figures come from benches/divider.py and benches/divider_mc.py on the schematic. Both time the whole core's own ring, free-running with the pump held, at each site in one run, and test lock on the divider's own deck from that rate.
@@ -143,6 +144,7 @@ Under sign-off the block benches run at a lower priority than the loop bench, wh
 | `make review-r12` | The PFD gain, offset and arm margins with the pump held at N = 24, 27 and 30, each ratio's band and start from the core's own searches (benches/pfd_gain.py), CORNER=tt, ss or ff |
 | `make review-r5`, `make review-r6` | The loop with one suppressed replacement, and with the trim forced to +20 codes |
 | `make review-r4` | The divider at both vctrl ends of every band: the whole core's own ring at each, the ilfd's own rate, the lock margin searched from the core ring's rate, power and the counter (benches/divider.py), CORNER=tt, ss or ff |
+| `make counter` | tspc_div at each ratio's divided rate and 5 % above, clocked through cml2cmos's output stage (benches/counter.py), CORNER=tt, ss, ff or a crossing case, about 3 minutes |
 | `make review-r8` | The least swing and Vce of the ring and out_buf |
 | `make review-r23` | The ring with every block that loads it against the whole core, the core stepped through the search's band codes against the band held from its start, and the search's trials against the core held in each band (benches/deck_agreement.py), CORNER=tt, ss or ff, about 30 to 40 minutes |
 | `make ring-sweep` | Every band at five vctrl points, with each band's K_v at the search point and the fractional slope of bands 0 and 8 (benches/ring.py), CORNER=tt, ss or ff |

@@ -27,6 +27,7 @@ All figures below come from the schematic, in one `make crossings` run on the ce
 | out_buf: least swing | no operating point | 439 mV | 426 mV | no operating point | |
 | sampler | no operating point | no operating point | no operating point | no operating point | |
 | sel_gen | bench out of date when run | bench out of date when run | bench out of date when run | bench out of date when run | |
+| tspc_div: ratios counting right at their divided rate and 5 % above | 3 of 3 | 3 of 3 | 3 of 3 | 3 of 3 | 3 of 3 |
 
 ## bias_beta with its output limit
 
@@ -81,4 +82,5 @@ Where the ring's forced start fails, the bench starts it with a current kick. Be
 - **ss_passives_bcs, ring.** Band 15 stays at 2.51 GHz or above, so the ring does not reach 2.4 GHz, and swing falls to 265 mV a side.
 - **bias_beta start-up.** With the passives against the transistors, the bias loop starts slowly (vbn 82 % short 20 ns after the supply at ss_passives_bcs). The output limit brought the overshoot at ff_passives_wcs from 190 % to 50 %. The ring, sampler and out_buf benches start from a DC operating point with bias_beta in place, and ngspice still finds none at several cases, because a NaN in an HBT's self-heating on the first Newton attempt spoils every later method.
 - **sel_gen bench.** benches/sel_gen.py still instantiates the sheet with its ports from before the window change, so ngspice rejects it at every case. The sel_gen crossings are not run.
+- **tspc_div.** `python3 benches/counter.py` clocks the counter through cml2cmos's output stage at each ratio's own divided rate (0.8, 0.9 and 1.0 GHz) and 5 % above (schematic, on the cells with the terminal count registered one state ahead). Every ratio counts right at all four cases, with the swallow, the reset and a pulse one clock wide. Before the terminal count was registered, ratio 1 counted 8 at ss_cold and ss_passives_bcs, and ratio 2 counted 3 and 9 in turn at ss_cold and 11 at ss_passives_bcs at 1.05 GHz.
 - **ss_cold and ss_passives_bcs, divider.** `benches/divider.py --quick --skip power,count` times the whole core's own ring, free-running with the pump held, at bands 0, 8 and 15 at 0.6 and 1.8 V, and tests lock 3 % either side of it on the divider's deck (schematic, on the cells of fd1246f, 3 um injectors and 6 fF capacitors, run with the 30 ns lock test). The ilfd holds three ring edges in every divided period at all six sites at both cases. At ss_passives_bcs three times its free-running rate lies 5.7 % under to 0.0 % over the core's ring, and it locks 3 % either side at all six sites. At ss_cold it lies 0.0 to 7.8 % over, and it locks 3 % either side at five sites; band 15 at 1.8 V, where it runs 7.8 % fast, locks 1.0 % below the ring but not 1.5 % below (scratch lock runs of the same deck), so the lock margin there is 1.0 % against 3 % (crossings in `signoff/pending`). cml2cmos does not switch at ss_cold in bands 0 and 8 (a divided clock of 0.70 GHz and more) nor at ss_passives_bcs in band 0 (1.17 GHz and more), though the ilfd locks there; where it switches its duty reaches 88 % at ss_cold and 85 % at ss_passives_bcs. The pump was not run at the cases.
