@@ -27,6 +27,8 @@ def main():
     f_ring, held = rates[SITE]
     print(f"core ring {f_ring / 1e9:.4f} GHz, its ilfd {'locked' if held else 'slipping'} ({seconds:.1f} s)",
           flush=True)
+    # the sample's own ring rate beside the margin, whose search steps can give every sample the same figure
+    print(f"core_ring_ghz = {f_ring / 1e9:.4f}", flush=True)
     if not held:
         print("the ilfd slips on the core's own ring, so it has no margin")
         print("lock_margin_pct = 0.00")

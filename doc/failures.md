@@ -357,3 +357,5 @@ Each entry is a circuit, model or measurement that did not work at first, with i
 **The divider's lock margin over mismatch fell under its search.** In the sign-off run of 5338a97 (schematic), sample 8 of divider_mc at tt put the ilfd 16.2 % fast of a third of the ring at band 0 and 1.8 V, where the sign-off run of 9b1051b's sample 8 had given 3.69 %. The bank's bleed resistors added eight rhigh devices to each bank, so every seed now draws another mismatch sample. The bench searches the lock edge at 12 and 15 % from the ilfd's own rate, and both locked, so it could only show an edge at least 15 % away, 1.26 % beyond the ring's top. The other nine samples give 3.51 to 10.34 %. The search must reach past the ring's own distance from the ilfd plus the 3 % asked for, which it does not do yet.
 
 **The counter divided by 8 in place of 9 at N = 27's rate at ss.** The counter's reload came from a decode of the terminal count through the ratio mux on c0, an AND, an AOI and an inverter, and then through the reload mux into c0's flop. At ss that path did not settle within the 1.11 ns of a 0.90 GHz clock. Entering the terminal state, c0's fall put a glitch on c0's own data until the decode caught up, and the glitch left the flop's first stage discharged at the reload edge, so the count restarted at 1 and every cycle held 8 clocks (the counter deck at ss with the counter's inner nodes written out, schematic, cells of 3e863a6). Ratio 2 at 1.05 GHz counted 2 and 9 in turn at ss. The divider bench had clocked the counter from the ring bench's band 8 at 1.2 V, under 0.8 GHz at ss, so it never met the fault. The counter bench now clocks tspc_div at each ratio's own divided rate and 5 % above through cml2cmos's output stage, in sign-off at tt, ss and ff and at the crossing cases. The terminal count is now registered one state ahead in a flop of its own, so the reload gates start from a flop, and every ratio counts right at all seven corners and cases, and at ss up to at least 1.17 GHz.
+
+**Every mismatch sample of the divider gave the same margin.** divider_mc tests lock at 4.5 % either side of the sample's own core ring and searches below only where that fails. With the counter's new devices every seed draws other mismatch, and all ten samples at tt locked at 4.5 % both sides, so the bench printed 4.50 for each and signoff could not see mismatch act (the sign-off run of e095697, schematic: core rings of 3.77 to 4.05 GHz at band 0 and 1.8 V). The bench now also prints each sample's core ring rate, core_ring_ghz, beside the margin.
