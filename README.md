@@ -18,7 +18,7 @@ The gate latch that starts the PFD's ring input is clocked straight from stage 3
 
 ## Results
 
-Every analog block is a transistor schematic on the PDK. The figures below come from the schematic, none from an extracted layout, and each names its corner and its run. The loop bench, benches/loop.py, runs the specification's two runs at each corner in sign-off. The transistor run, with every block on transistors, runs the core's own band and vctrl searches and then twelve reference cycles started near lock with a 20 ps reference step on edge 2. The settling run, with a behavioural ring, mux, ilfd, counter and sel_retime and every other block on transistors, starts 90 ps a cycle fast of 3.0 GHz, settles and holds. Each loop figure below names the run that made it, and all of them come from the schematic. The table's loop figures marked the tree of 49bc9ba are from `make loop-two-run` at tt and ff on the cells with the PFD's own clear, the cascoded tap_buf and the bank's bleed resistors; the text below gives the earlier runs that it names. The earlier two runs' figures are from the sign-off runs of ee9ae1b and b5a0427 (`.ci/run` in a fresh clone), which gave the same figures, and from `make loop-two-run` at tt and ff on the same tree, which gave them too; those of the whole loop are from `make loop` at tt, ss and ff on the cells of 452c461, whose flattened core is the same circuit. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The sign-off run of 6e09f77, on the cells with the ilfd's follower rail and with vctrl's time constant fitted from the second vctrl trial alone, gave at tt 20 of 20 held, 3.74 MHz, readings of K within 7.3 % of each other, a period error of 17.55 ps, −25.69 dBc, 34.7 mW and a step comparison of 30.93 %, and at ff 20 of 20 held, 21.68 MHz from the settling fit (K 1.362, against 0.455 and 0.464 from the two steps), readings of K by charge within 3.2 %, 32.22 ps, −20.42 dBc, 40.67 mW and 24.28 %; `make loop-two-run` at tt and ff on the cells of fd1246f gave the same figures. The table's loop figures are still those of the tree of 49bc9ba. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
+Every analog block is a transistor schematic on the PDK. The figures below come from the schematic, none from an extracted layout, and each names its corner and its run. The loop bench, benches/loop.py, runs the specification's two runs at each corner in sign-off. The transistor run, with every block on transistors, runs the core's own band and vctrl searches and then twelve reference cycles started near lock with a 20 ps reference step on edge 2. The settling run, with a behavioural ring, mux, ilfd, counter and sel_retime and every other block on transistors, starts 90 ps a cycle fast of 3.0 GHz, settles and holds. Each loop figure below names the run that made it, and all of them come from the schematic. The table's loop figures marked the tree of 49bc9ba are from `make loop-two-run` at tt and ff on the cells with the PFD's own clear, the cascoded tap_buf and the bank's bleed resistors; the text below gives the earlier runs that it names. The earlier two runs' figures are from the sign-off runs of ee9ae1b and b5a0427 (`.ci/run` in a fresh clone), which gave the same figures, and from `make loop-two-run` at tt and ff on the same tree, which gave them too; those of the whole loop are from `make loop` at tt, ss and ff on the cells of 452c461, whose flattened core is the same circuit. The PFD figures are from benches/pfd_gain.py (`make review-r12`, run with the new window before suppress became an input of the window NOR), the power by block from benches/power.py, and the ring and divider figures from their own benches. The sign-off run of ed9a4f4, on the cells with the ilfd's follower rail and the counter's registered terminal count, with vctrl's time constant fitted from the second vctrl trial alone, gave at tt 20 of 20 held, 3.952 MHz, readings of K within 3.2 % of each other, a period error of 17.50 ps, −25.72 dBc, 34.71 mW and a step comparison of 31.29 %, and at ff 20 of 20 held, 22.13 MHz from the settling fit (K 1.391, against 0.454 and 0.463 from the two steps), readings of K by charge within 3.6 %, 32.27 ps, −20.40 dBc, 40.68 mW and 30.66 %. The table's loop figures are still those of the tree of 49bc9ba. The noise budget and the layout are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
 
 | Held reference cycles after the step | 20 of 20 at tt (−10.35 ps) and ff (−1.79 ps); no band at ss | at least 20 | settling run, tt and ff, make loop-two-run on the tree of 49bc9ba, schematic (ff started with the 80 ps aim) |
 | Loop bandwidth, K fitted to the settling against the held error | 3.95 MHz at tt (K 0.248 from 57.5 ps a cycle off lock, its own settled error 0.78 ps from the held); 19.03 MHz at ff (K 1.196 from 128 ps off, the first two cycles clamped by the window); no band at ss | 3 to 5 MHz at tt, 1.9 to 8 MHz | settling run, tt and ff, make loop-two-run on the tree of 49bc9ba, schematic |
@@ -50,13 +50,13 @@ Every analog block is a transistor schematic on the PDK. The figures below come 
 | Temperature check, least margin of a band picked at −40 or 125 °C at the other (bands 0, 8, 15) | −6.29 % at tt, −5.57 % at ss, −7.41 % at ff | at least 0 | ring bench in the sign-off run of c29966d (stand-in deck), tt, ss, ff; now in `make ring`, outside sign-off |
 | Fractional tuning slope, largest departure from its mean, bands 0 and 8 | 33.5 and 33.8 % at tt, 31.6 and 31.0 % at ss, 27.7 and 23.2 % at ff | within 25 % | ring-sweep, tt, ss, ff |
 | PFD and pump charge gain, arm past the reset overlap, each phase's charge with the two zero-phase cycles after it | 0.343 fC/ps at tt (212.2 µV/ps), 0.371 fC/ps at ss (205.7 µV/ps), 0.359 fC/ps at ff (249.2 µV/ps) | | pump, tt, ss and ff, PFD with its own clear, the tree of 49bc9ba, schematic |
-| Least divider lock margin from the whole core's own ring, bands 0, 8 and 15 at 0.6 and 1.8 V | 5.25 % at tt, 3.00 % at ss, 7.50 % at ff; at least 3 % at ss_passives_bcs, and at ss_cold 1.0 % below band 15 at 1.8 V | at least 3 % | divider in the sign-off run of 6e09f77 (tt, ss, ff; divider --signoff on the cells of fd1246f with 30 ns lock tests gave the same), and divider --quick on the cells of fd1246f (crossings) |
+| Least divider lock margin from the whole core's own ring, bands 0, 8 and 15 at 0.6 and 1.8 V | 5.25 % at tt, 3.00 % at ss, 7.50 % at ff; at least 3 % at ss_passives_bcs, and at ss_cold 1.0 % below band 15 at 1.8 V | at least 3 % | divider in the sign-off runs of 6e09f77 and ed9a4f4 (tt, ss, ff; divider --signoff on the cells of fd1246f with 30 ns lock tests gave the same), and divider --quick on the cells of fd1246f (crossings) |
 | Sites where the ilfd slips on the whole core's own ring, of 6 | 0 at tt, ss, ff, ss_cold and ss_passives_bcs | 0 | divider --signoff and --quick on the cells of fd1246f |
-| Divider lock margin over 10 mismatch samples, band 0 at 1.8 V | 3.00 % (sample 7, whose ring runs 5 % under nominal), the other nine at least 4.50 % (the one test a side) | at least 3 % | divider_mc in the sign-off run of 6e09f77, tt |
+| Divider lock margin over 10 mismatch samples, band 0 at 1.8 V | at least 4.50 % in every sample (the one test a side), with core rings of 3.77 to 4.05 GHz | at least 3 % | divider_mc in the sign-off run of ed9a4f4, tt; the samples draw other mismatch than in the run of 6e09f77 (3.00 % in its sample 7), since the counter has more devices |
 | Three times the ilfd's free-running rate against the whole core's own ring | −3.7 to +3.6 % at tt, −2.5 to +2.1 % at ss, −8.0 to +3.2 % at ff | within 1 % | the divider bench's free-running deck against the core rates of divider --signoff, cells of fd1246f, tt, ss, ff |
 | ilfd and tap_buf power | 1.81 mW and 1.14 mW | 2.0 and 1.3 mW | divider's power run, tt, band 8 at 1.8 V, cells of fd1246f |
 | Model lock, 3 ratios, and lock times | 3 ratios, 1.12 and 0.81 µs at tt with the pump held 64 cycles after enable; at ff the band search raises cal_fail; no fit at ss | 3 ratios, at most 3 µs | model, parameters from make blocks |
-| Counter at each ratio's divided rate (0.8, 0.9 and 1.0 GHz) and 5 % above: the counts, the count after a swallow, the reset | right at tt, ss and ff and at the four crossing cases; at ss every ratio counts right up to at least 1.17 GHz | 8, 9 or 10, one short after a swallow | counter (benches/counter.spice) at tt, ss and ff with signoff sim, and benches/counter.py at the crossings, on the cells with the registered terminal count, schematic; the clock raised at ss in runs of the same deck |
+| Counter at each ratio's divided rate (0.8, 0.9 and 1.0 GHz) and 5 % above: the counts, the count after a swallow, the reset | right at tt, ss and ff and at the four crossing cases; at ss every ratio counts right up to at least 1.17 GHz | 8, 9 or 10, one short after a swallow | counter (benches/counter.spice) at tt, ss and ff in the sign-off run of ed9a4f4, and benches/counter.py at the crossings, on the cells with the registered terminal count, schematic; the clock raised at ss in runs of the same deck |
 | Least CML swing and HBT Vce in the ring | 304 mV, 0.505 V | 300 mV, 0.4 V | benches/ring.py, tt |
 
 The ilfd is a time-scaled copy of the ring stage: a third of the stage's tail width on the same vbm and vbx, three of the ring's loads in series, one band bank a node pair with each switch three in series (ilfd_bank) and 6 fF fixed capacitors, so it swings as the ring does at a third of its current and sees its bank as the ring does at a third of its rate. Its stages hang one hv Vgs under vcc from a follower, so the injectors' overdrive from tap_buf's level follows their own threshold over corner, temperature and mismatch (doc/blocks.md, doc/failures.md). The divider figures come from benches/divider.py and benches/divider_mc.py on the schematic. Both time the whole core's own ring, free-running with the pump held, at each site in one run, and test lock on the divider's own deck from that rate.
@@ -119,18 +119,19 @@ make test     # netlists from the schematics, the unit tests, the whole sign-off
 
 `signoff` is the project's sign-off tool, and the project needs it. signoff judges every row of the specification at every corner from the benches in `signoff/nipsy.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
 
-The last whole run on record, `.ci/run` on commit 6e09f77 in a fresh clone with a read-only copy of the project's shared documents beside it, on 8 cores with an empty HOME, took 73.0 minutes of wall time (from the start of `.ci/run` in the clone to the last line of its log), far over the 45 minutes aimed at, and ended SIGNOFF OPEN with exit status 0. It met lock_tran_tt (20 of 20), bandwidth_tt (3.74 MHz), band_low, band_overlap, divider_margin (5.25, 3.00 and 7.50 % at tt, ss and ff), divider_margin_mismatch (3.00 % in sample 7, at least 4.50 % in the other nine), divider_core_lock (no slipping site at any corner) and the three logic rows (10 of 28 rows), the lock check passed, and the logic fault was caught. The ff loop bench ran both runs again and held 20 of 20 (lock_tran stays open at ss, where no band reaches 3.0 GHz). 1104 unit tests passed and 2 are listed misses (xfail). Every other failing row and the band switch fault stand in `signoff/pending`. Each bench prints its own wall and CPU time as its last line under sign-off, and the table gives them beside the CPU line of the plan's Budgets and the time-out of one run. They sum to 420.5 CPU-minutes against the 200 aimed at (335.3 in the run of 2954fb8): the ff loop now runs its settling run, which the run of 2954fb8 did not reach, and the divider bench's whole-core runs took 1,658 to 2,404 s a corner beside the loop. The logic bench prints no time line, and the faults, netlists, unit tests and set-up are not timed by bench. The longest run, the ff loop, used 69 % of its 100 minutes and the ff divider bench 51 % of its 100, so their time-outs are now 140 and 110 minutes, which leaves each at least half its time to spare. The loop, the divider, divider_mc and the model bench are over their CPU lines (review_r58_cpu_lines).
+The last whole run on record, `.ci/run` on commit ed9a4f4 in a fresh clone with a read-only copy of the project's shared documents beside it, on 8 cores with an empty HOME, took 57.1 minutes of wall time (from the start of `.ci/run` in the clone to the last line of its log), over the 45 minutes aimed at, and ended SIGNOFF OPEN with exit status 0. It met lock_tran_tt (20 of 20), bandwidth_tt (3.952 MHz), band_low, band_overlap, divider_margin (5.25, 3.00 and 7.50 % at tt, ss and ff), divider_margin_mismatch (4.50 % in each of the ten samples, whose core rings run at 3.77 to 4.05 GHz), divider_core_lock (no slipping site at any corner), counter_modulus, counter_swallow and counter_reset (every ratio at its divided rate and 5 % above at tt, ss and ff) and the three logic rows (13 of 31 rows), the lock check passed, and the logic fault was caught. The ff loop bench ran both runs and held 20 of 20 (lock_tran stays open at ss, where no band reaches 3.0 GHz). 1116 unit tests passed and 2 are listed misses (xfail). Every other failing row and the band switch fault stand in `signoff/pending`. Each bench prints its own wall and CPU time as its last line under sign-off, and the table gives them beside the CPU line of the plan's Budgets and the time-out of one run; the counter bench is a plain deck, whose ngspice runs report their own time. They sum to 344.6 CPU-minutes against the 200 aimed at (420.5 in the run of 6e09f77). The logic bench prints no time line, and the faults, netlists, unit tests and set-up are not timed by bench. The longest run, the ff loop, used 39 % of its 140 minutes and the ff divider bench 38 % of its 110. The loop, the divider, divider_mc and the model bench are over their CPU lines (review_r58_cpu_lines).
 
 | Bench | Wall time at tt, ss, ff | CPU time at tt, ss, ff | CPU-minutes | Budgets line | Time-out of one run |
 |---|---|---|---|---|---|
-| loop | 3,394, 755, 4,125 s (ss stops after the band search) | 4,533, 753, 5,528 s | 180.2 | 100 | 140 min |
-| divider | 2,519, 2,728, 3,043 s | 2,376, 2,598, 3,052 s | 133.8 | 20 | 110 min |
-| divider_mc | 325 to 680 s a sample, 10 samples at tt | 353 to 585 s a sample | 76.3 | 5 | 30 min |
-| model | 346, 329, 378 s | 319, 326, 406 s | 17.5 | 8 | 40 min |
-| ring | 226, 242, 209 s | 227, 240, 295 s | 12.7 | 25 | 30 min |
+| loop | 2,688, 686, 3,248 s (ss stops after the band search) | 3,526, 685, 4,273 s | 141.4 | 100 | 140 min |
+| divider | 2,127, 2,282, 2,508 s | 1,909, 2,087, 2,379 s | 106.3 | 20 | 110 min |
+| divider_mc | 324 to 564 s a sample, 10 samples at tt | 334 to 376 s a sample | 59.2 | 5 | 30 min |
+| model | 285, 274, 317 s | 263, 271, 340 s | 14.6 | 8 | 40 min |
+| ring | 196, 206, 181 s | 194, 203, 262 s | 11.0 | 25 | 30 min |
+| counter | 6 runs a corner of 35 to 51 s each (ngspice's own time) | about the same | 12.2 | not in the Budgets | 10 min |
 | pump | not run in sign-off, since no row reads it | | | 6 | 30 min |
 | logic, faults, netlists, unit tests and set-up | | | not timed | 16 (logic and flow) | 10 min (logic) |
-| Total | 73.0 minutes for the whole of `.ci/run` | | 420.5 for the benches | 200 | |
+| Total | 57.1 minutes for the whole of `.ci/run` | | 344.6 for the benches | 200 | |
 
 Under sign-off the block benches run at a lower priority than the loop bench, which sets the run's length.
 
