@@ -56,7 +56,7 @@ Every analog block is a transistor schematic on the PDK. The figures below come 
 | Three times the ilfd's free-running rate against the whole core's own ring | −3.7 to +3.6 % at tt, −2.5 to +2.1 % at ss, −8.0 to +3.2 % at ff | within 1 % | the divider bench's free-running deck against the core rates of divider --signoff, cells of fd1246f, tt, ss, ff |
 | ilfd and tap_buf power | 1.81 mW and 1.14 mW | 2.0 and 1.3 mW | divider's power run, tt, band 8 at 1.8 V, cells of fd1246f |
 | Model lock, 3 ratios, and lock times | 3 ratios, 1.12 and 0.81 µs at tt with the pump held 64 cycles after enable; at ff the band search raises cal_fail; no fit at ss | 3 ratios, at most 3 µs | model, parameters from make blocks |
-| Counter at each ratio's divided rate (0.8, 0.9 and 1.0 GHz) and 5 % above: the counts, the count after a swallow, the reset | right at tt, ss and ff and at the four crossing cases; at ss every ratio counts right up to at least 1.17 GHz | 8, 9 or 10, one short after a swallow | counter (benches/counter.spice) at tt, ss and ff in the sign-off run of ed9a4f4, and benches/counter.py at the crossings, on the cells with the registered terminal count, schematic; the clock raised at ss in runs of the same deck |
+| Counter at each ratio's divided rate (0.8, 0.9 and 1.0 GHz) and 5 % above: the counts, the count after a swallow, the reset | right at tt, ss and ff and at the four crossing cases; at ss every ratio counts right up to at least 1.17 GHz | 8, 9 or 10, one short after a swallow | counter (benches/counter.spice) at tt, ss and ff in the sign-off run of ed9a4f4, and benches/counter.py at the crossings, on the cells with the registered terminal count, schematic; the clock raised at ss in scratch runs of the same deck at a 5 ps largest step, on a netlist equal to the schematic's |
 | Least CML swing and HBT Vce in the ring | 304 mV, 0.505 V | 300 mV, 0.4 V | benches/ring.py, tt |
 
 The ilfd is a time-scaled copy of the ring stage: a third of the stage's tail width on the same vbm and vbx, three of the ring's loads in series, one band bank a node pair with each switch three in series (ilfd_bank) and 6 fF fixed capacitors, so it swings as the ring does at a third of its current and sees its bank as the ring does at a third of its rate. Its stages hang one hv Vgs under vcc from a follower, so the injectors' overdrive from tap_buf's level follows their own threshold over corner, temperature and mismatch (doc/blocks.md, doc/failures.md). The divider figures come from benches/divider.py and benches/divider_mc.py on the schematic. Both time the whole core's own ring, free-running with the pump held, at each site in one run, and test lock on the divider's own deck from that rate.

@@ -119,7 +119,7 @@ ilfd_bank is osc_bank with each switch three in series, each of the same size as
 
 tspc_div is a four-bit synchronous binary counter of TSPC flops in sg13_lv, with kit gates between them. It counts from 0 up to its terminal count of 7, 8 or 9 and then reloads 0, or 1 where a rising swallow has come through its two synchronising flops since the last reload, so that one count cycle is a clock short. The terminal count is registered one state ahead: the decode of the state before it (6, 7 or 8) is the data of a flop of its own, whose Qb drives the reload gates and whose Q drives the reload mux and the pulse flop. No path from a flop to a flop's data passes more than three kit gates, and the decode has a whole clock period. pulse is the terminal-count flop retimed once more, so it is high for the clock after the terminal state.
 
-The counter bench (benches/counter.spice, a plain deck that signoff runs at tt, ss and ff, and benches/counter.py for the crossing cases) clocks tspc_div through cml2cmos's output stage, a kit inv_1 into an inv_4, from edges of about 15 % of the period, at each ratio's own divided rate (0.8, 0.9 and 1.0 GHz) and 5 % above. It loads pulse as sel_retime does and checks six count cycles, the cycle after a swallow, the hold in reset, the first count after the release and the pulse width. Runs of the same deck with the clock raised show that every ratio counts right at ss up to at least 1.17 GHz, 17 % above N = 30's rate (schematic).
+The counter bench (benches/counter.spice, a plain deck that signoff runs at tt, ss and ff, and benches/counter.py for the crossing cases) clocks tspc_div through cml2cmos's output stage, a kit inv_1 into an inv_4, from edges of about 15 % of the period, at each ratio's own divided rate (0.8, 0.9 and 1.0 GHz) and 5 % above. It loads pulse as sel_retime does and checks six count cycles, the cycle after a swallow, the hold in reset, the first count after the release and the pulse width. The inv_1's input is an ideal source, not cml2cmos's self-biased inverter, and ratio, reset and swallow come from ideal sources, where the core drives them from kit cells. Scratch runs of the same deck at a 5 ps largest step, on a netlist equal to the schematic's and with the clock raised, count right at ss up to 1.2, 1.17 and 1.3 GHz for ratios 0, 1 and 2, so at least 17 % above N = 30's rate (schematic).
 
 | Port | Dir | Level | Meaning |
 |---|---|---|---|
